@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------
+# Makefile: Chelta characterisation, libraries and checks
+# ----------------------------------------------------------------------
+SHELL       := /bin/bash
+PYTHON      ?= .venv/bin/python
+CHELTA      := $(PYTHON) -m chelta
+SIGNOFF     ?= signoff
+CORNER      ?= tt
+DESCRIPTION := cells/sky130_fd_sc_hd.toml
+
+# Cells built so far, extracted and plain
+CELLS       ?= sky130_fd_sc_hd__dfxtp_1
+PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
+
+SOURCES     := $(wildcard chelta/*.py decks/*.sp) $(DESCRIPTION)
+LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: venv lib check test map signoff clean
+.DELETE_ON_ERROR:
+
+all: lib
+
+# ----------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------
+venv: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+# ----------------------------------------------------------------------
+# Kit header cache and netlists of record
+# ----------------------------------------------------------------------
+build/kit/$(CORNER).json: $(DESCRIPTION) chelta/kit.py | .venv/installed
+	$(CHELTA) kit --corner $(CORNER)
+
+build/extracted/%.spice: signoff/chelta.toml
+	$(SIGNOFF) extract signoff/chelta.toml $*
+
+build/plain/%.spice: $(DESCRIPTION) chelta/kit.py | .venv/installed
+	$(CHELTA) plain $*
+
+# ----------------------------------------------------------------------
+# Jobs: one target and one ngspice process each
+# ----------------------------------------------------------------------
+build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) Makefile
+	@mkdir -p build
+	@{ for variant in extracted plain; do \
+	    if [ $$variant = extracted ]; then list="$(CELLS)"; else list="$(PLAIN_CELLS)"; fi; \
+	    for cell in $$list; do \
+	      short=$${cell#*__}; \
+	      jobs=$$($(CHELTA) jobs --corner $(CORNER) $$cell) || exit 1; \
+	      results=""; \
+	      for job in $$jobs; do \
+	        result=build/run/$(CORNER)/$$variant/$$short/$$job/result.json; \
+	        results="$$results $$result"; \
+	        echo "$$result: build/$$variant/$$cell.spice build/kit/$(CORNER).json \$$(SOURCES)"; \
+	        echo "	\$$(CHELTA) run --corner $(CORNER) --variant $$variant $$cell $$job > /dev/null"; \
+	      done; \
+	      if [ $$variant = extracted ]; then out=build/cells/$(CORNER)/$$cell.lib; \
+	      else out=build/plain/cells/$(CORNER)/$$cell.lib; fi; \
+	      echo "$$out:$$results"; \
+	      echo "	\$$(CHELTA) write --corner $(CORNER) --variant $$variant $$cell > /dev/null"; \
+	      echo "$${variant}_cells += $$out"; \
+	    done; \
+	  done; } > $@.tmp && mv $@.tmp $@
+
+ifneq ($(MAKECMDGOALS),venv)
+ifneq ($(MAKECMDGOALS),clean)
+-include build/jobs.mk
+endif
+endif
+
+# ----------------------------------------------------------------------
+# Libraries
+# ----------------------------------------------------------------------
+build/lib/$(CORNER)/$(LIBRARY): $(extracted_cells)
+	$(CHELTA) merge $@ $^ > /dev/null
+
+build/plain/lib/$(CORNER)/$(LIBRARY): $(plain_cells)
+	$(CHELTA) merge $@ $^ > /dev/null
+
+lib: build/lib/$(CORNER)/$(LIBRARY) build/plain/lib/$(CORNER)/$(LIBRARY)
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+test: | .venv/installed
+	$(PYTHON) -m pytest -q
+
+map: build/lib/$(CORNER)/$(LIBRARY)
+	$(PYTHON) -m chelta.checks.mapping $< designs/shift_register.v
+
+signoff: lib
+	$(SIGNOFF) run signoff/chelta.toml
+	$(SIGNOFF) run signoff/chelta-plain.toml
+
+check: lib
+	$(MAKE) test
+	$(MAKE) map
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

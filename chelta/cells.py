@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# cells.py: cell descriptions and index vectors
+# ----------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DESCRIPTION = ROOT / "cells" / "sky130_fd_sc_hd.toml"
+
+
+class DescriptionError(Exception):
+    pass
+
+
+def load(path=DESCRIPTION):
+    path = Path(path)
+    if not path.exists():
+        raise DescriptionError(f"cell description {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"cell description {path} is garbled: {error}") from None
+
+
+def short_name(name):
+    return name.split("__", 1)[-1]
+
+
+def find(description, cell):
+    for entry in description.get("cell", []):
+        if entry["name"] == cell or short_name(entry["name"]) == cell:
+            return entry
+    raise DescriptionError(f"no cell {cell} in the description")
+
+
+def axis(kit_index, added, what):
+    """Kit index in seconds or farads plus the added points, sorted."""
+    values = list(kit_index)
+    for point in added:
+        if "value" not in point or not point.get("reason"):
+            raise DescriptionError(f"added {what} point {point} needs a value and a reason")
+        values.append(point["value"])
+    values = sorted(set(values))
+    return values
+
+
+def arc_axes(cache, cell, arc):
+    """Slew (s) and load (F) axes of an arc: kit index plus added points."""
+    from .kit import kit_index
+
+    header = cache["header"]
+    time_scale = unit_scale(header["time_unit"])
+    cap_number, cap_unit = header["capacitive_load_unit"]
+    cap_scale = cap_number * unit_scale("1" + cap_unit)
+    slews, loads = kit_index(cache, cell["name"], arc["kit_table"])
+    slews = [s * time_scale for s in slews]
+    loads = [c * cap_scale for c in loads]
+    return (axis(slews, arc.get("added_slews", []), "slew"),
+            axis(loads, arc.get("added_loads", []), "load"))
+
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def unit_scale(text):
+    """Scale of a Liberty unit such as 1ns, 1pf or 1nW, in SI."""
+    text = str(text).strip().strip('"')
+    number = ""
+    while text and (text[0].isdigit() or text[0] == "."):
+        number, text = number + text[0], text[1:]
+    unit = text.lower()
+    for base in ("s", "f", "w", "v", "a", "ohm"):
+        if unit.endswith(base) and unit[: -len(base)] in PREFIXES:
+            return float(number or 1) * PREFIXES[unit[: -len(base)]]
+    raise DescriptionError(f"unknown unit {text!r}")

@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------
+# cli.py: chelta command line
+# ----------------------------------------------------------------------
+import argparse
+import json
+import shlex
+import sys
+from pathlib import Path
+
+from . import cells, jobs, liberty, measure, spice
+from .kit import Kit, KitError, read_cache, write_cache
+
+BUILD = Path("build")
+
+VARIANTS = {
+    "extracted": {"netlist": BUILD / "extracted", "cells": BUILD / "cells", "lib": BUILD / "lib"},
+    "plain": {"netlist": BUILD / "plain", "cells": BUILD / "plain" / "cells",
+              "lib": BUILD / "plain" / "lib"},
+}
+
+
+def kit_of(args, description):
+    return Kit(args.kit or description["kit"])
+
+
+def run_dir(corner, variant, cell, job):
+    return BUILD / "run" / corner / variant / cells.short_name(cell) / job
+
+
+def job_names(cache, cell):
+    names = []
+    for arc in cell.get("arc", []):
+        slews, _ = cells.arc_axes(cache, cell, arc)
+        names += [f"arc_{arc['related']}_{arc['output']}_s{k}" for k in range(len(slews))]
+    return names + ["leakage", "capacitance"]
+
+
+# ----------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------
+def command_kit(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    names = [c["name"] for c in description["cell"]]
+    names += [check["cell"] for check in description.get("check", {}).values()]
+    print(write_cache(kit, args.corner, names))
+
+
+def command_plain(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    for cell in args.cells:
+        path = VARIANTS["plain"]["netlist"] / f"{kit.full_name(cell)}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(kit.plain_netlist(cell))
+        print(path)
+
+
+def command_jobs(args):
+    description = cells.load()
+    kit_of(args, description)
+    cache = read_cache(args.corner)
+    for name in args.cells:
+        print(" ".join(job_names(cache, cells.find(description, name))))
+
+
+def command_run(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    cache = read_cache(args.corner)
+    cell = cells.find(description, args.cell)
+    if args.job not in job_names(cache, cell):
+        raise cells.DescriptionError(f"{cell['name']} has no job {args.job}")
+    folder = run_dir(args.corner, args.variant, cell["name"], args.job)
+    netlist = VARIANTS[args.variant]["netlist"] / f"{cell['name']}.spice"
+    spice.stage(folder, netlist)
+    context = jobs.Context(kit, args.corner, cache["header"], folder / "cell.spice", folder)
+
+    if args.job == "leakage":
+        result = jobs.leakage(context, cell)
+    elif args.job == "capacitance":
+        result = jobs.pin_capacitance(context, cell)
+    else:
+        _, related, output, row = args.job.split("_")
+        arc = next(a for a in cell["arc"] if a["related"] == related and a["output"] == output)
+        slews, loads = cells.arc_axes(cache, cell, arc)
+        result = jobs.clock_to_output(context, cell, arc, [slews[int(row[1:])]], loads)
+    result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
+    jobs.write_result(folder / "result.json", result)
+    print(folder / "result.json")
+
+
+def command_inverter(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    cache = read_cache(args.corner)
+    check = description["check"]["inverter"]
+    folder = BUILD / "run" / args.corner / "inverter"
+    netlist = folder / "kit.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(kit.plain_netlist(check["cell"]))
+    spice.stage(folder, netlist)
+    context = jobs.Context(kit, args.corner, cache["header"], folder / "cell.spice", folder)
+    result = jobs.inverter_energy(context, check)
+    jobs.write_result(folder / "result.json", result)
+    print(folder / "result.json")
+
+
+def read_result(path):
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"measurement {path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise measure.MeasureError(f"measurement {path} is garbled: {error}") from None
+
+
+def gather(cache, corner, variant, cell):
+    results = {"arcs": {}}
+    for name in job_names(cache, cell):
+        result = read_result(run_dir(corner, variant, cell["name"], name) / "result.json")
+        if result.get("cell") != cell["name"] or result.get("variant") != variant:
+            raise measure.MeasureError(f"measurement of {name} belongs to another cell or variant")
+        if name.startswith("arc_"):
+            key = (result["related"], result["output"])
+            results["arcs"].setdefault(key, []).extend(result["points"])
+        else:
+            results[name] = result
+    return results
+
+
+def command_write(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    cache = read_cache(args.corner)
+    cell = cells.find(description, args.cell)
+    results = gather(cache, args.corner, args.variant, cell)
+    axes = {tuple(map(tuple, cells.arc_axes(cache, cell, arc))) for arc in cell["arc"]}
+    if len(axes) != 1:
+        raise cells.DescriptionError(f"{cell['name']}: arcs with different grids are not written yet")
+    slews, loads = next(iter(axes))
+    out = VARIANTS[args.variant]["cells"] / args.corner / f"{cell['name']}.lib"
+    command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    liberty.write_cell_library(out, command, cache["header"], description["library"], cell,
+                               kit.area(cell["name"]), results, list(slews), list(loads))
+    print(out)
+
+
+def command_merge(args):
+    command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    liberty.merge(args.inputs, args.output, command)
+    print(args.output)
+
+
+# ----------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------
+def parser():
+    top = argparse.ArgumentParser(prog="chelta")
+    top.add_argument("--kit", help="kit name (default: the cell description's)")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("kit", help="cache the kit Liberty header and indices")
+    p.add_argument("--corner", default="tt")
+    p.set_defaults(func=command_kit)
+
+    p = sub.add_parser("plain", help="stage kit SPICE netlists (plain variant)")
+    p.add_argument("cells", nargs="+")
+    p.set_defaults(func=command_plain)
+
+    p = sub.add_parser("jobs", help="list the jobs of cells")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("cells", nargs="+")
+    p.set_defaults(func=command_jobs)
+
+    p = sub.add_parser("run", help="run one job")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--variant", default="extracted", choices=VARIANTS)
+    p.add_argument("cell")
+    p.add_argument("job")
+    p.set_defaults(func=command_run)
+
+    p = sub.add_parser("inverter", help="inverter supply energy hand check")
+    p.add_argument("--corner", default="tt")
+    p.set_defaults(func=command_inverter)
+
+    p = sub.add_parser("write", help="write one cell's Liberty from its measurements")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--variant", default="extracted", choices=VARIANTS)
+    p.add_argument("cell")
+    p.set_defaults(func=command_write)
+
+    p = sub.add_parser("merge", help="merge per-cell libraries")
+    p.add_argument("output")
+    p.add_argument("inputs", nargs="+")
+    p.set_defaults(func=command_merge)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.func(args)
+    except (KitError, cells.DescriptionError, measure.MeasureError, spice.SpiceError,
+            liberty.LibertyError) as error:
+        print(f"chelta: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

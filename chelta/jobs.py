@@ -1,0 +1,372 @@
+# ----------------------------------------------------------------------
+# jobs.py: characterisation jobs, one deck and one ngspice each
+# ----------------------------------------------------------------------
+import itertools
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .cells import unit_scale
+from .kit import Kit
+
+SHARP_EDGE = 20e-12     # settling sequences use this edge, never a measured one
+
+
+@dataclass
+class Context:
+    kit: Kit
+    corner: str
+    header: dict
+    netlist: Path
+    run_dir: Path
+
+    @property
+    def vdd(self):
+        return self.kit.corner(self.corner).vdd
+
+    def fields(self, cell):
+        corner = self.kit.corner(self.corner)
+        return {"models": str(self.kit.models()), "section": corner.process,
+                "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}", "cell": cell}
+
+
+# ----------------------------------------------------------------------
+# Thresholds and driver waveform
+# ----------------------------------------------------------------------
+def thresholds(header, rising):
+    edge = "rise" if rising else "fall"
+    return {
+        "input": header[f"input_threshold_pct_{edge}"] / 100,
+        "output": header[f"output_threshold_pct_{edge}"] / 100,
+        "lower": header[f"slew_lower_threshold_pct_{edge}"] / 100,
+        "upper": header[f"slew_upper_threshold_pct_{edge}"] / 100,
+        "derate": header["slew_derate_from_library"],
+    }
+
+
+def ramp_time(header, slew):
+    """Full rail-to-rail time of the driver ramp whose table slew is slew (s)."""
+    waveform = header["driver_waveform"]
+    scale = unit_scale(header["time_unit"])
+    slews = np.array(waveform["slew"]) * scale
+    times = np.array(waveform["time"]) * scale
+    voltage = waveform["voltage"]
+    if voltage[0] != 0.0 or voltage[-1] != 1.0:
+        raise measure.MeasureError("driver waveform does not span the rails")
+    # Only a straight ramp is driven, so each row must be linear in voltage
+    for row in times:
+        if not np.allclose(row, np.array(voltage) * row[-1], rtol=1e-5, atol=1e-15):
+            raise measure.MeasureError("driver waveform is not a straight ramp")
+    full = np.interp(slew, slews, times[:, -1]) if slews[0] <= slew <= slews[-1] else None
+    if full is None:
+        # A straight ramp's full time is proportional to its slew
+        full = slew * times[-1, -1] / slews[-1]
+    return float(full)
+
+
+# A 10 ps step put the 20 % to 80 % time of an 18 ps output edge 2 ps high.
+# The step is therefore held to 1 ps, which agrees with 0.5 ps to 0.03 ps,
+# and is let grow with the output's time constant at large loads.
+def max_step(drive_ohm, load):
+    return float(np.clip(drive_ohm * load / 50, 1e-12, 10e-12))
+
+
+# ----------------------------------------------------------------------
+# Clocked arc of a flip-flop: delay, slew and energy
+# ----------------------------------------------------------------------
+def clock_to_output(context, cell, arc, slews, loads):
+    """Both output edges at every (slew, load) point, in one ngspice process."""
+    run_dir = Path(context.run_dir)
+    netlist_text = (run_dir / "cell.spice").read_text()
+    ports = spice.subckt_ports(netlist_text, cell["name"])
+    nets = {p: p.lower() for p in ports}
+    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    vdd = context.vdd
+
+    points, sweep = [], []
+    t1 = 3e-9
+    for index, (slew, load) in enumerate(itertools.product(slews, loads)):
+        ramp = ramp_time(context.header, slew)
+        settle = 2e-9 + 12 * cell["drive_ohm"] * load
+        t2 = t1 + 2 * ramp + settle + 1.5e-9
+        stop = t2 + ramp + settle
+        name = f"point_{index:03d}.dat"
+        points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle,
+                           t1=t1, t2=t2, stop=stop, file=name))
+        vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
+        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
+                  f"alterparam settle={settle:.10g}", f"alterparam t2={t2:.10g}",
+                  "reset", spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
+                  f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
+
+    deck = spice.render(
+        "clock_to_output.sp", **context.fields(cell["name"]),
+        related=arc["related"], output=arc["output"],
+        instance=spice.instance("Xdut", cell["name"], ports, nets),
+        output_net=nets[arc["output"]], related_net=nets[arc["related"]],
+        data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
+        side_sources="", sweep="\n".join(sweep))
+    (run_dir / "deck.sp").write_text(deck)
+    spice.run(run_dir)
+
+    results = []
+    for point in points:
+        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
+        try:
+            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
+            results.append(_reduce_clocked(context.header, vdd, data, nets, cell, arc, point))
+        except (measure.MeasureError, spice.SpiceError) as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+    return {"kind": "clock_to_output", "cell": cell["name"], "related": arc["related"],
+            "output": arc["output"], "points": results}
+
+
+def _reduce_clocked(header, vdd, data, nets, cell, arc, point):
+    time = data["time"]
+    clock = data[f"v({nets[arc['related']]})"]
+    output = data[f"v({nets[arc['output']]})"]
+    supply, load = data["i(vvpwr)"], data["i(vload)"]
+    events = {"rise": (point["t1"], point["t1"] + point["ramp"] + point["settle"], True),
+              "fall": (point["t2"], point["stop"], False)}
+    result = {"slew": point["slew"], "load": point["load"]}
+    for name, (edge, limit, rising) in events.items():
+        levels = thresholds(header, rising)
+        measure.check_level(time, output, edge - measure.WINDOW_LEAD,
+                            0.0 if rising else vdd, vdd, f"{arc['output']} before the {name}")
+        delay = measure.delay(time, clock, output, vdd, True, rising,
+                              levels["input"], levels["output"], edge - 1e-12, limit)
+        slew = measure.transition(time, output, vdd, rising, levels["lower"], levels["upper"],
+                                  levels["derate"], edge, limit)
+        energy = measure.event_energy(time, supply, load, vdd, edge, limit, rising,
+                                      point["load"])
+        measure.check_level(time, output, energy.window.stop, vdd if rising else 0.0, vdd,
+                            f"{arc['output']} at the end of the {name} window")
+        result[name] = {
+            "delay": delay, "transition": slew, "internal": energy.internal,
+            "supply_charge": energy.supply_charge, "load_charge": energy.load_charge,
+            "stored": energy.stored, "dissipated": energy.dissipated,
+            "window": [energy.window.start, energy.window.stop],
+        }
+    return result
+
+
+# ----------------------------------------------------------------------
+# Inverter energy hand check
+# ----------------------------------------------------------------------
+def inverter_energy(context, check):
+    """Rising and falling supply charge of an inverter at each load."""
+    run_dir = Path(context.run_dir)
+    cell = check["cell"]
+    ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell)
+    nets = {p: p.lower() for p in ports}
+    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    vdd = context.vdd
+    ramp = ramp_time(context.header, check["slew"])
+    t1 = 1e-9
+
+    points, sweep = [], []
+    for index, load in enumerate(check["loads"]):
+        settle = 2e-9 + 12 * check["drive_ohm"] * load
+        t2 = t1 + ramp + settle
+        stop = t2 + ramp + settle
+        name = f"point_{index:03d}.dat"
+        points.append(dict(load=load, t1=t1, t2=t2, stop=stop, ramp=ramp, file=name))
+        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
+                  f"alterparam settle={settle:.10g}", "reset",
+                  spice.tran_line(stop, max_step(check["drive_ohm"], load)),
+                  f"wrdata {name} v({nets[check['input']]}) v({nets[check['output']]}) "
+                  "i(vvpwr) i(vload)", "destroy all"]
+    deck = spice.render("inverter_energy.sp", **context.fields(cell),
+                        instance=spice.instance("Xdut", cell, ports, nets),
+                        output_net=nets[check["output"]], input_net=nets[check["input"]],
+                        sweep="\n".join(sweep))
+    (run_dir / "deck.sp").write_text(deck)
+    spice.run(run_dir)
+
+    results = []
+    for point in points:
+        data = spice.read_wrdata(run_dir / point["file"], point["stop"])
+        time, output = data["time"], data[f"v({nets[check['output']]})"]
+        supply, load = data["i(vvpwr)"], data["i(vload)"]
+        rise = measure.event_energy(time, supply, load, vdd, point["t1"], point["t2"], True,
+                                    point["load"])
+        fall = measure.event_energy(time, supply, load, vdd, point["t2"], point["stop"], False,
+                                    point["load"])
+        results.append({"load": point["load"],
+                        "rise_supply_energy": vdd * rise.supply_charge,
+                        "rise_load_charge": rise.load_charge,
+                        "fall_supply_energy": vdd * fall.supply_charge,
+                        "fall_load_charge": fall.load_charge})
+    return {"kind": "inverter_energy", "cell": cell, "vdd": vdd, "points": results}
+
+
+# ----------------------------------------------------------------------
+# Leakage by state
+# ----------------------------------------------------------------------
+# Internal nodes settle through subthreshold currents, which still draw
+# about 3 nA 5 ns after the edges against about 10 pA of leakage, so each
+# state is held for 100 us and must agree with its value halfway.
+HOLD_TIME       = 100e-6
+LEAKAGE_SETTLED = 0.05
+
+
+def flop_states(cell):
+    """Every level of the inputs and the stored output, as dicts of 0 and 1."""
+    pins = list(cell["inputs"]) + list(cell["outputs"])
+    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def when_text(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def flop_state_sequence(cell, state, start, vdd):
+    """PWL points per input that write state into a rising-edge flip-flop.
+
+    The clock first captures the wanted output with D equal to it, then the
+    clock and data move to their levels. A high clock is reached on the
+    capturing edge itself, so the data may move after it without being
+    captured.
+    """
+    clock, data = cell["clock"], cell["data"]
+    output = next(iter(cell["outputs"]))
+    stored = state[output]
+    waves = {clock: [(start, 0.0)], data: [(start, stored * vdd)]}
+    rise = start + 1e-9
+    waves[clock] += [(rise, 0.0), (rise + SHARP_EDGE, vdd)]
+    if not state[clock]:
+        waves[clock] += [(rise + 1e-9, vdd), (rise + 1e-9 + SHARP_EDGE, 0.0)]
+    move = rise + 2e-9
+    waves[data] += [(move, stored * vdd), (move + SHARP_EDGE, state[data] * vdd)]
+    return waves, move + SHARP_EDGE
+
+
+def leakage(context, cell):
+    run_dir = Path(context.run_dir)
+    ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell["name"])
+    nets = {p: p.lower() for p in ports}
+    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    vdd = context.vdd
+    output = next(iter(cell["outputs"]))
+
+    states = flop_states(cell)
+    waves = {pin: [] for pin in cell["inputs"]}
+    samples, start = [], 0.0
+    for state in states:
+        segment, written = flop_state_sequence(cell, state, start, vdd)
+        for pin, points in segment.items():
+            waves[pin] += points
+        end = written + HOLD_TIME
+        samples.append((state, written, end))
+        for pin in cell["inputs"]:
+            waves[pin].append((end, state[pin] * vdd))
+        start = end + 0.1e-9
+    stop = samples[-1][2]
+    sources = "\n".join(
+        f"V{pin.lower()} {nets[pin]} 0 PWL(" +
+        " ".join(f"{t:.10g} {v:.10g}" for t, v in _monotonic(points)) + ")"
+        for pin, points in waves.items())
+    vectors = " ".join(f"v({nets[p]})" for p in list(cell["inputs"]) + [output])
+    sweep = [spice.tran_line(stop, HOLD_TIME / 20), f"wrdata leakage.dat {vectors} i(vvpwr)"]
+    deck = spice.render("leakage.sp", **context.fields(cell["name"]),
+                        instance=spice.instance("Xdut", cell["name"], ports, nets),
+                        sources=sources, sweep="\n".join(sweep))
+    (run_dir / "deck.sp").write_text(deck)
+    spice.run(run_dir)
+
+    data = spice.read_wrdata(run_dir / "leakage.dat", stop)
+    time = data["time"]
+    results = []
+    for state, written, end in samples:
+        where = f"{run_dir / 'deck.sp'} in state {when_text(state)}"
+        try:
+            for pin in list(cell["inputs"]) + [output]:
+                measure.check_level(time, data[f"v({nets[pin]})"], end - 0.1e-9,
+                                    state[pin] * vdd, vdd, pin)
+            measure.check_still(time, data[f"v({nets[output]})"], written, end, vdd, output)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+        current = -float(np.interp(end - 0.01 * HOLD_TIME, time, data["i(vvpwr)"]))
+        halfway = -float(np.interp(written + 0.5 * HOLD_TIME, time, data["i(vvpwr)"]))
+        if current <= 0 or abs(halfway - current) > LEAKAGE_SETTLED * current:
+            raise measure.MeasureError(
+                f"{where}: supply current {halfway:.4g} A halfway through the hold and "
+                f"{current:.4g} A at its end, so it has not settled")
+        results.append({"when": when_text(state), "state": state, "power": vdd * current})
+    return {"kind": "leakage", "cell": cell["name"], "states": results}
+
+
+def _monotonic(points):
+    """Drop PWL points that do not advance in time (a segment's first point)."""
+    out = []
+    for t, v in points:
+        if out and t <= out[-1][0]:
+            if t == out[-1][0] and v == out[-1][1]:
+                continue
+            raise measure.MeasureError(f"stimulus time {t:.4g} s does not increase")
+        out.append((t, v))
+    return out
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------
+def pin_capacitance(context, cell):
+    """Charge over swing of each input, rise and fall apart, output held."""
+    run_dir = Path(context.run_dir)
+    ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell["name"])
+    nets = {p: p.lower() for p in ports}
+    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    vdd = context.vdd
+    clock, data = cell["clock"], cell["data"]
+    output = next(iter(cell["outputs"]))
+    ramp = ramp_time(context.header, cell["capacitance_slew"])
+
+    # Q is written to 0, then D moves with the clock low and the clock
+    # moves with D equal to Q, so the output never switches.
+    waves = {clock: [(0, 0), (0.5e-9, 0), (0.5e-9 + SHARP_EDGE, vdd),
+                     (1.5e-9, vdd), (1.5e-9 + SHARP_EDGE, 0)],
+             data: [(0, 0)]}
+    edges, t = [], 3e-9
+    for pin, rising in ((data, True), (data, False), (clock, True), (clock, False)):
+        low, high = (0.0, vdd) if rising else (vdd, 0.0)
+        waves[pin] += [(t, low), (t + ramp, high)]
+        edges.append((pin, rising, t))
+        t += ramp + 3e-9
+    stop = t
+    sources = "\n".join(
+        f"V{pin.lower()} {nets[pin]} 0 PWL(" +
+        " ".join(f"{a:.10g} {b:.10g}" for a, b in _monotonic(points)) + ")"
+        for pin, points in waves.items())
+    vectors = " ".join(f"v({nets[p]})" for p in (clock, data, output))
+    currents = " ".join(f"i(v{p.lower()})" for p in (clock, data))
+    sweep = [spice.tran_line(stop, max_step(0, 0)), f"wrdata capacitance.dat {vectors} {currents}"]
+    deck = spice.render("pin_capacitance.sp", **context.fields(cell["name"]),
+                        instance=spice.instance("Xdut", cell["name"], ports, nets),
+                        sources=sources, sweep="\n".join(sweep))
+    (run_dir / "deck.sp").write_text(deck)
+    spice.run(run_dir)
+
+    wave = spice.read_wrdata(run_dir / "capacitance.dat", stop)
+    time = wave["time"]
+    measure.check_still(time, wave[f"v({nets[output]})"], 2.5e-9, stop, vdd, output)
+    results = {}
+    for pin, rising, start in edges:
+        charge = -measure.integral(time, wave[f"i(v{pin.lower()})"], start - 0.2e-9,
+                                   start + ramp + 1e-9)
+        capacitance = charge / vdd if rising else -charge / vdd
+        if capacitance <= 0:
+            raise measure.MeasureError(f"{pin} drew no charge on its "
+                                       f"{'rising' if rising else 'falling'} ramp")
+        results.setdefault(pin, {})["rise" if rising else "fall"] = capacitance
+    return {"kind": "pin_capacitance", "cell": cell["name"], "slew": cell["capacitance_slew"],
+            "pins": results}
+
+
+def write_result(path, result):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))

@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------
+# liberty.py: Liberty writer and library merge
+# ----------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .cells import unit_scale
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------
+def scales(header):
+    """SI value of one Liberty unit of time, capacitance, energy and power."""
+    cap_number, cap_unit = header["capacitive_load_unit"]
+    capacitance = cap_number * unit_scale("1" + cap_unit)
+    voltage = unit_scale(header["voltage_unit"])
+    return {
+        "time": unit_scale(header["time_unit"]),
+        "capacitance": capacitance,
+        "energy": voltage * voltage * capacitance,
+        "leakage": unit_scale(header["leakage_power_unit"]),
+    }
+
+
+def number(value):
+    if not np.isfinite(value):
+        raise LibertyError(f"refusing to write {value}")
+    return f"{value:.7g}"
+
+
+def vector(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+# ----------------------------------------------------------------------
+# Text building
+# ----------------------------------------------------------------------
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def attribute(self, name, value, quote=False):
+        if isinstance(value, str) and quote:
+            value = f'"{value}"'
+        elif isinstance(value, bool):
+            value = "true" if value else "false"
+        elif isinstance(value, (int, float)):
+            value = number(value)
+        self.line(f"{name} : {value};")
+
+    def open(self, name, *args):
+        arguments = ", ".join(f'"{a}"' for a in args)
+        self.line(f"{name} ({arguments}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, name, template, index_1, index_2, values):
+        self.open(name, template)
+        self.line(f"index_1 ({vector(index_1)});")
+        if index_2 is not None:
+            self.line(f"index_2 ({vector(index_2)});")
+            rows = [vector(row) for row in values]
+            self.line("values ( \\")
+            for k, row in enumerate(rows):
+                self.line("  " + row + (", \\" if k < len(rows) - 1 else ");"))
+        else:
+            self.line(f"values ({vector(values)});")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Library header
+# ----------------------------------------------------------------------
+THRESHOLDS = [
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+
+SUPPLIES = {"VPWR": "primary_power", "VGND": "primary_ground",
+            "VPB": "nwell", "VNB": "pwell"}
+
+
+def library_name(library, condition):
+    return f"chelta_{library}__{condition}"
+
+
+def header(writer, name, kit_header, templates):
+    writer.open("library", name)
+    writer.line('technology ("cmos");')
+    for key in ("delay_model", "time_unit", "voltage_unit", "current_unit",
+                "leakage_power_unit", "pulling_resistance_unit"):
+        writer.attribute(key, kit_header[key], quote=key != "delay_model")
+    cap_number, cap_unit = kit_header["capacitive_load_unit"]
+    writer.line(f'capacitive_load_unit ({number(cap_number)}, "{cap_unit}");')
+    for key in THRESHOLDS + ["nom_process", "nom_temperature", "nom_voltage"]:
+        writer.attribute(key, kit_header[key])
+
+    condition = kit_header["default_operating_conditions"]
+    values = kit_header["operating_conditions"][condition]
+    writer.open("operating_conditions", condition)
+    for key in ("process", "voltage", "temperature"):
+        writer.attribute(key, values[key])
+    writer.close()
+    writer.attribute("default_operating_conditions", condition, quote=True)
+    for supply in SUPPLIES:
+        writer.line(f'voltage_map ("{supply}", {number(kit_header["voltage_map"][supply])});')
+
+    for template, (kind, variables, index_1, index_2) in templates.items():
+        writer.open(kind, template)
+        writer.attribute("variable_1", variables[0])
+        if index_2 is not None:
+            writer.attribute("variable_2", variables[1])
+        writer.line(f"index_1 ({vector(index_1)});")
+        if index_2 is not None:
+            writer.line(f"index_2 ({vector(index_2)});")
+        writer.close()
+
+
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+def arc_tables(points, slews, loads, scale):
+    """Delay, slew and energy tables of one arc from its measured points."""
+    grid = {}
+    for point in points:
+        grid[(round(point["slew"], 18), round(point["load"], 21))] = point
+    tables = {}
+    names = {"cell_rise": ("rise", "delay", "time"),
+             "cell_fall": ("fall", "delay", "time"),
+             "rise_transition": ("rise", "transition", "time"),
+             "fall_transition": ("fall", "transition", "time"),
+             "rise_power": ("rise", "internal", "energy"),
+             "fall_power": ("fall", "internal", "energy")}
+    for table, (edge, figure, unit) in names.items():
+        values = np.empty((len(slews), len(loads)))
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                key = (round(slew, 18), round(load, 21))
+                if key not in grid:
+                    raise LibertyError(f"no measurement at slew {slew:.4g} s, load {load:.4g} F")
+                values[i, j] = grid[key][edge][figure] / scale[unit]
+        tables[table] = values
+    return tables
+
+
+def cell_text(writer, cell, area, results, slews, loads, scale, templates):
+    """One cell group. results holds the arc, leakage and capacitance data."""
+    writer.open("cell", cell["name"])
+    writer.attribute("area", area)
+    writer.attribute("cell_footprint", cell["footprint"], quote=True)
+
+    for supply, kind in SUPPLIES.items():
+        writer.open("pg_pin", supply)
+        writer.attribute("pg_type", kind)
+        writer.attribute("voltage_name", supply, quote=True)
+        writer.close()
+
+    states = results["leakage"]["states"]
+    if not states:
+        raise LibertyError(f"{cell['name']}: no leakage state measured")
+    powers = [s["power"] / scale["leakage"] for s in states]
+    for state, power in zip(states, powers):
+        writer.open("leakage_power")
+        writer.attribute("when", state["when"], quote=True)
+        writer.attribute("value", power)
+        writer.attribute("related_pg_pin", "VPWR", quote=True)
+        writer.close()
+    writer.attribute("cell_leakage_power", float(np.mean(powers)))
+
+    ff = cell["ff"]
+    writer.open("ff", *ff["state"])
+    writer.attribute("clocked_on", ff["clocked_on"], quote=True)
+    writer.attribute("next_state", ff["next_state"], quote=True)
+    writer.close()
+
+    capacitances = results["capacitance"]["pins"]
+    for pin in cell["inputs"]:
+        if pin not in capacitances:
+            raise LibertyError(f"{cell['name']}: no capacitance measured for {pin}")
+        rise = capacitances[pin]["rise"] / scale["capacitance"]
+        fall = capacitances[pin]["fall"] / scale["capacitance"]
+        writer.open("pin", pin)
+        writer.attribute("direction", "input")
+        if pin == cell.get("clock"):
+            writer.attribute("clock", True)
+        writer.attribute("capacitance", max(rise, fall))
+        writer.attribute("rise_capacitance", rise)
+        writer.attribute("fall_capacitance", fall)
+        writer.attribute("max_transition", slews[-1] / scale["time"])
+        writer.attribute("related_power_pin", "VPWR", quote=True)
+        writer.attribute("related_ground_pin", "VGND", quote=True)
+        writer.close()
+
+    for pin, function in cell["outputs"].items():
+        writer.open("pin", pin)
+        writer.attribute("direction", "output")
+        writer.attribute("function", function, quote=True)
+        writer.attribute("max_capacitance", loads[-1] / scale["capacitance"])
+        writer.attribute("related_power_pin", "VPWR", quote=True)
+        writer.attribute("related_ground_pin", "VGND", quote=True)
+        for arc in cell["arc"]:
+            if arc["output"] != pin:
+                continue
+            tables = arc_tables(results["arcs"][arc["related"], pin], slews, loads, scale)
+            index_1 = [s / scale["time"] for s in slews]
+            index_2 = [c / scale["capacitance"] for c in loads]
+            writer.open("timing")
+            writer.attribute("related_pin", arc["related"], quote=True)
+            writer.attribute("timing_type", arc["timing_type"])
+            writer.attribute("timing_sense", arc["timing_sense"])
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                writer.table(name, templates["delay"], index_1, index_2, tables[name])
+            writer.close()
+            writer.open("internal_power")
+            writer.attribute("related_pin", arc["related"], quote=True)
+            writer.attribute("related_pg_pin", "VPWR", quote=True)
+            for name in ("rise_power", "fall_power"):
+                writer.table(name, templates["power"], index_1, index_2, tables[name])
+            writer.close()
+        writer.close()
+    writer.close()
+
+
+def write_cell_library(path, command, kit_header, library, cell, area, results, slews, loads):
+    scale = scales(kit_header)
+    count = (len(slews), len(loads))
+    delay_template = f"chelta_delay_{count[0]}x{count[1]}"
+    power_template = f"chelta_energy_{count[0]}x{count[1]}"
+    index_1 = [s / scale["time"] for s in slews]
+    index_2 = [c / scale["capacitance"] for c in loads]
+    templates = {
+        delay_template: ("lu_table_template",
+                         ("input_net_transition", "total_output_net_capacitance"),
+                         index_1, index_2),
+        power_template: ("power_lut_template",
+                         ("input_transition_time", "total_output_net_capacitance"),
+                         index_1, index_2),
+    }
+    writer = Writer()
+    writer.line(f"/* Generated by `{command}` from Chelta's own ngspice runs. Do not edit. */")
+    name = library_name(library, kit_header["default_operating_conditions"])
+    header(writer, name, kit_header, templates)
+    cell_text(writer, cell, area, results, slews, loads, scale,
+              {"delay": delay_template, "power": power_template})
+    writer.close()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(writer.text())
+    return path
+
+
+# ----------------------------------------------------------------------
+# Merge
+# ----------------------------------------------------------------------
+def split_library(text, source):
+    """Header lines, cell groups and closing brace of a library written here."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(r"^  cell \(", line)]
+    if not starts or lines[-1] != "}":
+        raise LibertyError(f"{source} is not a library written by Chelta")
+    head = lines[1:starts[0]]
+    body = lines[starts[0]:-1]
+    return head, body
+
+
+def merge(paths, output, command):
+    """One library from per-cell files whose headers must agree, templates aside."""
+    if not paths:
+        raise LibertyError("no cell libraries to merge")
+    heads, bodies, templates = None, [], []
+    for path in sorted(paths):
+        head, body = split_library(Path(path).read_text(), path)
+        plain, own = _templates(head)
+        if heads is None:
+            heads = plain
+        elif plain != heads:
+            raise LibertyError(f"{path} has another header than the first library")
+        for block in own:
+            if block not in templates:
+                templates.append(block)
+        bodies.append(body)
+    lines = [f"/* Generated by `{command}` from Chelta's per-cell libraries. Do not edit. */"]
+    lines += heads
+    for block in templates:
+        lines += block
+    for body in bodies:
+        lines += body
+    lines.append("}")
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
+def _templates(head):
+    plain, blocks, block = [], [], None
+    for line in head:
+        if re.match(r"^  (lu_table_template|power_lut_template) \(", line):
+            block = [line]
+            continue
+        if block is not None:
+            block.append(line)
+            if line == "  }":
+                blocks.append(block)
+                block = None
+            continue
+        plain.append(line)
+    return plain, blocks

@@ -1,0 +1,24 @@
+* Chelta pin capacitance: ${cell}
+* ----------------------------------------------------------------------
+* pin_capacitance.sp: charge drawn by input pins over a ramp
+* ----------------------------------------------------------------------
+.lib "${models}" ${section}
+.include "cell.spice"
+.temp ${temp}
+* Gear integration, because the trapezoidal rule rings at about 0.1 % of
+* the peak supply current and keeps the event window from closing.
+.options reltol=1e-4 method=gear
+
+Vvpwr vpwr 0 ${vdd}
+Vvgnd vgnd 0 0
+${instance}
+
+${sources}
+
+.control
+set wr_singlescale
+set wr_vecnames
+${sweep}
+quit
+.endc
+.end

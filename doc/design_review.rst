@@ -1,0 +1,440 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst: review findings, fixes and covering tests
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+The architecture was reviewed against the specification, before any design
+work, by reviewers who had no part in writing it. They worked concrete cases
+from the kit's tt Liberty and netlists through the plan and kept only the
+faults that they could show, each with its failing case. A second set of
+cases was found later, also by reading the plan, and each of those was then
+settled by the short probe run or hand calculation given in section 4.
+
+
+1. Build steps
+==============
+
+A covering test that does not exist yet is named with the step that builds
+it. The steps are listed in table 1.
+
+.. list-table:: Table 1. Build steps
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Step
+     - Contents
+   * - 1
+     - Skeleton, kit access, extraction, deck templates, inverter hand check,
+       dfxtp_1 delay, slew and energy tables, leakage by state, pin
+       capacitance, Liberty writer, ``signoff run`` in CI, kit medians
+   * - 2
+     - Short-circuit term, load-aware fit, energy gate, kit power comparison,
+       pJ-as-fJ fault
+   * - 3
+     - Hidden power, the other five cells, swapped-power and inverted-when
+       faults
+   * - 4
+     - Constraints by bisection, constraint gate, dlclkp_1 nMOS fault
+   * - later
+     - Path calculator (``report_dcalc``, ``report_power``,
+       ``write_path_spice``)
+
+
+2. Findings on the architecture
+===============================
+
+The findings of the first review are listed in table 2. Every fix was made in
+the architecture, and no requirement was eased.
+
+.. list-table:: Table 2. Findings of the first review
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single rule (delay at most 10 % above the reference) has no output
+       edge to time where the output must hold: dfrtp_4 removal with Q at 0,
+       dlxtp_1 hold, dlclkp_1 with GATE low and edfxtp_1 DE with D=1, Q=0.
+       For dlxtp_1 setup the latch is transparent, so the reference delay is
+       negative.
+     - high
+     - Each constraint declares its outcome. An output that switches is
+       judged by push-out (a latch is timed from its D edge), and an output
+       that holds by a 10 % glitch bound and the stored node's final rail.
+     - Constraint jobs at 0.01 ns on edfxtp_1 DE, dlclkp_1 GATE, dfrtp_4
+       removal and dlxtp_1 D, each against a direct skew sweep (step 4).
+   * - R2
+     - A fixed 2 ns reference skew lies inside the failing region at ss (kit
+       dfrtp_4 removal 3.09 ns, sdfxtp_2 setup 2.06 ns), and nothing confirms
+       that the bracket holds one pass and one fail.
+     - high at ss, medium at tt
+     - The reference skew follows from the ramps and is doubled by count
+       until the delay settles. Both bracket ends are simulated before
+       bisection, and four failed doublings stop the job with an error.
+     - Unit test of the search with the answer below, above and at each end
+       of the bracket (step 4). dfrtp_4 removal at 1.5 ns at ss (phase 2).
+   * - R3
+     - Interpolation in the kit's 3 by 3 constraint grid is about 18 ps off
+       at dfxtp_1 setup (CLK 0.866 ns, D 0.071 ns) against a 2 ps bound, and
+       12 bisection steps over 4 ns resolve only 1 ps.
+     - high
+     - Constraint grids are refined at interval midpoints until the bilinear
+       error is under half the bound. Bisection starts from the neighbour's
+       result and stops at 0.1 ps, and every deck runs at reltol=1e-4.
+     - ``chelta check constraints`` on every unseen point, and a unit test
+       of the refinement rule on a table of known curvature (step 4).
+   * - R4
+     - CI cannot build and check all six cells on 2 cores within 60 minutes
+       (about 90 CPU-minutes on the kit grids and 350 with refined grids,
+       sdfxtp_2 constraints alone about 76 minutes in one process).
+     - high
+     - One job per table. CI builds a fixed sample (dfxtp_1, dfrtp_4 and
+       dlclkp_1 whole, dfxtp_1 plain tables), and the whole library is built
+       by ``make lib`` and signed off by ``make signoff-full``.
+     - Timed CI run pinned to 2 cores, under 50 minutes, with each job's time
+       logged. It is first measured in step 1 and measured again as each step
+       adds jobs.
+   * - R5
+     - At dfrtp_4's 551 fF load, settling to 1 % of the voltage leaves 18 fJ
+       of load charge undrawn against 26 fJ of internal energy and a 2 fJ
+       bound. The bias is linear in load, so interpolation hides it.
+     - high
+     - The load is fed through its own 0 V source and internal energy is the
+       supply charge less the load charge. The window closes on the supply
+       current.
+     - ``tests/test_inverter.py`` (inverter at 551 fF) and
+       ``tests/test_measure.py`` (a window cut at 99 % of the settling must
+       fail), step 1.
+   * - R6
+     - The kit's power tables spread 1/2 C\ :sub:`L` Vdd\ :sup:`2` over both
+       edges (``switching_power_split_model : "true"``). At dfxtp_1 Q,
+       0.01 ns and 162 fF the kit gives 0.2779 pJ rise and -0.2409 pJ fall
+       against about 0.015 and 0.022 pJ of internal energy, so an unconverted
+       comparison reads -94 % with a sign flip. Copying the attribute would
+       misdescribe Chelta's tables.
+     - medium
+     - Chelta writes internal energy and omits the attribute. Kit values are
+       converted before any comparison.
+     - Step 1 writes internal energy without the attribute. The hand check of
+       one converted kit point and the test that rise plus fall agrees in
+       both conventions come with the kit power comparison (step 2).
+   * - R7
+     - A hidden-power fault planted in the cell description makes Q switch,
+       so the run is voided and the build crashes, which catches nothing. The
+       written ``when`` is never the thing inverted.
+     - high
+     - The fault patch inverts the writer's ``when`` text and the Liberty is
+       rewritten from stored measurements. The energy check re-simulates each
+       group in its written state.
+     - Inverted-when fault entry that fails on the energy check's value with a
+       build that exits 0 (step 3).
+   * - R8
+     - In dlclkp_1 the nMOS with gate CLK matches two devices (X13 in the CLK
+       inverter and X11 in the NAND pull-down to GCLK). Doubling both is
+       caught on CLK to GCLK for the wrong reason, and a check on the staged
+       netlist sees nothing.
+     - medium
+     - The device is chosen by connectivity and exactly one device must
+       change. Gate runs use a fresh extraction.
+     - dlclkp_1 nMOS fault run that prints the GATE setup and hold shift with
+       CLK to GCLK inside its bound (step 4).
+   * - R9
+     - A stage's energy measured in a path deck contains C\ :sub:`L`
+       Vdd\ :sup:`2` on a rising output (6.1 fJ at dfxtp_1 CLK's 1.88 fF)
+       against about 12 fJ of table internal energy, and OpenSTA weights the
+       CLK ``when`` groups by a quarter each.
+     - high
+     - The stage figure is internal energy plus C\ :sub:`L` Vdd\ :sup:`2` on
+       a rising output. Path energy uses OpenSTA's state weighting, on
+       tables split as R15 requires.
+     - One-instance dfxtp_1 design against a hand calculation, and a
+       dlclkp_1 to dfxtp_1 deck on both edges (later step).
+   * - R10
+     - At a CLK slew of 0.5 ns the full ramp lasts 0.833 ns, so a pulse-width
+       search heading for about 0.2 ns writes a PWL whose times do not
+       increase. At 1.5 ns even a 2 ns reference pulse is shorter than its
+       2.5 ns ramp.
+     - high
+     - A pulse is at least as long as the ramps that form it, and the deck
+       renderer refuses a shorter one.
+     - dfxtp_1 CLK pulse width at 0.5 ns equal to 0.833 ns, and a renderer
+       unit test below the ramp length that must fail (step 4).
+   * - R11
+     - On dfxtp_1 CLK to Q rise (ngspice runs on 42 of the 49 kit grid
+       points, architecture section 2) the plain netlist's median delay
+       error is -32 % against a 25 % bound and the extracted slew median is
+       +13.5 % against 10 %. ``signoff`` pools every cell's delays and slews
+       at a corner into one median, and the kit's own slews are 12 to 13 %
+       below fresh ngspice runs on the combined models.
+     - high
+     - Both medians are measured per class with
+       ``signoff run --only reference`` before anything is built on them. A
+       plain cell that misses is left out and listed, and a wider class bound
+       needs its measured reason and is at most twice the specification's.
+     - Per-class kit medians from the ``signoff run`` recorded in
+       ``reports/tt.md`` (step 1).
+   * - R12
+     - ``report_dcalc`` on a resistive SPEF net uses an effective capacitance
+       and the slew at the load pin (about 4.6 ps at dfxtp_1 Q with 500 ohm
+       and 21.7 fF), beyond the 1 % or 0.5 ps stage bound. Without propagated
+       clocks it takes a zero slew at dfxtp_1 CLK (about 12 ps).
+     - medium
+     - Stages are compared with lumped capacitance and propagated clocks.
+       The default calculator's difference is reported on one resistive net.
+     - Design with one resistive net compared both ways (later step).
+   * - R13
+     - A DC operating point cannot set a flip-flop's stored state, so leakage
+       by state can be taken in the wrong state.
+     - medium
+     - Leakage is read at the end of a transient that writes the state and
+       then holds still for 5 ns.
+     - ``tests/test_leakage.py``, which reads the stored node in every state
+       (step 1).
+   * - R14
+     - The kit charges its CLK pin table on every clock edge and keeps in the
+       Q tables only what Q adds. An off-grid probe of the kit's dfxtp_1 at
+       0.051 ns and 1.2 fF found kit Q rise 19.1 fJ plus CLK 17.4 fJ against
+       36.97 fJ of whole-event internal energy in ngspice, so Q tables
+       compared alone read -50 %. With hidden power only in the D=Q states, CLK
+       falling with D not equal to Q would carry no energy.
+     - high
+     - The kit conversion adds the kit's CLK rise_power. The CLK groups cover
+       every state in which the edge leaves Q still, with fall_power in all
+       four D, Q states.
+     - Kit power comparison at one point against a hand calculation
+       (step 2), and the energy gate on CLK falling with D not equal to Q
+       (step 3).
+
+
+3. Findings of the second review
+================================
+
+Four further cases were filed against the plan by reading it, with nothing
+simulated. All four hold and are listed in table 3. The runs that settled
+R15 and R18 are given in section 4, and R16 and R17 were decided from the
+kit's Verilog models. None of the four parts is built yet, so each fix is
+carried by the step named in the last column.
+
+.. list-table:: Table 3. Findings of the second review
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - OpenSTA weights each CLK ``when`` group by the probabilities of D and
+       Q taken as independent. With D still, Q equals D after the first edge
+       and the probe library's tables give 30 fJ per cycle (3.0 µW at
+       100 MHz), but ``report_power`` gives 2.5 µW (-17 %) at a D duty of
+       0.5. It reads low at any duty strictly between 0 and 1. With D
+       toggling every cycle it adds 5 fJ per cycle that the Q table already
+       holds (5.5 µW against 5.0 µW). CLK falling is weighted the same way,
+       and its energy with D not equal to Q includes the master latch
+       switching. The calculator is planned with the same weighting, so the
+       5 % path-energy comparison would pass with these errors in it.
+     - high
+     - The held-Q clock energy is written as CLK rise_power in all four D, Q
+       states, with a value that does not depend on Q, and is subtracted from
+       the Q tables. This is the kit's own split (R14). ``report_power`` is
+       compared with multi-cycle ngspice runs with D still and with D
+       toggling.
+     - State-weighting probe (section 4.1), where the split library gives
+       3.0 and 5.0 µW. CLK groups in step 3, multi-cycle gate with the path
+       calculator (later step).
+   * - R16
+     - SCE and DE constraints are defined for one data state. In sdfxtp_2
+       SCE selects SCD and its check applies only when D differs from SCD,
+       so SCE rising captures 1 with D=0, SCD=1 and 0 with D=1, SCD=0. These
+       are opposite internal edges with different setup and hold. In
+       edfxtp_1 a low DE feeds Q back, so DE falling must hold Q low (D=1,
+       Q=0) and also high (D=0, Q=1).
+     - high
+     - Each constraint names its side-input and stored states. Every state
+       in which the pin decides the captured value is simulated, the worst is
+       written per grid point, and the constraint gate runs all of them.
+     - Decided from the kit's Verilog models (input mux and its timing
+       checks). Constraints and constraint gate (step 4).
+   * - R17
+     - The hidden-power events of the architecture miss still states that
+       the logic allows. In edfxtp_1 with CLK low, D=1 and Q=0, DE rising
+       switches the input mux and the master latch with Q still, but DE is
+       listed only with D=Q. SCE is listed only with D=SCD, and dlxtp_1 has
+       no GATE event. Table 6 lists every still event that the logic adds.
+     - high
+     - Hidden events are derived from each cell's logic as every input edge
+       in every state, CLK level included, that leaves the outputs still. The
+       energy gate fails when such a state has no written group.
+     - Decided from the kit's Verilog models. Hidden power and energy gate
+       (step 3).
+   * - R18
+     - The short-circuit term is twice too large for one edge. With beta
+       defined by I\ :sub:`D` = beta/2 (V\ :sub:`GS` - V\ :sub:`T`)\ :sup:`2`,
+       the current of a symmetric unloaded inverter integrated over one ramp
+       gives beta/24 tau (Vtp - Vtn)\ :sup:`3`, which is 9.0 fJ against
+       18.0 fJ from beta/12 at 1 mA/V\ :sup:`2`, 1 ns and 0.6 V. For inv_1 at
+       tt the through current integrated over a 1 ns ramp is 1.55 fJ per
+       edge, against 1.43 to 2.20 fJ from beta/24 and 2.86 to 4.39 fJ from
+       beta/12.
+     - medium
+     - beta/12 tau (Vtp - Vtn)\ :sup:`3` is kept as the energy of a rise and
+       fall pair, and half of it is assigned to each edge. The term is
+       checked at one point against the integrated through current of an
+       unloaded inverter.
+     - Hand calculation and inverter run (section 4.2). Short-circuit term
+       (step 2).
+
+
+4. Probe runs
+=============
+
+4.1 State weighting
+-------------------
+
+The probe library holds one flip-flop in two versions. probe_dff carries the
+planned CLK groups (rise_power 10 fJ when D=Q, fall_power 20 fJ in all four
+D, Q states) and a Q table of 30 fJ for the whole CLK event. probe_dff_split
+carries the held-Q clock energy on CLK in every state (10 fJ rise, 20 fJ
+fall) and 20 fJ on Q. The energy drawn per cycle follows from the tables, 30
+fJ with D still and 50 fJ with D toggling every cycle. Table 4 lists the
+power that ``report_power`` gives at a 10 ns clock, from
+``sta -no_init -exit tests/cases/review_probes/state_weighting/state_weighting.tcl``
+(OpenSTA 3.1.0).
+
+.. list-table:: Table 4. report_power on the one-flop probe
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - D activity
+     - D duty
+     - From the tables (µW)
+     - probe_dff (µW)
+     - probe_dff_split (µW)
+   * - still
+     - 0.5
+     - 3.0
+     - 2.5
+     - 3.0
+   * - still
+     - 1.0
+     - 3.0
+     - 3.0
+     - 3.0
+   * - still
+     - 0.0
+     - 3.0
+     - 3.0
+     - 3.0
+   * - one toggle per period
+     - 0.5
+     - 5.0
+     - 5.5
+     - 5.0
+
+4.2 Short-circuit term
+----------------------
+
+The reference thesis (Characterisation and layout of a low-power
+differential C²MOS flip-flop in 0.35 µm CMOS technology, section I.2.2)
+gives equation 1.5 as the energy of the short-circuit current of an inverter
+"during the transition of the input signal", for zero output load. It takes
+beta as "the size of the transistors, considered identical", tau as "the rise
+and fall times, also considered equal", and Vtp and Vtn as the thresholds of
+the pMOS and nMOS. The text reads as one transition, but it does not tie beta
+to a current law. The per-edge integral is beta/12 only for
+I\ :sub:`D` = beta (V\ :sub:`GS` - V\ :sub:`T`)\ :sup:`2`. With the
+saturation law that the architecture uses, I\ :sub:`D` = beta/2
+(V\ :sub:`GS` - V\ :sub:`T`)\ :sup:`2` (Microelectronics, section 3.5, with
+eta = 1), it is beta/24.
+
+The symmetric example was integrated numerically with scipy.integrate.quad
+(Vdd 1.8 V, Vtn 0.6 V, Vtp 1.2 V, beta 1 mA/V\ :sup:`2`, tau 1 ns). It gives
+5.0 fC and 9.0 fJ per edge, equal to the beta/24 form. The inv_1 figures in
+table 5 come from one ngspice 45 run of
+``tests/cases/review_probes/short_circuit/inverter_short_circuit.sp`` at tt
+(25 °C, reltol=1e-4, one thread). Thresholds are taken by the rule of 100 nA
+times W/L at V\ :sub:`DS` = 1.8 V, and each beta from the device's current
+at a gate drive of 0.9 V with that threshold.
+
+.. list-table:: Table 5. sky130_fd_sc_hd__inv_1 unloaded, tt
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Unit
+   * - Vtn, nfet_01v8 0.65/0.15
+     - 0.598
+     - V
+   * - Vtp (input level at which pfet_01v8_hvt 1.0/0.15 stops)
+     - 1.031
+     - V
+   * - beta, nMOS and pMOS
+     - 0.651, 0.425
+     - mA/V\ :sup:`2`
+   * - DC through current integrated over a 1 ns ramp, per edge
+     - 0.862 (1.55 fJ)
+     - fC
+   * - Square-law current of both devices over a 1 ns ramp, per edge
+     - 1.75
+     - fJ
+   * - beta/24 tau (Vtp - Vtn)\ :sup:`3`, with beta of pMOS and nMOS
+     - 1.43 to 2.20
+     - fJ
+   * - beta/12 tau (Vtp - Vtn)\ :sup:`3`, with beta of pMOS and nMOS
+     - 2.86 to 4.39
+     - fJ
+   * - Supply charge, 1 ns ramp, input rising and falling
+     - -0.78, 3.05
+     - fC
+   * - Supply charge, 10 ps ramp, input rising and falling
+     - -1.06, 2.54
+     - fC
+
+The transient supply charge of a single edge is no clean measure of the
+term. A rising input pushes charge into VPWR through the pMOS gate, which
+outweighs the short-circuit charge, and a falling input also charges the
+output node. The difference between the 1 ns and 10 ps ramps is 0.50 fJ on
+the rising input and 0.90 fJ on the falling one (1.40 fJ per pair). The
+one-point check of step 2 must therefore use the integrated DC through current,
+which is the zero-load quantity that equation 1.5 describes.
+
+4.3 Still events from the cell logic
+------------------------------------
+
+The input edges that leave every output still were derived from the kit's
+Verilog models and their primitives, over every input and stored state with
+CLK low and high. Table 6 lists the events that the
+architecture's hidden-power list does not yet hold.
+
+.. list-table:: Table 6. Still events missing from the hidden-power list
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Cell
+     - Events that leave the outputs still
+   * - dfxtp_1
+     - D rising and falling in every state
+   * - dfrtp_4
+     - D in every state, CLK and D with RESET_B low, RESET_B rising, RESET_B
+       falling with Q=0
+   * - sdfxtp_2
+     - SCE with D not equal to SCD (the mux and, with CLK low, the master
+       latch switch), SCE with D=SCD not equal to Q, D and SCD in every state
+   * - edfxtp_1
+     - DE with D not equal to Q (the mux and, with CLK low, the master latch
+       switch), D in every state
+   * - dlxtp_1
+     - GATE rising with D=Q, GATE falling
+   * - dlclkp_1
+     - GATE rising and falling with CLK high, CLK falling with GATE high and
+       GCLK low

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# test_measure.py: crossings, slews, windows and event energy
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from chelta import measure
+from chelta.measure import MeasureError
+
+VDD = 1.8
+
+
+def ramp(time, start, length, rising=True):
+    share = np.clip((time - start) / length, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+# ----------------------------------------------------------------------
+# Crossings and slews
+# ----------------------------------------------------------------------
+def test_crossing_between_samples():
+    time = np.linspace(0, 1e-9, 11)
+    wave = ramp(time, 0, 1e-9)
+    assert measure.crossing(time, wave, 0.45 * VDD, True) == pytest.approx(0.45e-9)
+
+
+def test_crossing_sense_and_window():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.where(time < 2.5e-9, ramp(time, 0.5e-9, 1e-9), ramp(time, 2.5e-9, 1e-9, False))
+    assert measure.crossing(time, wave, 0.9, True) == pytest.approx(1.0e-9)
+    assert measure.crossing(time, wave, 0.9, False) == pytest.approx(3.0e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, wave, 0.9, True, after=1.2e-9, before=2.4e-9)
+
+
+def test_transition_rise_and_fall():
+    time = np.linspace(0, 2e-9, 2001)
+    rise = ramp(time, 0.2e-9, 1e-9)
+    fall = ramp(time, 0.2e-9, 1e-9, rising=False)
+    assert measure.transition(time, rise, VDD, True, 0.2, 0.8) == pytest.approx(0.6e-9)
+    assert measure.transition(time, fall, VDD, False, 0.2, 0.8) == pytest.approx(0.6e-9)
+    assert measure.transition(time, rise, VDD, True, 0.2, 0.8, derate=0.5) == pytest.approx(0.3e-9)
+    with pytest.raises(MeasureError):
+        measure.transition(time, rise, VDD, True, 0.8, 0.2)
+
+
+def test_delay_input_to_output():
+    time = np.linspace(0, 3e-9, 3001)
+    clock = ramp(time, 0.5e-9, 0.2e-9)
+    output = ramp(time, 1.0e-9, 0.4e-9, rising=False)
+    assert measure.delay(time, clock, output, VDD, True, False) == pytest.approx(0.6e-9)
+
+
+def test_garbled_waveforms_fail():
+    time = np.array([0.0, 1e-9, 0.5e-9])
+    with pytest.raises(MeasureError):
+        measure.crossing(time, np.array([0, 1, 2.0]), 0.9, True)
+    with pytest.raises(MeasureError):
+        measure.crossing(np.array([0, 1e-9]), np.array([0, np.nan]), 0.9, True)
+    with pytest.raises(MeasureError):
+        measure.crossing(np.array([0, 1e-9]), np.array([0, 1, 2.0]), 0.9, True)
+
+
+# ----------------------------------------------------------------------
+# Event window and energy
+# ----------------------------------------------------------------------
+def charging_event(tau, load_cap, internal_charge, stop, cut=None):
+    """Supply current of an output charged through tau, plus internal charge.
+
+    cut ends the run at that share of the settling, as a run too short for its
+    load would.
+    """
+    time = np.linspace(0, stop, 200001)
+    edge = 1e-9
+    after = np.clip(time - edge, 0, None)
+    load = np.where(time > edge, load_cap * VDD / tau * np.exp(-after / tau), 0.0)
+    inner_tau = 20e-12
+    inner = np.where(time > edge, internal_charge / inner_tau * np.exp(-after / inner_tau), 0.0)
+    supply = -(load + inner) - 5e-12
+    if cut is not None:
+        keep = after <= -tau * np.log(1 - cut)
+        time, supply, load = time[keep], supply[keep], load[keep]
+    return time, supply, load, edge
+
+
+def test_event_energy_split():
+    cap, charge = 100e-15, 10e-15
+    time, supply, load, edge = charging_event(0.3e-9, cap, charge, 8e-9)
+    energy = measure.event_energy(time, supply, load, VDD, edge, 8e-9, True, cap)
+    assert energy.load_charge == pytest.approx(cap * VDD, rel=1e-3)
+    assert energy.internal == pytest.approx(charge * VDD, rel=1e-2)
+    assert energy.stored == pytest.approx(0.5 * cap * VDD ** 2)
+    falling = measure.event_energy(time, supply, load, VDD, edge, 8e-9, False, cap)
+    assert falling.internal == pytest.approx((cap * VDD + charge) * VDD, rel=1e-3)
+
+
+def test_window_cut_at_99_percent_fails():
+    cap = 551e-15
+    time, supply, load, edge = charging_event(0.5e-9, cap, 5e-15, 12e-9, cut=0.99)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.event_energy(time, supply, load, VDD, edge, time[-1], True, cap)
+
+
+def test_window_closes_only_after_quiet_time():
+    time = np.linspace(0, 6e-9, 60001)
+    supply = np.where((time > 1e-9) & (time < 1.1e-9), -1e-4, 0.0)
+    # Just above the quiet share until 3 ns, then silent
+    supply = np.where((time >= 1.1e-9) & (time < 3e-9),
+                      -1e-4 * measure.QUIET_FRACTION * 1.01, supply)
+    window = measure.event_window(time, supply, 1e-9, 6e-9)
+    assert window.stop == pytest.approx(3e-9 + measure.QUIET_TIME, abs=2e-13)
+    # Just below it, the window closes a quiet time after the pulse
+    supply = np.where((time >= 1.1e-9) & (time < 3e-9),
+                      -1e-4 * measure.QUIET_FRACTION * 0.99, supply)
+    window = measure.event_window(time, supply, 1e-9, 6e-9)
+    assert window.stop == pytest.approx(1.1e-9 + measure.QUIET_TIME, abs=2e-13)
+
+
+def test_window_refused_at_next_stimulus():
+    time = np.linspace(0, 30e-9, 30001)
+    supply = -1e-4 * np.exp(-np.clip(time - 1e-9, 0, None) / 3e-9) * (time > 1e-9)
+    window = measure.event_window(time, supply, 1e-9, 30e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.event_window(time, supply, 1e-9, window.stop - 0.05e-9)
+    measure.event_window(time, supply, 1e-9, window.stop + 0.05e-9)
+
+
+# ----------------------------------------------------------------------
+# Held levels
+# ----------------------------------------------------------------------
+def test_check_level_just_past_limit():
+    time = np.array([0.0, 1e-9])
+    inside = np.full(2, 0.0999 * VDD)
+    outside = np.full(2, 0.1001 * VDD)
+    measure.check_level(time, inside, 0.5e-9, 0.0, VDD, "Q")
+    with pytest.raises(MeasureError):
+        measure.check_level(time, outside, 0.5e-9, 0.0, VDD, "Q")
+    with pytest.raises(MeasureError):
+        measure.check_level(time, VDD - outside, 0.5e-9, VDD, VDD, "Q")
+
+
+def test_check_still_just_past_limit_both_orders():
+    time = np.linspace(0, 1e-9, 3)
+    measure.check_still(time, np.array([0.0, 0.0999 * VDD, 0.0]), 0, 1e-9, VDD, "Q")
+    with pytest.raises(MeasureError):
+        measure.check_still(time, np.array([0.0, 0.1001 * VDD, 0.0]), 0, 1e-9, VDD, "Q")
+    with pytest.raises(MeasureError):
+        measure.check_still(time, np.array([VDD, VDD - 0.1001 * VDD, VDD]), 0, 1e-9, VDD, "Q")
