@@ -26,10 +26,24 @@ def short_name(name):
     return name.split("__", 1)[-1]
 
 
+# The drive resistance places the next stimulus after an event. One far too
+# large (a kohm read as ohm) would stretch every transient a thousandfold.
+DRIVE_OHM_RANGE = (200.0, 50e3)
+
+
+def check_drive(entry):
+    drive = entry.get("drive_ohm")
+    low, high = DRIVE_OHM_RANGE
+    if not isinstance(drive, (int, float)) or not low <= drive <= high:
+        name = entry.get("name") or entry.get("cell")
+        raise DescriptionError(f"{name}: drive_ohm {drive!r} lies outside {low:g} to {high:g} ohm")
+    return entry
+
+
 def find(description, cell):
     for entry in description.get("cell", []):
         if entry["name"] == cell or short_name(entry["name"]) == cell:
-            return entry
+            return check_drive(entry)
     raise DescriptionError(f"no cell {cell} in the description")
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spice
-from .cells import unit_scale
+from .cells import check_drive, unit_scale
 from .kit import Kit
 
 SHARP_EDGE = 20e-12     # settling sequences use this edge, never a measured one
@@ -159,6 +159,7 @@ def _reduce_clocked(header, vdd, data, nets, cell, arc, point):
 def inverter_energy(context, check):
     """Rising and falling supply charge of an inverter at each load."""
     run_dir = Path(context.run_dir)
+    check_drive(check)
     cell = check["cell"]
     ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell)
     nets = {p: p.lower() for p in ports}

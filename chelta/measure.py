@@ -158,9 +158,15 @@ def event_energy(time, supply, load, vdd, edge_start, limit, output_rising, load
     """
     time, supply, load = _check(time, supply, load)
     window = event_window(time, supply, edge_start, limit)
-    leak = 0.5 * (np.interp(window.start, time, supply) + np.interp(window.stop, time, supply))
+
+    # Leakage is read at the window's end, less what still flows into a rising
+    # load there. Taking the raw end current put 316 nA of load current into
+    # the leakage and took 1.9 fJ off dfxtp_1 at 162 fF.
+    leak = -np.interp(window.stop, time, supply)
+    if output_rising:
+        leak -= np.interp(window.stop, time, load)
     drawn = -integral(time, supply, window.start, window.stop)
-    drawn += leak * (window.stop - window.start)
+    drawn -= leak * (window.stop - window.start)
     load_charge = integral(time, load, window.start, window.stop)
     if output_rising:
         internal = vdd * (drawn - load_charge)

@@ -12,7 +12,9 @@ import numpy as np
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# ngspice ignores OMP_NUM_THREADS and starts two OpenMP threads unless told,
+# which made each job about 30 times slower with two jobs on two cores.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice keeps going after these, so the log is searched for them
 LOG_FAULTS = re.compile(

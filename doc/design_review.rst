@@ -438,3 +438,56 @@ architecture's hidden-power list does not yet hold.
    * - dlclkp_1
      - GATE rising and falling with CLK high, CLK falling with GATE high and
        GCLK low
+
+
+5. Findings from the step 1 measurements
+========================================
+
+The first runs of the dfxtp_1 and inv_1 decks showed four faults in the
+measurement definitions of the architecture. They are listed in table 7 and
+were fixed in the method (Characterisation method, section 5).
+
+.. list-table:: Table 7. Findings from measurement
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Leakage read 5 ns after its writing sequence is not leakage. The
+       extracted dfxtp_1 still drew about 3 nA at that time (leakage deck,
+       gear, gmin 1e-15), against 10 to 20 pW of leakage, and the trapezoidal
+       rule added ringing of about 0.4 µA on top.
+     - high
+     - Each state is held for 100 µs, and the current halfway through the
+       hold must agree with the final one within 5 %.
+     - ``tests/test_leakage.py``, and signoff's leakage item (factor 1.35).
+   * - R20
+     - The trapezoidal rule rings at about 0.1 % of the peak supply current
+       (plain dfxtp_1, 0.053 ns, 0.5 fF, ±60 to 170 nA against a 63 nA
+       threshold), so the event window never closes and every plain job
+       failed.
+     - high
+     - Every deck runs with method=gear.
+     - ``make lib`` on both variants, and the inverter hand check.
+   * - R21
+     - A maximum step of 10 ps put the 20 % to 80 % time of dfxtp_1's 18 ps Q
+       fall 2 ps high (20.4 ps against 18.3 ps from ``signoff run``, at
+       0.28 ns and 0.5 fF), beyond the 2 ps arcs bound.
+     - high
+     - The maximum step is the drive resistance times the load over 50,
+       between 1 ps and 10 ps. At 1 ps the figures agree with 0.5 ps within
+       0.03 ps.
+     - signoff's arcs check on every grid point it picks.
+   * - R22
+     - A fixed 20 ns window limit cannot serve the inverter hand check.
+       inv_1 into 551 fF still draws 0.1 % of its peak supply current 22 ns
+       after the edge.
+     - medium
+     - The window must close before the next stimulus, which the deck places
+       at the ramp plus 2 ns plus 12 RC after the edge, with R from the cell
+       description.
+     - ``tests/test_inverter.py`` and ``tests/test_measure.py``.

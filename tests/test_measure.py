@@ -94,6 +94,13 @@ def test_event_energy_split():
     assert falling.internal == pytest.approx((cap * VDD + charge) * VDD, rel=1e-3)
 
 
+def test_load_current_at_window_end_is_not_leakage():
+    cap, charge = 162e-15, 20e-15
+    time, supply, load, edge = charging_event(0.8e-9, cap, charge, 16e-9)
+    energy = measure.event_energy(time, supply, load, VDD, edge, 16e-9, True, cap)
+    assert abs(energy.internal - charge * VDD) < 0.1e-15
+
+
 def test_window_cut_at_99_percent_fails():
     cap = 551e-15
     time, supply, load, edge = charging_event(0.5e-9, cap, 5e-15, 12e-9, cut=0.99)

@@ -1,0 +1,210 @@
+.. ----------------------------------------------------------------------
+.. method.rst: characterisation method as built
+.. ----------------------------------------------------------------------
+
+=======================
+Characterisation method
+=======================
+
+Chelta characterises each cell at each corner with one ngspice process per
+job. A job renders one deck template from ``decks/``, stages the netlist of
+record and the kit's ``.spiceinit`` into its own run folder under
+``build/run/``, and sweeps its points inside the deck's control block with
+``alterparam`` and ``reset``, so the models are loaded once per job. The raw
+waveforms stay in the run folder. Python reduces them to the figures below
+and stores them in ``result.json``, from which the Liberty writer works
+without running a simulator.
+
+
+1. Netlists and corner
+======================
+
+The netlist of record is the kit layout extracted by ``signoff extract`` with
+capacitance only. The kit's plain SPICE subcircuit is characterised as a
+second variant for the plain bound. Both are simulated with
+``libs.tech/combined/sky130.lib.spice`` and the corner's section. VPWR and
+VPB share one source, and VGND and VNB are tied to ground.
+
+The corners built so far are listed in table 1.
+
+.. list-table:: Table 1. Corners
+   :header-rows: 1
+
+   * - Corner
+     - Section
+     - Vdd (V)
+     - Temperature (°C)
+     - Kit Liberty read for header and indices
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - sky130_fd_sc_hd__tt_025C_1v80
+
+
+2. Deck settings
+================
+
+Every deck runs with the settings of table 2.
+
+.. list-table:: Table 2. Simulator settings
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Setting
+     - Value
+     - Reason
+   * - reltol
+     - 1e-4
+     - delay and charge accuracy
+   * - method
+     - gear
+     - The trapezoidal rule rings at about 0.1 % of the peak supply current
+       (dfxtp_1 plain, 0.5 fF), which keeps the event window from closing.
+   * - maximum step, delay decks
+     - drive resistance × load / 50, between 1 ps and 10 ps
+     - A 10 ps step put the 20 % to 80 % time of an 18 ps output edge 2 ps
+       high. 1 ps agrees with 0.5 ps within 0.03 ps.
+   * - gmin, leakage deck
+     - 1e-15 S
+     - The default adds about 40 pW to a cell that leaks 10 to 20 pW.
+   * - threads
+     - OMP_NUM_THREADS=1
+     - one core per job
+
+The transient length of a delay deck is derived from the point's slew and
+load. Each event is given the input ramp plus 2 ns plus 12 times the drive
+resistance of the cell description times the load before the next stimulus.
+
+
+3. Measurement definitions
+==========================
+
+Thresholds, slew derate, units and the driver waveform are read from the kit
+Liberty of the corner and written back unchanged. The driver is a straight
+rail-to-rail ramp. Its full length is read from the kit's
+``normalized_driver_waveform`` (slew / 0.6 at tt), and a waveform that is not
+a straight ramp is refused. The definitions are given in table 3.
+
+.. list-table:: Table 3. Figures
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - Delay
+     - input crossing 50 % of Vdd to output crossing 50 % of Vdd
+   * - Slew
+     - output 20 % to 80 % time, times the slew derate
+   * - Load
+     - ideal capacitor fed through its own 0 V source
+   * - Event window
+     - opens 0.2 ns before the input edge starts and closes once the VPWR
+       current has stayed within 0.05 % of its peak for 0.5 ns. A window
+       still open at the next stimulus is an error.
+   * - Supply charge
+     - integral of the VPWR current over the window, less the leakage
+       current (mean of the window's two ends) times the window
+   * - Internal energy, output rising
+     - Vdd × (supply charge − load charge over the same window)
+   * - Internal energy, output falling
+     - Vdd × supply charge
+   * - Stored and dissipated halves
+     - 1/2 C_L Vdd² each on a rising output, zero on a falling one
+   * - Leakage
+     - Vdd × VPWR current in each state, written by a sequence of sharp
+       edges and held for 100 µs. The current halfway through the hold must
+       agree with the final one within 5 %.
+   * - Pin capacitance
+     - charge drawn by the pin over a rail-to-rail ramp of 0.1224745 ns,
+       divided by Vdd, rise and fall apart, with every output held
+
+A measurement that fails stops its job with the deck, the point and the
+message. No figure is ever defaulted.
+
+The rising and falling events of a flip-flop's clocked arc are taken in one
+transient. A first clock pulse with sharp edges writes the old state, the
+data moves while the clock is low, and each measured clock edge is a ramp of
+the point's slew. Q must sit within 10 % of Vdd of its old rail before each
+measured edge and of its new rail when the window closes.
+
+
+4. Liberty
+==========
+
+Each cell is written as a whole library under ``build/cells/CORNER/`` (plain:
+``build/plain/cells/CORNER/``), with the kit's units, thresholds, derate,
+operating conditions and voltage_map. ``switching_power_split_model`` is not
+written, because rise_power and fall_power hold internal energy alone. The
+per-cell files are merged into ``build/lib/CORNER/`` by ``make``. The tables
+use the kit's index of the same cell and arc. No point was added to the
+dfxtp_1 grid, because ``signoff run`` passed every check between grid points
+on the kit's 7 by 7 index.
+
+
+5. Changes to the architecture
+==============================
+
+Four measurements of step 1 changed the architecture. They are listed in
+table 4.
+
+.. list-table:: Table 4. Changes made by measurement
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Architecture
+     - Measurement
+     - Change
+   * - Leakage held still for 5 ns after its writing sequence
+     - dfxtp_1 still drew about 3 nA 5 ns after the edges (gear), against
+       10 to 20 pW of leakage. The current falls roughly as 1/t and
+       settles within 2 % between 50 µs and 100 µs.
+     - Each state is held for 100 µs, and the current at half the hold must
+       agree with the final one within 5 %.
+   * - Event window closes at the latest 20 ns after the edge
+     - inv_1 into 551 fF still draws 0.1 % of its peak supply current
+       22 ns after the edge.
+     - The window must close before the next stimulus, which the deck places
+       2 ns plus 12 RC after the edge (R from the cell description).
+   * - Integration method not stated
+     - The trapezoidal rule rings at about 0.1 % of the peak supply current.
+     - Every deck runs with method=gear.
+   * - Time step not stated
+     - A 10 ps maximum step gave a fall slew of 20.4 ps where ``signoff run``
+       measured 18.3 ps (dfxtp_1, 0.28 ns, 0.5 fF).
+     - The maximum step is the drive resistance times the load over 50,
+       between 1 ps and 10 ps.
+
+
+6. Rules for parts not built yet
+================================
+
+The second review of the plan settled four cases whose parts are built in
+later steps. Each part must follow the rule below.
+
+.. list-table:: Table 5. Rules carried by later parts
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Rule
+   * - Short-circuit term (step 2)
+     - With beta defined by I_D = beta/2 (V_GS − V_T)², beta/12 · tau ·
+       (Vtp − Vtn)³ is the energy of a rise and fall pair, so half of it is
+       assigned to each edge. It is compared at one point with the integrated
+       DC through current of an unloaded inverter.
+   * - Hidden power (step 3)
+     - The hidden events are every input edge in every state, clock level
+       included, that leaves every output still, derived from the cell's
+       logic. The energy gate fails when such a state has no written group.
+       The clock's energy with Q held is written as CLK rise_power in all
+       four D and Q states and subtracted from the Q tables, so OpenSTA's
+       state weighting does not miscount an idle register.
+   * - Constraints (step 4)
+     - Each constraint names its side-input and stored states. Every state in
+       which the pin decides the captured value is simulated, the worst is
+       written at each grid point, and the constraint gate runs every state.
+   * - Path energy (path calculator step)
+     - report_power is gated against multi-cycle ngspice runs with D still
+       and with D toggling, not only against the calculator, which uses the
+       same state weighting.
