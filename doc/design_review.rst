@@ -491,3 +491,68 @@ were fixed in the method (Characterisation method, section 5).
        at the ramp plus 2 ns plus 12 RC after the edge, with R from the cell
        description.
      - ``tests/test_inverter.py`` and ``tests/test_measure.py``.
+   * - R23
+     - ngspice ignores OMP_NUM_THREADS and starts two OpenMP threads by
+       default. With two jobs pinned to two cores, each job of the CI sample
+       ran about 30 times slower (a 7-point row took 9.5 minutes against
+       18 s), because the threads spin at their barriers.
+     - high
+     - The staged ``.spiceinit`` sets ``num_threads=1``.
+     - CI run pinned to two cores (``taskset -c 0,1``), timed in the report.
+
+
+6. Review of the changes made by measurement
+============================================
+
+The changes of section 5 were reviewed by a reviewer who saw only the
+specification, the architecture and the method as built. The reviewer ran
+short ngspice cases on the kit's plain netlists at tt. The faults shown are
+listed in table 8. The other cases held: the 100 µs hold on 18 states of four
+cells (within 1.22 % at half the hold), gear against the trapezoidal rule
+(within 0.01 ps and 0.002 fJ), the step rule on dfrtp_4 at 0.5 fF (within
+0.05 ps of a 0.1 ps step) and at the largest loads (within 1.07 ps or
+0.16 %), and the inv_1 check.
+
+.. list-table:: Table 8. Findings on the changes
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The leakage subtracted from an event was the mean of the supply
+       current at the window's two ends, and on a rising output the end
+       current is mostly the load still charging. At dfxtp_1 CLK to Q rise,
+       0.01 ns, 162 fF, 316 nA of the 321 nA end current was the load's, which
+       took 1.85 fJ (4.5 %) off the internal energy. The figure also moved by
+       1.4 fJ when the window was held 1 ns longer.
+     - medium
+     - The leakage is read at the window's end, less the load current there
+       on a rising output.
+     - ``tests/test_measure.py`` (a synthetic event at 162 fF, where the old
+       rule is 1.95 fJ off and the new one within 0.1 fJ).
+   * - R25
+     - A hidden event's window may fail to close before the next stimulus,
+       because the close threshold follows the event's own small peak while
+       the tail of a settling edge 2 ns earlier stays above it (dfxtp_1 with
+       CLK high, D rising at 1.5 ns: peak 3.67 µA, threshold 1.84 nA, closed
+       at 5.37 ns against a next stimulus at 4.50 ns).
+     - high
+     - Not built yet. The hidden-power decks must place their settling edges
+       at least 10 ns before the measured edge, or give the threshold an
+       absolute floor of 10 nA (0.18 fJ over 10 ns).
+     - Hidden power (step 3), with these four points as cases.
+   * - R26
+     - A drive resistance far too large in the cell description (a kΩ read as
+       Ω) would stretch every transient a thousandfold and end as a time-out
+       with no message naming it.
+     - low
+     - The description's drive resistance must lie between 200 Ω and 50 kΩ.
+     - ``tests/test_cells.py``, just past each end.
+
+The reviewer also asked for the leakage deck's maximum step to be stated.
+It is the hold time over 20 (5 µs), so a 100 µs hold takes a few hundred
+points.

@@ -65,12 +65,16 @@ Every deck runs with the settings of table 2.
      - drive resistance × load / 50, between 1 ps and 10 ps
      - A 10 ps step put the 20 % to 80 % time of an 18 ps output edge 2 ps
        high. 1 ps agrees with 0.5 ps within 0.03 ps.
+   * - maximum step, leakage deck
+     - hold time / 20 (5 µs)
+     - The 100 µs holds take a few hundred points.
    * - gmin, leakage deck
      - 1e-15 S
      - The default adds about 40 pW to a cell that leaks 10 to 20 pW.
    * - threads
-     - OMP_NUM_THREADS=1
-     - one core per job
+     - ``num_threads=1`` in ``.spiceinit`` and OMP_NUM_THREADS=1
+     - ngspice ignores the environment and starts two OpenMP threads, which
+       spin against each other when two jobs share two cores.
 
 The transient length of a delay deck is derived from the point's slew and
 load. Each event is given the input ramp plus 2 ns plus 12 times the drive
@@ -104,7 +108,8 @@ a straight ramp is refused. The definitions are given in table 3.
        still open at the next stimulus is an error.
    * - Supply charge
      - integral of the VPWR current over the window, less the leakage
-       current (mean of the window's two ends) times the window
+       current times the window. The leakage current is read at the
+       window's end, less the load current there on a rising output.
    * - Internal energy, output rising
      - Vdd × (supply charge − load charge over the same window)
    * - Internal energy, output falling
@@ -145,8 +150,9 @@ on the kit's 7 by 7 index.
 5. Changes to the architecture
 ==============================
 
-Four measurements of step 1 changed the architecture. They are listed in
-table 4.
+Six measurements of step 1 changed the architecture. They are listed in
+table 4, and the design review keeps each as a finding with its covering
+test.
 
 .. list-table:: Table 4. Changes made by measurement
    :header-rows: 1
@@ -174,6 +180,15 @@ table 4.
        measured 18.3 ps (dfxtp_1, 0.28 ns, 0.5 fF).
      - The maximum step is the drive resistance times the load over 50,
        between 1 ps and 10 ps.
+   * - Leakage over the window taken from its two ends
+     - At dfxtp_1 CLK to Q rise, 0.01 ns, 162 fF, 316 nA of the 321 nA end
+       current was the load still charging, 1.85 fJ of internal energy.
+     - The leakage is read at the window's end, less the load current there
+       on a rising output.
+   * - One thread per job by OMP_NUM_THREADS=1
+     - ngspice still started two OpenMP threads, and two jobs on two cores
+       ran about 30 times slower.
+     - The staged ``.spiceinit`` sets ``num_threads=1``.
 
 
 6. Rules for parts not built yet

@@ -36,10 +36,12 @@ def test_supply_energy_against_load(tmp_path, kit_header):
     slope = np.polyfit(loads, rise, 1)[0]
     assert abs(slope / vdd ** 2 - 1) <= SLOPE_SHARE
 
+    # Only the rising load is charged through VPWR. A falling load drains to
+    # VGND after the supply current has gone quiet, so its charge over the
+    # supply window is no figure of the method.
     for point in result["points"]:
         share = point["rise_load_charge"] / (point["load"] * vdd)
         assert abs(share - 1) <= LOAD_SHARE
-        assert point["fall_load_charge"] == pytest.approx(-point["load"] * vdd, rel=LOAD_SHARE)
 
     growth = np.polyfit(loads, fall, 1)[0] * 100e-15
     assert abs(growth) <= FALL_GROWTH
