@@ -15,7 +15,7 @@ PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 SOURCES     := $(wildcard chelta/*.py decks/*.sp) $(DESCRIPTION)
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib check test map signoff clean
+.PHONY: venv lib check test map signoff report clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -98,10 +98,18 @@ signoff: lib
 	$(SIGNOFF) run signoff/chelta.toml
 	$(SIGNOFF) run signoff/chelta-plain.toml
 
+build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json $(SOURCES)
+	$(CHELTA) inverter --corner $(CORNER) > /dev/null
+
+# The committed report is a copy of build/reports/ from a clean run
+report: build/run/$(CORNER)/inverter/result.json
+	$(PYTHON) -m chelta.report --corner $(CORNER) --out build/reports/$(CORNER).md
+
 check: lib
 	$(MAKE) test
 	$(MAKE) map
 	$(MAKE) signoff
+	$(MAKE) report
 
 clean:
 	rm -rf build

@@ -75,15 +75,37 @@ def max_step(drive_ohm, load):
 
 
 # ----------------------------------------------------------------------
+# Deck plumbing
+# ----------------------------------------------------------------------
+def cell_nets(run_dir, cell_name):
+    """Ports of the staged subcircuit and the deck net of each, supplies tied."""
+    ports = spice.subckt_ports((Path(run_dir) / "cell.spice").read_text(), cell_name)
+    nets = {p: p.lower() for p in ports}
+    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    return ports, nets
+
+
+def pwl_sources(waves, nets):
+    return "\n".join(
+        f"V{pin.lower()} {nets[pin]} 0 PWL(" +
+        " ".join(f"{t:.10g} {v:.10g}" for t, v in _monotonic(points)) + ")"
+        for pin, points in waves.items())
+
+
+def render_and_run(context, template, cell_name, ports, nets, **fields):
+    deck = spice.render(template, **context.fields(cell_name),
+                        instance=spice.instance("Xdut", cell_name, ports, nets), **fields)
+    (Path(context.run_dir) / "deck.sp").write_text(deck)
+    spice.run(context.run_dir)
+
+
+# ----------------------------------------------------------------------
 # Clocked arc of a flip-flop: delay, slew and energy
 # ----------------------------------------------------------------------
 def clock_to_output(context, cell, arc, slews, loads):
     """Both output edges at every (slew, load) point, in one ngspice process."""
     run_dir = Path(context.run_dir)
-    netlist_text = (run_dir / "cell.spice").read_text()
-    ports = spice.subckt_ports(netlist_text, cell["name"])
-    nets = {p: p.lower() for p in ports}
-    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
 
     points, sweep = [], []
@@ -102,15 +124,11 @@ def clock_to_output(context, cell, arc, slews, loads):
                   "reset", spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
                   f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
 
-    deck = spice.render(
-        "clock_to_output.sp", **context.fields(cell["name"]),
-        related=arc["related"], output=arc["output"],
-        instance=spice.instance("Xdut", cell["name"], ports, nets),
-        output_net=nets[arc["output"]], related_net=nets[arc["related"]],
-        data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
-        side_sources="", sweep="\n".join(sweep))
-    (run_dir / "deck.sp").write_text(deck)
-    spice.run(run_dir)
+    render_and_run(context, "clock_to_output.sp", cell["name"], ports, nets,
+                   related=arc["related"], output=arc["output"],
+                   output_net=nets[arc["output"]], related_net=nets[arc["related"]],
+                   data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
+                   side_sources="", sweep="\n".join(sweep))
 
     results = []
     for point in points:
@@ -161,9 +179,7 @@ def inverter_energy(context, check):
     run_dir = Path(context.run_dir)
     check_drive(check)
     cell = check["cell"]
-    ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell)
-    nets = {p: p.lower() for p in ports}
-    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    ports, nets = cell_nets(run_dir, cell)
     vdd = context.vdd
     ramp = ramp_time(context.header, check["slew"])
     t1 = 1e-9
@@ -180,12 +196,9 @@ def inverter_energy(context, check):
                   spice.tran_line(stop, max_step(check["drive_ohm"], load)),
                   f"wrdata {name} v({nets[check['input']]}) v({nets[check['output']]}) "
                   "i(vvpwr) i(vload)", "destroy all"]
-    deck = spice.render("inverter_energy.sp", **context.fields(cell),
-                        instance=spice.instance("Xdut", cell, ports, nets),
-                        output_net=nets[check["output"]], input_net=nets[check["input"]],
-                        sweep="\n".join(sweep))
-    (run_dir / "deck.sp").write_text(deck)
-    spice.run(run_dir)
+    render_and_run(context, "inverter_energy.sp", cell, ports, nets,
+                   output_net=nets[check["output"]], input_net=nets[check["input"]],
+                   sweep="\n".join(sweep))
 
     results = []
     for point in points:
@@ -247,9 +260,7 @@ def flop_state_sequence(cell, state, start, vdd):
 
 def leakage(context, cell):
     run_dir = Path(context.run_dir)
-    ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell["name"])
-    nets = {p: p.lower() for p in ports}
-    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
     output = next(iter(cell["outputs"]))
 
@@ -266,17 +277,10 @@ def leakage(context, cell):
             waves[pin].append((end, state[pin] * vdd))
         start = end + 0.1e-9
     stop = samples[-1][2]
-    sources = "\n".join(
-        f"V{pin.lower()} {nets[pin]} 0 PWL(" +
-        " ".join(f"{t:.10g} {v:.10g}" for t, v in _monotonic(points)) + ")"
-        for pin, points in waves.items())
     vectors = " ".join(f"v({nets[p]})" for p in list(cell["inputs"]) + [output])
     sweep = [spice.tran_line(stop, HOLD_TIME / 20), f"wrdata leakage.dat {vectors} i(vvpwr)"]
-    deck = spice.render("leakage.sp", **context.fields(cell["name"]),
-                        instance=spice.instance("Xdut", cell["name"], ports, nets),
-                        sources=sources, sweep="\n".join(sweep))
-    (run_dir / "deck.sp").write_text(deck)
-    spice.run(run_dir)
+    render_and_run(context, "leakage.sp", cell["name"], ports, nets,
+                   sources=pwl_sources(waves, nets), sweep="\n".join(sweep))
 
     data = spice.read_wrdata(run_dir / "leakage.dat", stop)
     time = data["time"]
@@ -318,9 +322,7 @@ def _monotonic(points):
 def pin_capacitance(context, cell):
     """Charge over swing of each input, rise and fall apart, output held."""
     run_dir = Path(context.run_dir)
-    ports = spice.subckt_ports((run_dir / "cell.spice").read_text(), cell["name"])
-    nets = {p: p.lower() for p in ports}
-    nets.update(VPWR="vpwr", VPB="vpwr", VGND="vgnd", VNB="vgnd")
+    ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
     clock, data = cell["clock"], cell["data"]
     output = next(iter(cell["outputs"]))
@@ -338,18 +340,11 @@ def pin_capacitance(context, cell):
         edges.append((pin, rising, t))
         t += ramp + 3e-9
     stop = t
-    sources = "\n".join(
-        f"V{pin.lower()} {nets[pin]} 0 PWL(" +
-        " ".join(f"{a:.10g} {b:.10g}" for a, b in _monotonic(points)) + ")"
-        for pin, points in waves.items())
     vectors = " ".join(f"v({nets[p]})" for p in (clock, data, output))
     currents = " ".join(f"i(v{p.lower()})" for p in (clock, data))
     sweep = [spice.tran_line(stop, max_step(0, 0)), f"wrdata capacitance.dat {vectors} {currents}"]
-    deck = spice.render("pin_capacitance.sp", **context.fields(cell["name"]),
-                        instance=spice.instance("Xdut", cell["name"], ports, nets),
-                        sources=sources, sweep="\n".join(sweep))
-    (run_dir / "deck.sp").write_text(deck)
-    spice.run(run_dir)
+    render_and_run(context, "pin_capacitance.sp", cell["name"], ports, nets,
+                   sources=pwl_sources(waves, nets), sweep="\n".join(sweep))
 
     wave = spice.read_wrdata(run_dir / "capacitance.dat", stop)
     time = wave["time"]
