@@ -15,7 +15,7 @@ PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 SOURCES     := $(wildcard chelta/*.py decks/*.sp) $(DESCRIPTION)
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib check test map signoff report clean
+.PHONY: venv lib check test map gate-energy rewrite signoff report clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -94,6 +94,17 @@ test: | .venv/installed
 map: build/lib/$(CORNER)/$(LIBRARY)
 	$(PYTHON) -m chelta.checks.mapping $< designs/shift_register.v
 
+gate-energy: build/lib/$(CORNER)/$(LIBRARY)
+	$(CHELTA) check energy --corner $(CORNER) $(CELLS)
+
+# Liberty again from the stored measurements, without running any job
+rewrite:
+	for cell in $(CELLS); do \
+	  $(CHELTA) write --corner $(CORNER) --variant extracted $$cell > /dev/null || exit 1; \
+	done
+	$(CHELTA) merge build/lib/$(CORNER)/$(LIBRARY) \
+	  $(patsubst %,build/cells/$(CORNER)/%.lib,$(CELLS)) > /dev/null
+
 signoff: lib
 	$(SIGNOFF) run signoff/chelta.toml
 	$(SIGNOFF) run signoff/chelta-plain.toml
@@ -103,11 +114,16 @@ build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json $(SOURCES)
 
 # The committed report is a copy of build/reports/ from a clean run
 report: build/run/$(CORNER)/inverter/result.json
+	$(PYTHON) -m chelta.kitpower --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
+	  --out build/reports/kit_power_$(CORNER).md
+	$(PYTHON) -m chelta.energyreport --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
+	  --out build/reports/energy_$(CORNER).md
 	$(PYTHON) -m chelta.report --corner $(CORNER) --out build/reports/$(CORNER).md
 
 check: lib
 	$(MAKE) test
 	$(MAKE) map
+	$(MAKE) gate-energy
 	$(MAKE) signoff
 	$(MAKE) report
 

@@ -8,9 +8,12 @@ import sys
 from pathlib import Path
 
 from . import cells, jobs, liberty, measure, spice
+from .checks import energy
+from .checks.energy import GateError
 from .kit import Kit, KitError, read_cache, write_cache
 
 BUILD = Path("build")
+LIBRARY = "chelta_sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 VARIANTS = {
     "extracted": {"netlist": BUILD / "extracted", "cells": BUILD / "cells", "lib": BUILD / "lib"},
@@ -31,7 +34,8 @@ def job_names(cache, cell):
     names = []
     for arc in cell.get("arc", []):
         slews, _ = cells.arc_axes(cache, cell, arc)
-        names += [f"arc_{arc['related']}_{arc['output']}_s{k}" for k in range(len(slews))]
+        for kind in ("arc", "midload"):
+            names += [f"{kind}_{arc['related']}_{arc['output']}_s{k}" for k in range(len(slews))]
     return names + ["leakage", "capacitance"]
 
 
@@ -81,9 +85,11 @@ def command_run(args):
     elif args.job == "capacitance":
         result = jobs.pin_capacitance(context, cell)
     else:
-        _, related, output, row = args.job.split("_")
+        kind, related, output, row = args.job.split("_")
         arc = next(a for a in cell["arc"] if a["related"] == related and a["output"] == output)
         slews, loads = cells.arc_axes(cache, cell, arc)
+        if kind == "midload":
+            loads = energy.midpoints(loads)
         result = jobs.clock_to_output(context, cell, arc, [slews[int(row[1:])]], loads)
     result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
     jobs.write_result(folder / "result.json", result)
@@ -122,9 +128,10 @@ def gather(cache, corner, variant, cell):
         result = read_result(run_dir(corner, variant, cell["name"], name) / "result.json")
         if result.get("cell") != cell["name"] or result.get("variant") != variant:
             raise measure.MeasureError(f"measurement of {name} belongs to another cell or variant")
-        if name.startswith("arc_"):
+        if name.startswith(("arc_", "midload_")):
             key = (result["related"], result["output"])
-            results["arcs"].setdefault(key, []).extend(result["points"])
+            kind = "arcs" if name.startswith("arc_") else "midload"
+            results.setdefault(kind, {}).setdefault(key, []).extend(result["points"])
         else:
             results[name] = result
     return results
@@ -140,11 +147,62 @@ def command_write(args):
     if len(axes) != 1:
         raise cells.DescriptionError(f"{cell['name']}: arcs with different grids are not written yet")
     slews, loads = next(iter(axes))
+    limits = energy.read_limits()
+    for arc in cell["arc"]:
+        key = (arc["related"], arc["output"])
+        needs = energy.refinement_needs(results["arcs"][key], results["midload"][key],
+                                        slews, loads, limits)
+        if needs:
+            where = ", ".join(f"{1e15 * v.load:.4g} fF at {1e9 * v.slew:.4g} ns {v.edge} "
+                              f"({1e15 * v.error:+.3f} fJ)" for v in needs)
+            raise cells.DescriptionError(
+                f"{cell['name']} {arc['related']} to {arc['output']}: the energy between "
+                f"grid loads misses half the bound at {where}; add these loads to added_loads "
+                "with that reason")
     out = VARIANTS[args.variant]["cells"] / args.corner / f"{cell['name']}.lib"
     command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     liberty.write_cell_library(out, command, cache["header"], description["library"], cell,
                                kit.area(cell["name"]), results, list(slews), list(loads))
     print(out)
+
+
+def command_check_energy(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    cache = read_cache(args.corner)
+    header = cache["header"]
+    scale = liberty.scales(header)
+    limits = energy.read_limits()
+    excluded = energy.read_excluded()
+    library = VARIANTS["extracted"]["lib"] / args.corner / LIBRARY
+
+    failures = 0
+    for name in args.cells:
+        cell = cells.find(description, name)
+        short = cells.short_name(cell["name"])
+        netlist = energy.fresh_netlist(cell, BUILD / "gate" / args.corner / "extracted")
+        for arc in cell.get("arc", []):
+            item = energy.item_name(cell, arc)
+            slews, loads = cells.arc_axes(cache, cell, arc)
+            folder = BUILD / "gate" / args.corner / short / f"energy_{arc['related']}_{arc['output']}"
+            spice.stage(folder, netlist)
+            context = jobs.Context(kit, args.corner, header, folder / "cell.spice", folder)
+            points = energy.direct_runs(context, cell, arc, energy.unseen_values(slews),
+                                        energy.unseen_values(loads))
+            if item in excluded:
+                results = gather(cache, args.corner, "extracted", cell)
+                tables, units = energy.measured_tables(
+                    results["arcs"][arc["related"], arc["output"]], slews, loads, scale)
+            else:
+                tables, units = energy.written_tables(library, cell, arc)
+            verdicts = energy.compare(points, tables, units, limits)
+            passed, text = energy.outcome(item, verdicts, excluded)
+            energy.report(BUILD / "checks" / args.corner / f"energy_{short}_{arc['related']}_"
+                          f"{arc['output']}.json", item, verdicts, text)
+            print(f"energy: {text}")
+            failures += not passed
+    if failures:
+        raise energy.GateError(f"{failures} energy item(s) failed")
 
 
 def command_merge(args):
@@ -191,6 +249,13 @@ def parser():
     p.add_argument("cell")
     p.set_defaults(func=command_write)
 
+    p = sub.add_parser("check", help="run one of Chelta's own gates")
+    check = p.add_subparsers(dest="gate", required=True)
+    g = check.add_parser("energy", help="internal energy at unseen points")
+    g.add_argument("--corner", default="tt")
+    g.add_argument("cells", nargs="+")
+    g.set_defaults(func=command_check_energy)
+
     p = sub.add_parser("merge", help="merge per-cell libraries")
     p.add_argument("output")
     p.add_argument("inputs", nargs="+")
@@ -203,7 +268,7 @@ def main(argv=None):
     try:
         args.func(args)
     except (KitError, cells.DescriptionError, measure.MeasureError, spice.SpiceError,
-            liberty.LibertyError) as error:
+            liberty.LibertyError, GateError) as error:
         print(f"chelta: {error}", file=sys.stderr)
         return 1
     return 0

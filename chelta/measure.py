@@ -142,7 +142,7 @@ def event_window(time, supply, edge_start, limit):
 # ----------------------------------------------------------------------
 @dataclass
 class Energy:
-    supply_charge: float   # C, drawn from VPWR less leakage
+    supply_charge: float   # C, drawn from VPWR over the window
     load_charge: float     # C, into the load capacitor
     internal: float        # J
     stored: float          # J, half C_L Vdd^2 on a rising output
@@ -159,14 +159,12 @@ def event_energy(time, supply, load, vdd, edge_start, limit, output_rising, load
     time, supply, load = _check(time, supply, load)
     window = event_window(time, supply, edge_start, limit)
 
-    # Leakage is read at the window's end, less what still flows into a rising
-    # load there. Taking the raw end current put 316 nA of load current into
-    # the leakage and took 1.9 fJ off dfxtp_1 at 162 fF.
-    leak = -np.interp(window.stop, time, supply)
-    if output_rising:
-        leak -= np.interp(window.stop, time, load)
+    # No leakage is subtracted. The cells leak at most tens of pA, under 0.001 fJ
+    # over a window, while the 10 to 40 nA still flowing when the window closes
+    # is the event's own slow settling. Taking that current as leakage moved
+    # dfxtp_1's figures by 0.04 to 0.09 fJ (and by 1.9 fJ at 162 fF while the
+    # load current was counted in it).
     drawn = -integral(time, supply, window.start, window.stop)
-    drawn -= leak * (window.stop - window.start)
     load_charge = integral(time, load, window.start, window.stop)
     if output_rising:
         internal = vdd * (drawn - load_charge)

@@ -628,8 +628,65 @@ def section_inverter(build, corner):
     return out
 
 
+def section_gate(build, corner):
+    out = ["## 6. Energy gate", ""]
+    paths = sorted((Path(build) / "checks" / corner).glob("energy_*.json"))
+    if not paths:
+        return out + [f"The energy gate was not run, because no build/checks/{corner}/energy_*.json "
+                      "is present (`chelta check energy` writes them). No figure is given.", ""]
+    out += ["`chelta check energy` runs each arc at the fixed unseen points (one third of the "
+            "way, in the logarithm of the index, into the first, a middle and the last interval "
+            "of each axis) on a fresh `signoff extract` of the cell, and compares the energy "
+            "with the written tables as OpenSTA interpolates them. The bound is 5 % or 2 fJ, "
+            "whichever is larger.", ""]
+    for path in paths:
+        result = read_json(path, "energy gate result")
+        field(result, "item", path)
+        out += [f"{field(result, 'summary', path)} (from {path}).", ""]
+        rows = []
+        for point in field(result, "points", path):
+            rows.append([f"{1e9 * value(point, 'slew', path):.4g}",
+                         f"{1e15 * value(point, 'load', path):.4g}", field(point, "edge", path),
+                         f"{1e15 * value(point, 'table', path):.3f}",
+                         f"{1e15 * value(point, 'direct', path):.3f}",
+                         f"{1e15 * value(point, 'error', path):+.3f}",
+                         f"{1e15 * value(point, 'allowed', path):.3f}",
+                         "pass" if field(point, "passed", path) else "miss"])
+        header = ["Slew (ns)", "Load (fF)", "Edge", "Table (fJ)", "Direct (fJ)", "Error (fJ)",
+                  "Allowed (fJ)", "Result"]
+        out += [table(header, rows, right=(0, 1, 3, 4, 5, 6)), ""]
+    return out
+
+
+def section_kit_power(build, corner):
+    out = ["## 7. Kit power comparison", ""]
+    path = Path(build) / "reports" / f"kit_power_{corner}.json"
+    result = optional_json(path, "kit power comparison")
+    if result is None:
+        return out + [f"The kit power comparison was not run, because {path} is missing "
+                      f"(`python -m chelta.kitpower` writes it). No figure is given.", ""]
+    out += ["The kit's Q rise_power and fall_power are converted to the internal energy of "
+            "the whole CLK event (Q rise less 1/2 C_L Vdd^2, Q fall plus 1/2 C_L Vdd^2, each "
+            "plus the kit's CLK rise_power at the same clock slew) and compared with Chelta's "
+            f"tables point by point by `{field(result, 'command', path)}`, whose full table is "
+            f"in kit_power_{corner}.md. The signed error is (Chelta - kit) / |kit|. This is "
+            "reported, not gated.", ""]
+    rows = []
+    for edge, stats in field(result, "classes", path).items():
+        worst = field(stats, "worst", path)
+        rows.append([edge, field(stats, "count", path),
+                     signed(100 * value(stats, "median", path)),
+                     f"{100 * value(stats, 'median_abs', path):.2f}",
+                     f"{100 * value(stats, 'worst_abs', path):.2f}",
+                     f"{value(worst, 'slew', path):.4g} ns, "
+                     f"{1e3 * value(worst, 'load', path):.4g} fF"])
+    header = ["Class", "Points", "Median signed (%)", "Median absolute (%)",
+              "Worst absolute (%)", "Worst point"]
+    return out + [table(header, rows, right=(1, 2, 3, 4)), ""]
+
+
 def section_budget(path):
-    out = ["## 6. Budget", ""]
+    out = ["## 8. Budget", ""]
     if not Path(path).exists():
         return out + [f"No timed run is recorded, because {path} is missing.", ""]
     rows = [[row["run"], row["cores"], f"`{row['command']}`", f"{row['seconds']:.1f}",
@@ -678,6 +735,8 @@ def build_report(corner, build="build", timing=None):
     lines += section_energy(grid, vdd, corner, cell)
     lines += section_static(build, corner, cell)
     lines += section_inverter(build, corner)
+    lines += section_gate(build, corner)
+    lines += section_kit_power(build, corner)
     lines += section_budget(timing)
     return "\n".join(lines).rstrip() + "\n"
 

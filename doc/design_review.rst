@@ -290,8 +290,11 @@ carried by the step named in the last column.
        fall pair, and half of it is assigned to each edge. The term is
        checked at one point against the integrated through current of an
        unloaded inverter.
-     - Hand calculation and inverter run (section 4.2). Short-circuit term
-       (step 2).
+     - Hand calculation and inverter run (section 4.2). Built in step 2 as
+       ``devices.short_circuit_energy``, with ``tests/test_devices.py`` (9.0 fJ
+       per edge in the example) and the energy report, where inv_1 at a 1 ns
+       ramp gives 0.934 fJ per edge from the fitted beta against 1.552 fJ of
+       integrated DC through current.
 
 
 4. Probe runs
@@ -530,8 +533,10 @@ cells (within 1.22 % at half the hold), gear against the trapezoidal rule
        took 1.85 fJ (4.5 %) off the internal energy. The figure also moved by
        1.4 fJ when the window was held 1 ns longer.
      - medium
-     - The leakage is read at the window's end, less the load current there
-       on a rising output.
+     - No leakage is subtracted from an event. With the load current removed
+       the end current was still 10 to 40 nA of the event's own slow settling
+       (0.04 to 0.09 fJ over the window), against leakage of at most tens of
+       pA, which is below 0.001 fJ over any window.
      - ``tests/test_measure.py`` (a synthetic event at 162 fF, where the old
        rule is 1.95 fJ off and the new one within 0.1 fJ).
    * - R25
@@ -556,3 +561,42 @@ cells (within 1.22 % at half the hold), gear against the trapezoidal rule
 The reviewer also asked for the leakage deck's maximum step to be stated.
 It is the hold time over 20 (5 µs), so a 100 µs hold takes a few hundred
 points.
+
+
+7. Findings from the step 2 measurements
+========================================
+
+The energy method of step 2 showed the faults in table 9.
+
+.. list-table:: Table 9. Findings from the energy method
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The load-aware model cannot describe dfxtp_1 CLK to Q. The measured
+       internal energy falls by about 1 fJ from 0.01 to 0.65 ns of CLK slew
+       and rises again at 1.5 ns, while the term grows from 0.016 to
+       2.3 fJ, so lmfit drives a and b to their bounds and the fit is
+       refused on both edges. The gate of the Q stage is an inner node whose
+       edge is set by the cell's own drive, so the CLK ramp is not the input
+       ramp that the term assumes.
+     - medium
+     - None in step 2. The fit is reported as refused, and the item stands
+       in the pending list. Whether the term should take the clock stage's
+       devices or the inner node's ramp is for the research group.
+     - ``python -m chelta.energyreport`` (reports/energy_tt.md) and
+       ``tests/test_energy.py`` (a fit that must fail).
+   * - R28
+     - The kit prints its power index with seven digits (0.1224745 ns,
+       0.1620583 pF) and its timing and CLK power index with six (0.122474,
+       0.162058). Matching the indices within 1e-6 fails on real data.
+     - low
+     - Indices are matched within 1e-5, which still tells the kit's grid
+       points apart.
+     - ``tests/test_kitpower.py``, which fails with 1e-6.
+

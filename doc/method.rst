@@ -107,9 +107,10 @@ a straight ramp is refused. The definitions are given in table 3.
        current has stayed within 0.05 % of its peak for 0.5 ns. A window
        still open at the next stimulus is an error.
    * - Supply charge
-     - integral of the VPWR current over the window, less the leakage
-       current times the window. The leakage current is read at the
-       window's end, less the load current there on a rising output.
+     - integral of the VPWR current over the window. No leakage is
+       subtracted, because the cells leak at most tens of pA (under
+       0.001 fJ over a window), while the 10 to 40 nA still flowing when
+       the window closes is the event's own slow settling.
    * - Internal energy, output rising
      - Vdd × (supply charge − load charge over the same window)
    * - Internal energy, output falling
@@ -147,14 +148,93 @@ dfxtp_1 grid, because ``signoff run`` passed every check between grid points
 on the kit's 7 by 7 index.
 
 
-5. Changes to the architecture
+5. Energy method and gate
+=========================
+
+5.1 Short-circuit term
+----------------------
+
+The output stage of an arc is found in the netlist of record by
+connectivity, as the nMOS and pMOS with one terminal on the output and the
+other on VGND or VPWR. Fingers are placed in the device deck as one finger
+with ``m`` set to their count, because the models are binned by width. A
+DC sweep of the gate at Vdd drain bias gives the levels and the betas in
+table 4.
+
+.. list-table:: Table 4. Device figures
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Rule
+   * - Vtn
+     - input level at which the nMOS draws 100 nA times W/L
+   * - Vtp
+     - input level at which the pMOS current falls to 100 nA times W/L
+   * - beta
+     - least-squares fit of I_D = beta/2 (V_GS − V_T)² from 0.1 V of gate
+       drive to Vdd, with V_T at the level above. The stage takes the
+       smaller of the two betas, because the weaker device limits the
+       through current.
+   * - E_sc0
+     - beta/24 · tau · (Vtp − Vtn)³ per edge, tau being the full input
+       ramp. The thesis's beta/12 form holds a rise and a fall with this
+       definition of beta.
+
+The figures are compared once with a separate deck
+(``tests/cases/devices/levels_check.sp``) that measures the levels with
+``.meas`` and takes beta from the current at V_GS = Vdd. The levels must
+agree within 10 mV and the betas within 15 %.
+
+5.2 Load-aware correction
+-------------------------
+
+The specification asks for a load-aware correction of the term without
+giving its form. Chelta fits E_int = E_nodes + E_sc0 / (1 + a x^b), with
+x = C_L / (beta tau Vdd), to every grid point of each edge with lmfit, from
+fixed starting values and with a in 1e-4 to 1e4 and b in 0.05 to 5. A fit
+that does not finish, whose errors cannot be estimated or whose a or b lies
+within 1 % of a bound is refused, and no parameter is given. The term and
+the fit are compared and reported, and are never a pass mark.
+
+5.3 Energy gate
+---------------
+
+``chelta check energy`` extracts the cell afresh with ``signoff extract`` into
+``build/gate/``, runs each arc at its unseen points and compares both edges'
+internal energy with the written rise_power and fall_power, read by the
+written library's own units and interpolated as OpenSTA does (bilinear,
+extrapolated from the last interval). The unseen points lie one third of
+the way, in the logarithm of the index, into the first, a middle and the
+last interval of each axis, nine per arc. An error passes within 5 % or
+2 fJ, whichever is larger (``checks/limits.toml``). An arc that misses must
+be listed in ``cells/excluded.toml`` with its measured error, and a listed
+arc that passes fails the gate.
+
+Before a cell is written, the internal energy at the midpoint of every load
+interval of every slew row is compared with the linear value of its
+neighbours. A midpoint that misses by more than half the bound stops the
+writer, and its load must be added to ``added_loads`` with its reason.
+
+5.4 Kit power comparison
+------------------------
+
+The kit's Q rise_power and fall_power are converted to the internal energy
+of the whole CLK event (Q rise less 1/2 C_L Vdd², Q fall plus 1/2 C_L Vdd²,
+each plus the kit's CLK rise_power at the same slew) and compared with
+Chelta's tables at every grid point. Indices are matched within 1e-5,
+because the kit prints its power index with one more digit than its timing
+index. The comparison is reported, not gated.
+
+
+6. Changes to the architecture
 ==============================
 
 Six measurements of step 1 changed the architecture. They are listed in
-table 4, and the design review keeps each as a finding with its covering
+table 5, and the design review keeps each as a finding with its covering
 test.
 
-.. list-table:: Table 4. Changes made by measurement
+.. list-table:: Table 5. Changes made by measurement
    :header-rows: 1
    :widths: 25 40 35
 
@@ -180,34 +260,31 @@ test.
        measured 18.3 ps (dfxtp_1, 0.28 ns, 0.5 fF).
      - The maximum step is the drive resistance times the load over 50,
        between 1 ps and 10 ps.
-   * - Leakage over the window taken from its two ends
-     - At dfxtp_1 CLK to Q rise, 0.01 ns, 162 fF, 316 nA of the 321 nA end
-       current was the load still charging, 1.85 fJ of internal energy.
-     - The leakage is read at the window's end, less the load current there
-       on a rising output.
+   * - Supply charge less the leakage current times the window
+     - The current at the window's ends is not leakage. At dfxtp_1 CLK to Q
+       rise, 0.01 ns, 162 fF, 316 nA of the 321 nA end current was the load
+       still charging (1.85 fJ of internal energy), and with the load current
+       removed 10 to 40 nA of slow settling remained (0.04 to 0.09 fJ),
+       against 10 to 21 pW of leakage.
+     - No leakage is subtracted from an event.
    * - One thread per job by OMP_NUM_THREADS=1
      - ngspice still started two OpenMP threads, and two jobs on two cores
        ran about 30 times slower.
      - The staged ``.spiceinit`` sets ``num_threads=1``.
 
 
-6. Rules for parts not built yet
+7. Rules for parts not built yet
 ================================
 
-The second review of the plan settled four cases whose parts are built in
+The second review of the plan settled three cases whose parts are built in
 later steps. Each part must follow the rule below.
 
-.. list-table:: Table 5. Rules carried by later parts
+.. list-table:: Table 6. Rules carried by later parts
    :header-rows: 1
    :widths: 25 75
 
    * - Part
      - Rule
-   * - Short-circuit term (step 2)
-     - With beta defined by I_D = beta/2 (V_GS − V_T)², beta/12 · tau ·
-       (Vtp − Vtn)³ is the energy of a rise and fall pair, so half of it is
-       assigned to each edge. It is compared at one point with the integrated
-       DC through current of an unloaded inverter.
    * - Hidden power (step 3)
      - The hidden events are every input edge in every state, clock level
        included, that leaves every output still, derived from the cell's

@@ -53,21 +53,21 @@ def test_units_and_values(tmp_path, kit_header):
     q = group(cell, "pin", "Q")
     timing = group(q, "timing")
     cell_rise = timing.get_groups("cell_rise")[0].get_array("values")
-    assert cell_rise[1][2] == pytest.approx(0.312)          # ns
+    assert cell_rise[1][2] == pytest.approx(0.312, rel=1e-6, abs=0)          # ns
     assert cell_rise[0][0] != cell_rise[1][0] != cell_rise[0][1]
     power = group(q, "internal_power")
     rise = power.get_groups("rise_power")[0].get_array("values")
     fall = power.get_groups("fall_power")[0].get_array("values")
-    assert rise[0][0] == pytest.approx(0.037)                # pJ, not fJ
-    assert fall[1][2] == pytest.approx(0.0422)
+    assert rise[0][0] == pytest.approx(0.037, rel=1e-6, abs=0)                # pJ, not fJ
+    assert fall[1][2] == pytest.approx(0.0422, rel=1e-6, abs=0)
     assert str(power["related_pg_pin"]).strip('"') == "VPWR"
     clock = group(cell, "pin", "CLK")
-    assert clock["rise_capacitance"] == pytest.approx(0.002)   # pF
-    assert clock["fall_capacitance"] == pytest.approx(0.0021)
-    assert clock["capacitance"] == pytest.approx(0.0021)
+    assert clock["rise_capacitance"] == pytest.approx(0.002, rel=1e-6, abs=0)   # pF
+    assert clock["fall_capacitance"] == pytest.approx(0.0021, rel=1e-6, abs=0)
+    assert clock["capacitance"] == pytest.approx(0.0021, rel=1e-6, abs=0)
     leakage = cell.get_groups("leakage_power")
-    assert [g["value"] for g in leakage] == pytest.approx([0.016, 0.020])   # nW
-    assert cell["cell_leakage_power"] == pytest.approx(0.018)
+    assert [g["value"] for g in leakage] == pytest.approx([0.016, 0.020], rel=1e-6, abs=0)   # nW
+    assert cell["cell_leakage_power"] == pytest.approx(0.018, rel=1e-6, abs=0)
 
 
 def test_missing_point_and_bad_value(tmp_path, kit_header):
@@ -107,7 +107,7 @@ def test_merge_checks_headers(tmp_path, kit_header):
 
 def test_energy_scale_is_volts_squared_times_farads(kit_header):
     scale = liberty.scales(kit_header)
-    assert scale["energy"] == pytest.approx(1e-12)
-    assert scale["time"] == pytest.approx(1e-9)
-    assert scale["leakage"] == pytest.approx(1e-9)
+    assert scale["energy"] == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert scale["time"] == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert scale["leakage"] == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert np.isclose(scale["capacitance"], 1e-12)

@@ -21,14 +21,14 @@ def ramp(time, start, length, rising=True):
 def test_crossing_between_samples():
     time = np.linspace(0, 1e-9, 11)
     wave = ramp(time, 0, 1e-9)
-    assert measure.crossing(time, wave, 0.45 * VDD, True) == pytest.approx(0.45e-9)
+    assert measure.crossing(time, wave, 0.45 * VDD, True) == pytest.approx(0.45e-9, rel=1e-6, abs=0)
 
 
 def test_crossing_sense_and_window():
     time = np.linspace(0, 4e-9, 401)
     wave = np.where(time < 2.5e-9, ramp(time, 0.5e-9, 1e-9), ramp(time, 2.5e-9, 1e-9, False))
-    assert measure.crossing(time, wave, 0.9, True) == pytest.approx(1.0e-9)
-    assert measure.crossing(time, wave, 0.9, False) == pytest.approx(3.0e-9)
+    assert measure.crossing(time, wave, 0.9, True) == pytest.approx(1.0e-9, rel=1e-6, abs=0)
+    assert measure.crossing(time, wave, 0.9, False) == pytest.approx(3.0e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.crossing(time, wave, 0.9, True, after=1.2e-9, before=2.4e-9)
 
@@ -37,9 +37,9 @@ def test_transition_rise_and_fall():
     time = np.linspace(0, 2e-9, 2001)
     rise = ramp(time, 0.2e-9, 1e-9)
     fall = ramp(time, 0.2e-9, 1e-9, rising=False)
-    assert measure.transition(time, rise, VDD, True, 0.2, 0.8) == pytest.approx(0.6e-9)
-    assert measure.transition(time, fall, VDD, False, 0.2, 0.8) == pytest.approx(0.6e-9)
-    assert measure.transition(time, rise, VDD, True, 0.2, 0.8, derate=0.5) == pytest.approx(0.3e-9)
+    assert measure.transition(time, rise, VDD, True, 0.2, 0.8) == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert measure.transition(time, fall, VDD, False, 0.2, 0.8) == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert measure.transition(time, rise, VDD, True, 0.2, 0.8, derate=0.5) == pytest.approx(0.3e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.transition(time, rise, VDD, True, 0.8, 0.2)
 
@@ -48,7 +48,7 @@ def test_delay_input_to_output():
     time = np.linspace(0, 3e-9, 3001)
     clock = ramp(time, 0.5e-9, 0.2e-9)
     output = ramp(time, 1.0e-9, 0.4e-9, rising=False)
-    assert measure.delay(time, clock, output, VDD, True, False) == pytest.approx(0.6e-9)
+    assert measure.delay(time, clock, output, VDD, True, False) == pytest.approx(0.6e-9, rel=1e-6, abs=0)
 
 
 def test_garbled_waveforms_fail():
@@ -87,14 +87,14 @@ def test_event_energy_split():
     cap, charge = 100e-15, 10e-15
     time, supply, load, edge = charging_event(0.3e-9, cap, charge, 8e-9)
     energy = measure.event_energy(time, supply, load, VDD, edge, 8e-9, True, cap)
-    assert energy.load_charge == pytest.approx(cap * VDD, rel=1e-3)
-    assert energy.internal == pytest.approx(charge * VDD, rel=1e-2)
-    assert energy.stored == pytest.approx(0.5 * cap * VDD ** 2)
+    assert energy.load_charge == pytest.approx(cap * VDD, rel=1e-3, abs=0)
+    assert energy.internal == pytest.approx(charge * VDD, rel=1e-2, abs=0)
+    assert energy.stored == pytest.approx(0.5 * cap * VDD ** 2, rel=1e-6, abs=0)
     falling = measure.event_energy(time, supply, load, VDD, edge, 8e-9, False, cap)
-    assert falling.internal == pytest.approx((cap * VDD + charge) * VDD, rel=1e-3)
+    assert falling.internal == pytest.approx((cap * VDD + charge) * VDD, rel=1e-3, abs=0)
 
 
-def test_load_current_at_window_end_is_not_leakage():
+def test_load_tail_does_not_bias_internal_energy():
     cap, charge = 162e-15, 20e-15
     time, supply, load, edge = charging_event(0.8e-9, cap, charge, 16e-9)
     energy = measure.event_energy(time, supply, load, VDD, edge, 16e-9, True, cap)

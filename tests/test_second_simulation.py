@@ -36,7 +36,7 @@ def run_second(kit, netlist, run_dir):
     deck = DECK.read_text()
     deck = deck.replace('"MODELS"', f'"{kit.models()}"').replace('"NETLIST"', f'"{netlist}"')
     (run_dir / "deck.sp").write_text(deck)
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,

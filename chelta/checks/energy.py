@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------
+# energy.py: internal energy at unseen points against ngspice
+# ----------------------------------------------------------------------
+import json
+import math
+import subprocess
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import cells, jobs, measure, spice
+from ..table import Table, TableError
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "checks" / "limits.toml"
+EXCLUDED = ROOT / "cells" / "excluded.toml"
+
+
+class GateError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Limits and exclusions
+# ----------------------------------------------------------------------
+def read_limits(path=LIMITS):
+    path = Path(path)
+    if not path.exists():
+        raise GateError(f"limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text())["energy"]
+        percent, femtojoule = float(limits["percent"]), float(limits["fj"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise GateError(f"limits file {path} has no readable [energy] bound: {error}") from None
+    if percent <= 0 or femtojoule <= 0:
+        raise GateError(f"limits file {path}: energy bounds must be positive")
+    return {"percent": percent, "joule": femtojoule * 1e-15}
+
+
+def read_excluded(path=EXCLUDED):
+    path = Path(path)
+    if not path.exists():
+        raise GateError(f"exclusion list {path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text()).get("excluded", [])
+    except tomllib.TOMLDecodeError as error:
+        raise GateError(f"exclusion list {path} is garbled: {error}") from None
+    items = {}
+    for entry in entries:
+        if not entry.get("item") or not entry.get("error"):
+            raise GateError(f"exclusion {entry} needs an item and its measured error")
+        items[entry["item"]] = entry["error"]
+    return items
+
+
+def item_name(cell, arc):
+    return f"{cell['name']}/{arc['related']}-{arc['output']}/energy"
+
+
+# ----------------------------------------------------------------------
+# Unseen points and judgement
+# ----------------------------------------------------------------------
+def unseen_values(index):
+    """One third of the way, in log, into the first, a middle and the last interval."""
+    index = [float(v) for v in index]
+    if len(index) < 2 or any(v <= 0 for v in index) or any(
+            b <= a for a, b in zip(index, index[1:])):
+        raise GateError(f"index {index} needs two or more increasing positive points")
+    intervals = sorted({0, (len(index) - 1) // 2, len(index) - 2})
+    return [math.exp(math.log(index[k]) + (math.log(index[k + 1]) - math.log(index[k])) / 3)
+            for k in intervals]
+
+
+@dataclass
+class Verdict:
+    slew: float
+    load: float
+    edge: str
+    table: float       # J, from the written table
+    direct: float      # J, from the direct run
+    error: float       # J, table less direct
+    allowed: float     # J
+    passed: bool
+
+    @property
+    def share(self):
+        return abs(self.error) / self.allowed
+
+
+def judge(slew, load, edge, table, direct, limits):
+    for value in (slew, load, table, direct):
+        if not np.isfinite(value):
+            raise GateError(f"non-finite figure at {slew:.4g} s, {load:.4g} F, {edge}")
+    allowed = max(limits["percent"] / 100 * abs(direct), limits["joule"])
+    error = float(table) - float(direct)
+    return Verdict(float(slew), float(load), edge, float(table), float(direct), error,
+                   allowed, bool(abs(error) <= allowed))
+
+
+def worst(verdicts):
+    if not verdicts:
+        raise GateError("no point was judged")
+    return max(verdicts, key=lambda v: v.share)
+
+
+# ----------------------------------------------------------------------
+# Load-axis refinement
+# ----------------------------------------------------------------------
+def midpoints(index):
+    return [0.5 * (a + b) for a, b in zip(index, index[1:])]
+
+
+def refinement_needs(points, middles, slews, loads, limits):
+    """Load midpoints whose energy misses the linear value of its row by half the bound.
+
+    points are the grid measurements and middles the measurements at the load
+    midpoints of each row. Each returned midpoint must join the load axis.
+    """
+    grid = {(round(p["slew"], 18), round(p["load"], 21)): p for p in points}
+    needs = []
+    for middle in middles:
+        row = round(middle["slew"], 18)
+        below = max((c for c in loads if c < middle["load"]), default=None)
+        above = min((c for c in loads if c > middle["load"]), default=None)
+        if below is None or above is None:
+            raise GateError(f"load midpoint {middle['load']:.4g} F lies outside the grid")
+        try:
+            low, high = grid[row, round(below, 21)], grid[row, round(above, 21)]
+        except KeyError:
+            raise GateError(f"no grid measurement around load midpoint {middle['load']:.4g} F "
+                            f"at slew {middle['slew']:.4g} s") from None
+        share = (middle["load"] - below) / (above - below)
+        for edge in ("rise", "fall"):
+            linear = low[edge]["internal"] + share * (high[edge]["internal"] -
+                                                      low[edge]["internal"])
+            verdict = judge(middle["slew"], middle["load"], edge, linear,
+                            middle[edge]["internal"], limits)
+            if abs(verdict.error) > 0.5 * verdict.allowed:
+                needs.append(verdict)
+    return needs
+
+
+# ----------------------------------------------------------------------
+# Written tables
+# ----------------------------------------------------------------------
+def library_units(top, path):
+    """SI value of the written library's own time, capacitance and energy units."""
+    try:
+        time = cells.unit_scale(str(top["time_unit"]))
+        volts = cells.unit_scale(str(top["voltage_unit"]))
+        number, unit = [a.value for a in top.attributes if a.name == "capacitive_load_unit"][0]
+        capacitance = float(number) * cells.unit_scale("1" + str(unit).strip('"'))
+    except (KeyError, IndexError, ValueError, TypeError, cells.DescriptionError) as error:
+        raise GateError(f"{path} has no readable units: {error}") from None
+    return {"time": time, "capacitance": capacitance, "energy": volts * volts * capacitance}
+
+
+def written_tables(library, cell, arc):
+    """rise_power and fall_power of an arc in J, read by the library's own units."""
+    from liberty.parser import parse_liberty
+
+    path = Path(library)
+    if not path.exists():
+        raise GateError(f"written library {path} is missing")
+    try:
+        top = parse_liberty(path.read_text())
+    except Exception as error:
+        raise GateError(f"written library {path} could not be parsed: {error}") from None
+    units = library_units(top, path)
+    energy_scale = units["energy"]
+    found = [c for c in top.get_groups("cell") if str(c.args[0]).strip('"') == cell["name"]]
+    if not found:
+        raise GateError(f"{path} has no cell {cell['name']}")
+    pins = [p for p in found[0].get_groups("pin") if str(p.args[0]).strip('"') == arc["output"]]
+    groups = [g for p in pins for g in p.get_groups("internal_power")
+              if str(g["related_pin"]).strip('"') == arc["related"]]
+    if len(groups) != 1:
+        raise GateError(f"{path}: {len(groups)} internal_power groups of {arc['output']} "
+                        f"related to {arc['related']} in {cell['name']}, not one")
+    tables = {}
+    for name in ("rise_power", "fall_power"):
+        table = groups[0].get_groups(name)
+        if len(table) != 1:
+            raise GateError(f"{path}: {cell['name']} {arc['output']} has no single {name}")
+        try:
+            index_1 = [float(v) for v in table[0].get_array("index_1")[0]]
+            index_2 = [float(v) for v in table[0].get_array("index_2")[0]]
+            values = np.asarray(table[0].get_array("values"), dtype=float) * energy_scale
+            tables[name] = Table(index_1, index_2, values.tolist())
+        except (TableError, KeyError, ValueError, TypeError, IndexError) as error:
+            raise GateError(f"{path}: {name} of {cell['name']} is garbled: {error}") from None
+    return tables, units
+
+
+def measured_tables(points, slews, loads, scale):
+    """Tables an excluded arc would have had, from its stored measurements, in J."""
+    from ..liberty import LibertyError, arc_tables
+
+    try:
+        tables = arc_tables(points, slews, loads, scale)
+    except LibertyError as error:
+        raise GateError(f"stored measurements: {error}") from None
+    index_1 = [s / scale["time"] for s in slews]
+    index_2 = [c / scale["capacitance"] for c in loads]
+    return ({name: Table(index_1, index_2, (tables[name] * scale["energy"]).tolist())
+             for name in ("rise_power", "fall_power")}, scale)
+
+
+# ----------------------------------------------------------------------
+# Direct runs
+# ----------------------------------------------------------------------
+def fresh_netlist(cell, folder):
+    """A new extraction of the cell, apart from the staged netlist of record."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    status = subprocess.run(["signoff", "extract", "signoff/chelta.toml", cell["name"],
+                             "--to", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    netlist = folder / f"{cell['name']}.spice"
+    if status.returncode != 0 or not netlist.exists():
+        raise GateError(f"signoff extract of {cell['name']} failed: "
+                        f"{(status.stdout + status.stderr).strip()[-300:]}")
+    return netlist
+
+
+def direct_runs(context, cell, arc, slews, loads):
+    try:
+        return jobs.clock_to_output(context, cell, arc, slews, loads)["points"]
+    except (measure.MeasureError, spice.SpiceError) as error:
+        raise GateError(f"direct run of {cell['name']} failed: {error}") from None
+
+
+def compare(points, tables, units, limits):
+    verdicts = []
+    for point in points:
+        x1, x2 = point["slew"] / units["time"], point["load"] / units["capacitance"]
+        for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+            verdicts.append(judge(point["slew"], point["load"], edge,
+                                  tables[name].lookup(x1, x2), point[edge]["internal"],
+                                  limits))
+    return verdicts
+
+
+def outcome(item, verdicts, excluded):
+    """Pass, a listed miss, or a failure of the gate, with its line of text."""
+    last = worst(verdicts)
+    text = (f"worst {100 * abs(last.error) / abs(last.direct):.2f} % "
+            f"({1e15 * abs(last.error):.3f} fJ, allowed {1e15 * last.allowed:.3f} fJ) at "
+            f"{1e9 * last.slew:.4g} ns, {1e15 * last.load:.4g} fF, {last.edge}")
+    passed = all(v.passed for v in verdicts)
+    if item in excluded:
+        if passed:
+            return False, f"{item}: listed as excluded but passes ({text}); remove it"
+        return True, f"{item}: listed miss, {text}"
+    return passed, f"{item}: {'pass' if passed else 'FAIL'}, {text}"
+
+
+def report(path, item, verdicts, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = [dict(asdict(v), share=v.share) for v in verdicts]
+    path.write_text(json.dumps({"item": item, "summary": text, "points": rows}, indent=1))

@@ -1,0 +1,203 @@
+/* ---------------------------------------------------------------------- */
+/* small_power.lib: kit-shaped power tables of made-up cells              */
+/* ---------------------------------------------------------------------- */
+library ("small_power") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    capacitive_load_unit(1.0000000000, "pf");
+    switching_power_split_model : "true";
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VPWR", 1.8000000000);
+
+    /* Good cell: the CLK index is printed to six digits, Q's to seven */
+    cell ("small_dff") {
+        pin ("CLK") {
+            direction : "input";
+            internal_power () {
+                fall_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.1224740000, 0.5000000000, 1.5000000000");
+                    values("0.0152000000, 0.0153000000, 0.0155000000, 0.0158000000, 0.0163000000");
+                }
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.1224740000, 0.5000000000, 1.5000000000");
+                    values("0.0111000000, 0.0114000000, 0.0119000000, 0.0126000000, 0.0135000000");
+                }
+            }
+            internal_power () {
+                when : "D&Q";
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.1224740000, 0.5000000000, 1.5000000000");
+                    values("0.0901000000, 0.0902000000, 0.0903000000, 0.0904000000, 0.0905000000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.1224740000, 0.5000000000, 1.5000000000");
+                    values("0.0051000000, 0.0052000000, 0.0053000000, 0.0054000000, 0.0055000000");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0192000000, -0.0600000000, -0.2431000000", \
+                        "0.0197000000, -0.0588000000, -0.2418000000", \
+                        "0.0205000000, -0.0571000000, -0.2402000000");
+                }
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0208000000, 0.1020000000, 0.2829000000", \
+                        "0.0213000000, 0.1034000000, 0.2841000000", \
+                        "0.0219000000, 0.1047000000, 0.2856000000");
+                }
+            }
+        }
+    }
+
+    /* CLK power only in named states */
+    cell ("when_only_dff") {
+        pin ("CLK") {
+            direction : "input";
+            internal_power () {
+                when : "D&Q";
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
+                    values("0.0111000000, 0.0119000000, 0.0135000000");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0192000000, -0.0600000000, -0.2431000000", \
+                        "0.0197000000, -0.0588000000, -0.2418000000", \
+                        "0.0205000000, -0.0571000000, -0.2402000000");
+                }
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0208000000, 0.1020000000, 0.2829000000", \
+                        "0.0213000000, 0.1034000000, 0.2841000000", \
+                        "0.0219000000, 0.1047000000, 0.2856000000");
+                }
+            }
+        }
+    }
+
+    /* Q has no fall_power */
+    cell ("no_fall_dff") {
+        pin ("CLK") {
+            direction : "input";
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
+                    values("0.0111000000, 0.0119000000, 0.0135000000");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0208000000, 0.1020000000, 0.2829000000", \
+                        "0.0213000000, 0.1034000000, 0.2841000000", \
+                        "0.0219000000, 0.1047000000, 0.2856000000");
+                }
+            }
+        }
+    }
+
+    /* CLK index lacks the Q slew 0.1224745 ns */
+    cell ("short_clock_dff") {
+        pin ("CLK") {
+            direction : "input";
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.0111000000, 0.0126000000, 0.0135000000");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0192000000, -0.0600000000, -0.2431000000", \
+                        "0.0197000000, -0.0588000000, -0.2418000000", \
+                        "0.0205000000, -0.0571000000, -0.2402000000");
+                }
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0208000000, 0.1020000000, 0.2829000000", \
+                        "0.0213000000, 0.1034000000, 0.2841000000", \
+                        "0.0219000000, 0.1047000000, 0.2856000000");
+                }
+            }
+        }
+    }
+
+    /* Q fall_power on another load index */
+    cell ("uneven_dff") {
+        pin ("CLK") {
+            direction : "input";
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
+                    values("0.0111000000, 0.0119000000, 0.0135000000");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0600000000, 0.1620583000");
+                    values("0.0192000000, -0.0600000000, -0.2431000000", \
+                        "0.0197000000, -0.0588000000, -0.2418000000", \
+                        "0.0205000000, -0.0571000000, -0.2402000000");
+                }
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1224745000, 1.5000000000");
+                    index_2("0.0005000000, 0.0500000000, 0.1620583000");
+                    values("0.0208000000, 0.1020000000, 0.2829000000", \
+                        "0.0213000000, 0.1034000000, 0.2841000000", \
+                        "0.0219000000, 0.1047000000, 0.2856000000");
+                }
+            }
+        }
+    }
+}

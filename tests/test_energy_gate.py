@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------
+# test_energy_gate.py: bounds, unseen points and refinement rule
+# ----------------------------------------------------------------------
+import math
+
+import pytest
+
+from chelta import cells, liberty
+from chelta.checks import energy
+from chelta.checks.energy import GateError
+
+LIMITS = {"percent": 5.0, "joule": 2e-15}
+FJ = 1e-15
+
+
+# ----------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("table, passed", [
+    (105.01, False), (104.99, True), (95.01, True), (94.99, False)])
+def test_percent_bound_just_past_both_ways(table, passed):
+    assert energy.judge(1e-10, 1e-15, "rise", table * FJ, 100 * FJ, LIMITS).passed is passed
+
+
+@pytest.mark.parametrize("table, passed", [
+    (12.01, False), (11.99, True), (8.01, True), (7.99, False)])
+def test_femtojoule_bound_just_past_both_ways(table, passed):
+    assert energy.judge(1e-10, 1e-15, "fall", table * FJ, 10 * FJ, LIMITS).passed is passed
+
+
+def test_worst_over_unequal_errors_in_both_orders():
+    small = energy.judge(1e-10, 1e-15, "rise", 101 * FJ, 100 * FJ, LIMITS)
+    large = energy.judge(1e-10, 2e-15, "fall", 10 * FJ, 11.5 * FJ, LIMITS)
+    assert energy.worst([small, large]) is large
+    assert energy.worst([large, small]) is large
+    with pytest.raises(GateError):
+        energy.worst([])
+
+
+def test_non_finite_figure_fails():
+    with pytest.raises(GateError, match="non-finite"):
+        energy.judge(1e-10, 1e-15, "rise", float("nan"), 100 * FJ, LIMITS)
+
+
+def test_outcome_of_listed_and_unlisted_items():
+    miss = [energy.judge(1e-10, 1e-15, "rise", 110 * FJ, 100 * FJ, LIMITS)]
+    hit = [energy.judge(1e-10, 1e-15, "rise", 101 * FJ, 100 * FJ, LIMITS)]
+    assert energy.outcome("cell/CLK-Q/energy", miss, {})[0] is False
+    assert energy.outcome("cell/CLK-Q/energy", hit, {})[0] is True
+    listed = {"cell/CLK-Q/energy": "worst 10 %"}
+    assert energy.outcome("cell/CLK-Q/energy", miss, listed)[0] is True
+    passed, text = energy.outcome("cell/CLK-Q/energy", hit, listed)
+    assert passed is False and "remove it" in text
+
+
+# ----------------------------------------------------------------------
+# Limits and exclusions
+# ----------------------------------------------------------------------
+def test_project_limits_are_the_specification_bounds():
+    assert energy.read_limits() == {"percent": 5.0, "joule": 2e-15}
+    assert energy.read_excluded() == {}
+
+
+def test_missing_or_garbled_limits_and_exclusions(tmp_path):
+    with pytest.raises(GateError, match="missing"):
+        energy.read_limits(tmp_path / "absent.toml")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[energy]\npercent = 5.0\n")
+    with pytest.raises(GateError, match="no readable"):
+        energy.read_limits(garbled)
+    with pytest.raises(GateError, match="missing"):
+        energy.read_excluded(tmp_path / "absent.toml")
+    unexplained = tmp_path / "excluded.toml"
+    unexplained.write_text('[[excluded]]\nitem = "cell/CLK-Q/energy"\n')
+    with pytest.raises(GateError, match="measured error"):
+        energy.read_excluded(unexplained)
+
+
+# ----------------------------------------------------------------------
+# Unseen points
+# ----------------------------------------------------------------------
+def test_unseen_points_are_a_third_into_three_intervals():
+    index = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+    values = energy.unseen_values(index)
+    assert len(values) == 3
+    for value, k in zip(values, (0, 3, 5)):
+        assert math.log(value / index[k]) == pytest.approx(math.log(index[k + 1] / index[k]) / 3, rel=1e-6, abs=0)
+        assert value not in index
+    assert energy.unseen_values([1.0, 8.0]) == [pytest.approx(2.0, rel=1e-6, abs=0)]
+    for bad in ([1.0], [2.0, 1.0], [0.0, 1.0]):
+        with pytest.raises(GateError):
+            energy.unseen_values(bad)
+
+
+# ----------------------------------------------------------------------
+# Written tables
+# ----------------------------------------------------------------------
+def test_written_table_lookup_off_the_grid(tmp_path, kit_header):
+    from test_liberty import LOADS, SLEWS, fake_results
+
+    cell = cells.find(cells.load(), "dfxtp_1")
+    path = liberty.write_cell_library(tmp_path / "cell.lib", "chelta write test", kit_header,
+                                      "sky130_fd_sc_hd", cell, 20.0, fake_results(),
+                                      SLEWS, LOADS)
+    tables, units = energy.written_tables(path, cell, cell["arc"][0])
+    assert units["energy"] == pytest.approx(1e-12, rel=1e-6, abs=0)
+    # rise internal is (37 + i + 0.1 j) fJ on the grid, linear in i and j
+    x1 = 0.055                        # a half of the way between the slews
+    x2 = 0.055                        # last interval of the load axis
+    share_1, share_2 = (x1 - 0.01) / 0.09, (x2 - 0.01) / 0.09
+    expected = (37 + share_1 + 0.1 * (1 + share_2)) * FJ
+    assert tables["rise_power"].lookup(x1, x2) == pytest.approx(expected, rel=1e-6, abs=0)
+
+    with pytest.raises(GateError, match="missing"):
+        energy.written_tables(tmp_path / "absent.lib", cell, cell["arc"][0])
+    other = dict(cell, name="sky130_fd_sc_hd__nosuch_1")
+    with pytest.raises(GateError, match="no cell"):
+        energy.written_tables(path, other, cell["arc"][0])
+    text = path.read_text()
+    path.write_text(text.replace('  voltage_unit : "1V";\n', ""))
+    with pytest.raises(GateError, match="no readable units"):
+        energy.written_tables(path, cell, cell["arc"][0])
+    path.write_text(text[:800])
+    with pytest.raises(GateError, match="parsed"):
+        energy.written_tables(path, cell, cell["arc"][0])
+
+
+# ----------------------------------------------------------------------
+# Refinement along the load axis
+# ----------------------------------------------------------------------
+def refinement_case(bend):
+    """Two grid loads and their midpoint, the midpoint bent by bend (J)."""
+    def event(value):
+        return {"internal": value}
+    slew, loads = 1e-10, [1e-15, 101e-15]
+    points = [{"slew": slew, "load": loads[0], "rise": event(18 * FJ), "fall": event(18 * FJ)},
+              {"slew": slew, "load": loads[1], "rise": event(20 * FJ), "fall": event(20 * FJ)}]
+    middle = {"slew": slew, "load": 51e-15, "rise": event(19 * FJ + bend),
+              "fall": event(19 * FJ)}
+    return points, [middle], [slew], loads
+
+
+def test_refinement_just_past_half_the_bound():
+    assert energy.refinement_needs(*refinement_case(1.01 * FJ), LIMITS)[0].edge == "rise"
+    assert energy.refinement_needs(*refinement_case(0.99 * FJ), LIMITS) == []
+    assert len(energy.refinement_needs(*refinement_case(-1.01 * FJ), LIMITS)) == 1
+
+
+def test_refinement_outside_the_grid_fails():
+    points, middles, slews, loads = refinement_case(0.0)
+    middles[0]["load"] = 200e-15
+    with pytest.raises(GateError, match="outside"):
+        energy.refinement_needs(points, middles, slews, loads, LIMITS)
