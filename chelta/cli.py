@@ -162,7 +162,8 @@ def command_write(args):
     out = VARIANTS[args.variant]["cells"] / args.corner / f"{cell['name']}.lib"
     command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     liberty.write_cell_library(out, command, cache["header"], description["library"], cell,
-                               kit.area(cell["name"]), results, list(slews), list(loads))
+                               kit.area(cell["name"]), results, list(slews), list(loads),
+                               excluded=energy.read_excluded())
     print(out)
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import cells, devices, energy, jobs, spice
 from .kit import Kit, KitError, read_cache
-from .report import ReportError, arc_results, read_json, table
+from .report import ReportError, arc_results, read_json, section_energy, table
 
 SWEEP_STEP = 1e-3      # V, input sweep of the through-current deck
 
@@ -75,7 +75,7 @@ def section_devices(levels, inverter, through, ramp):
 
 def section_term(grid, levels, slews, loads):
     beta = devices.stage_beta(levels)
-    out = ["## 2. Short-circuit term against simulation", "",
+    out = ["## 3. Short-circuit term against simulation", "",
            "The term is stated for zero load, so it is set beside the measured internal "
            "energy across slew and load and is never a pass mark. The slew-dependent part of "
            "a measurement is its change from the fastest slew at the same load. The ramp "
@@ -101,7 +101,7 @@ def section_term(grid, levels, slews, loads):
 
 def section_fit(grid, levels, vdd, unseen):
     beta = devices.stage_beta(levels)
-    out = ["## 3. Load-aware correction", "",
+    out = ["## 4. Load-aware correction", "",
            "E_int = E_nodes + E_sc0 / (1 + a x^b) with x = C_L / (beta tau Vdd) is fitted "
            "with lmfit to every grid point of each edge, from fixed starting values, with a "
            "and b bounded. A fit that does not finish, whose errors cannot be estimated or "
@@ -207,6 +207,7 @@ def build(corner, cell_name, build_dir, out):
              f"jobs under build/run/{corner}/extracted/{short}). The plot is written beside "
              f"it as energy_{corner}.png and is not committed.", ""]
     lines += section_devices(levels, check["cell"], through, ramp)
+    lines += section_energy(rows, vdd, corner, cell, heading="## 2. Thesis split")
     lines += section_term(grid, levels, slews, loads)
     fit_lines, _ = section_fit(grid, levels, vdd, unseen)
     lines += fit_lines

@@ -163,8 +163,12 @@ def arc_tables(points, slews, loads, scale):
     return tables
 
 
-def cell_text(writer, cell, area, results, slews, loads, scale, templates):
-    """One cell group. results holds the arc, leakage and capacitance data."""
+def cell_text(writer, cell, area, results, slews, loads, scale, templates, excluded=()):
+    """One cell group. results holds the arc, leakage and capacitance data.
+
+    excluded names the arcs whose energy missed its gate, as
+    CELL/RELATED-OUTPUT/energy. Their internal_power is left out.
+    """
     writer.open("cell", cell["name"])
     writer.attribute("area", area)
     writer.attribute("cell_footprint", cell["footprint"], quote=True)
@@ -231,6 +235,8 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates):
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 writer.table(name, templates["delay"], index_1, index_2, tables[name])
             writer.close()
+            if f"{cell['name']}/{arc['related']}-{pin}/energy" in excluded:
+                continue
             writer.open("internal_power")
             writer.attribute("related_pin", arc["related"], quote=True)
             writer.attribute("related_pg_pin", "VPWR", quote=True)
@@ -241,7 +247,8 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates):
     writer.close()
 
 
-def write_cell_library(path, command, kit_header, library, cell, area, results, slews, loads):
+def write_cell_library(path, command, kit_header, library, cell, area, results, slews, loads,
+                       excluded=()):
     scale = scales(kit_header)
     count = (len(slews), len(loads))
     delay_template = f"chelta_delay_{count[0]}x{count[1]}"
@@ -261,7 +268,7 @@ def write_cell_library(path, command, kit_header, library, cell, area, results, 
     name = library_name(library, kit_header["default_operating_conditions"])
     header(writer, name, kit_header, templates)
     cell_text(writer, cell, area, results, slews, loads, scale,
-              {"delay": delay_template, "power": power_template})
+              {"delay": delay_template, "power": power_template}, excluded)
     writer.close()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

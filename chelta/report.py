@@ -516,12 +516,13 @@ def section_kit(references, reports, corner):
     return out
 
 
-def section_energy(grid, vdd, corner, cell):
+def section_energy(grid, vdd, corner, cell, heading="## 3. Internal energy"):
     short = cells.short_name(cell["name"])
     job = f"arc_{ENERGY_RELATED}_{ENERGY_OUTPUT}_s"
-    out = ["## 3. Internal energy", "",
+    out = [heading, "",
            f"The supply energy of a {ENERGY_RELATED} to {ENERGY_OUTPUT} event of {short} is "
-           f"Vdd times the charge drawn from VPWR less leakage (Vdd = {vdd:g} V). On a rising "
+           f"Vdd times the charge drawn from VPWR over the event window, with no leakage "
+           f"subtracted (Vdd = {vdd:g} V). On a rising "
            "output it splits into the stored half and the dissipated half of "
            "C_L Vdd^2 and the internal energy, and on a falling output it is all internal "
            "energy. The internal energy is the supply charge less the load charge, times Vdd.",

@@ -151,3 +151,25 @@ def test_refinement_outside_the_grid_fails():
     middles[0]["load"] = 200e-15
     with pytest.raises(GateError, match="outside"):
         energy.refinement_needs(points, middles, slews, loads, LIMITS)
+
+
+# ----------------------------------------------------------------------
+# Stored measurements
+# ----------------------------------------------------------------------
+def test_missing_or_garbled_measurement_fails(tmp_path):
+    from chelta import cli, measure
+    from test_liberty import LOADS, SLEWS, fake_results
+
+    with pytest.raises(measure.MeasureError, match="missing"):
+        cli.read_result(tmp_path / "absent.json")
+    garbled = tmp_path / "result.json"
+    garbled.write_text('{"points": [')
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        cli.read_result(garbled)
+
+    scale = {"time": 1e-9, "capacitance": 1e-12, "energy": 1e-12}
+    points = fake_results()["arcs"][("CLK", "Q")]
+    tables, _ = energy.measured_tables(points, SLEWS, LOADS, scale)
+    assert tables["fall_power"].lookup(0.1, 0.1) == pytest.approx(42.2 * FJ, rel=1e-6, abs=0)
+    with pytest.raises(GateError, match="no measurement"):
+        energy.measured_tables(points[1:], SLEWS, LOADS, scale)

@@ -111,3 +111,15 @@ def test_energy_scale_is_volts_squared_times_farads(kit_header):
     assert scale["time"] == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert scale["leakage"] == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert np.isclose(scale["capacitance"], 1e-12)
+
+
+def test_excluded_energy_arc_is_left_out(tmp_path, kit_header):
+    cell = cells.find(cells.load(), "dfxtp_1")
+    path = liberty.write_cell_library(tmp_path / "cell.lib", "chelta write test", kit_header,
+                                      "sky130_fd_sc_hd", cell, 20.0192, fake_results(),
+                                      SLEWS, LOADS,
+                                      excluded={"sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy"})
+    text = path.read_text()
+    assert "internal_power" not in text and "cell_rise" in text
+    parse_liberty(text)
+
