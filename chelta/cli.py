@@ -190,6 +190,8 @@ def command_check_energy(args):
             context = jobs.Context(kit, args.corner, header, folder / "cell.spice", folder)
             points = energy.direct_runs(context, cell, arc, energy.unseen_values(slews),
                                         energy.unseen_values(loads))
+            on_grid = energy.direct_runs(context, cell, arc, [energy.grid_point(slews)],
+                                         [energy.grid_point(loads)])
             if item in excluded:
                 results = gather(cache, args.corner, "extracted", cell)
                 tables, units = energy.measured_tables(
@@ -197,6 +199,7 @@ def command_check_energy(args):
             else:
                 tables, units = energy.written_tables(library, cell, arc)
             verdicts = energy.compare(points, tables, units, limits)
+            verdicts += energy.edge_check(on_grid[0], tables, units, limits)
             passed, text = energy.outcome(item, verdicts, excluded)
             energy.report(BUILD / "checks" / args.corner / f"energy_{short}_{arc['related']}_"
                           f"{arc['output']}.json", item, verdicts, text)

@@ -182,6 +182,11 @@ def _beta(drive, current, top, name):
     return beta, [FIT_DRIVE_START, float(top)], residual
 
 
+def fit_top(vtn, vtp):
+    """Gate drive at which the beta fit ends (V)."""
+    return FIT_DRIVE_START + (vtp - vtn) / 2
+
+
 def levels_from_sweep(level, current_n, current_p, vdd, stage):
     """Vtn, Vtp and both betas from drain currents against the common input."""
     level, current_n, current_p = (np.asarray(a, dtype=float)
@@ -212,9 +217,12 @@ def levels_from_sweep(level, current_n, current_p, vdd, stage):
         raise DeviceError(f"nMOS level {vtn:.4f} V is not below the pMOS level {vtp:.4f} V, "
                           "so the devices look swapped")
 
-    # Square law in saturation, V_T held at the constant-current value
-    beta_n, range_n, residual_n = _beta(level - vtn, current_n, vdd - vtn, "nMOS")
-    beta_p, range_p, residual_p = _beta(vtp - level, current_p, vtp, "pMOS")
+    # Square law in saturation, V_T held at the constant-current value, fitted
+    # where the through current flows: up to half the overlap past 0.1 V. A fit
+    # up to Vdd put the inv_1 term at 0.60 of its through current.
+    top = fit_top(vtn, vtp)
+    beta_n, range_n, residual_n = _beta(level - vtn, current_n, top, "nMOS")
+    beta_p, range_p, residual_p = _beta(vtp - level, current_p, top, "pMOS")
     return {"vdd": vdd, "vtn": vtn, "vtp": vtp, "beta_n": beta_n, "beta_p": beta_p,
             "threshold_n": target_n, "threshold_p": target_p,
             "fit_range_n": range_n, "fit_range_p": range_p,
@@ -284,8 +292,15 @@ def device_levels(context, stage):
 # Short-circuit term
 # ----------------------------------------------------------------------
 def stage_beta(levels):
-    # The weaker device limits the through current of an unloaded stage
-    return min(levels["beta_n"], levels["beta_p"])
+    """beta that makes the thesis's term exact for two unequal square-law devices.
+
+    The through current follows the smaller of the two saturation currents.
+    Its integral over the overlap equals beta/24 tau (Vtp - Vtn)^3 with
+    beta = 4 beta_n beta_p / (sqrt(beta_n) + sqrt(beta_p))^2, which is beta
+    itself when the two are equal.
+    """
+    beta_n, beta_p = levels["beta_n"], levels["beta_p"]
+    return 4 * beta_n * beta_p / (math.sqrt(beta_n) + math.sqrt(beta_p)) ** 2
 
 
 def short_circuit_energy(beta, tau, vtn, vtp):

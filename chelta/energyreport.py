@@ -59,8 +59,10 @@ def section_devices(levels, inverter, through, ramp):
            "connectivity and swept at the corner by decks/device_levels.sp. Vtn is the input "
            "level at which the nMOS draws 100 nA times W/L, and Vtp the level at which the "
            "pMOS falls to that current. Each beta is fitted to I_D = beta/2 (V_GS - V_T)^2 "
-           "from 0.1 V of gate drive to Vdd. The term uses the smaller beta, because the "
-           "weaker device limits the through current.", "",
+           "from 0.1 V of gate drive to half the overlap (Vtp - Vtn) / 2 beyond that, where "
+           "the through current flows. The term takes beta = 4 beta_n beta_p / (sqrt(beta_n) "
+           "+ sqrt(beta_p))^2, which makes it exact for two unequal square-law devices "
+           f"(here {1e3 * beta:.4f} mA/V^2).", "",
            table(["Device", "Model", "W/L (um)", "Level (V)", "beta (mA/V^2)"], rows,
                  right=(3, 4)), ""]
     term = devices.short_circuit_energy(beta, ramp, levels["vtn"], levels["vtp"])

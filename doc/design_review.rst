@@ -293,8 +293,8 @@ carried by the step named in the last column.
      - Hand calculation and inverter run (section 4.2). Built in step 2 as
        ``devices.short_circuit_energy``, with ``tests/test_devices.py`` (9.0 fJ
        per edge in the example) and the energy report, where inv_1 at a 1 ns
-       ramp gives 0.934 fJ per edge from the fitted beta against 1.552 fJ of
-       integrated DC through current.
+       ramp gives 1.552 fJ per edge against 1.552 fJ of integrated DC through
+       current (R32).
 
 
 4. Probe runs
@@ -599,4 +599,78 @@ The energy method of step 2 showed the faults in table 9.
      - Indices are matched within 1e-5, which still tells the kit's grid
        points apart.
      - ``tests/test_kitpower.py``, which fails with 1e-6.
+
+
+8. Review of the step 2 changes
+===============================
+
+The method as built after step 2 was reviewed by a reviewer who saw only
+the specification, the architecture and the method. The reviewer ran short
+ngspice cases on the kit's plain netlists at tt. The faults shown are
+listed in table 10. The other cases held: the charge drawn after a window
+closes (0.16 to 0.27 fJ up to 1 µs, also at dfrtp_4 1.5 ns and 551 fF),
+the window spacing on dfrtp_4 at 551 fF (R of 0.84 kΩ or more), unseen
+points against refinement midpoints (they never coincide), the unit reading
+of the gate, the index matching on dfrtp_4 (within 3e-7) and the per-edge
+term for I = beta/2 (V − V_T)².
+
+.. list-table:: Table 10. Findings on the step 2 changes
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A rise and fall swap can pass the energy gate. On the plain dfrtp_4
+       the two edges differ by only 0.89 to 1.77 fJ at the unseen points,
+       against 2.00 fJ allowed.
+     - high
+     - At the middle grid point of each arc, where the table holds the
+       measurement itself, a fresh run must repeat each edge within 0.2 fJ
+       (``checks/limits.toml``).
+     - ``tests/test_energy_gate.py`` (edges 1 fJ apart, swapped in both
+       orders, fail the edge check and pass the unseen points).
+   * - R30
+     - The term is computed with the CLK ramp, but the gate of the Q stage
+       is an inner node. Its 10 % to 90 % time is 55 ps at 0.01 ns of CLK
+       slew and 62 ps at 1.5 ns on dfxtp_1 (160 to 318 ps on dfrtp_4),
+       while the reported term grows 146 times over the same slews.
+     - medium
+     - None yet. The term should take the ramp of the stage it describes,
+       measured in the same transient, or describe the stage that CLK
+       drives. The item stands in the pending list.
+     - Energy report, section 3, which states the mismatch.
+   * - R31
+     - The load-aware form cannot fit dfxtp_1. Its energy rises with the
+       ramp for any positive a and b, while the measured energy falls by
+       1.24 fJ from 0.01 to 0.65 ns (rise, 0.5 fF). The best fit sits in
+       the corner of the bounds and equals no term at all (RMS 0.79 and
+       0.49 fJ).
+     - medium
+     - None yet. The fit is refused and listed (R27). Fitting the short-circuit
+       energy of the stage the term describes, with its own ramp (R30), is
+       the way forward.
+     - ``tests/test_energy.py`` (a synthetic table is recovered and a fit on
+       its bound is refused).
+   * - R32
+     - The smaller-beta rule and a fit up to Vdd set the inv_1 term at 0.60
+       of the integrated through current (0.934 against 1.552 fJ). Nothing
+       would have caught beta/12 written for beta/24 from that ratio.
+     - medium
+     - beta is fitted from 0.1 V of drive to half the overlap beyond it, and
+       the stage takes 4 beta_n beta_p / (√beta_n + √beta_p)². The term is
+       now 1.552 fJ. A numeric integral of two unequal square laws must match
+       the term within 2 %, and twice the term must not.
+     - ``tests/test_devices.py``.
+   * - R33
+     - The rule that no leakage is subtracted from an event is not carried
+       into the path step, whose stage energies would repeat the 1.85 fJ bias
+       at dfxtp_1 Q into 162 fF.
+     - low
+     - The rule is added to the rules for later parts (Characterisation
+       method, section 7).
+     - Path calculator step.
 

@@ -173,9 +173,10 @@ table 4.
      - input level at which the pMOS current falls to 100 nA times W/L
    * - beta
      - least-squares fit of I_D = beta/2 (V_GS − V_T)² from 0.1 V of gate
-       drive to Vdd, with V_T at the level above. The stage takes the
-       smaller of the two betas, because the weaker device limits the
-       through current.
+       drive to (Vtp − Vtn)/2 beyond that, where the through current flows,
+       with V_T at the level above. The stage takes
+       4 beta_n beta_p / (√beta_n + √beta_p)², which makes the term exact for
+       two unequal square-law devices.
    * - E_sc0
      - beta/24 · tau · (Vtp − Vtn)³ per edge, tau being the full input
        ramp. The thesis's beta/12 form holds a rise and a fall with this
@@ -183,8 +184,11 @@ table 4.
 
 The figures are compared once with a separate deck
 (``tests/cases/devices/levels_check.sp``) that measures the levels with
-``.meas`` and takes beta from the current at V_GS = Vdd. The levels must
-agree within 10 mV and the betas within 15 %.
+``.meas`` and takes beta from the current at the top of the fit range. The
+levels must agree within 10 mV and the betas within 15 %. On inv_1 at a
+1 ns ramp the term gives 1.552 fJ per edge, equal to the DC through current
+integrated over the ramp (energy report, section 1). With the smaller beta
+and a fit up to Vdd it gave 0.934 fJ.
 
 5.2 Load-aware correction
 -------------------------
@@ -299,4 +303,5 @@ later steps. Each part must follow the rule below.
    * - Path energy (path calculator step)
      - report_power is gated against multi-cycle ngspice runs with D still
        and with D toggling, not only against the calculator, which uses the
-       same state weighting.
+       same state weighting. A stage's measured energy is its supply charge
+       over its window with no leakage subtracted, as for the tables.

@@ -174,9 +174,22 @@ def test_short_circuit_refuses_bad_inputs(beta, tau):
         devices.short_circuit_energy(1e-3, 1e-9, math.nan, 1.2)
 
 
-def test_stage_beta_is_the_smaller():
-    assert devices.stage_beta({"beta_n": 4e-4, "beta_p": 3e-4}) == 3e-4
-    assert devices.stage_beta({"beta_n": 3e-4, "beta_p": 4e-4}) == 3e-4
+def test_stage_beta_makes_the_term_exact_for_unequal_devices():
+    beta_n, beta_p, vtn, vtp, tau = 5e-4, 3e-4, 0.6, 1.0, 1e-9
+    levels = {"beta_n": beta_n, "beta_p": beta_p}
+    beta = devices.stage_beta(levels)
+    assert beta == pytest.approx(devices.stage_beta({"beta_n": beta_p, "beta_p": beta_n}),
+                                 rel=1e-12, abs=0)
+    assert devices.stage_beta({"beta_n": 4e-4, "beta_p": 4e-4}) == pytest.approx(4e-4, rel=1e-12,
+                                                                                   abs=0)
+
+    # Through current of two square-law devices over one ramp, integrated apart
+    level = np.linspace(vtn, vtp, 200001)
+    current = np.minimum(beta_n / 2 * (level - vtn) ** 2, beta_p / 2 * (vtp - level) ** 2)
+    integral = tau * float(np.trapezoid(current, level))
+    term = devices.short_circuit_energy(beta, tau, vtn, vtp)
+    assert term == pytest.approx(integral, rel=0.02, abs=0)
+    assert 2 * term != pytest.approx(integral, rel=0.02, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -203,23 +216,38 @@ def synthetic(vtn=0.6, vtp=1.0, beta_n=5e-4, beta_p=3e-4):
     return level, current_n, current_p
 
 
+def fitted(beta, target, top=0.3):
+    """Least-squares beta of beta/2 x^2 against target + beta/2 x^2 on 0.1 V to top."""
+    x = np.arange(0.1, top + 1e-9, 1e-3)
+    return beta + 2 * target * np.sum(x ** 2) / np.sum(x ** 4)
+
+
 def test_synthetic_levels_and_beta():
     result = devices.levels_from_sweep(*synthetic(), VDD, SYNTHETIC)
     assert result["vtn"] == pytest.approx(0.6, abs=1e-4)
     assert result["vtp"] == pytest.approx(1.0, abs=1e-4)
-    assert result["beta_n"] == pytest.approx(5e-4, rel=0.01)
-    assert result["beta_p"] == pytest.approx(3e-4, rel=0.01)
-    assert result["fit_range_n"] == pytest.approx([0.1, 1.2], abs=1e-4)
-    assert result["fit_range_p"] == pytest.approx([0.1, 1.0], abs=1e-4)
-    assert result["residual_n"] < 0.01 and result["residual_p"] < 0.01
+    target_n = devices.threshold_current(SYNTHETIC["nmos"])
+    target_p = devices.threshold_current(SYNTHETIC["pmos"])
+    assert result["beta_n"] == pytest.approx(fitted(5e-4, target_n), rel=0.01, abs=0)
+    assert result["beta_p"] == pytest.approx(fitted(3e-4, target_p), rel=0.01, abs=0)
+    assert result["fit_range_n"] == pytest.approx([0.1, 0.3], abs=1e-4)
+    assert result["fit_range_p"] == pytest.approx([0.1, 0.3], abs=1e-4)
+    # The synthetic curve carries the threshold current on top of the square law
+    x = np.arange(0.1, 0.3 + 1e-9, 1e-3)
+    y = target_n + 5e-4 / 2 * x ** 2
+    expected = np.sqrt(np.mean((y - result["beta_n"] / 2 * x ** 2) ** 2)) / y.max()
+    assert result["residual_n"] == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_synthetic_unequal_betas_in_both_orders():
     one = devices.levels_from_sweep(*synthetic(beta_n=5e-4, beta_p=3e-4), VDD, SYNTHETIC)
     two = devices.levels_from_sweep(*synthetic(beta_n=3e-4, beta_p=5e-4), VDD, SYNTHETIC)
-    assert devices.stage_beta(one) == pytest.approx(3e-4, rel=0.01)
-    assert devices.stage_beta(two) == pytest.approx(3e-4, rel=0.01)
-    assert one["beta_n"] == pytest.approx(two["beta_p"], rel=0.01)
+    assert devices.stage_beta(one) == pytest.approx(devices.stage_beta(two), rel=0.01, abs=0)
+    assert one["beta_n"] > one["beta_p"] and two["beta_p"] > two["beta_n"]
+    target_n = devices.threshold_current(SYNTHETIC["nmos"])
+    target_p = devices.threshold_current(SYNTHETIC["pmos"])
+    assert one["beta_n"] == pytest.approx(fitted(5e-4, target_n), rel=0.01, abs=0)
+    assert two["beta_p"] == pytest.approx(fitted(5e-4, target_p), rel=0.01, abs=0)
 
 
 def test_nmos_that_never_conducts_fails():
@@ -248,8 +276,9 @@ def test_swapped_levels_fail():
         devices.levels_from_sweep(*synthetic(vtn=1.0, vtp=0.6), VDD, SYNTHETIC)
     with pytest.raises(DeviceError, match="swapped"):
         devices.levels_from_sweep(*synthetic(vtn=0.8, vtp=0.8), VDD, SYNTHETIC)
-    result = devices.levels_from_sweep(*synthetic(vtn=0.79, vtp=0.8), VDD, SYNTHETIC)
-    assert result["vtn"] < result["vtp"]
+    # Just inside the swap limit the levels pass, and the 5 mV fit range is refused
+    with pytest.raises(DeviceError, match="too few"):
+        devices.levels_from_sweep(*synthetic(vtn=0.79, vtp=0.8), VDD, SYNTHETIC)
 
 
 def test_too_short_fit_range_fails():
@@ -320,6 +349,13 @@ MEASURES = ["n_threshold", "p_threshold", "n_on_current", "p_on_current"]
 
 
 def run_check(run_dir, text):
+    values = measure_deck(run_dir, text)
+    if None in (values["n_threshold"], values["p_threshold"]):
+        return dict(values, vtn=None, vtp=None, beta_n=None, beta_p=None)
+    return second_pass(run_dir, text, values)
+
+
+def measure_deck(run_dir, text):
     run_dir.mkdir(parents=True)
     kit = Kit("sky130hd")
     (run_dir / "deck.sp").write_text(text.replace('"MODELS"', f'"{kit.models()}"'))
@@ -336,14 +372,24 @@ def run_check(run_dir, text):
     for name in MEASURES:
         lines = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
         values[name] = float(lines[-1]) if lines else None
-    if None in (values["n_threshold"], values["p_threshold"]):
-        return dict(values, vtn=None, vtp=None, beta_n=None, beta_p=None)
+    return values
 
-    # Square law at V_GS = Vdd, from the measured threshold
+
+def second_pass(run_dir, text, values):
+    # Square law at the top of the fit range, read in a second pass of the deck
     vtn = values["n_threshold"]
     vtp = VDD - values["p_threshold"]
-    beta_n = 2 * values["n_on_current"] / (VDD - vtn) ** 2
-    beta_p = 2 * values["p_on_current"] / (VDD - values["p_threshold"]) ** 2
+    drive = devices.fit_top(vtn, vtp)
+    second = (text.replace("at=1.8\n.meas dc p_on_current find i(Vmp) at=1.8",
+                           f"at={vtn + drive:.6f}\n.meas dc p_on_current find i(Vmp) "
+                           f"at={values['p_threshold'] + drive:.6f}"))
+    if second == text:
+        return dict(values, vtn=vtn, vtp=vtp, beta_n=None, beta_p=None)
+    values = measure_deck(run_dir / "top", second)
+    if None in (values["n_on_current"], values["p_on_current"]):
+        return dict(values, vtn=vtn, vtp=vtp, beta_n=None, beta_p=None)
+    beta_n = 2 * values["n_on_current"] / drive ** 2
+    beta_p = 2 * values["p_on_current"] / drive ** 2
     return dict(values, vtn=vtn, vtp=vtp, beta_n=beta_n, beta_p=beta_p)
 
 

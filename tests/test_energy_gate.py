@@ -9,7 +9,7 @@ from chelta import cells, liberty
 from chelta.checks import energy
 from chelta.checks.energy import GateError
 
-LIMITS = {"percent": 5.0, "joule": 2e-15}
+LIMITS = {"percent": 5.0, "joule": 2e-15, "grid": 0.2e-15}
 FJ = 1e-15
 
 
@@ -57,7 +57,10 @@ def test_outcome_of_listed_and_unlisted_items():
 # Limits and exclusions
 # ----------------------------------------------------------------------
 def test_project_limits_are_the_specification_bounds():
-    assert energy.read_limits() == {"percent": 5.0, "joule": 2e-15}
+    limits = energy.read_limits()
+    assert limits["percent"] == 5.0
+    assert limits["joule"] == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert limits["grid"] == pytest.approx(0.2e-15, rel=1e-9, abs=0)
     assert energy.read_excluded() == {}
 
 
@@ -173,3 +176,49 @@ def test_missing_or_garbled_measurement_fails(tmp_path):
     assert tables["fall_power"].lookup(0.1, 0.1) == pytest.approx(42.2 * FJ, rel=1e-6, abs=0)
     with pytest.raises(GateError, match="no measurement"):
         energy.measured_tables(points[1:], SLEWS, LOADS, scale)
+
+
+# ----------------------------------------------------------------------
+# Edge check at a grid point
+# ----------------------------------------------------------------------
+class Flat:
+    """A table that gives one value everywhere."""
+
+    def __init__(self, value):
+        self.value = value
+
+    def lookup(self, x1, x2):
+        return self.value
+
+
+UNITS = {"time": 1e-9, "capacitance": 1e-12}
+
+
+def grid_run(rise, fall):
+    return {"slew": 0.1e-9, "load": 10e-15, "rise": {"internal": rise * FJ},
+            "fall": {"internal": fall * FJ}}
+
+
+@pytest.mark.parametrize("offset, passed", [(0.201, False), (0.199, True), (-0.199, True),
+                                            (-0.201, False)])
+def test_edge_check_just_past_its_limit(offset, passed):
+    tables = {"rise_power": Flat((40 + offset) * FJ), "fall_power": Flat(41 * FJ)}
+    verdicts = energy.edge_check(grid_run(40, 41), tables, UNITS, LIMITS)
+    assert verdicts[0].passed is passed and verdicts[1].passed
+
+
+@pytest.mark.parametrize("rise, fall", [(40.0, 41.0), (41.0, 40.0)])
+def test_swapped_edges_one_femtojoule_apart_fail(rise, fall):
+    swapped = {"rise_power": Flat(fall * FJ), "fall_power": Flat(rise * FJ)}
+    run = grid_run(rise, fall)
+    assert not any(v.passed for v in energy.edge_check(run, swapped, UNITS, LIMITS))
+    unseen = energy.compare([run], swapped, UNITS, LIMITS)
+    assert all(v.passed for v in unseen)
+
+
+def test_grid_point_is_the_middle_of_the_index():
+    assert energy.grid_point([1.0, 2.0, 3.0]) == 2.0
+    assert energy.grid_point([1.0, 2.0]) == 2.0
+    with pytest.raises(GateError):
+        energy.grid_point([])
+

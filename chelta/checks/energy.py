@@ -32,11 +32,12 @@ def read_limits(path=LIMITS):
     try:
         limits = tomllib.loads(path.read_text())["energy"]
         percent, femtojoule = float(limits["percent"]), float(limits["fj"])
+        grid = float(limits["grid_fj"])
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise GateError(f"limits file {path} has no readable [energy] bound: {error}") from None
-    if percent <= 0 or femtojoule <= 0:
+    if percent <= 0 or femtojoule <= 0 or grid <= 0:
         raise GateError(f"limits file {path}: energy bounds must be positive")
-    return {"percent": percent, "joule": femtojoule * 1e-15}
+    return {"percent": percent, "joule": femtojoule * 1e-15, "grid": grid * 1e-15}
 
 
 def read_excluded(path=EXCLUDED):
@@ -97,6 +98,30 @@ def judge(slew, load, edge, table, direct, limits):
     error = float(table) - float(direct)
     return Verdict(float(slew), float(load), edge, float(table), float(direct), error,
                    allowed, bool(abs(error) <= allowed))
+
+
+def grid_point(index):
+    """The middle point of an index, where the edge check runs."""
+    if not index:
+        raise GateError("empty index")
+    return index[len(index) // 2]
+
+
+def edge_check(point, tables, units, limits):
+    """Each edge of a fresh run at a grid point against its table entry.
+
+    The allowed error is the limits' grid figure, so a swapped rise and fall
+    shows even where the two differ by less than the gate's bound.
+    """
+    verdicts = []
+    x1, x2 = point["slew"] / units["time"], point["load"] / units["capacitance"]
+    for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+        table, direct = tables[name].lookup(x1, x2), point[edge]["internal"]
+        error = float(table) - float(direct)
+        verdicts.append(Verdict(float(point["slew"]), float(point["load"]), edge, float(table),
+                                float(direct), error, limits["grid"],
+                                bool(abs(error) <= limits["grid"])))
+    return verdicts
 
 
 def worst(verdicts):

@@ -23,7 +23,9 @@ Xp   dp  gp  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 * The sweep ends just past Vdd, so that the on-currents are read inside it
 .dc Vsg 0 1.801 0.5m
 
-* Thresholds by 100 nA times W/L (433.333 nA and 666.667 nA)
+* Thresholds by 100 nA times W/L (433.333 nA and 666.667 nA). The test
+* runs the deck again with the two at= levels moved to the top of the beta
+* fit range, found from these thresholds.
 .meas dc n_threshold when i(Vmn)=433.333n rise=1
 .meas dc p_threshold when i(Vmp)=666.667n rise=1
 .meas dc n_on_current find i(Vmn) at=1.8
