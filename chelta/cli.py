@@ -30,6 +30,10 @@ def run_dir(corner, variant, cell, job):
     return BUILD / "run" / corner / variant / cells.short_name(cell) / job
 
 
+def edges(arc):
+    return tuple(arc.get("edges", ("rise", "fall")))
+
+
 def job_names(cache, cell):
     names = []
     for arc in cell.get("arc", []):
@@ -85,12 +89,13 @@ def command_run(args):
     elif args.job == "capacitance":
         result = jobs.pin_capacitance(context, cell)
     else:
-        kind, related, output, row = args.job.split("_")
-        arc = next(a for a in cell["arc"] if a["related"] == related and a["output"] == output)
+        kind, row = args.job.split("_")[0], args.job.split("_")[-1]
+        arc = next(a for a in cell["arc"]
+                   if args.job == f"{kind}_{a['related']}_{a['output']}_{row}")
         slews, loads = cells.arc_axes(cache, cell, arc)
         if kind == "midload":
             loads = energy.midpoints(loads)
-        result = jobs.clock_to_output(context, cell, arc, [slews[int(row[1:])]], loads)
+        result = jobs.arc_runner(arc)(context, cell, arc, [slews[int(row[1:])]], loads)
     result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
     jobs.write_result(folder / "result.json", result)
     print(folder / "result.json")
@@ -151,7 +156,7 @@ def command_write(args):
     for arc in cell["arc"]:
         key = (arc["related"], arc["output"])
         needs = energy.refinement_needs(results["arcs"][key], results["midload"][key],
-                                        slews, loads, limits)
+                                        slews, loads, limits, edges(arc))
         if needs:
             where = ", ".join(f"{1e15 * v.load:.4g} fF at {1e9 * v.slew:.4g} ns {v.edge} "
                               f"({1e15 * v.error:+.3f} fJ)" for v in needs)
@@ -195,11 +200,12 @@ def command_check_energy(args):
             if item in excluded:
                 results = gather(cache, args.corner, "extracted", cell)
                 tables, units = energy.measured_tables(
-                    results["arcs"][arc["related"], arc["output"]], slews, loads, scale)
+                    results["arcs"][arc["related"], arc["output"]], slews, loads, scale,
+                    edges(arc))
             else:
-                tables, units = energy.written_tables(library, cell, arc)
-            verdicts = energy.compare(points, tables, units, limits)
-            verdicts += energy.edge_check(on_grid[0], tables, units, limits)
+                tables, units = energy.written_tables(library, cell, arc, edges(arc))
+            verdicts = energy.compare(points, tables, units, limits, edges(arc))
+            verdicts += energy.edge_check(on_grid[0], tables, units, limits, edges(arc))
             passed, text = energy.outcome(item, verdicts, excluded)
             energy.report(BUILD / "checks" / args.corner / f"energy_{short}_{arc['related']}_"
                           f"{arc['output']}.json", item, verdicts, text)

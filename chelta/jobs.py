@@ -128,7 +128,7 @@ def clock_to_output(context, cell, arc, slews, loads):
                    related=arc["related"], output=arc["output"],
                    output_net=nets[arc["output"]], related_net=nets[arc["related"]],
                    data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
-                   side_sources="", sweep="\n".join(sweep))
+                   side_sources=side_sources(cell, nets, vdd), sweep="\n".join(sweep))
 
     results = []
     for point in points:
@@ -146,29 +146,99 @@ def _reduce_clocked(header, vdd, data, nets, cell, arc, point):
     time = data["time"]
     clock = data[f"v({nets[arc['related']]})"]
     output = data[f"v({nets[arc['output']]})"]
-    supply, load = data["i(vvpwr)"], data["i(vload)"]
     events = {"rise": (point["t1"], point["t1"] + point["ramp"] + point["settle"], True),
               "fall": (point["t2"], point["stop"], False)}
     result = {"slew": point["slew"], "load": point["load"]}
     for name, (edge, limit, rising) in events.items():
-        levels = thresholds(header, rising)
-        measure.check_level(time, output, edge - measure.WINDOW_LEAD,
-                            0.0 if rising else vdd, vdd, f"{arc['output']} before the {name}")
-        delay = measure.delay(time, clock, output, vdd, True, rising,
-                              levels["input"], levels["output"], edge - 1e-12, limit)
-        slew = measure.transition(time, output, vdd, rising, levels["lower"], levels["upper"],
-                                  levels["derate"], edge, limit)
-        energy = measure.event_energy(time, supply, load, vdd, edge, limit, rising,
-                                      point["load"])
-        measure.check_level(time, output, energy.window.stop, vdd if rising else 0.0, vdd,
-                            f"{arc['output']} at the end of the {name} window")
-        result[name] = {
-            "delay": delay, "transition": slew, "internal": energy.internal,
+        result[name] = reduce_event(header, vdd, data, clock, True, output, rising, edge, limit,
+                                    point["load"], f"{arc['output']} {name}")
+    return result
+
+
+def reduce_event(header, vdd, data, driver, driver_rising, output, rising, edge, limit, load,
+                 label):
+    """Delay, slew and thesis split of one output edge caused by one input ramp."""
+    time = data["time"]
+    supply, load_current = data["i(vvpwr)"], data["i(vload)"]
+    levels = thresholds(header, rising)
+    measure.check_level(time, output, edge - measure.WINDOW_LEAD, 0.0 if rising else vdd, vdd,
+                        f"{label} before its edge")
+    delay = measure.delay(time, driver, output, vdd, driver_rising, rising,
+                          levels["input"], levels["output"], edge - 1e-12, limit)
+    slew = measure.transition(time, output, vdd, rising, levels["lower"], levels["upper"],
+                              levels["derate"], edge, limit)
+    energy = measure.event_energy(time, supply, load_current, vdd, edge, limit, rising, load)
+    measure.check_level(time, output, energy.window.stop, vdd if rising else 0.0, vdd,
+                        f"{label} at the end of its window")
+    return {"delay": delay, "transition": slew, "internal": energy.internal,
             "supply_charge": energy.supply_charge, "load_charge": energy.load_charge,
             "stored": energy.stored, "dissipated": energy.dissipated,
-            "window": [energy.window.start, energy.window.stop],
-        }
-    return result
+            "window": [energy.window.start, energy.window.stop]}
+
+
+# ----------------------------------------------------------------------
+# Asynchronous clear of a flip-flop
+# ----------------------------------------------------------------------
+def clear_to_output(context, cell, arc, slews, loads):
+    """Output fall on the clear pin's falling ramp, after a clock wrote a 1."""
+    run_dir = Path(context.run_dir)
+    ports, nets = cell_nets(run_dir, cell["name"])
+    vdd = context.vdd
+
+    points, sweep = [], []
+    t1 = 3e-9
+    for index, (slew, load) in enumerate(itertools.product(slews, loads)):
+        ramp = ramp_time(context.header, slew)
+        settle = 2e-9 + 12 * cell["drive_ohm"] * load
+        stop = t1 + ramp + settle
+        name = f"point_{index:03d}.dat"
+        points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle, t1=t1, stop=stop,
+                           file=name))
+        vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["clock"],
+                                                      cell["data"], arc["output"]))
+        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
+                  "reset", spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
+                  f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
+
+    render_and_run(context, "clear_to_output.sp", cell["name"], ports, nets,
+                   related=arc["related"], output=arc["output"],
+                   output_net=nets[arc["output"]], related_net=nets[arc["related"]],
+                   clock_net=nets[cell["clock"]], data_net=nets[cell["data"]],
+                   side_sources=side_sources(cell, nets, vdd, skip=arc["related"]),
+                   sweep="\n".join(sweep))
+
+    results = []
+    for point in points:
+        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
+        try:
+            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
+            result = {"slew": point["slew"], "load": point["load"]}
+            result["fall"] = reduce_event(context.header, vdd, data,
+                                          data[f"v({nets[arc['related']]})"], False,
+                                          data[f"v({nets[arc['output']]})"], False, point["t1"],
+                                          point["stop"], point["load"], f"{arc['output']} fall")
+            results.append(result)
+        except (measure.MeasureError, spice.SpiceError) as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+    return {"kind": "clear_to_output", "cell": cell["name"], "related": arc["related"],
+            "output": arc["output"], "points": results}
+
+
+def arc_runner(arc):
+    """The job that measures an arc of the given timing type."""
+    runners = {"rising_edge": clock_to_output, "clear": clear_to_output}
+    if arc["timing_type"] not in runners:
+        raise measure.MeasureError(f"no job measures a {arc['timing_type']} arc")
+    return runners[arc["timing_type"]]
+
+
+def side_sources(cell, nets, vdd, skip=None):
+    """Fixed levels of the pins that an arc holds still, such as an inactive clear."""
+    lines = []
+    for pin, level in cell.get("side", {}).items():
+        if pin != skip:
+            lines.append(f"V{pin.lower()} {nets[pin]} 0 {level * vdd:g}")
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------
@@ -228,9 +298,23 @@ LEAKAGE_SETTLED = 0.05
 
 
 def flop_states(cell):
-    """Every level of the inputs and the stored output, as dicts of 0 and 1."""
+    """Every legal level of the inputs and the stored output, as dicts of 0 and 1."""
     pins = list(cell["inputs"]) + list(cell["outputs"])
-    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+    states = [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+    return [state for state in states if legal(cell.get("legal", ""), state)]
+
+
+def legal(expression, state):
+    """Value of a Liberty-style expression (!, &, |, parentheses) in a state."""
+    if not expression:
+        return True
+    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    words = [w for w in text.replace("(", " ").replace(")", " ").split()
+             if w not in ("not", "and", "or")]
+    unknown = [w for w in words if w not in state]
+    if unknown:
+        raise measure.MeasureError(f"legal expression {expression!r} names {', '.join(unknown)}")
+    return bool(eval(text, {"__builtins__": {}}, dict(state)))
 
 
 def when_text(state):
@@ -255,6 +339,11 @@ def flop_state_sequence(cell, state, start, vdd):
         waves[clock] += [(rise + 1e-9, vdd), (rise + 1e-9 + SHARP_EDGE, 0.0)]
     move = rise + 2e-9
     waves[data] += [(move, stored * vdd), (move + SHARP_EDGE, state[data] * vdd)]
+
+    # Side pins such as a clear stay inactive while the output is written
+    for pin, inactive in cell.get("side", {}).items():
+        waves[pin] = [(start, inactive * vdd), (move, inactive * vdd),
+                      (move + SHARP_EDGE, state[pin] * vdd)]
     return waves, move + SHARP_EDGE
 
 
@@ -328,20 +417,27 @@ def pin_capacitance(context, cell):
     output = next(iter(cell["outputs"]))
     ramp = ramp_time(context.header, cell["capacitance_slew"])
 
-    # Q is written to 0, then D moves with the clock low and the clock
-    # moves with D equal to Q, so the output never switches.
+    # Q is written to 0, then D moves with the clock low, the clock moves
+    # with D equal to Q and a side pin such as a clear moves with Q at 0,
+    # so the output never switches.
+    side = cell.get("side", {})
     waves = {clock: [(0, 0), (0.5e-9, 0), (0.5e-9 + SHARP_EDGE, vdd),
                      (1.5e-9, vdd), (1.5e-9 + SHARP_EDGE, 0)],
              data: [(0, 0)]}
+    moves = [(data, True), (data, False), (clock, True), (clock, False)]
+    for pin, inactive in side.items():
+        waves[pin] = [(0, inactive * vdd)]
+        moves += [(pin, not inactive), (pin, bool(inactive))]
     edges, t = [], 3e-9
-    for pin, rising in ((data, True), (data, False), (clock, True), (clock, False)):
+    for pin, rising in moves:
         low, high = (0.0, vdd) if rising else (vdd, 0.0)
         waves[pin] += [(t, low), (t + ramp, high)]
         edges.append((pin, rising, t))
         t += ramp + 3e-9
     stop = t
-    vectors = " ".join(f"v({nets[p]})" for p in (clock, data, output))
-    currents = " ".join(f"i(v{p.lower()})" for p in (clock, data))
+    pins = [clock, data] + list(side)
+    vectors = " ".join(f"v({nets[p]})" for p in pins + [output])
+    currents = " ".join(f"i(v{p.lower()})" for p in pins)
     sweep = [spice.tran_line(stop, max_step(0, 0)), f"wrdata capacitance.dat {vectors} {currents}"]
     render_and_run(context, "pin_capacitance.sp", cell["name"], ports, nets,
                    sources=pwl_sources(waves, nets), sweep="\n".join(sweep))

@@ -139,8 +139,8 @@ def header(writer, name, kit_header, templates):
 # ----------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------
-def arc_tables(points, slews, loads, scale):
-    """Delay, slew and energy tables of one arc from its measured points."""
+def arc_tables(points, slews, loads, scale, edges=("rise", "fall")):
+    """Delay, slew and energy tables of one arc's edges from its measured points."""
     grid = {}
     for point in points:
         grid[(round(point["slew"], 18), round(point["load"], 21))] = point
@@ -152,12 +152,15 @@ def arc_tables(points, slews, loads, scale):
              "rise_power": ("rise", "internal", "energy"),
              "fall_power": ("fall", "internal", "energy")}
     for table, (edge, figure, unit) in names.items():
+        if edge not in edges:
+            continue
         values = np.empty((len(slews), len(loads)))
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
                 key = (round(slew, 18), round(load, 21))
-                if key not in grid:
-                    raise LibertyError(f"no measurement at slew {slew:.4g} s, load {load:.4g} F")
+                if key not in grid or edge not in grid[key]:
+                    raise LibertyError(f"no {edge} measurement at slew {slew:.4g} s, "
+                                       f"load {load:.4g} F")
                 values[i, j] = grid[key][edge][figure] / scale[unit]
         tables[table] = values
     return tables
@@ -193,8 +196,9 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
 
     ff = cell["ff"]
     writer.open("ff", *ff["state"])
-    writer.attribute("clocked_on", ff["clocked_on"], quote=True)
-    writer.attribute("next_state", ff["next_state"], quote=True)
+    for key in ("clear", "preset", "clocked_on", "next_state"):
+        if key in ff:
+            writer.attribute(key, ff[key], quote=True)
     writer.close()
 
     capacitances = results["capacitance"]["pins"]
@@ -225,7 +229,9 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
         for arc in cell["arc"]:
             if arc["output"] != pin:
                 continue
-            tables = arc_tables(results["arcs"][arc["related"], pin], slews, loads, scale)
+            edges = tuple(arc.get("edges", ("rise", "fall")))
+            tables = arc_tables(results["arcs"][arc["related"], pin], slews, loads, scale,
+                                edges)
             index_1 = [s / scale["time"] for s in slews]
             index_2 = [c / scale["capacitance"] for c in loads]
             writer.open("timing")
@@ -233,7 +239,8 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
             writer.attribute("timing_type", arc["timing_type"])
             writer.attribute("timing_sense", arc["timing_sense"])
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                writer.table(name, templates["delay"], index_1, index_2, tables[name])
+                if name in tables:
+                    writer.table(name, templates["delay"], index_1, index_2, tables[name])
             writer.close()
             if f"{cell['name']}/{arc['related']}-{pin}/energy" in excluded:
                 continue
@@ -241,7 +248,8 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
             writer.attribute("related_pin", arc["related"], quote=True)
             writer.attribute("related_pg_pin", "VPWR", quote=True)
             for name in ("rise_power", "fall_power"):
-                writer.table(name, templates["power"], index_1, index_2, tables[name])
+                if name in tables:
+                    writer.table(name, templates["power"], index_1, index_2, tables[name])
             writer.close()
         writer.close()
     writer.close()
@@ -250,9 +258,11 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
 def write_cell_library(path, command, kit_header, library, cell, area, results, slews, loads,
                        excluded=()):
     scale = scales(kit_header)
-    count = (len(slews), len(loads))
-    delay_template = f"chelta_delay_{count[0]}x{count[1]}"
-    power_template = f"chelta_energy_{count[0]}x{count[1]}"
+    # Cells of a merged library have grids of their own, so the templates
+    # carry the cell's name
+    short = cell["name"].split("__", 1)[-1]
+    delay_template = f"chelta_delay_{short}"
+    power_template = f"chelta_energy_{short}"
     index_1 = [s / scale["time"] for s in slews]
     index_2 = [c / scale["capacitance"] for c in loads]
     templates = {

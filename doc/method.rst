@@ -132,7 +132,14 @@ The rising and falling events of a flip-flop's clocked arc are taken in one
 transient. A first clock pulse with sharp edges writes the old state, the
 data moves while the clock is low, and each measured clock edge is a ramp of
 the point's slew. Q must sit within 10 % of Vdd of its old rail before each
-measured edge and of its new rail when the window closes.
+measured edge and of its new rail when the window closes. A side pin such as
+dfrtp_4's RESET_B is held at its inactive level during clocked arcs.
+
+A clear arc (dfrtp_4 RESET_B to Q) is taken after a clock pulse that writes
+a 1, as Q's fall on the clear pin's falling ramp. It has cell_fall,
+fall_transition and fall_power only. Leakage covers every state that the
+cell's ``legal`` expression allows (for dfrtp_4, 12 of 16, because Q cannot
+be 1 with RESET_B low), and a side pin is written last, after Q.
 
 
 4. Liberty
@@ -145,7 +152,10 @@ written, because rise_power and fall_power hold internal energy alone. The
 per-cell files are merged into ``build/lib/CORNER/`` by ``make``. The tables
 use the kit's index of the same cell and arc. No point was added to the
 dfxtp_1 grid, because ``signoff run`` passed every check between grid points
-on the kit's 7 by 7 index.
+on the kit's 7 by 7 index. The load-axis rule of section 5.3 added two loads
+to dfrtp_4 (361.3 and 456.2 fF), where the rising energy bends between
+171.5 and 551.2 fF. A cell's arcs share one grid, and each cell's templates
+carry its name in the merged library.
 
 
 5. Energy method and gate

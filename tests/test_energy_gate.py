@@ -174,7 +174,7 @@ def test_missing_or_garbled_measurement_fails(tmp_path):
     points = fake_results()["arcs"][("CLK", "Q")]
     tables, _ = energy.measured_tables(points, SLEWS, LOADS, scale)
     assert tables["fall_power"].lookup(0.1, 0.1) == pytest.approx(42.2 * FJ, rel=1e-6, abs=0)
-    with pytest.raises(GateError, match="no measurement"):
+    with pytest.raises(GateError, match="no rise measurement"):
         energy.measured_tables(points[1:], SLEWS, LOADS, scale)
 
 

@@ -49,3 +49,31 @@ def test_sequence_that_misses_the_state_fails(tmp_path, kit_header, monkeypatch)
     monkeypatch.setattr(jobs, "flop_state_sequence", no_capture)
     with pytest.raises(MeasureError):
         leakage_run(tmp_path, kit_header)
+
+
+def test_clear_states_follow_the_legal_expression():
+    cell = cells.find(cells.load(), "dfrtp_4")
+    names = [jobs.when_text(state) for state in jobs.flop_states(cell)]
+    assert len(names) == 12
+    assert "!CLK&!D&!RESET_B&!Q" in names and "!CLK&!D&!RESET_B&Q" not in names
+
+
+def test_legal_expression_values_and_names():
+    state = {"RESET_B": 0, "Q": 1}
+    assert jobs.legal("RESET_B | !Q", state) is False
+    assert jobs.legal("RESET_B | !Q", dict(state, Q=0)) is True
+    assert jobs.legal("(RESET_B & Q) | !Q", dict(state, RESET_B=1)) is True
+    assert jobs.legal("", state) is True
+    with pytest.raises(MeasureError, match="names"):
+        jobs.legal("SET_B | !Q", state)
+
+
+def test_side_pins_stay_inactive_while_the_output_is_written():
+    cell = cells.find(cells.load(), "dfrtp_4")
+    state = {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 0}
+    waves, written = jobs.flop_state_sequence(cell, state, 0.0, 1.8)
+    reset = waves["RESET_B"]
+    assert reset[0] == (0.0, 1.8) and reset[-1][1] == 0.0
+    rise = [t for t, v in waves["CLK"] if v == 1.8][0]
+    assert all(v == 1.8 for t, v in reset if t <= rise)
+    assert reset[-1][0] == pytest.approx(written, rel=1e-9, abs=0)

@@ -73,7 +73,7 @@ def test_units_and_values(tmp_path, kit_header):
 def test_missing_point_and_bad_value(tmp_path, kit_header):
     results = fake_results()
     results["arcs"][("CLK", "Q")].pop(3)
-    with pytest.raises(LibertyError, match="no measurement"):
+    with pytest.raises(LibertyError, match="no rise measurement"):
         written(tmp_path, kit_header, results)
     results = fake_results()
     results["arcs"][("CLK", "Q")][0]["rise"]["delay"] = float("nan")

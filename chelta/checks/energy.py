@@ -107,7 +107,7 @@ def grid_point(index):
     return index[len(index) // 2]
 
 
-def edge_check(point, tables, units, limits):
+def edge_check(point, tables, units, limits, edges=("rise", "fall")):
     """Each edge of a fresh run at a grid point against its table entry.
 
     The allowed error is the limits' grid figure, so a swapped rise and fall
@@ -115,8 +115,8 @@ def edge_check(point, tables, units, limits):
     """
     verdicts = []
     x1, x2 = point["slew"] / units["time"], point["load"] / units["capacitance"]
-    for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
-        table, direct = tables[name].lookup(x1, x2), point[edge]["internal"]
+    for edge in edges:
+        table, direct = tables[f"{edge}_power"].lookup(x1, x2), point[edge]["internal"]
         error = float(table) - float(direct)
         verdicts.append(Verdict(float(point["slew"]), float(point["load"]), edge, float(table),
                                 float(direct), error, limits["grid"],
@@ -137,7 +137,7 @@ def midpoints(index):
     return [0.5 * (a + b) for a, b in zip(index, index[1:])]
 
 
-def refinement_needs(points, middles, slews, loads, limits):
+def refinement_needs(points, middles, slews, loads, limits, edges=("rise", "fall")):
     """Load midpoints whose energy misses the linear value of its row by half the bound.
 
     points are the grid measurements and middles the measurements at the load
@@ -157,7 +157,7 @@ def refinement_needs(points, middles, slews, loads, limits):
             raise GateError(f"no grid measurement around load midpoint {middle['load']:.4g} F "
                             f"at slew {middle['slew']:.4g} s") from None
         share = (middle["load"] - below) / (above - below)
-        for edge in ("rise", "fall"):
+        for edge in edges:
             linear = low[edge]["internal"] + share * (high[edge]["internal"] -
                                                       low[edge]["internal"])
             verdict = judge(middle["slew"], middle["load"], edge, linear,
@@ -182,7 +182,7 @@ def library_units(top, path):
     return {"time": time, "capacitance": capacitance, "energy": volts * volts * capacitance}
 
 
-def written_tables(library, cell, arc):
+def written_tables(library, cell, arc, edges=("rise", "fall")):
     """rise_power and fall_power of an arc in J, read by the library's own units."""
     from liberty.parser import parse_liberty
 
@@ -205,7 +205,7 @@ def written_tables(library, cell, arc):
         raise GateError(f"{path}: {len(groups)} internal_power groups of {arc['output']} "
                         f"related to {arc['related']} in {cell['name']}, not one")
     tables = {}
-    for name in ("rise_power", "fall_power"):
+    for name in (f"{edge}_power" for edge in edges):
         table = groups[0].get_groups(name)
         if len(table) != 1:
             raise GateError(f"{path}: {cell['name']} {arc['output']} has no single {name}")
@@ -219,18 +219,19 @@ def written_tables(library, cell, arc):
     return tables, units
 
 
-def measured_tables(points, slews, loads, scale):
+def measured_tables(points, slews, loads, scale, edges=("rise", "fall")):
     """Tables an excluded arc would have had, from its stored measurements, in J."""
     from ..liberty import LibertyError, arc_tables
 
     try:
-        tables = arc_tables(points, slews, loads, scale)
+        tables = arc_tables(points, slews, loads, scale, edges)
     except LibertyError as error:
         raise GateError(f"stored measurements: {error}") from None
     index_1 = [s / scale["time"] for s in slews]
     index_2 = [c / scale["capacitance"] for c in loads]
-    return ({name: Table(index_1, index_2, (tables[name] * scale["energy"]).tolist())
-             for name in ("rise_power", "fall_power")}, scale)
+    return ({f"{edge}_power": Table(index_1, index_2,
+                                    (tables[f"{edge}_power"] * scale["energy"]).tolist())
+             for edge in edges}, scale)
 
 
 # ----------------------------------------------------------------------
@@ -251,19 +252,19 @@ def fresh_netlist(cell, folder):
 
 def direct_runs(context, cell, arc, slews, loads):
     try:
-        return jobs.clock_to_output(context, cell, arc, slews, loads)["points"]
+        return jobs.arc_runner(arc)(context, cell, arc, slews, loads)["points"]
     except (measure.MeasureError, spice.SpiceError) as error:
         raise GateError(f"direct run of {cell['name']} failed: {error}") from None
 
 
-def compare(points, tables, units, limits):
+def compare(points, tables, units, limits, edges=("rise", "fall")):
     verdicts = []
     for point in points:
         x1, x2 = point["slew"] / units["time"], point["load"] / units["capacitance"]
-        for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+        for edge in edges:
             verdicts.append(judge(point["slew"], point["load"], edge,
-                                  tables[name].lookup(x1, x2), point[edge]["internal"],
-                                  limits))
+                                  tables[f"{edge}_power"].lookup(x1, x2),
+                                  point[edge]["internal"], limits))
     return verdicts
 
 
