@@ -94,8 +94,11 @@ test: | .venv/installed
 map: build/lib/$(CORNER)/$(LIBRARY)
 	$(PYTHON) -m chelta.checks.mapping $< designs/shift_register.v
 
-gate-energy: build/lib/$(CORNER)/$(LIBRARY)
-	$(CHELTA) check energy --corner $(CORNER) $(CELLS)
+# One gate process per cell, so that make spreads the cells over the cores
+gate-energy: $(patsubst %,gate-energy-%,$(CELLS))
+
+gate-energy-%: build/lib/$(CORNER)/$(LIBRARY)
+	$(CHELTA) check energy --corner $(CORNER) $*
 
 # Liberty again from the stored measurements, without running any job
 rewrite:
@@ -123,7 +126,7 @@ report: build/run/$(CORNER)/inverter/result.json
 check: lib
 	$(MAKE) test
 	$(MAKE) map
-	$(MAKE) gate-energy
+	$(MAKE) -j$(words $(CELLS)) gate-energy
 	$(MAKE) signoff
 	$(MAKE) report
 

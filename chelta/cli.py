@@ -40,7 +40,18 @@ def job_names(cache, cell):
         slews, _ = cells.arc_axes(cache, cell, arc)
         for kind in ("arc", "midload"):
             names += [f"{kind}_{arc['related']}_{arc['output']}_s{k}" for k in range(len(slews))]
+    for pin in cell.get("hidden", []):
+        names += [f"hidden_{pin}_{edge}" for edge in ("rise", "fall")]
     return names + ["leakage", "capacitance"]
+
+
+def hidden_slews(cache, cell, pin, edge):
+    """Input transitions of a pin's hidden-power table, from the kit's index (s)."""
+    from .kit import kit_index
+
+    index, _ = kit_index(cache, cell["name"], f"{pin}///{edge}_power")
+    scale = cells.unit_scale(cache["header"]["time_unit"])
+    return [value * scale for value in index]
 
 
 # ----------------------------------------------------------------------
@@ -88,6 +99,10 @@ def command_run(args):
         result = jobs.leakage(context, cell)
     elif args.job == "capacitance":
         result = jobs.pin_capacitance(context, cell)
+    elif args.job.startswith("hidden_"):
+        pin, edge = args.job[len("hidden_"):].rsplit("_", 1)
+        result = jobs.hidden_power(context, cell, pin, edge, jobs.hidden_states(cell, pin, edge),
+                                   hidden_slews(cache, cell, pin, edge))
     else:
         kind, row = args.job.split("_")[0], args.job.split("_")[-1]
         arc = next(a for a in cell["arc"]
@@ -137,6 +152,8 @@ def gather(cache, corner, variant, cell):
             key = (result["related"], result["output"])
             kind = "arcs" if name.startswith("arc_") else "midload"
             results.setdefault(kind, {}).setdefault(key, []).extend(result["points"])
+        elif name.startswith("hidden_"):
+            results.setdefault("hidden", {})[result["pin"], result["edge"]] = result["points"]
         else:
             results[name] = result
     return results
@@ -211,8 +228,57 @@ def command_check_energy(args):
                           f"{arc['output']}.json", item, verdicts, text)
             print(f"energy: {text}")
             failures += not passed
+        for pin in cell.get("hidden", []):
+            groups, units = energy.written_hidden(library, cell, pin)
+            for edge in ("rise", "fall"):
+                failures += not check_hidden(kit, args.corner, header, cell, pin, edge, groups,
+                                             units, netlist, limits, excluded)
     if failures:
         raise energy.GateError(f"{failures} energy item(s) failed")
+
+
+def check_hidden(kit, corner, header, cell, pin, edge, groups, units, netlist, limits,
+                 excluded):
+    """Re-simulate a pin's written hidden groups of one edge in the states they name."""
+    item = f"{cell['name']}/{pin}/hidden/{edge}"
+    written = {when: tables[edge] for when, tables in groups.items() if edge in tables}
+    still = {jobs.when_of(state, pin) for state in jobs.hidden_states(cell, pin, edge)}
+    if still - set(written):
+        print(f"energy: {item}: FAIL, no group for the still states "
+              f"{', '.join(sorted(still - set(written)))}")
+        return False
+    start = 0 if edge == "rise" else 1
+    states = [dict(energy.parse_when(when, cell, pin), **{pin: start}) for when in written]
+    index = next(iter(written.values())).index_1 * units["time"]
+    slews = energy.unseen_values(list(index)) + [energy.grid_point(list(index))]
+
+    short = cells.short_name(cell["name"])
+    folder = BUILD / "gate" / corner / short / f"hidden_{pin}_{edge}"
+    spice.stage(folder, netlist)
+    context = jobs.Context(kit, corner, header, folder / "cell.spice", folder)
+    try:
+        points = jobs.hidden_power(context, cell, pin, edge, states, slews)["points"]
+    except measure.MeasureError as error:
+        print(f"energy: {item}: FAIL, {error}")
+        return False
+
+    verdicts = []
+    for point in points:
+        table = written[jobs.when_of(point["state"], pin)]
+        if point["slew"] in slews[:-1]:
+            verdicts.append(energy.judge(point["slew"], 0.0, edge,
+                                         table.lookup(point["slew"] / units["time"]),
+                                         point["energy"], limits))
+        else:
+            error = table.lookup(point["slew"] / units["time"]) - point["energy"]
+            verdicts.append(energy.Verdict(point["slew"], 0.0, edge,
+                                           point["energy"] + error, point["energy"], error,
+                                           limits["grid"], bool(abs(error) <= limits["grid"])))
+    passed, text = energy.outcome(item, verdicts, excluded)
+    energy.report(BUILD / "checks" / corner / f"hidden_{short}_{pin}_{edge}.json", item,
+                  verdicts, text)
+    print(f"energy: {text}")
+    return passed
 
 
 def command_merge(args):

@@ -458,6 +458,105 @@ def pin_capacitance(context, cell):
             "pins": results}
 
 
+# ----------------------------------------------------------------------
+# Hidden power
+# ----------------------------------------------------------------------
+# A measured edge comes this long after the last edge that wrote the state,
+# because the tail of that edge stays above the quiet threshold that a small
+# hidden event sets for itself
+HIDDEN_GAP = 10e-9
+
+# No output edge is timed here, so the step need not follow one
+HIDDEN_STEP = 10e-12
+
+
+def output_after(cell, state, pin, edge):
+    """Stored output after an edge of pin in state, from the cell's logic."""
+    output = next(iter(cell["outputs"]))
+    after = dict(state, **{pin: 1 if edge == "rise" else 0})
+    ff = cell["ff"]
+    if "clear" in ff and legal(ff["clear"], after):
+        return 0
+    if pin == cell["clock"] and edge == "rise":
+        return int(legal(ff["next_state"], state))
+    return state[output]
+
+
+def hidden_states(cell, pin, edge):
+    """States before an edge of pin in which every output stays still."""
+    output = next(iter(cell["outputs"]))
+    start = 0 if edge == "rise" else 1
+    states = []
+    for state in flop_states(cell):
+        if state[pin] != start:
+            continue
+        if any(state[side] != level for side, level in cell.get("side", {}).items()):
+            continue
+        if output_after(cell, state, pin, edge) == state[output]:
+            states.append(state)
+    return states
+
+
+def when_of(state, pin):
+    return when_text({name: level for name, level in state.items() if name != pin})
+
+
+def hidden_power(context, cell, pin, edge, states, slews):
+    """Supply energy of pin's edge in each state and slew, every output held."""
+    run_dir = Path(context.run_dir)
+    ports, nets = cell_nets(run_dir, cell["name"])
+    vdd = context.vdd
+    output = next(iter(cell["outputs"]))
+    inputs = list(cell["inputs"])
+    rising = edge == "rise"
+
+    points, sweep = [], []
+    for index, (state, slew) in enumerate(itertools.product(states, slews)):
+        ramp = ramp_time(context.header, slew)
+        waves, written = flop_state_sequence(cell, state, 0.0, vdd)
+        waves = {p: _monotonic(waves.get(p, [(0.0, state[p] * vdd)])) for p in inputs}
+        start = written + HIDDEN_GAP
+        stop = start + ramp + 2e-9 + HIDDEN_GAP
+        for name in inputs:
+            level = state[name] * vdd
+            waves[name].append((start, level))
+            if name == pin:
+                waves[name].append((start + ramp, vdd if rising else 0.0))
+            waves[name].append((stop, waves[name][-1][1]))
+        file = f"point_{index:03d}.dat"
+        points.append(dict(state=state, slew=slew, ramp=ramp, start=start, stop=stop, file=file))
+        for name in inputs:
+            values = " ".join(f"{t:.10g} {v:.10g}" for t, v in _monotonic(waves[name]))
+            sweep.append(f"alter @v{name.lower()}[pwl] = [ {values} ]")
+        vectors = " ".join(f"v({nets[p]})" for p in inputs + [output])
+        # No reset here, because it would reload the sources and drop the alters
+        sweep += [spice.tran_line(stop, HIDDEN_STEP),
+                  f"wrdata {file} {vectors} i(vvpwr)", "destroy all"]
+
+    sources = "\n".join(f"V{name.lower()} {nets[name]} 0 PWL(0 0 1e-9 0)" for name in inputs)
+    render_and_run(context, "hidden_power.sp", cell["name"], ports, nets, pin=pin, edge=edge,
+                   sources=sources, sweep="\n".join(sweep))
+
+    results = []
+    for point in points:
+        where = (f"{run_dir / 'deck.sp'}: {pin} {edge} in {when_text(point['state'])} at slew "
+                 f"{point['slew']:.4g} s")
+        try:
+            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
+            time, supply = data["time"], data["i(vvpwr)"]
+            energy = measure.event_energy(time, supply, np.zeros_like(time), vdd,
+                                          point["start"], point["stop"], False, 0.0)
+            swing = measure.check_still(time, data[f"v({nets[output]})"], point["start"],
+                                        energy.window.stop, vdd, output)
+        except (measure.MeasureError, spice.SpiceError) as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+        results.append({"state": point["state"], "when": when_of(point["state"], pin),
+                        "slew": point["slew"], "energy": energy.internal, "swing": swing,
+                        "window": [energy.window.start, energy.window.stop]})
+    return {"kind": "hidden_power", "cell": cell["name"], "pin": pin, "edge": edge,
+            "points": results}
+
+
 def write_result(path, result):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

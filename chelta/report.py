@@ -631,15 +631,19 @@ def section_inverter(build, corner):
 
 def section_gate(build, corner):
     out = ["## 6. Energy gate", ""]
-    paths = sorted((Path(build) / "checks" / corner).glob("energy_*.json"))
+    folder = Path(build) / "checks" / corner
+    paths = sorted(folder.glob("energy_*.json")) + sorted(folder.glob("hidden_*.json"))
     if not paths:
         return out + [f"The energy gate was not run, because no build/checks/{corner}/energy_*.json "
                       "is present (`chelta check energy` writes them). No figure is given.", ""]
-    out += ["`chelta check energy` runs each arc at the fixed unseen points (one third of the "
-            "way, in the logarithm of the index, into the first, a middle and the last interval "
-            "of each axis) on a fresh `signoff extract` of the cell, and compares the energy "
-            "with the written tables as OpenSTA interpolates them. The bound is 5 % or 2 fJ, "
-            "whichever is larger.", ""]
+    out += ["`chelta check energy` runs each arc and each written hidden-power group at the "
+            "fixed unseen points (one third of the way, in the logarithm of the index, into the "
+            "first, a middle and the last interval of each axis) on a fresh `signoff extract` "
+            "of the cell, and compares the energy with the written tables as OpenSTA "
+            "interpolates them. The bound is 5 % or 2 fJ, whichever is larger. The last points "
+            "of each item lie on the middle grid point, where each edge must repeat within "
+            "0.2 fJ. A hidden group is run in the state its `when` names, and an output that "
+            "moves by more than 10 % of Vdd fails it. Load is 0 for a hidden group.", ""]
     for path in paths:
         result = read_json(path, "energy gate result")
         field(result, "item", path)

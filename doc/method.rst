@@ -230,7 +230,30 @@ interval of every slew row is compared with the linear value of its
 neighbours. A midpoint that misses by more than half the bound stops the
 writer, and its load must be added to ``added_loads`` with its reason.
 
-5.4 Kit power comparison
+5.4 Hidden power
+----------------
+
+Hidden power is the supply energy of an input edge that moves no output. The
+still states of each edge are derived from the cell's logic: for a
+rising-edge flip-flop, a rising CLK leaves Q still when D equals Q, a
+falling CLK in every state, and D in every state, with a clear held
+inactive. Each state is written by the leakage sequence of sharp edges, and
+the measured edge comes 10 ns later, because the tail of the last writing
+edge otherwise stays above the quiet threshold that a small event sets for
+itself. Q must stay within 10 % of Vdd from the edge to the window's end,
+or the run is refused. These decks run with a 10 ps maximum step, because
+no output edge is timed, which moved the energies by at most 0.07 fJ against
+1 ps.
+
+Each state is written as one internal_power group on the input pin, with a
+``when`` naming the other inputs and Q, ``related_pg_pin : VPWR`` and
+rise_power or fall_power (or both) against the pin's transition, on the
+kit's power index. The energy gate runs every written group in the state
+that its ``when`` names, at the unseen points of the index and at its middle
+point, and fails when a still state has no group, when an output moves or
+when the energy misses.
+
+5.5 Kit power comparison
 ------------------------
 
 The kit's Q rise_power and fall_power are converted to the internal energy

@@ -219,6 +219,57 @@ def written_tables(library, cell, arc, edges=("rise", "fall")):
     return tables, units
 
 
+def written_hidden(library, cell, pin):
+    """A pin's hidden-power tables in the written library, {when: {edge: Table}} in J."""
+    from liberty.parser import parse_liberty
+
+    path = Path(library)
+    if not path.exists():
+        raise GateError(f"written library {path} is missing")
+    try:
+        top = parse_liberty(path.read_text())
+    except Exception as error:
+        raise GateError(f"written library {path} could not be parsed: {error}") from None
+    units = library_units(top, path)
+    found = [c for c in top.get_groups("cell") if str(c.args[0]).strip('"') == cell["name"]]
+    if not found:
+        raise GateError(f"{path} has no cell {cell['name']}")
+    pins = [p for p in found[0].get_groups("pin") if str(p.args[0]).strip('"') == pin]
+    if len(pins) != 1:
+        raise GateError(f"{path}: {cell['name']} has no single pin {pin}")
+    groups = {}
+    for group in pins[0].get_groups("internal_power"):
+        when = [a.value for a in group.attributes if a.name == "when"]
+        if not when:
+            raise GateError(f"{path}: an internal_power group of {pin} has no when")
+        tables = {}
+        for edge in ("rise", "fall"):
+            for table in group.get_groups(f"{edge}_power"):
+                try:
+                    index = [float(v) for v in table.get_array("index_1")[0]]
+                    values = np.asarray(table.get_array("values"), dtype=float).ravel()
+                    tables[edge] = Table(index, values=(values * units["energy"]).tolist())
+                except (TableError, KeyError, ValueError, TypeError, IndexError) as error:
+                    raise GateError(f"{path}: {edge}_power of {pin} is garbled: {error}") from None
+        groups[str(when[0]).strip('"')] = tables
+    return groups, units
+
+
+def parse_when(when, cell, pin):
+    """The state that a hidden group's when names, over every pin but its own."""
+    names = [p for p in list(cell["inputs"]) + list(cell["outputs"]) if p != pin]
+    state = {}
+    for term in when.split("&"):
+        term = term.strip()
+        name = term.lstrip("!")
+        if name not in names or name in state or term.count("!") > 1:
+            raise GateError(f"when {when!r} of {pin} has a term {term!r} it cannot use")
+        state[name] = 0 if term.startswith("!") else 1
+    if set(state) != set(names):
+        raise GateError(f"when {when!r} of {pin} does not name {', '.join(sorted(set(names) - set(state)))}")
+    return state
+
+
 def measured_tables(points, slews, loads, scale, edges=("rise", "fall")):
     """Tables an excluded arc would have had, from its stored measurements, in J."""
     from ..liberty import LibertyError, arc_tables
