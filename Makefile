@@ -9,7 +9,7 @@ CORNER      ?= tt
 DESCRIPTION := cells/sky130_fd_sc_hd.toml
 
 # Cells built so far, extracted and plain
-CELLS       ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+CELLS       ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 
 SOURCES     := $(wildcard chelta/*.py decks/*.sp) $(DESCRIPTION)

@@ -224,9 +224,57 @@ def clear_to_output(context, cell, arc, slews, loads):
             "output": arc["output"], "points": results}
 
 
+def gated_clock(context, cell, arc, slews, loads):
+    """Output edges of a clock gate on both clock ramps, enable held high."""
+    run_dir = Path(context.run_dir)
+    ports, nets = cell_nets(run_dir, cell["name"])
+    vdd = context.vdd
+
+    points, sweep = [], []
+    t1 = 3e-9
+    for index, (slew, load) in enumerate(itertools.product(slews, loads)):
+        ramp = ramp_time(context.header, slew)
+        settle = 2e-9 + 12 * cell["drive_ohm"] * load
+        t2 = t1 + ramp + settle
+        stop = t2 + ramp + settle
+        name = f"point_{index:03d}.dat"
+        points.append(dict(slew=slew, load=load, t1=t1, t2=t2, stop=stop, file=name))
+        vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
+        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
+                  f"alterparam settle={settle:.10g}", "reset",
+                  spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
+                  f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
+
+    render_and_run(context, "gated_clock.sp", cell["name"], ports, nets,
+                   related=arc["related"], output=arc["output"],
+                   output_net=nets[arc["output"]], related_net=nets[arc["related"]],
+                   data_net=nets[cell["data"]], sweep="\n".join(sweep))
+
+    results = []
+    for point in points:
+        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
+        try:
+            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
+            clock = data[f"v({nets[arc['related']]})"]
+            output = data[f"v({nets[arc['output']]})"]
+            result = {"slew": point["slew"], "load": point["load"]}
+            result["rise"] = reduce_event(context.header, vdd, data, clock, True, output, True,
+                                          point["t1"], point["t2"], point["load"],
+                                          f"{arc['output']} rise")
+            result["fall"] = reduce_event(context.header, vdd, data, clock, False, output, False,
+                                          point["t2"], point["stop"], point["load"],
+                                          f"{arc['output']} fall")
+            results.append(result)
+        except (measure.MeasureError, spice.SpiceError) as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+    return {"kind": "gated_clock", "cell": cell["name"], "related": arc["related"],
+            "output": arc["output"], "points": results}
+
+
 def arc_runner(arc):
     """The job that measures an arc of the given timing type."""
-    runners = {"rising_edge": clock_to_output, "clear": clear_to_output}
+    runners = {"rising_edge": clock_to_output, "clear": clear_to_output,
+               "combinational": gated_clock}
     if arc["timing_type"] not in runners:
         raise measure.MeasureError(f"no job measures a {arc['timing_type']} arc")
     return runners[arc["timing_type"]]
@@ -347,6 +395,31 @@ def flop_state_sequence(cell, state, start, vdd):
     return waves, move + SHARP_EDGE
 
 
+def gate_state_sequence(cell, state, start, vdd):
+    """PWL points that write a state into a clock gate's latch and output.
+
+    The latch takes the enable while the clock is low. With the clock high
+    the output shows the latched level, so that level is set before the
+    clock rises and the enable moves to its own level after.
+    """
+    clock, enable = cell["clock"], cell["data"]
+    output = next(iter(cell["outputs"]))
+    latched = state[output] if state[clock] else state[enable]
+    waves = {clock: [(start, 0.0)], enable: [(start, latched * vdd)]}
+    rise = start + 1e-9
+    if state[clock]:
+        waves[clock] += [(rise, 0.0), (rise + SHARP_EDGE, vdd)]
+    move = rise + 1e-9
+    waves[enable] += [(move, latched * vdd), (move + SHARP_EDGE, state[enable] * vdd)]
+    return waves, move + SHARP_EDGE
+
+
+def state_sequence(cell, state, start, vdd):
+    if cell.get("kind") == "clock_gate":
+        return gate_state_sequence(cell, state, start, vdd)
+    return flop_state_sequence(cell, state, start, vdd)
+
+
 def leakage(context, cell):
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
@@ -357,7 +430,7 @@ def leakage(context, cell):
     waves = {pin: [] for pin in cell["inputs"]}
     samples, start = [], 0.0
     for state in states:
-        segment, written = flop_state_sequence(cell, state, start, vdd)
+        segment, written = state_sequence(cell, state, start, vdd)
         for pin, points in segment.items():
             waves[pin] += points
         end = written + HOLD_TIME

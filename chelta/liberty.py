@@ -220,12 +220,23 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
         writer.close()
     writer.attribute("cell_leakage_power", float(np.mean(powers)))
 
-    ff = cell["ff"]
-    writer.open("ff", *ff["state"])
-    for key in ("clear", "preset", "clocked_on", "next_state"):
-        if key in ff:
-            writer.attribute(key, ff[key], quote=True)
-    writer.close()
+    if "ff" in cell:
+        ff = cell["ff"]
+        writer.open("ff", *ff["state"])
+        for key in ("clear", "preset", "clocked_on", "next_state"):
+            if key in ff:
+                writer.attribute(key, ff[key], quote=True)
+        writer.close()
+    if "statetable" in cell:
+        table = cell["statetable"]
+        writer.attribute("clock_gating_integrated_cell", cell["clock_gating"], quote=True)
+        writer.open("statetable", table["inputs"], table["state"])
+        writer.attribute("table", table["table"], quote=True)
+        writer.close()
+        writer.open("pin", table["state"])
+        writer.attribute("direction", "internal")
+        writer.attribute("internal_node", table["state"], quote=True)
+        writer.close()
 
     capacitances = results["capacitance"]["pins"]
     for pin in cell["inputs"]:
@@ -237,6 +248,8 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
         writer.attribute("direction", "input")
         if pin == cell.get("clock"):
             writer.attribute("clock", True)
+        for attribute in cell.get("pin_attributes", {}).get(pin, []):
+            writer.attribute(attribute, True)
         writer.attribute("capacitance", max(rise, fall))
         writer.attribute("rise_capacitance", rise)
         writer.attribute("fall_capacitance", fall)
@@ -257,7 +270,9 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
     for pin, function in cell["outputs"].items():
         writer.open("pin", pin)
         writer.attribute("direction", "output")
-        writer.attribute("function", function, quote=True)
+        writer.attribute(cell.get("output_function", "function"), function, quote=True)
+        for attribute in cell.get("pin_attributes", {}).get(pin, []):
+            writer.attribute(attribute, True)
         writer.attribute("max_capacitance", loads[-1] / scale["capacitance"])
         writer.attribute("related_power_pin", "VPWR", quote=True)
         writer.attribute("related_ground_pin", "VGND", quote=True)

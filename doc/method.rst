@@ -135,6 +135,14 @@ the point's slew. Q must sit within 10 % of Vdd of its old rail before each
 measured edge and of its new rail when the window closes. A side pin such as
 dfrtp_4's RESET_B is held at its inactive level during clocked arcs.
 
+The clock gate dlclkp_1 is taken with GATE high from the start, so that its
+latch holds 1 when CLK rises. GCLK rises on the rising CLK ramp and falls on
+the falling one, both in one transient, and the arc is written as
+combinational and positive_unate with the kit's statetable form (a
+``latch_posedge`` clock-gating cell whose GCLK has the state_function
+CLK*M0). Its leakage states are written with the enable set to the latched
+level before the clock rises and moved to its own level after.
+
 A clear arc (dfrtp_4 RESET_B to Q) is taken after a clock pulse that writes
 a 1, as Q's fall on the clear pin's falling ramp. It has cell_fall,
 fall_transition and fall_power only. Leakage covers every state that the

@@ -77,3 +77,19 @@ def test_side_pins_stay_inactive_while_the_output_is_written():
     rise = [t for t, v in waves["CLK"] if v == 1.8][0]
     assert all(v == 1.8 for t, v in reset if t <= rise)
     assert reset[-1][0] == pytest.approx(written, rel=1e-9, abs=0)
+
+
+def test_clock_gate_states_and_sequence():
+    gate = cells.find(cells.load(), "dlclkp_1")
+    names = [jobs.when_text(state) for state in jobs.flop_states(gate)]
+    assert len(names) == 6 and "!CLK&GATE&GCLK" not in names
+    # GCLK high with GATE low: the latch must take 1 before the clock rises
+    state = {"CLK": 1, "GATE": 0, "GCLK": 1}
+    waves, written = jobs.state_sequence(gate, state, 0.0, 1.8)
+    rise = [t for t, v in waves["CLK"] if v == 1.8][0]
+    assert [v for t, v in waves["GATE"] if t <= rise] == [1.8] * len(
+        [t for t, v in waves["GATE"] if t <= rise])
+    assert waves["GATE"][-1] == (pytest.approx(written, rel=1e-9, abs=0), 0.0)
+    # GCLK low with the clock high and GATE high: the latch holds 0
+    waves, _ = jobs.state_sequence(gate, {"CLK": 1, "GATE": 1, "GCLK": 0}, 0.0, 1.8)
+    assert waves["GATE"][0][1] == 0.0 and waves["GATE"][-1][1] == 1.8

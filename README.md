@@ -1,7 +1,9 @@
 # Chelta
 
 Chelta characterises the sequential cells of sky130_fd_sc_hd in ngspice and
-writes Liberty models of them that OpenSTA and Yosys read. Every number in a
+writes Liberty models of them that OpenSTA and Yosys read. The cells built so
+far are dfxtp_1, dfrtp_4 and dlclkp_1 at tt, which is also the CI sample,
+with dfxtp_1 on the kit's plain SPICE as well. Every number in a
 written table comes from Chelta's own ngspice runs on the netlist of record,
 which is the kit layout extracted by `signoff extract` with capacitance only.
 Internal energy follows the split of the reference thesis (Characterisation
