@@ -99,6 +99,19 @@ def render_and_run(context, template, cell_name, ports, nets, **fields):
     spice.run(context.run_dir)
 
 
+def reduce_points(run_dir, points, reducer):
+    """Read each point's wrdata file and reduce it, naming the point on failure."""
+    results = []
+    for point in points:
+        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
+        try:
+            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
+            results.append(reducer(data, point))
+        except (measure.MeasureError, spice.SpiceError) as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+    return results
+
+
 # ----------------------------------------------------------------------
 # Clocked arc of a flip-flop: delay, slew and energy
 # ----------------------------------------------------------------------
@@ -130,14 +143,8 @@ def clock_to_output(context, cell, arc, slews, loads):
                    data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
                    side_sources=side_sources(cell, nets, vdd), sweep="\n".join(sweep))
 
-    results = []
-    for point in points:
-        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
-        try:
-            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
-            results.append(_reduce_clocked(context.header, vdd, data, nets, cell, arc, point))
-        except (measure.MeasureError, spice.SpiceError) as error:
-            raise measure.MeasureError(f"{where}: {error}") from None
+    results = reduce_points(run_dir, points, lambda data, point: _reduce_clocked(
+        context.header, vdd, data, nets, cell, arc, point))
     return {"kind": "clock_to_output", "cell": cell["name"], "related": arc["related"],
             "output": arc["output"], "points": results}
 
@@ -207,19 +214,13 @@ def clear_to_output(context, cell, arc, slews, loads):
                    side_sources=side_sources(cell, nets, vdd, skip=arc["related"]),
                    sweep="\n".join(sweep))
 
-    results = []
-    for point in points:
-        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
-        try:
-            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
-            result = {"slew": point["slew"], "load": point["load"]}
-            result["fall"] = reduce_event(context.header, vdd, data,
-                                          data[f"v({nets[arc['related']]})"], False,
-                                          data[f"v({nets[arc['output']]})"], False, point["t1"],
-                                          point["stop"], point["load"], f"{arc['output']} fall")
-            results.append(result)
-        except (measure.MeasureError, spice.SpiceError) as error:
-            raise measure.MeasureError(f"{where}: {error}") from None
+    def reducer(data, point):
+        fall = reduce_event(context.header, vdd, data, data[f"v({nets[arc['related']]})"], False,
+                            data[f"v({nets[arc['output']]})"], False, point["t1"], point["stop"],
+                            point["load"], f"{arc['output']} fall")
+        return {"slew": point["slew"], "load": point["load"], "fall": fall}
+
+    results = reduce_points(run_dir, points, reducer)
     return {"kind": "clear_to_output", "cell": cell["name"], "related": arc["related"],
             "output": arc["output"], "points": results}
 
@@ -250,23 +251,19 @@ def gated_clock(context, cell, arc, slews, loads):
                    output_net=nets[arc["output"]], related_net=nets[arc["related"]],
                    data_net=nets[cell["data"]], sweep="\n".join(sweep))
 
-    results = []
-    for point in points:
-        where = f"{run_dir / 'deck.sp'} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
-        try:
-            data = spice.read_wrdata(run_dir / point["file"], point["stop"])
-            clock = data[f"v({nets[arc['related']]})"]
-            output = data[f"v({nets[arc['output']]})"]
-            result = {"slew": point["slew"], "load": point["load"]}
-            result["rise"] = reduce_event(context.header, vdd, data, clock, True, output, True,
-                                          point["t1"], point["t2"], point["load"],
-                                          f"{arc['output']} rise")
-            result["fall"] = reduce_event(context.header, vdd, data, clock, False, output, False,
-                                          point["t2"], point["stop"], point["load"],
-                                          f"{arc['output']} fall")
-            results.append(result)
-        except (measure.MeasureError, spice.SpiceError) as error:
-            raise measure.MeasureError(f"{where}: {error}") from None
+    def reducer(data, point):
+        clock = data[f"v({nets[arc['related']]})"]
+        output = data[f"v({nets[arc['output']]})"]
+        result = {"slew": point["slew"], "load": point["load"]}
+        result["rise"] = reduce_event(context.header, vdd, data, clock, True, output, True,
+                                      point["t1"], point["t2"], point["load"],
+                                      f"{arc['output']} rise")
+        result["fall"] = reduce_event(context.header, vdd, data, clock, False, output, False,
+                                      point["t2"], point["stop"], point["load"],
+                                      f"{arc['output']} fall")
+        return result
+
+    results = reduce_points(run_dir, points, reducer)
     return {"kind": "gated_clock", "cell": cell["name"], "related": arc["related"],
             "output": arc["output"], "points": results}
 

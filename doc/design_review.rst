@@ -274,8 +274,10 @@ carried by the step named in the last column.
      - Hidden events are derived from each cell's logic as every input edge
        in every state, CLK level included, that leaves the outputs still. The
        energy gate fails when such a state has no written group.
-     - Decided from the kit's Verilog models. Hidden power and energy gate
-       (step 3).
+     - Decided from the kit's Verilog models. Built for CLK and D of
+       dfxtp_1 and dfrtp_4 (``tests/test_hidden.py`` and the energy gate,
+       which fails on a still state without a group). DE, SCE, SCD, GATE,
+       RESET_B and the latches stand in the pending list.
    * - R18
      - The short-circuit term is twice too large for one edge. With beta
        defined by I\ :sub:`D` = beta/2 (V\ :sub:`GS` - V\ :sub:`T`)\ :sup:`2`,
@@ -546,10 +548,12 @@ cells (within 1.22 % at half the hold), gear against the trapezoidal rule
        CLK high, D rising at 1.5 ns: peak 3.67 µA, threshold 1.84 nA, closed
        at 5.37 ns against a next stimulus at 4.50 ns).
      - high
-     - Not built yet. The hidden-power decks must place their settling edges
-       at least 10 ns before the measured edge, or give the threshold an
-       absolute floor of 10 nA (0.18 fJ over 10 ns).
-     - Hidden power (step 3), with these four points as cases.
+     - The hidden-power decks place the measured edge 10 ns after the last
+       edge that wrote the state. The first runs without the gap did not
+       close in 12 ns, and with it every window of dfxtp_1 and dfrtp_4
+       closes within 0.8 to 3.6 ns.
+     - Hidden-power jobs of dfxtp_1 and dfrtp_4 in ``make lib``, and the
+       energy gate on each written group.
    * - R26
      - A drive resistance far too large in the cell description (a kΩ read as
        Ω) would stretch every transient a thousandfold and end as a time-out
@@ -673,4 +677,130 @@ term for I = beta/2 (V − V_T)².
      - The rule is added to the rules for later parts (Characterisation
        method, section 7).
      - Path calculator step.
+
+
+9. Findings from the step 3 measurements
+========================================
+
+The first runs of the step 3 parts showed the faults in table 11.
+
+.. list-table:: Table 11. Findings from the step 3 runs
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - ngspice's ``reset`` reloads the circuit and drops every
+       ``alter @v[pwl]`` made before it. The first hidden-power decks
+       altered each source and then reset, so no input moved, the supply
+       drew a flat 31 pA and no window closed.
+     - high
+     - The hidden-power sweep alters the sources and runs without
+       ``reset``, and only the parameter sweeps of the delay decks reset.
+     - Hidden-power jobs in ``make lib``, whose windows must close.
+   * - R35
+     - The rising energy of dfrtp_4 CLK to Q bends between 171.5 and
+       551.2 fF. The midpoint (361.3 fF) missed the linear value by 1.56 to
+       1.73 fJ and then 456.2 fF missed by 1.42 fJ, both over half the
+       2.85 fJ bound.
+     - medium
+     - Both loads were added to dfrtp_4's grid with their reasons, and the
+       clear arc keeps the same grid.
+     - The load-axis rule in ``chelta write``, and the energy gate (worst
+       1.00 % at 485.9 fF).
+   * - R36
+     - Every cell's templates were named by their size alone
+       (``chelta_delay_7x7``), so a merged library with dfxtp_1 (loads to
+       162 fF) and dfrtp_4 (to 551 fF) would have held two templates of one
+       name with different indices.
+     - medium
+     - Each cell's templates carry its name.
+     - ``signoff run`` on the merged library of three cells.
+
+
+10. Review of the step 3 changes
+================================
+
+The method after the first step 3 parts (dfrtp_4, dlclkp_1, hidden power of
+the flip-flops) was reviewed by a reviewer who saw only the specification,
+the architecture and the method. The reviewer ran short ngspice cases on the
+kit's plain netlists at tt and OpenSTA 3.1.0 on small probe libraries. The
+faults shown are in table 12. None is fixed yet, and each stands in the
+pending list. The other cases held: the dlclkp_1 leakage sequence, the legal
+states of dfrtp_4 (12) and dlclkp_1 (6), dfxtp_1's D edges with CLK high,
+the 10 ps step at the fastest ramp (within 0.15 fJ), the Q check, OpenSTA's
+use of Q in ``when`` and the CI cost of hidden power.
+
+.. list-table:: Table 12. Findings on the step 3 changes
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - This is R15 measured. With CLK rise groups in the D=Q states only
+       (6.70 and 6.42 fJ) and CLK fall in all four (10.96 fJ), OpenSTA
+       reports 1.425 µW for dfxtp_1 with D still at 100 MHz against
+       1.75 µW (−18.6 %). Groups in all four states, or none, give 1.75 µW.
+     - high
+     - Not built. The held-Q clock energy goes on CLK in all four states and
+       out of the Q tables, and the gate then judges a D≠Q state as the CLK
+       group plus the Q table against the whole event.
+     - report_power against multi-cycle ngspice runs (path step).
+   * - R38
+     - dfrtp_4's hidden groups all name RESET_B, and none exists for
+       RESET_B low. At RESET_B's default duty of 0.5 OpenSTA halves every
+       CLK group (0.7125 against 1.425 µW), and set_case_analysis does not
+       restore it.
+     - high
+     - Not built. Write the RESET_B-low states (R39) so that each edge's
+       groups and its output-moving states cover every legal state.
+     - A static check of the states' coverage, and report_power at duty 0.5.
+   * - R39
+     - Holding the clear inactive drops still events: on dfrtp_4 with
+       RESET_B low, CLK rise 16.7 fJ, CLK fall 17.0 fJ, D fall 10.2 fJ and
+       D rise 6.8 fJ (0.1225 ns), and RESET_B's own edges with Q at 0
+       (5.24, −2.87, 2.78 and 2.87 fJ).
+     - medium
+     - Not built. Derive the still states with the side pins free.
+     - The gate's still-state list for dfrtp_4.
+   * - R40
+     - Clock-gate groups that name GCLK are weighted wrongly by OpenSTA
+       (P(GCLK) = P(CLK)·P(M0)), by about +36 % on a cycle with GATE held.
+     - medium
+     - Not built. Base dlclkp_1's CLK groups on GATE only and carry the
+       clock's GCLK-held share in the CLK groups, out of the GCLK tables.
+     - report_power with GATE held at 0, at 1 and toggling.
+   * - R41
+     - Arcs characterised in one side state miss others: the dfrtp_4 clear
+       is 30.1 fJ with CLK low and 38.8 fJ with CLK high, and dlclkp_1's
+       GCLK fall is 16.3 fJ with GATE high and 26.9 fJ when GATE fell while
+       CLK was high, the normal disabling cycle.
+     - medium
+     - Not built. Characterise both states and write them as groups with
+       ``when``.
+     - The energy gate on each state.
+   * - R42
+     - The 10 ns gap does not clear the writing tail of every event. On
+       dlclkp_1, GATE rising with CLK high at 1.5 ns has a 0.64 µA peak and a
+       0.32 nA threshold, while the tail still draws 0.37 nA 10 ns later, so
+       the window closes 15.2 ns after the edge.
+     - medium
+     - Not built. The dlclkp_1 hidden decks need an absolute floor under the
+       quiet threshold (for example 5 nA) or a longer gap.
+     - Those dlclkp_1 cases when its hidden power is built.
+   * - R43
+     - The method gave the 10 ps step's effect as at most 0.07 fJ, but a
+       review run of dfxtp_1 at 0.01 ns found 0.141 and 0.145 fJ.
+     - low
+     - The figure is corrected in the method. Both lie inside the 2 fJ
+       floor.
+     - A one-point step comparison.
 

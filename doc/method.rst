@@ -250,8 +250,9 @@ the measured edge comes 10 ns later, because the tail of the last writing
 edge otherwise stays above the quiet threshold that a small event sets for
 itself. Q must stay within 10 % of Vdd from the edge to the window's end,
 or the run is refused. These decks run with a 10 ps maximum step, because
-no output edge is timed, which moved the energies by at most 0.07 fJ against
-1 ps.
+no output edge is timed. Against 1 ps it moved dfxtp_1's hidden energies by
+at most 0.07 fJ in the runs at 0.01 and 1.5 ns made here, and by 0.145 fJ
+in a review run at 0.01 ns.
 
 Each state is written as one internal_power group on the input pin, with a
 ``when`` naming the other inputs and Q, ``related_pg_pin : VPWR`` and

@@ -63,7 +63,7 @@ def known_fit():
 # Short-circuit term
 # ----------------------------------------------------------------------
 def test_short_circuit_is_half_the_pair():
-    # beta/24 * 1 ns * 0.4^3 by hand
+    # beta/24 * 1 ns * 0.4^3, written out
     assert energy.short_circuit_per_edge(BETA, 1e-9, VTN, VTP) == near(2.6667e-16,
                                                                                  rel=1e-4)
     pair = BETA / 12 * 1e-9 * (VTP - VTN) ** 3

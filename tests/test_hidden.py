@@ -66,3 +66,25 @@ def test_hidden_groups_by_when_and_edge():
     with pytest.raises(liberty.LibertyError, match="different indices"):
         liberty.hidden_index({("CLK", "rise"): points[("CLK", "rise")],
                               ("D", "rise"): points[("D", "rise")]}, SCALE)
+
+
+def test_written_hidden_groups_read_back(tmp_path, kit_header):
+    from test_liberty import LOADS, SLEWS, fake_results
+
+    results = fake_results()
+    results["hidden"] = {("CLK", "rise"): [{"when": "D&Q", "slew": s, "energy": e}
+                                           for s, e in ((0.01e-9, 18e-15), (1.5e-9, 19e-15))],
+                         ("CLK", "fall"): [{"when": w, "slew": s, "energy": 25e-15}
+                                           for w in ("D&Q", "!D&Q") for s in (0.01e-9, 1.5e-9)]}
+    flop = cell("dfxtp_1")
+    path = liberty.write_cell_library(tmp_path / "cell.lib", "chelta write test", kit_header,
+                                      "sky130_fd_sc_hd", flop, 20.0, results, SLEWS, LOADS)
+    groups, units = energy.written_hidden(path, flop, "CLK")
+    assert set(groups) == {"D&Q", "!D&Q"}
+    assert set(groups["D&Q"]) == {"rise", "fall"} and set(groups["!D&Q"]) == {"fall"}
+    assert groups["D&Q"]["rise"].lookup(0.755) == pytest.approx(18.5e-15, rel=1e-6, abs=0)
+    assert energy.written_hidden(path, flop, "D")[0] == {}
+
+    path.write_text(path.read_text().replace('when : "!D&Q";', ""))
+    with pytest.raises(GateError, match="no when"):
+        energy.written_hidden(path, flop, "CLK")

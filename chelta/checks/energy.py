@@ -182,8 +182,8 @@ def library_units(top, path):
     return {"time": time, "capacitance": capacitance, "energy": volts * volts * capacitance}
 
 
-def written_tables(library, cell, arc, edges=("rise", "fall")):
-    """rise_power and fall_power of an arc in J, read by the library's own units."""
+def written_cell(library, cell):
+    """The written library's cell group and units."""
     from liberty.parser import parse_liberty
 
     path = Path(library)
@@ -194,11 +194,17 @@ def written_tables(library, cell, arc, edges=("rise", "fall")):
     except Exception as error:
         raise GateError(f"written library {path} could not be parsed: {error}") from None
     units = library_units(top, path)
-    energy_scale = units["energy"]
     found = [c for c in top.get_groups("cell") if str(c.args[0]).strip('"') == cell["name"]]
     if not found:
         raise GateError(f"{path} has no cell {cell['name']}")
-    pins = [p for p in found[0].get_groups("pin") if str(p.args[0]).strip('"') == arc["output"]]
+    return found[0], units, path
+
+
+def written_tables(library, cell, arc, edges=("rise", "fall")):
+    """rise_power and fall_power of an arc in J, read by the library's own units."""
+    group, units, path = written_cell(library, cell)
+    energy_scale = units["energy"]
+    pins = [p for p in group.get_groups("pin") if str(p.args[0]).strip('"') == arc["output"]]
     groups = [g for p in pins for g in p.get_groups("internal_power")
               if str(g["related_pin"]).strip('"') == arc["related"]]
     if len(groups) != 1:
@@ -221,20 +227,8 @@ def written_tables(library, cell, arc, edges=("rise", "fall")):
 
 def written_hidden(library, cell, pin):
     """A pin's hidden-power tables in the written library, {when: {edge: Table}} in J."""
-    from liberty.parser import parse_liberty
-
-    path = Path(library)
-    if not path.exists():
-        raise GateError(f"written library {path} is missing")
-    try:
-        top = parse_liberty(path.read_text())
-    except Exception as error:
-        raise GateError(f"written library {path} could not be parsed: {error}") from None
-    units = library_units(top, path)
-    found = [c for c in top.get_groups("cell") if str(c.args[0]).strip('"') == cell["name"]]
-    if not found:
-        raise GateError(f"{path} has no cell {cell['name']}")
-    pins = [p for p in found[0].get_groups("pin") if str(p.args[0]).strip('"') == pin]
+    group, units, path = written_cell(library, cell)
+    pins = [p for p in group.get_groups("pin") if str(p.args[0]).strip('"') == pin]
     if len(pins) != 1:
         raise GateError(f"{path}: {cell['name']} has no single pin {pin}")
     groups = {}
