@@ -30,8 +30,8 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | 4da0a79    |
-| Uncommitted changes (`git status --porcelain`) | none       |
+| Source commit (`git rev-parse --short HEAD`)   | 018ca0c    |
+| Uncommitted changes (`git status --porcelain`) | present    |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
 ## 2. Kit comparison
@@ -44,27 +44,29 @@ Table 2.1a gives the errors of each class from models/reference.tt.csv of `signo
 
 | Class           | Entries | Median signed (%) | Median absolute (%) | Worst absolute (%) | Worst entry (index)           |
 | --------------- | ------: | ----------------: | ------------------: | -----------------: | ----------------------------- |
-| delay           |      98 |             +3.11 |                3.26 |              11.95 | dfxtp_1 cell_rise (1 6)       |
-| slew            |      98 |             +8.26 |                8.26 |              15.49 | dfxtp_1 rise_transition (1 4) |
-| cell_rise       |      49 |             +1.81 |                3.17 |              11.95 | dfxtp_1 cell_rise (1 6)       |
-| cell_fall       |      49 |             +3.77 |                3.77 |               8.19 | dfxtp_1 cell_fall (0 0)       |
-| rise_transition |      49 |            +14.59 |               14.59 |              15.49 | dfxtp_1 rise_transition (1 4) |
-| fall_transition |      49 |             -1.58 |                4.35 |               7.58 | dfxtp_1 fall_transition (6 0) |
+| delay           |     385 |             +1.19 |                2.06 |              11.95 | dfxtp_1 cell_rise (1 6)       |
+| slew            |     385 |             +1.04 |                5.58 |              15.49 | dfxtp_1 rise_transition (1 4) |
+| cell_rise       |     161 |             +1.81 |                2.54 |              11.95 | dfxtp_1 cell_rise (1 6)       |
+| cell_fall       |     224 |             +0.87 |                1.71 |               8.73 | dfrtp_4 cell_fall (0 0)       |
+| rise_transition |     161 |             +8.40 |                8.40 |              15.49 | dfxtp_1 rise_transition (1 4) |
+| fall_transition |     224 |             -1.75 |                5.09 |              12.81 | dfrtp_4 fall_transition (6 0) |
 
 Table 2.1b counts the signed errors from the same file in bins of 2.5 %, each bin holding its lower edge.
 
-| Signed error (%) | delay            | slew            | cell_rise    | cell_fall  | rise_transition | fall_transition |
-| ---------------- | ---------------- | --------------- | ------------ | ---------- | --------------- | --------------- |
-| -7.5 to -5.0     |   2 #            |   6 ###         |   2 #        |   0        |   0             |   6 ###         |
-| -5.0 to -2.5     |   2 #            |  15 ########    |   2 #        |   0        |   0             |  15 ########    |
-| -2.5 to +0.0     |  15 ########     |   7 ####        |   6 ###      |   9 #####  |   0             |   7 ####        |
-| +0.0 to +2.5     |  24 ############ |   7 ####        |  16 ######## |   8 ####   |   0             |   7 ####        |
-| +2.5 to +5.0     |  18 #########    |   4 ##          |   6 ###      |  12 ###### |   0             |   4 ##          |
-| +5.0 to +7.5     |  17 #########    |   9 #####       |   5 ###      |  12 ###### |   0             |   9 #####       |
-| +7.5 to +10.0    |  14 #######      |   8 ####        |   6 ###      |   8 ####   |   7 ####        |   1 #           |
-| +10.0 to +12.5   |   6 ###          |   7 ####        |   6 ###      |   0        |   7 ####        |   0             |
-| +12.5 to +15.0   |   0              |  22 ########### |   0          |   0        |  22 ########### |   0             |
-| +15.0 to +17.5   |   0              |  13 #######     |   0          |   0        |  13 #######     |   0             |
+| Signed error (%) | delay            | slew        | cell_rise | cell_fall    | rise_transition | fall_transition |
+| ---------------- | ---------------- | ----------- | --------- | ------------ | --------------- | --------------- |
+| -12.5 to -10.0   |   0              |  26 ###     |   0       |   0          |   0             |  26 ###         |
+| -10.0 to -7.5    |   0              |  23 ###     |   0       |   0          |   0             |  23 ###         |
+| -7.5 to -5.0     |   2 #            |  27 ###     |   2 #     |   0          |   0             |  27 ###         |
+| -5.0 to -2.5     |  31 ###          |  32 ###     |   8 #     |  23 ###      |   6 #           |  26 ###         |
+| -2.5 to +0.0     |  78 ########     |  67 ####### |  32 ###   |  46 #####    |  36 ####        |  31 ###         |
+| +0.0 to +2.5     | 133 ############ |  31 ###     |  48 ##### |  85 ######## |  10 #           |  21 ##          |
+| +2.5 to +5.0     |  60 ######       |  43 ####    |  35 ####  |  25 ###      |  16 ##          |  27 ###         |
+| +5.0 to +7.5     |  40 ####         |  25 ###     |  16 ##    |  24 ###      |   4 #           |  21 ##          |
+| +7.5 to +10.0    |  35 ####         |  55 #####   |  14 ##    |  21 ##       |  47 #####       |   8 #           |
+| +10.0 to +12.5   |   6 #            |  19 ##      |   6 #     |   0          |   7 #           |  12 ##          |
+| +12.5 to +15.0   |   0              |  24 ###     |   0       |   0          |  22 ##          |   2 #           |
+| +15.0 to +17.5   |   0              |  13 ##      |   0       |   0          |  13 ##          |   0             |
 
 ### 2.2 Plain netlists
 
@@ -114,23 +116,23 @@ The pooled medians below are recomputed from the same files and agree with the f
 
 | Netlist   | Run                                     | Entries | Pooled median (%) | signoff figure (%) | Bound (%) | signoff reference check |
 | --------- | --------------------------------------- | ------: | ----------------: | -----------------: | --------: | ----------------------- |
-| extracted | `signoff run signoff/chelta.toml`       |     196 |              5.07 |               5.07 |        10 | pass                    |
+| extracted | `signoff run signoff/chelta.toml`       |     770 |              3.44 |               3.44 |        10 | pass                    |
 | plain     | `signoff run signoff/chelta-plain.toml` |     196 |             24.76 |              24.76 |        25 | pass                    |
 
 ## 3. Internal energy
 
-The supply energy of a CLK to Q event of dfxtp_1 is Vdd times the charge drawn from VPWR less leakage (Vdd = 1.8 V). On a rising output it splits into the stored half and the dissipated half of C_L Vdd^2 and the internal energy, and on a falling output it is all internal energy. The internal energy is the supply charge less the load charge, times Vdd.
+The supply energy of a CLK to Q event of dfxtp_1 is Vdd times the charge drawn from VPWR over the event window, with no leakage subtracted (Vdd = 1.8 V). On a rising output it splits into the stored half and the dissipated half of C_L Vdd^2 and the internal energy, and on a falling output it is all internal energy. The internal energy is the supply charge less the load charge, times Vdd.
 
 The table gives the split at the first, middle and last point of the grid, from build/run/tt/extracted/dfxtp_1/arc_CLK_Q_sN/result.json of `chelta run --corner tt --variant extracted sky130_fd_sc_hd__dfxtp_1 arc_CLK_Q_sN`.
 
 | Job          | Slew (ns) | Load (fF) | Output | Supply (fJ) | Stored (fJ) | Dissipated (fJ) | Internal (fJ) |
 | ------------ | --------: | --------: | ------ | ----------: | ----------: | --------------: | ------------: |
-| arc_CLK_Q_s0 |    0.0100 |      0.50 | rise   |      39.047 |       0.810 |           0.810 |        37.427 |
-| arc_CLK_Q_s0 |    0.0100 |      0.50 | fall   |      40.912 |       0.000 |           0.000 |        40.912 |
-| arc_CLK_Q_s3 |    0.1225 |      9.00 | rise   |      66.386 |      14.583 |          14.583 |        37.221 |
-| arc_CLK_Q_s3 |    0.1225 |      9.00 | fall   |      40.789 |       0.000 |           0.000 |        40.789 |
-| arc_CLK_Q_s6 |    1.5000 |    162.06 | rise   |     562.764 |     262.534 |         262.534 |        38.916 |
-| arc_CLK_Q_s6 |    1.5000 |    162.06 | fall   |      41.390 |       0.000 |           0.000 |        41.390 |
+| arc_CLK_Q_s0 |    0.0100 |      0.50 | rise   |      39.093 |       0.810 |           0.810 |        37.473 |
+| arc_CLK_Q_s0 |    0.0100 |      0.50 | fall   |      40.954 |       0.000 |           0.000 |        40.954 |
+| arc_CLK_Q_s3 |    0.1225 |      9.00 | rise   |      66.436 |      14.583 |          14.583 |        37.271 |
+| arc_CLK_Q_s3 |    0.1225 |      9.00 | fall   |      40.835 |       0.000 |           0.000 |        40.835 |
+| arc_CLK_Q_s6 |    1.5000 |    162.06 | rise   |     562.810 |     262.534 |         262.534 |        38.962 |
+| arc_CLK_Q_s6 |    1.5000 |    162.06 | fall   |      41.479 |       0.000 |           0.000 |        41.479 |
 
 ## 4. Leakage and pin capacitance
 
@@ -163,7 +165,7 @@ An inverter drives a capacitor C_L through its own 0 V source. The figures come 
 | Figure                                       |   Value | Limit               | Result |
 | -------------------------------------------- | ------: | ------------------- | ------ |
 | Rising supply energy slope over Vdd^2        |  0.9998 | 1 +/- 0.01          | pass   |
-| Falling supply energy change per 100 fF (fJ) | -0.0360 | at most 0.5 in size | pass   |
+| Falling supply energy change per 100 fF (fJ) | -0.0028 | at most 0.5 in size | pass   |
 
 The load charge of each point is given over C_L Vdd. The rising edge's is held to 1 +/- 0.001. The falling load drains to VGND, mostly after the supply current has gone quiet, so its charge over the event window is shown negated and is no figure of the method.
 
@@ -174,11 +176,273 @@ The load charge of each point is given over C_L Vdd. The rising edge's is held t
 |    100.0 | 0.99962 | pass        |                 0.99849 |
 |    551.0 | 0.99975 | pass        |                 0.92399 |
 
-## 6. Budget
+## 6. Energy gate
+
+`chelta check energy` runs each arc and each written hidden-power group at the fixed unseen points (one third of the way, in the logarithm of the index, into the first, a middle and the last interval of each axis) on a fresh `signoff extract` of the cell, and compares the energy with the written tables as OpenSTA interpolates them. The bound is 5 % or 2 fJ, whichever is larger. The last points of each item lie on the middle grid point, where each edge must repeat within 0.2 fJ. A hidden group is run in the state its `when` names, and an output that moves by more than 10 % of Vdd fails it. Load is 0 for a hidden group.
+
+sky130_fd_sc_hd__dfrtp_4/CLK-Q/energy: pass, worst 1.00 % (0.569 fJ, allowed 2.836 fJ) at 0.8596 ns, 485.9 fF, rise (from build/checks/tt/energy_dfrtp_4_CLK_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.7379 | rise |     53.083 |      53.082 |     +0.001 |        2.654 | pass   |
+|   0.01321 |    0.7379 | fall |     56.560 |      56.555 |     +0.006 |        2.828 | pass   |
+|   0.01321 |     78.74 | rise |     54.593 |      54.722 |     -0.130 |        2.736 | pass   |
+|   0.01321 |     78.74 | fall |     57.451 |      57.632 |     -0.181 |        2.882 | pass   |
+|   0.01321 |     485.9 | rise |     58.142 |      57.690 |     +0.452 |        2.885 | pass   |
+|   0.01321 |     485.9 | fall |     58.989 |      58.999 |     -0.010 |        2.950 | pass   |
+|    0.1618 |    0.7379 | rise |     52.351 |      52.298 |     +0.054 |        2.615 | pass   |
+|    0.1618 |    0.7379 | fall |     55.831 |      55.775 |     +0.056 |        2.789 | pass   |
+|    0.1618 |     78.74 | rise |     53.891 |      53.982 |     -0.090 |        2.699 | pass   |
+|    0.1618 |     78.74 | fall |     56.756 |      56.896 |     -0.139 |        2.845 | pass   |
+|    0.1618 |     485.9 | rise |     57.555 |      57.028 |     +0.527 |        2.851 | pass   |
+|    0.1618 |     485.9 | fall |     58.331 |      58.292 |     +0.038 |        2.915 | pass   |
+|    0.8596 |    0.7379 | rise |     52.008 |      51.945 |     +0.064 |        2.597 | pass   |
+|    0.8596 |    0.7379 | fall |     55.764 |      55.709 |     +0.056 |        2.785 | pass   |
+|    0.8596 |     78.74 | rise |     53.547 |      53.622 |     -0.076 |        2.681 | pass   |
+|    0.8596 |     78.74 | fall |     56.694 |      56.830 |     -0.136 |        2.841 | pass   |
+|    0.8596 |     485.9 | rise |     57.293 |      56.724 |     +0.569 |        2.836 | pass   |
+|    0.8596 |     485.9 | fall |     58.290 |      58.243 |     +0.047 |        2.912 | pass   |
+|    0.1225 |     53.35 | rise |     53.699 |      53.699 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     53.35 | fall |     56.573 |      56.573 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/RESET_B-Q/energy: pass, worst 0.37 % (0.175 fJ, allowed 2.368 fJ) at 0.01321 ns, 78.74 fF, fall (from build/checks/tt/energy_dfrtp_4_RESET_B_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.7379 | fall |     46.459 |      46.448 |     +0.012 |        2.322 | pass   |
+|   0.01321 |     78.74 | fall |     47.190 |      47.365 |     -0.175 |        2.368 | pass   |
+|   0.01321 |     485.9 | fall |     48.787 |      48.752 |     +0.035 |        2.438 | pass   |
+|    0.1618 |    0.7379 | fall |     46.000 |      45.975 |     +0.026 |        2.299 | pass   |
+|    0.1618 |     78.74 | fall |     46.706 |      46.868 |     -0.162 |        2.343 | pass   |
+|    0.1618 |     485.9 | fall |     48.345 |      48.336 |     +0.009 |        2.417 | pass   |
+|    0.8596 |    0.7379 | fall |     46.378 |      46.240 |     +0.138 |        2.312 | pass   |
+|    0.8596 |     78.74 | fall |     45.905 |      45.862 |     +0.043 |        2.293 | pass   |
+|    0.8596 |     485.9 | fall |     47.648 |      47.567 |     +0.081 |        2.378 | pass   |
+|    0.1225 |     53.35 | fall |     46.513 |      46.513 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy: pass, worst 0.82 % (0.307 fJ, allowed 2.000 fJ) at 0.8596 ns, 85.25 fF, rise (from build/checks/tt/energy_dfxtp_1_CLK_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.6894 | rise |     37.471 |      37.473 |     -0.001 |        2.000 | pass   |
+|   0.01321 |    0.6894 | fall |     40.962 |      40.965 |     -0.003 |        2.048 | pass   |
+|   0.01321 |     12.41 | rise |     37.956 |      37.989 |     -0.033 |        2.000 | pass   |
+|   0.01321 |     12.41 | fall |     41.528 |      41.559 |     -0.031 |        2.078 | pass   |
+|   0.01321 |     85.25 | rise |     38.535 |      38.336 |     +0.199 |        2.000 | pass   |
+|   0.01321 |     85.25 | fall |     41.659 |      41.653 |     +0.006 |        2.083 | pass   |
+|    0.1618 |    0.6894 | rise |     36.739 |      36.689 |     +0.050 |        2.000 | pass   |
+|    0.1618 |    0.6894 | fall |     40.213 |      40.165 |     +0.049 |        2.008 | pass   |
+|    0.1618 |     12.41 | rise |     37.230 |      37.209 |     +0.021 |        2.000 | pass   |
+|    0.1618 |     12.41 | fall |     40.787 |      40.763 |     +0.024 |        2.038 | pass   |
+|    0.1618 |     85.25 | rise |     37.918 |      37.650 |     +0.267 |        2.000 | pass   |
+|    0.1618 |     85.25 | fall |     40.982 |      40.945 |     +0.037 |        2.047 | pass   |
+|    0.8596 |    0.6894 | rise |     36.379 |      36.316 |     +0.063 |        2.000 | pass   |
+|    0.8596 |    0.6894 | fall |     40.119 |      40.069 |     +0.050 |        2.003 | pass   |
+|    0.8596 |     12.41 | rise |     36.864 |      36.830 |     +0.035 |        2.000 | pass   |
+|    0.8596 |     12.41 | fall |     40.693 |      40.667 |     +0.026 |        2.033 | pass   |
+|    0.8596 |     85.25 | rise |     37.596 |      37.289 |     +0.307 |        2.000 | pass   |
+|    0.8596 |     85.25 | fall |     40.902 |      40.861 |     +0.042 |        2.043 | pass   |
+|    0.1225 |     9.002 | rise |     37.271 |      37.271 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     9.002 | fall |     40.835 |      40.835 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlclkp_1/CLK-GCLK/energy: pass, worst 0.52 % (0.089 fJ, allowed 2.000 fJ) at 0.8596 ns, 0.6871 fF, rise (from build/checks/tt/energy_dlclkp_1_CLK_GCLK.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.6871 | rise |     18.250 |      18.247 |     +0.003 |        2.000 | pass   |
+|   0.01321 |    0.6871 | fall |     30.816 |      30.801 |     +0.015 |        2.000 | pass   |
+|   0.01321 |     12.02 | rise |     18.864 |      18.901 |     -0.038 |        2.000 | pass   |
+|   0.01321 |     12.02 | fall |     31.422 |      31.435 |     -0.013 |        2.000 | pass   |
+|   0.01321 |     80.96 | rise |     19.120 |      19.119 |     +0.001 |        2.000 | pass   |
+|   0.01321 |     80.96 | fall |     31.584 |      31.537 |     +0.047 |        2.000 | pass   |
+|    0.1618 |    0.6871 | rise |     17.055 |      16.988 |     +0.067 |        2.000 | pass   |
+|    0.1618 |    0.6871 | fall |     29.639 |      29.573 |     +0.067 |        2.000 | pass   |
+|    0.1618 |     12.02 | rise |     17.570 |      17.526 |     +0.044 |        2.000 | pass   |
+|    0.1618 |     12.02 | fall |     30.187 |      30.152 |     +0.035 |        2.000 | pass   |
+|    0.1618 |     80.96 | rise |     18.035 |      18.027 |     +0.008 |        2.000 | pass   |
+|    0.1618 |     80.96 | fall |     30.481 |      30.437 |     +0.045 |        2.000 | pass   |
+|    0.8596 |    0.6871 | rise |     17.124 |      17.036 |     +0.089 |        2.000 | pass   |
+|    0.8596 |    0.6871 | fall |     30.118 |      30.050 |     +0.068 |        2.000 | pass   |
+|    0.8596 |     12.02 | rise |     17.412 |      17.325 |     +0.087 |        2.000 | pass   |
+|    0.8596 |     12.02 | fall |     30.440 |      30.383 |     +0.056 |        2.000 | pass   |
+|    0.8596 |     80.96 | rise |     17.934 |      17.875 |     +0.059 |        2.000 | pass   |
+|    0.8596 |     80.96 | fall |     30.902 |      30.864 |     +0.038 |        2.000 | pass   |
+|    0.1225 |     8.744 | rise |     17.630 |      17.630 |     -0.000 |        0.200 | pass   |
+|    0.1225 |     8.744 | fall |     30.228 |      30.228 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_CLK_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     26.614 |      26.628 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.972 |      25.956 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.909 |      25.859 |     +0.050 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.038 |      26.038 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     43.562 |      43.573 |     -0.012 |        2.179 | pass   |
+|    0.1618 |         0 | fall |     42.887 |      42.860 |     +0.027 |        2.143 | pass   |
+|    0.8596 |         0 | fall |     43.161 |      43.143 |     +0.019 |        2.157 | pass   |
+|    0.1225 |         0 | fall |     42.954 |      42.954 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.046 |      40.018 |     +0.028 |        2.001 | pass   |
+|    0.1618 |         0 | fall |     39.316 |      39.300 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     39.081 |      39.002 |     +0.079 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     39.401 |      39.401 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.516 |      26.530 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.875 |      25.860 |     +0.014 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.816 |      25.767 |     +0.049 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.940 |      25.940 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.35 % (0.057 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_CLK_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     17.359 |      17.357 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.731 |      16.703 |     +0.028 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.553 |      16.496 |     +0.057 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.808 |      16.808 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     16.894 |      16.890 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.281 |      16.254 |     +0.028 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.143 |      16.089 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.351 |      16.351 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_D_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     19.193 |      19.206 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     18.840 |      18.828 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.073 |      19.034 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     18.860 |      18.860 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     19.807 |      19.821 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     19.456 |      19.444 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.686 |      19.649 |     +0.037 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     19.476 |      19.476 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      6.159 |       6.127 |     +0.032 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.920 |       5.925 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      6.349 |       6.334 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.903 |       5.903 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      6.350 |       6.339 |     +0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      6.085 |       6.090 |     -0.005 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      6.518 |       6.504 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      6.067 |       6.067 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.000 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_D_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     13.120 |      13.106 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     13.054 |      13.011 |     +0.042 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     13.099 |      13.065 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     13.078 |      13.078 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     12.748 |      12.733 |     +0.015 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     12.683 |      12.641 |     +0.041 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     12.727 |      12.693 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     12.708 |      12.708 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.953 |      -0.956 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.105 |      -1.122 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.704 |      -0.723 |     +0.019 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.102 |      -1.102 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.113 |      -1.118 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.262 |      -1.279 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.857 |      -0.875 |     +0.019 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.259 |      -1.259 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfxtp_1/CLK/hidden/fall: pass, worst 0.24 % (0.086 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_CLK_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     23.973 |      23.987 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.347 |      23.332 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.287 |      23.238 |     +0.049 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.414 |      23.414 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.735 |      40.747 |     -0.012 |        2.037 | pass   |
+|    0.1618 |         0 | fall |     40.049 |      40.019 |     +0.030 |        2.001 | pass   |
+|    0.8596 |         0 | fall |     40.325 |      40.318 |     +0.007 |        2.016 | pass   |
+|    0.1225 |         0 | fall |     40.121 |      40.121 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     37.645 |      37.624 |     +0.021 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     36.913 |      36.898 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     36.612 |      36.526 |     +0.086 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     37.006 |      37.006 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     25.295 |      25.309 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     24.665 |      24.648 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     24.610 |      24.562 |     +0.049 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     24.731 |      24.731 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfxtp_1/CLK/hidden/rise: pass, worst 0.33 % (0.055 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfxtp_1_CLK_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     19.119 |      19.118 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.500 |      18.482 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.348 |      18.293 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.575 |      18.575 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     17.819 |      17.816 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     17.214 |      17.197 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     17.057 |      17.001 |     +0.055 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     17.287 |      17.287 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfxtp_1/D/hidden/fall: pass, worst 0.18 % (0.031 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_D_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     17.274 |      17.287 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     16.949 |      16.937 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     17.191 |      17.161 |     +0.030 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     16.967 |      16.967 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     17.458 |      17.471 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     17.134 |      17.122 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     17.379 |      17.348 |     +0.031 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     17.152 |      17.152 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      5.446 |       5.416 |     +0.030 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.239 |       5.245 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.672 |       5.658 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.222 |       5.222 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      5.600 |       5.593 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.361 |       5.368 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.795 |       5.781 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.344 |       5.344 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfxtp_1/D/hidden/rise: pass, worst 0.25 % (0.033 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfxtp_1_D_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     13.215 |      13.196 |     +0.019 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     13.145 |      13.122 |     +0.023 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     13.229 |      13.197 |     +0.033 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     13.164 |      13.164 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     12.903 |      12.884 |     +0.019 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     12.834 |      12.810 |     +0.024 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     12.918 |      12.885 |     +0.033 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     12.853 |      12.853 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.466 |      -0.492 |     +0.025 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.590 |      -0.605 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.172 |      -0.190 |     +0.018 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.590 |      -0.590 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.589 |      -0.615 |     +0.025 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.712 |      -0.727 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.293 |      -0.311 |     +0.018 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.712 |      -0.712 |     -0.000 |        0.200 | pass   |
+
+## 7. Kit power comparison
+
+The kit's Q rise_power and fall_power are converted to the internal energy of the whole CLK event (Q rise less 1/2 C_L Vdd^2, Q fall plus 1/2 C_L Vdd^2, each plus the kit's CLK rise_power at the same clock slew) and compared with Chelta's tables point by point by `python -m chelta.kitpower --corner tt --cell sky130_fd_sc_hd__dfxtp_1 --build build --out build/reports/kit_power_tt.md`, whose full table is in kit_power_tt.md. The signed error is (Chelta - kit) / |kit|. This is reported, not gated.
+
+| Class | Points | Median signed (%) | Median absolute (%) | Worst absolute (%) | Worst point       |
+| ----- | -----: | ----------------: | ------------------: | -----------------: | ----------------- |
+| rise  |     49 |             +7.22 |                7.22 |              21.08 | 1.5 ns, 162.1 fF  |
+| fall  |     49 |             +5.86 |                5.86 |               9.00 | 0.1225 ns, 0.5 fF |
+
+## 8. Budget
 
 The timed runs below were read from reports/timing.tt.csv.
 
-| Run                                                   | Cores | Command                                        | Seconds | Minutes |
-| ----------------------------------------------------- | ----: | ---------------------------------------------- | ------: | ------: |
-| clean clone of 9f934c5 with CI=true and an empty HOME |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   236.0 |     3.9 |
-| clean clone of 4da0a79 with CI=true and an empty HOME |     8 | `bash .ci/run (make -j8 check)`                |   162.0 |     2.7 |
+| Run                                                                                               | Cores | Command                                        | Seconds | Minutes |
+| ------------------------------------------------------------------------------------------------- | ----: | ---------------------------------------------- | ------: | ------: |
+| clean clone of 9f934c5 (dfxtp_1) with CI=true and an empty HOME                                   |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   236.0 |     3.9 |
+| clean clone of 4da0a79 (dfxtp_1) with CI=true and an empty HOME                                   |     8 | `bash .ci/run (make -j8 check)`                |   162.0 |     2.7 |
+| clean clone of 1909789 (dfxtp_1) with CI=true and an empty HOME                                   |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   278.0 |     4.6 |
+| clean clone of 1c14579 (dfxtp_1 with the energy gate) with CI=true and an empty HOME              |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   458.0 |     7.6 |
+| clean clone of cfb4a25 (dfxtp_1 with the edge check) with CI=true and an empty HOME               |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   463.0 |     7.7 |
+| clean clone of 930f129 (dfxtp_1 and dfrtp_4) with CI=true and an empty HOME                       |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   833.0 |    13.9 |
+| clean clone of 35e112a (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1163.0 |    19.4 |
+| clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     2 | `taskset -c 2,3 bash .ci/run (make -j2 check)` |  1159.0 |    19.3 |
+| clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     8 | `bash .ci/run (make -j8 check)`                |   675.0 |    11.2 |
