@@ -51,7 +51,7 @@ The repository holds one kind of file per folder.
 |---|---|
 | `chelta/` | kit access, cell descriptions, deck rendering and ngspice runs, measurement, output-stage devices and the thesis's energy term, Liberty writer, table lookup, kit power comparison, reports |
 | `chelta/checks/` | the project's own gates (energy at unseen points, Yosys mapping) |
-| `checks/` | `limits.toml`, the specification's bounds for those gates |
+| `checks/` | `limits.toml`, the specification's bounds for those gates and the edge check's own figure |
 | `decks/` | SPICE deck templates, one per kind of measurement |
 | `cells/` | cell descriptions, written from the kit's Verilog models, and `excluded.toml` |
 | `signoff/` | sign-off configurations and the pending list |

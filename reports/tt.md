@@ -30,8 +30,8 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | 018ca0c    |
-| Uncommitted changes (`git status --porcelain`) | present    |
+| Source commit (`git rev-parse --short HEAD`)   | 9a0c2be    |
+| Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
 ## 2. Kit comparison
