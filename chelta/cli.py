@@ -2,6 +2,7 @@
 # cli.py: chelta command line
 # ----------------------------------------------------------------------
 import argparse
+import itertools
 import json
 import shlex
 import sys
@@ -110,7 +111,8 @@ def command_run(args):
         slews, loads = cells.arc_axes(cache, cell, arc)
         if kind == "midload":
             loads = energy.midpoints(loads)
-        result = jobs.arc_runner(arc)(context, cell, arc, [slews[int(row[1:])]], loads)
+        slew = slews[int(row[1:])]
+        result = jobs.arc_runner(arc)(context, cell, arc, [(slew, load) for load in loads])
     result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
     jobs.write_result(folder / "result.json", result)
     print(folder / "result.json")
@@ -210,10 +212,12 @@ def command_check_energy(args):
             folder = BUILD / "gate" / args.corner / short / f"energy_{arc['related']}_{arc['output']}"
             spice.stage(folder, netlist)
             context = jobs.Context(kit, args.corner, header, folder / "cell.spice", folder)
-            points = energy.direct_runs(context, cell, arc, energy.unseen_values(slews),
-                                        energy.unseen_values(loads))
-            on_grid = energy.direct_runs(context, cell, arc, [energy.grid_point(slews)],
-                                         [energy.grid_point(loads)])
+            # The grid point rides in the same ngspice process as the unseen points
+            unseen = list(itertools.product(energy.unseen_values(slews),
+                                            energy.unseen_values(loads)))
+            runs = energy.direct_runs(context, cell, arc, unseen + [
+                (energy.grid_point(slews), energy.grid_point(loads))])
+            points, on_grid = runs[:-1], runs[-1:]
             if item in excluded:
                 results = gather(cache, args.corner, "extracted", cell)
                 tables, units = energy.measured_tables(

@@ -230,19 +230,11 @@ def levels_from_sweep(level, current_n, current_p, vdd, stage):
 
 
 def read_sweep(path):
-    """Columns of a DC wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise DeviceError(f"{path} was not written")
-    with open(path) as stream:
-        names = stream.readline().split()
-        try:
-            data = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise DeviceError(f"{path} is garbled: {error}") from None
-    if not names or names[0] != "v-sweep" or data.shape[1] != len(names) or len(data) < 2:
-        raise DeviceError(f"{path} is garbled: header {names}, shape {data.shape}")
-    return {name: data[:, k] for k, name in enumerate(names)}
+    """Columns of a DC wrdata file, first column v-sweep."""
+    try:
+        return spice.read_wrdata(path, scale="v-sweep")
+    except spice.SpiceError as error:
+        raise DeviceError(str(error)) from None
 
 
 # ----------------------------------------------------------------------

@@ -99,6 +99,13 @@ def render_and_run(context, template, cell_name, ports, nets, **fields):
     spice.run(context.run_dir)
 
 
+def sweep_lines(params, stop, step, file, vectors):
+    """One point of a parameter sweep: new values, a transient and its data."""
+    lines = [f"alterparam {name}={value:.10g}" for name, value in params.items()]
+    return lines + ["reset", spice.tran_line(stop, step),
+                    f"wrdata {file} {vectors} i(vvpwr) i(vload)", "destroy all"]
+
+
 def reduce_points(run_dir, points, reducer):
     """Read each point's wrdata file and reduce it, naming the point on failure."""
     results = []
@@ -115,15 +122,15 @@ def reduce_points(run_dir, points, reducer):
 # ----------------------------------------------------------------------
 # Clocked arc of a flip-flop: delay, slew and energy
 # ----------------------------------------------------------------------
-def clock_to_output(context, cell, arc, slews, loads):
-    """Both output edges at every (slew, load) point, in one ngspice process."""
+def clock_to_output(context, cell, arc, pairs):
+    """Both output edges at every (slew, load) pair, in one ngspice process."""
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
 
     points, sweep = [], []
     t1 = 3e-9
-    for index, (slew, load) in enumerate(itertools.product(slews, loads)):
+    for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
         settle = 2e-9 + 12 * cell["drive_ohm"] * load
         t2 = t1 + 2 * ramp + settle + 1.5e-9
@@ -132,10 +139,8 @@ def clock_to_output(context, cell, arc, slews, loads):
         points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle,
                            t1=t1, t2=t2, stop=stop, file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
-        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
-                  f"alterparam settle={settle:.10g}", f"alterparam t2={t2:.10g}",
-                  "reset", spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
-                  f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
+        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle, t2=t2), stop,
+                             max_step(cell["drive_ohm"], load), name, vectors)
 
     render_and_run(context, "clock_to_output.sp", cell["name"], ports, nets,
                    related=arc["related"], output=arc["output"],
@@ -150,7 +155,6 @@ def clock_to_output(context, cell, arc, slews, loads):
 
 
 def _reduce_clocked(header, vdd, data, nets, cell, arc, point):
-    time = data["time"]
     clock = data[f"v({nets[arc['related']]})"]
     output = data[f"v({nets[arc['output']]})"]
     events = {"rise": (point["t1"], point["t1"] + point["ramp"] + point["settle"], True),
@@ -186,7 +190,7 @@ def reduce_event(header, vdd, data, driver, driver_rising, output, rising, edge,
 # ----------------------------------------------------------------------
 # Asynchronous clear of a flip-flop
 # ----------------------------------------------------------------------
-def clear_to_output(context, cell, arc, slews, loads):
+def clear_to_output(context, cell, arc, pairs):
     """Output fall on the clear pin's falling ramp, after a clock wrote a 1."""
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
@@ -194,7 +198,7 @@ def clear_to_output(context, cell, arc, slews, loads):
 
     points, sweep = [], []
     t1 = 3e-9
-    for index, (slew, load) in enumerate(itertools.product(slews, loads)):
+    for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
         settle = 2e-9 + 12 * cell["drive_ohm"] * load
         stop = t1 + ramp + settle
@@ -203,9 +207,8 @@ def clear_to_output(context, cell, arc, slews, loads):
                            file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["clock"],
                                                       cell["data"], arc["output"]))
-        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
-                  "reset", spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
-                  f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
+        sweep += sweep_lines(dict(ramp=ramp, cl=load), stop,
+                             max_step(cell["drive_ohm"], load), name, vectors)
 
     render_and_run(context, "clear_to_output.sp", cell["name"], ports, nets,
                    related=arc["related"], output=arc["output"],
@@ -225,7 +228,7 @@ def clear_to_output(context, cell, arc, slews, loads):
             "output": arc["output"], "points": results}
 
 
-def gated_clock(context, cell, arc, slews, loads):
+def gated_clock(context, cell, arc, pairs):
     """Output edges of a clock gate on both clock ramps, enable held high."""
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
@@ -233,7 +236,7 @@ def gated_clock(context, cell, arc, slews, loads):
 
     points, sweep = [], []
     t1 = 3e-9
-    for index, (slew, load) in enumerate(itertools.product(slews, loads)):
+    for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
         settle = 2e-9 + 12 * cell["drive_ohm"] * load
         t2 = t1 + ramp + settle
@@ -241,10 +244,8 @@ def gated_clock(context, cell, arc, slews, loads):
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, t1=t1, t2=t2, stop=stop, file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
-        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
-                  f"alterparam settle={settle:.10g}", "reset",
-                  spice.tran_line(stop, max_step(cell["drive_ohm"], load)),
-                  f"wrdata {name} {vectors} i(vvpwr) i(vload)", "destroy all"]
+        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle), stop,
+                             max_step(cell["drive_ohm"], load), name, vectors)
 
     render_and_run(context, "gated_clock.sp", cell["name"], ports, nets,
                    related=arc["related"], output=arc["output"],
@@ -306,11 +307,9 @@ def inverter_energy(context, check):
         stop = t2 + ramp + settle
         name = f"point_{index:03d}.dat"
         points.append(dict(load=load, t1=t1, t2=t2, stop=stop, ramp=ramp, file=name))
-        sweep += [f"alterparam ramp={ramp:.10g}", f"alterparam cl={load:.10g}",
-                  f"alterparam settle={settle:.10g}", "reset",
-                  spice.tran_line(stop, max_step(check["drive_ohm"], load)),
-                  f"wrdata {name} v({nets[check['input']]}) v({nets[check['output']]}) "
-                  "i(vvpwr) i(vload)", "destroy all"]
+        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle), stop,
+                             max_step(check["drive_ohm"], load), name,
+                             f"v({nets[check['input']]}) v({nets[check['output']]})")
     render_and_run(context, "inverter_energy.sp", cell, ports, nets,
                    output_net=nets[check["output"]], input_net=nets[check["input"]],
                    sweep="\n".join(sweep))
@@ -318,7 +317,7 @@ def inverter_energy(context, check):
     results = []
     for point in points:
         data = spice.read_wrdata(run_dir / point["file"], point["stop"])
-        time, output = data["time"], data[f"v({nets[check['output']]})"]
+        time = data["time"]
         supply, load = data["i(vvpwr)"], data["i(vload)"]
         rise = measure.event_energy(time, supply, load, vdd, point["t1"], point["t2"], True,
                                     point["load"])

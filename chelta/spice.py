@@ -106,8 +106,11 @@ def run(run_dir, deck="deck.sp", ngspice="ngspice"):
     return text
 
 
-def read_wrdata(path, stop=None):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, stop=None, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the first column: time for a transient, v-sweep for a DC sweep.
+    """
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"{path} was not written")
@@ -117,7 +120,7 @@ def read_wrdata(path, stop=None):
             data = np.loadtxt(stream, ndmin=2)
         except ValueError as error:
             raise SpiceError(f"{path} is garbled: {error}") from None
-    if not names or names[0] != "time" or data.shape[1] != len(names) or len(data) < 2:
+    if not names or names[0] != scale or data.shape[1] != len(names) or len(data) < 2:
         raise SpiceError(f"{path} is garbled: header {names}, shape {data.shape}")
     if stop is not None and abs(data[-1, 0] - stop) > 1e-6 * stop + 1e-15:
         raise SpiceError(f"{path} ends at {data[-1, 0]:.4g} s, not at {stop:.4g} s")

@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------
 import copy
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import run_separate_deck
 
 from chelta import devices, jobs, spice
 from chelta.devices import DeviceError
@@ -356,16 +355,7 @@ def run_check(run_dir, text):
 
 
 def measure_deck(run_dir, text):
-    run_dir.mkdir(parents=True)
-    kit = Kit("sky130hd")
-    (run_dir / "deck.sp").write_text(text.replace('"MODELS"', f'"{kit.models()}"'))
-    (run_dir / ".spiceinit").write_text(spice.SPICEINIT)
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    assert result.returncode == 0, f"ngspice exit status {result.returncode}, log in {run_dir}"
+    log = run_separate_deck(run_dir, text.replace('"MODELS"', f'"{Kit("sky130hd").models()}"'))
 
     # A failed measure is kept as None, so that the comparison counts it as a miss
     values = {}

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------
 # test_second_simulation.py: dfxtp_1 point against a separate deck
 # ----------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import run_separate_deck
 
 from chelta import cells, jobs, spice
 from chelta.kit import Kit
@@ -32,19 +31,9 @@ MEASURES = ["rise_delay", "fall_delay", "rise_transition", "fall_transition",
 # Second simulation
 # ----------------------------------------------------------------------
 def run_second(kit, netlist, run_dir):
-    run_dir.mkdir()
     deck = DECK.read_text()
     deck = deck.replace('"MODELS"', f'"{kit.models()}"').replace('"NETLIST"', f'"{netlist}"')
-    (run_dir / "deck.sp").write_text(deck)
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    assert result.returncode == 0, f"ngspice exit status {result.returncode}, log in {run_dir}"
-    return parse_measures(log, run_dir)
+    return parse_measures(run_separate_deck(run_dir, deck), run_dir)
 
 
 def parse_measures(log, run_dir):
@@ -68,7 +57,7 @@ def run_chelta(kit, header, netlist, run_dir):
     spice.stage(run_dir, netlist)
     context = jobs.Context(kit, "tt", header, run_dir / "cell.spice", run_dir)
     cell = cells.find(cells.load(), "dfxtp_1")
-    result = jobs.clock_to_output(context, cell, cell["arc"][0], [SLEW], [LOAD])
+    result = jobs.clock_to_output(context, cell, cell["arc"][0], [(SLEW, LOAD)])
     assert len(result["points"]) == 1
     return result["points"][0]
 

@@ -295,9 +295,9 @@ def fresh_netlist(cell, folder):
     return netlist
 
 
-def direct_runs(context, cell, arc, slews, loads):
+def direct_runs(context, cell, arc, pairs):
     try:
-        return jobs.arc_runner(arc)(context, cell, arc, slews, loads)["points"]
+        return jobs.arc_runner(arc)(context, cell, arc, pairs)["points"]
     except (measure.MeasureError, spice.SpiceError) as error:
         raise GateError(f"direct run of {cell['name']} failed: {error}") from None
 
