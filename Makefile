@@ -15,7 +15,7 @@ PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 SOURCES     := $(wildcard chelta/*.py decks/*.sp) $(DESCRIPTION)
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib check test map gate-energy rewrite signoff report clean
+.PHONY: venv lib stages check test map gate-energy rewrite signoff report clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -66,6 +66,16 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) Makefile
 	      echo "	\$$(CHELTA) write --corner $(CORNER) --variant $$variant $$cell > /dev/null"; \
 	      echo "$${variant}_cells += $$out"; \
 	    done; \
+	  done; \
+	  stages=$$($(CHELTA) stages $(CELLS)) || exit 1; \
+	  for entry in $$stages; do \
+	    cell=$${entry%%:*}; rest=$${entry#*:}; output=$${rest%%:*}; variant=$${rest#*:}; \
+	    for job in levels rise fall; do \
+	      result=build/run/$(CORNER)/stage/$${cell#*__}_$$output/$$job/result.json; \
+	      echo "$$result: build/$$variant/$$cell.spice build/kit/$(CORNER).json \$$(SOURCES)"; \
+	      echo "	\$$(CHELTA) stage --corner $(CORNER) --variant $$variant $$cell $$output $$job > /dev/null"; \
+	      echo "stage_results += $$result"; \
+	    done; \
 	  done; } > $@.tmp && mv $@.tmp $@
 
 ifneq ($(MAKECMDGOALS),venv)
@@ -84,6 +94,9 @@ build/plain/lib/$(CORNER)/$(LIBRARY): $(plain_cells)
 	$(CHELTA) merge $@ $^ > /dev/null
 
 lib: build/lib/$(CORNER)/$(LIBRARY) build/plain/lib/$(CORNER)/$(LIBRARY)
+
+# Output stages of the energy method: inv_1 and each output of the cells
+stages: $(stage_results)
 
 # ----------------------------------------------------------------------
 # Checks
@@ -116,14 +129,14 @@ build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json $(SOURCES)
 	$(CHELTA) inverter --corner $(CORNER) > /dev/null
 
 # The committed report is a copy of build/reports/ from a clean run
-report: build/run/$(CORNER)/inverter/result.json
+report: build/run/$(CORNER)/inverter/result.json stages
 	$(PYTHON) -m chelta.kitpower --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
 	  --out build/reports/kit_power_$(CORNER).md
 	$(PYTHON) -m chelta.energyreport --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
-	  --out build/reports/energy_$(CORNER).md
+	  --cells $(CELLS) --out build/reports/energy_$(CORNER).md
 	$(PYTHON) -m chelta.report --corner $(CORNER) --out build/reports/$(CORNER).md
 
-check: lib
+check: lib stages
 	$(MAKE) test
 	$(MAKE) map
 	$(MAKE) -j$(words $(CELLS)) gate-energy

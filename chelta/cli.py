@@ -8,7 +8,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import cells, jobs, liberty, measure, spice
+from . import cells, devices, jobs, liberty, measure, spice, stage
 from .checks import energy
 from .checks.energy import GateError
 from .kit import Kit, KitError, read_cache, write_cache
@@ -53,6 +53,42 @@ def hidden_slews(cache, cell, pin, edge):
     index, _ = kit_index(cache, cell["name"], f"{pin}///{edge}_power")
     scale = cells.unit_scale(cache["header"]["time_unit"])
     return [value * scale for value in index]
+
+
+# ----------------------------------------------------------------------
+# Output stages
+# ----------------------------------------------------------------------
+STAGE_JOBS = ("levels", "rise", "fall")
+
+
+def stage_list(description, names):
+    """(cell, output, variant) of the inverter check and of every output of the cells."""
+    check = description["check"]["inverter"]
+    stages = [(check["cell"], check["output"], "plain")]
+    for name in names:
+        cell = cells.find(description, name)
+        for output in dict.fromkeys(arc["output"] for arc in cell.get("arc", [])):
+            stages.append((cell["name"], output, "extracted"))
+    return stages
+
+
+def stage_source(description, cell_name, output):
+    """Drive resistance and arc whose grid a stage takes."""
+    check = description["check"]["inverter"]
+    if cell_name == check["cell"]:
+        if output != check["output"]:
+            raise cells.DescriptionError(f"{cell_name} has no stage on {output}")
+        return cells.check_drive(check)["drive_ohm"], {"name": cell_name}, \
+            {"kit_table": check["kit_table"]}
+    cell = cells.find(description, cell_name)
+    arcs = [arc for arc in cell.get("arc", []) if arc["output"] == output]
+    if not arcs:
+        raise cells.DescriptionError(f"{cell_name} has no arc to {output}")
+    return cell["drive_ohm"], cell, arcs[0]
+
+
+def stage_dir(corner, cell_name, output, job):
+    return BUILD / "run" / corner / "stage" / f"{cells.short_name(cell_name)}_{output}" / job
 
 
 # ----------------------------------------------------------------------
@@ -114,6 +150,37 @@ def command_run(args):
         slew = slews[int(row[1:])]
         result = jobs.arc_runner(arc)(context, cell, arc, [(slew, load) for load in loads])
     result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
+    jobs.write_result(folder / "result.json", result)
+    print(folder / "result.json")
+
+
+def command_stages(args):
+    for cell, output, variant in stage_list(cells.load(), args.cells):
+        print(f"{cell}:{output}:{variant}")
+
+
+def command_stage(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    cache = read_cache(args.corner)
+    drive, cell, arc = stage_source(description, args.cell, args.output)
+    folder = stage_dir(args.corner, args.cell, args.output, args.job)
+    netlist = VARIANTS[args.variant]["netlist"] / f"{args.cell}.spice"
+    spice.stage(folder, netlist)
+    context = jobs.Context(kit, args.corner, cache["header"], folder / "cell.spice", folder)
+
+    if args.job == "levels":
+        found = devices.output_stage(netlist.read_text(), args.cell, args.output)
+        result = dict(devices.device_levels(context, found), stage=found)
+    else:
+        slews, loads = cells.arc_axes(cache, cell, arc)
+        taus = [jobs.ramp_time(cache["header"], s) for s in slews]
+        unseen = [jobs.ramp_time(cache["header"], s) for s in energy.unseen_values(slews)]
+        points = stage.stage_points(taus, loads, unseen, energy.unseen_values(loads))
+        result = stage.stage_energy(context, args.cell, args.output, args.job, netlist, points,
+                                    drive)
+        result["slews"] = slews
+    result.update(corner=args.corner, variant=args.variant, netlist=str(netlist), job=args.job)
     jobs.write_result(folder / "result.json", result)
     print(folder / "result.json")
 
@@ -319,6 +386,18 @@ def parser():
     p.add_argument("job")
     p.set_defaults(func=command_run)
 
+    p = sub.add_parser("stages", help="list the output stages studied with the cells")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(func=command_stages)
+
+    p = sub.add_parser("stage", help="run one output-stage job")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--variant", default="extracted", choices=VARIANTS)
+    p.add_argument("cell")
+    p.add_argument("output")
+    p.add_argument("job", choices=STAGE_JOBS)
+    p.set_defaults(func=command_stage)
+
     p = sub.add_parser("inverter", help="inverter supply energy hand check")
     p.add_argument("--corner", default="tt")
     p.set_defaults(func=command_inverter)
@@ -348,7 +427,7 @@ def main(argv=None):
     try:
         args.func(args)
     except (KitError, cells.DescriptionError, measure.MeasureError, spice.SpiceError,
-            liberty.LibertyError, GateError) as error:
+            liberty.LibertyError, GateError, devices.DeviceError, stage.StageError) as error:
         print(f"chelta: {error}", file=sys.stderr)
         return 1
     return 0

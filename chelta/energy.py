@@ -22,12 +22,13 @@ class FitError(EnergyError):
 # Limits
 # ----------------------------------------------------------------------
 FEMTO             = 1e-15         # J per fJ, the fit's working unit
-PARAMETER_COUNT   = 3             # E_nodes, a, b
+PARAMETER_COUNT   = 2             # a, b
 START_A           = 1.0
 START_B           = 1.0
 A_RANGE           = (1e-4, 1e4)
 B_RANGE           = (0.05, 5.0)
 BOUND_SHARE       = 0.01          # a value this close to a bound, of the bound, sits on it
+ERROR_SHARE       = 1.0           # a standard error above this share of its value
 MAX_EVALUATIONS   = 2000
 SPLIT_SHARE       = 1e-3          # supply energy against the sum of its parts
 LOAD_CHARGE_SHARE = 0.01          # rising load charge against C_L Vdd
@@ -73,20 +74,20 @@ def _number(record, key, where, error):
     return value
 
 
-def _columns(points, edge, error):
+def _columns(points, edge, error, key):
     if isinstance(points, (str, bytes, dict)):
         raise error(f"{edge}: points must be a list of records")
-    tau, load, internal = [], [], []
+    tau, load, measured = [], [], []
     for k, point in enumerate(points):
         where = f"{edge} point {k}"
         tau.append(_number(point, "tau", where, error))
         load.append(_number(point, "load", where, error))
-        internal.append(_number(point, "internal", where, error))
+        measured.append(_number(point, key, where, error))
         if tau[-1] <= 0:
             raise error(f"{where}: ramp time {tau[-1]:.4g} s is not positive")
         if load[-1] < 0:
             raise error(f"{where}: load {load[-1]:.4g} F is negative")
-    return np.array(tau), np.array(load), np.array(internal)
+    return np.array(tau), np.array(load), np.array(measured)
 
 
 def _check_devices(beta, vtn, vtp, vdd, error):
@@ -103,20 +104,17 @@ def _check_devices(beta, vtn, vtp, vdd, error):
 
 
 # ----------------------------------------------------------------------
-# Load-aware fit
+# Load-aware correction of one stage edge
 # ----------------------------------------------------------------------
 @dataclass(frozen=True)
 class FitResult:
     edge: str
-    e_nodes: float          # J
     a: float
     b: float
-    e_nodes_error: float    # J, standard error
-    a_error: float
+    a_error: float          # standard errors
     b_error: float
     count: int              # points fitted
     rms: float              # J, residual
-    success: bool
     evaluations: int
     beta: float             # A/V^2
     vtn: float              # V
@@ -124,14 +122,14 @@ class FitResult:
     vdd: float              # V
 
     def predict(self, tau, load):
-        """Internal energy in J at ramp time tau (s) and load (F)."""
+        """Short-circuit energy of one edge in J at ramp time tau (s) and load (F)."""
         tau = np.asarray(tau, dtype=float)
         load = np.asarray(load, dtype=float)
         if not np.all(np.isfinite(load)) or np.any(load < 0):
             raise EnergyError("load must be finite and not negative")
         short = short_circuit_per_edge(self.beta, tau, self.vtn, self.vtp)
         ratio = _load_ratio(load, self.beta, tau, self.vdd)
-        energy = self.e_nodes + short / (1 + self.a * ratio ** self.b)
+        energy = short / (1 + self.a * ratio ** self.b)
         return float(energy) if np.ndim(energy) == 0 else energy
 
 
@@ -142,14 +140,16 @@ def _on_bound(value, low, high):
         abs(value - high) <= BOUND_SHARE * abs(high)
 
 
-def fit_load_aware(points, beta, vtn, vtp, vdd, edge, max_evaluations=MAX_EVALUATIONS):
-    """Fit E_nodes, a and b of E_nodes + E_sc0(tau) / (1 + a x^b) to one edge.
+def fit_stage(points, beta, vtn, vtp, vdd, edge, key="short_circuit",
+              max_evaluations=MAX_EVALUATIONS):
+    """Fit a and b of E_sc = (E_sc0 / 2) / (1 + a x^b) to one stage edge.
 
     x = C_L / (beta tau Vdd). The fit runs in fJ from fixed starting values.
-    Any fit that lmfit does not finish, whose errors cannot be estimated or
-    whose a or b ends on a bound raises FitError.
+    A fit that lmfit does not finish within max_evaluations, whose errors
+    cannot be estimated or exceed their values, or whose a or b ends on a
+    bound raises FitError.
     """
-    tau, load, internal = _columns(points, edge, FitError)
+    tau, load, measured = _columns(points, edge, FitError, key)
     _check_devices(beta, vtn, vtp, vdd, FitError)
     if len(tau) < PARAMETER_COUNT + 1:
         raise FitError(f"{edge}: {len(tau)} points for {PARAMETER_COUNT} parameters, "
@@ -158,23 +158,21 @@ def fit_load_aware(points, beta, vtn, vtp, vdd, edge, max_evaluations=MAX_EVALUA
     # Scaled problem
     short = short_circuit_per_edge(beta, tau, vtn, vtp) / FEMTO
     ratio = _load_ratio(load, beta, tau, vdd)
-    measured = internal / FEMTO
+    measured = measured / FEMTO
 
-    start = float(np.median(measured - short / (1 + START_A * ratio ** START_B)))
     params = lmfit.Parameters()
-    params.add("e_nodes", value=start)
     params.add("a", value=START_A, min=A_RANGE[0], max=A_RANGE[1])
     params.add("b", value=START_B, min=B_RANGE[0], max=B_RANGE[1])
 
     def residual(p):
-        return p["e_nodes"].value + short / (1 + p["a"].value * ratio ** p["b"].value) - measured
+        return short / (1 + p["a"].value * ratio ** p["b"].value) - measured
 
     minimizer = lmfit.Minimizer(residual, params, max_nfev=max_evaluations)
     result = minimizer.minimize(method="leastsq")
 
     # Acceptance
     fitted = result.params
-    if not result.success:
+    if not result.success or result.nfev > max_evaluations:
         raise FitError(f"{edge}: fit did not converge in {result.nfev} evaluations "
                        f"(limit {max_evaluations}), last a {fitted['a'].value:.4g}, "
                        f"b {fitted['b'].value:.4g}, lmfit: {result.message}")
@@ -184,23 +182,23 @@ def fit_load_aware(points, beta, vtn, vtp, vdd, edge, max_evaluations=MAX_EVALUA
                            f"({low:g} to {high:g}), so the model does not fit these points")
     if not result.errorbars:
         raise FitError(f"{edge}: standard errors could not be estimated")
-    for name in ("e_nodes", "a", "b"):
+    for name in ("a", "b"):
         error = fitted[name].stderr
         if error is None or not math.isfinite(error):
             raise FitError(f"{edge}: no standard error for {name}")
+        if error > ERROR_SHARE * abs(fitted[name].value):
+            raise FitError(f"{edge}: {name} = {fitted[name].value:.4g} +/- {error:.2g}, so the "
+                           "points do not determine it")
 
     spread = residual(fitted)
     return FitResult(
         edge=edge,
-        e_nodes=fitted["e_nodes"].value * FEMTO,
         a=fitted["a"].value,
         b=fitted["b"].value,
-        e_nodes_error=fitted["e_nodes"].stderr * FEMTO,
         a_error=fitted["a"].stderr,
         b_error=fitted["b"].stderr,
         count=len(tau),
         rms=float(np.sqrt(np.mean(spread ** 2))) * FEMTO,
-        success=True,
         evaluations=result.nfev,
         beta=float(beta),
         vtn=float(vtn),
@@ -218,34 +216,43 @@ class ErrorRow:
     load: float             # F
     predicted: float        # J
     measured: float         # J
-    error: float            # fJ, predicted less measured
-    error_percent: float    # of measured
+    error: float            # J, predicted less measured
+    allowed: float          # J, the energy bound at this point
+    share: float            # of the allowed error
 
 
 @dataclass(frozen=True)
 class ErrorTable:
     rows: list
-    worst_index: int        # row with the largest absolute error in fJ
+    worst_index: int        # row with the largest share of its allowed error
 
     @property
     def worst(self):
         return self.rows[self.worst_index]
 
 
-def error_table(fit, points):
-    """Predicted against measured internal energy on points outside the fit."""
-    tau, load, measured = _columns(points, fit.edge, FitError)
+def error_table(fit, points, limits, key="short_circuit"):
+    """Predicted against measured energy on points outside the fit.
+
+    Each error is set against the energy bound at its point (limits percent
+    of the measured value or limits joule, whichever is larger), and the
+    worst row is the one that uses most of its bound.
+    """
+    tau, load, measured = _columns(points, fit.edge, FitError, key)
     if len(tau) == 0:
         raise FitError(f"{fit.edge}: no points to compare")
-    if np.any(measured == 0):
-        raise FitError(f"{fit.edge}: a measured energy of zero has no relative error")
+    percent, floor = limits["percent"], limits["joule"]
+    if not (percent > 0 and floor > 0):
+        raise FitError(f"{fit.edge}: energy bounds must be positive")
 
     predicted = np.asarray(fit.predict(tau, load), dtype=float)
-    error = (predicted - measured) / FEMTO
-    percent = 100 * (predicted - measured) / np.abs(measured)
-    rows = [ErrorRow(float(t), float(c), float(p), float(m), float(e), float(s))
-            for t, c, p, m, e, s in zip(tau, load, predicted, measured, error, percent)]
-    return ErrorTable(rows, int(np.argmax(np.abs(error))))
+    error = predicted - measured
+    allowed = np.maximum(percent / 100 * np.abs(measured), floor)
+    share = np.abs(error) / allowed
+    rows = [ErrorRow(float(t), float(c), float(p), float(m), float(e), float(a), float(s))
+            for t, c, p, m, e, a, s in zip(tau, load, predicted, measured, error, allowed,
+                                           share)]
+    return ErrorTable(rows, int(np.argmax(share)))
 
 
 # ----------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import devices, measure, spice
 from .cells import check_drive, unit_scale
 from .kit import Kit
 
@@ -74,6 +74,28 @@ def max_step(drive_ohm, load):
     return float(np.clip(drive_ohm * load / 50, 1e-12, 10e-12))
 
 
+# The output stage's own input ramp, as the thesis's term takes it: the
+# 10 % to 90 % time of its gate node in the cell's transient, over 0.8
+STAGE_RAMP_SHARES = (0.1, 0.9)
+
+
+def stage_gate_vector(run_dir, cell_name, output):
+    """ngspice vector of the gate node of the stage that drives output."""
+    text = (Path(run_dir) / "cell.spice").read_text()
+    try:
+        gate = devices.output_stage(text, cell_name, output)["gate"]
+    except devices.DeviceError as error:
+        raise measure.MeasureError(f"{cell_name} {output}: {error}") from None
+    return f"v(xdut.{gate.lower()})"
+
+
+def stage_ramp(time, gate, vdd, output_rising, edge, limit):
+    """Full ramp time of the stage's gate edge, which moves against the output."""
+    low, high = STAGE_RAMP_SHARES
+    swing = measure.transition(time, gate, vdd, not output_rising, low, high, 1.0, edge, limit)
+    return swing / (high - low)
+
+
 # ----------------------------------------------------------------------
 # Deck plumbing
 # ----------------------------------------------------------------------
@@ -127,6 +149,7 @@ def clock_to_output(context, cell, arc, pairs):
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
+    gate = stage_gate_vector(run_dir, cell["name"], arc["output"])
 
     points, sweep = [], []
     t1 = 3e-9
@@ -139,6 +162,7 @@ def clock_to_output(context, cell, arc, pairs):
         points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle,
                            t1=t1, t2=t2, stop=stop, file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
+        vectors += f" {gate}"
         sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle, t2=t2), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
@@ -149,12 +173,12 @@ def clock_to_output(context, cell, arc, pairs):
                    side_sources=side_sources(cell, nets, vdd), sweep="\n".join(sweep))
 
     results = reduce_points(run_dir, points, lambda data, point: _reduce_clocked(
-        context.header, vdd, data, nets, cell, arc, point))
+        context.header, vdd, data, nets, cell, arc, point, gate))
     return {"kind": "clock_to_output", "cell": cell["name"], "related": arc["related"],
             "output": arc["output"], "points": results}
 
 
-def _reduce_clocked(header, vdd, data, nets, cell, arc, point):
+def _reduce_clocked(header, vdd, data, nets, cell, arc, point, gate):
     clock = data[f"v({nets[arc['related']]})"]
     output = data[f"v({nets[arc['output']]})"]
     events = {"rise": (point["t1"], point["t1"] + point["ramp"] + point["settle"], True),
@@ -162,13 +186,13 @@ def _reduce_clocked(header, vdd, data, nets, cell, arc, point):
     result = {"slew": point["slew"], "load": point["load"]}
     for name, (edge, limit, rising) in events.items():
         result[name] = reduce_event(header, vdd, data, clock, True, output, rising, edge, limit,
-                                    point["load"], f"{arc['output']} {name}")
+                                    point["load"], f"{arc['output']} {name}", data[gate])
     return result
 
 
 def reduce_event(header, vdd, data, driver, driver_rising, output, rising, edge, limit, load,
-                 label):
-    """Delay, slew and thesis split of one output edge caused by one input ramp."""
+                 label, gate):
+    """Delay, slew, stage ramp and thesis split of one output edge caused by one input ramp."""
     time = data["time"]
     supply, load_current = data["i(vvpwr)"], data["i(vload)"]
     levels = thresholds(header, rising)
@@ -181,7 +205,8 @@ def reduce_event(header, vdd, data, driver, driver_rising, output, rising, edge,
     energy = measure.event_energy(time, supply, load_current, vdd, edge, limit, rising, load)
     measure.check_level(time, output, energy.window.stop, vdd if rising else 0.0, vdd,
                         f"{label} at the end of its window")
-    return {"delay": delay, "transition": slew, "internal": energy.internal,
+    ramp = stage_ramp(time, gate, vdd, rising, edge, limit)
+    return {"delay": delay, "transition": slew, "stage_ramp": ramp, "internal": energy.internal,
             "supply_charge": energy.supply_charge, "load_charge": energy.load_charge,
             "stored": energy.stored, "dissipated": energy.dissipated,
             "window": [energy.window.start, energy.window.stop]}
@@ -195,6 +220,7 @@ def clear_to_output(context, cell, arc, pairs):
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
+    gate = stage_gate_vector(run_dir, cell["name"], arc["output"])
 
     points, sweep = [], []
     t1 = 3e-9
@@ -207,6 +233,7 @@ def clear_to_output(context, cell, arc, pairs):
                            file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["clock"],
                                                       cell["data"], arc["output"]))
+        vectors += f" {gate}"
         sweep += sweep_lines(dict(ramp=ramp, cl=load), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
@@ -220,7 +247,7 @@ def clear_to_output(context, cell, arc, pairs):
     def reducer(data, point):
         fall = reduce_event(context.header, vdd, data, data[f"v({nets[arc['related']]})"], False,
                             data[f"v({nets[arc['output']]})"], False, point["t1"], point["stop"],
-                            point["load"], f"{arc['output']} fall")
+                            point["load"], f"{arc['output']} fall", data[gate])
         return {"slew": point["slew"], "load": point["load"], "fall": fall}
 
     results = reduce_points(run_dir, points, reducer)
@@ -233,6 +260,7 @@ def gated_clock(context, cell, arc, pairs):
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
+    gate = stage_gate_vector(run_dir, cell["name"], arc["output"])
 
     points, sweep = [], []
     t1 = 3e-9
@@ -244,6 +272,7 @@ def gated_clock(context, cell, arc, pairs):
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, t1=t1, t2=t2, stop=stop, file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
+        vectors += f" {gate}"
         sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
@@ -258,10 +287,10 @@ def gated_clock(context, cell, arc, pairs):
         result = {"slew": point["slew"], "load": point["load"]}
         result["rise"] = reduce_event(context.header, vdd, data, clock, True, output, True,
                                       point["t1"], point["t2"], point["load"],
-                                      f"{arc['output']} rise")
+                                      f"{arc['output']} rise", data[gate])
         result["fall"] = reduce_event(context.header, vdd, data, clock, False, output, False,
                                       point["t2"], point["stop"], point["load"],
-                                      f"{arc['output']} fall")
+                                      f"{arc['output']} fall", data[gate])
         return result
 
     results = reduce_points(run_dir, points, reducer)

@@ -256,7 +256,7 @@ def arc_results(build, corner, cell, arc):
             if not (math.isclose(value(point, "slew", str(path)), slew, rel_tol=1e-6)
                     and math.isclose(value(point, "load", str(path)), load, rel_tol=1e-6)):
                 raise ReportError(f"{path} holds a point off the grid of {cell['name']}")
-            for edge in ("rise", "fall"):
+            for edge in arc.get("edges", ("rise", "fall")):
                 for key in ("supply_charge", "stored", "dissipated", "internal"):
                     value(field(point, edge, str(path)), key, f"{path} {edge}")
         grid.append(points)

@@ -590,11 +590,11 @@ The energy method of step 2 showed the faults in table 9.
        edge is set by the cell's own drive, so the CLK ramp is not the input
        ramp that the term assumes.
      - medium
-     - None in step 2. The fit is reported as refused, and the item stands
-       in the pending list. Whether the term should take the clock stage's
-       devices or the inner node's ramp is for the research group.
-     - ``python -m chelta.energyreport`` (reports/energy_tt.md) and
-       ``tests/test_energy.py`` (a fit that must fail).
+     - The whole-cell fit was dropped. The form is fitted to the output
+       stage that the term describes, copied out and driven by its own ramp,
+       and is accepted on every stage and edge of the CI sample (R44).
+     - ``python -m chelta.energyreport`` (reports/energy_tt.md, section 5)
+       and ``tests/test_energy.py``.
    * - R28
      - The kit prints its power index with seven digits (0.1224745 ns,
        0.1620583 pF) and its timing and CLK power index with six (0.122474,
@@ -643,10 +643,12 @@ term for I = beta/2 (V − V_T)².
        slew and 62 ps at 1.5 ns on dfxtp_1 (160 to 318 ps on dfrtp_4),
        while the reported term grows 146 times over the same slews.
      - medium
-     - None yet. The term should take the ramp of the stage it describes,
-       measured in the same transient, or describe the stage that CLK
-       drives. The item stands in the pending list.
-     - Energy report, section 3, which states the mismatch.
+     - The stage's ramp is measured in every characterisation transient
+       (10 % to 90 % of its gate node over 0.8) and the cell split takes
+       it. On the extracted dfxtp_1 it is 93 to 99 ps (rise) and 111 to
+       123 ps (fall). The figures above are from the plain netlist.
+     - ``tests/test_second_simulation.py`` (the ramp against a ``.meas``
+       of the same node) and energy report section 6.
    * - R31
      - The load-aware form cannot fit dfxtp_1. Its energy rises with the
        ramp for any positive a and b, while the measured energy falls by
@@ -654,9 +656,8 @@ term for I = beta/2 (V − V_T)².
        the corner of the bounds and equals no term at all (RMS 0.79 and
        0.49 fJ).
      - medium
-     - None yet. The fit is refused and listed (R27). Fitting the short-circuit
-       energy of the stage the term describes, with its own ramp (R30), is
-       the way forward.
+     - The form is fitted to the stage's own short-circuit energy (R27,
+       R44).
      - ``tests/test_energy.py`` (a synthetic table is recovered and a fit on
        its bound is refused).
    * - R32
@@ -804,3 +805,256 @@ use of Q in ``when`` and the CI cost of hidden power.
        floor.
      - A one-point step comparison.
 
+
+
+11. Second review of the plan
+=============================
+
+The plan's energy method and power split were reviewed a second time after
+steps 1 and 2, by a reviewer who read the specification and the changed
+plan and ran OpenSTA and ngspice probes on the kit's dfxtp_1 and dlclkp_1.
+The findings are listed in table 13 with the test or run that covers each
+in this project. E5 and E6 belong to the energy method. The others belong
+to the power split and the path calculator.
+
+.. list-table:: Table 13. Findings of the second review
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A draft that moved the held-Q clock energy to CLK and left only Q's
+       increment in Q's tables sums to 26.55 fJ against 39.0 fJ of whole
+       CLK to Q events on the kit's dfxtp_1, past the 1.35 factor of
+       signoff's energy comparison.
+     - critical
+     - The draft was withdrawn. Q keeps the whole event's internal energy.
+     - ``signoff run`` on the CI sample (arcs, energy), and the multi-cycle
+       comparison of the path step (not built).
+   * - E2
+     - With that draft no group held D's energy with CLK high and the extra
+       energy at the next CLK fall, so a multi-cycle check with D toggling
+       read −19 % to −22 %.
+     - high
+     - CLK fall groups in all four D and Q states hold it. Each multi-cycle
+       stimulus states the clock phase at which data arrives.
+     - Multi-cycle comparison with D arriving in each clock phase (path
+       step, not built).
+   * - E3
+     - OpenSTA derives dlclkp_1 GCLK's activity from CLK and GATE as if they
+       were independent (+14.6 % on the kit's dlclkp_1), and splits a
+       latch's Q energy between GATE and D by pin density.
+     - high
+     - Every output's activity is set from the toggles counted in the
+       stimulus, and the clock transition is set.
+     - report_power of dlclkp_1 and dlxtp_1 against multi-cycle ngspice
+       (path step, not built).
+   * - E4
+     - A ``when`` that names D alone gives the energy gate no Q state, so an
+       inverted ``when`` would move the energy by 0.29 fJ, under the 2 fJ
+       bound.
+     - high
+     - Each ``when`` keeps Q (D=Q states).
+     - The hidden_when_inverted fault in ``signoff/chelta.toml``.
+   * - E5
+     - The draft correction E_sc0 / (1 + a x^b) tends to the pair energy at
+       zero load, while one edge holds half of it (1.552 against 3.10 fJ on
+       inv_1 at 1 ns), so a x^b must equal 1 at every light load and b ends
+       on its bound.
+     - medium
+     - One edge takes (E_sc0 / 2) / (1 + a x^b).
+     - ``tests/test_energy.py`` (the per-edge term written out, a synthetic
+       table recovered, a fit on its bound refused) and
+       ``tests/test_stage_hand_check.py`` (inv_1 against the integrated
+       through current, which a factor of 2 or the pair energy fails).
+   * - E6
+     - With the trapezoidal rule the quiet VPWR current of dfxtp_1 rings by
+       0.6 µA, eight times the window's closing threshold, and adds 0.01 to
+       0.03 fJ to each event.
+     - medium
+     - Gear integration in every deck, the stage deck included.
+     - ``decks/stage_energy.sp`` (method=gear), and the window tests in
+       ``tests/test_measure.py``.
+   * - E7
+     - report_power takes a clock pin's slew from ``set_clock_transition``,
+       which defaults to 0, so the CLK energy was looked up at slew 0.
+     - medium
+     - Every energy comparison sets the clock transition.
+     - ``tests/cases/review_probes/state_weighting``, and the calculator's
+       comparison with report_power (path step, not built).
+
+
+12. Findings from the output-stage measurements
+===============================================
+
+The stage method of the energy repair was first run on inv_1 and on the
+output stages of the CI sample. The faults it showed are listed in
+table 14. Each changed the method, which section 5 of the characterisation
+method gives as built.
+
+.. list-table:: Table 14. Findings from the output-stage runs
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The plan's E_int(tau, C_L) − E_int(1 ps, C_L) is not the
+       short-circuit energy. Each node's charge is a state function, but the
+       rail that feeds the gate-drain coupling charge depends on the ramp.
+       At 1 ps the output of inv_1 (0.5 fF) is kicked to −0.80 V and the
+       pMOS recharges it from VPWR, while at 50 ps to 1 ns the nMOS, still
+       on, feeds it from VGND. The difference is negative at 43 of 49 grid
+       points (least −0.87 fJ on inv_1, −4.05 fJ on the dfrtp_4 stage), and
+       the load-aware form, positive for any a and b, cannot fit it.
+     - high
+     - The short-circuit energy is measured directly as Vdd times the
+       forward channel charge of the device that the edge turns off. The
+       difference is still measured and reported, and its refused fits are
+       listed in ``signoff/pending``.
+     - ``tests/test_stage.py`` (forward charge in one sense only),
+       ``tests/test_stage_hand_check.py`` (no forward charge at 1 ps, the
+       through current at 20 ns), energy report sections 4 and 5.
+   * - R45
+     - A trapezoidal sum of the saved source currents missed 0.11 fC of the
+       gate's 3.70 fC at a 1 ps ramp, because the 1.4 mA displacement spike
+       is sampled by a few points.
+     - medium
+     - Charges are integrated in the deck by 1 fF capacitors fed from the
+       source currents, solved by the simulator's own Gear formula. Every
+       point of a job must then move the same gate charge within 0.5 %.
+     - ``tests/test_stage.py`` (the gate-charge rule just past its limit, in
+       both orders), and every stage job.
+   * - R46
+     - The characterisation window (supply current quiet at 0.05 % of its
+       peak) closes too early on a falling output at 181 fF after a 1 ps
+       ramp, because the displacement spike sets the peak. 0.38 fC of gate
+       charge was still to come.
+     - medium
+     - The stage's window runs to the end of the run, which must find the
+       output within 0.1 % of Vdd of its rail.
+     - ``tests/test_stage.py`` (the settling rule just past its limit).
+   * - R47
+     - The plan's hand check (inv_1 at 1 ns and the smallest load against
+       1.552 fJ of through current) cannot pass. The output lags its
+       transfer curve through its own capacitance, and the measured energy
+       is 0.643 and 0.684 fJ. At 20 ns it is 7.2 % and 6.4 % below the
+       through current.
+     - medium
+     - The check is taken at 20 ns within 10 %, which a factor of 2 or the
+       pair energy fails. The 1 ns check stays as a listed miss.
+     - ``tests/test_stage_hand_check.py`` (the 1 ns case as a strict xfail),
+       ``signoff/pending`` (energy:stage_hand_check_1ns).
+   * - R48
+     - ngspice's ``reset`` rebuilds the devices, so a ``save`` of a device's
+       channel current made before it reads a frozen value (1.13e-13 A at
+       every point).
+     - high
+     - The stage sweep saves the currents again after each ``reset``.
+     - ``tests/test_stage_hand_check.py`` (forward charge above 10 fJ at
+       20 ns).
+   * - R49
+     - Fits to the difference passed with a = 7194 ± 25,000, which the
+       points do not determine.
+     - low
+     - A fit whose standard error exceeds its value is refused.
+     - ``tests/test_energy.py``, just inside and just past the limit.
+
+
+13. Review of the energy repair
+===============================
+
+The stage method (section 5.2 of the characterisation method) was reviewed
+before it landed by a reviewer who saw only the specification, the plan and
+the proposed change with its measurements. The reviewer ran 13 ngspice
+probes on the kit's inv_1 and the dfrtp_4 Q stage (at 27 °C, so its figures
+are about 3 % above the project's). The findings are in table 15. The other
+cases held: ngspice's ``[id]`` is the channel current alone as a magnitude
+in either orientation, so the sense taken from the output is right on
+reversed fingers and through the −0.93 V kick; the four dfrtp_4 fingers
+sum with one sense test; the integrators are exact with ``.ic`` across
+``alterparam`` and ``reset``; the settling and gate-charge rules refused
+none of twelve good dfrtp_4 points; and the 10 % bound at 20 ns fails a
+factor of 2 and the pair energy.
+
+.. list-table:: Table 15. Findings on the energy repair
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R50
+     - A deck that saves the channel current once and then sweeps with
+       ``reset`` reads the operating point's leakage at every later point
+       (9e-7 fJ where 0.675 fJ is right), with no warning.
+     - high
+     - The save follows every ``reset`` (R48), and a point whose channel
+       current never changes is refused as stale.
+     - ``tests/test_stage.py`` (a constant current is refused) and
+       ``tests/test_stage_hand_check.py``.
+   * - R51
+     - The 20 ns hand check alone passes the usual wiring faults: counting
+       the device that the edge turns on reads +9.5 %, counting both senses
+       −5.2 %, and swapping the edges 0.8 %, all inside 10 %.
+     - high
+     - At 1 ps and 0.5 fF each edge must carry under 0.001 fJ forward (the
+       wrong device reads 5.4 fJ, both senses 0.05 to 0.20 fJ). An edge
+       filed with the other edge's waveforms fails the settling rule.
+     - ``tests/test_stage_hand_check.py`` (1 ps and 20 ns on both edges)
+       and ``tests/test_stage.py`` (a falling output filed as a rise).
+   * - R52
+     - x = C_L / (beta tau Vdd) leaves out the stage's own output
+       capacitance. At zero load the form gives E_sc0/2 at every ramp, while
+       inv_1 gives 0 % of it at 60 ps and 50 to 54 % at 1 ns. At the
+       cell's own stage ramp the fit predicts 0.018 fJ where the stage draws
+       under 0.001 fJ.
+     - medium
+     - None in this step. The form is the research group's, and a form with
+       C_L + C_out in x is theirs to choose. The item stands in
+       ``signoff/pending`` (energy:fit_output_capacitance).
+     - Energy report section 5 (worst unseen points at the smallest loads).
+   * - R53
+     - The plan's rule (devices whose drains are the output) finds no
+       device in the kit's inv_1 or dfxtp_1 Q stage and half of dfrtp_4's
+       fingers, because the kit writes some with their source on the
+       output.
+     - medium
+     - Chelta already takes a device with either diffusion on the output
+       and a rail on the other, and writes it into the stage copy with its
+       drain on the output.
+     - ``tests/test_stage.py`` (inv_1, dfxtp_1, dlclkp_1 one finger each,
+       dfrtp_4 four, from the kit's netlists).
+   * - R54
+     - beta is not defined for unequal devices. With the nMOS figure the
+       term is 1.640 fJ at 1 ns, with the pMOS figure 0.969 fJ, against
+       1.601 fJ of through current.
+     - low
+     - Chelta takes 4 beta_n beta_p / (√beta_n + √beta_p)², which equals
+       the through current (1.552 against 1.552 fJ at 25 °C, R32).
+     - ``tests/test_devices.py`` and energy report section 2.
+   * - R55
+     - Integrator nodes with no DC path give a singular matrix and start at
+       1.36 and 6.43 fC. A 1 GΩ path loses about 1 % of the charge.
+     - low
+     - Each integrator starts at zero by ``.ic`` with no resistor, and a
+       singular matrix in the log fails the run.
+     - ``chelta/spice.py`` (log faults) and every stage job.
+   * - R56
+     - The direct figure is a trapezoidal sum over the saved points. With a
+       20 ps step at 1 ns it read 2.1 % high.
+     - low
+     - The deck's step is 1 to 10 ps. A quarter of it moved the direct
+       figure by at most 0.41 % (0.0001 fJ) on eight inv_1 points and by
+       0.01 % at 1 ns. The 1 ps reference's internal energy moved by
+       0.023 fJ, which enters only the difference.
+     - A one-off run at a quarter step (recorded here).

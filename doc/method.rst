@@ -160,7 +160,7 @@ written, because rise_power and fall_power hold internal energy alone. The
 per-cell files are merged into ``build/lib/CORNER/`` by ``make``. The tables
 use the kit's index of the same cell and arc. No point was added to the
 dfxtp_1 grid, because ``signoff run`` passed every check between grid points
-on the kit's 7 by 7 index. The load-axis rule of section 5.3 added two loads
+on the kit's 7 by 7 index. The load-axis rule of section 5.5 added two loads
 to dfrtp_4 (361.3 and 456.2 fF), where the rising energy bends between
 171.5 and 551.2 fF. A cell's arcs share one grid, and each cell's templates
 carry its name in the merged library.
@@ -205,21 +205,90 @@ The figures are compared once with a separate deck
 ``.meas`` and takes beta from the current at the top of the fit range. The
 levels must agree within 10 mV and the betas within 15 %. On inv_1 at a
 1 ns ramp the term gives 1.552 fJ per edge, equal to the DC through current
-integrated over the ramp (energy report, section 1). With the smaller beta
+integrated over the ramp (energy report, section 2). With the smaller beta
 and a fit up to Vdd it gave 0.934 fJ.
 
-5.2 Load-aware correction
+5.2 Short-circuit energy of the stage
+-------------------------------------
+
+The term describes one inverting stage driven by a ramp, so it is compared
+with the output stage alone. The stage's devices are copied out of the
+netlist of record into ``stage.spice`` with the capacitors on their gate
+and output nets, and each device is written with its drain on the output
+(the devices are symmetric, and the diffusion areas and perimeters swap
+with the terminals). A capacitor to another net of the cell is tied to
+VGND, because that net is taken as quiet during the stage's edge.
+``decks/stage_energy.sp`` drives the gate with an ideal ramp of full length
+tau and loads the output with C_L through its own source. One ngspice
+process runs one edge of one stage at every point of table 5, and inv_1
+(kit SPICE) is studied beside the stages of the cells.
+
+.. list-table:: Table 5. Points of a stage job
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Role
+     - Points
+   * - grid
+     - the cell's slew axis as tau (slew / 0.6) by its load axis
+   * - unseen
+     - the energy gate's unseen slews (as tau) by its unseen loads
+   * - check
+     - 1 ns and 20 ns at the smallest load
+   * - reference
+     - 1 ps at every grid and unseen load
+
+The supply, load and gate-source charges are integrated inside the deck by
+1 fF capacitors fed from the source currents. They are solved by the same
+Gear formula as the device charges, so each node's charge is kept exactly.
+The window runs from 0.2 ns before the ramp to the end of the run, which
+comes 2 ns plus 12 R C_L after the ramp and must find the output within
+0.1 % of Vdd of its rail. Every point of a job must move the same gate
+charge within 0.5 %.
+
+The short-circuit energy of an edge is Vdd times the charge that the
+channel of the device switched off by the edge carries forward, from its
+rail to the output (the nMOS on a rising output, the pMOS on a falling
+one). ngspice gives the magnitude of a channel current in either sense
+(``@m...[id]``), so the sense is taken from the output voltage against that
+rail. The reverse part feeds the gate-drain coupling charge from the rail
+and is left out. The plan's difference E_int(tau, C_L) − E_int(1 ps, C_L)
+is reported beside it. It also holds that coupling charge, which the
+switched-off device feeds from its own rail at moderate ramps and the other
+device feeds at 1 ps, so it is negative at most grid points (design
+review R44).
+
+At a slow ramp the output follows its transfer curve, and the short-circuit
+energy of each inv_1 edge must lie within 10 % of the DC through current
+integrated over the ramp (``checks/limits.toml``). The check is taken at
+20 ns, where the two differ by 7.2 % and 6.4 %. At 1 ns the output lags the
+curve through its own capacitance, and the measured energy is 0.41 and 0.44
+of the through current, which stands as a listed miss.
+
+5.3 Load-aware correction
 -------------------------
 
 The specification asks for a load-aware correction of the term without
-giving its form. Chelta fits E_int = E_nodes + E_sc0 / (1 + a x^b), with
-x = C_L / (beta tau Vdd), to every grid point of each edge with lmfit, from
-fixed starting values and with a in 1e-4 to 1e4 and b in 0.05 to 5. A fit
-that does not finish, whose errors cannot be estimated or whose a or b lies
-within 1 % of a bound is refused, and no parameter is given. The term and
-the fit are compared and reported, and are never a pass mark.
+giving its form. Chelta fits E_sc = (E_sc0 / 2) / (1 + a x^b), with
+x = C_L / (beta tau Vdd), to the grid points of each stage and edge with
+lmfit, from a = b = 1, with a in 1e-4 to 1e4 and b in 0.05 to 5. A fit that
+does not converge in 2000 evaluations, whose errors cannot be estimated or
+exceed their values, or whose a or b lies within 1 % of a bound is refused,
+and no parameter is given. An accepted fit is compared with direct stage
+runs at the unseen points, and its worst point is the one that uses most of
+the energy bound. The form is fitted to the direct figure and to the
+difference, and the term and the fits are reported, never a pass mark.
 
-5.3 Energy gate
+5.4 Cell split
+--------------
+
+The stage's own input ramp is measured in every characterisation
+transient as the 10 % to 90 % time of its gate node, divided by 0.8. The
+energy report splits the cell's internal energy as E_nodes + E_sc, with
+E_sc from the direct fit at that ramp and the load, and gives the share of
+the cell's spread over the grid that the stage model explains.
+
+5.5 Energy gate
 ---------------
 
 ``chelta check energy`` extracts the cell afresh with ``signoff extract`` into
@@ -238,7 +307,7 @@ interval of every slew row is compared with the linear value of its
 neighbours. A midpoint that misses by more than half the bound stops the
 writer, and its load must be added to ``added_loads`` with its reason.
 
-5.4 Hidden power
+5.6 Hidden power
 ----------------
 
 Hidden power is the supply energy of an input edge that moves no output. The
@@ -262,7 +331,7 @@ that its ``when`` names, at the unseen points of the index and at its middle
 point, and fails when a still state has no group, when an output moves or
 when the energy misses.
 
-5.5 Kit power comparison
+5.7 Kit power comparison
 ------------------------
 
 The kit's Q rise_power and fall_power are converted to the internal energy
@@ -276,11 +345,11 @@ index. The comparison is reported, not gated.
 6. Changes to the architecture
 ==============================
 
-Six measurements of step 1 changed the architecture. They are listed in
-table 5, and the design review keeps each as a finding with its covering
-test.
+Six measurements of step 1 and three of the energy repair changed the
+architecture. They are listed in table 6, and the design review keeps each
+as a finding with its covering test.
 
-.. list-table:: Table 5. Changes made by measurement
+.. list-table:: Table 6. Changes made by measurement
    :header-rows: 1
    :widths: 25 40 35
 
@@ -317,15 +386,32 @@ test.
      - ngspice still started two OpenMP threads, and two jobs on two cores
        ran about 30 times slower.
      - The staged ``.spiceinit`` sets ``num_threads=1``.
+   * - Short-circuit energy as E_int(tau) − E_int(1 ps) on the stage
+     - The difference is negative at 43 of 49 inv_1 grid points (least
+       −0.87 fJ), because the rail that feeds the gate-drain coupling charge
+       depends on the ramp.
+     - The forward channel charge of the switched-off device, times Vdd
+       (section 5.2). The difference is still reported.
+   * - Stage charges from the saved source currents, window by the
+       characterisation rule
+     - The trapezoidal sum missed 0.11 fC of gate charge at 1 ps, and the
+       window closed with 0.38 fC to come at 181 fF.
+     - Charges integrated in the deck, and a window to the end of the run
+       with the output settled within 0.1 % of Vdd.
+   * - Hand check of the term on inv_1 at 1 ns
+     - 0.643 and 0.684 fJ against 1.552 fJ of through current, because the
+       output lags its transfer curve.
+     - The check is taken at 20 ns within 10 %, and the 1 ns case is a
+       listed miss.
 
 
 7. Rules for parts not built yet
 ================================
 
 The second review of the plan settled three cases whose parts are built in
-later steps. Each part must follow the rule below.
+later steps. Each part must follow the rule in table 7.
 
-.. list-table:: Table 6. Rules carried by later parts
+.. list-table:: Table 7. Rules carried by later parts
    :header-rows: 1
    :widths: 25 75
 

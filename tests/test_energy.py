@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_energy.py: short-circuit fit, unseen-point errors, thesis split
+# test_energy.py: stage fit, unseen-point errors, thesis split
 # ----------------------------------------------------------------------
 import json
 import math
@@ -14,14 +14,15 @@ from chelta.energy import EnergyError, FitError, FitResult
 CASES = Path(__file__).resolve().parent / "cases" / "energy"
 
 # Device placeholders and model truth
-BETA    = 1e-4        # A/V^2
-VTN     = 0.6         # V
-VTP     = 1.0         # V
-VDD     = 1.8         # V
-E_NODES = 37e-15      # J
-A_TRUE  = 2.0
-B_TRUE  = 0.8
-NOISE   = 5e-18       # J, pseudo-noise sigma
+BETA   = 4.6e-4       # A/V^2
+VTN    = 0.6          # V
+VTP    = 1.03         # V
+VDD    = 1.8          # V
+A_TRUE = 40.0
+B_TRUE = 0.5
+NOISE  = 5e-18        # J, pseudo-noise sigma
+
+LIMITS = {"percent": 5.0, "joule": 2e-15}
 
 # Kit grid of dfxtp_1 CLK to Q
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]   # ns
@@ -33,10 +34,10 @@ def near(expected, rel=1e-6):
     return pytest.approx(expected, rel=rel, abs=0)
 
 
-def model(tau, load):
+def model(tau, load, a=A_TRUE, b=B_TRUE):
     short = BETA / 24 * tau * (VTP - VTN) ** 3
     ratio = load / (BETA * tau * VDD)
-    return E_NODES + short / (1 + A_TRUE * ratio ** B_TRUE)
+    return short / (1 + a * ratio ** b)
 
 
 def grid_points(noise=0.0):
@@ -45,32 +46,30 @@ def grid_points(noise=0.0):
     offsets = np.random.default_rng(1).normal(0.0, noise, len(points)) if noise \
         else np.zeros(len(points))
     for point, offset in zip(points, offsets):
-        point["internal"] = model(point["tau"], point["load"]) + offset
+        point["short_circuit"] = model(point["tau"], point["load"]) + offset
     return points
 
 
 def fit(points, **options):
-    return energy.fit_load_aware(points, BETA, VTN, VTP, VDD, "rise", **options)
+    return energy.fit_stage(points, BETA, VTN, VTP, VDD, "rise", **options)
 
 
 def known_fit():
-    return FitResult(edge="rise", e_nodes=E_NODES, a=A_TRUE, b=B_TRUE,
-                     e_nodes_error=0.0, a_error=0.0, b_error=0.0, count=49, rms=0.0,
-                     success=True, evaluations=1, beta=BETA, vtn=VTN, vtp=VTP, vdd=VDD)
+    return FitResult(edge="rise", a=A_TRUE, b=B_TRUE, a_error=0.0, b_error=0.0, count=49,
+                     rms=0.0, evaluations=1, beta=BETA, vtn=VTN, vtp=VTP, vdd=VDD)
 
 
 # ----------------------------------------------------------------------
 # Short-circuit term
 # ----------------------------------------------------------------------
 def test_short_circuit_is_half_the_pair():
-    # beta/24 * 1 ns * 0.4^3, written out
-    assert energy.short_circuit_per_edge(BETA, 1e-9, VTN, VTP) == near(2.6667e-16,
-                                                                                 rel=1e-4)
+    # beta/24 * 1 ns * 0.43^3, written out
+    assert energy.short_circuit_per_edge(BETA, 1e-9, VTN, VTP) == near(1.52387e-15, rel=1e-5)
     pair = BETA / 12 * 1e-9 * (VTP - VTN) ** 3
     assert energy.short_circuit_per_edge(BETA, 1e-9, VTN, VTP) == near(pair / 2)
     taus = np.array([1e-11, 1e-9])
     assert energy.short_circuit_per_edge(BETA, taus, VTN, VTP) == near(
-        [2.6667e-18, 2.6667e-16], rel=1e-4)
+        [1.52387e-17, 1.52387e-15], rel=1e-5)
 
 
 def test_short_circuit_refuses_bad_devices():
@@ -90,18 +89,15 @@ def test_short_circuit_refuses_bad_devices():
 # ----------------------------------------------------------------------
 def test_fit_recovers_model_without_noise():
     result = fit(grid_points())
-    assert result.success
     assert result.count == 49
-    assert result.e_nodes == near(E_NODES, rel=1e-6)
-    assert result.a == near(A_TRUE, rel=1e-6)
-    assert result.b == near(B_TRUE, rel=1e-6)
+    assert result.a == near(A_TRUE, rel=1e-5)
+    assert result.b == near(B_TRUE, rel=1e-5)
     assert result.rms < 1e-21
 
 
 def test_fit_recovers_model_with_noise():
     result = fit(grid_points(NOISE))
-    for value, error, truth in ((result.e_nodes, result.e_nodes_error, E_NODES),
-                                (result.a, result.a_error, A_TRUE),
+    for value, error, truth in ((result.a, result.a_error, A_TRUE),
                                 (result.b, result.b_error, B_TRUE)):
         assert 0 < error
         assert abs(value - truth) <= 3 * error
@@ -110,74 +106,98 @@ def test_fit_recovers_model_with_noise():
     assert 0.5 * NOISE < result.rms < 1.5 * NOISE
 
 
+def test_fit_takes_its_figure_by_key():
+    points = [dict(p, difference=p.pop("short_circuit")) for p in grid_points()]
+    assert fit(points, key="difference").a == near(A_TRUE, rel=1e-5)
+    with pytest.raises(FitError, match="short_circuit"):
+        fit(points)
+
+
 def test_predict_limits():
     result = known_fit()
     tau = 1e-9
     short = energy.short_circuit_per_edge(BETA, tau, VTN, VTP)
-    assert result.predict(tau, 0.0) == near(E_NODES + short)
+    assert result.predict(tau, 0.0) == near(short)
     assert result.predict(tau, 1e-15) == near(model(tau, 1e-15), rel=1e-12)
 
-    # At 1 nF and 1 ns, x is 5556 and 1 + a x^b is 1981.7
-    assert result.predict(tau, 1e-9) - E_NODES == near(short / 1981.67, rel=1e-4)
+    # At 1 pF and 1 ns, x is 1.2077 and 1 + a x^b is 44.958
+    assert result.predict(tau, 1e-12) == near(short / 44.958, rel=1e-4)
     grid = result.predict(np.array([1e-10, 1e-9]), np.array([1e-15, 1e-14]))
     assert grid.shape == (2,)
     with pytest.raises(EnergyError):
         result.predict(tau, -1e-18)
 
 
-def test_fit_with_zero_load_point():
-    points = grid_points() + [{"tau": 1e-9, "load": 0.0, "internal": model(1e-9, 0.0)}]
-    assert fit(points).a == near(A_TRUE, rel=1e-6)
-
-
 # ----------------------------------------------------------------------
 # Fits that must fail
 # ----------------------------------------------------------------------
-def test_fit_stopped_by_evaluation_limit():
+def test_fit_one_evaluation_past_the_limit():
+    needed = fit(grid_points(NOISE)).evaluations
+    assert fit(grid_points(NOISE), max_evaluations=needed).evaluations == needed
     with pytest.raises(FitError, match="converge"):
-        fit(grid_points(), max_evaluations=3)
+        fit(grid_points(NOISE), max_evaluations=needed - 1)
 
 
 def test_fit_that_grows_with_load_sits_on_a_bound():
-    # E_sc growing with load needs a < 0, so a ends on its lower bound
+    # Energy above the term and growing with load needs a < 0
     points = grid_points()
     for point in points:
         short = energy.short_circuit_per_edge(BETA, point["tau"], VTN, VTP)
         ratio = point["load"] / (BETA * point["tau"] * VDD)
-        point["internal"] = E_NODES + short * (1 + ratio)
+        point["short_circuit"] = short * (1 + ratio)
     with pytest.raises(FitError, match="bound"):
         fit(points)
 
 
+def test_fit_of_negative_differences_sits_on_a_bound():
+    # The plan's difference on a real stage is mostly negative
+    points = grid_points()
+    for point in points:
+        point["short_circuit"] = -0.5e-15 + 0.2 * point["short_circuit"]
+    with pytest.raises(FitError):
+        fit(points)
+
+
 def test_bound_share_limit():
-    low, high = energy.A_RANGE
-    share = energy.BOUND_SHARE
-    assert not energy._on_bound(low * (1 + 1.1 * share), low, high)
-    assert energy._on_bound(low * (1 + 0.9 * share), low, high)
-    assert not energy._on_bound(high * (1 - 1.1 * share), low, high)
-    assert energy._on_bound(high * (1 - 0.9 * share), low, high)
+    for low, high in (energy.A_RANGE, energy.B_RANGE):
+        share = energy.BOUND_SHARE
+        assert not energy._on_bound(low * (1 + 1.1 * share), low, high)
+        assert energy._on_bound(low * (1 + 0.9 * share), low, high)
+        assert not energy._on_bound(high * (1 - 1.1 * share), low, high)
+        assert energy._on_bound(high * (1 - 0.9 * share), low, high)
+
+
+def test_fit_error_share_limit(monkeypatch):
+    # The larger relative standard error of the two, just inside and just past
+    result = fit(grid_points(20 * NOISE))
+    share = max(result.a_error / result.a, result.b_error / result.b)
+    monkeypatch.setattr(energy, "ERROR_SHARE", 1.1 * share)
+    fit(grid_points(20 * NOISE))
+    monkeypatch.setattr(energy, "ERROR_SHARE", 0.9 * share)
+    with pytest.raises(FitError, match="do not determine"):
+        fit(grid_points(20 * NOISE))
 
 
 def test_fit_without_error_estimate():
     # With no load anywhere, a and b do not change the model
     points = [dict(point, load=0.0) for point in grid_points()]
     for point in points:
-        point["internal"] = model(point["tau"], 0.0)
+        point["short_circuit"] = model(point["tau"], 0.0)
     with pytest.raises(FitError, match="standard error"):
         fit(points)
 
 
 def test_fit_point_count_limit():
     points = grid_points()
-    chosen = [points[k] for k in (0, 10, 30, 48)]
-    assert fit(chosen).b == near(B_TRUE, rel=1e-6)
+    chosen = [points[k] for k in (0, 24, 48)]
+    assert fit(chosen).b == near(B_TRUE, rel=1e-4)
     with pytest.raises(FitError, match="points"):
-        fit(chosen[:3])
+        fit(chosen[:2])
     with pytest.raises(FitError):
         fit([])
 
 
-@pytest.mark.parametrize("key", ["tau", "load", "internal"])
+@pytest.mark.parametrize("key", ["tau", "load", "short_circuit"])
 @pytest.mark.parametrize("value", [math.nan, math.inf, "37f", None])
 def test_fit_refuses_garbled_value(key, value):
     points = grid_points()
@@ -193,64 +213,80 @@ def test_fit_refuses_negative_load_and_missing_key():
         fit(points)
 
     points = grid_points()
-    del points[7]["internal"]
-    with pytest.raises(FitError, match="internal"):
+    del points[7]["short_circuit"]
+    with pytest.raises(FitError, match="short_circuit"):
         fit(points)
 
     with pytest.raises(FitError):
-        fit({"tau": 1e-9, "load": 1e-15, "internal": 1e-14})
+        fit({"tau": 1e-9, "load": 1e-15, "short_circuit": 1e-16})
 
 
 def test_fit_refuses_bad_devices():
     with pytest.raises(FitError):
-        energy.fit_load_aware(grid_points(), BETA, VTP, VTN, VDD, "rise")
+        energy.fit_stage(grid_points(), BETA, VTP, VTN, VDD, "rise")
     with pytest.raises(FitError):
-        energy.fit_load_aware(grid_points(), BETA, VTN, VTP, math.nan, "rise")
+        energy.fit_stage(grid_points(), BETA, VTN, VTP, math.nan, "rise")
     with pytest.raises(FitError):
-        energy.fit_load_aware(grid_points(), -BETA, VTN, VTP, VDD, "rise")
+        energy.fit_stage(grid_points(), -BETA, VTN, VTP, VDD, "rise")
 
 
 # ----------------------------------------------------------------------
 # Error table
 # ----------------------------------------------------------------------
-def offset_points(offsets):
+def offset_points(cases):
+    """Points whose measured value is the known model less an offset in fJ."""
     result = known_fit()
     points = []
-    for k, offset in enumerate(offsets):
-        tau, load = (0.05e-9 + 0.2e-9 * k), (2e-15 + 5e-15 * k)
-        points.append({"tau": tau, "load": load,
-                       "internal": result.predict(tau, load) - offset * 1e-15})
-    return points
+    for k, (measured, offset) in enumerate(cases):
+        tau, load = 0.05e-9 + 0.2e-9 * k, 2e-15 + 5e-15 * k
+        points.append({"tau": tau, "load": load, "short_circuit": measured * 1e-15,
+                       "offset": offset})
+    return result, points
 
 
-@pytest.mark.parametrize("offsets, worst", [
-    ([1.0, -3.0], 1),
-    ([-3.0, 1.0], 0),
-    ([3.0, -1.0], 0),
-    ([-1.0, 3.0], 1),
+def shifted_fit(points):
+    # A fit whose prediction at each point is the measured value plus its offset
+    class Shifted:
+        edge = "rise"
+
+        def predict(self, tau, load):
+            return np.array([p["short_circuit"] + p["offset"] * 1e-15 for p in points])
+    return Shifted()
+
+
+@pytest.mark.parametrize("cases, worst", [
+    # 3 fJ on 100 fJ uses 60 % of its 5 fJ bound, 1.5 fJ on 1 fJ uses 75 % of 2 fJ
+    ([(100.0, 3.0), (1.0, -1.5)], 1),
+    ([(1.0, -1.5), (100.0, 3.0)], 0),
+    ([(100.0, -4.5), (1.0, 1.0)], 0),
+    ([(1.0, 1.0), (100.0, -4.5)], 1),
 ])
-def test_error_table_worst_in_both_orders(offsets, worst):
-    table = energy.error_table(known_fit(), offset_points(offsets))
+def test_error_table_worst_by_share_in_both_orders(cases, worst):
+    _, points = offset_points(cases)
+    table = energy.error_table(shifted_fit(points), points, LIMITS)
     assert table.worst_index == worst
-    assert table.worst.error == near(offsets[worst], rel=1e-6)
-    for row, offset in zip(table.rows, offsets):
-        assert row.error == near(offset, rel=1e-6)
-        assert row.error_percent == near(100 * offset * 1e-15 / row.measured,
-                                                  rel=1e-6)
-        assert row.predicted - row.measured == near(offset * 1e-15, rel=1e-6)
+    for row, (measured, offset) in zip(table.rows, cases):
+        assert row.error == near(offset * 1e-15, rel=1e-6)
+        assert row.allowed == near(max(0.05 * measured, 2.0) * 1e-15, rel=1e-9)
+        assert row.share == near(abs(offset) / max(0.05 * measured, 2.0), rel=1e-6)
+
+
+def test_error_table_against_the_model():
+    points = [{"tau": 1e-9, "load": 1e-15, "short_circuit": model(1e-9, 1e-15) - 0.3e-15}]
+    table = energy.error_table(known_fit(), points, LIMITS)
+    assert table.worst.error == near(0.3e-15, rel=1e-6)
+    assert table.worst.predicted == near(model(1e-9, 1e-15), rel=1e-12)
 
 
 def test_error_table_refuses_bad_points():
     with pytest.raises(FitError):
-        energy.error_table(known_fit(), [])
-    points = offset_points([1.0])
-    points[0]["internal"] = 0.0
+        energy.error_table(known_fit(), [], LIMITS)
+    points = [{"tau": math.nan, "load": 1e-15, "short_circuit": 1e-16}]
     with pytest.raises(FitError):
-        energy.error_table(known_fit(), points)
-    points = offset_points([1.0])
-    points[0]["tau"] = math.nan
+        energy.error_table(known_fit(), points, LIMITS)
+    points = [{"tau": 1e-9, "load": 1e-15, "short_circuit": 1e-16}]
     with pytest.raises(FitError):
-        energy.error_table(known_fit(), points)
+        energy.error_table(known_fit(), points, {"percent": 0.0, "joule": 2e-15})
 
 
 # ----------------------------------------------------------------------

@@ -24,7 +24,7 @@ ENERGY_SHARE = 0.02
 LOAD_CHARGE  = 0.005
 
 MEASURES = ["rise_delay", "fall_delay", "rise_transition", "fall_transition",
-            "rise_supply", "rise_load", "fall_supply", "fall_load"]
+            "rise_supply", "rise_load", "fall_supply", "fall_load", "rise_gate", "fall_gate"]
 
 
 # ----------------------------------------------------------------------
@@ -86,6 +86,8 @@ def test_dfxtp_1_point_matches_second_simulation(tmp_path, kit_header):
         "fall": {"delay": second["fall_delay"], "transition": second["fall_transition"],
                  "supply_charge": -second["fall_supply"], "load_charge": second["fall_load"]},
     }
+    for edge in ("rise", "fall"):
+        own[edge]["stage_ramp"] = second[f"{edge}_gate"] / 0.8
     own["rise"]["internal"] = VDD * (own["rise"]["supply_charge"] - own["rise"]["load_charge"])
     own["fall"]["internal"] = VDD * own["fall"]["supply_charge"]
 
@@ -93,6 +95,8 @@ def test_dfxtp_1_point_matches_second_simulation(tmp_path, kit_header):
         f"{edge}: delay {1e12 * chelta[edge]['delay']:.2f}/{1e12 * own[edge]['delay']:.2f} ps, "
         f"transition {1e12 * chelta[edge]['transition']:.2f}/"
         f"{1e12 * own[edge]['transition']:.2f} ps, "
+        f"stage ramp {1e12 * chelta[edge]['stage_ramp']:.2f}/"
+        f"{1e12 * own[edge]['stage_ramp']:.2f} ps, "
         f"internal {1e15 * chelta[edge]['internal']:.3f}/{1e15 * own[edge]['internal']:.3f} fJ, "
         f"load charge {1e15 * chelta[edge]['load_charge']:.3f}/"
         f"{1e15 * own[edge]['load_charge']:.3f} fC (Chelta/own)"
@@ -101,7 +105,7 @@ def test_dfxtp_1_point_matches_second_simulation(tmp_path, kit_header):
 
     # Agreement of the two simulations
     for edge in ("rise", "fall"):
-        for quantity in ("delay", "transition"):
+        for quantity in ("delay", "transition", "stage_ramp"):
             expected = own[edge][quantity]
             assert abs(chelta[edge][quantity] - expected) <= time_tolerance(expected), \
                 f"{edge} {quantity} differs\n{summary}"

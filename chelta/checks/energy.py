@@ -40,6 +40,20 @@ def read_limits(path=LIMITS):
     return {"percent": percent, "joule": femtojoule * 1e-15, "grid": grid * 1e-15}
 
 
+def read_stage_limits(path=LIMITS):
+    """Bound of the stage's hand check against the through current, in percent."""
+    path = Path(path)
+    if not path.exists():
+        raise GateError(f"limits file {path} is missing")
+    try:
+        figure = float(tomllib.loads(path.read_text())["stage"]["through_percent"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise GateError(f"limits file {path} has no readable [stage] bound: {error}") from None
+    if figure <= 0:
+        raise GateError(f"limits file {path}: through_percent must be positive")
+    return {"through_percent": figure}
+
+
 def read_excluded(path=EXCLUDED):
     path = Path(path)
     if not path.exists():

@@ -51,6 +51,10 @@ Vd   d   0 PWL(0 0  1.6n 0  {1.6n+sharp} {vdd}  7.5n {vdd}  {7.5n+sharp} 0)
 .meas tran rise_transition trig v(q)   val=0.36 td=2.8n rise=1  targ v(q) val=1.44 td=2.8n rise=1
 .meas tran fall_transition trig v(q)   val=1.44 td=8.8n fall=1  targ v(q) val=0.36 td=8.8n fall=1
 
+* Output stage's gate (a_1059_315#), 10 % to 90 %, moving against Q
+.meas tran rise_gate trig v(xdut.a_1059_315#) val=1.62 td=2.8n fall=1 targ v(xdut.a_1059_315#) val=0.18 td=2.8n fall=1
+.meas tran fall_gate trig v(xdut.a_1059_315#) val=0.18 td=8.8n rise=1 targ v(xdut.a_1059_315#) val=1.62 td=8.8n rise=1
+
 * Charges over fixed windows from 0.2 ns before each CLK ramp to 3.5 ns
 * after it, each closing before the next CLK or D edge
 .meas tran rise_supply integ i(vvpwr) from=2.8n to=6.5n

@@ -8,7 +8,10 @@ written table comes from Chelta's own ngspice runs on the netlist of record,
 which is the kit layout extracted by `signoff extract` with capacitance only.
 Internal energy follows the split of the reference thesis (Characterisation
 and layout of a low-power differential C²MOS flip-flop, sections I.2.1 and
-IV.7.1).
+IV.7.1). The thesis's short-circuit term (section I.2.2) and the load-aware
+correction are set against the measured short-circuit energy of each cell's
+output stage, copied out of the netlist and driven by its own ramp, in
+`reports/energy_tt.md`.
 
 ## 1. Set-up and use
 
@@ -17,7 +20,7 @@ Two commands do all the work on a fresh machine.
 | Command | Result |
 |---|---|
 | `make lib` | the tt library of the cells built so far, in `build/lib/tt/` (extracted) and `build/plain/lib/tt/` (kit SPICE) |
-| `make check` | `make lib`, every test (`pytest`), the Yosys mapping gate, the energy gate (`chelta check energy`), `signoff run` on both libraries and the reports in `build/reports/` |
+| `make check` | `make lib`, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy gate (`chelta check energy`), `signoff run` on both libraries and the reports in `build/reports/` |
 
 Both create the Python environment in `.venv` first (`make venv`). `.ci/run`
 is the CI entry. It installs the system packages it needs, then calls
@@ -49,7 +52,7 @@ The repository holds one kind of file per folder.
 
 | Folder | Contents |
 |---|---|
-| `chelta/` | kit access, cell descriptions, deck rendering and ngspice runs, measurement, output-stage devices and the thesis's energy term, Liberty writer, table lookup, kit power comparison, reports |
+| `chelta/` | kit access, cell descriptions, deck rendering and ngspice runs, measurement, output-stage devices, the stage copy and its short-circuit energy, the thesis's term and its load-aware fit, Liberty writer, table lookup, kit power comparison, reports |
 | `chelta/checks/` | the project's own gates (energy at unseen points, Yosys mapping) |
 | `checks/` | `limits.toml`, the specification's bounds for those gates and the edge check's own figure |
 | `decks/` | SPICE deck templates, one per kind of measurement |
