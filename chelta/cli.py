@@ -2,7 +2,6 @@
 # cli.py: chelta command line
 # ----------------------------------------------------------------------
 import argparse
-import itertools
 import json
 import shlex
 import sys
@@ -267,89 +266,41 @@ def command_check_energy(args):
     limits = energy.read_limits()
     excluded = energy.read_excluded()
     library = VARIANTS["extracted"]["lib"] / args.corner / LIBRARY
+    checks = BUILD / "checks" / args.corner
+
+    def stored(cell, arc):
+        results = gather(cache, args.corner, "extracted", cell)
+        slews, loads = cells.arc_axes(cache, cell, arc)
+        return energy.measured_tables(results["arcs"][arc["related"], arc["output"]], slews,
+                                      loads, scale, edges(arc))
 
     failures = 0
     for name in args.cells:
         cell = cells.find(description, name)
         short = cells.short_name(cell["name"])
         netlist = energy.fresh_netlist(cell, BUILD / "gate" / args.corner / "extracted")
-        for arc in cell.get("arc", []):
-            item = energy.item_name(cell, arc)
-            slews, loads = cells.arc_axes(cache, cell, arc)
-            folder = BUILD / "gate" / args.corner / short / f"energy_{arc['related']}_{arc['output']}"
+
+        def run_context(job):
+            folder = BUILD / "gate" / args.corner / short / job
             spice.stage(folder, netlist)
-            context = jobs.Context(kit, args.corner, header, folder / "cell.spice", folder)
-            # The grid point rides in the same ngspice process as the unseen points
-            unseen = list(itertools.product(energy.unseen_values(slews),
-                                            energy.unseen_values(loads)))
-            runs = energy.direct_runs(context, cell, arc, unseen + [
-                (energy.grid_point(slews), energy.grid_point(loads))])
-            points, on_grid = runs[:-1], runs[-1:]
-            if item in excluded:
-                results = gather(cache, args.corner, "extracted", cell)
-                tables, units = energy.measured_tables(
-                    results["arcs"][arc["related"], arc["output"]], slews, loads, scale,
-                    edges(arc))
-            else:
-                tables, units = energy.written_tables(library, cell, arc, edges(arc))
-            verdicts = energy.compare(points, tables, units, limits, edges(arc))
-            verdicts += energy.edge_check(on_grid[0], tables, units, limits, edges(arc))
-            passed, text = energy.outcome(item, verdicts, excluded)
-            energy.report(BUILD / "checks" / args.corner / f"energy_{short}_{arc['related']}_"
-                          f"{arc['output']}.json", item, verdicts, text)
-            print(f"energy: {text}")
-            failures += not passed
+            return jobs.Context(kit, args.corner, header, folder / "cell.spice", folder)
+
+        outcomes = []
+        for arc in cell.get("arc", []):
+            context = run_context(f"energy_{arc['related']}_{arc['output']}")
+            outcomes.append(energy.check_arc(context, cell, arc, cells.arc_axes(cache, cell, arc),
+                                             library, limits, excluded, stored, checks))
         for pin in cell.get("hidden", []):
             groups, units = energy.written_hidden(library, cell, pin)
             for edge in ("rise", "fall"):
-                failures += not check_hidden(kit, args.corner, header, cell, pin, edge, groups,
-                                             units, netlist, limits, excluded)
+                outcomes.append(energy.check_hidden(run_context, cell, pin, edge, groups, units,
+                                                    limits, excluded, checks))
+        for passed, lines in outcomes:
+            for line in lines:
+                print(f"energy: {line}")
+            failures += not passed
     if failures:
         raise energy.GateError(f"{failures} energy item(s) failed")
-
-
-def check_hidden(kit, corner, header, cell, pin, edge, groups, units, netlist, limits,
-                 excluded):
-    """Re-simulate a pin's written hidden groups of one edge in the states they name."""
-    item = f"{cell['name']}/{pin}/hidden/{edge}"
-    written = {when: tables[edge] for when, tables in groups.items() if edge in tables}
-    still = {jobs.when_of(state, pin) for state in jobs.hidden_states(cell, pin, edge)}
-    if still - set(written):
-        print(f"energy: {item}: FAIL, no group for the still states "
-              f"{', '.join(sorted(still - set(written)))}")
-        return False
-    start = 0 if edge == "rise" else 1
-    states = [dict(energy.parse_when(when, cell, pin), **{pin: start}) for when in written]
-    index = next(iter(written.values())).index_1 * units["time"]
-    slews = energy.unseen_values(list(index)) + [energy.grid_point(list(index))]
-
-    short = cells.short_name(cell["name"])
-    folder = BUILD / "gate" / corner / short / f"hidden_{pin}_{edge}"
-    spice.stage(folder, netlist)
-    context = jobs.Context(kit, corner, header, folder / "cell.spice", folder)
-    try:
-        points = jobs.hidden_power(context, cell, pin, edge, states, slews)["points"]
-    except measure.MeasureError as error:
-        print(f"energy: {item}: FAIL, {error}")
-        return False
-
-    verdicts = []
-    for point in points:
-        table = written[jobs.when_of(point["state"], pin)]
-        if point["slew"] in slews[:-1]:
-            verdicts.append(energy.judge(point["slew"], 0.0, edge,
-                                         table.lookup(point["slew"] / units["time"]),
-                                         point["energy"], limits))
-        else:
-            error = table.lookup(point["slew"] / units["time"]) - point["energy"]
-            verdicts.append(energy.Verdict(point["slew"], 0.0, edge,
-                                           point["energy"] + error, point["energy"], error,
-                                           limits["grid"], bool(abs(error) <= limits["grid"])))
-    passed, text = energy.outcome(item, verdicts, excluded)
-    energy.report(BUILD / "checks" / corner / f"hidden_{short}_{pin}_{edge}.json", item,
-                  verdicts, text)
-    print(f"energy: {text}")
-    return passed
 
 
 def command_merge(args):

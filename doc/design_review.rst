@@ -243,11 +243,11 @@ carried by the step named in the last column.
        switching. The calculator is planned with the same weighting, so the
        5 % path-energy comparison would pass with these errors in it.
      - high
-     - The held-Q clock energy is written as CLK rise_power in all four D, Q
-       states, with a value that does not depend on Q, and is subtracted from
-       the Q tables. This is the kit's own split (R14). ``report_power`` is
-       compared with multi-cycle ngspice runs with D still and with D
-       toggling.
+     - The fix planned here was withdrawn (second review, E1). The -17 % was
+       read at a D duty of 0.5 for a D that never moves. With the duty at 0
+       or 1 and the clock transition set, Chelta's dfxtp_1 reads +1.8 %
+       against ngspice (R61). ``report_power`` is compared with multi-cycle
+       ngspice runs with D still and with D toggling.
      - State-weighting probe (section 4.1), where the split library gives
        3.0 and 5.0 µW. CLK groups in step 3, multi-cycle gate with the path
        calculator (later step).
@@ -746,15 +746,18 @@ use of Q in ``when`` and the CI cost of hidden power.
      - Fix
      - Covered by
    * - R37
-     - This is R15 measured. With CLK rise groups in the D=Q states only
+     - This was R15 measured, with D's duty left at its default and the
+       clock transition at 0. With CLK rise groups in the D=Q states only
        (6.70 and 6.42 fJ) and CLK fall in all four (10.96 fJ), OpenSTA
-       reports 1.425 µW for dfxtp_1 with D still at 100 MHz against
-       1.75 µW (−18.6 %). Groups in all four states, or none, give 1.75 µW.
+       reported 1.425 µW for dfxtp_1 with D still at 100 MHz against
+       1.75 µW (−18.6 %). That error came from the settings (R61). With
+       D's duty at 0 or 1 and the clock transition set, report_power reads
+       +1.8 % against eight periods of ngspice.
      - high
-     - Not built. The held-Q clock energy goes on CLK in all four states and
-       out of the Q tables, and the gate then judges a D≠Q state as the CLK
-       group plus the Q table against the whole event.
-     - report_power against multi-cycle ngspice runs (path step).
+     - The split stands (second review, E1). What is still a miss is
+       OpenSTA's weighting with D toggling (R61).
+     - ``tests/cases/review_probes/power_weighting`` and report_power
+       against multi-cycle ngspice runs (path step).
    * - R38
      - dfrtp_4's hidden groups all name RESET_B, and none exists for
        RESET_B low. At RESET_B's default duty of 0.5 OpenSTA halves every
@@ -1058,3 +1061,75 @@ factor of 2 and the pair energy.
        0.01 % at 1 ns. The 1 ps reference's internal energy moved by
        0.023 fJ, which enters only the difference.
      - A one-off run at a quarter step (recorded here).
+
+
+14. Code review of the landed gates
+===================================
+
+A code review of the gates as landed after step 3 found the faults in
+table 16. Each was shown on a clone of main and fixed at its cause, and no
+limit was eased.
+
+.. list-table:: Table 16. Findings of the code review
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R57
+     - The hidden_when_inverted fault was caught by a line from the gate's
+       missing-group branch, which returned before any ngspice run, so the
+       fault did not fail on a value.
+     - high
+     - Every still state of the cell's logic is run, and one that no group
+       names is judged against zero energy. A group that names a state in
+       which the edge moves an output is run on its own and fails on the
+       output's swing. The fault's expected line is the CLK fall value
+       failure (table 23.414 fJ against a run of 40.121 fJ).
+     - The hidden_when_inverted fault in ``signoff/chelta.toml``, and
+       ``tests/test_hidden.py``.
+   * - R58
+     - The written-table lookup test read the table at x1 = x2 = 0.055, on a
+       plane, so the gate passed its tests with x1 and x2 swapped.
+     - medium
+     - The test table has a cross term, so its corners all differ, and it is
+       read two thirds into the slew axis and a third into the last load
+       interval. A compare test on the written table fails the swapped
+       reading.
+     - ``tests/test_energy_gate.py``, which fails two cases with the axes
+       swapped in a scratch copy of the gate.
+   * - R59
+     - The hidden-power gate had no tests, and its logic sat in the command
+       line.
+     - medium
+     - The gate's plan and verdicts moved to ``chelta/checks/energy.py``
+       beside the arc gate, and the command line only dispatches.
+     - ``tests/test_hidden.py`` (a still state without a group, each bound
+       just past both ways, runs sorted into grid and unseen, garbled runs).
+   * - R60
+     - The pending list held gate:playback although every model written is
+       a Liberty file that OpenSTA and Yosys read.
+     - low
+     - The README states that no model needs playback and why, and the row
+       was removed.
+     - ``signoff run`` (liberty check) and ``make map``.
+   * - R61
+     - The state-weighting rows (R15, R37) overstated the error. report_power
+       weights a ``when`` by the duties of its pins and takes a clock pin's
+       slew from ``set_clock_transition`` (0 by default). On one dfxtp_1 at
+       100 MHz with 0.06 ns edges and 5 fF on Q, against eight periods of
+       ngspice on the netlist of record, report_power with Chelta's library
+       reads +1.77 % (D low), +1.80 % (D high), +11.18 % (D toggling every
+       period while CLK is low), +9.06 % (the same while CLK is high) and
+       +6.66 % (every other period). Setting Q's activity changes nothing.
+       Chelta's tables applied to the exact event sequence give −0.2 % to
+       +0.4 %.
+     - medium
+     - The rows were corrected. The error with D toggling is OpenSTA's
+       weighting of D, Q and CLK as independent, and stands in the pending
+       list for the path step, whose event-sequence energy must meet 5 %.
+     - ``tests/cases/review_probes/power_weighting`` (script, netlist and
+       deck of the probe).

@@ -328,8 +328,9 @@ Each state is written as one internal_power group on the input pin, with a
 rise_power or fall_power (or both) against the pin's transition, on the
 kit's power index. The energy gate runs every written group in the state
 that its ``when`` names, at the unseen points of the index and at its middle
-point, and fails when a still state has no group, when an output moves or
-when the energy misses.
+point. A still state that no group names is run and judged against zero
+energy, and a group that names a state in which the edge moves an output
+fails on the output's swing.
 
 5.7 Kit power comparison
 ------------------------
@@ -420,10 +421,10 @@ later steps. Each part must follow the rule in table 7.
    * - Hidden power (step 3)
      - The hidden events are every input edge in every state, clock level
        included, that leaves every output still, derived from the cell's
-       logic. The energy gate fails when such a state has no written group.
-       The clock's energy with Q held is written as CLK rise_power in all
-       four D and Q states and subtracted from the Q tables, so OpenSTA's
-       state weighting does not miscount an idle register.
+       logic. Each such state is run by the energy gate, and one that no
+       written group names is judged against zero energy. The output's
+       tables keep the whole internal energy of an event that moves it, the
+       clock's share included (design review E1).
    * - Constraints (step 4)
      - Each constraint names its side-input and stored states. Every state in
        which the pin decides the captured value is simulated, the worst is

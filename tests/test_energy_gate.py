@@ -98,21 +98,49 @@ def test_unseen_points_are_a_third_into_three_intervals():
 # ----------------------------------------------------------------------
 # Written tables
 # ----------------------------------------------------------------------
-def test_written_table_lookup_off_the_grid(tmp_path, kit_header):
+def bent_results():
+    """fake_results with a cross term in the rise energy, so no two corners agree."""
     from test_liberty import LOADS, SLEWS, fake_results
+
+    results = fake_results()
+    for point in results["arcs"][("CLK", "Q")]:
+        i, j = SLEWS.index(point["slew"]), LOADS.index(point["load"])
+        point["rise"]["internal"] += 0.5 * i * j * FJ
+    return results
+
+
+def bent_rise(x1, x2):
+    """The rise energy of bent_results in fJ, off the grid, slew in ns and load in pF."""
+    share_1 = (x1 - 0.01) / 0.09
+    load = 1 + (x2 - 0.01) / 0.09 if x2 >= 0.01 else (x2 - 0.0005) / 0.0095
+    return 37 + share_1 + 0.1 * load + 0.5 * share_1 * load
+
+
+def written_bent(tmp_path, kit_header):
+    from test_liberty import LOADS, SLEWS
 
     cell = cells.find(cells.load(), "dfxtp_1")
     path = liberty.write_cell_library(tmp_path / "cell.lib", "chelta write test", kit_header,
-                                      "sky130_fd_sc_hd", cell, 20.0, fake_results(),
+                                      "sky130_fd_sc_hd", cell, 20.0, bent_results(),
                                       SLEWS, LOADS)
+    return cell, path
+
+
+def test_written_table_lookup_off_the_grid(tmp_path, kit_header):
+    cell, path = written_bent(tmp_path, kit_header)
     tables, units = energy.written_tables(path, cell, cell["arc"][0])
     assert units["energy"] == pytest.approx(1e-12, rel=1e-6, abs=0)
-    # rise internal is (37 + i + 0.1 j) fJ on the grid, linear in i and j
-    x1 = 0.055                        # a half of the way between the slews
-    x2 = 0.055                        # last interval of the load axis
-    share_1, share_2 = (x1 - 0.01) / 0.09, (x2 - 0.01) / 0.09
-    expected = (37 + share_1 + 0.1 * (1 + share_2)) * FJ
+
+    # Two thirds into the slew axis, a third into the last load interval
+    x1, x2 = 0.07, 0.04
+    expected = bent_rise(x1, x2) * FJ
+    assert expected == pytest.approx(38.2444 * FJ, rel=1e-5, abs=0)
     assert tables["rise_power"].lookup(x1, x2) == pytest.approx(expected, rel=1e-6, abs=0)
+
+    # With the axes swapped the lookup lands elsewhere, 0.47 fJ away
+    swapped = tables["rise_power"].lookup(x2, x1)
+    assert swapped == pytest.approx(37.7778 * FJ, rel=1e-5, abs=0)
+    assert abs(swapped - expected) > 0.4 * FJ
 
     with pytest.raises(GateError, match="missing"):
         energy.written_tables(tmp_path / "absent.lib", cell, cell["arc"][0])
@@ -126,6 +154,26 @@ def test_written_table_lookup_off_the_grid(tmp_path, kit_header):
     path.write_text(text[:800])
     with pytest.raises(GateError, match="parsed"):
         energy.written_tables(path, cell, cell["arc"][0])
+
+
+@pytest.mark.parametrize("swap, passed", [(False, True), (True, False)])
+def test_compare_on_a_written_table(tmp_path, kit_header, swap, passed):
+    cell, path = written_bent(tmp_path, kit_header)
+    tables, units = energy.written_tables(path, cell, cell["arc"][0])
+
+    # Direct runs 0.3 fJ off the table, or equal to the table read with its axes swapped
+    slew, load = 0.07e-9, 0.04e-12
+    if swap:
+        rise = tables["rise_power"].lookup(load * 1e12, slew * 1e9)
+    else:
+        rise = tables["rise_power"].lookup(slew * 1e9, load * 1e12) + 0.3 * FJ
+    run = {"slew": slew, "load": load, "rise": {"internal": rise},
+           "fall": {"internal": tables["fall_power"].lookup(slew * 1e9, load * 1e12)}}
+    tight = dict(LIMITS, joule=0.4 * FJ, percent=0.5)
+    verdicts = energy.compare([run], tables, units, tight)
+    expected = (bent_rise(0.07, 0.04) - 37.7778) * FJ if swap else -0.3 * FJ
+    assert verdicts[0].error == pytest.approx(expected, rel=1e-3, abs=0)
+    assert verdicts[0].passed is passed and verdicts[1].passed
 
 
 # ----------------------------------------------------------------------

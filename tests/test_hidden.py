@@ -88,3 +88,102 @@ def test_written_hidden_groups_read_back(tmp_path, kit_header):
     path.write_text(path.read_text().replace('when : "!D&Q";', ""))
     with pytest.raises(GateError, match="no when"):
         energy.written_hidden(path, flop, "CLK")
+
+
+# ----------------------------------------------------------------------
+# Hidden-power gate
+# ----------------------------------------------------------------------
+from chelta.table import Table
+
+LIMITS = {"percent": 5.0, "joule": 2e-15, "grid": 0.2e-15}
+UNITS  = {"time": 1e-9, "capacitance": 1e-12, "energy": 1e-12}
+INDEX  = [0.01, 0.1, 1.5]
+FJ     = 1e-15
+
+
+def flat(value):
+    return Table(INDEX, values=[value * FJ] * len(INDEX))
+
+
+def clock_groups(rise_whens, fall_whens):
+    groups = {}
+    for when in rise_whens:
+        groups.setdefault(when, {})["rise"] = flat(6.7)
+    for when in fall_whens:
+        groups.setdefault(when, {})["fall"] = flat(24.0 if when.endswith("!Q") else 40.7)
+    return groups
+
+
+def test_plan_of_the_written_groups():
+    flop = cell("dfxtp_1")
+    groups = clock_groups(["!D&!Q", "D&Q"], ["!D&!Q", "!D&Q", "D&!Q", "D&Q"])
+    judged, moving, slews = energy.hidden_plan(flop, "CLK", "rise", groups, UNITS)
+    assert sorted(judged) == ["!D&!Q", "D&Q"] and moving == {}
+    assert [role for _, role in slews] == ["unseen", "unseen", "grid"]
+    assert slews[-1][0] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
+    assert all(state["CLK"] == 0 for state, _ in judged.values())
+
+
+def test_inverted_whens_leave_still_states_at_zero():
+    flop = cell("dfxtp_1")
+    groups = clock_groups(["!D&Q", "D&!Q"], [])
+    judged, moving, _ = energy.hidden_plan(flop, "CLK", "rise", groups, UNITS)
+    assert sorted(judged) == ["!D&!Q", "D&Q"]
+    for _, table in judged.values():
+        assert table.lookup(0.3) == 0.0
+    assert sorted(moving) == ["!D&Q", "D&!Q"]
+    assert moving["D&!Q"] == {"CLK": 0, "D": 1, "Q": 0}
+
+
+def run(when, slew, energy_fj):
+    return {"when": when, "slew": slew, "energy": energy_fj * FJ}
+
+
+def test_still_state_without_group_fails_on_its_value():
+    flop = cell("dfxtp_1")
+    judged, _, slews = energy.hidden_plan(flop, "CLK", "rise", clock_groups(["!D&Q"], []),
+                                          UNITS)
+    tables = {when: table for when, (_, table) in judged.items()}
+    points = [run(when, slew, 6.7) for when in judged for slew, _ in slews]
+    roles = [role for _ in judged for _, role in slews]
+    verdicts = energy.hidden_verdicts(points, roles, tables, UNITS, LIMITS, "rise")
+    passed, text = energy.outcome("dfxtp_1/CLK/hidden/rise", verdicts, {})
+    assert not passed
+    assert "table 0.000 fJ, run 6.700 fJ" in text
+
+
+@pytest.mark.parametrize("error, role, passed", [
+    (2.01, "unseen", False), (1.99, "unseen", True), (-2.01, "unseen", False),
+    (0.201, "grid", False), (0.199, "grid", True), (-0.201, "grid", False)])
+def test_hidden_bounds_just_past_both_ways(error, role, passed):
+    tables = {"D&Q": flat(20.0)}
+    verdicts = energy.hidden_verdicts([run("D&Q", 0.3e-9, 20.0 - error)], [role], tables,
+                                      UNITS, LIMITS, "rise")
+    assert verdicts[0].passed is passed
+    assert verdicts[0].allowed == pytest.approx(LIMITS["joule" if role == "unseen" else "grid"],
+                                                rel=1e-9, abs=0)
+
+
+def test_runs_sorted_into_grid_and_unseen_in_plan_order():
+    # The same energy passes the 2 fJ bound at an unseen slew and fails 0.2 fJ at the grid
+    tables = {"D&Q": flat(20.0), "!D&!Q": flat(20.0)}
+    points = [run(w, s, 21.0) for w in ("D&Q", "!D&!Q") for s in (0.02e-9, 0.1e-9)]
+    roles = ["unseen", "grid", "unseen", "grid"]
+    verdicts = energy.hidden_verdicts(points, roles, tables, UNITS, LIMITS, "rise")
+    assert [v.passed for v in verdicts] == [True, False, True, False]
+    flipped = energy.hidden_verdicts(points, roles[::-1], tables, UNITS, LIMITS, "rise")
+    assert [v.passed for v in flipped] == [False, True, False, True]
+
+
+def test_garbled_hidden_runs_fail():
+    tables = {"D&Q": flat(20.0)}
+    with pytest.raises(GateError, match="planned"):
+        energy.hidden_verdicts([run("D&Q", 0.3e-9, 20.0)], [], tables, UNITS, LIMITS, "rise")
+    with pytest.raises(GateError, match="no table"):
+        energy.hidden_verdicts([run("!D&Q", 0.3e-9, 20.0)], ["grid"], tables, UNITS, LIMITS,
+                               "rise")
+    with pytest.raises(GateError, match="role"):
+        energy.hidden_verdicts([run("D&Q", 0.3e-9, 20.0)], ["middle"], tables, UNITS, LIMITS,
+                               "rise")
+    with pytest.raises(GateError, match="no rise_power"):
+        energy.hidden_plan(cell("dfxtp_1"), "CLK", "rise", clock_groups([], ["D&Q"]), UNITS)

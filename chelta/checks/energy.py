@@ -331,7 +331,8 @@ def outcome(item, verdicts, excluded):
     """Pass, a listed miss, or a failure of the gate, with its line of text."""
     last = worst(verdicts)
     text = (f"worst {100 * abs(last.error) / abs(last.direct):.2f} % "
-            f"({1e15 * abs(last.error):.3f} fJ, allowed {1e15 * last.allowed:.3f} fJ) at "
+            f"({1e15 * abs(last.error):.3f} fJ, allowed {1e15 * last.allowed:.3f} fJ; "
+            f"table {1e15 * last.table:.3f} fJ, run {1e15 * last.direct:.3f} fJ) at "
             f"{1e9 * last.slew:.4g} ns, {1e15 * last.load:.4g} fF, {last.edge}")
     passed = all(v.passed for v in verdicts)
     if item in excluded:
@@ -346,3 +347,137 @@ def report(path, item, verdicts, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     rows = [dict(asdict(v), share=v.share) for v in verdicts]
     path.write_text(json.dumps({"item": item, "summary": text, "points": rows}, indent=1))
+
+
+# ----------------------------------------------------------------------
+# Arc gate
+# ----------------------------------------------------------------------
+def check_arc(context, cell, arc, axes, library, limits, excluded, stored, checks):
+    """Run an arc at its unseen points and middle grid point, judge it and report it.
+
+    stored(cell, arc) gives the tables of an excluded arc from its stored
+    measurements, because such an arc is not in the written library.
+    """
+    from .. import cells as descriptions
+
+    item = item_name(cell, arc)
+    edges = tuple(arc.get("edges", ("rise", "fall")))
+    slews, loads = axes
+
+    # The grid point rides in the same ngspice process as the unseen points
+    unseen = [(s, c) for s in unseen_values(slews) for c in unseen_values(loads)]
+    runs = direct_runs(context, cell, arc, unseen + [(grid_point(slews), grid_point(loads))])
+    if item in excluded:
+        tables, units = stored(cell, arc)
+    else:
+        tables, units = written_tables(library, cell, arc, edges)
+    verdicts = compare(runs[:-1], tables, units, limits, edges)
+    verdicts += edge_check(runs[-1], tables, units, limits, edges)
+    passed, text = outcome(item, verdicts, excluded)
+    short = descriptions.short_name(cell["name"])
+    report(Path(checks) / f"energy_{short}_{arc['related']}_{arc['output']}.json", item,
+           verdicts, text)
+    return passed, [text]
+
+
+# ----------------------------------------------------------------------
+# Hidden-power gate
+# ----------------------------------------------------------------------
+def _flop_order(cell, state):
+    """A state with its pins in the cell's own order, so that its when is unique."""
+    order = list(cell["inputs"]) + list(cell["outputs"])
+    return {pin: state[pin] for pin in order if pin in state}
+
+
+def hidden_plan(cell, pin, edge, groups, units):
+    """What the hidden gate runs for one edge of a pin, and the table each run is judged by.
+
+    Every still state of the cell's logic is run. It is judged by the group
+    whose when names it, or against zero energy where no group does, so a
+    when that names the wrong state fails on a value. A group that names a
+    state in which the edge moves an output is returned apart, to be run on
+    its own. The slews are the unseen points of the group's index and its
+    middle point, in seconds, each with its role.
+    """
+    written = {when: tables[edge] for when, tables in groups.items() if edge in tables}
+    if not written:
+        raise GateError(f"{cell['name']} {pin} has no {edge}_power group")
+    index = [float(v) for v in next(iter(written.values())).index_1]
+    start = 0 if edge == "rise" else 1
+    zero = Table(index, values=[0.0] * len(index))
+
+    still = {}
+    for state in jobs.hidden_states(cell, pin, edge):
+        state = _flop_order(cell, state)
+        still[jobs.when_of(state, pin)] = state
+    judged = {when: (state, written.get(when, zero)) for when, state in still.items()}
+    moving = {}
+    for when in written:
+        state = _flop_order(cell, dict(parse_when(when, cell, pin), **{pin: start}))
+        if jobs.when_of(state, pin) not in still:
+            moving[when] = state
+
+    slews = [(value * units["time"], "unseen") for value in unseen_values(index)]
+    slews.append((grid_point(index) * units["time"], "grid"))
+    return judged, moving, slews
+
+
+def hidden_verdicts(points, roles, tables, units, limits, edge):
+    """Each hidden run against its table: the energy bound at unseen slews, the grid figure at the middle one."""
+    if len(points) != len(roles):
+        raise GateError(f"{len(points)} hidden runs for {len(roles)} planned points")
+    verdicts = []
+    for point, role in zip(points, roles):
+        if point["when"] not in tables:
+            raise GateError(f"hidden run in state {point['when']} has no table")
+        table = float(tables[point["when"]].lookup(point["slew"] / units["time"]))
+        if role == "unseen":
+            verdicts.append(judge(point["slew"], 0.0, edge, table, point["energy"], limits))
+        elif role == "grid":
+            error = table - float(point["energy"])
+            verdicts.append(Verdict(float(point["slew"]), 0.0, edge, table,
+                                    float(point["energy"]), error, limits["grid"],
+                                    bool(abs(error) <= limits["grid"])))
+        else:
+            raise GateError(f"hidden run has role {role!r}")
+    return verdicts
+
+
+def check_hidden(run_context, cell, pin, edge, groups, units, limits, excluded, checks):
+    """Re-simulate a pin's written hidden groups of one edge in the states they name.
+
+    run_context(name) stages a fresh run folder of that name and gives its
+    job context.
+    """
+    from .. import cells as descriptions
+
+    item = f"{cell['name']}/{pin}/hidden/{edge}"
+    judged, moving, slews = hidden_plan(cell, pin, edge, groups, units)
+    states = [state for state, _ in judged.values()]
+    values = [slew for slew, _ in slews]
+    try:
+        points = jobs.hidden_power(run_context(f"hidden_{pin}_{edge}"), cell, pin, edge,
+                                   states, values)["points"]
+    except measure.MeasureError as error:
+        return False, [f"{item}: FAIL, {error}"]
+    roles = [role for _ in states for _, role in slews]
+    verdicts = hidden_verdicts(points, roles, {w: t for w, (_, t) in judged.items()}, units,
+                               limits, edge)
+    passed, text = outcome(item, verdicts, excluded)
+    lines = [text]
+
+    # A group named after a state that the edge leaves moving is run in it
+    for when, state in moving.items():
+        try:
+            jobs.hidden_power(run_context(f"hidden_{pin}_{edge}_moving"), cell, pin, edge,
+                              [state], values)
+            lines.append(f"{item}: FAIL, group {when} names a state in which {pin} "
+                         f"{edge} moves an output by the cell's logic, and the run held it")
+        except measure.MeasureError as error:
+            lines.append(f"{item}: FAIL, group {when}: {' '.join(str(error).split())}")
+        passed = False
+
+    short = descriptions.short_name(cell["name"])
+    report(Path(checks) / f"hidden_{short}_{pin}_{edge}.json", item, verdicts, lines[0])
+    return passed, lines
+

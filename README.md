@@ -46,6 +46,11 @@ failed item stands in `signoff/pending`.
 The Python packages are numpy, scipy, lmfit, liberty-parser, matplotlib and
 pytest, all served by PyPI under these names.
 
+No model is played back in ngspice. The specification asks for playback only
+of a model that neither OpenSTA nor Yosys reads, and every model that Chelta
+writes is a Liberty file that both read inside `signoff run` (its liberty
+check) and that Yosys maps in `make map`.
+
 ## 3. Layout
 
 The repository holds one kind of file per folder.
