@@ -30,7 +30,7 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | 9a0c2be    |
+| Source commit (`git rev-parse --short HEAD`)   | dfeb69f    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -180,7 +180,7 @@ The load charge of each point is given over C_L Vdd. The rising edge's is held t
 
 `chelta check energy` runs each arc and each written hidden-power group at the fixed unseen points (one third of the way, in the logarithm of the index, into the first, a middle and the last interval of each axis) on a fresh `signoff extract` of the cell, and compares the energy with the written tables as OpenSTA interpolates them. The bound is 5 % or 2 fJ, whichever is larger. The last points of each item lie on the middle grid point, where each edge must repeat within 0.2 fJ. A hidden group is run in the state its `when` names, and an output that moves by more than 10 % of Vdd fails it. Load is 0 for a hidden group.
 
-sky130_fd_sc_hd__dfrtp_4/CLK-Q/energy: pass, worst 1.00 % (0.569 fJ, allowed 2.836 fJ) at 0.8596 ns, 485.9 fF, rise (from build/checks/tt/energy_dfrtp_4_CLK_Q.json).
+sky130_fd_sc_hd__dfrtp_4/CLK-Q/energy: pass, worst 1.00 % (0.569 fJ, allowed 2.836 fJ; table 57.293 fJ, run 56.724 fJ) at 0.8596 ns, 485.9 fF, rise (from build/checks/tt/energy_dfrtp_4_CLK_Q.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -205,7 +205,7 @@ sky130_fd_sc_hd__dfrtp_4/CLK-Q/energy: pass, worst 1.00 % (0.569 fJ, allowed 2.8
 |    0.1225 |     53.35 | rise |     53.699 |      53.699 |     +0.000 |        0.200 | pass   |
 |    0.1225 |     53.35 | fall |     56.573 |      56.573 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/RESET_B-Q/energy: pass, worst 0.37 % (0.175 fJ, allowed 2.368 fJ) at 0.01321 ns, 78.74 fF, fall (from build/checks/tt/energy_dfrtp_4_RESET_B_Q.json).
+sky130_fd_sc_hd__dfrtp_4/RESET_B-Q/energy: pass, worst 0.37 % (0.175 fJ, allowed 2.368 fJ; table 47.190 fJ, run 47.365 fJ) at 0.01321 ns, 78.74 fF, fall (from build/checks/tt/energy_dfrtp_4_RESET_B_Q.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -220,7 +220,7 @@ sky130_fd_sc_hd__dfrtp_4/RESET_B-Q/energy: pass, worst 0.37 % (0.175 fJ, allowed
 |    0.8596 |     485.9 | fall |     47.648 |      47.567 |     +0.081 |        2.378 | pass   |
 |    0.1225 |     53.35 | fall |     46.513 |      46.513 |     +0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy: pass, worst 0.82 % (0.307 fJ, allowed 2.000 fJ) at 0.8596 ns, 85.25 fF, rise (from build/checks/tt/energy_dfxtp_1_CLK_Q.json).
+sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy: pass, worst 0.82 % (0.307 fJ, allowed 2.000 fJ; table 37.596 fJ, run 37.289 fJ) at 0.8596 ns, 85.25 fF, rise (from build/checks/tt/energy_dfxtp_1_CLK_Q.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -245,7 +245,7 @@ sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy: pass, worst 0.82 % (0.307 fJ, allowed 2.0
 |    0.1225 |     9.002 | rise |     37.271 |      37.271 |     +0.000 |        0.200 | pass   |
 |    0.1225 |     9.002 | fall |     40.835 |      40.835 |     +0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dlclkp_1/CLK-GCLK/energy: pass, worst 0.52 % (0.089 fJ, allowed 2.000 fJ) at 0.8596 ns, 0.6871 fF, rise (from build/checks/tt/energy_dlclkp_1_CLK_GCLK.json).
+sky130_fd_sc_hd__dlclkp_1/CLK-GCLK/energy: pass, worst 0.52 % (0.089 fJ, allowed 2.000 fJ; table 17.124 fJ, run 17.036 fJ) at 0.8596 ns, 0.6871 fF, rise (from build/checks/tt/energy_dlclkp_1_CLK_GCLK.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -270,7 +270,7 @@ sky130_fd_sc_hd__dlclkp_1/CLK-GCLK/energy: pass, worst 0.52 % (0.089 fJ, allowed
 |    0.1225 |     8.744 | rise |     17.630 |      17.630 |     -0.000 |        0.200 | pass   |
 |    0.1225 |     8.744 | fall |     30.228 |      30.228 |     +0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_CLK_fall.json).
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 2.000 fJ; table 39.081 fJ, run 39.002 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_CLK_fall.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -291,7 +291,7 @@ sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 
 |    0.8596 |         0 | fall |     25.816 |      25.767 |     +0.049 |        2.000 | pass   |
 |    0.1225 |         0 | fall |     25.940 |      25.940 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.35 % (0.057 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_CLK_rise.json).
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.35 % (0.057 fJ, allowed 2.000 fJ; table 16.553 fJ, run 16.496 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_CLK_rise.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -304,7 +304,7 @@ sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.35 % (0.057 fJ, allowed 
 |    0.8596 |         0 | rise |     16.143 |      16.089 |     +0.054 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     16.351 |      16.351 |     +0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_D_fall.json).
+sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.000 fJ; table 19.073 fJ, run 19.034 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_D_fall.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -325,7 +325,7 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.
 |    0.8596 |         0 | fall |      6.518 |       6.504 |     +0.014 |        2.000 | pass   |
 |    0.1225 |         0 | fall |      6.067 |       6.067 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.000 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_D_rise.json).
+sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.000 fJ; table 13.054 fJ, run 13.011 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_D_rise.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -346,7 +346,7 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.
 |    0.8596 |         0 | rise |     -0.857 |      -0.875 |     +0.019 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     -1.259 |      -1.259 |     +0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfxtp_1/CLK/hidden/fall: pass, worst 0.24 % (0.086 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_CLK_fall.json).
+sky130_fd_sc_hd__dfxtp_1/CLK/hidden/fall: pass, worst 0.24 % (0.086 fJ, allowed 2.000 fJ; table 36.612 fJ, run 36.526 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_CLK_fall.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -367,7 +367,7 @@ sky130_fd_sc_hd__dfxtp_1/CLK/hidden/fall: pass, worst 0.24 % (0.086 fJ, allowed 
 |    0.8596 |         0 | fall |     24.610 |      24.562 |     +0.049 |        2.000 | pass   |
 |    0.1225 |         0 | fall |     24.731 |      24.731 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfxtp_1/CLK/hidden/rise: pass, worst 0.33 % (0.055 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfxtp_1_CLK_rise.json).
+sky130_fd_sc_hd__dfxtp_1/CLK/hidden/rise: pass, worst 0.33 % (0.055 fJ, allowed 2.000 fJ; table 17.057 fJ, run 17.001 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfxtp_1_CLK_rise.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -380,7 +380,7 @@ sky130_fd_sc_hd__dfxtp_1/CLK/hidden/rise: pass, worst 0.33 % (0.055 fJ, allowed 
 |    0.8596 |         0 | rise |     17.057 |      17.001 |     +0.055 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     17.287 |      17.287 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfxtp_1/D/hidden/fall: pass, worst 0.18 % (0.031 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_D_fall.json).
+sky130_fd_sc_hd__dfxtp_1/D/hidden/fall: pass, worst 0.18 % (0.031 fJ, allowed 2.000 fJ; table 17.379 fJ, run 17.348 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_D_fall.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
@@ -401,7 +401,7 @@ sky130_fd_sc_hd__dfxtp_1/D/hidden/fall: pass, worst 0.18 % (0.031 fJ, allowed 2.
 |    0.8596 |         0 | fall |      5.795 |       5.781 |     +0.014 |        2.000 | pass   |
 |    0.1225 |         0 | fall |      5.344 |       5.344 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfxtp_1/D/hidden/rise: pass, worst 0.25 % (0.033 fJ, allowed 2.000 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfxtp_1_D_rise.json).
+sky130_fd_sc_hd__dfxtp_1/D/hidden/rise: pass, worst 0.25 % (0.033 fJ, allowed 2.000 fJ; table 12.918 fJ, run 12.885 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfxtp_1_D_rise.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
