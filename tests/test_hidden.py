@@ -187,3 +187,15 @@ def test_garbled_hidden_runs_fail():
                                "rise")
     with pytest.raises(GateError, match="no rise_power"):
         energy.hidden_plan(cell("dfxtp_1"), "CLK", "rise", clock_groups([], ["D&Q"]), UNITS)
+
+
+def test_group_found_whatever_the_order_of_its_terms():
+    flop = cell("dfxtp_1")
+    groups = {"Q&D": {"rise": flat(6.7)}, "!D&!Q": {"rise": flat(6.4)}}
+    judged, moving, _ = energy.hidden_plan(flop, "CLK", "rise", groups, UNITS)
+    assert moving == {}
+    assert judged["D&Q"][1].lookup(0.3) == pytest.approx(6.7 * FJ, rel=1e-9, abs=0)
+    with pytest.raises(GateError, match="two rise_power groups"):
+        energy.hidden_plan(flop, "CLK", "rise", dict(groups, **{"D&Q": {"rise": flat(6.7)}}),
+                           UNITS)
+

@@ -399,11 +399,21 @@ def hidden_plan(cell, pin, edge, groups, units):
     its own. The slews are the unseen points of the group's index and its
     middle point, in seconds, each with its role.
     """
-    written = {when: tables[edge] for when, tables in groups.items() if edge in tables}
+    start = 0 if edge == "rise" else 1
+
+    # Groups keyed by the state they name, whatever the order of their terms
+    written, states = {}, {}
+    for when, tables in groups.items():
+        if edge not in tables:
+            continue
+        state = _flop_order(cell, dict(parse_when(when, cell, pin), **{pin: start}))
+        key = jobs.when_of(state, pin)
+        if key in written:
+            raise GateError(f"{cell['name']} {pin} has two {edge}_power groups for {key}")
+        written[key], states[key] = tables[edge], state
     if not written:
         raise GateError(f"{cell['name']} {pin} has no {edge}_power group")
     index = [float(v) for v in next(iter(written.values())).index_1]
-    start = 0 if edge == "rise" else 1
     zero = Table(index, values=[0.0] * len(index))
 
     still = {}
@@ -411,11 +421,7 @@ def hidden_plan(cell, pin, edge, groups, units):
         state = _flop_order(cell, state)
         still[jobs.when_of(state, pin)] = state
     judged = {when: (state, written.get(when, zero)) for when, state in still.items()}
-    moving = {}
-    for when in written:
-        state = _flop_order(cell, dict(parse_when(when, cell, pin), **{pin: start}))
-        if jobs.when_of(state, pin) not in still:
-            moving[when] = state
+    moving = {when: state for when, state in states.items() if when not in still}
 
     slews = [(value * units["time"], "unseen") for value in unseen_values(index)]
     slews.append((grid_point(index) * units["time"], "grid"))
