@@ -86,8 +86,8 @@ def stage_source(description, cell_name, output):
     return cell["drive_ohm"], cell, arcs[0]
 
 
-def stage_dir(corner, cell_name, output, job):
-    return BUILD / "run" / corner / "stage" / f"{cells.short_name(cell_name)}_{output}" / job
+def stage_dir(corner, cell_name, output, job, build=BUILD):
+    return Path(build) / "run" / corner / "stage" / f"{cells.short_name(cell_name)}_{output}" / job
 
 
 # ----------------------------------------------------------------------

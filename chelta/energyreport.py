@@ -10,7 +10,7 @@ import numpy as np
 
 from . import cells, devices, energy, jobs, spice, stage
 from .checks.energy import GateError, read_limits, read_stage_limits
-from .cli import stage_list
+from .cli import stage_dir, stage_list
 from .kit import Kit, KitError, read_cache
 from .report import ReportError, arc_results, field, read_json, section_energy, table
 
@@ -42,8 +42,7 @@ def through_energy(kit, corner, header, check, folder, ramp):
 
 
 def stage_path(build, corner, cell, output, job):
-    return Path(build) / "run" / corner / "stage" / f"{cells.short_name(cell)}_{output}" / job \
-        / "result.json"
+    return stage_dir(corner, cell, output, job, build) / "result.json"
 
 
 def read_stage(build, corner, cell, output):

@@ -121,10 +121,18 @@ def render_and_run(context, template, cell_name, ports, nets, **fields):
     spice.run(context.run_dir)
 
 
-def sweep_lines(params, stop, step, file, vectors):
-    """One point of a parameter sweep: new values, a transient and its data."""
+def sweep_lines(params, stop, step, file, vectors, saves=()):
+    """One point of a parameter sweep: new values, a transient and its data.
+
+    saves are device vectors such as a channel current. reset rebuilds the
+    devices, and a save made before it reads a stale value, so they are
+    saved again after it.
+    """
     lines = [f"alterparam {name}={value:.10g}" for name, value in params.items()]
-    return lines + ["reset", spice.tran_line(stop, step),
+    lines.append("reset")
+    if saves:
+        lines.append(f"save all {' '.join(saves)}")
+    return lines + [spice.tran_line(stop, step),
                     f"wrdata {file} {vectors} i(vvpwr) i(vload)", "destroy all"]
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import devices, measure, spice
-from .jobs import max_step
+from .jobs import max_step, sweep_lines
 
 SUBCKT         = "chelta_stage"
 SHORTEST_RAMP  = 1e-12     # s, reference ramp of the differenced energy
@@ -204,11 +204,8 @@ def stage_energy(context, cell, output, edge, netlist, points, drive_ohm):
         file = f"point_{index:03d}.dat"
         records.append({"role": role, "tau": tau, "load": load, "edge": edge, "stop": stop,
                         "file": file})
-        step = max_step(drive_ohm, load)
-        # reset rebuilds the devices, and a save made before it reads a stale value
-        sweep += [f"alterparam tau={tau:.10g}", f"alterparam cl={load:.10g}", "reset",
-                  f"save all {' '.join(channels)}", spice.tran_line(stop, step),
-                  f"wrdata {file} {vectors}", "destroy all"]
+        sweep += sweep_lines(dict(tau=tau, cl=load), stop, max_step(drive_ohm, load), file,
+                             vectors, saves=channels)
 
     old, new = (f"{vdd:g}", "0") if edge == "rise" else ("0", f"{vdd:g}")
     deck = spice.render("stage_energy.sp", **context.fields(cell), output=output, edge=edge,
