@@ -670,24 +670,25 @@ def section_kit_power(build, corner):
     if result is None:
         return out + [f"The kit power comparison was not run, because {path} is missing "
                       f"(`python -m chelta.kitpower` writes it). No figure is given.", ""]
-    out += ["The kit's Q rise_power and fall_power are converted to the internal energy of "
-            "the whole CLK event (Q rise less 1/2 C_L Vdd^2, Q fall plus 1/2 C_L Vdd^2, each "
-            "plus the kit's CLK rise_power at the same clock slew) and compared with Chelta's "
-            f"tables point by point by `{field(result, 'command', path)}`, whose full table is "
-            f"in kit_power_{corner}.md. The signed error is (Chelta - kit) / |kit|. This is "
+    out += ["Each kit output table is converted to the internal energy of the whole event "
+            "(rise less 1/2 C_L Vdd^2, fall plus 1/2 C_L Vdd^2, each plus the related pin's "
+            "own power for the edge that causes the event), and each still state's hidden "
+            "energy is compared with the kit's table of its pin and edge. The comparison was "
+            f"made by `{field(result, 'command', path)}`, whose grids are in "
+            f"kit_power_{corner}.md. The signed error is (Chelta - kit) / |kit|. This is "
             "reported, not gated.", ""]
     rows = []
-    for edge, stats in field(result, "classes", path).items():
-        worst = field(stats, "worst", path)
-        rows.append([edge, field(stats, "count", path),
-                     signed(100 * value(stats, "median", path)),
-                     f"{100 * value(stats, 'median_abs', path):.2f}",
-                     f"{100 * value(stats, 'worst_abs', path):.2f}",
-                     f"{value(worst, 'slew', path):.4g} ns, "
-                     f"{1e3 * value(worst, 'load', path):.4g} fF"])
-    header = ["Class", "Points", "Median signed (%)", "Median absolute (%)",
+    for cell, compared in field(result, "cells", path).items():
+        for stats in field(compared, "classes", path):
+            rows.append([cell.split("__")[-1], field(stats, "class", path),
+                         field(stats, "count", path),
+                         signed(100 * value(stats, "median", path)),
+                         f"{100 * value(stats, 'median_abs', path):.2f}",
+                         f"{100 * value(stats, 'worst_abs', path):.2f}",
+                         field(stats, "where", path)])
+    header = ["Cell", "Class", "Points", "Median signed (%)", "Median absolute (%)",
               "Worst absolute (%)", "Worst point"]
-    return out + [table(header, rows, right=(1, 2, 3, 4)), ""]
+    return out + [table(header, rows, right=(2, 3, 4, 5)), ""]
 
 
 def section_budget(path):
