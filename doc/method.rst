@@ -335,13 +335,37 @@ fails on the output's swing.
 5.7 Kit power comparison
 ------------------------
 
-The kit's Q rise_power and fall_power are converted to the internal energy
-of the whole CLK event (Q rise less 1/2 C_L Vdd², Q fall plus 1/2 C_L Vdd²,
-each plus the kit's CLK rise_power at the same slew) and compared with
-Chelta's tables at every grid point. Indices are matched within 1e-5,
-because the kit prints its power index with one more digit than its timing
-index. The comparison is reported, not gated.
+The kit keeps in an output's rise_power and fall_power only what the output
+adds, and charges each input pin's own internal_power on every edge of that
+pin. Each kit output value is therefore converted to the internal energy of
+the whole event before it is compared with Chelta's tables at every grid
+point. 1/2 C_L Vdd² is subtracted from a rise and added to a fall, and the
+related pin's own power for the edge that causes the event is added at the
+same slew. For a rising_edge arc that edge is the related pin's rise on both
+output edges (CLK for the flip-flops, GATE for dlxtp_1). A combinational,
+clear or preset arc takes the edge in the output's direction when it is
+positive_unate and the opposite one when it is negative_unate. dlclkp_1 and
+dlxtp_1's D arc thus add the related pin's rise_power to the output's rise
+and its fall_power to the fall, and dfrtp_4's clear adds RESET_B fall_power
+to the Q fall.
 
+A kit group with a ``when`` is taken where its condition holds in the levels
+before the edge, otherwise the pin's group without ``when``. For an output
+event these are the levels that the event fixes: the old output level, the
+data at the new level on a clocked arc, the enable high on a combinational
+arc and the side pins inactive. A condition whose value turns on a pin that
+the event leaves open is refused, and so are two groups that hold at once.
+In the tt Liberty every input pin of the six cells has one internal_power
+group, without ``when``, with rise_power and fall_power over
+input_transition_time.
+
+Each hidden-power value (one per still state and slew) is compared with the
+kit's table of the same pin and edge. Indices are matched within 1e-5,
+because the kit prints its output power index with one more digit than its
+other indices. Chelta's points at loads added to the kit grid (dfrtp_4's
+361.3 and 456.2 fF) have no kit value and are named in the report, not
+compared. A missing result or kit table stops the comparison. The
+comparison is reported, not gated.
 
 6. Changes to the architecture
 ==============================

@@ -203,8 +203,8 @@ def test_rise_plus_fall_is_the_same_in_both_conventions(source, request):
         cell = real_cell("dfxtp_1")
         power = arc_power(request.getfixturevalue("real_kit"), cell, cell["arc"][0])
     converted = convert(power, VDD)
-    expected = (power.output_power["rise"] + power.output_power["fall"]
-                + converted.related["rise"][:, np.newaxis] + converted.related["fall"][:, np.newaxis])
+    related = converted.related["rise"] + converted.related["fall"]
+    expected = power.output_power["rise"] + power.output_power["fall"] + related[:, np.newaxis]
     assert np.allclose(converted.energy["rise"] + converted.energy["fall"], expected,
                        rtol=0, atol=1e-12)
 
@@ -355,7 +355,8 @@ def test_hidden_takes_the_group_whose_when_holds(small_kit):
     first = {point["state"]: point for point in result["points"] if point["slew"] == 0.01}
     assert first["D&Q"]["kit"] == pytest.approx(90.1) and first["D&Q"]["when"] == "D&Q"
     assert first["!D&!Q"]["kit"] == pytest.approx(11.1) and first["!D&!Q"]["when"] is None
-    assert first["D&Q"]["error"] == pytest.approx(0.0) and first["!D&!Q"]["error"] == pytest.approx(0.0)
+    assert first["D&Q"]["error"] == pytest.approx(0.0)
+    assert first["!D&!Q"]["error"] == pytest.approx(0.0)
 
 
 # ----------------------------------------------------------------------
@@ -739,3 +740,11 @@ def test_command_needs_a_cell(tmp_path, capsys):
     argv = ["--corner", "tt", "--out", str(tmp_path / "kit_power_tt.md")]
     assert kitpower.main(argv) == 1
     assert "no cell given" in capsys.readouterr().err
+
+
+def test_command_fails_on_missing_description(tmp_path, capsys):
+    argv = ["--corner", "tt", "--cell", "small_dff", "--build", str(tmp_path),
+            "--out", str(tmp_path / "kit_power_tt.md"),
+            "--description", str(tmp_path / "none.toml")]
+    assert kitpower.main(argv) == 1
+    assert "none.toml is missing" in capsys.readouterr().err
