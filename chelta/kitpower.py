@@ -150,7 +150,7 @@ class ArcPower:
     slew: np.ndarray          # ns
     load: np.ndarray          # pF
     output_power: dict        # output edge: pJ, [slew][load]
-    output_when: str          # None for the group without `when`
+    output_when: dict         # output edge: when, None for the group without one
     related_power: dict       # output edge: PinTable of the related pin's edge
 
 
@@ -327,11 +327,11 @@ def arc_power(kit, cell, arc):
     groups = [g for g in kit.pin(name, output).get_groups("internal_power")
               if unquote(attribute(g, "related_pin") or "") == related]
 
-    tables, whens, related_power = {}, set(), {}
+    tables, whens, related_power = {}, {}, {}
     for edge in edges:
         state = event_state(cell, arc, edge)
         when, group = select_group(groups, state, where, f"{edge}_power")
-        whens.add(when)
+        whens[edge] = when
         place = where if when is None else f"{where} when {when}"
         indices, values, template = lookup_table(group, f"{edge}_power", place, 2)
         if kit.variables(template) != [SLEW_VARIABLE, LOAD_VARIABLE]:
@@ -339,9 +339,6 @@ def arc_power(kit, cell, arc):
                                 f"{SLEW_VARIABLE} by {LOAD_VARIABLE}")
         tables[edge] = indices, values
         related_power[edge] = pin_table(kit, name, related, related_edge(arc, edge), state)
-    if len(whens) > 1:
-        raise KitPowerError(f"{where}: the rise and fall events take groups of different "
-                            "`when`, which one grid cannot show")
 
     (slew, load), _ = tables[edges[0]]
     for edge in edges[1:]:
@@ -350,7 +347,7 @@ def arc_power(kit, cell, arc):
             raise KitPowerError(f"{where} rise_power and fall_power have different indices")
     return ArcPower(name, related, output, slew, load,
                     {edge: values for edge, (_, values) in tables.items()},
-                    whens.pop(), related_power)
+                    whens, related_power)
 
 
 # ----------------------------------------------------------------------
@@ -705,9 +702,9 @@ def conditions_taken(compared_cells):
         name = cells.short_name(compared["cell"])
         for item in compared["arcs"]:
             power = item["power"]
-            if power.output_when is not None:
-                taken.add(f"{name} {power.output} related {power.related} "
-                          f"when {power.output_when}")
+            for when in power.output_when.values():
+                if when is not None:
+                    taken.add(f"{name} {power.output} related {power.related} when {when}")
             for pin in power.related_power.values():
                 if pin.when is not None:
                     taken.add(f"{name} {pin.pin} when {pin.when}")
