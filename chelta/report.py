@@ -23,9 +23,18 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Sign-off configurations and the specification's median bounds (%)
 VARIANTS = {
-    "extracted": {"config": "chelta",       "bound": 10.0},
-    "plain":     {"config": "chelta-plain", "bound": 25.0},
+    "extracted": {"config": "chelta",       "bound": 10.0, "scope": "CI sample, extracted"},
+    "plain":     {"config": "chelta-plain", "bound": 25.0, "scope": "plain netlists"},
 }
+
+# Further sign-off configurations, reported only when this build ran them
+FURTHER_RUNS = {
+    "chelta-full":      "every cell of the set, extracted",
+    "chelta-committed": "the committed per-cell Liberty",
+}
+
+# CI sample, whose results every report needs
+SAMPLE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlclkp_1")
 
 # Pooled median against signoff's own figure, in percentage points
 MEDIAN_TOLERANCE = 0.01
@@ -129,15 +138,47 @@ def value(mapping, key, where):
 # ----------------------------------------------------------------------
 # Sign-off report
 # ----------------------------------------------------------------------
-def read_signoff(path):
+def read_signoff(path, name=None):
+    """A run's report.json, refused when it names another configuration."""
     report = read_json(path, "sign-off report")
     for key in ("version", "name", "verdict", "figures", "checks"):
         field(report, key, f"sign-off report {path}")
+    if name is not None and report["name"] != name:
+        raise ReportError(f"sign-off report {path} names the run {report['name']}, not {name}")
     if not isinstance(report["checks"], dict) or not isinstance(report["figures"], dict):
         raise ReportError(f"sign-off report {path} has malformed checks or figures")
-    for name, check in report["checks"].items():
-        field(check, "status", f"sign-off report {path} check {name}")
+    for check_name, check in report["checks"].items():
+        where = f"sign-off report {path} check {check_name}"
+        field(check, "status", where)
+        items = check.get("items", [])
+        if not isinstance(items, list):
+            raise ReportError(f"{where} has malformed items")
+        for item in items:
+            for key in ("name", "status", "text"):
+                field(item, key, f"{where} item")
     return report
+
+
+def item_status(item, release):
+    """An item's status, with a missed item on the pending list shown as open."""
+    if item["status"] != "pass" and "pending" in item and (not release or item.get("may_stand")):
+        return "open"
+    return item["status"]
+
+
+def missed_items(report):
+    """(check, item name, status, text) of every item that did not pass."""
+    release = bool(report.get("release"))
+    missed = []
+    for check_name, check in report["checks"].items():
+        for item in check.get("items", []):
+            status = item_status(item, release)
+            if status != "pass":
+                text = item["text"]
+                if "pending" in item:
+                    text += f" (pending: {item['pending']})"
+                missed.append((check_name, item["name"], status, text))
+    return missed
 
 
 def signoff_figure(report, corner, variant):
@@ -277,6 +318,101 @@ def energy_rows(grid, vdd):
                          "stored": measured["stored"], "dissipated": measured["dissipated"],
                          "internal": measured["internal"]})
     return rows
+
+
+def run_folder(build, corner, variant, cell):
+    return Path(build) / "run" / corner / variant / cells.short_name(cell["name"])
+
+
+def cell_set(build, corner, description):
+    """Cells of the description with an extracted run folder, and those without one."""
+    listed = description.get("cell", [])
+    names = [cell["name"] for cell in listed]
+    for name in SAMPLE:
+        if name not in names:
+            raise ReportError(f"sample cell {name} is not in the cell description")
+
+    built, absent = [], []
+    for cell in listed:
+        folder = run_folder(build, corner, "extracted", cell)
+        if folder.is_dir():
+            built.append(cell)
+        elif cell["name"] in SAMPLE:
+            raise ReportError(f"sample cell {cells.short_name(cell['name'])} has no results, "
+                              f"because {folder} is missing")
+        else:
+            absent.append(cell)
+    return built, absent
+
+
+def internal_summary(grid, edge):
+    """Point count and least, median and greatest internal energy (J) of one output edge."""
+    energies = np.array([point[edge]["internal"] for row in grid for point in row], dtype=float)
+    if energies.size == 0:
+        raise ReportError("no grid points to summarise")
+    return {"points": int(energies.size), "least": float(energies.min()),
+            "median": float(np.median(energies)), "greatest": float(energies.max())}
+
+
+def hidden_jobs(folder, cell):
+    """(pin, edge, job folder) of every hidden job of one cell's run."""
+    jobs = []
+    for path in sorted(folder.glob("hidden_*")):
+        if not path.is_dir():
+            continue
+        pin, _, edge = path.name[len("hidden_"):].rpartition("_")
+        if pin not in cell["inputs"] or edge not in ("rise", "fall"):
+            raise ReportError(f"{path} names no input pin and edge of {cell['name']}")
+        jobs.append((pin, edge, path))
+    return jobs
+
+
+def read_hidden(path, cell, pin, edge):
+    """Slew index (s) and energy (J) by slew for each when of one hidden job."""
+    result = read_result(path, cell, "extracted")
+    where = str(path)
+    if (field(result, "kind", where) != "hidden_power" or field(result, "pin", where) != pin
+            or field(result, "edge", where) != edge):
+        raise ReportError(f"{path} is not the hidden-power result of {pin} {edge}")
+    points = field(result, "points", where)
+    if not isinstance(points, list) or not points:
+        raise ReportError(f"{path} holds no points")
+
+    groups = {}
+    for point in points:
+        when = field(point, "when", where)
+        if not isinstance(when, str) or not when:
+            raise ReportError(f"{path} holds a point whose when is not a condition")
+        slew = value(point, "slew", where)
+        group = groups.setdefault(when, {})
+        if slew in group:
+            raise ReportError(f"{path} holds two points of {when} at slew {slew:g} s")
+        group[slew] = value(point, "energy", where)
+
+    # Every when must cover the same slews, because a cell's hidden tables share one index
+    index = sorted({slew for group in groups.values() for slew in group})
+    for when, group in groups.items():
+        if sorted(group) != index:
+            raise ReportError(f"{path}: {when} does not cover every slew of the index")
+    return index, groups
+
+
+def hidden_summary(index, energies):
+    """Energy at the middle slew of the index and the least and greatest over every slew (J).
+
+    With an even number of slews the lower of the two middle ones is taken.
+    """
+    middle = index[(len(index) - 1) // 2]
+    values = [energies[slew] for slew in index]
+    return {"slews": len(index), "middle_slew": middle, "middle": energies[middle],
+            "least": min(values), "greatest": max(values)}
+
+
+def leakage_summary(states):
+    """State count and least, mean and greatest leakage (W)."""
+    powers = np.array(list(states.values()), dtype=float)
+    return {"states": int(powers.size), "least": float(powers.min()),
+            "mean": float(powers.mean()), "greatest": float(powers.max())}
 
 
 def optional_json(path, what):
@@ -443,21 +579,60 @@ def histogram_table(errors_by_class):
 # ----------------------------------------------------------------------
 # Sections
 # ----------------------------------------------------------------------
-def section_runs(reports, corner):
-    out = ["## 1. Runs", "",
-           "The kit comparison figures were read from the sign-off runs listed below. "
-           "Each run wrote its report.json under build/signoff.", ""]
-    rows = [[variant, f"`{run_name(variant)}`", report["version"], report["verdict"]]
-            for variant, report in reports.items()]
-    out += [table(["Netlist", "Run", "signoff version", "Verdict"], rows), ""]
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
-    names = sorted({name for report in reports.values() for name in report["checks"]})
-    out += ["The checks of each run ended as follows (n/a marks a check that the run "
+
+def section_runs(reports, further, built, absent, build, corner):
+    out = ["## 1. Runs", "",
+           "The sign-off runs below were read from their report.json under build/signoff. "
+           "The two CI runs carry the kit comparison and must be present. The others are "
+           "given when this build ran them.", ""]
+    runs = {VARIANTS[variant]["config"]: report for variant, report in reports.items()}
+    rows = [[f"`{run_name(variant)}`", VARIANTS[variant]["scope"], report["version"],
+             report["verdict"]] for variant, report in reports.items()]
+    for name, report in further.items():
+        command = f"`signoff run signoff/{name}.toml`"
+        if report is None:
+            rows.append([command, FURTHER_RUNS[name], "none", "not run in this build"])
+        else:
+            runs[name] = report
+            rows.append([command, FURTHER_RUNS[name], report["version"], report["verdict"]])
+    out += [table(["Run", "Scope", "signoff version", "Verdict"], rows), ""]
+
+    for name in (name for name, report in further.items() if report is None):
+        out += [f"The configuration {name} was not run in this build, because "
+                f"build/signoff/{name}/report.json is missing. None of its checks, items or "
+                "figures is given.", ""]
+
+    names = sorted({name for report in runs.values() for name in report["checks"]})
+    out += ["The checks of each run read ended as follows (n/a marks a check that the run "
             "did not apply).", ""]
     rows = [[name] + [report["checks"].get(name, {}).get("status", "absent")
-                      for report in reports.values()] for name in names]
-    header = ["Check"] + [VARIANTS[variant]["config"] for variant in reports]
-    out += [table(header, rows), ""]
+                      for report in runs.values()] for name in names]
+    out += [table(["Check"] + list(runs), rows), ""]
+
+    for name, report in runs.items():
+        left_out = report.get("not_run") or []
+        if left_out:
+            out += [f"The run {name} left out the checks {listing(left_out)}.", ""]
+
+    missed = [[name, *item] for name, report in runs.items() for item in missed_items(report)]
+    if missed:
+        out += ["Every item of those runs that failed, could not run or stands open on the "
+                "pending list is given below with its text.", ""]
+        out += [table(["Run", "Check", "Item", "Status", "Text"], missed), ""]
+    else:
+        out += ["Every item of the runs read passed.", ""]
+
+    rows = [[name, figure, f"{value(report['figures'], figure, f'figures of {name}'):.4f}"]
+            for name, report in runs.items() for figure in report["figures"]]
+    if rows:
+        out += ["The figures recorded by each run are listed below.", ""]
+        out += [table(["Run", "Figure", "Value"], rows, right=(2,)), ""]
+
+    out += section_cells(built, absent, build, corner)
 
     commit, changes = source_state()
     version = ngspice_version()
@@ -467,6 +642,25 @@ def section_runs(reports, corner):
             ["Uncommitted changes (`git status --porcelain`)", changes],
             ["Simulator (`ngspice -v`)", version or "not read (ngspice did not run)"]]
     out += [table(["Item", "Value"], rows), ""]
+    return out
+
+
+def section_cells(built, absent, build, corner):
+    out = [f"The cells of the description and the run folders found for them under "
+           f"build/run/{corner} are listed below. The CI sample must be built. The other "
+           "cells are built by the full library.", ""]
+    rows = []
+    for cell in built + absent:
+        short = cells.short_name(cell["name"])
+        group = "CI sample" if cell["name"] in SAMPLE else "full set"
+        extracted = "built" if cell in built else "not built in this run"
+        plain = "built" if run_folder(build, corner, "plain", cell).is_dir() else "not run"
+        rows.append([short, group, extracted, plain])
+    out += [table(["Cell", "Set", "Extracted", "Plain"], rows), ""]
+    if absent:
+        names = listing([cells.short_name(cell["name"]) for cell in absent])
+        out += [f"Not built in this run, having no extracted run folder: {names}. No figure "
+                "of these cells is given below.", ""]
     return out
 
 
@@ -516,7 +710,78 @@ def section_kit(references, reports, corner):
     return out
 
 
-def section_energy(grid, vdd, corner, cell, heading="## 3. Internal energy"):
+def section_internal(build, corner, built):
+    out = ["## 3. Internal energy", "",
+           "### 3.1 Every cell and arc", "",
+           "The internal energy of each arc and output edge of every built cell is summarised "
+           "below over the arc's whole grid of slews and loads, in fJ. The jobs named in each "
+           f"row are the folders build/run/{corner}/extracted/CELL/JOB, each written by "
+           f"`chelta run --corner {corner} --variant extracted CELL JOB`, and the "
+           "internal energy is read from their result.json.", ""]
+    rows = []
+    for cell in built:
+        short = cells.short_name(cell["name"])
+        for arc in cell.get("arc", []):
+            grid = arc_results(build, corner, cell, arc)
+            job = f"arc_{arc['related']}_{arc['output']}_s"
+            jobs = f"{job}0" if len(grid) == 1 else f"{job}0 to {job}{len(grid) - 1}"
+            for edge in arc.get("edges", ("rise", "fall")):
+                summary = internal_summary(grid, edge)
+                rows.append([short, f"{arc['related']} to {arc['output']}", edge,
+                             summary["points"], f"{1e15 * summary['least']:.3f}",
+                             f"{1e15 * summary['median']:.3f}",
+                             f"{1e15 * summary['greatest']:.3f}", jobs])
+    header = ["Cell", "Arc", "Output", "Points", "Least (fJ)", "Median (fJ)", "Greatest (fJ)",
+              "Jobs"]
+    out += [table(header, rows, right=(3, 4, 5, 6)), ""]
+    return out
+
+
+def section_hidden(build, corner, built):
+    out = ["## 4. Hidden energy", "",
+           "The hidden energy of an input edge that moves no output is Vdd times the charge "
+           "drawn from VPWR over the event window, in the state that its `when` names. It can "
+           "be negative where the edge returns charge to the supply. Each row "
+           "gives it at the middle slew of the job's index (the lower of the two middle slews "
+           "when the index has an even count), and the least and greatest over every slew of "
+           "the index, in fJ. The figures of each cell are read from "
+           f"build/run/{corner}/extracted/CELL/hidden_PIN_EDGE/result.json, written by "
+           f"`chelta run --corner {corner} --variant extracted CELL hidden_PIN_EDGE`.", ""]
+    uncovered, number = [], 0
+    for cell in built:
+        short = cells.short_name(cell["name"])
+        jobs = hidden_jobs(run_folder(build, corner, "extracted", cell), cell)
+        ran = {(pin, edge) for pin, edge, _ in jobs}
+        edges = [f"{pin} {edge}" for pin in cell["inputs"] for edge in ("rise", "fall")
+                 if (pin, edge) not in ran]
+        if edges:
+            uncovered.append(f"- {short}: {', '.join(edges)}")
+        if not jobs:
+            continue
+        number += 1
+
+        rows = []
+        for pin, edge, folder in jobs:
+            index, groups = read_hidden(folder / "result.json", cell, pin, edge)
+            for when, energies in groups.items():
+                summary = hidden_summary(index, energies)
+                rows.append([folder.name, f"`{when}`", summary["slews"],
+                             f"{1e9 * summary['middle_slew']:.4f}",
+                             f"{1e15 * summary['middle']:.3f}", f"{1e15 * summary['least']:.3f}",
+                             f"{1e15 * summary['greatest']:.3f}"])
+        out += [f"Table 4.{number} gives the hidden energy of {short}.", ""]
+        header = ["Job", "When", "Slews", "Middle slew (ns)", "At middle (fJ)", "Least (fJ)",
+                  "Greatest (fJ)"]
+        out += [table(header, rows, right=(2, 3, 4, 5, 6)), ""]
+
+    if uncovered:
+        out += ["These input edges of the built cells have no hidden job folder, so no hidden "
+                "energy is given for them:", ""]
+        out += uncovered + [""]
+    return out
+
+
+def section_energy(grid, vdd, corner, cell, heading="### 3.2 Worked example"):
     short = cells.short_name(cell["name"])
     job = f"arc_{ENERGY_RELATED}_{ENERGY_OUTPUT}_s"
     out = [heading, "",
@@ -541,13 +806,13 @@ def section_energy(grid, vdd, corner, cell, heading="## 3. Internal energy"):
 
 
 def static_figures(build, corner, cell, job, reader):
-    """Figures of one job on each netlist. The plain result may be absent."""
+    """Figures of one job on each netlist. Plain figures exist only where a plain run does."""
     figures = {}
     for variant in VARIANTS:
-        path = (Path(build) / "run" / corner / variant / cells.short_name(cell["name"]) / job
-                / "result.json")
-        if variant != "extracted" and not path.exists():
+        folder = run_folder(build, corner, variant, cell)
+        if variant != "extracted" and not folder.is_dir():
             continue
+        path = folder / job / "result.json"
         figures[variant] = reader(read_result(path, cell, variant), path)
     return figures
 
@@ -560,41 +825,65 @@ def figure_text(figures, variant, key, scale, digits):
     return f"{scale * figures[variant][key]:.{digits}f}"
 
 
-def section_static(build, corner, cell):
-    short = cells.short_name(cell["name"])
-    leakage = static_figures(build, corner, cell, "leakage", leakage_states)
-    capacitance = static_figures(build, corner, cell, "capacitance", pin_capacitances)
-    path = Path(build) / "run" / corner / "extracted" / short / "capacitance" / "result.json"
-    slew = value(read_result(path, cell, "extracted"), "slew", str(path))
+def section_static(build, corner, built):
+    leakage, capacitance, slews = {}, {}, {}
+    for cell in built:
+        short = cells.short_name(cell["name"])
+        leakage[short] = static_figures(build, corner, cell, "leakage", leakage_states)
+        capacitance[short] = static_figures(build, corner, cell, "capacitance", pin_capacitances)
+        path = run_folder(build, corner, "extracted", cell) / "capacitance" / "result.json"
+        slews[short] = value(read_result(path, cell, "extracted"), "slew", str(path))
 
-    out = ["## 4. Leakage and pin capacitance", "",
-           f"Leakage of {short} was measured by the leakage job in every state of its inputs "
-           "and stored output, on each netlist, and is given in pW.", ""]
-    states = list(dict.fromkeys(key for figures in leakage.values() for key in figures))
-    rows = [[f"`{state}`"] + [figure_text(leakage, variant, state, 1e12, 2)
-                              for variant in VARIANTS] for state in states]
-    out += [table(["State"] + [f"{variant} (pW)" for variant in VARIANTS], rows,
-                  right=(1, 2)), ""]
+    out = ["## 5. Leakage and pin capacitance", "",
+           "Leakage was measured by each cell's leakage job in every legal state of its inputs "
+           "and stored output, and pin capacitance by its capacitance job. The figures are "
+           f"read from build/run/{corner}/NETLIST/CELL/JOB/result.json, written by "
+           f"`chelta run --corner {corner} --variant NETLIST CELL JOB`. A cell has plain "
+           f"figures only where build/run/{corner}/plain/CELL exists, and is marked not run "
+           "elsewhere.", "",
+           "### 5.1 Leakage", "",
+           "Table 5.1 gives the least, mean and greatest leakage over the states of each "
+           "cell, in pW.", ""]
+    rows = []
+    for short, figures in leakage.items():
+        for variant in VARIANTS:
+            if variant not in figures:
+                rows.append([short, variant] + ["not run"] * 4)
+                continue
+            summary = leakage_summary(figures[variant])
+            rows.append([short, variant, summary["states"], f"{1e12 * summary['least']:.2f}",
+                         f"{1e12 * summary['mean']:.2f}", f"{1e12 * summary['greatest']:.2f}"])
+    header = ["Cell", "Netlist", "States", "Least (pW)", "Mean (pW)", "Greatest (pW)"]
+    out += [table(header, rows, right=(2, 3, 4, 5)), ""]
 
-    out += [f"Input pin capacitance of {short} was measured by the capacitance job with a "
-            f"{1e9 * slew:.4f} ns input ramp, and is given in fF.", ""]
-    keys = list(dict.fromkeys(key for figures in capacitance.values() for key in figures))
-    rows = [[pin, edge] + [figure_text(capacitance, variant, (pin, edge), 1e15, 4)
-                           for variant in VARIANTS] for pin, edge in keys]
-    out += [table(["Pin", "Edge"] + [f"{variant} (fF)" for variant in VARIANTS], rows,
-                  right=(2, 3)), ""]
+    number = 1
+    for short, figures in leakage.items():
+        number += 1
+        out += [f"Table 5.{number} gives the leakage of {short} in each state, in pW.", ""]
+        states = list(dict.fromkeys(key for result in figures.values() for key in result))
+        rows = [[f"`{state}`"] + [figure_text(figures, variant, state, 1e12, 2)
+                                  for variant in VARIANTS] for state in states]
+        out += [table(["State"] + [f"{variant} (pW)" for variant in VARIANTS], rows,
+                      right=(1, 2)), ""]
 
-    missing = [job for job, figures in (("leakage", leakage), ("capacitance", capacitance))
-               if "plain" not in figures]
-    if missing:
-        out += [f"The plain figures marked not run have no result under "
-                f"build/run/{corner}/plain/{short} (jobs {', '.join(missing)}).", ""]
+    out += ["### 5.2 Pin capacitance", "",
+            f"Table 5.{number + 1} gives the input pin capacitance of each cell, in fF, "
+            "measured with the "
+            "input ramp of its capacitance job.", ""]
+    rows = []
+    for short, figures in capacitance.items():
+        keys = list(dict.fromkeys(key for result in figures.values() for key in result))
+        rows += [[short, pin, edge, f"{1e9 * slews[short]:.4f}"]
+                 + [figure_text(figures, variant, (pin, edge), 1e15, 4) for variant in VARIANTS]
+                 for pin, edge in keys]
+    header = ["Cell", "Pin", "Edge", "Ramp (ns)"] + [f"{variant} (fF)" for variant in VARIANTS]
+    out += [table(header, rows, right=(3, 4, 5)), ""]
     return out
 
 
 def section_inverter(build, corner):
     path = Path(build) / "run" / corner / "inverter" / "result.json"
-    out = ["## 5. Inverter hand check", ""]
+    out = ["## 6. Inverter hand check", ""]
     result = optional_json(path, "inverter measurement")
     if result is None:
         return out + [f"The inverter hand check was not run, because {path} is missing "
@@ -630,7 +919,7 @@ def section_inverter(build, corner):
 
 
 def section_gate(build, corner):
-    out = ["## 6. Energy gate", ""]
+    out = ["## 7. Energy gate", ""]
     folder = Path(build) / "checks" / corner
     paths = sorted(folder.glob("energy_*.json")) + sorted(folder.glob("hidden_*.json"))
     if not paths:
@@ -664,7 +953,7 @@ def section_gate(build, corner):
 
 
 def section_kit_power(build, corner):
-    out = ["## 7. Kit power comparison", ""]
+    out = ["## 8. Kit power comparison", ""]
     path = Path(build) / "reports" / f"kit_power_{corner}.json"
     result = optional_json(path, "kit power comparison")
     if result is None:
@@ -691,7 +980,7 @@ def section_kit_power(build, corner):
 
 
 def section_budget(path):
-    out = ["## 8. Budget", ""]
+    out = ["## 9. Budget", ""]
     if not Path(path).exists():
         return out + [f"No timed run is recorded, because {path} is missing.", ""]
     rows = [[row["run"], row["cores"], f"`{row['command']}`", f"{row['seconds']:.1f}",
@@ -713,21 +1002,27 @@ def energy_arc(description):
     raise ReportError(f"{ENERGY_CELL} has no {ENERGY_RELATED} to {ENERGY_OUTPUT} arc")
 
 
-def build_report(corner, build="build", timing=None):
+def build_report(corner, build="build", timing=None, description=None):
     build = Path(build)
     timing = Path(timing) if timing else Path("reports") / f"timing.{corner}.csv"
 
-    # Required inputs
+    # CI runs
     reports, references = {}, {}
     for variant, setup in VARIANTS.items():
         folder = build / "signoff" / setup["config"]
-        reports[variant] = read_signoff(folder / "report.json")
+        reports[variant] = read_signoff(folder / "report.json", setup["config"])
         references[variant] = read_reference(folder / "models" / f"reference.{corner}.csv")
 
-    description = cells.load()
+    # Further runs
+    further = {}
+    for name in FURTHER_RUNS:
+        path = build / "signoff" / name / "report.json"
+        further[name] = read_signoff(path, name) if path.exists() else None
+
+    description = cells.load(description) if description else cells.load()
+    built, absent = cell_set(build, corner, description)
     cell, arc = energy_arc(description)
     vdd = Kit(field(description, "kit", "cell description")).corner(corner).vdd
-    grid = arc_results(build, corner, cell, arc)
 
     lines = [f"<!-- Generated by `python -m chelta.report --corner {corner}`. "
              "Do not edit; run the command again instead. -->",
@@ -735,10 +1030,12 @@ def build_report(corner, build="build", timing=None):
              f"This datasheet gathers the {corner} figures of the Chelta library of "
              f"{description.get('library', 'sky130_fd_sc_hd')} sequential cells. Each figure "
              "names the run that made it.", ""]
-    lines += section_runs(reports, corner)
+    lines += section_runs(reports, further, built, absent, build, corner)
     lines += section_kit(references, reports, corner)
-    lines += section_energy(grid, vdd, corner, cell)
-    lines += section_static(build, corner, cell)
+    lines += section_internal(build, corner, built)
+    lines += section_energy(arc_results(build, corner, cell, arc), vdd, corner, cell)
+    lines += section_hidden(build, corner, built)
+    lines += section_static(build, corner, built)
     lines += section_inverter(build, corner)
     lines += section_gate(build, corner)
     lines += section_kit_power(build, corner)
@@ -753,10 +1050,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="Markdown file to write")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder")
     parser.add_argument("--timing", type=Path, help="timing table (reports/timing.CORNER.csv)")
+    parser.add_argument("--description", type=Path,
+                        help="cell description (cells/sky130_fd_sc_hd.toml)")
     args = parser.parse_args(argv)
 
     try:
-        text = build_report(args.corner, args.build, args.timing)
+        text = build_report(args.corner, args.build, args.timing, args.description)
     except (ReportError, KitError, DescriptionError) as error:
         print(f"report: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------
 import json
 import re
+import shutil
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +15,9 @@ from chelta.report import Entry, ReportError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 VDD = 1.8
+CASES = Path(__file__).resolve().parent / "cases" / "report"
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "signoff"
+DESCRIPTION = CASES / "cells.toml"
 
 
 # ----------------------------------------------------------------------
@@ -24,6 +30,9 @@ ERRORS = {"cell_rise": (2.0, -4.0), "cell_fall": (6.0, -8.0),
 POOLED = 5.0
 SLEWS = [0.01e-9, 0.5e-9]
 LOADS = [0.5e-15, 10e-15]
+
+# Cells built in the small tree: the sample and one of the full set
+BUILT = ("dfxtp_1", "dfrtp_4", "dlclkp_1", "sdfxtp_2")
 
 
 def write_json(path, data):
@@ -47,42 +56,74 @@ def signoff_report(name, variant, figure):
                                      "figures": {}, "notes": []}}}
 
 
-def arc_point(slew, load):
-    rise = {"delay": 3e-10, "transition": 5e-11, "internal": 37e-15,
-            "supply_charge": (37e-15 + load * VDD**2) / VDD, "load_charge": load * VDD,
+def arc_point(slew, load, row, column, edges=("rise", "fall")):
+    """One grid point. Internal energy is 37 fJ on a rise and 41 fJ on a fall at the
+    first point, and grows by 2 fJ a slew row and 1 fJ a load column."""
+    step = (2 * row + column) * 1e-15
+    rise = {"delay": 3e-10, "transition": 5e-11, "internal": 37e-15 + step,
+            "supply_charge": (37e-15 + step + load * VDD**2) / VDD, "load_charge": load * VDD,
             "stored": 0.5 * load * VDD**2, "dissipated": 0.5 * load * VDD**2}
-    fall = {"delay": 3e-10, "transition": 4e-11, "internal": 41e-15,
-            "supply_charge": 41e-15 / VDD, "load_charge": -load * VDD,
+    fall = {"delay": 3e-10, "transition": 4e-11, "internal": 41e-15 + step,
+            "supply_charge": (41e-15 + step) / VDD, "load_charge": -load * VDD,
             "stored": 0.0, "dissipated": 0.0}
-    return {"slew": slew, "load": load, "rise": rise, "fall": fall}
+    point = {"slew": slew, "load": load}
+    point.update({edge: {"rise": rise, "fall": fall}[edge] for edge in edges})
+    return point
 
 
-def write_tree(root, extracted_figure=POOLED):
+def hidden_result(cell, pin, edge, points):
+    return {"kind": "hidden_power", "cell": cell, "pin": pin, "edge": edge, "corner": "tt",
+            "variant": "extracted", "points": points}
+
+
+def hidden_point(when, slew, energy):
+    return {"state": {}, "when": when, "slew": slew, "energy": energy}
+
+
+def write_cell(build, cell, variant="extracted"):
+    short = report.cells.short_name(cell["name"])
+    folder = build / "run" / "tt" / variant / short
+    owner = {"cell": cell["name"], "corner": "tt", "variant": variant}
+    if variant == "extracted":
+        for arc in cell["arc"]:
+            edges = arc.get("edges", ("rise", "fall"))
+            for row, slew in enumerate(SLEWS):
+                points = [arc_point(slew, load, row, column, edges)
+                          for column, load in enumerate(LOADS)]
+                write_json(folder / f"arc_{arc['related']}_{arc['output']}_s{row}" / "result.json",
+                           {"kind": "arc", "points": points, **owner})
+    states = [{"when": f"!{pin}", "power": 16e-12} for pin in cell["inputs"]]
+    states[-1]["power"] = 18e-12
+    write_json(folder / "leakage" / "result.json", {"kind": "leakage", "states": states, **owner})
+    pins = {pin: {"rise": 1.8e-15, "fall": 1.9e-15} for pin in cell["inputs"]}
+    write_json(folder / "capacitance" / "result.json",
+               {"kind": "pin_capacitance", "slew": 1.224745e-10, "pins": pins, **owner})
+
+
+def write_tree(root, extracted_figure=POOLED, built=BUILT):
     build = root / "build"
     for name, variant, figure in (("chelta", "extracted", extracted_figure),
                                   ("chelta-plain", "plain", POOLED)):
         write_json(build / "signoff" / name / "report.json", signoff_report(name, variant, figure))
         write_reference(build / "signoff" / name / "models" / "reference.tt.csv")
 
+    description = report.cells.load(DESCRIPTION)
     header = {"time_unit": "1ns", "capacitive_load_unit": [1.0, "pf"]}
-    indices = {CELL: {"Q/CLK/rising_edge/cell_rise": {
-        "index_1": [1e9 * slew for slew in SLEWS], "index_2": [1e12 * load for load in LOADS]}}}
+    index = {"index_1": [1e9 * slew for slew in SLEWS], "index_2": [1e12 * load for load in LOADS]}
+    indices = {cell["name"]: {arc["kit_table"]: index for arc in cell["arc"]}
+               for cell in description["cell"]}
     write_json(build / "kit" / "tt.json",
                {"header": header, "indices": indices, "kit": "sky130hd", "corner": "tt"})
 
-    folder = build / "run" / "tt" / "extracted" / "dfxtp_1"
-    owner = {"cell": CELL, "corner": "tt", "variant": "extracted"}
-    for row, slew in enumerate(SLEWS):
-        write_json(folder / f"arc_CLK_Q_s{row}" / "result.json",
-                   {"kind": "clock_to_output", "points": [arc_point(slew, c) for c in LOADS],
-                    **owner})
-    write_json(folder / "leakage" / "result.json",
-               {"kind": "leakage", "states": [{"when": "!CLK&!D&!Q", "power": 16e-12},
-                                              {"when": "CLK&D&Q", "power": 18e-12}], **owner})
-    write_json(folder / "capacitance" / "result.json",
-               {"kind": "pin_capacitance", "slew": 1.224745e-10,
-                "pins": {"D": {"rise": 1.8e-15, "fall": 1.8e-15},
-                         "CLK": {"rise": 2.0e-15, "fall": 2.0e-15}}, **owner})
+    for cell in description["cell"]:
+        if report.cells.short_name(cell["name"]) in built:
+            write_cell(build, cell)
+    write_cell(build, report.cells.find(description, CELL), "plain")
+
+    folder = build / "run" / "tt" / "extracted" / "dfxtp_1" / "hidden_CLK_rise"
+    points = [hidden_point("!D&!Q", slew, energy) for slew, energy in zip(SLEWS, (18e-15, 19e-15))]
+    points += [hidden_point("D&Q", slew, energy) for slew, energy in zip(SLEWS, (17e-15, 16e-15))]
+    write_json(folder / "result.json", hidden_result(CELL, "CLK", "rise", points))
     return build
 
 
@@ -90,7 +131,7 @@ def run_main(tmp_path, build, capsys, timing=None):
     out = tmp_path / "tt.md"
     timing = timing or tmp_path / "timing.tt.csv"
     code = report.main(["--corner", "tt", "--out", str(out), "--build", str(build),
-                        "--timing", str(timing)])
+                        "--timing", str(timing), "--description", str(DESCRIPTION)])
     return code, out, capsys.readouterr().err
 
 
@@ -131,6 +172,185 @@ def test_histogram_bin_edges():
 
     # 0.1025 against 0.1 computes as 2.4999999999999883 %, still on the edge
     assert report.bin_of(Entry(CELL, "CLK-Q", "cell_rise", (0, 0), 0.1025, 0.1).error) == 1
+
+
+# ----------------------------------------------------------------------
+# Least, median, greatest and middle picks
+# ----------------------------------------------------------------------
+def internal_grid(energies):
+    return [[{"rise": {"internal": energy}} for energy in row] for row in energies]
+
+
+@pytest.mark.parametrize("energies", [[[30e-15, 45e-15], [38e-15, 31e-15]],
+                                      [[31e-15, 38e-15], [45e-15, 30e-15]]])
+def test_internal_summary_both_orders(energies):
+    summary = report.internal_summary(internal_grid(energies), "rise")
+    assert summary["points"] == 4
+    assert summary["least"] == pytest.approx(30e-15)
+    assert summary["median"] == pytest.approx(34.5e-15)
+    assert summary["greatest"] == pytest.approx(45e-15)
+
+
+@pytest.mark.parametrize("energies", [[[30e-15, 45e-15, 38e-15]], [[38e-15, 45e-15, 30e-15]]])
+def test_internal_summary_odd_count(energies):
+    summary = report.internal_summary(internal_grid(energies), "rise")
+    assert (summary["least"], summary["median"], summary["greatest"]) == (30e-15, 38e-15, 45e-15)
+
+
+@pytest.mark.parametrize("powers", [(9e-12, 21e-12, 15e-12), (15e-12, 21e-12, 9e-12)])
+def test_leakage_summary_both_orders(powers):
+    summary = report.leakage_summary({f"state{k}": power for k, power in enumerate(powers)})
+    assert summary["states"] == 3
+    assert summary["least"] == 9e-12 and summary["greatest"] == 21e-12
+    assert summary["mean"] == pytest.approx(15e-12)
+
+
+def write_hidden(path, points, pin="CLK", edge="rise"):
+    write_json(path, hidden_result(CELL, pin, edge, points))
+    return path
+
+
+CELL_ENTRY = {"name": CELL, "inputs": ["CLK", "D"]}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_hidden_summary_both_orders(tmp_path, reverse):
+    slews = [1e-11, 5e-11, 2e-10]
+    energies = [20e-15, 12e-15, 25e-15]
+    points = [hidden_point("D&Q", slew, energy) for slew, energy in zip(slews, energies)]
+    path = write_hidden(tmp_path / "result.json", points[::-1] if reverse else points)
+    index, groups = report.read_hidden(path, CELL_ENTRY, "CLK", "rise")
+    summary = report.hidden_summary(index, groups["D&Q"])
+    assert summary["slews"] == 3 and summary["middle_slew"] == 5e-11
+    assert summary["middle"] == 12e-15
+    assert summary["least"] == 12e-15 and summary["greatest"] == 25e-15
+
+
+@pytest.mark.parametrize("count, middle", [(1, 0), (2, 0), (3, 1), (4, 1), (7, 3)])
+def test_hidden_middle_slew(count, middle):
+    index = [1e-11 * 2**k for k in range(count)]
+    energies = {slew: 1e-15 * k for k, slew in enumerate(index)}
+    summary = report.hidden_summary(index, energies)
+    assert summary["middle_slew"] == index[middle]
+    assert summary["middle"] == 1e-15 * middle
+
+
+def test_hidden_result_written_by_chelta():
+    path = CASES / "hidden_CLK_rise.json"
+    index, groups = report.read_hidden(path, CELL_ENTRY, "CLK", "rise")
+    assert len(index) == 7 and sorted(groups) == ["!D&!Q", "D&Q"]
+    summary = report.hidden_summary(index, groups["D&Q"])
+    assert summary["middle_slew"] == pytest.approx(1.22474e-10)
+    assert summary["least"] <= summary["middle"] <= summary["greatest"]
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "holds no points"),
+    ([hidden_point("D&Q", 1e-11, 1e-15), hidden_point("D&Q", 1e-11, 2e-15)], "two points"),
+    ([hidden_point("D&Q", 1e-11, 1e-15), hidden_point("D&Q", 5e-11, 2e-15),
+      hidden_point("!D&!Q", 1e-11, 3e-15)], "does not cover every slew"),
+    ([{"when": "D&Q", "slew": 1e-11}], "has no energy"),
+    ([hidden_point("D&Q", 1e-11, float("nan"))], "not a finite number"),
+    ([hidden_point("", 1e-11, 1e-15)], "not a condition"),
+])
+def test_garbled_hidden_result(tmp_path, points, message):
+    path = write_hidden(tmp_path / "result.json", points)
+    with pytest.raises(ReportError, match=message):
+        report.read_hidden(path, CELL_ENTRY, "CLK", "rise")
+
+
+def test_hidden_result_of_another_edge(tmp_path):
+    path = write_hidden(tmp_path / "result.json", [hidden_point("D&Q", 1e-11, 1e-15)],
+                        edge="fall")
+    with pytest.raises(ReportError, match="not the hidden-power result of CLK rise"):
+        report.read_hidden(path, CELL_ENTRY, "CLK", "rise")
+
+
+def test_hidden_folder_without_result(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    folder = build / "run" / "tt" / "extracted" / "dfrtp_4" / "hidden_D_fall"
+    folder.mkdir()
+    code, _, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and f"{folder / 'result.json'} is missing" in error
+
+
+def test_hidden_folder_of_unknown_pin(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    (build / "run" / "tt" / "extracted" / "dfxtp_1" / "hidden_SCE_rise").mkdir()
+    code, _, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and "names no input pin and edge" in error
+
+
+# ----------------------------------------------------------------------
+# Sign-off runs
+# ----------------------------------------------------------------------
+def further_report(name, verdict="FAIL", release=False):
+    items = [{"name": "tt/extracted", "status": "pass", "text": "3.2 % (at most 10)"},
+             {"name": "sky130_fd_sc_hd__dlxtp_1/tt/energy/Q", "status": "fail",
+              "text": "rise energy is 41 fJ, ngspice gives 47 fJ"},
+             {"name": "sky130_fd_sc_hd__edfxtp_1/tt/logic/Q", "status": "fail",
+              "text": "2 steps differ", "pending": "DE hold sequence under review"}]
+    return {"version": "test", "name": name, "verdict": verdict, "release": release,
+            "not_run": [], "figures": {"kit_median_error_tt_extracted_pct": 3.2},
+            "checks": {"arcs": {"status": "fail", "items": items[:2]},
+                       "logic": {"status": "open", "items": items[2:]},
+                       "spec": {"status": "n/a", "items": []}}}
+
+
+def test_signoff_report_written_by_signoff():
+    path = FIXTURES / "chelta_report.json"
+    result = report.read_signoff(path, "chelta")
+    assert result["verdict"] == "PASS"
+    assert report.missed_items(result) == []
+    with pytest.raises(ReportError, match="names the run chelta, not chelta-full"):
+        report.read_signoff(path, "chelta-full")
+
+
+@pytest.mark.parametrize("release, status", [(False, "open"), (True, "fail")])
+def test_pending_item_is_open_outside_release(release, status):
+    missed = report.missed_items(further_report("chelta-full", release=release))
+    assert [(check, name.split("/")[0], state) for check, name, state, _ in missed] == [
+        ("arcs", "sky130_fd_sc_hd__dlxtp_1", "fail"),
+        ("logic", "sky130_fd_sc_hd__edfxtp_1", status)]
+    assert missed[1][3] == "2 steps differ (pending: DE hold sequence under review)"
+
+
+def test_further_run_reported(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    write_json(build / "signoff" / "chelta-full" / "report.json", further_report("chelta-full"))
+    code, out, _ = run_main(tmp_path, build, capsys)
+    assert code == 0
+    text = out.read_text()
+    assert re.search(r"`signoff run signoff/chelta-full.toml` +\| every cell of the set, "
+                     r"extracted \| test +\| FAIL", text)
+    assert re.search(r"\| Check +\| chelta \| chelta-plain \| chelta-full \|", text)
+    assert re.search(r"\| logic +\| absent \| absent +\| open +\|", text)
+    assert re.search(r"\| chelta-full \| arcs +\| sky130_fd_sc_hd__dlxtp_1/tt/energy/Q +\| "
+                     r"fail +\| rise energy is 41 fJ, ngspice gives 47 fJ", text)
+    assert "2 steps differ (pending: DE hold sequence under review)" in text
+    assert "tt/extracted " not in text.split("## 2.")[0]
+    assert re.search(r"\| chelta-full +\| kit_median_error_tt_extracted_pct \| +3.2000 \|", text)
+    assert "The configuration chelta-full was not run" not in text
+    assert "The configuration chelta-committed was not run in this build" in text
+
+
+@pytest.mark.parametrize("content, message", [
+    ('{"version": "test",', "garbled"),
+    (json.dumps({"version": "test", "name": "chelta-committed", "verdict": "PASS",
+                 "figures": {}}), "has no checks"),
+    (json.dumps(dict(further_report("chelta-full"))), "names the run chelta-full"),
+    (json.dumps(dict(further_report("chelta-committed"),
+                     checks={"arcs": {"status": "fail", "items": [{"name": "x"}]}})),
+     "has no status"),
+])
+def test_garbled_further_run(tmp_path, capsys, content, message):
+    build = write_tree(tmp_path)
+    path = build / "signoff" / "chelta-committed" / "report.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(content)
+    code, out, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and error.startswith("report:") and message in error
+    assert not out.exists()
 
 
 # ----------------------------------------------------------------------
@@ -175,8 +395,9 @@ def test_report_written(tmp_path, capsys):
     text = out.read_text()
     assert text.startswith("<!-- Generated by `python -m chelta.report --corner tt`")
     for heading in ("## 1. Runs", "## 2. Kit comparison", "## 3. Internal energy",
-                    "## 4. Leakage", "## 5. Inverter hand check", "## 6. Energy gate",
-                    "## 7. Kit power comparison", "## 8. Budget"):
+                    "### 3.2 Worked example", "## 4. Hidden energy", "## 5. Leakage",
+                    "## 6. Inverter hand check", "## 7. Energy gate",
+                    "## 8. Kit power comparison", "## 9. Budget"):
         assert heading in text
     assert "inverter hand check was not run" in text
     assert "No timed run is recorded" in text
@@ -185,6 +406,88 @@ def test_report_written(tmp_path, capsys):
     # 37 fJ internal plus C_L Vdd^2 = 1.62 fJ at 0.5 fF
     assert re.search(r"arc_CLK_Q_s0 +\| +0.0100 \| +0.50 \| rise +\| +38.620 \| +0.810 \| "
                      r"+0.810 \| +37.000 \|", text)
+
+
+def test_report_covers_cell_set(tmp_path, capsys):
+    code, out, _ = run_main(tmp_path, write_tree(tmp_path), capsys)
+    assert code == 0
+    text = out.read_text()
+
+    # Internal energy of every built cell, arc and edge, with its jobs
+    assert re.search(r"\| dfrtp_4 +\| RESET_B to Q \| fall +\| +4 \| +41.000 \| +42.500 \| "
+                     r"+44.000 \| arc_RESET_B_Q_s0 to arc_RESET_B_Q_s1", text)
+    assert not re.search(r"\| dfrtp_4 +\| RESET_B to Q \| rise", text)
+    assert re.search(r"\| sdfxtp_2 +\| CLK to Q +\| rise +\| +4 \| +37.000 \| +38.500 \| "
+                     r"+40.000 \|", text)
+
+    # Hidden energy at the lower middle of two slews
+    assert re.search(r"\| hidden_CLK_rise \| `D&Q` +\| +2 \| +0.0100 \| +17.000 \| +16.000 \| "
+                     r"+17.000 \|", text)
+    assert "- dlclkp_1: CLK rise, CLK fall, GATE rise, GATE fall" in text
+
+    # Leakage and capacitance of every built cell
+    assert re.search(r"\| dlclkp_1 +\| extracted \| +2 \| +16.00 \| +17.00 \| +18.00 \|", text)
+    assert re.search(r"\| dlclkp_1 +\| plain +\| not run", text)
+    assert re.search(r"\| sdfxtp_2 +\| SCE +\| fall \| +0.1225 \| +1.9000 \| +not run \|", text)
+
+    # Cells and runs not in this build
+    assert "Not built in this run, having no extracted run folder: edfxtp_1 and dlxtp_1." in text
+    assert not re.search(r"\| edfxtp_1 +\| CLK to Q", text)
+    assert "The configuration chelta-full was not run in this build" in text
+    assert "The configuration chelta-committed was not run in this build" in text
+
+
+def test_missing_sample_cell(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    shutil.rmtree(build / "run" / "tt" / "extracted" / "dlclkp_1")
+    code, out, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and "sample cell dlclkp_1 has no results" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("job", ["arc_RESET_B_Q_s1", "leakage", "capacitance"])
+def test_missing_sample_result(tmp_path, capsys, job):
+    build = write_tree(tmp_path)
+    path = build / "run" / "tt" / "extracted" / "dfrtp_4" / job / "result.json"
+    path.unlink()
+    code, out, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and f"{path} is missing" in error
+    assert not out.exists()
+
+
+def test_partly_built_cell_of_full_set(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    path = build / "run" / "tt" / "extracted" / "sdfxtp_2" / "arc_CLK_Q_s1" / "result.json"
+    path.unlink()
+    code, _, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and f"{path} is missing" in error
+
+
+def test_sample_cell_not_described(tmp_path):
+    text = DESCRIPTION.read_text()
+    cut = text.index('[[cell]]\nname      = "sky130_fd_sc_hd__dlclkp_1"')
+    rest = text.index("[[cell]]", cut + 1)
+    description = tomllib.loads(text[:cut] + text[rest:])
+    with pytest.raises(ReportError, match="dlclkp_1 is not in the cell description"):
+        report.cell_set(write_tree(tmp_path), "tt", description)
+
+
+@pytest.mark.parametrize("job", ["arc_CLK_Q_s0", "leakage", "capacitance"])
+def test_garbled_result_of_full_set_cell(tmp_path, capsys, job):
+    build = write_tree(tmp_path)
+    path = build / "run" / "tt" / "extracted" / "sdfxtp_2" / job / "result.json"
+    path.write_text(path.read_text()[:-20])
+    code, out, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and f"{path} is garbled" in error
+    assert not out.exists()
+
+
+def test_plain_run_without_its_result(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    path = build / "run" / "tt" / "plain" / "dfxtp_1" / "capacitance" / "result.json"
+    path.unlink()
+    code, _, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and f"{path} is missing" in error
 
 
 def test_result_of_another_netlist(tmp_path, capsys):
