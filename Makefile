@@ -8,14 +8,21 @@ SIGNOFF     ?= signoff
 CORNER      ?= tt
 DESCRIPTION := cells/sky130_fd_sc_hd.toml
 
-# Cells built so far, extracted and plain
-CELLS       ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
+# The CI sample and the whole cell set, extracted, and the plain cells
+SAMPLE      := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
+ALL_CELLS   := $(SAMPLE) sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 \
+               sky130_fd_sc_hd__dlxtp_1
 PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 
-SOURCES     := $(wildcard chelta/*.py decks/*.sp) $(DESCRIPTION)
+# A job is run again when the code that renders, runs or reduces it moves,
+# or its own cell's description (build/desc/CELL.json). Reports, the kit
+# comparison and the fits read results and rerun nothing.
+SOURCES     := $(addprefix chelta/,cli.py jobs.py measure.py spice.py devices.py cells.py \
+                 kit.py stage.py checks/energy.py) $(wildcard decks/*.sp)
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib stages check test map gate-energy rewrite signoff report clean
+.PHONY: venv lib stages stages-full check test map gate-energy gate-energy-full rewrite \
+        signoff signoff-full report clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -43,13 +50,17 @@ build/extracted/%.spice: signoff/chelta.toml
 build/plain/%.spice: $(DESCRIPTION) chelta/kit.py | .venv/installed
 	$(CHELTA) plain $*
 
+# Rewritten only when the cell's own entry changes
+build/desc/%.json: $(DESCRIPTION) $(SOURCES) | .venv/installed
+	$(CHELTA) describe $* > /dev/null
+
 # ----------------------------------------------------------------------
 # Jobs: one target and one ngspice process each
 # ----------------------------------------------------------------------
-build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) Makefile
+build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) Makefile
 	@mkdir -p build
 	@{ for variant in extracted plain; do \
-	    if [ $$variant = extracted ]; then list="$(CELLS)"; else list="$(PLAIN_CELLS)"; fi; \
+	    if [ $$variant = extracted ]; then list="$(ALL_CELLS)"; else list="$(PLAIN_CELLS)"; fi; \
 	    for cell in $$list; do \
 	      short=$${cell#*__}; \
 	      jobs=$$($(CHELTA) jobs --corner $(CORNER) $$cell) || exit 1; \
@@ -57,24 +68,23 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) Makefile
 	      for job in $$jobs; do \
 	        result=build/run/$(CORNER)/$$variant/$$short/$$job/result.json; \
 	        results="$$results $$result"; \
-	        echo "$$result: build/$$variant/$$cell.spice build/kit/$(CORNER).json \$$(SOURCES)"; \
+	        echo "$$result: build/$$variant/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(SOURCES)"; \
 	        echo "	\$$(CHELTA) run --corner $(CORNER) --variant $$variant $$cell $$job > /dev/null"; \
 	      done; \
 	      if [ $$variant = extracted ]; then out=build/cells/$(CORNER)/$$cell.lib; \
 	      else out=build/plain/cells/$(CORNER)/$$cell.lib; fi; \
-	      echo "$$out:$$results"; \
+	      echo "$$out:$$results build/desc/$$cell.json chelta/liberty.py"; \
 	      echo "	\$$(CHELTA) write --corner $(CORNER) --variant $$variant $$cell > /dev/null"; \
-	      echo "$${variant}_cells += $$out"; \
 	    done; \
 	  done; \
-	  stages=$$($(CHELTA) stages $(CELLS)) || exit 1; \
+	  stages=$$($(CHELTA) stages $(ALL_CELLS)) || exit 1; \
 	  for entry in $$stages; do \
 	    cell=$${entry%%:*}; rest=$${entry#*:}; output=$${rest%%:*}; variant=$${rest#*:}; \
 	    for job in levels rise fall; do \
 	      result=build/run/$(CORNER)/stage/$${cell#*__}_$$output/$$job/result.json; \
-	      echo "$$result: build/$$variant/$$cell.spice build/kit/$(CORNER).json \$$(SOURCES)"; \
+	      echo "$$result: build/$$variant/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(SOURCES)"; \
 	      echo "	\$$(CHELTA) stage --corner $(CORNER) --variant $$variant $$cell $$output $$job > /dev/null"; \
-	      echo "stage_results += $$result"; \
+	      echo "stages_$$cell += $$result"; \
 	    done; \
 	  done; } > $@.tmp && mv $@.tmp $@
 
@@ -87,16 +97,33 @@ endif
 # ----------------------------------------------------------------------
 # Libraries
 # ----------------------------------------------------------------------
-build/lib/$(CORNER)/$(LIBRARY): $(extracted_cells)
+# The sample's library is the one that CI builds and signs off, the full
+# one holds every cell of the set
+SAMPLE_LIB  := build/lib/$(CORNER)/$(LIBRARY)
+FULL_LIB    := build/full/lib/$(CORNER)/$(LIBRARY)
+PLAIN_LIB   := build/plain/lib/$(CORNER)/$(LIBRARY)
+COMMITTED   := $(wildcard lib/$(CORNER)/*.lib)
+COMMIT_LIB  := build/committed/lib/$(CORNER)/$(LIBRARY)
+
+$(SAMPLE_LIB): $(patsubst %,build/cells/$(CORNER)/%.lib,$(SAMPLE))
 	$(CHELTA) merge $@ $^ > /dev/null
 
-build/plain/lib/$(CORNER)/$(LIBRARY): $(plain_cells)
+$(FULL_LIB): $(patsubst %,build/cells/$(CORNER)/%.lib,$(ALL_CELLS))
 	$(CHELTA) merge $@ $^ > /dev/null
 
-lib: build/lib/$(CORNER)/$(LIBRARY) build/plain/lib/$(CORNER)/$(LIBRARY)
+$(PLAIN_LIB): $(patsubst %,build/plain/cells/$(CORNER)/%.lib,$(PLAIN_CELLS))
+	$(CHELTA) merge $@ $^ > /dev/null
+
+lib: $(FULL_LIB) $(SAMPLE_LIB) $(PLAIN_LIB)
+
+# The committed files, merged so that CI signs off every one of them
+$(COMMIT_LIB): $(COMMITTED)
+	$(CHELTA) merge $@ $^ > /dev/null
 
 # Output stages of the energy method: inv_1 and each output of the cells
-stages: $(stage_results)
+INVERTER    := sky130_fd_sc_hd__inv_1
+stages: $(foreach cell,$(INVERTER) $(SAMPLE),$(stages_$(cell)))
+stages-full: $(foreach cell,$(INVERTER) $(ALL_CELLS),$(stages_$(cell)))
 
 # ----------------------------------------------------------------------
 # Checks
@@ -104,42 +131,58 @@ stages: $(stage_results)
 test: | .venv/installed
 	$(PYTHON) -m pytest -q
 
-map: build/lib/$(CORNER)/$(LIBRARY)
+map: $(SAMPLE_LIB)
 	$(PYTHON) -m chelta.checks.mapping $< designs/shift_register.v
 
 # One gate process per cell, so that make spreads the cells over the cores
-gate-energy: $(patsubst %,gate-energy-%,$(CELLS))
+gate-energy: $(patsubst %,gate-energy-%,$(SAMPLE))
 
-gate-energy-%: build/lib/$(CORNER)/$(LIBRARY)
+gate-energy-full: $(patsubst %,gate-energy-full-%,$(ALL_CELLS))
+
+gate-energy-full-%: $(FULL_LIB)
+	$(CHELTA) check energy --corner $(CORNER) --library $(FULL_LIB) $*
+
+gate-energy-%: $(SAMPLE_LIB)
 	$(CHELTA) check energy --corner $(CORNER) $*
 
 # Liberty again from the stored measurements, without running any job
 rewrite:
-	for cell in $(CELLS); do \
+	for cell in $(SAMPLE); do \
 	  $(CHELTA) write --corner $(CORNER) --variant extracted $$cell > /dev/null || exit 1; \
 	done
-	$(CHELTA) merge build/lib/$(CORNER)/$(LIBRARY) \
-	  $(patsubst %,build/cells/$(CORNER)/%.lib,$(CELLS)) > /dev/null
+	$(CHELTA) merge $(SAMPLE_LIB) $(patsubst %,build/cells/$(CORNER)/%.lib,$(SAMPLE)) > /dev/null
 
-signoff: lib
+signoff: $(SAMPLE_LIB) $(PLAIN_LIB) $(COMMIT_LIB)
 	$(SIGNOFF) run signoff/chelta.toml
 	$(SIGNOFF) run signoff/chelta-plain.toml
+	$(SIGNOFF) run signoff/chelta-committed.toml
 
-build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json $(SOURCES)
+# Every cell of the set, before a release and at every review
+signoff-full: $(FULL_LIB) stages-full
+	$(MAKE) gate-energy-full
+	$(SIGNOFF) run signoff/chelta-full.toml
+
+build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json \
+  build/desc/$(INVERTER).json $(SOURCES)
 	$(CHELTA) inverter --corner $(CORNER) > /dev/null
 
 # The committed report is a copy of build/reports/ from a clean run
-report: build/run/$(CORNER)/inverter/result.json stages
-	$(PYTHON) -m chelta.kitpower --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
+# CI reports on the sample. The committed copy comes from `make signoff-full
+# report REPORT_CELLS="$(ALL_CELLS)"` on a clean build.
+REPORT_CELLS ?= $(SAMPLE)
+
+report: build/run/$(CORNER)/inverter/result.json $(foreach cell,$(INVERTER) $(REPORT_CELLS),$(stages_$(cell)))
+	$(PYTHON) -m chelta.kitpower --corner $(CORNER) --cells $(REPORT_CELLS) \
 	  --out build/reports/kit_power_$(CORNER).md
 	$(PYTHON) -m chelta.energyreport --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
-	  --cells $(CELLS) --out build/reports/energy_$(CORNER).md
+	  --cells $(REPORT_CELLS) --out build/reports/energy_$(CORNER).md
 	$(PYTHON) -m chelta.report --corner $(CORNER) --out build/reports/$(CORNER).md
 
-check: lib stages
+# CI: the sample's library and every gate on it
+check: $(SAMPLE_LIB) $(PLAIN_LIB) stages
 	$(MAKE) test
 	$(MAKE) map
-	$(MAKE) -j$(words $(CELLS)) gate-energy
+	$(MAKE) -j$(words $(SAMPLE)) gate-energy
 	$(MAKE) signoff
 	$(MAKE) report
 

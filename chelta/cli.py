@@ -10,7 +10,7 @@ from pathlib import Path
 from . import cells, devices, jobs, liberty, measure, spice, stage
 from .checks import energy
 from .checks.energy import GateError
-from .kit import Kit, KitError, read_cache, write_cache
+from .kit import Kit, KitError, read_cache, write_cache, write_if_changed
 
 BUILD = Path("build")
 LIBRARY = "chelta_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -40,8 +40,9 @@ def job_names(cache, cell):
         slews, _ = cells.arc_axes(cache, cell, arc)
         for kind in ("arc", "midload"):
             names += [f"{kind}_{arc['related']}_{arc['output']}_s{k}" for k in range(len(slews))]
-    for pin in cell.get("hidden", []):
-        names += [f"hidden_{pin}_{edge}" for edge in ("rise", "fall")]
+    for pin in jobs.hidden_pins(cell):
+        names += [f"hidden_{pin}_{edge}" for edge in ("rise", "fall")
+                  if jobs.hidden_states(cell, pin, edge)]
     return names + ["leakage", "capacitance"]
 
 
@@ -101,14 +102,31 @@ def command_kit(args):
     print(write_cache(kit, args.corner, names))
 
 
+def description_path(cell, build=BUILD):
+    return Path(build) / "desc" / f"{cell}.json"
+
+
+def command_describe(args):
+    """One cell's description apart, rewritten only when it changes.
+
+    Each job depends on its own cell's file, so an edit to one cell of the
+    description reruns that cell's jobs and no other.
+    """
+    description = cells.load()
+    checks = {check["cell"]: check for check in description.get("check", {}).values()}
+    for name in args.cells:
+        entry = checks.get(name) or cells.find(description, name)
+        text = json.dumps({"kit": description["kit"], "library": description["library"],
+                           "cell": entry}, indent=1, sort_keys=True)
+        print(write_if_changed(description_path(entry.get("name", name)), text + "\n"))
+
+
 def command_plain(args):
     description = cells.load()
     kit = kit_of(args, description)
     for cell in args.cells:
         path = VARIANTS["plain"]["netlist"] / f"{kit.full_name(cell)}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(kit.plain_netlist(cell))
-        print(path)
+        print(write_if_changed(path, kit.plain_netlist(cell)))
 
 
 def command_jobs(args):
@@ -265,7 +283,7 @@ def command_check_energy(args):
     scale = liberty.scales(header)
     limits = energy.read_limits()
     excluded = energy.read_excluded()
-    library = VARIANTS["extracted"]["lib"] / args.corner / LIBRARY
+    library = Path(args.library or VARIANTS["extracted"]["lib"] / args.corner / LIBRARY)
     checks = BUILD / "checks" / args.corner
 
     def stored(cell, arc):
@@ -290,9 +308,11 @@ def command_check_energy(args):
             context = run_context(f"energy_{arc['related']}_{arc['output']}")
             outcomes.append(energy.check_arc(context, cell, arc, cells.arc_axes(cache, cell, arc),
                                              library, limits, excluded, stored, checks))
-        for pin in cell.get("hidden", []):
+        for pin in jobs.hidden_pins(cell):
             groups, units = energy.written_hidden(library, cell, pin)
             for edge in ("rise", "fall"):
+                if not jobs.hidden_states(cell, pin, edge):
+                    continue
                 outcomes.append(energy.check_hidden(run_context, cell, pin, edge, groups, units,
                                                     limits, excluded, checks))
         for passed, lines in outcomes:
@@ -320,6 +340,10 @@ def parser():
     p = sub.add_parser("kit", help="cache the kit Liberty header and indices")
     p.add_argument("--corner", default="tt")
     p.set_defaults(func=command_kit)
+
+    p = sub.add_parser("describe", help="write each cell's description apart")
+    p.add_argument("cells", nargs="+")
+    p.set_defaults(func=command_describe)
 
     p = sub.add_parser("plain", help="stage kit SPICE netlists (plain variant)")
     p.add_argument("cells", nargs="+")
@@ -363,6 +387,7 @@ def parser():
     check = p.add_subparsers(dest="gate", required=True)
     g = check.add_parser("energy", help="internal energy at unseen points")
     g.add_argument("--corner", default="tt")
+    g.add_argument("--library", help="written library (default: the CI sample's)")
     g.add_argument("cells", nargs="+")
     g.set_defaults(func=command_check_energy)
 

@@ -14,6 +14,11 @@ from .kit import Kit
 
 SHARP_EDGE = 20e-12     # settling sequences use this edge, never a measured one
 
+# The data returns to its old level between the two measured clock edges.
+# sdfxtp_2 still drew 140 nA from that edge 1.2 ns later, above the quiet
+# threshold of the next event's window, so the second edge waits longer.
+DATA_GAP   = 3.5e-9
+
 
 @dataclass
 class Context:
@@ -164,7 +169,7 @@ def clock_to_output(context, cell, arc, pairs):
     for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
         settle = 2e-9 + 12 * cell["drive_ohm"] * load
-        t2 = t1 + 2 * ramp + settle + 1.5e-9
+        t2 = t1 + 2 * ramp + settle + DATA_GAP
         stop = t2 + ramp + settle
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle,
@@ -178,6 +183,7 @@ def clock_to_output(context, cell, arc, pairs):
                    related=arc["related"], output=arc["output"],
                    output_net=nets[arc["output"]], related_net=nets[arc["related"]],
                    data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
+                   data_gap=f"{DATA_GAP:g}",
                    side_sources=side_sources(cell, nets, vdd), sweep="\n".join(sweep))
 
     results = reduce_points(run_dir, points, lambda data, point: _reduce_clocked(
@@ -263,12 +269,20 @@ def clear_to_output(context, cell, arc, pairs):
             "output": arc["output"], "points": results}
 
 
-def gated_clock(context, cell, arc, pairs):
-    """Output edges of a clock gate on both clock ramps, enable held high."""
+def enabled_to_output(context, cell, arc, pairs):
+    """Output edges that follow both ramps of the related pin, its enable held high.
+
+    This is a clock gate's clock to output with the latch holding 1, and a
+    transparent latch's data to output.
+    """
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
     gate = stage_gate_vector(run_dir, cell["name"], arc["output"])
+    enable = arc.get("enable")
+    if enable not in cell["inputs"] or enable == arc["related"]:
+        raise measure.MeasureError(f"{cell['name']} {arc['related']} to {arc['output']} "
+                                   f"needs an enable pin other than its own, not {enable!r}")
 
     points, sweep = [], []
     t1 = 3e-9
@@ -279,47 +293,50 @@ def gated_clock(context, cell, arc, pairs):
         stop = t2 + ramp + settle
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, t1=t1, t2=t2, stop=stop, file=name))
-        vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
+        vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], enable, arc["output"]))
         vectors += f" {gate}"
         sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
-    render_and_run(context, "gated_clock.sp", cell["name"], ports, nets,
+    render_and_run(context, "enabled_to_output.sp", cell["name"], ports, nets,
                    related=arc["related"], output=arc["output"],
                    output_net=nets[arc["output"]], related_net=nets[arc["related"]],
-                   data_net=nets[cell["data"]], sweep="\n".join(sweep))
+                   enable_net=nets[enable],
+                   side_sources=side_sources(cell, nets, vdd, skip=(arc["related"], enable)),
+                   sweep="\n".join(sweep))
 
     def reducer(data, point):
-        clock = data[f"v({nets[arc['related']]})"]
+        related = data[f"v({nets[arc['related']]})"]
         output = data[f"v({nets[arc['output']]})"]
         result = {"slew": point["slew"], "load": point["load"]}
-        result["rise"] = reduce_event(context.header, vdd, data, clock, True, output, True,
+        result["rise"] = reduce_event(context.header, vdd, data, related, True, output, True,
                                       point["t1"], point["t2"], point["load"],
                                       f"{arc['output']} rise", data[gate])
-        result["fall"] = reduce_event(context.header, vdd, data, clock, False, output, False,
+        result["fall"] = reduce_event(context.header, vdd, data, related, False, output, False,
                                       point["t2"], point["stop"], point["load"],
                                       f"{arc['output']} fall", data[gate])
         return result
 
     results = reduce_points(run_dir, points, reducer)
-    return {"kind": "gated_clock", "cell": cell["name"], "related": arc["related"],
+    return {"kind": "enabled_to_output", "cell": cell["name"], "related": arc["related"],
             "output": arc["output"], "points": results}
 
 
 def arc_runner(arc):
     """The job that measures an arc of the given timing type."""
     runners = {"rising_edge": clock_to_output, "clear": clear_to_output,
-               "combinational": gated_clock}
+               "combinational": enabled_to_output}
     if arc["timing_type"] not in runners:
         raise measure.MeasureError(f"no job measures a {arc['timing_type']} arc")
     return runners[arc["timing_type"]]
 
 
-def side_sources(cell, nets, vdd, skip=None):
+def side_sources(cell, nets, vdd, skip=()):
     """Fixed levels of the pins that an arc holds still, such as an inactive clear."""
+    skip = (skip,) if isinstance(skip, str) else tuple(skip)
     lines = []
     for pin, level in cell.get("side", {}).items():
-        if pin != skip:
+        if pin not in skip:
             lines.append(f"V{pin.lower()} {nets[pin]} 0 {level * vdd:g}")
     return "\n".join(lines)
 
@@ -378,7 +395,7 @@ HOLD_TIME       = 100e-6
 LEAKAGE_SETTLED = 0.05
 
 
-def flop_states(cell):
+def cell_states(cell):
     """Every legal level of the inputs and the stored output, as dicts of 0 and 1."""
     pins = list(cell["inputs"]) + list(cell["outputs"])
     states = [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
@@ -402,29 +419,35 @@ def when_text(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def flop_state_sequence(cell, state, start, vdd):
-    """PWL points per input that write state into a rising-edge flip-flop.
+def capture_sequence(cell, state, start, vdd):
+    """PWL points per input that write state into a flip-flop or a latch.
 
-    The clock first captures the wanted output with D equal to it, then the
-    clock and data move to their levels. A high clock is reached on the
+    The clock (a latch's enable) first captures the wanted output with the
+    side pins at their levels and the data equal to it. Then the clock and
+    the other inputs move to their levels. A high clock is reached on the
     capturing edge itself, so the data may move after it without being
     captured.
     """
     clock, data = cell["clock"], cell["data"]
     output = next(iter(cell["outputs"]))
     stored = state[output]
-    waves = {clock: [(start, 0.0)], data: [(start, stored * vdd)]}
+    capture = {pin: state[pin] for pin in cell["inputs"]}
+    capture.update(cell.get("side", {}), **{clock: 1, data: stored})
+    if stored_after(cell, dict(capture, **{clock: 0, output: 1 - stored}), clock,
+                    "rise") != stored:
+        raise measure.MeasureError(f"{cell['name']}: the capture levels do not write "
+                                   f"{output}={stored}")
+
+    waves = {pin: [(start, capture[pin] * vdd)] for pin in cell["inputs"]}
+    waves[clock] = [(start, 0.0)]
     rise = start + 1e-9
     waves[clock] += [(rise, 0.0), (rise + SHARP_EDGE, vdd)]
     if not state[clock]:
         waves[clock] += [(rise + 1e-9, vdd), (rise + 1e-9 + SHARP_EDGE, 0.0)]
     move = rise + 2e-9
-    waves[data] += [(move, stored * vdd), (move + SHARP_EDGE, state[data] * vdd)]
-
-    # Side pins such as a clear stay inactive while the output is written
-    for pin, inactive in cell.get("side", {}).items():
-        waves[pin] = [(start, inactive * vdd), (move, inactive * vdd),
-                      (move + SHARP_EDGE, state[pin] * vdd)]
+    for pin in cell["inputs"]:
+        if pin != clock:
+            waves[pin] += [(move, capture[pin] * vdd), (move + SHARP_EDGE, state[pin] * vdd)]
     return waves, move + SHARP_EDGE
 
 
@@ -450,7 +473,7 @@ def gate_state_sequence(cell, state, start, vdd):
 def state_sequence(cell, state, start, vdd):
     if cell.get("kind") == "clock_gate":
         return gate_state_sequence(cell, state, start, vdd)
-    return flop_state_sequence(cell, state, start, vdd)
+    return capture_sequence(cell, state, start, vdd)
 
 
 def leakage(context, cell):
@@ -459,7 +482,7 @@ def leakage(context, cell):
     vdd = context.vdd
     output = next(iter(cell["outputs"]))
 
-    states = flop_states(cell)
+    states = cell_states(cell)
     waves = {pin: [] for pin in cell["inputs"]}
     samples, start = [], 0.0
     for state in states:
@@ -576,31 +599,45 @@ HIDDEN_GAP = 10e-9
 HIDDEN_STEP = 10e-12
 
 
-def output_after(cell, state, pin, edge):
-    """Stored output after an edge of pin in state, from the cell's logic."""
+def stored_after(cell, state, pin, edge):
+    """Level of the output after an edge of pin in state, from the cell's logic."""
     output = next(iter(cell["outputs"]))
     after = dict(state, **{pin: 1 if edge == "rise" else 0})
+
+    # Clock gate: the output is the clock and the level latched while it was low
+    if cell.get("kind") == "clock_gate":
+        clock, enable = cell["clock"], cell["data"]
+        if not after[clock]:
+            return 0
+        return state[output] if state[clock] else state[enable]
+
+    if "latch" in cell:
+        latch = cell["latch"]
+        if legal(latch["enable"], after):
+            return int(legal(latch["data_in"], after))
+        return state[output]
+
     ff = cell["ff"]
+    inside = {ff["state"][0]: state[output], ff["state"][1]: 1 - state[output]}
     if "clear" in ff and legal(ff["clear"], after):
         return 0
-    if pin == cell["clock"] and edge == "rise":
-        return int(legal(ff["next_state"], state))
+    if "preset" in ff and legal(ff["preset"], after):
+        return 1
+    if pin == ff["clocked_on"] and edge == "rise":
+        return int(legal(ff["next_state"], dict(state, **inside)))
     return state[output]
 
 
+def hidden_pins(cell):
+    return list(cell.get("hidden", cell["inputs"]))
+
+
 def hidden_states(cell, pin, edge):
-    """States before an edge of pin in which every output stays still."""
+    """Legal states before an edge of pin in which every output stays still."""
     output = next(iter(cell["outputs"]))
     start = 0 if edge == "rise" else 1
-    states = []
-    for state in flop_states(cell):
-        if state[pin] != start:
-            continue
-        if any(state[side] != level for side, level in cell.get("side", {}).items()):
-            continue
-        if output_after(cell, state, pin, edge) == state[output]:
-            states.append(state)
-    return states
+    return [state for state in cell_states(cell)
+            if state[pin] == start and stored_after(cell, state, pin, edge) == state[output]]
 
 
 def when_of(state, pin):
@@ -619,7 +656,7 @@ def hidden_power(context, cell, pin, edge, states, slews):
     points, sweep = [], []
     for index, (state, slew) in enumerate(itertools.product(states, slews)):
         ramp = ramp_time(context.header, slew)
-        waves, written = flop_state_sequence(cell, state, 0.0, vdd)
+        waves, written = state_sequence(cell, state, 0.0, vdd)
         waves = {p: _monotonic(waves.get(p, [(0.0, state[p] * vdd)])) for p in inputs}
         start = written + HIDDEN_GAP
         stop = start + ramp + 2e-9 + HIDDEN_GAP
@@ -650,6 +687,9 @@ def hidden_power(context, cell, pin, edge, states, slews):
         try:
             data = spice.read_wrdata(run_dir / point["file"], point["stop"])
             time, supply = data["time"], data["i(vvpwr)"]
+            for name in inputs + [output]:
+                measure.check_level(time, data[f"v({nets[name]})"], point["start"],
+                                    point["state"][name] * vdd, vdd, f"{name} before the edge")
             energy = measure.event_energy(time, supply, np.zeros_like(time), vdd,
                                           point["start"], point["stop"], False, 0.0)
             swing = measure.check_still(time, data[f"v({nets[output]})"], point["start"],

@@ -226,9 +226,16 @@ def write_cache(kit, corner, cells, build="build"):
     data = read_kit_liberty(kit.liberty(corner), [kit.full_name(c) for c in cells])
     data["kit"] = kit.name
     data["corner"] = corner
-    path = cache_path(build, corner)
+    return write_if_changed(cache_path(build, corner), json.dumps(data, indent=1))
+
+
+def write_if_changed(path, text):
+    """Write text unless the file already holds it, so that make sees no change."""
+    path = Path(path)
+    if path.exists() and path.read_text() == text:
+        return path
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1))
+    path.write_text(text)
     return path
 
 

@@ -227,6 +227,13 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
             if key in ff:
                 writer.attribute(key, ff[key], quote=True)
         writer.close()
+    if "latch" in cell:
+        latch = cell["latch"]
+        writer.open("latch", *latch["state"])
+        for key in ("clear", "preset", "enable", "data_in"):
+            if key in latch:
+                writer.attribute(key, latch[key], quote=True)
+        writer.close()
     if "statetable" in cell:
         table = cell["statetable"]
         writer.attribute("clock_gating_integrated_cell", cell["clock_gating"], quote=True)

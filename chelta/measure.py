@@ -15,6 +15,7 @@ class MeasureError(Exception):
 # ----------------------------------------------------------------------
 WINDOW_LEAD       = 0.2e-9    # window opens this long before the edge starts
 QUIET_FRACTION    = 5e-4      # supply current below this share of its peak
+QUIET_FLOOR       = 5e-9      # A, or below this, whichever is larger
 QUIET_TIME        = 0.5e-9    # for this long closes the window
 OUTPUT_MOVE_SHARE = 0.10      # a held output may move this share of Vdd
 
@@ -119,8 +120,10 @@ def event_window(time, supply, edge_start, limit):
     if peak <= 0:
         raise MeasureError("supply current never moves in the event window")
 
-    # First time after the peak from which the current stays quiet for QUIET_TIME
-    loud = np.nonzero(current > QUIET_FRACTION * peak)[0]
+    # First time after the peak from which the current stays quiet for QUIET_TIME.
+    # A small event's share of its peak can lie under the tail of the edges
+    # that wrote its state, so the threshold has an absolute floor.
+    loud = np.nonzero(current > max(QUIET_FRACTION * peak, QUIET_FLOOR))[0]
     last_loud = peak_index
     for k in loud[loud >= peak_index]:
         if stamps[k] - stamps[last_loud] > QUIET_TIME:

@@ -15,7 +15,7 @@
 .param vdd=${vdd} ramp=1e-11 cl=1e-15 settle=2e-9
 .param edge=0.02e-9
 .param t1=3e-9
-.param t2={t1+2*ramp+settle+1.5e-9}
+.param t2={t1+2*ramp+settle+${data_gap}}
 
 * ----------------------------------------------------------------------
 * Supplies, load and cell

@@ -274,10 +274,9 @@ carried by the step named in the last column.
      - Hidden events are derived from each cell's logic as every input edge
        in every state, CLK level included, that leaves the outputs still. The
        energy gate fails when such a state has no written group.
-     - Decided from the kit's Verilog models. Built for CLK and D of
-       dfxtp_1 and dfrtp_4 (``tests/test_hidden.py`` and the energy gate,
-       which fails on a still state without a group). DE, SCE, SCD, GATE,
-       RESET_B and the latches stand in the pending list.
+     - Decided from the kit's Verilog models. Built for every input of the
+       six cells in step 3 (``tests/test_hidden.py`` and the energy gate,
+       which fails on a still state without a group).
    * - R18
      - The short-circuit term is twice too large for one edge. With beta
        defined by I\ :sub:`D` = beta/2 (V\ :sub:`GS` - V\ :sub:`T`)\ :sup:`2`,
@@ -764,24 +763,31 @@ use of Q in ``when`` and the CI cost of hidden power.
        CLK group (0.7125 against 1.425 µW), and set_case_analysis does not
        restore it.
      - high
-     - Not built. Write the RESET_B-low states (R39) so that each edge's
-       groups and its output-moving states cover every legal state.
-     - A static check of the states' coverage, and report_power at duty 0.5.
+     - Built in step 3. The RESET_B-low states (R39) are written, so each
+       edge's groups and its output-moving states cover every legal state.
+       report_power at duty 0.5 was not run again.
+     - The energy gate, which runs every still state of each edge and
+       judges one without a group against zero energy.
    * - R39
      - Holding the clear inactive drops still events: on dfrtp_4 with
        RESET_B low, CLK rise 16.7 fJ, CLK fall 17.0 fJ, D fall 10.2 fJ and
        D rise 6.8 fJ (0.1225 ns), and RESET_B's own edges with Q at 0
        (5.24, −2.87, 2.78 and 2.87 fJ).
      - medium
-     - Not built. Derive the still states with the side pins free.
-     - The gate's still-state list for dfrtp_4.
+     - Built in step 3. The still states are derived with the side pins
+       free, and RESET_B has groups of its own.
+     - ``tests/test_hidden.py`` (the RESET_B-low states of dfrtp_4) and the
+       energy gate on dfrtp_4.
    * - R40
      - Clock-gate groups that name GCLK are weighted wrongly by OpenSTA
        (P(GCLK) = P(CLK)·P(M0)), by about +36 % on a cycle with GATE held.
      - medium
-     - Not built. Base dlclkp_1's CLK groups on GATE only and carry the
-       clock's GCLK-held share in the CLK groups, out of the GCLK tables.
-     - report_power with GATE held at 0, at 1 and toggling.
+     - Not built. dlclkp_1's hidden groups are written in step 3 with a
+       ``when`` over CLK or GATE and GCLK, the state that the energy gate
+       runs, so the weighting fault stands. Basing them on GATE only needs
+       a state convention for the latch, which is open.
+     - Listed in the pending list. report_power with GATE held at 0, at 1
+       and toggling is not run yet.
    * - R41
      - Arcs characterised in one side state miss others: the dfrtp_4 clear
        is 30.1 fJ with CLK low and 38.8 fJ with CLK high, and dlclkp_1's
@@ -797,9 +803,10 @@ use of Q in ``when`` and the CI cost of hidden power.
        0.32 nA threshold, while the tail still draws 0.37 nA 10 ns later, so
        the window closes 15.2 ns after the edge.
      - medium
-     - Not built. The dlclkp_1 hidden decks need an absolute floor under the
-       quiet threshold (for example 5 nA) or a longer gap.
-     - Those dlclkp_1 cases when its hidden power is built.
+     - Built in step 3. The quiet threshold has a floor of 5 nA for every
+       event. It changes no arc, whose thresholds lie above 25 nA.
+     - ``tests/test_measure.py`` (a tail just above and just under the
+       floor), and dlclkp_1's GATE groups in the energy gate.
    * - R43
      - The method gave the 10 ps step's effect as at most 0.07 fJ, but a
        review run of dfxtp_1 at 0.01 ns found 0.141 and 0.145 fJ.

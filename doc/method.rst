@@ -104,8 +104,9 @@ a straight ramp is refused. The definitions are given in table 3.
      - ideal capacitor fed through its own 0 V source
    * - Event window
      - opens 0.2 ns before the input edge starts and closes once the VPWR
-       current has stayed within 0.05 % of its peak for 0.5 ns. A window
-       still open at the next stimulus is an error.
+       current has stayed within 0.05 % of its peak, or within 5 nA if that
+       is larger, for 0.5 ns. A window still open at the next stimulus is
+       an error.
    * - Supply charge
      - integral of the VPWR current over the window. No leakage is
        subtracted, because the cells leak at most tens of pA (under
@@ -131,12 +132,21 @@ message. No figure is ever defaulted.
 The rising and falling events of a flip-flop's clocked arc are taken in one
 transient. A first clock pulse with sharp edges writes the old state, the
 data moves while the clock is low, and each measured clock edge is a ramp of
-the point's slew. Q must sit within 10 % of Vdd of its old rail before each
-measured edge and of its new rail when the window closes. A side pin such as
-dfrtp_4's RESET_B is held at its inactive level during clocked arcs.
+the point's slew. The data returns to its old level 0.3 ns after the first
+clock event and 3.5 ns before the second clock edge, because sdfxtp_2 still
+drew 140 nA from the data's edge 1.2 ns after it. Q must sit within 10 % of
+Vdd of its old rail before each measured edge and of its new rail when the
+window closes. The side pins are held at their levels in the description
+during clocked arcs (dfrtp_4's RESET_B high, sdfxtp_2's SCE and SCD low and
+edfxtp_1's DE high), so each flip-flop's arc takes D.
 
-The clock gate dlclkp_1 is taken with GATE high from the start, so that its
-latch holds 1 when CLK rises. GCLK rises on the rising CLK ramp and falls on
+The latch dlxtp_1 is taken the same way with GATE as the clock, so GATE to Q
+is written as a rising_edge arc. D to Q is taken with GATE high from the
+start, so the latch is transparent and Q follows both D ramps in one
+transient. It is written as combinational and positive_unate.
+
+The clock gate dlclkp_1 is taken the same way with GATE high from the start,
+so that its latch holds 1 when CLK rises. GCLK rises on the rising CLK ramp and falls on
 the falling one, both in one transient, and the arc is written as
 combinational and positive_unate with the kit's statetable form (a
 ``latch_posedge`` clock-gating cell whose GCLK has the state_function
@@ -311,20 +321,27 @@ writer, and its load must be added to ``added_loads`` with its reason.
 ----------------
 
 Hidden power is the supply energy of an input edge that moves no output. The
-still states of each edge are derived from the cell's logic: for a
-rising-edge flip-flop, a rising CLK leaves Q still when D equals Q, a
-falling CLK in every state, and D in every state, with a clear held
-inactive. Each state is written by the leakage sequence of sharp edges, and
+still states of each edge are derived from the cell's logic as every legal
+state of the inputs and the stored output in which the edge leaves every
+output still. For a rising-edge flip-flop a rising CLK leaves Q still when
+the selected data equals Q, and a falling CLK and any data, scan or enable
+edge leave it still in every state. dfrtp_4's RESET_B edges are still with Q
+at 0, and with RESET_B low every CLK and D edge is. A latch's D edge is still
+with GATE low, and its GATE edges with D equal to Q. dlclkp_1's CLK rise is
+still with GATE low, its CLK fall with GCLK low, and its GATE edges with CLK
+low and with CLK high. Each state is written by the leakage sequence of sharp
+edges, whose capturing edge takes the data through the side pins' levels, and
 the measured edge comes 10 ns later, because the tail of the last writing
 edge otherwise stays above the quiet threshold that a small event sets for
-itself. Q must stay within 10 % of Vdd from the edge to the window's end,
-or the run is refused. These decks run with a 10 ps maximum step, because
+itself. Every input and the output must sit within 10 % of Vdd of their
+levels in the state when the edge starts, and the output must stay there to
+the window's end, or the run is refused. These decks run with a 10 ps maximum step, because
 no output edge is timed. Against 1 ps it moved dfxtp_1's hidden energies by
 at most 0.07 fJ in the runs at 0.01 and 1.5 ns made here, and by 0.145 fJ
 in a review run at 0.01 ns.
 
 Each state is written as one internal_power group on the input pin, with a
-``when`` naming the other inputs and Q, ``related_pg_pin : VPWR`` and
+``when`` naming the other inputs and the output, ``related_pg_pin : VPWR`` and
 rise_power or fall_power (or both) against the pin's transition, on the
 kit's power index. The energy gate runs every written group in the state
 that its ``when`` names, at the unseen points of the index and at its middle

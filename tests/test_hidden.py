@@ -6,6 +6,7 @@ import pytest
 from chelta import cells, jobs, liberty
 from chelta.checks import energy
 from chelta.checks.energy import GateError
+from chelta.measure import MeasureError
 
 SCALE = {"time": 1e-9, "capacitance": 1e-12, "energy": 1e-12, "leakage": 1e-9}
 
@@ -21,24 +22,66 @@ def test_clock_rise_is_still_only_where_d_equals_q():
     assert len(jobs.hidden_states(flop, "CLK", "fall")) == 4
     assert len(jobs.hidden_states(flop, "D", "rise")) == 4
     moving = {"CLK": 0, "D": 1, "Q": 0}
-    assert jobs.output_after(flop, moving, "CLK", "rise") == 1
-    assert jobs.output_after(flop, dict(moving, D=0, Q=1), "CLK", "rise") == 0
+    assert jobs.stored_after(flop, moving, "CLK", "rise") == 1
+    assert jobs.stored_after(flop, dict(moving, D=0, Q=1), "CLK", "rise") == 0
 
 
-def test_clear_moves_q_and_stays_out_of_hidden_states():
+def test_clear_moves_q_and_its_low_states_are_still():
     flop = cell("dfrtp_4")
     state = {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}
-    assert jobs.output_after(flop, state, "RESET_B", "fall") == 0
-    assert jobs.output_after(flop, state, "RESET_B", "rise") == 1
-    for pin in ("CLK", "D"):
-        for edge in ("rise", "fall"):
-            assert all(s["RESET_B"] == 1 for s in jobs.hidden_states(flop, pin, edge))
+    assert jobs.stored_after(flop, state, "RESET_B", "fall") == 0
+    assert jobs.stored_after(flop, state, "RESET_B", "rise") == 1
+    # With RESET_B low the clock edge leaves Q at 0 whatever D is
+    low = [jobs.when_of(s, "CLK") for s in jobs.hidden_states(flop, "CLK", "rise")
+           if not s["RESET_B"]]
+    assert low == ["!D&!RESET_B&!Q", "D&!RESET_B&!Q"]
+    # RESET_B's own edges are still only with Q at 0
+    for edge in ("rise", "fall"):
+        states = jobs.hidden_states(flop, "RESET_B", edge)
+        assert len(states) == 4 and all(s["Q"] == 0 for s in states)
 
 
-@pytest.mark.parametrize("name", ["dfxtp_1", "dfrtp_4"])
+def test_scan_and_enable_follow_the_selected_data():
+    scan = cell("sdfxtp_2")
+    state = {"CLK": 0, "D": 0, "SCD": 1, "SCE": 1, "Q": 0}
+    assert jobs.stored_after(scan, state, "CLK", "rise") == 1
+    assert jobs.stored_after(scan, dict(state, SCE=0), "CLK", "rise") == 0
+    assert len(jobs.hidden_states(scan, "SCE", "rise")) == 16
+    enabled = cell("edfxtp_1")
+    state = {"CLK": 0, "D": 1, "DE": 0, "Q": 0}
+    assert jobs.stored_after(enabled, state, "CLK", "rise") == 0
+    assert jobs.stored_after(enabled, dict(state, DE=1), "CLK", "rise") == 1
+    assert jobs.stored_after(enabled, dict(state, Q=1, D=0), "CLK", "rise") == 1
+
+
+def test_latch_and_clock_gate_logic():
+    latch = cell("dlxtp_1")
+    assert jobs.stored_after(latch, {"D": 1, "GATE": 0, "Q": 0}, "GATE", "rise") == 1
+    assert jobs.stored_after(latch, {"D": 1, "GATE": 0, "Q": 0}, "D", "fall") == 0
+    assert jobs.stored_after(latch, {"D": 1, "GATE": 1, "Q": 1}, "D", "fall") == 0
+    assert [jobs.when_of(s, "D") for s in jobs.hidden_states(latch, "D", "rise")] == [
+        "!GATE&!Q", "!GATE&Q"]
+    gate = cell("dlclkp_1")
+    assert jobs.stored_after(gate, {"CLK": 0, "GATE": 1, "GCLK": 0}, "CLK", "rise") == 1
+    assert jobs.stored_after(gate, {"CLK": 0, "GATE": 0, "GCLK": 0}, "CLK", "rise") == 0
+    # GATE falling while CLK is high leaves GCLK high until CLK falls
+    assert jobs.stored_after(gate, {"CLK": 1, "GATE": 1, "GCLK": 1}, "GATE", "fall") == 1
+    assert jobs.stored_after(gate, {"CLK": 1, "GATE": 0, "GCLK": 1}, "CLK", "fall") == 0
+    assert [jobs.when_of(s, "CLK") for s in jobs.hidden_states(gate, "CLK", "rise")] == [
+        "!GATE&!GCLK"]
+
+
+def test_capture_that_cannot_write_the_state_fails():
+    flop = dict(cell("edfxtp_1"), side={"DE": 0})
+    with pytest.raises(MeasureError, match="do not write"):
+        jobs.capture_sequence(flop, {"CLK": 0, "D": 1, "DE": 1, "Q": 1}, 0.0, 1.8)
+
+
+@pytest.mark.parametrize("name", ["dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1",
+                                  "dlclkp_1"])
 def test_when_text_from_each_state_and_back(name):
     flop = cell(name)
-    for pin in flop["hidden"]:
+    for pin in jobs.hidden_pins(flop):
         for edge in ("rise", "fall"):
             for state in jobs.hidden_states(flop, pin, edge):
                 when = jobs.when_of(state, pin)
@@ -199,3 +242,44 @@ def test_group_found_whatever_the_order_of_its_terms():
         energy.hidden_plan(flop, "CLK", "rise", dict(groups, **{"D&Q": {"rise": flat(6.7)}}),
                            UNITS)
 
+
+
+# ----------------------------------------------------------------------
+# State set-up in a run
+# ----------------------------------------------------------------------
+def hidden_run(tmp_path, kit_header, name, pin, edge, states):
+    from chelta import spice
+    from chelta.kit import Kit
+
+    kit = Kit("sky130hd")
+    flop = cell(name)
+    netlist = tmp_path / "kit.spice"
+    netlist.write_text(kit.plain_netlist(flop["name"]))
+    spice.stage(tmp_path / "run", netlist)
+    context = jobs.Context(kit, "tt", kit_header, tmp_path / "run" / "cell.spice",
+                           tmp_path / "run")
+    return jobs.hidden_power(context, flop, pin, edge, states, [0.1224745e-9])
+
+
+@pytest.mark.ngspice
+def test_latch_state_is_reached_and_held(tmp_path, kit_header):
+    states = jobs.hidden_states(cell("dlxtp_1"), "D", "rise")
+    points = hidden_run(tmp_path, kit_header, "dlxtp_1", "D", "rise", states)["points"]
+    assert [p["when"] for p in points] == ["!GATE&!Q", "!GATE&Q"]
+    assert all(0 < p["energy"] < 50e-15 for p in points)
+
+
+@pytest.mark.ngspice
+def test_hidden_sequence_that_misses_the_state_fails(tmp_path, kit_header, monkeypatch):
+    written = jobs.capture_sequence
+
+    def no_capture(cell, state, start, vdd):
+        waves, end = written(cell, state, start, vdd)
+        waves[cell["clock"]] = [(t, 0.0) for t, _ in waves[cell["clock"]]]
+        return waves, end
+
+    monkeypatch.setattr(jobs, "capture_sequence", no_capture)
+    # GATE never opens, so Q keeps its power-up level and one state is missed
+    with pytest.raises(MeasureError, match="before the edge"):
+        hidden_run(tmp_path, kit_header, "dlxtp_1", "D", "rise",
+                   jobs.hidden_states(cell("dlxtp_1"), "D", "rise"))

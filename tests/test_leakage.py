@@ -21,7 +21,7 @@ def leakage_run(tmp_path, kit_header):
 
 def test_state_names():
     cell = cells.find(cells.load(), "dfxtp_1")
-    names = [jobs.when_text(state) for state in jobs.flop_states(cell)]
+    names = [jobs.when_text(state) for state in jobs.cell_states(cell)]
     assert len(set(names)) == 8
     assert names[0] == "!CLK&!D&!Q" and names[-1] == "CLK&D&Q"
     assert "CLK&!D&Q" in names
@@ -31,14 +31,14 @@ def test_state_names():
 def test_every_state_written_and_read(tmp_path, kit_header):
     result = leakage_run(tmp_path, kit_header)
     assert [s["when"] for s in result["states"]] == [
-        jobs.when_text(s) for s in jobs.flop_states(cells.find(cells.load(), "dfxtp_1"))]
+        jobs.when_text(s) for s in jobs.cell_states(cells.find(cells.load(), "dfxtp_1"))]
     for state in result["states"]:
         assert 1e-12 < state["power"] < 1e-9
 
 
 @pytest.mark.ngspice
 def test_sequence_that_misses_the_state_fails(tmp_path, kit_header, monkeypatch):
-    written = jobs.flop_state_sequence
+    written = jobs.capture_sequence
 
     def no_capture(cell, state, start, vdd):
         waves, end = written(cell, state, start, vdd)
@@ -46,14 +46,14 @@ def test_sequence_that_misses_the_state_fails(tmp_path, kit_header, monkeypatch)
         waves[clock] = [(t, 0.0) for t, _ in waves[clock]]
         return waves, end
 
-    monkeypatch.setattr(jobs, "flop_state_sequence", no_capture)
+    monkeypatch.setattr(jobs, "capture_sequence", no_capture)
     with pytest.raises(MeasureError):
         leakage_run(tmp_path, kit_header)
 
 
 def test_clear_states_follow_the_legal_expression():
     cell = cells.find(cells.load(), "dfrtp_4")
-    names = [jobs.when_text(state) for state in jobs.flop_states(cell)]
+    names = [jobs.when_text(state) for state in jobs.cell_states(cell)]
     assert len(names) == 12
     assert "!CLK&!D&!RESET_B&!Q" in names and "!CLK&!D&!RESET_B&Q" not in names
 
@@ -71,7 +71,7 @@ def test_legal_expression_values_and_names():
 def test_side_pins_stay_inactive_while_the_output_is_written():
     cell = cells.find(cells.load(), "dfrtp_4")
     state = {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 0}
-    waves, written = jobs.flop_state_sequence(cell, state, 0.0, 1.8)
+    waves, written = jobs.capture_sequence(cell, state, 0.0, 1.8)
     reset = waves["RESET_B"]
     assert reset[0] == (0.0, 1.8) and reset[-1][1] == 0.0
     rise = [t for t, v in waves["CLK"] if v == 1.8][0]
@@ -81,7 +81,7 @@ def test_side_pins_stay_inactive_while_the_output_is_written():
 
 def test_clock_gate_states_and_sequence():
     gate = cells.find(cells.load(), "dlclkp_1")
-    names = [jobs.when_text(state) for state in jobs.flop_states(gate)]
+    names = [jobs.when_text(state) for state in jobs.cell_states(gate)]
     assert len(names) == 6 and "!CLK&GATE&GCLK" not in names
     # GCLK high with GATE low: the latch must take 1 before the clock rises
     state = {"CLK": 1, "GATE": 0, "GCLK": 1}

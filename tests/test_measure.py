@@ -123,6 +123,22 @@ def test_window_closes_only_after_quiet_time():
     assert window.stop == pytest.approx(1.1e-9 + measure.QUIET_TIME, abs=2e-13)
 
 
+def test_small_event_window_closes_at_the_floor():
+    time = np.linspace(0, 20e-9, 200001)
+    peak = 0.64e-6
+    supply = np.where((time > 1e-9) & (time < 1.1e-9), -peak, 0.0)
+    # A tail just above the floor keeps the window open until 12 ns
+    tail = (time >= 1.1e-9) & (time < 12e-9)
+    supply = np.where(tail, -measure.QUIET_FLOOR * 1.01, supply)
+    window = measure.event_window(time, supply, 1e-9, 20e-9)
+    assert window.stop == pytest.approx(12e-9 + measure.QUIET_TIME, abs=2e-13)
+    # Just under it the tail is quiet, although it is 8 times the peak's share
+    supply = np.where(tail, -measure.QUIET_FLOOR * 0.99, supply)
+    assert measure.QUIET_FLOOR * 0.99 > 8 * measure.QUIET_FRACTION * peak
+    window = measure.event_window(time, supply, 1e-9, 20e-9)
+    assert window.stop == pytest.approx(1.1e-9 + measure.QUIET_TIME, abs=2e-13)
+
+
 def test_window_refused_at_next_stimulus():
     time = np.linspace(0, 30e-9, 30001)
     supply = -1e-4 * np.exp(-np.clip(time - 1e-9, 0, None) / 3e-9) * (time > 1e-9)

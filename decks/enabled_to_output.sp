@@ -1,6 +1,6 @@
-* Chelta gated clock: ${cell} ${related} to ${output}
+* Chelta enabled arc: ${cell} ${related} to ${output}
 * ----------------------------------------------------------------------
-* gated_clock.sp: delay, slew and energy of a clock gate's output
+* enabled_to_output.sp: delay, slew and energy with an enable held high
 * ----------------------------------------------------------------------
 .lib "${models}" ${section}
 .include "cell.spice"
@@ -29,10 +29,12 @@ Cload load 0 {cl}
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* The enable is high from the start, so the latch holds 1 when the clock
-* rises. Each clock edge is a straight rail-to-rail ramp of length ramp.
-Vclk ${related_net} 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
-Venable ${data_net} 0 {vdd}
+* The enable is high from the start, so a clock gate's latch holds 1 and
+* a latch is transparent. Each edge of the related pin is a straight
+* rail-to-rail ramp of length ramp.
+Vrelated ${related_net} 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+Venable ${enable_net} 0 {vdd}
+${side_sources}
 
 .control
 set wr_singlescale

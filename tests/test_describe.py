@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------
+# test_describe.py: per-cell description files for make
+# ----------------------------------------------------------------------
+import json
+import os
+
+import pytest
+
+from chelta import cli
+from chelta.cells import DescriptionError
+from chelta.kit import write_if_changed
+
+
+def test_same_text_keeps_the_file_time(tmp_path):
+    path = write_if_changed(tmp_path / "a" / "cell.json", "one\n")
+    os.utime(path, (1000, 1000))
+    write_if_changed(path, "one\n")
+    assert path.stat().st_mtime == 1000
+    write_if_changed(path, "two\n")
+    assert path.stat().st_mtime > 1000 and path.read_text() == "two\n"
+
+
+def test_each_cell_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    monkeypatch.setattr(cli, "description_path",
+                        lambda cell, build=tmp_path: tmp_path / "desc" / f"{cell}.json")
+    cli.main(["describe", "dfxtp_1", "sky130_fd_sc_hd__inv_1"])
+    flop = json.loads((tmp_path / "desc" / "sky130_fd_sc_hd__dfxtp_1.json").read_text())
+    assert flop["cell"]["name"] == "sky130_fd_sc_hd__dfxtp_1" and flop["kit"] == "sky130hd"
+    check = json.loads((tmp_path / "desc" / "sky130_fd_sc_hd__inv_1.json").read_text())
+    assert check["cell"]["output"] == "Y"
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(DescriptionError):
+        cli.command_describe(type("Args", (), {"cells": ["nocell_1"]})())

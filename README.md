@@ -1,9 +1,10 @@
 # Chelta
 
 Chelta characterises the sequential cells of sky130_fd_sc_hd in ngspice and
-writes Liberty models of them that OpenSTA and Yosys read. The cells built so
-far are dfxtp_1, dfrtp_4 and dlclkp_1 at tt, which is also the CI sample,
-with dfxtp_1 on the kit's plain SPICE as well. Every number in a
+writes Liberty models of them that OpenSTA and Yosys read. The six cells of
+the set (dfxtp_1, dfrtp_4, sdfxtp_2, edfxtp_1, dlxtp_1 and dlclkp_1) are built
+at tt. dfxtp_1, dfrtp_4 and dlclkp_1 are the CI sample, and dfxtp_1 is also
+built on the kit's plain SPICE. Every number in a
 written table comes from Chelta's own ngspice runs on the netlist of record,
 which is the kit layout extracted by `signoff extract` with capacitance only.
 Internal energy follows the split of the reference thesis (Characterisation
@@ -19,12 +20,20 @@ Two commands do all the work on a fresh machine.
 
 | Command | Result |
 |---|---|
-| `make lib` | the tt library of the cells built so far, in `build/lib/tt/` (extracted) and `build/plain/lib/tt/` (kit SPICE) |
-| `make check` | `make lib`, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy gate (`chelta check energy`), `signoff run` on both libraries and the reports in `build/reports/` |
+| `make lib` | the tt library of all six cells in `build/full/lib/tt/`, the CI sample's in `build/lib/tt/` and the plain one in `build/plain/lib/tt/` |
+| `make check` | the sample's and the plain library, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy gate (`chelta check energy`), `signoff run` on the sample, the plain library and the committed files, and the reports in `build/reports/` |
 
 Both create the Python environment in `.venv` first (`make venv`). `.ci/run`
 is the CI entry. It installs the system packages it needs, then calls
 `make check` and prints `signoff/pending`.
+
+`make signoff-full` signs off all six cells before a release and at every
+review. It builds the whole library and every output stage, runs the energy
+gate on each cell against the whole library and then `signoff run
+signoff/chelta-full.toml`. The per-cell files under `lib/tt/` are copies of
+`build/cells/tt/` from such a run, and CI signs them off merged
+(`signoff/chelta-committed.toml`), because OpenSTA warns on a second library
+of the same name.
 
 ## 2. Tools
 
