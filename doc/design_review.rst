@@ -1140,3 +1140,69 @@ limit was eased.
        list for the path step, whose event-sequence energy must meet 5 %.
      - ``tests/cases/review_probes/power_weighting`` (script, netlist and
        deck of the probe).
+
+
+15. Findings of the whole cell set
+==================================
+
+Building sdfxtp_2, edfxtp_1 and dlxtp_1 and signing off all six cells
+showed the faults in table 17. Each was shown by a run of ``make lib``,
+``make signoff-full`` or ``signoff run`` and fixed at its cause.
+
+.. list-table:: Table 17. Findings of the whole cell set
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R62
+     - Every point of sdfxtp_2 CLK to Q was refused, because the window of
+       the second clock edge did not close. The data returned 1.2 ns before
+       that edge, and its tail still drew 140 nA when the window opened, so
+       the current settled 130 nA away from its base, above the 61 nA
+       threshold.
+     - high
+     - The data returns 3.5 ns before the second clock edge in every
+       clocked arc.
+     - ``make lib`` on all six cells, and the second simulation of
+       dfxtp_1 (``tests/test_second_simulation.py``).
+   * - R63
+     - ``signoff run`` compares a committed glob with a built one as sets.
+       With six cells committed and the CI sample's three built, the
+       rebuilt check failed on the count.
+     - medium
+     - signoff/chelta.toml names each sample cell's committed and built
+       file, and signoff/chelta-full.toml compares the whole set.
+     - ``signoff run`` on both configurations.
+   * - R64
+     - OpenSTA warns on each further library of the same name (warning
+       1140), so the committed per-cell files cannot be read side by side.
+     - medium
+     - CI merges the committed files and signs them off whole with
+       signoff/chelta-committed.toml.
+     - ``make signoff`` in CI.
+   * - R65
+     - The kit cache, the plain netlists and every job depended on the whole
+       cell description, so adding one load to edfxtp_1 would have run all
+       200 jobs again.
+     - low
+     - Each cell's entry is written to build/desc/CELL.json, and the cache,
+       the plain netlists and those files are rewritten only when their
+       text changes. Reports and the kit comparison are no longer job
+       sources.
+     - ``tests/test_describe.py``. The edfxtp_1 edit reran its 22 jobs and
+       no other.
+   * - R66
+     - The kit writes one hidden-power table per pin and edge, without
+       ``when``, and it agrees with some still states only. Against it
+       dfxtp_1's D edges read within 0.3 fJ with CLK high and 12 to 14 fJ
+       higher with CLK low, its CLK fall reads 15 to 18 fJ higher with D
+       not equal to Q, and dlclkp_1's GATE edges read 16 to 18 fJ lower
+       with CLK high.
+     - low
+     - None needed in Chelta's tables. The kit comparison gives every state
+       its own row, and its summaries are read with this in mind.
+     - reports/kit_power_tt.md.

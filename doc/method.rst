@@ -167,13 +167,16 @@ Each cell is written as a whole library under ``build/cells/CORNER/`` (plain:
 ``build/plain/cells/CORNER/``), with the kit's units, thresholds, derate,
 operating conditions and voltage_map. ``switching_power_split_model`` is not
 written, because rise_power and fall_power hold internal energy alone. The
-per-cell files are merged into ``build/lib/CORNER/`` by ``make``. The tables
+per-cell files are merged by ``make`` into ``build/lib/CORNER/`` (the CI
+sample) and ``build/full/lib/CORNER/`` (all six cells). The tables
 use the kit's index of the same cell and arc. No point was added to the
 dfxtp_1 grid, because ``signoff run`` passed every check between grid points
 on the kit's 7 by 7 index. The load-axis rule of section 5.5 added two loads
 to dfrtp_4 (361.3 and 456.2 fF), where the rising energy bends between
-171.5 and 551.2 fF. A cell's arcs share one grid, and each cell's templates
-carry its name in the merged library.
+171.5 and 551.2 fF, and one to edfxtp_1 (118.0 fF, between 64.7 and
+171.2 fF). A cell's arcs share one grid, and each cell's templates carry its
+name in the merged library. A flip-flop or latch has an ff or latch group
+over IQ and IQ_N, and the clock gate has the kit's statetable form.
 
 
 5. Energy method and gate
