@@ -5,32 +5,56 @@ This datasheet gathers the tt figures of the Chelta library of sky130_fd_sc_hd s
 
 ## 1. Runs
 
-The kit comparison figures were read from the sign-off runs listed below. Each run wrote its report.json under build/signoff.
+The sign-off runs below were read from their report.json under build/signoff. The two CI runs carry the kit comparison and must be present. The others are given when this build ran them.
 
-| Netlist   | Run                                     | signoff version | Verdict |
-| --------- | --------------------------------------- | --------------- | ------- |
-| extracted | `signoff run signoff/chelta.toml`       | 1.6c            | PASS    |
-| plain     | `signoff run signoff/chelta-plain.toml` | 1.6c            | PASS    |
+| Run                                         | Scope                            | signoff version | Verdict |
+| ------------------------------------------- | -------------------------------- | --------------- | ------- |
+| `signoff run signoff/chelta.toml`           | CI sample, extracted             | 1.6c            | PASS    |
+| `signoff run signoff/chelta-plain.toml`     | plain netlists                   | 1.6c            | PASS    |
+| `signoff run signoff/chelta-full.toml`      | every cell of the set, extracted | 1.6c            | PASS    |
+| `signoff run signoff/chelta-committed.toml` | the committed per-cell Liberty   | 1.6c            | PASS    |
 
-The checks of each run ended as follows (n/a marks a check that the run did not apply).
+The checks of each run read ended as follows (n/a marks a check that the run did not apply).
 
-| Check     | chelta | chelta-plain |
-| --------- | ------ | ------------ |
-| arcs      | pass   | pass         |
-| faults    | pass   | n/a          |
-| goals     | n/a    | n/a          |
-| liberty   | pass   | pass         |
-| lock      | n/a    | n/a          |
-| logic     | pass   | pass         |
-| rebuilt   | pass   | n/a          |
-| reference | pass   | pass         |
-| spec      | n/a    | n/a          |
+| Check     | chelta | chelta-plain | chelta-full | chelta-committed |
+| --------- | ------ | ------------ | ----------- | ---------------- |
+| arcs      | pass   | pass         | pass        | pass             |
+| faults    | pass   | n/a          | n/a         | n/a              |
+| goals     | n/a    | n/a          | n/a         | n/a              |
+| liberty   | pass   | pass         | pass        | pass             |
+| lock      | n/a    | n/a          | n/a         | n/a              |
+| logic     | pass   | pass         | pass        | pass             |
+| rebuilt   | pass   | n/a          | pass        | n/a              |
+| reference | pass   | pass         | pass        | pass             |
+| spec      | n/a    | n/a          | n/a         | n/a              |
+
+Every item of the runs read passed.
+
+The figures recorded by each run are listed below.
+
+| Run              | Figure                            |   Value |
+| ---------------- | --------------------------------- | ------: |
+| chelta           | kit_median_error_tt_extracted_pct |  3.4421 |
+| chelta-plain     | kit_median_error_tt_plain_pct     | 24.7597 |
+| chelta-full      | kit_median_error_tt_extracted_pct |  4.4776 |
+| chelta-committed | kit_median_error_tt_extracted_pct |  4.4776 |
+
+The cells of the description and the run folders found for them under build/run/tt are listed below. The CI sample must be built. The other cells are built by the full library.
+
+| Cell     | Set       | Extracted | Plain   |
+| -------- | --------- | --------- | ------- |
+| dfxtp_1  | CI sample | built     | built   |
+| dfrtp_4  | CI sample | built     | not run |
+| dlclkp_1 | CI sample | built     | not run |
+| sdfxtp_2 | full set  | built     | not run |
+| edfxtp_1 | full set  | built     | not run |
+| dlxtp_1  | full set  | built     | not run |
 
 The source and tools at the time of this report are listed below. Chelta's own figures come from the jobs under build/run/tt.
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | dfeb69f    |
+| Source commit (`git rev-parse --short HEAD`)   | b9895af    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -45,11 +69,11 @@ Table 2.1a gives the errors of each class from models/reference.tt.csv of `signo
 | Class           | Entries | Median signed (%) | Median absolute (%) | Worst absolute (%) | Worst entry (index)           |
 | --------------- | ------: | ----------------: | ------------------: | -----------------: | ----------------------------- |
 | delay           |     385 |             +1.19 |                2.06 |              11.95 | dfxtp_1 cell_rise (1 6)       |
-| slew            |     385 |             +1.04 |                5.58 |              15.49 | dfxtp_1 rise_transition (1 4) |
+| slew            |     385 |             +1.06 |                5.58 |              15.49 | dfxtp_1 rise_transition (1 4) |
 | cell_rise       |     161 |             +1.81 |                2.54 |              11.95 | dfxtp_1 cell_rise (1 6)       |
 | cell_fall       |     224 |             +0.87 |                1.71 |               8.73 | dfrtp_4 cell_fall (0 0)       |
 | rise_transition |     161 |             +8.40 |                8.40 |              15.49 | dfxtp_1 rise_transition (1 4) |
-| fall_transition |     224 |             -1.75 |                5.09 |              12.81 | dfrtp_4 fall_transition (6 0) |
+| fall_transition |     224 |             -1.75 |                5.11 |              12.85 | dfrtp_4 fall_transition (6 0) |
 
 Table 2.1b counts the signed errors from the same file in bins of 2.5 %, each bin holding its lower edge.
 
@@ -74,12 +98,12 @@ Table 2.2a gives the errors of each class from models/reference.tt.csv of `signo
 
 | Class           | Entries | Median signed (%) | Median absolute (%) | Worst absolute (%) | Worst entry (index)           |
 | --------------- | ------: | ----------------: | ------------------: | -----------------: | ----------------------------- |
-| delay           |      98 |            -33.59 |               33.59 |              49.54 | dfxtp_1 cell_fall (6 0)       |
+| delay           |      98 |            -33.59 |               33.59 |              49.53 | dfxtp_1 cell_fall (6 0)       |
 | slew            |      98 |             -8.16 |               13.83 |              37.36 | dfxtp_1 rise_transition (6 0) |
 | cell_rise       |      49 |            -28.42 |               28.42 |              45.19 | dfxtp_1 cell_rise (6 0)       |
-| cell_fall       |      49 |            -37.88 |               37.88 |              49.54 | dfxtp_1 cell_fall (6 0)       |
+| cell_fall       |      49 |            -37.87 |               37.87 |              49.53 | dfxtp_1 cell_fall (6 0)       |
 | rise_transition |      49 |             +5.14 |               13.56 |              37.36 | dfxtp_1 rise_transition (6 0) |
-| fall_transition |      49 |            -15.27 |               15.27 |              36.67 | dfxtp_1 fall_transition (2 0) |
+| fall_transition |      49 |            -15.26 |               15.26 |              36.62 | dfxtp_1 fall_transition (2 0) |
 
 Table 2.2b counts the signed errors from the same file in bins of 2.5 %, each bin holding its lower edge.
 
@@ -121,6 +145,30 @@ The pooled medians below are recomputed from the same files and agree with the f
 
 ## 3. Internal energy
 
+### 3.1 Every cell and arc
+
+The internal energy of each arc and output edge of every built cell is summarised below over the arc's whole grid of slews and loads, in fJ. The jobs named in each row are the folders build/run/tt/extracted/CELL/JOB, each written by `chelta run --corner tt --variant extracted CELL JOB`, and the internal energy is read from their result.json.
+
+| Cell     | Arc          | Output | Points | Least (fJ) | Median (fJ) | Greatest (fJ) | Jobs                                 |
+| -------- | ------------ | ------ | -----: | ---------: | ----------: | ------------: | ------------------------------------ |
+| dfxtp_1  | CLK to Q     | rise   |     49 |     36.235 |      37.461 |        39.402 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| dfxtp_1  | CLK to Q     | fall   |     49 |     39.907 |      40.968 |        41.716 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| dfrtp_4  | CLK to Q     | rise   |     63 |     51.874 |      53.699 |        60.390 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| dfrtp_4  | CLK to Q     | fall   |     63 |     55.164 |      56.969 |        59.028 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| dfrtp_4  | RESET_B to Q | fall   |     63 |     45.103 |      46.852 |        48.868 | arc_RESET_B_Q_s0 to arc_RESET_B_Q_s6 |
+| dlclkp_1 | CLK to GCLK  | rise   |     49 |     16.715 |      18.133 |        19.295 | arc_CLK_GCLK_s0 to arc_CLK_GCLK_s6   |
+| dlclkp_1 | CLK to GCLK  | fall   |     49 |     29.398 |      30.649 |        32.141 | arc_CLK_GCLK_s0 to arc_CLK_GCLK_s6   |
+| sdfxtp_2 | CLK to Q     | rise   |     49 |     41.780 |      43.201 |        46.323 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| sdfxtp_2 | CLK to Q     | fall   |     49 |     44.513 |      46.065 |        47.323 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| edfxtp_1 | CLK to Q     | rise   |     56 |     45.902 |      47.086 |        51.461 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| edfxtp_1 | CLK to Q     | fall   |     56 |     43.874 |      45.057 |        45.972 | arc_CLK_Q_s0 to arc_CLK_Q_s6         |
+| dlxtp_1  | GATE to Q    | rise   |     49 |     28.831 |      29.867 |        30.976 | arc_GATE_Q_s0 to arc_GATE_Q_s6       |
+| dlxtp_1  | GATE to Q    | fall   |     49 |     30.454 |      31.368 |        32.131 | arc_GATE_Q_s0 to arc_GATE_Q_s6       |
+| dlxtp_1  | D to Q       | rise   |     49 |     22.430 |      23.321 |        24.524 | arc_D_Q_s0 to arc_D_Q_s6             |
+| dlxtp_1  | D to Q       | fall   |     49 |     28.678 |      29.543 |        30.538 | arc_D_Q_s0 to arc_D_Q_s6             |
+
+### 3.2 Worked example
+
 The supply energy of a CLK to Q event of dfxtp_1 is Vdd times the charge drawn from VPWR over the event window, with no leakage subtracted (Vdd = 1.8 V). On a rising output it splits into the stored half and the dissipated half of C_L Vdd^2 and the internal energy, and on a falling output it is all internal energy. The internal energy is the supply charge less the load charge, times Vdd.
 
 The table gives the split at the first, middle and last point of the grid, from build/run/tt/extracted/dfxtp_1/arc_CLK_Q_sN/result.json of `chelta run --corner tt --variant extracted sky130_fd_sc_hd__dfxtp_1 arc_CLK_Q_sN`.
@@ -128,15 +176,297 @@ The table gives the split at the first, middle and last point of the grid, from 
 | Job          | Slew (ns) | Load (fF) | Output | Supply (fJ) | Stored (fJ) | Dissipated (fJ) | Internal (fJ) |
 | ------------ | --------: | --------: | ------ | ----------: | ----------: | --------------: | ------------: |
 | arc_CLK_Q_s0 |    0.0100 |      0.50 | rise   |      39.093 |       0.810 |           0.810 |        37.473 |
-| arc_CLK_Q_s0 |    0.0100 |      0.50 | fall   |      40.954 |       0.000 |           0.000 |        40.954 |
+| arc_CLK_Q_s0 |    0.0100 |      0.50 | fall   |      40.956 |       0.000 |           0.000 |        40.956 |
 | arc_CLK_Q_s3 |    0.1225 |      9.00 | rise   |      66.436 |      14.583 |          14.583 |        37.271 |
-| arc_CLK_Q_s3 |    0.1225 |      9.00 | fall   |      40.835 |       0.000 |           0.000 |        40.835 |
+| arc_CLK_Q_s3 |    0.1225 |      9.00 | fall   |      40.834 |       0.000 |           0.000 |        40.834 |
 | arc_CLK_Q_s6 |    1.5000 |    162.06 | rise   |     562.810 |     262.534 |         262.534 |        38.962 |
-| arc_CLK_Q_s6 |    1.5000 |    162.06 | fall   |      41.479 |       0.000 |           0.000 |        41.479 |
+| arc_CLK_Q_s6 |    1.5000 |    162.06 | fall   |      41.475 |       0.000 |           0.000 |        41.475 |
 
-## 4. Leakage and pin capacitance
+## 4. Hidden energy
 
-Leakage of dfxtp_1 was measured by the leakage job in every state of its inputs and stored output, on each netlist, and is given in pW.
+The hidden energy of an input edge that moves no output is Vdd times the charge drawn from VPWR over the event window, in the state that its `when` names. It can be negative where the edge returns charge to the supply. Each row gives it at the middle slew of the job's index (the lower of the two middle slews when the index has an even count), and the least and greatest over every slew of the index, in fJ. The figures of each cell are read from build/run/tt/extracted/CELL/hidden_PIN_EDGE/result.json, written by `chelta run --corner tt --variant extracted CELL hidden_PIN_EDGE`.
+
+Table 4.1 gives the hidden energy of dfxtp_1.
+
+| Job             | When      | Slews | Middle slew (ns) | At middle (fJ) | Least (fJ) | Greatest (fJ) |
+| --------------- | --------- | ----: | ---------------: | -------------: | ---------: | ------------: |
+| hidden_CLK_fall | `!D&!Q`   |     7 |           0.1225 |         23.414 |     23.134 |        24.010 |
+| hidden_CLK_fall | `!D&Q`    |     7 |           0.1225 |         40.121 |     39.829 |        41.131 |
+| hidden_CLK_fall | `D&!Q`    |     7 |           0.1225 |         37.006 |     36.477 |        37.693 |
+| hidden_CLK_fall | `D&Q`     |     7 |           0.1225 |         24.731 |     24.457 |        25.334 |
+| hidden_CLK_rise | `!D&!Q`   |     7 |           0.1225 |         18.575 |     18.196 |        19.148 |
+| hidden_CLK_rise | `D&Q`     |     7 |           0.1225 |         17.287 |     16.906 |        17.847 |
+| hidden_D_fall   | `!CLK&!Q` |     7 |           0.1225 |         16.967 |     16.893 |        17.661 |
+| hidden_D_fall   | `!CLK&Q`  |     7 |           0.1225 |         17.152 |     17.079 |        17.847 |
+| hidden_D_fall   | `CLK&!Q`  |     7 |           0.1225 |          5.222 |      5.222 |         6.174 |
+| hidden_D_fall   | `CLK&Q`   |     7 |           0.1225 |          5.344 |      5.344 |         6.298 |
+| hidden_D_rise   | `!CLK&!Q` |     7 |           0.1225 |         13.164 |     13.088 |        13.609 |
+| hidden_D_rise   | `!CLK&Q`  |     7 |           0.1225 |         12.853 |     12.777 |        13.296 |
+| hidden_D_rise   | `CLK&!Q`  |     7 |           0.1225 |         -0.590 |     -0.590 |         0.409 |
+| hidden_D_rise   | `CLK&Q`   |     7 |           0.1225 |         -0.712 |     -0.712 |         0.288 |
+
+Table 4.2 gives the hidden energy of dfrtp_4.
+
+| Job                 | When               | Slews | Middle slew (ns) | At middle (fJ) | Least (fJ) | Greatest (fJ) |
+| ------------------- | ------------------ | ----: | ---------------: | -------------: | ---------: | ------------: |
+| hidden_CLK_fall     | `!D&!RESET_B&!Q`   |     7 |           0.1225 |         26.047 |     25.769 |        26.706 |
+| hidden_CLK_fall     | `!D&RESET_B&!Q`    |     7 |           0.1225 |         26.038 |     25.759 |        26.654 |
+| hidden_CLK_fall     | `!D&RESET_B&Q`     |     7 |           0.1225 |         42.954 |     42.682 |        43.939 |
+| hidden_CLK_fall     | `D&!RESET_B&!Q`    |     7 |           0.1225 |         38.427 |     37.974 |        39.079 |
+| hidden_CLK_fall     | `D&RESET_B&!Q`     |     7 |           0.1225 |         39.401 |     38.941 |        40.098 |
+| hidden_CLK_fall     | `D&RESET_B&Q`      |     7 |           0.1225 |         25.940 |     25.666 |        26.556 |
+| hidden_CLK_rise     | `!D&!RESET_B&!Q`   |     7 |           0.1225 |         16.813 |     16.412 |        17.394 |
+| hidden_CLK_rise     | `!D&RESET_B&!Q`    |     7 |           0.1225 |         16.808 |     16.406 |        17.386 |
+| hidden_CLK_rise     | `D&!RESET_B&!Q`    |     7 |           0.1225 |         35.584 |     34.752 |        36.315 |
+| hidden_CLK_rise     | `D&RESET_B&Q`      |     7 |           0.1225 |         16.351 |     15.994 |        16.922 |
+| hidden_D_fall       | `!CLK&!RESET_B&!Q` |     7 |           0.1225 |         18.963 |     18.886 |        19.657 |
+| hidden_D_fall       | `!CLK&RESET_B&!Q`  |     7 |           0.1225 |         18.860 |     18.777 |        19.524 |
+| hidden_D_fall       | `!CLK&RESET_B&Q`   |     7 |           0.1225 |         19.476 |     19.393 |        20.138 |
+| hidden_D_fall       | `CLK&!RESET_B&!Q`  |     7 |           0.1225 |          5.906 |      5.906 |         6.857 |
+| hidden_D_fall       | `CLK&RESET_B&!Q`   |     7 |           0.1225 |          5.903 |      5.903 |         6.848 |
+| hidden_D_fall       | `CLK&RESET_B&Q`    |     7 |           0.1225 |          6.067 |      6.067 |         7.020 |
+| hidden_D_rise       | `!CLK&!RESET_B&!Q` |     7 |           0.1225 |         12.189 |     12.089 |        12.584 |
+| hidden_D_rise       | `!CLK&RESET_B&!Q`  |     7 |           0.1225 |         13.078 |     12.978 |        13.463 |
+| hidden_D_rise       | `!CLK&RESET_B&Q`   |     7 |           0.1225 |         12.708 |     12.605 |        13.090 |
+| hidden_D_rise       | `CLK&!RESET_B&!Q`  |     7 |           0.1225 |         -1.099 |     -1.109 |        -0.119 |
+| hidden_D_rise       | `CLK&RESET_B&!Q`   |     7 |           0.1225 |         -1.102 |     -1.112 |        -0.129 |
+| hidden_D_rise       | `CLK&RESET_B&Q`    |     7 |           0.1225 |         -1.259 |     -1.268 |        -0.278 |
+| hidden_RESET_B_fall | `!CLK&!D&!Q`       |     7 |           0.1225 |          5.867 |      5.839 |         5.874 |
+| hidden_RESET_B_fall | `!CLK&D&!Q`        |     7 |           0.1225 |          5.931 |      5.914 |         5.975 |
+| hidden_RESET_B_fall | `CLK&!D&!Q`        |     7 |           0.1225 |          4.998 |      4.979 |         5.006 |
+| hidden_RESET_B_fall | `CLK&D&!Q`         |     7 |           0.1225 |          4.999 |      4.991 |         5.020 |
+| hidden_RESET_B_rise | `!CLK&!D&!Q`       |     7 |           0.1225 |         -5.865 |     -5.898 |        -5.860 |
+| hidden_RESET_B_rise | `!CLK&D&!Q`        |     7 |           0.1225 |         -5.116 |     -5.170 |        -5.105 |
+| hidden_RESET_B_rise | `CLK&!D&!Q`        |     7 |           0.1225 |         -4.993 |     -5.083 |        -4.985 |
+| hidden_RESET_B_rise | `CLK&D&!Q`         |     7 |           0.1225 |         -4.993 |     -5.033 |        -4.985 |
+
+Table 4.3 gives the hidden energy of dlclkp_1.
+
+| Job              | When          | Slews | Middle slew (ns) | At middle (fJ) | Least (fJ) | Greatest (fJ) |
+| ---------------- | ------------- | ----: | ---------------: | -------------: | ---------: | ------------: |
+| hidden_CLK_fall  | `!GATE&!GCLK` |     7 |           0.1225 |         20.458 |     20.240 |        21.207 |
+| hidden_CLK_fall  | `GATE&!GCLK`  |     7 |           0.1225 |         35.428 |     35.069 |        36.113 |
+| hidden_CLK_rise  | `!GATE&!GCLK` |     7 |           0.1225 |          5.602 |      5.380 |         6.276 |
+| hidden_GATE_fall | `!CLK&!GCLK`  |     7 |           0.1225 |         21.207 |     21.095 |        21.430 |
+| hidden_GATE_fall | `CLK&!GCLK`   |     7 |           0.1225 |          3.009 |      2.955 |         3.015 |
+| hidden_GATE_fall | `CLK&GCLK`    |     7 |           0.1225 |          3.129 |      3.085 |         3.133 |
+| hidden_GATE_rise | `!CLK&!GCLK`  |     7 |           0.1225 |         13.432 |     13.203 |        13.672 |
+| hidden_GATE_rise | `CLK&!GCLK`   |     7 |           0.1225 |         -3.033 |     -3.040 |        -2.947 |
+| hidden_GATE_rise | `CLK&GCLK`    |     7 |           0.1225 |         -2.996 |     -3.001 |        -2.910 |
+
+Table 4.4 gives the hidden energy of sdfxtp_2.
+
+| Job             | When                | Slews | Middle slew (ns) | At middle (fJ) | Least (fJ) | Greatest (fJ) |
+| --------------- | ------------------- | ----: | ---------------: | -------------: | ---------: | ------------: |
+| hidden_CLK_fall | `!D&!SCD&!SCE&!Q`   |     7 |           0.1225 |         23.605 |     23.353 |        24.197 |
+| hidden_CLK_fall | `!D&!SCD&!SCE&Q`    |     7 |           0.1225 |         40.389 |     40.116 |        41.409 |
+| hidden_CLK_fall | `!D&!SCD&SCE&!Q`    |     7 |           0.1225 |         23.230 |     22.978 |        23.870 |
+| hidden_CLK_fall | `!D&!SCD&SCE&Q`     |     7 |           0.1225 |         40.058 |     39.783 |        41.075 |
+| hidden_CLK_fall | `!D&SCD&!SCE&!Q`    |     7 |           0.1225 |         23.604 |     23.352 |        24.198 |
+| hidden_CLK_fall | `!D&SCD&!SCE&Q`     |     7 |           0.1225 |         40.388 |     40.115 |        41.407 |
+| hidden_CLK_fall | `!D&SCD&SCE&!Q`     |     7 |           0.1225 |         35.820 |     35.341 |        36.453 |
+| hidden_CLK_fall | `!D&SCD&SCE&Q`      |     7 |           0.1225 |         23.654 |     23.406 |        24.255 |
+| hidden_CLK_fall | `D&!SCD&!SCE&!Q`    |     7 |           0.1225 |         36.187 |     35.704 |        36.825 |
+| hidden_CLK_fall | `D&!SCD&!SCE&Q`     |     7 |           0.1225 |         24.020 |     23.771 |        24.615 |
+| hidden_CLK_fall | `D&!SCD&SCE&!Q`     |     7 |           0.1225 |         23.230 |     22.979 |        23.830 |
+| hidden_CLK_fall | `D&!SCD&SCE&Q`      |     7 |           0.1225 |         40.016 |     39.743 |        41.041 |
+| hidden_CLK_fall | `D&SCD&!SCE&!Q`     |     7 |           0.1225 |         36.194 |     35.713 |        36.825 |
+| hidden_CLK_fall | `D&SCD&!SCE&Q`      |     7 |           0.1225 |         24.028 |     23.780 |        24.623 |
+| hidden_CLK_fall | `D&SCD&SCE&!Q`      |     7 |           0.1225 |         35.837 |     35.356 |        36.475 |
+| hidden_CLK_fall | `D&SCD&SCE&Q`       |     7 |           0.1225 |         23.654 |     23.405 |        24.254 |
+| hidden_CLK_rise | `!D&!SCD&!SCE&!Q`   |     7 |           0.1225 |         18.608 |     18.251 |        19.169 |
+| hidden_CLK_rise | `!D&!SCD&SCE&!Q`    |     7 |           0.1225 |         19.007 |     18.644 |        19.561 |
+| hidden_CLK_rise | `!D&SCD&!SCE&!Q`    |     7 |           0.1225 |         18.606 |     18.249 |        19.169 |
+| hidden_CLK_rise | `!D&SCD&SCE&Q`      |     7 |           0.1225 |         18.608 |     18.260 |        19.153 |
+| hidden_CLK_rise | `D&!SCD&!SCE&Q`     |     7 |           0.1225 |         18.216 |     17.871 |        18.773 |
+| hidden_CLK_rise | `D&!SCD&SCE&!Q`     |     7 |           0.1225 |         18.998 |     18.638 |        19.551 |
+| hidden_CLK_rise | `D&SCD&!SCE&Q`      |     7 |           0.1225 |         18.220 |     17.876 |        18.778 |
+| hidden_CLK_rise | `D&SCD&SCE&Q`       |     7 |           0.1225 |         18.609 |     18.261 |        19.166 |
+| hidden_D_fall   | `!CLK&!SCD&!SCE&!Q` |     7 |           0.1225 |         20.334 |     20.226 |        21.195 |
+| hidden_D_fall   | `!CLK&!SCD&!SCE&Q`  |     7 |           0.1225 |         20.516 |     20.408 |        21.377 |
+| hidden_D_fall   | `!CLK&!SCD&SCE&!Q`  |     7 |           0.1225 |          2.611 |      2.609 |         2.619 |
+| hidden_D_fall   | `!CLK&!SCD&SCE&Q`   |     7 |           0.1225 |          2.616 |      2.614 |         2.624 |
+| hidden_D_fall   | `!CLK&SCD&!SCE&!Q`  |     7 |           0.1225 |         20.340 |     20.232 |        21.205 |
+| hidden_D_fall   | `!CLK&SCD&!SCE&Q`   |     7 |           0.1225 |         20.522 |     20.414 |        21.388 |
+| hidden_D_fall   | `!CLK&SCD&SCE&!Q`   |     7 |           0.1225 |          2.164 |      2.122 |         2.173 |
+| hidden_D_fall   | `!CLK&SCD&SCE&Q`    |     7 |           0.1225 |          2.156 |      2.113 |         2.163 |
+| hidden_D_fall   | `CLK&!SCD&!SCE&!Q`  |     7 |           0.1225 |          7.608 |      7.608 |         8.592 |
+| hidden_D_fall   | `CLK&!SCD&!SCE&Q`   |     7 |           0.1225 |          7.725 |      7.725 |         8.711 |
+| hidden_D_fall   | `CLK&!SCD&SCE&!Q`   |     7 |           0.1225 |          2.599 |      2.599 |         2.609 |
+| hidden_D_fall   | `CLK&!SCD&SCE&Q`    |     7 |           0.1225 |          2.607 |      2.607 |         2.631 |
+| hidden_D_fall   | `CLK&SCD&!SCE&!Q`   |     7 |           0.1225 |          7.614 |      7.614 |         8.602 |
+| hidden_D_fall   | `CLK&SCD&!SCE&Q`    |     7 |           0.1225 |          7.731 |      7.731 |         8.721 |
+| hidden_D_fall   | `CLK&SCD&SCE&!Q`    |     7 |           0.1225 |          2.148 |      2.114 |         2.156 |
+| hidden_D_fall   | `CLK&SCD&SCE&Q`     |     7 |           0.1225 |          2.143 |      2.108 |         2.152 |
+| hidden_D_rise   | `!CLK&!SCD&!SCE&!Q` |     7 |           0.1225 |         14.507 |     14.366 |        14.893 |
+| hidden_D_rise   | `!CLK&!SCD&!SCE&Q`  |     7 |           0.1225 |         14.201 |     14.061 |        14.586 |
+| hidden_D_rise   | `!CLK&!SCD&SCE&!Q`  |     7 |           0.1225 |         -1.713 |     -1.743 |        -1.687 |
+| hidden_D_rise   | `!CLK&!SCD&SCE&Q`   |     7 |           0.1225 |         -1.734 |     -1.764 |        -1.710 |
+| hidden_D_rise   | `!CLK&SCD&!SCE&!Q`  |     7 |           0.1225 |         14.505 |     14.365 |        14.893 |
+| hidden_D_rise   | `!CLK&SCD&!SCE&Q`   |     7 |           0.1225 |         14.199 |     14.059 |        14.587 |
+| hidden_D_rise   | `!CLK&SCD&SCE&!Q`   |     7 |           0.1225 |         -1.045 |     -1.045 |        -1.029 |
+| hidden_D_rise   | `!CLK&SCD&SCE&Q`    |     7 |           0.1225 |         -1.046 |     -1.046 |        -1.029 |
+| hidden_D_rise   | `CLK&!SCD&!SCE&!Q`  |     7 |           0.1225 |          1.621 |      1.496 |         2.402 |
+| hidden_D_rise   | `CLK&!SCD&!SCE&Q`   |     7 |           0.1225 |          1.505 |      1.379 |         2.287 |
+| hidden_D_rise   | `CLK&!SCD&SCE&!Q`   |     7 |           0.1225 |         -1.719 |     -1.755 |        -1.697 |
+| hidden_D_rise   | `CLK&!SCD&SCE&Q`    |     7 |           0.1225 |         -1.719 |     -1.753 |        -1.697 |
+| hidden_D_rise   | `CLK&SCD&!SCE&!Q`   |     7 |           0.1225 |          1.619 |      1.493 |         2.402 |
+| hidden_D_rise   | `CLK&SCD&!SCE&Q`    |     7 |           0.1225 |          1.502 |      1.377 |         2.287 |
+| hidden_D_rise   | `CLK&SCD&SCE&!Q`    |     7 |           0.1225 |         -1.041 |     -1.043 |        -1.031 |
+| hidden_D_rise   | `CLK&SCD&SCE&Q`     |     7 |           0.1225 |         -1.041 |     -1.042 |        -1.030 |
+| hidden_SCD_fall | `!CLK&!D&!SCE&!Q`   |     7 |           0.1225 |          3.177 |      3.137 |         3.184 |
+| hidden_SCD_fall | `!CLK&!D&!SCE&Q`    |     7 |           0.1225 |          3.175 |      3.135 |         3.181 |
+| hidden_SCD_fall | `!CLK&!D&SCE&!Q`    |     7 |           0.1225 |         25.127 |     24.987 |        25.429 |
+| hidden_SCD_fall | `!CLK&!D&SCE&Q`     |     7 |           0.1225 |         25.310 |     25.170 |        25.611 |
+| hidden_SCD_fall | `!CLK&D&!SCE&!Q`    |     7 |           0.1225 |          2.665 |      2.573 |         2.674 |
+| hidden_SCD_fall | `!CLK&D&!SCE&Q`     |     7 |           0.1225 |          2.663 |      2.620 |         2.670 |
+| hidden_SCD_fall | `!CLK&D&SCE&!Q`     |     7 |           0.1225 |         25.647 |     25.485 |        25.914 |
+| hidden_SCD_fall | `!CLK&D&SCE&Q`      |     7 |           0.1225 |         25.829 |     25.668 |        26.097 |
+| hidden_SCD_fall | `CLK&!D&!SCE&!Q`    |     7 |           0.1225 |          3.139 |      3.097 |         3.144 |
+| hidden_SCD_fall | `CLK&!D&!SCE&Q`     |     7 |           0.1225 |          3.139 |      3.097 |         3.145 |
+| hidden_SCD_fall | `CLK&!D&SCE&!Q`     |     7 |           0.1225 |         12.364 |     12.270 |        12.764 |
+| hidden_SCD_fall | `CLK&!D&SCE&Q`      |     7 |           0.1225 |         12.482 |     12.388 |        12.884 |
+| hidden_SCD_fall | `CLK&D&!SCE&!Q`     |     7 |           0.1225 |          2.627 |      2.589 |         2.634 |
+| hidden_SCD_fall | `CLK&D&!SCE&Q`      |     7 |           0.1225 |          2.627 |      2.589 |         2.635 |
+| hidden_SCD_fall | `CLK&D&SCE&!Q`      |     7 |           0.1225 |         12.948 |     12.836 |        13.303 |
+| hidden_SCD_fall | `CLK&D&SCE&Q`       |     7 |           0.1225 |         13.068 |     12.957 |        13.422 |
+| hidden_SCD_rise | `!CLK&!D&!SCE&!Q`   |     7 |           0.1225 |         -3.202 |     -3.207 |        -3.121 |
+| hidden_SCD_rise | `!CLK&!D&!SCE&Q`    |     7 |           0.1225 |         -3.203 |     -3.209 |        -3.125 |
+| hidden_SCD_rise | `!CLK&!D&SCE&!Q`    |     7 |           0.1225 |         16.612 |     16.419 |        16.841 |
+| hidden_SCD_rise | `!CLK&!D&SCE&Q`     |     7 |           0.1225 |         16.306 |     16.116 |        16.532 |
+| hidden_SCD_rise | `!CLK&D&!SCE&!Q`    |     7 |           0.1225 |         -2.679 |     -2.683 |        -2.583 |
+| hidden_SCD_rise | `!CLK&D&!SCE&Q`     |     7 |           0.1225 |         -2.680 |     -2.686 |        -2.581 |
+| hidden_SCD_rise | `!CLK&D&SCE&!Q`     |     7 |           0.1225 |         15.390 |     15.192 |        15.636 |
+| hidden_SCD_rise | `!CLK&D&SCE&Q`      |     7 |           0.1225 |         15.082 |     14.885 |        15.328 |
+| hidden_SCD_rise | `CLK&!D&!SCE&!Q`    |     7 |           0.1225 |         -3.168 |     -3.174 |        -3.085 |
+| hidden_SCD_rise | `CLK&!D&!SCE&Q`     |     7 |           0.1225 |         -3.167 |     -3.172 |        -3.088 |
+| hidden_SCD_rise | `CLK&!D&SCE&!Q`     |     7 |           0.1225 |          3.858 |      3.729 |         4.103 |
+| hidden_SCD_rise | `CLK&!D&SCE&Q`      |     7 |           0.1225 |          3.743 |      3.614 |         4.006 |
+| hidden_SCD_rise | `CLK&D&!SCE&!Q`     |     7 |           0.1225 |         -2.644 |     -2.650 |        -2.556 |
+| hidden_SCD_rise | `CLK&D&!SCE&Q`      |     7 |           0.1225 |         -2.643 |     -2.649 |        -2.553 |
+| hidden_SCD_rise | `CLK&D&SCE&!Q`      |     7 |           0.1225 |          2.632 |      2.494 |         2.941 |
+| hidden_SCD_rise | `CLK&D&SCE&Q`       |     7 |           0.1225 |          2.512 |      2.372 |         2.817 |
+| hidden_SCE_fall | `!CLK&!D&!SCD&!Q`   |     7 |           0.1225 |         12.230 |     12.230 |        13.378 |
+| hidden_SCE_fall | `!CLK&!D&!SCD&Q`    |     7 |           0.1225 |         12.232 |     12.232 |        13.379 |
+| hidden_SCE_fall | `!CLK&!D&SCD&!Q`    |     7 |           0.1225 |         30.528 |     30.435 |        31.980 |
+| hidden_SCE_fall | `!CLK&!D&SCD&Q`     |     7 |           0.1225 |         30.711 |     30.619 |        32.163 |
+| hidden_SCE_fall | `!CLK&D&!SCD&!Q`    |     7 |           0.1225 |         29.966 |     29.902 |        30.806 |
+| hidden_SCE_fall | `!CLK&D&!SCD&Q`     |     7 |           0.1225 |         29.667 |     29.602 |        30.506 |
+| hidden_SCE_fall | `!CLK&D&SCD&!Q`     |     7 |           0.1225 |         11.993 |     11.993 |        13.224 |
+| hidden_SCE_fall | `!CLK&D&SCD&Q`      |     7 |           0.1225 |         11.995 |     11.995 |        13.223 |
+| hidden_SCE_fall | `CLK&!D&!SCD&!Q`    |     7 |           0.1225 |         11.927 |     11.927 |        13.081 |
+| hidden_SCE_fall | `CLK&!D&!SCD&Q`     |     7 |           0.1225 |         11.928 |     11.928 |        13.083 |
+| hidden_SCE_fall | `CLK&!D&SCD&!Q`     |     7 |           0.1225 |         17.501 |     17.489 |        19.067 |
+| hidden_SCE_fall | `CLK&!D&SCD&Q`      |     7 |           0.1225 |         17.619 |     17.608 |        19.186 |
+| hidden_SCE_fall | `CLK&D&!SCD&!Q`     |     7 |           0.1225 |         16.913 |     16.756 |        17.612 |
+| hidden_SCE_fall | `CLK&D&!SCD&Q`      |     7 |           0.1225 |         16.804 |     16.647 |        17.517 |
+| hidden_SCE_fall | `CLK&D&SCD&!Q`      |     7 |           0.1225 |         11.691 |     11.691 |        12.923 |
+| hidden_SCE_fall | `CLK&D&SCD&Q`       |     7 |           0.1225 |         11.694 |     11.694 |        12.927 |
+| hidden_SCE_rise | `!CLK&!D&!SCD&!Q`   |     7 |           0.1225 |         -0.298 |     -0.433 |         0.660 |
+| hidden_SCE_rise | `!CLK&!D&!SCD&Q`    |     7 |           0.1225 |         -0.306 |     -0.442 |         0.650 |
+| hidden_SCE_rise | `!CLK&!D&SCD&!Q`    |     7 |           0.1225 |         17.077 |     16.842 |        18.473 |
+| hidden_SCE_rise | `!CLK&!D&SCD&Q`     |     7 |           0.1225 |         16.773 |     16.538 |        18.172 |
+| hidden_SCE_rise | `!CLK&D&!SCD&!Q`    |     7 |           0.1225 |         20.273 |     20.014 |        21.008 |
+| hidden_SCE_rise | `!CLK&D&!SCD&Q`     |     7 |           0.1225 |         20.452 |     20.193 |        21.191 |
+| hidden_SCE_rise | `!CLK&D&SCD&!Q`     |     7 |           0.1225 |         -0.737 |     -0.893 |         0.185 |
+| hidden_SCE_rise | `!CLK&D&SCD&Q`      |     7 |           0.1225 |         -0.736 |     -0.893 |         0.184 |
+| hidden_SCE_rise | `CLK&!D&!SCD&!Q`    |     7 |           0.1225 |         -0.009 |     -0.144 |         0.953 |
+| hidden_SCE_rise | `CLK&!D&!SCD&Q`     |     7 |           0.1225 |         -0.015 |     -0.150 |         0.948 |
+| hidden_SCE_rise | `CLK&!D&SCD&!Q`     |     7 |           0.1225 |          4.559 |      4.328 |         6.275 |
+| hidden_SCE_rise | `CLK&!D&SCD&Q`      |     7 |           0.1225 |          4.447 |      4.216 |         6.163 |
+| hidden_SCE_rise | `CLK&D&!SCD&!Q`     |     7 |           0.1225 |          8.102 |      7.762 |         9.014 |
+| hidden_SCE_rise | `CLK&D&!SCD&Q`      |     7 |           0.1225 |          8.220 |      7.881 |         9.132 |
+| hidden_SCE_rise | `CLK&D&SCD&!Q`      |     7 |           0.1225 |         -0.455 |     -0.607 |         0.473 |
+| hidden_SCE_rise | `CLK&D&SCD&Q`       |     7 |           0.1225 |         -0.451 |     -0.604 |         0.477 |
+
+Table 4.5 gives the hidden energy of edfxtp_1.
+
+| Job             | When          | Slews | Middle slew (ns) | At middle (fJ) | Least (fJ) | Greatest (fJ) |
+| --------------- | ------------- | ----: | ---------------: | -------------: | ---------: | ------------: |
+| hidden_CLK_fall | `!D&!DE&!Q`   |     7 |           0.1225 |         27.120 |     26.735 |        27.711 |
+| hidden_CLK_fall | `!D&!DE&Q`    |     7 |           0.1225 |         26.351 |     25.951 |        26.978 |
+| hidden_CLK_fall | `!D&DE&!Q`    |     7 |           0.1225 |         27.058 |     26.672 |        27.647 |
+| hidden_CLK_fall | `!D&DE&Q`     |     7 |           0.1225 |         45.357 |     44.993 |        46.144 |
+| hidden_CLK_fall | `D&!DE&!Q`    |     7 |           0.1225 |         27.120 |     26.736 |        27.752 |
+| hidden_CLK_fall | `D&!DE&Q`     |     7 |           0.1225 |         26.348 |     25.947 |        26.974 |
+| hidden_CLK_fall | `D&DE&!Q`     |     7 |           0.1225 |         41.898 |     41.288 |        42.518 |
+| hidden_CLK_fall | `D&DE&Q`      |     7 |           0.1225 |         26.288 |     25.886 |        26.911 |
+| hidden_CLK_rise | `!D&!DE&!Q`   |     7 |           0.1225 |         21.412 |     20.865 |        22.018 |
+| hidden_CLK_rise | `!D&!DE&Q`    |     7 |           0.1225 |         20.956 |     20.465 |        21.472 |
+| hidden_CLK_rise | `!D&DE&!Q`    |     7 |           0.1225 |         21.469 |     20.920 |        22.068 |
+| hidden_CLK_rise | `D&!DE&!Q`    |     7 |           0.1225 |         21.404 |     20.860 |        22.000 |
+| hidden_CLK_rise | `D&!DE&Q`     |     7 |           0.1225 |         20.957 |     20.464 |        21.478 |
+| hidden_CLK_rise | `D&DE&Q`      |     7 |           0.1225 |         21.015 |     20.520 |        21.530 |
+| hidden_DE_fall  | `!CLK&!D&!Q`  |     7 |           0.1225 |         10.589 |     10.589 |        11.805 |
+| hidden_DE_fall  | `!CLK&!D&Q`   |     7 |           0.1225 |         33.345 |     33.299 |        34.341 |
+| hidden_DE_fall  | `!CLK&D&!Q`   |     7 |           0.1225 |         35.460 |     35.446 |        36.882 |
+| hidden_DE_fall  | `!CLK&D&Q`    |     7 |           0.1225 |         10.378 |     10.378 |        11.567 |
+| hidden_DE_fall  | `CLK&!D&!Q`   |     7 |           0.1225 |         10.573 |     10.573 |        11.794 |
+| hidden_DE_fall  | `CLK&!D&Q`    |     7 |           0.1225 |         19.081 |     19.000 |        20.045 |
+| hidden_DE_fall  | `CLK&D&!Q`    |     7 |           0.1225 |         20.715 |     20.715 |        22.152 |
+| hidden_DE_fall  | `CLK&D&Q`     |     7 |           0.1225 |         10.368 |     10.368 |        11.566 |
+| hidden_DE_rise  | `!CLK&!D&!Q`  |     7 |           0.1225 |         -0.301 |     -0.412 |         0.748 |
+| hidden_DE_rise  | `!CLK&!D&Q`   |     7 |           0.1225 |         23.427 |     23.258 |        24.291 |
+| hidden_DE_rise  | `!CLK&D&!Q`   |     7 |           0.1225 |         20.529 |     20.324 |        21.710 |
+| hidden_DE_rise  | `!CLK&D&Q`    |     7 |           0.1225 |         -0.295 |     -0.413 |         0.734 |
+| hidden_DE_rise  | `CLK&!D&!Q`   |     7 |           0.1225 |         -0.284 |     -0.393 |         0.770 |
+| hidden_DE_rise  | `CLK&!D&Q`    |     7 |           0.1225 |          8.579 |      8.402 |         9.451 |
+| hidden_DE_rise  | `CLK&D&!Q`    |     7 |           0.1225 |          5.837 |      5.648 |         7.235 |
+| hidden_DE_rise  | `CLK&D&Q`     |     7 |           0.1225 |         -0.275 |     -0.392 |         0.763 |
+| hidden_D_fall   | `!CLK&!DE&!Q` |     7 |           0.1225 |          3.402 |      3.402 |         3.417 |
+| hidden_D_fall   | `!CLK&!DE&Q`  |     7 |           0.1225 |          2.420 |      2.377 |         2.420 |
+| hidden_D_fall   | `!CLK&DE&!Q`  |     7 |           0.1225 |         26.151 |     25.992 |        26.855 |
+| hidden_D_fall   | `!CLK&DE&Q`   |     7 |           0.1225 |         25.036 |     24.864 |        25.618 |
+| hidden_D_fall   | `CLK&!DE&!Q`  |     7 |           0.1225 |          3.360 |      3.360 |         3.373 |
+| hidden_D_fall   | `CLK&!DE&Q`   |     7 |           0.1225 |          2.382 |      2.342 |         2.389 |
+| hidden_D_fall   | `CLK&DE&!Q`   |     7 |           0.1225 |         11.221 |     11.162 |        12.037 |
+| hidden_D_fall   | `CLK&DE&Q`    |     7 |           0.1225 |         10.016 |      9.926 |        10.708 |
+| hidden_D_rise   | `!CLK&!DE&!Q` |     7 |           0.1225 |         -2.461 |     -2.476 |        -2.455 |
+| hidden_D_rise   | `!CLK&!DE&Q`  |     7 |           0.1225 |         -1.391 |     -1.392 |        -1.341 |
+| hidden_D_rise   | `!CLK&DE&!Q`  |     7 |           0.1225 |         18.719 |     18.440 |        18.812 |
+| hidden_D_rise   | `!CLK&DE&Q`   |     7 |           0.1225 |         18.927 |     18.687 |        19.128 |
+| hidden_D_rise   | `CLK&!DE&!Q`  |     7 |           0.1225 |         -2.408 |     -2.424 |        -2.407 |
+| hidden_D_rise   | `CLK&!DE&Q`   |     7 |           0.1225 |         -1.345 |     -1.345 |        -1.313 |
+| hidden_D_rise   | `CLK&DE&!Q`   |     7 |           0.1225 |          3.993 |      3.846 |         4.397 |
+| hidden_D_rise   | `CLK&DE&Q`    |     7 |           0.1225 |          4.607 |      4.432 |         5.149 |
+
+Table 4.6 gives the hidden energy of dlxtp_1.
+
+| Job              | When       | Slews | Middle slew (ns) | At middle (fJ) | Least (fJ) | Greatest (fJ) |
+| ---------------- | ---------- | ----: | ---------------: | -------------: | ---------: | ------------: |
+| hidden_D_fall    | `!GATE&!Q` |     7 |           0.1225 |          7.830 |      7.830 |         9.064 |
+| hidden_D_fall    | `!GATE&Q`  |     7 |           0.1225 |          8.008 |      8.008 |         9.249 |
+| hidden_D_rise    | `!GATE&!Q` |     7 |           0.1225 |          1.901 |      1.799 |         2.982 |
+| hidden_D_rise    | `!GATE&Q`  |     7 |           0.1225 |          1.794 |      1.693 |         2.869 |
+| hidden_GATE_fall | `!D&!Q`    |     7 |           0.1225 |         17.606 |     17.396 |        18.338 |
+| hidden_GATE_fall | `D&Q`      |     7 |           0.1225 |         17.801 |     17.596 |        18.528 |
+| hidden_GATE_rise | `!D&!Q`    |     7 |           0.1225 |         10.159 |      9.938 |        10.794 |
+| hidden_GATE_rise | `D&Q`      |     7 |           0.1225 |          9.979 |      9.757 |        10.625 |
+
+## 5. Leakage and pin capacitance
+
+Leakage was measured by each cell's leakage job in every legal state of its inputs and stored output, and pin capacitance by its capacitance job. The figures are read from build/run/tt/NETLIST/CELL/JOB/result.json, written by `chelta run --corner tt --variant NETLIST CELL JOB`. A cell has plain figures only where build/run/tt/plain/CELL exists, and is marked not run elsewhere.
+
+### 5.1 Leakage
+
+Table 5.1 gives the least, mean and greatest leakage over the states of each cell, in pW.
+
+| Cell     | Netlist   |  States | Least (pW) | Mean (pW) | Greatest (pW) |
+| -------- | --------- | ------: | ---------: | --------: | ------------: |
+| dfxtp_1  | extracted |       8 |      10.40 |     15.49 |         20.76 |
+| dfxtp_1  | plain     |       8 |      10.48 |     15.58 |         20.79 |
+| dfrtp_4  | extracted |      12 |      16.70 |     23.49 |         29.20 |
+| dfrtp_4  | plain     | not run |    not run |   not run |       not run |
+| dlclkp_1 | extracted |       6 |       8.13 |      9.96 |         12.46 |
+| dlclkp_1 | plain     | not run |    not run |   not run |       not run |
+| sdfxtp_2 | extracted |      32 |      10.72 |     18.10 |         24.99 |
+| sdfxtp_2 | plain     | not run |    not run |   not run |       not run |
+| edfxtp_1 | extracted |      16 |      11.04 |     15.77 |         23.57 |
+| edfxtp_1 | plain     | not run |    not run |   not run |       not run |
+| dlxtp_1  | extracted |       6 |       5.85 |      9.13 |         12.39 |
+| dlxtp_1  | plain     | not run |    not run |   not run |       not run |
+
+Table 5.2 gives the leakage of dfxtp_1 in each state, in pW.
 
 | State        | extracted (pW) | plain (pW) |
 | ------------ | -------------: | ---------: |
@@ -149,16 +479,143 @@ Leakage of dfxtp_1 was measured by the leakage job in every state of its inputs 
 | `CLK&D&!Q`   |          20.76 |      20.79 |
 | `CLK&D&Q`    |          18.37 |      18.44 |
 
-Input pin capacitance of dfxtp_1 was measured by the capacitance job with a 0.1225 ns input ramp, and is given in fF.
+Table 5.3 gives the leakage of dfrtp_4 in each state, in pW.
 
-| Pin | Edge | extracted (fF) | plain (fF) |
-| --- | ---- | -------------: | ---------: |
-| D   | rise |         1.8295 |     1.0902 |
-| D   | fall |         1.8295 |     1.0902 |
-| CLK | rise |         2.0373 |     1.3313 |
-| CLK | fall |         2.0372 |     1.3311 |
+| State                 | extracted (pW) | plain (pW) |
+| --------------------- | -------------: | ---------: |
+| `!CLK&!D&!RESET_B&!Q` |          24.74 |    not run |
+| `!CLK&!D&RESET_B&!Q`  |          24.53 |    not run |
+| `!CLK&!D&RESET_B&Q`   |          18.95 |    not run |
+| `!CLK&D&!RESET_B&!Q`  |          26.39 |    not run |
+| `!CLK&D&RESET_B&!Q`   |          26.43 |    not run |
+| `!CLK&D&RESET_B&Q`    |          20.08 |    not run |
+| `CLK&!D&!RESET_B&!Q`  |          21.08 |    not run |
+| `CLK&!D&RESET_B&!Q`   |          20.49 |    not run |
+| `CLK&!D&RESET_B&Q`    |          16.70 |    not run |
+| `CLK&D&!RESET_B&!Q`   |          29.20 |    not run |
+| `CLK&D&RESET_B&!Q`    |          28.61 |    not run |
+| `CLK&D&RESET_B&Q`     |          24.66 |    not run |
 
-## 5. Inverter hand check
+Table 5.4 gives the leakage of dlclkp_1 in each state, in pW.
+
+| State              | extracted (pW) | plain (pW) |
+| ------------------ | -------------: | ---------: |
+| `!CLK&!GATE&!GCLK` |           8.13 |    not run |
+| `!CLK&GATE&!GCLK`  |          10.08 |    not run |
+| `CLK&!GATE&!GCLK`  |           8.30 |    not run |
+| `CLK&!GATE&GCLK`   |          12.46 |    not run |
+| `CLK&GATE&!GCLK`   |           8.34 |    not run |
+| `CLK&GATE&GCLK`    |          12.46 |    not run |
+
+Table 5.5 gives the leakage of sdfxtp_2 in each state, in pW.
+
+| State                  | extracted (pW) | plain (pW) |
+| ---------------------- | -------------: | ---------: |
+| `!CLK&!D&!SCD&!SCE&!Q` |          19.34 |    not run |
+| `!CLK&!D&!SCD&!SCE&Q`  |          13.09 |    not run |
+| `!CLK&!D&!SCD&SCE&!Q`  |          22.24 |    not run |
+| `!CLK&!D&!SCD&SCE&Q`   |          15.96 |    not run |
+| `!CLK&!D&SCD&!SCE&!Q`  |          19.37 |    not run |
+| `!CLK&!D&SCD&!SCE&Q`   |          13.10 |    not run |
+| `!CLK&!D&SCD&SCE&!Q`   |          20.04 |    not run |
+| `!CLK&!D&SCD&SCE&Q`    |          13.23 |    not run |
+| `!CLK&D&!SCD&!SCE&!Q`  |          22.24 |    not run |
+| `!CLK&D&!SCD&!SCE&Q`   |          15.44 |    not run |
+| `!CLK&D&!SCD&SCE&!Q`   |          22.16 |    not run |
+| `!CLK&D&!SCD&SCE&Q`    |          15.90 |    not run |
+| `!CLK&D&SCD&!SCE&!Q`   |          22.45 |    not run |
+| `!CLK&D&SCD&!SCE&Q`    |          15.64 |    not run |
+| `!CLK&D&SCD&SCE&!Q`    |          22.58 |    not run |
+| `!CLK&D&SCD&SCE&Q`     |          15.78 |    not run |
+| `CLK&!D&!SCD&!SCE&!Q`  |          15.65 |    not run |
+| `CLK&!D&!SCD&!SCE&Q`   |          10.80 |    not run |
+| `CLK&!D&!SCD&SCE&!Q`   |          18.33 |    not run |
+| `CLK&!D&!SCD&SCE&Q`    |          13.58 |    not run |
+| `CLK&!D&SCD&!SCE&!Q`   |          15.46 |    not run |
+| `CLK&!D&SCD&!SCE&Q`    |          10.72 |    not run |
+| `CLK&!D&SCD&SCE&!Q`    |          22.45 |    not run |
+| `CLK&!D&SCD&SCE&Q`     |          17.55 |    not run |
+| `CLK&D&!SCD&!SCE&!Q`   |          24.66 |    not run |
+| `CLK&D&!SCD&!SCE&Q`    |          19.76 |    not run |
+| `CLK&D&!SCD&SCE&!Q`    |          18.25 |    not run |
+| `CLK&D&!SCD&SCE&Q`     |          13.51 |    not run |
+| `CLK&D&SCD&!SCE&!Q`    |          24.86 |    not run |
+| `CLK&D&SCD&!SCE&Q`     |          19.96 |    not run |
+| `CLK&D&SCD&SCE&!Q`     |          24.99 |    not run |
+| `CLK&D&SCD&SCE&Q`      |          20.10 |    not run |
+
+Table 5.6 gives the leakage of edfxtp_1 in each state, in pW.
+
+| State            | extracted (pW) | plain (pW) |
+| ---------------- | -------------: | ---------: |
+| `!CLK&!D&!DE&!Q` |          11.08 |    not run |
+| `!CLK&!D&!DE&Q`  |          14.28 |    not run |
+| `!CLK&!D&DE&!Q`  |          13.40 |    not run |
+| `!CLK&!D&DE&Q`   |          12.89 |    not run |
+| `!CLK&D&!DE&!Q`  |          11.04 |    not run |
+| `!CLK&D&!DE&Q`   |          16.83 |    not run |
+| `!CLK&D&DE&!Q`   |          18.01 |    not run |
+| `!CLK&D&DE&Q`    |          19.17 |    not run |
+| `CLK&!D&!DE&!Q`  |          11.52 |    not run |
+| `CLK&!D&!DE&Q`   |          18.68 |    not run |
+| `CLK&!D&DE&!Q`   |          13.83 |    not run |
+| `CLK&!D&DE&Q`    |          14.69 |    not run |
+| `CLK&D&!DE&!Q`   |          11.47 |    not run |
+| `CLK&D&!DE&Q`    |          21.22 |    not run |
+| `CLK&D&DE&!Q`    |          20.70 |    not run |
+| `CLK&D&DE&Q`     |          23.57 |    not run |
+
+Table 5.7 gives the leakage of dlxtp_1 in each state, in pW.
+
+| State         | extracted (pW) | plain (pW) |
+| ------------- | -------------: | ---------: |
+| `!D&!GATE&!Q` |           9.86 |    not run |
+| `!D&!GATE&Q`  |           5.85 |    not run |
+| `!D&GATE&!Q`  |          10.02 |    not run |
+| `D&!GATE&!Q`  |          12.39 |    not run |
+| `D&!GATE&Q`   |           8.31 |    not run |
+| `D&GATE&Q`    |           8.32 |    not run |
+
+### 5.2 Pin capacitance
+
+Table 5.8 gives the input pin capacitance of each cell, in fF, measured with the input ramp of its capacitance job.
+
+| Cell     | Pin     | Edge | Ramp (ns) | extracted (fF) | plain (fF) |
+| -------- | ------- | ---- | --------: | -------------: | ---------: |
+| dfxtp_1  | D       | rise |    0.1225 |         1.8295 |     1.0902 |
+| dfxtp_1  | D       | fall |    0.1225 |         1.8295 |     1.0902 |
+| dfxtp_1  | CLK     | rise |    0.1225 |         2.0373 |     1.3313 |
+| dfxtp_1  | CLK     | fall |    0.1225 |         2.0372 |     1.3311 |
+| dfrtp_4  | D       | rise |    0.1225 |         2.1523 |    not run |
+| dfrtp_4  | D       | fall |    0.1225 |         2.1523 |    not run |
+| dfrtp_4  | CLK     | rise |    0.1225 |         2.0712 |    not run |
+| dfrtp_4  | CLK     | fall |    0.1225 |         2.0710 |    not run |
+| dfrtp_4  | RESET_B | rise |    0.1225 |         3.7657 |    not run |
+| dfrtp_4  | RESET_B | fall |    0.1225 |         3.7656 |    not run |
+| dlclkp_1 | GATE    | rise |    0.1225 |         1.8742 |    not run |
+| dlclkp_1 | GATE    | fall |    0.1225 |         1.8582 |    not run |
+| dlclkp_1 | CLK     | rise |    0.1225 |         4.3904 |    not run |
+| dlclkp_1 | CLK     | fall |    0.1225 |         4.3364 |    not run |
+| sdfxtp_2 | D       | rise |    0.1225 |         1.7960 |    not run |
+| sdfxtp_2 | D       | fall |    0.1225 |         1.7955 |    not run |
+| sdfxtp_2 | CLK     | rise |    0.1225 |         2.0374 |    not run |
+| sdfxtp_2 | CLK     | fall |    0.1225 |         2.0372 |    not run |
+| sdfxtp_2 | SCE     | rise |    0.1225 |         3.7375 |    not run |
+| sdfxtp_2 | SCE     | fall |    0.1225 |         3.7745 |    not run |
+| sdfxtp_2 | SCD     | rise |    0.1225 |         1.7370 |    not run |
+| sdfxtp_2 | SCD     | fall |    0.1225 |         1.6835 |    not run |
+| edfxtp_1 | D       | rise |    0.1225 |         1.9889 |    not run |
+| edfxtp_1 | D       | fall |    0.1225 |         1.9859 |    not run |
+| edfxtp_1 | CLK     | rise |    0.1225 |         2.0372 |    not run |
+| edfxtp_1 | CLK     | fall |    0.1225 |         2.0370 |    not run |
+| edfxtp_1 | DE      | rise |    0.1225 |         3.5867 |    not run |
+| edfxtp_1 | DE      | fall |    0.1225 |         3.5864 |    not run |
+| dlxtp_1  | D       | rise |    0.1225 |         2.0446 |    not run |
+| dlxtp_1  | D       | fall |    0.1225 |         2.0444 |    not run |
+| dlxtp_1  | GATE    | rise |    0.1225 |         1.9829 |    not run |
+| dlxtp_1  | GATE    | fall |    0.1225 |         1.9827 |    not run |
+
+## 6. Inverter hand check
 
 An inverter drives a capacitor C_L through its own 0 V source. The figures come from build/run/tt/inverter/result.json, written by `chelta inverter --corner tt` (Vdd = 1.8 V). The rising supply energy must grow by C_L Vdd^2, the load must take C_L Vdd from VPWR on the rising edge, and the falling supply energy must hardly depend on C_L. The slope is the least-squares line through every point.
 
@@ -176,7 +633,7 @@ The load charge of each point is given over C_L Vdd. The rising edge's is held t
 |    100.0 | 0.99962 | pass        |                 0.99849 |
 |    551.0 | 0.99975 | pass        |                 0.92399 |
 
-## 6. Energy gate
+## 7. Energy gate
 
 `chelta check energy` runs each arc and each written hidden-power group at the fixed unseen points (one third of the way, in the logarithm of the index, into the first, a middle and the last interval of each axis) on a fresh `signoff extract` of the cell, and compares the energy with the written tables as OpenSTA interpolates them. The bound is 5 % or 2 fJ, whichever is larger. The last points of each item lie on the middle grid point, where each edge must repeat within 0.2 fJ. A hidden group is run in the state its `when` names, and an output that moves by more than 10 % of Vdd fails it. Load is 0 for a hidden group.
 
@@ -185,25 +642,25 @@ sky130_fd_sc_hd__dfrtp_4/CLK-Q/energy: pass, worst 1.00 % (0.569 fJ, allowed 2.8
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
 |   0.01321 |    0.7379 | rise |     53.083 |      53.082 |     +0.001 |        2.654 | pass   |
-|   0.01321 |    0.7379 | fall |     56.560 |      56.555 |     +0.006 |        2.828 | pass   |
+|   0.01321 |    0.7379 | fall |     56.563 |      56.557 |     +0.006 |        2.828 | pass   |
 |   0.01321 |     78.74 | rise |     54.593 |      54.722 |     -0.130 |        2.736 | pass   |
-|   0.01321 |     78.74 | fall |     57.451 |      57.632 |     -0.181 |        2.882 | pass   |
+|   0.01321 |     78.74 | fall |     57.457 |      57.633 |     -0.176 |        2.882 | pass   |
 |   0.01321 |     485.9 | rise |     58.142 |      57.690 |     +0.452 |        2.885 | pass   |
-|   0.01321 |     485.9 | fall |     58.989 |      58.999 |     -0.010 |        2.950 | pass   |
+|   0.01321 |     485.9 | fall |     58.990 |      58.999 |     -0.009 |        2.950 | pass   |
 |    0.1618 |    0.7379 | rise |     52.351 |      52.298 |     +0.054 |        2.615 | pass   |
-|    0.1618 |    0.7379 | fall |     55.831 |      55.775 |     +0.056 |        2.789 | pass   |
+|    0.1618 |    0.7379 | fall |     55.830 |      55.774 |     +0.056 |        2.789 | pass   |
 |    0.1618 |     78.74 | rise |     53.891 |      53.982 |     -0.090 |        2.699 | pass   |
-|    0.1618 |     78.74 | fall |     56.756 |      56.896 |     -0.139 |        2.845 | pass   |
+|    0.1618 |     78.74 | fall |     56.754 |      56.894 |     -0.139 |        2.845 | pass   |
 |    0.1618 |     485.9 | rise |     57.555 |      57.028 |     +0.527 |        2.851 | pass   |
-|    0.1618 |     485.9 | fall |     58.331 |      58.292 |     +0.038 |        2.915 | pass   |
+|    0.1618 |     485.9 | fall |     58.328 |      58.290 |     +0.038 |        2.914 | pass   |
 |    0.8596 |    0.7379 | rise |     52.008 |      51.945 |     +0.064 |        2.597 | pass   |
-|    0.8596 |    0.7379 | fall |     55.764 |      55.709 |     +0.056 |        2.785 | pass   |
+|    0.8596 |    0.7379 | fall |     55.761 |      55.706 |     +0.056 |        2.785 | pass   |
 |    0.8596 |     78.74 | rise |     53.547 |      53.622 |     -0.076 |        2.681 | pass   |
-|    0.8596 |     78.74 | fall |     56.694 |      56.830 |     -0.136 |        2.841 | pass   |
+|    0.8596 |     78.74 | fall |     56.690 |      56.826 |     -0.135 |        2.841 | pass   |
 |    0.8596 |     485.9 | rise |     57.293 |      56.724 |     +0.569 |        2.836 | pass   |
-|    0.8596 |     485.9 | fall |     58.290 |      58.243 |     +0.047 |        2.912 | pass   |
+|    0.8596 |     485.9 | fall |     58.286 |      58.238 |     +0.047 |        2.912 | pass   |
 |    0.1225 |     53.35 | rise |     53.699 |      53.699 |     +0.000 |        0.200 | pass   |
-|    0.1225 |     53.35 | fall |     56.573 |      56.573 |     -0.000 |        0.200 | pass   |
+|    0.1225 |     53.35 | fall |     56.572 |      56.572 |     +0.000 |        0.200 | pass   |
 
 sky130_fd_sc_hd__dfrtp_4/RESET_B-Q/energy: pass, worst 0.37 % (0.175 fJ, allowed 2.368 fJ; table 47.190 fJ, run 47.365 fJ) at 0.01321 ns, 78.74 fF, fall (from build/checks/tt/energy_dfrtp_4_RESET_B_Q.json).
 
@@ -225,25 +682,25 @@ sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy: pass, worst 0.82 % (0.307 fJ, allowed 2.0
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
 |   0.01321 |    0.6894 | rise |     37.471 |      37.473 |     -0.001 |        2.000 | pass   |
-|   0.01321 |    0.6894 | fall |     40.962 |      40.965 |     -0.003 |        2.048 | pass   |
+|   0.01321 |    0.6894 | fall |     40.963 |      40.966 |     -0.003 |        2.048 | pass   |
 |   0.01321 |     12.41 | rise |     37.956 |      37.989 |     -0.033 |        2.000 | pass   |
-|   0.01321 |     12.41 | fall |     41.528 |      41.559 |     -0.031 |        2.078 | pass   |
+|   0.01321 |     12.41 | fall |     41.525 |      41.561 |     -0.036 |        2.078 | pass   |
 |   0.01321 |     85.25 | rise |     38.535 |      38.336 |     +0.199 |        2.000 | pass   |
-|   0.01321 |     85.25 | fall |     41.659 |      41.653 |     +0.006 |        2.083 | pass   |
+|   0.01321 |     85.25 | fall |     41.635 |      41.654 |     -0.018 |        2.083 | pass   |
 |    0.1618 |    0.6894 | rise |     36.739 |      36.689 |     +0.050 |        2.000 | pass   |
-|    0.1618 |    0.6894 | fall |     40.213 |      40.165 |     +0.049 |        2.008 | pass   |
+|    0.1618 |    0.6894 | fall |     40.212 |      40.163 |     +0.049 |        2.008 | pass   |
 |    0.1618 |     12.41 | rise |     37.230 |      37.209 |     +0.021 |        2.000 | pass   |
-|    0.1618 |     12.41 | fall |     40.787 |      40.763 |     +0.024 |        2.038 | pass   |
+|    0.1618 |     12.41 | fall |     40.785 |      40.762 |     +0.023 |        2.038 | pass   |
 |    0.1618 |     85.25 | rise |     37.918 |      37.650 |     +0.267 |        2.000 | pass   |
-|    0.1618 |     85.25 | fall |     40.982 |      40.945 |     +0.037 |        2.047 | pass   |
+|    0.1618 |     85.25 | fall |     40.980 |      40.943 |     +0.037 |        2.047 | pass   |
 |    0.8596 |    0.6894 | rise |     36.379 |      36.316 |     +0.063 |        2.000 | pass   |
-|    0.8596 |    0.6894 | fall |     40.119 |      40.069 |     +0.050 |        2.003 | pass   |
+|    0.8596 |    0.6894 | fall |     40.115 |      40.065 |     +0.050 |        2.003 | pass   |
 |    0.8596 |     12.41 | rise |     36.864 |      36.830 |     +0.035 |        2.000 | pass   |
-|    0.8596 |     12.41 | fall |     40.693 |      40.667 |     +0.026 |        2.033 | pass   |
+|    0.8596 |     12.41 | fall |     40.689 |      40.664 |     +0.026 |        2.033 | pass   |
 |    0.8596 |     85.25 | rise |     37.596 |      37.289 |     +0.307 |        2.000 | pass   |
-|    0.8596 |     85.25 | fall |     40.902 |      40.861 |     +0.042 |        2.043 | pass   |
+|    0.8596 |     85.25 | fall |     40.899 |      40.857 |     +0.042 |        2.043 | pass   |
 |    0.1225 |     9.002 | rise |     37.271 |      37.271 |     +0.000 |        0.200 | pass   |
-|    0.1225 |     9.002 | fall |     40.835 |      40.835 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     9.002 | fall |     40.834 |      40.834 |     -0.000 |        0.200 | pass   |
 
 sky130_fd_sc_hd__dlclkp_1/CLK-GCLK/energy: pass, worst 0.52 % (0.089 fJ, allowed 2.000 fJ; table 17.124 fJ, run 17.036 fJ) at 0.8596 ns, 0.6871 fF, rise (from build/checks/tt/energy_dlclkp_1_CLK_GCLK.json).
 
@@ -270,10 +727,114 @@ sky130_fd_sc_hd__dlclkp_1/CLK-GCLK/energy: pass, worst 0.52 % (0.089 fJ, allowed
 |    0.1225 |     8.744 | rise |     17.630 |      17.630 |     -0.000 |        0.200 | pass   |
 |    0.1225 |     8.744 | fall |     30.228 |      30.228 |     +0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 2.000 fJ; table 39.081 fJ, run 39.002 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_CLK_fall.json).
+sky130_fd_sc_hd__dlxtp_1/D-Q/energy: pass, worst 0.29 % (0.084 fJ, allowed 2.000 fJ; table 29.548 fJ, run 29.463 fJ) at 0.1618 ns, 84.4 fF, fall (from build/checks/tt/energy_dlxtp_1_D_Q.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.6889 | rise |     23.179 |      23.177 |     +0.002 |        2.000 | pass   |
+|   0.01321 |    0.6889 | fall |     29.257 |      29.244 |     +0.013 |        2.000 | pass   |
+|   0.01321 |     12.33 | rise |     23.624 |      23.649 |     -0.024 |        2.000 | pass   |
+|   0.01321 |     12.33 | fall |     29.826 |      29.839 |     -0.013 |        2.000 | pass   |
+|   0.01321 |      84.4 | rise |     23.970 |      23.951 |     +0.019 |        2.000 | pass   |
+|   0.01321 |      84.4 | fall |     30.043 |      30.002 |     +0.041 |        2.000 | pass   |
+|    0.1618 |    0.6889 | rise |     22.536 |      22.504 |     +0.031 |        2.000 | pass   |
+|    0.1618 |    0.6889 | fall |     28.737 |      28.721 |     +0.016 |        2.000 | pass   |
+|    0.1618 |     12.33 | rise |     22.986 |      22.980 |     +0.007 |        2.000 | pass   |
+|    0.1618 |     12.33 | fall |     29.313 |      29.321 |     -0.008 |        2.000 | pass   |
+|    0.1618 |      84.4 | rise |     23.448 |      23.436 |     +0.012 |        2.000 | pass   |
+|    0.1618 |      84.4 | fall |     29.548 |      29.463 |     +0.084 |        2.000 | pass   |
+|    0.8596 |    0.6889 | rise |     22.854 |      22.818 |     +0.036 |        2.000 | pass   |
+|    0.8596 |    0.6889 | fall |     29.102 |      29.074 |     +0.029 |        2.000 | pass   |
+|    0.8596 |     12.33 | rise |     23.304 |      23.293 |     +0.011 |        2.000 | pass   |
+|    0.8596 |     12.33 | fall |     29.671 |      29.668 |     +0.003 |        2.000 | pass   |
+|    0.8596 |      84.4 | rise |     23.752 |      23.741 |     +0.012 |        2.000 | pass   |
+|    0.8596 |      84.4 | fall |     29.890 |      29.872 |     +0.018 |        2.000 | pass   |
+|    0.1225 |     8.951 | rise |     22.953 |      22.953 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     8.951 | fall |     29.287 |      29.287 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlxtp_1/GATE-Q/energy: pass, worst 0.33 % (0.099 fJ, allowed 2.000 fJ; table 29.964 fJ, run 29.865 fJ) at 0.8596 ns, 84.4 fF, rise (from build/checks/tt/energy_dlxtp_1_GATE_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.6889 | rise |     29.894 |      29.894 |     -0.001 |        2.000 | pass   |
+|   0.01321 |    0.6889 | fall |     31.369 |      31.371 |     -0.002 |        2.000 | pass   |
+|   0.01321 |     12.33 | rise |     30.343 |      30.370 |     -0.027 |        2.000 | pass   |
+|   0.01321 |     12.33 | fall |     31.932 |      31.960 |     -0.028 |        2.000 | pass   |
+|   0.01321 |      84.4 | rise |     30.724 |      30.631 |     +0.093 |        2.000 | pass   |
+|   0.01321 |      84.4 | fall |     32.053 |      32.005 |     +0.048 |        2.000 | pass   |
+|    0.1618 |    0.6889 | rise |     29.089 |      29.042 |     +0.047 |        2.000 | pass   |
+|    0.1618 |    0.6889 | fall |     30.666 |      30.627 |     +0.039 |        2.000 | pass   |
+|    0.1618 |     12.33 | rise |     29.543 |      29.521 |     +0.022 |        2.000 | pass   |
+|    0.1618 |     12.33 | fall |     31.237 |      31.222 |     +0.015 |        2.000 | pass   |
+|    0.1618 |      84.4 | rise |     30.028 |      29.936 |     +0.092 |        2.000 | pass   |
+|    0.1618 |      84.4 | fall |     31.453 |      31.447 |     +0.006 |        2.000 | pass   |
+|    0.8596 |    0.6889 | rise |     29.027 |      28.975 |     +0.052 |        2.000 | pass   |
+|    0.8596 |    0.6889 | fall |     30.698 |      30.650 |     +0.047 |        2.000 | pass   |
+|    0.8596 |     12.33 | rise |     29.478 |      29.452 |     +0.026 |        2.000 | pass   |
+|    0.8596 |     12.33 | fall |     31.267 |      31.245 |     +0.022 |        2.000 | pass   |
+|    0.8596 |      84.4 | rise |     29.964 |      29.865 |     +0.099 |        2.000 | pass   |
+|    0.8596 |      84.4 | fall |     31.473 |      31.436 |     +0.037 |        2.000 | pass   |
+|    0.1225 |     8.951 | rise |     29.559 |      29.559 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     8.951 | fall |     31.261 |      31.261 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/CLK-Q/energy: pass, worst 1.94 % (0.916 fJ, allowed 2.367 fJ; table 48.255 fJ, run 47.339 fJ) at 0.8596 ns, 133.6 fF, rise (from build/checks/tt/energy_edfxtp_1_CLK_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.6915 | rise |     47.075 |      47.076 |     -0.001 |        2.354 | pass   |
+|   0.01321 |    0.6915 | fall |     45.286 |      45.284 |     +0.001 |        2.264 | pass   |
+|   0.01321 |      12.8 | rise |     47.466 |      47.495 |     -0.029 |        2.375 | pass   |
+|   0.01321 |      12.8 | fall |     45.532 |      45.560 |     -0.028 |        2.278 | pass   |
+|   0.01321 |     133.6 | rise |     48.985 |      48.281 |     +0.704 |        2.414 | pass   |
+|   0.01321 |     133.6 | fall |     45.917 |      45.919 |     -0.002 |        2.296 | pass   |
+|    0.1618 |    0.6915 | rise |     46.382 |      46.334 |     +0.048 |        2.317 | pass   |
+|    0.1618 |    0.6915 | fall |     44.476 |      44.413 |     +0.062 |        2.221 | pass   |
+|    0.1618 |      12.8 | rise |     46.781 |      46.757 |     +0.024 |        2.338 | pass   |
+|    0.1618 |      12.8 | fall |     44.727 |      44.690 |     +0.037 |        2.234 | pass   |
+|    0.1618 |     133.6 | rise |     48.481 |      47.666 |     +0.815 |        2.383 | pass   |
+|    0.1618 |     133.6 | fall |     45.182 |      45.124 |     +0.058 |        2.256 | pass   |
+|    0.8596 |    0.6915 | rise |     46.033 |      45.971 |     +0.062 |        2.299 | pass   |
+|    0.8596 |    0.6915 | fall |     44.004 |      43.935 |     +0.069 |        2.197 | pass   |
+|    0.8596 |      12.8 | rise |     46.428 |      46.391 |     +0.037 |        2.320 | pass   |
+|    0.8596 |      12.8 | fall |     44.229 |      44.182 |     +0.047 |        2.209 | pass   |
+|    0.8596 |     133.6 | rise |     48.255 |      47.339 |     +0.916 |        2.367 | pass   |
+|    0.8596 |     133.6 | fall |     44.718 |      44.660 |     +0.058 |        2.233 | pass   |
+|    0.1225 |     24.47 | rise |     47.090 |      47.090 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     24.47 | fall |     45.044 |      45.044 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/CLK-Q/energy: pass, worst 0.82 % (0.359 fJ, allowed 2.188 fJ; table 44.115 fJ, run 43.756 fJ) at 0.8596 ns, 151.1 fF, rise (from build/checks/tt/energy_sdfxtp_2_CLK_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.7145 | rise |     42.991 |      42.992 |     -0.001 |        2.150 | pass   |
+|   0.01321 |    0.7145 | fall |     45.505 |      45.506 |     -0.001 |        2.275 | pass   |
+|   0.01321 |     17.75 | rise |     43.788 |      43.844 |     -0.056 |        2.192 | pass   |
+|   0.01321 |     17.75 | fall |     46.630 |      46.718 |     -0.088 |        2.336 | pass   |
+|   0.01321 |     151.1 | rise |     45.052 |      44.784 |     +0.269 |        2.239 | pass   |
+|   0.01321 |     151.1 | fall |     47.197 |      47.223 |     -0.026 |        2.361 | pass   |
+|    0.1618 |    0.7145 | rise |     42.272 |      42.223 |     +0.049 |        2.111 | pass   |
+|    0.1618 |    0.7145 | fall |     44.788 |      44.740 |     +0.048 |        2.237 | pass   |
+|    0.1618 |     17.75 | rise |     43.073 |      43.077 |     -0.003 |        2.154 | pass   |
+|    0.1618 |     17.75 | fall |     45.921 |      45.954 |     -0.033 |        2.298 | pass   |
+|    0.1618 |     151.1 | rise |     44.425 |      44.104 |     +0.321 |        2.205 | pass   |
+|    0.1618 |     151.1 | fall |     46.567 |      46.548 |     +0.019 |        2.327 | pass   |
+|    0.8596 |    0.7145 | rise |     41.927 |      41.864 |     +0.063 |        2.093 | pass   |
+|    0.8596 |    0.7145 | fall |     44.728 |      44.677 |     +0.051 |        2.234 | pass   |
+|    0.8596 |     17.75 | rise |     42.720 |      42.709 |     +0.011 |        2.135 | pass   |
+|    0.8596 |     17.75 | fall |     45.861 |      45.891 |     -0.030 |        2.295 | pass   |
+|    0.8596 |     151.1 | rise |     44.115 |      43.756 |     +0.359 |        2.188 | pass   |
+|    0.8596 |     151.1 | fall |     46.528 |      46.500 |     +0.028 |        2.325 | pass   |
+|    0.1225 |     12.42 | rise |     43.043 |      43.043 |     -0.000 |        0.200 | pass   |
+|    0.1225 |     12.42 | fall |     45.889 |      45.889 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.21 % (0.079 fJ, allowed 2.000 fJ; table 38.117 fJ, run 38.038 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_CLK_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     26.642 |      26.662 |     -0.020 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.981 |      25.966 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.920 |      25.870 |     +0.050 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.047 |      26.047 |     +0.000 |        0.200 | pass   |
 |   0.01321 |         0 | fall |     26.614 |      26.628 |     -0.014 |        2.000 | pass   |
 |    0.1618 |         0 | fall |     25.972 |      25.956 |     +0.015 |        2.000 | pass   |
 |    0.8596 |         0 | fall |     25.909 |      25.859 |     +0.050 |        2.000 | pass   |
@@ -282,6 +843,10 @@ sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 
 |    0.1618 |         0 | fall |     42.887 |      42.860 |     +0.027 |        2.143 | pass   |
 |    0.8596 |         0 | fall |     43.161 |      43.143 |     +0.019 |        2.157 | pass   |
 |    0.1225 |         0 | fall |     42.954 |      42.954 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     39.038 |      39.052 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     38.342 |      38.325 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     38.117 |      38.038 |     +0.079 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     38.427 |      38.427 |     -0.000 |        0.200 | pass   |
 |   0.01321 |         0 | fall |     40.046 |      40.018 |     +0.028 |        2.001 | pass   |
 |    0.1618 |         0 | fall |     39.316 |      39.300 |     +0.016 |        2.000 | pass   |
 |    0.8596 |         0 | fall |     39.081 |      39.002 |     +0.079 |        2.000 | pass   |
@@ -291,14 +856,22 @@ sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.20 % (0.079 fJ, allowed 
 |    0.8596 |         0 | fall |     25.816 |      25.767 |     +0.049 |        2.000 | pass   |
 |    0.1225 |         0 | fall |     25.940 |      25.940 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.35 % (0.057 fJ, allowed 2.000 fJ; table 16.553 fJ, run 16.496 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_CLK_rise.json).
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.23 % (0.081 fJ, allowed 2.000 fJ; table 34.868 fJ, run 34.788 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_CLK_rise.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     17.367 |      17.363 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.736 |      16.707 |     +0.029 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.562 |      16.508 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.813 |      16.813 |     +0.000 |        0.200 | pass   |
 |   0.01321 |         0 | rise |     17.359 |      17.357 |     +0.002 |        2.000 | pass   |
 |    0.1618 |         0 | rise |     16.731 |      16.703 |     +0.028 |        2.000 | pass   |
 |    0.8596 |         0 | rise |     16.553 |      16.496 |     +0.057 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     16.808 |      16.808 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     36.287 |      36.282 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     35.444 |      35.366 |     +0.078 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     34.868 |      34.788 |     +0.081 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     35.584 |      35.584 |     +0.000 |        0.200 | pass   |
 |   0.01321 |         0 | rise |     16.894 |      16.890 |     +0.004 |        2.000 | pass   |
 |    0.1618 |         0 | rise |     16.281 |      16.254 |     +0.028 |        2.000 | pass   |
 |    0.8596 |         0 | rise |     16.143 |      16.089 |     +0.054 |        2.000 | pass   |
@@ -308,6 +881,10 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     19.306 |      19.283 |     +0.023 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     18.944 |      18.932 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.194 |      19.156 |     +0.038 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     18.963 |      18.963 |     -0.000 |        0.200 | pass   |
 |   0.01321 |         0 | fall |     19.193 |      19.206 |     -0.013 |        2.000 | pass   |
 |    0.1618 |         0 | fall |     18.840 |      18.828 |     +0.012 |        2.000 | pass   |
 |    0.8596 |         0 | fall |     19.073 |      19.034 |     +0.039 |        2.000 | pass   |
@@ -316,6 +893,10 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.
 |    0.1618 |         0 | fall |     19.456 |      19.444 |     +0.012 |        2.000 | pass   |
 |    0.8596 |         0 | fall |     19.686 |      19.649 |     +0.037 |        2.000 | pass   |
 |    0.1225 |         0 | fall |     19.476 |      19.476 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      6.190 |       6.178 |     +0.012 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.923 |       5.929 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      6.355 |       6.341 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.906 |       5.906 |     -0.000 |        0.200 | pass   |
 |   0.01321 |         0 | fall |      6.159 |       6.127 |     +0.032 |        2.000 | pass   |
 |    0.1618 |         0 | fall |      5.920 |       5.925 |     -0.006 |        2.000 | pass   |
 |    0.8596 |         0 | fall |      6.349 |       6.334 |     +0.014 |        2.000 | pass   |
@@ -325,10 +906,14 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.
 |    0.8596 |         0 | fall |      6.518 |       6.504 |     +0.014 |        2.000 | pass   |
 |    0.1225 |         0 | fall |      6.067 |       6.067 |     -0.000 |        0.200 | pass   |
 
-sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.000 fJ; table 13.054 fJ, run 13.011 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_D_rise.json).
+sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.36 % (0.043 fJ, allowed 2.000 fJ; table 12.164 fJ, run 12.121 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_D_rise.json).
 
 | Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
 | --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     12.232 |      12.218 |     +0.015 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     12.164 |      12.121 |     +0.043 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     12.215 |      12.181 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     12.189 |      12.189 |     -0.000 |        0.200 | pass   |
 |   0.01321 |         0 | rise |     13.120 |      13.106 |     +0.014 |        2.000 | pass   |
 |    0.1618 |         0 | rise |     13.054 |      13.011 |     +0.042 |        2.000 | pass   |
 |    0.8596 |         0 | rise |     13.099 |      13.065 |     +0.034 |        2.000 | pass   |
@@ -337,6 +922,10 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.
 |    0.1618 |         0 | rise |     12.683 |      12.641 |     +0.041 |        2.000 | pass   |
 |    0.8596 |         0 | rise |     12.727 |      12.693 |     +0.034 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     12.708 |      12.708 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.969 |      -0.975 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.101 |      -1.118 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.697 |      -0.716 |     +0.019 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.099 |      -1.099 |     -0.000 |        0.200 | pass   |
 |   0.01321 |         0 | rise |     -0.953 |      -0.956 |     +0.004 |        2.000 | pass   |
 |    0.1618 |         0 | rise |     -1.105 |      -1.122 |     +0.017 |        2.000 | pass   |
 |    0.8596 |         0 | rise |     -0.704 |      -0.723 |     +0.019 |        2.000 | pass   |
@@ -345,6 +934,48 @@ sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.32 % (0.042 fJ, allowed 2.
 |    0.1618 |         0 | rise |     -1.262 |      -1.279 |     +0.017 |        2.000 | pass   |
 |    0.8596 |         0 | rise |     -0.857 |      -0.875 |     +0.019 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     -1.259 |      -1.259 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/RESET_B/hidden/fall: pass, worst 0.31 % (0.018 fJ, allowed 2.000 fJ; table 5.842 fJ, run 5.824 fJ) at 0.01321 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_RESET_B_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |      5.842 |       5.824 |     +0.018 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.868 |       5.868 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.872 |       5.872 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.867 |       5.867 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      5.973 |       5.968 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.930 |       5.929 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.917 |       5.916 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.931 |       5.931 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      4.982 |       4.966 |     +0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      4.999 |       5.000 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.004 |       5.004 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      4.998 |       4.998 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      5.014 |       5.027 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      4.999 |       5.000 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.004 |       5.004 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      4.999 |       4.999 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/RESET_B/hidden/rise: pass, worst 0.80 % (0.040 fJ, allowed 2.000 fJ; table -5.028 fJ, run -5.068 fJ) at 0.01321 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_RESET_B_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     -5.890 |      -5.927 |     +0.037 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -5.865 |      -5.865 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -5.862 |      -5.862 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -5.865 |      -5.865 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -5.148 |      -5.164 |     +0.016 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -5.118 |      -5.119 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -5.127 |      -5.127 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -5.116 |      -5.116 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -5.069 |      -5.083 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -4.993 |      -4.992 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -4.988 |      -4.988 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -4.993 |      -4.993 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -5.028 |      -5.068 |     +0.040 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -4.993 |      -4.992 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -4.988 |      -4.988 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -4.993 |      -4.993 |     -0.000 |        0.200 | pass   |
 
 sky130_fd_sc_hd__dfxtp_1/CLK/hidden/fall: pass, worst 0.24 % (0.086 fJ, allowed 2.000 fJ; table 36.612 fJ, run 36.526 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_CLK_fall.json).
 
@@ -422,16 +1053,903 @@ sky130_fd_sc_hd__dfxtp_1/D/hidden/rise: pass, worst 0.25 % (0.033 fJ, allowed 2.
 |    0.8596 |         0 | rise |     -0.293 |      -0.311 |     +0.018 |        2.000 | pass   |
 |    0.1225 |         0 | rise |     -0.712 |      -0.712 |     -0.000 |        0.200 | pass   |
 
-## 7. Kit power comparison
+sky130_fd_sc_hd__dlclkp_1/CLK/hidden/fall: pass, worst 0.15 % (0.052 fJ, allowed 2.000 fJ; table 35.388 fJ, run 35.336 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dlclkp_1_CLK_fall.json).
 
-The kit's Q rise_power and fall_power are converted to the internal energy of the whole CLK event (Q rise less 1/2 C_L Vdd^2, Q fall plus 1/2 C_L Vdd^2, each plus the kit's CLK rise_power at the same clock slew) and compared with Chelta's tables point by point by `python -m chelta.kitpower --corner tt --cell sky130_fd_sc_hd__dfxtp_1 --build build --out build/reports/kit_power_tt.md`, whose full table is in kit_power_tt.md. The signed error is (Chelta - kit) / |kit|. This is reported, not gated.
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     20.994 |      21.042 |     -0.048 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     20.404 |      20.399 |     +0.005 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     20.614 |      20.579 |     +0.035 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     20.457 |      20.458 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     36.059 |      36.102 |     -0.043 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     35.340 |      35.341 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     35.388 |      35.336 |     +0.052 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     35.428 |      35.428 |     -0.000 |        0.200 | pass   |
 
-| Class | Points | Median signed (%) | Median absolute (%) | Worst absolute (%) | Worst point       |
-| ----- | -----: | ----------------: | ------------------: | -----------------: | ----------------- |
-| rise  |     49 |             +7.22 |                7.22 |              21.08 | 1.5 ns, 162.1 fF  |
-| fall  |     49 |             +5.86 |                5.86 |               9.00 | 0.1225 ns, 0.5 fF |
+sky130_fd_sc_hd__dlclkp_1/CLK/hidden/rise: pass, worst 0.80 % (0.045 fJ, allowed 2.000 fJ; table 5.649 fJ, run 5.604 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dlclkp_1_CLK_rise.json).
 
-## 8. Budget
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |      6.229 |       6.204 |     +0.025 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      5.548 |       5.517 |     +0.031 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      5.649 |       5.604 |     +0.045 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      5.602 |       5.602 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlclkp_1/GATE/hidden/fall: pass, worst 0.24 % (0.050 fJ, allowed 2.000 fJ; table 21.156 fJ, run 21.106 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dlclkp_1_GATE_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     21.412 |      21.434 |     -0.022 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     21.188 |      21.182 |     +0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     21.156 |      21.106 |     +0.050 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     21.207 |      21.207 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.961 |       2.916 |     +0.045 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.009 |       3.009 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.013 |       3.013 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.009 |       3.009 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      3.085 |       3.101 |     -0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.129 |       3.128 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.132 |       3.132 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.129 |       3.129 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlclkp_1/GATE/hidden/rise: pass, worst 0.33 % (0.044 fJ, allowed 2.000 fJ; table 13.281 fJ, run 13.238 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dlclkp_1_GATE_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     13.634 |      13.599 |     +0.035 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     13.397 |      13.371 |     +0.026 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     13.281 |      13.238 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     13.432 |      13.432 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.963 |      -2.988 |     +0.025 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -3.034 |      -3.034 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -3.039 |      -3.040 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -3.033 |      -3.033 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.929 |      -2.943 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.997 |      -2.997 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -3.001 |      -3.001 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.996 |      -2.996 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlxtp_1/D/hidden/fall: pass, worst 0.26 % (0.021 fJ, allowed 2.000 fJ; table 8.389 fJ, run 8.367 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dlxtp_1_D_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |      8.317 |       8.301 |     +0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      7.848 |       7.834 |     +0.014 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      8.389 |       8.367 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      7.830 |       7.830 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      8.482 |       8.469 |     +0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      8.028 |       8.020 |     +0.007 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      8.575 |       8.553 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      8.008 |       8.008 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlxtp_1/D/hidden/rise: pass, worst 2.48 % (0.045 fJ, allowed 2.000 fJ; table 1.876 fJ, run 1.830 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dlxtp_1_D_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |      2.284 |       2.262 |     +0.022 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      1.876 |       1.830 |     +0.045 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      2.264 |       2.233 |     +0.032 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      1.901 |       1.901 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      2.171 |       2.157 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      1.769 |       1.724 |     +0.045 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      2.155 |       2.123 |     +0.032 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      1.794 |       1.794 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlxtp_1/GATE/hidden/fall: pass, worst 0.21 % (0.037 fJ, allowed 2.000 fJ; table 17.741 fJ, run 17.704 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dlxtp_1_GATE_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     18.155 |      18.163 |     -0.008 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     17.554 |      17.531 |     +0.023 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     17.741 |      17.704 |     +0.037 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     17.606 |      17.606 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     18.340 |      18.348 |     -0.008 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     17.751 |      17.736 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     17.938 |      17.901 |     +0.036 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     17.801 |      17.801 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dlxtp_1/GATE/hidden/rise: pass, worst 0.44 % (0.044 fJ, allowed 2.000 fJ; table 10.196 fJ, run 10.151 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dlxtp_1_GATE_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     10.656 |      10.642 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     10.105 |      10.080 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     10.196 |      10.151 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     10.159 |      10.159 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     10.523 |      10.506 |     +0.017 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      9.924 |       9.888 |     +0.036 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     10.018 |       9.974 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      9.979 |       9.979 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/CLK/hidden/fall: pass, worst 0.20 % (0.082 fJ, allowed 2.065 fJ; table 41.391 fJ, run 41.309 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_edfxtp_1_CLK_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     27.675 |      27.686 |     -0.012 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     27.047 |      27.030 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.867 |      26.809 |     +0.059 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     27.120 |      27.120 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.939 |      26.952 |     -0.012 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     26.274 |      26.258 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.084 |      26.024 |     +0.060 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.351 |      26.351 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     27.611 |      27.626 |     -0.015 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     26.986 |      26.968 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.804 |      26.745 |     +0.058 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     27.058 |      27.058 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     45.995 |      46.008 |     -0.013 |        2.300 | pass   |
+|    0.1618 |         0 | fall |     45.267 |      45.234 |     +0.034 |        2.262 | pass   |
+|    0.8596 |         0 | fall |     45.382 |      45.336 |     +0.045 |        2.267 | pass   |
+|    0.1225 |         0 | fall |     45.357 |      45.357 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     27.705 |      27.687 |     +0.018 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     27.047 |      27.030 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.868 |      26.810 |     +0.059 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     27.120 |      27.120 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.935 |      26.948 |     -0.012 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     26.271 |      26.254 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.079 |      26.019 |     +0.060 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.348 |      26.348 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     42.482 |      42.497 |     -0.015 |        2.125 | pass   |
+|    0.1618 |         0 | fall |     41.805 |      41.787 |     +0.017 |        2.089 | pass   |
+|    0.8596 |         0 | fall |     41.391 |      41.309 |     +0.082 |        2.065 | pass   |
+|    0.1225 |         0 | fall |     41.898 |      41.898 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.873 |      26.889 |     -0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     26.211 |      26.194 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.018 |      25.958 |     +0.060 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.288 |      26.288 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/CLK/hidden/rise: pass, worst 0.30 % (0.063 fJ, allowed 2.000 fJ; table 20.999 fJ, run 20.936 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_edfxtp_1_CLK_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     21.987 |      21.985 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     21.316 |      21.273 |     +0.043 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.999 |      20.936 |     +0.063 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     21.412 |      21.412 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     21.444 |      21.441 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     20.873 |      20.840 |     +0.033 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.597 |      20.536 |     +0.061 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     20.956 |      20.956 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     22.039 |      22.039 |     +0.000 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     21.372 |      21.328 |     +0.044 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     21.053 |      20.990 |     +0.063 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     21.469 |      21.469 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     21.971 |      21.967 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     21.308 |      21.265 |     +0.043 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.994 |      20.932 |     +0.063 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     21.404 |      21.404 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     21.450 |      21.448 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     20.874 |      20.840 |     +0.033 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.595 |      20.534 |     +0.061 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     20.957 |      20.957 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     21.503 |      21.503 |     -0.000 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     20.931 |      20.897 |     +0.034 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.650 |      20.590 |     +0.060 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     21.015 |      21.015 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/DE/hidden/fall: pass, worst 0.24 % (0.080 fJ, allowed 2.000 fJ; table 33.334 fJ, run 33.254 fJ) at 0.1618 ns, 0 fF, fall (from build/checks/tt/hidden_edfxtp_1_DE_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     11.052 |      11.073 |     -0.021 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     10.605 |      10.581 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     11.136 |      11.115 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     10.589 |      10.589 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     33.731 |      33.744 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     33.334 |      33.254 |     +0.080 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     33.719 |      33.691 |     +0.028 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     33.345 |      33.345 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     36.124 |      36.141 |     -0.017 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     35.457 |      35.429 |     +0.028 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     35.975 |      35.911 |     +0.064 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     35.460 |      35.460 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     10.801 |      10.808 |     -0.007 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     10.391 |      10.371 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     10.904 |      10.882 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     10.378 |      10.378 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     11.034 |      11.055 |     -0.021 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     10.589 |      10.565 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     11.123 |      11.102 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     10.573 |      10.573 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     19.465 |      19.479 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     19.062 |      18.985 |     +0.076 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.418 |      19.389 |     +0.029 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     19.081 |      19.081 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     21.435 |      21.453 |     -0.017 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     20.716 |      20.688 |     +0.027 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     21.261 |      21.202 |     +0.060 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     20.715 |      20.715 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     10.791 |      10.797 |     -0.006 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     10.381 |      10.361 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     10.899 |      10.877 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     10.368 |      10.368 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/DE/hidden/rise: pass, worst 0.34 % (0.070 fJ, allowed 2.000 fJ; table 20.800 fJ, run 20.731 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_edfxtp_1_DE_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |      0.051 |       0.028 |     +0.023 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.328 |      -0.377 |     +0.048 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      0.041 |       0.009 |     +0.032 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.301 |      -0.301 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     23.918 |      23.882 |     +0.036 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     23.386 |      23.339 |     +0.047 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     23.645 |      23.593 |     +0.052 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     23.427 |      23.427 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     21.018 |      21.007 |     +0.011 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     20.478 |      20.426 |     +0.052 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.800 |      20.731 |     +0.070 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     20.529 |      20.529 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.129 |       0.086 |     +0.042 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.324 |      -0.373 |     +0.049 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      0.032 |      -0.000 |     +0.033 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.295 |      -0.295 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.072 |       0.047 |     +0.025 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.311 |      -0.359 |     +0.048 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      0.061 |       0.029 |     +0.032 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.284 |      -0.284 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      9.119 |       9.083 |     +0.036 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      8.535 |       8.487 |     +0.048 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      8.781 |       8.743 |     +0.038 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      8.579 |       8.579 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      6.337 |       6.318 |     +0.019 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      5.790 |       5.745 |     +0.045 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      6.217 |       6.152 |     +0.065 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      5.837 |       5.837 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.148 |       0.104 |     +0.044 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.303 |      -0.352 |     +0.048 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      0.058 |       0.025 |     +0.033 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.275 |      -0.275 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/D/hidden/fall: pass, worst 0.19 % (0.049 fJ, allowed 2.000 fJ; table 26.269 fJ, run 26.220 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_edfxtp_1_D_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |      3.416 |       3.415 |     +0.000 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.402 |       3.402 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.403 |       3.403 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.402 |       3.402 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.384 |       2.398 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.420 |       2.420 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.420 |       2.420 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.420 |       2.420 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.609 |      26.620 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     26.112 |      26.087 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     26.269 |      26.220 |     +0.049 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.151 |      26.151 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     25.466 |      25.474 |     -0.009 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     24.994 |      24.968 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.084 |      25.045 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.036 |      25.036 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      3.372 |       3.352 |     +0.020 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.360 |       3.360 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.363 |       3.363 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.360 |       3.360 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.347 |       2.362 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.383 |       2.383 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.386 |       2.386 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.382 |       2.382 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     11.807 |      11.820 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     11.207 |      11.185 |     +0.021 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     11.516 |      11.496 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.221 |      11.221 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     10.555 |      10.565 |     -0.010 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      9.994 |       9.968 |     +0.026 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     10.229 |      10.208 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     10.016 |      10.016 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__edfxtp_1/D/hidden/rise: pass, worst 0.29 % (0.053 fJ, allowed 2.000 fJ; table 18.527 fJ, run 18.474 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_edfxtp_1_D_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     -2.462 |      -2.468 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.463 |      -2.464 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -2.474 |      -2.475 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.461 |      -2.461 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.347 |      -1.354 |     +0.007 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.392 |      -1.392 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.392 |      -1.392 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.391 |      -1.391 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     18.800 |      18.789 |     +0.011 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.677 |      18.673 |     +0.003 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.527 |      18.474 |     +0.053 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.719 |      18.719 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     19.080 |      19.048 |     +0.032 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.885 |      18.891 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.796 |      18.745 |     +0.050 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.927 |      18.927 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.420 |      -2.422 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.411 |      -2.412 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -2.423 |      -2.423 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.408 |      -2.408 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.317 |      -1.320 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.345 |      -1.345 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.340 |      -1.340 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.345 |      -1.345 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      4.162 |       4.157 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      3.958 |       3.966 |     -0.007 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      3.982 |       3.943 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      3.993 |       3.993 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      4.870 |       4.846 |     +0.024 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      4.564 |       4.535 |     +0.029 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      4.651 |       4.615 |     +0.036 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      4.607 |       4.607 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/CLK/hidden/fall: pass, worst 0.18 % (0.065 fJ, allowed 2.000 fJ; table 35.491 fJ, run 35.427 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_sdfxtp_2_CLK_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     24.161 |      24.175 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.543 |      23.527 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.513 |      23.466 |     +0.048 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.605 |      23.605 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.996 |      41.009 |     -0.012 |        2.050 | pass   |
+|    0.1618 |         0 | fall |     40.322 |      40.288 |     +0.034 |        2.014 | pass   |
+|    0.8596 |         0 | fall |     40.610 |      40.562 |     +0.048 |        2.028 | pass   |
+|    0.1225 |         0 | fall |     40.389 |      40.389 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     23.821 |      23.803 |     +0.018 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.168 |      23.152 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.140 |      23.093 |     +0.047 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.230 |      23.230 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.665 |      40.680 |     -0.016 |        2.034 | pass   |
+|    0.1618 |         0 | fall |     39.990 |      39.957 |     +0.033 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     40.278 |      40.241 |     +0.037 |        2.012 | pass   |
+|    0.1225 |         0 | fall |     40.058 |      40.058 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     24.161 |      24.175 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.542 |      23.527 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.512 |      23.465 |     +0.048 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.604 |      23.604 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.995 |      41.008 |     -0.013 |        2.050 | pass   |
+|    0.1618 |         0 | fall |     40.321 |      40.287 |     +0.034 |        2.014 | pass   |
+|    0.8596 |         0 | fall |     40.609 |      40.561 |     +0.048 |        2.028 | pass   |
+|    0.1225 |         0 | fall |     40.388 |      40.388 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     36.415 |      36.433 |     -0.018 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     35.737 |      35.720 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     35.477 |      35.416 |     +0.062 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     35.820 |      35.820 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     24.216 |      24.227 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.593 |      23.575 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.571 |      23.525 |     +0.047 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.654 |      23.654 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     36.786 |      36.798 |     -0.012 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     36.104 |      36.086 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     35.840 |      35.778 |     +0.062 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     36.187 |      36.187 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     24.578 |      24.593 |     -0.015 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.959 |      23.941 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.933 |      23.886 |     +0.047 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     24.020 |      24.020 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     23.791 |      23.803 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.168 |      23.152 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.141 |      23.094 |     +0.047 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.230 |      23.230 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.657 |      40.645 |     +0.012 |        2.032 | pass   |
+|    0.1618 |         0 | fall |     39.949 |      39.915 |     +0.034 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     40.240 |      40.193 |     +0.047 |        2.010 | pass   |
+|    0.1225 |         0 | fall |     40.016 |      40.016 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     36.788 |      36.804 |     -0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     36.111 |      36.093 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     35.849 |      35.787 |     +0.062 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     36.194 |      36.194 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     24.585 |      24.600 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.967 |      23.949 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.944 |      23.897 |     +0.047 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     24.028 |      24.028 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     36.436 |      36.447 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     35.754 |      35.736 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     35.491 |      35.427 |     +0.065 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     35.837 |      35.837 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     24.215 |      24.226 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     23.592 |      23.574 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     23.571 |      23.524 |     +0.047 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     23.654 |      23.654 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/CLK/hidden/rise: pass, worst 0.29 % (0.055 fJ, allowed 2.000 fJ; table 18.796 fJ, run 18.741 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_sdfxtp_2_CLK_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     19.139 |      19.137 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.538 |      18.521 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.402 |      18.348 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.608 |      18.608 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     19.531 |      19.528 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.936 |      18.917 |     +0.019 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.796 |      18.741 |     +0.055 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     19.007 |      19.007 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     19.138 |      19.135 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.536 |      18.519 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.400 |      18.345 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.606 |      18.606 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     19.123 |      19.116 |     +0.007 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.539 |      18.522 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.414 |      18.360 |     +0.053 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.608 |      18.608 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     18.739 |      18.736 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.148 |      18.134 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.023 |      17.969 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.216 |      18.216 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     19.522 |      19.519 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.927 |      18.908 |     +0.019 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.790 |      18.736 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.998 |      18.998 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     18.745 |      18.739 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.153 |      18.138 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.030 |      17.976 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.220 |      18.220 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     19.133 |      19.129 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     18.540 |      18.524 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     18.414 |      18.361 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     18.609 |      18.609 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/D/hidden/fall: pass, worst 0.12 % (0.025 fJ, allowed 2.000 fJ; table 20.582 fJ, run 20.558 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_sdfxtp_2_D_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     20.701 |      20.712 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     20.308 |      20.288 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     20.582 |      20.558 |     +0.025 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     20.334 |      20.334 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     20.883 |      20.894 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     20.490 |      20.470 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     20.765 |      20.740 |     +0.024 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     20.516 |      20.516 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.611 |       2.625 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.611 |       2.611 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.615 |       2.615 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.611 |       2.611 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.617 |       2.631 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.616 |       2.616 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.619 |       2.619 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.616 |       2.616 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     20.699 |      20.707 |     -0.007 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     20.313 |      20.293 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     20.590 |      20.566 |     +0.024 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     20.340 |      20.340 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     20.888 |      20.899 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     20.495 |      20.476 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     20.773 |      20.749 |     +0.024 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     20.522 |      20.522 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.129 |       2.140 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.165 |       2.165 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.169 |       2.169 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.164 |       2.164 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.120 |       2.131 |     -0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.156 |       2.157 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.160 |       2.160 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.156 |       2.156 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      8.065 |       8.078 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      7.609 |       7.592 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      8.025 |       8.007 |     +0.018 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      7.608 |       7.608 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      8.183 |       8.196 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      7.726 |       7.709 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      8.143 |       8.125 |     +0.018 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      7.725 |       7.725 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.602 |       2.616 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.599 |       2.599 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.603 |       2.603 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.599 |       2.599 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.628 |       2.617 |     +0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.607 |       2.607 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.611 |       2.611 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.607 |       2.607 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      8.071 |       8.084 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      7.615 |       7.598 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      8.033 |       8.015 |     +0.018 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      7.614 |       7.614 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      8.188 |       8.202 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      7.732 |       7.716 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      8.151 |       8.133 |     +0.018 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      7.731 |       7.731 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.117 |       2.123 |     -0.007 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.148 |       2.149 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.153 |       2.153 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.148 |       2.148 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.110 |       2.117 |     -0.007 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.143 |       2.144 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.149 |       2.149 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.143 |       2.143 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/D/hidden/rise: pass, worst 0.31 % (0.044 fJ, allowed 2.000 fJ; table 14.495 fJ, run 14.451 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_sdfxtp_2_D_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     14.622 |      14.611 |     +0.011 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     14.476 |      14.469 |     +0.006 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     14.496 |      14.452 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     14.507 |      14.507 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     14.315 |      14.305 |     +0.010 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     14.169 |      14.164 |     +0.005 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     14.190 |      14.146 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     14.201 |      14.201 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.690 |      -1.702 |     +0.012 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.717 |      -1.719 |     +0.002 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.740 |      -1.741 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.713 |      -1.713 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.712 |      -1.724 |     +0.012 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.738 |      -1.740 |     +0.002 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.761 |      -1.762 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.734 |      -1.734 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     14.618 |      14.609 |     +0.010 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     14.474 |      14.467 |     +0.006 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     14.495 |      14.451 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     14.505 |      14.505 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     14.313 |      14.303 |     +0.010 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     14.167 |      14.162 |     +0.005 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     14.189 |      14.145 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     14.199 |      14.199 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.030 |      -1.029 |     -0.001 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.045 |      -1.045 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.040 |      -1.040 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.045 |      -1.045 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.030 |      -1.030 |     -0.000 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.046 |      -1.046 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.042 |      -1.042 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.046 |      -1.046 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      1.869 |       1.839 |     +0.030 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      1.590 |       1.566 |     +0.024 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      1.825 |       1.794 |     +0.031 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      1.621 |       1.621 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      1.750 |       1.721 |     +0.028 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      1.474 |       1.450 |     +0.024 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      1.710 |       1.678 |     +0.031 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      1.505 |       1.505 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.722 |      -1.709 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.724 |      -1.727 |     +0.003 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.751 |      -1.752 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.719 |      -1.719 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.702 |      -1.708 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.724 |      -1.726 |     +0.003 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.750 |      -1.751 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.719 |      -1.719 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      1.865 |       1.836 |     +0.029 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      1.588 |       1.563 |     +0.024 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      1.824 |       1.793 |     +0.031 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      1.619 |       1.619 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      1.746 |       1.718 |     +0.028 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      1.471 |       1.447 |     +0.024 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      1.708 |       1.677 |     +0.031 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      1.502 |       1.502 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.036 |      -1.042 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.041 |      -1.041 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.036 |      -1.036 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.041 |      -1.041 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.036 |      -1.042 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.041 |      -1.041 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -1.035 |      -1.035 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.041 |      -1.041 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/SCD/hidden/fall: pass, worst 0.34 % (0.042 fJ, allowed 2.000 fJ; table 12.354 fJ, run 12.312 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_sdfxtp_2_SCD_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |      3.140 |       3.136 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.178 |       3.178 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.181 |       3.181 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.177 |       3.177 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      3.138 |       3.134 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.176 |       3.176 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.179 |       3.179 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.175 |       3.175 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     25.408 |      25.432 |     -0.024 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.098 |      25.085 |     +0.013 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.083 |      25.053 |     +0.030 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.127 |      25.127 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     25.589 |      25.605 |     -0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.280 |      25.268 |     +0.013 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.265 |      25.236 |     +0.029 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.310 |      25.310 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.590 |       2.610 |     -0.020 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.665 |       2.666 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.670 |       2.670 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.665 |       2.665 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.625 |       2.626 |     -0.001 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.664 |       2.664 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.668 |       2.668 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.663 |       2.663 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     25.897 |      25.919 |     -0.022 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.617 |      25.604 |     +0.013 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.570 |      25.548 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.647 |      25.647 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.080 |      26.102 |     -0.022 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.799 |      25.786 |     +0.013 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.753 |      25.732 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.829 |      25.829 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      3.101 |       3.098 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.139 |       3.139 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.142 |       3.142 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.139 |       3.139 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      3.100 |       3.097 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      3.139 |       3.139 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      3.143 |       3.143 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      3.139 |       3.139 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.734 |      12.756 |     -0.022 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.344 |      12.334 |     +0.010 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.354 |      12.312 |     +0.042 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     12.364 |      12.364 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.854 |      12.874 |     -0.021 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.462 |      12.452 |     +0.010 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.473 |      12.431 |     +0.042 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     12.482 |      12.482 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.592 |       2.593 |     -0.001 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.627 |       2.628 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.631 |       2.631 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.627 |       2.627 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      2.593 |       2.593 |     -0.001 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      2.628 |       2.628 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      2.632 |       2.632 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      2.627 |       2.627 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     13.281 |      13.305 |     -0.025 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.925 |      12.914 |     +0.011 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.910 |      12.871 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     12.948 |      12.948 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     13.400 |      13.424 |     -0.024 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     13.045 |      13.034 |     +0.011 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     13.031 |      12.992 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     13.068 |      13.068 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/SCD/hidden/rise: pass, worst 0.27 % (0.041 fJ, allowed 2.000 fJ; table 14.958 fJ, run 14.917 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_sdfxtp_2_SCD_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     -3.138 |      -3.166 |     +0.028 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -3.203 |      -3.203 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -3.207 |      -3.207 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -3.202 |      -3.202 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -3.141 |      -3.167 |     +0.026 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -3.204 |      -3.204 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -3.209 |      -3.209 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -3.203 |      -3.203 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     16.799 |      16.784 |     +0.015 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.582 |      16.581 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.479 |      16.439 |     +0.040 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.612 |      16.612 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     16.491 |      16.478 |     +0.013 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.276 |      16.275 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.175 |      16.136 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.306 |      16.306 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.604 |      -2.637 |     +0.033 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.680 |      -2.680 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -2.683 |      -2.683 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.679 |      -2.679 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.603 |      -2.637 |     +0.035 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.681 |      -2.681 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -2.685 |      -2.686 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.680 |      -2.680 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     15.592 |      15.579 |     +0.013 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     15.356 |      15.343 |     +0.013 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     15.265 |      15.225 |     +0.040 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     15.390 |      15.390 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     15.284 |      15.271 |     +0.013 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     15.047 |      15.034 |     +0.013 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     14.958 |      14.917 |     +0.041 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     15.082 |      15.082 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -3.102 |      -3.130 |     +0.028 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -3.169 |      -3.169 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -3.174 |      -3.174 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -3.168 |      -3.168 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -3.104 |      -3.130 |     +0.026 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -3.168 |      -3.168 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -3.172 |      -3.173 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -3.167 |      -3.167 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      4.057 |       4.052 |     +0.006 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      3.832 |       3.841 |     -0.010 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      3.821 |       3.786 |     +0.035 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      3.858 |       3.858 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      3.964 |       3.947 |     +0.017 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      3.716 |       3.726 |     -0.010 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      3.706 |       3.670 |     +0.035 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      3.743 |       3.743 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.575 |      -2.606 |     +0.031 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.645 |      -2.645 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -2.650 |      -2.650 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.644 |      -2.644 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -2.572 |      -2.606 |     +0.033 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -2.644 |      -2.645 |     +0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -2.649 |      -2.649 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -2.643 |      -2.643 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      2.885 |       2.865 |     +0.020 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      2.598 |       2.578 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      2.610 |       2.576 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      2.632 |       2.632 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      2.735 |       2.722 |     +0.013 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      2.477 |       2.457 |     +0.020 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      2.486 |       2.452 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      2.512 |       2.512 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/SCE/hidden/fall: pass, worst 0.36 % (0.065 fJ, allowed 2.000 fJ; table 18.200 fJ, run 18.135 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_sdfxtp_2_SCE_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     12.760 |      12.774 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.239 |      12.213 |     +0.027 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.728 |      12.706 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     12.230 |      12.230 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.768 |      12.790 |     -0.022 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.241 |      12.215 |     +0.026 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.729 |      12.708 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     12.232 |      12.232 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     31.458 |      31.461 |     -0.002 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     30.505 |      30.473 |     +0.031 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     30.984 |      30.939 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     30.528 |      30.528 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     31.642 |      31.633 |     +0.009 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     30.688 |      30.657 |     +0.031 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     31.168 |      31.123 |     +0.044 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     30.711 |      30.711 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     30.492 |      30.459 |     +0.033 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     29.950 |      29.938 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     30.250 |      30.210 |     +0.040 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     29.966 |      29.966 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     30.193 |      30.160 |     +0.033 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     29.651 |      29.639 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     29.950 |      29.911 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     29.667 |      29.667 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.528 |      12.488 |     +0.040 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.008 |      11.992 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.545 |      12.523 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.993 |      11.993 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.529 |      12.489 |     +0.040 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     12.010 |      11.993 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.545 |      12.524 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.995 |      11.995 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.521 |      12.480 |     +0.042 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     11.937 |      11.910 |     +0.027 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.431 |      12.410 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.927 |      11.927 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.452 |      12.465 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     11.938 |      11.911 |     +0.027 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.433 |      12.411 |     +0.021 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.928 |      11.928 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     18.520 |      18.482 |     +0.038 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     17.498 |      17.473 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     18.081 |      18.016 |     +0.065 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     17.501 |      17.501 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     18.638 |      18.600 |     +0.038 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     17.616 |      17.591 |     +0.025 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     18.200 |      18.135 |     +0.065 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     17.619 |      17.619 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     17.494 |      17.460 |     +0.034 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     16.875 |      16.857 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     17.049 |      17.011 |     +0.038 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     16.913 |      16.913 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     17.426 |      17.402 |     +0.025 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     16.765 |      16.747 |     +0.018 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     16.940 |      16.902 |     +0.038 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     16.804 |      16.804 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.221 |      12.177 |     +0.044 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     11.707 |      11.690 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.245 |      12.223 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.691 |      11.691 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     12.224 |      12.180 |     +0.044 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     11.710 |      11.693 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     12.248 |      12.227 |     +0.022 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     11.694 |      11.694 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__sdfxtp_2/SCE/hidden/rise: pass, worst 0.44 % (0.076 fJ, allowed 2.000 fJ; table 17.402 fJ, run 17.326 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_sdfxtp_2_SCE_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |      0.104 |       0.064 |     +0.040 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.331 |      -0.375 |     +0.044 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.017 |      -0.049 |     +0.032 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.298 |      -0.298 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.096 |       0.056 |     +0.039 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.340 |      -0.384 |     +0.045 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.027 |      -0.059 |     +0.032 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.306 |      -0.306 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     17.685 |      17.617 |     +0.068 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     17.019 |      16.972 |     +0.047 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     17.402 |      17.326 |     +0.076 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     17.077 |      17.077 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     17.382 |      17.313 |     +0.069 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.715 |      16.668 |     +0.047 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     17.101 |      17.026 |     +0.076 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.773 |      16.773 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     20.942 |      20.884 |     +0.058 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     20.209 |      20.159 |     +0.050 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.246 |      20.197 |     +0.048 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     20.273 |      20.273 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     21.124 |      21.063 |     +0.061 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     20.388 |      20.338 |     +0.051 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     20.426 |      20.377 |     +0.049 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     20.452 |      20.452 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.259 |      -0.278 |     +0.018 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.775 |      -0.830 |     +0.055 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.487 |      -0.521 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.737 |      -0.737 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.203 |      -0.266 |     +0.063 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.775 |      -0.830 |     +0.055 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.488 |      -0.522 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.736 |      -0.736 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.402 |       0.359 |     +0.043 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.042 |      -0.086 |     +0.044 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      0.274 |       0.240 |     +0.033 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.009 |      -0.009 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.395 |       0.352 |     +0.043 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.048 |      -0.093 |     +0.044 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      0.268 |       0.235 |     +0.033 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.015 |      -0.015 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      5.234 |       5.166 |     +0.068 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      4.502 |       4.441 |     +0.061 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      5.054 |       4.990 |     +0.064 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      4.559 |       4.559 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      5.120 |       5.052 |     +0.069 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      4.390 |       4.329 |     +0.061 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      4.942 |       4.878 |     +0.064 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      4.447 |       4.447 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      8.945 |       8.886 |     +0.059 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      8.019 |       7.960 |     +0.058 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      7.954 |       7.901 |     +0.053 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      8.102 |       8.102 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      9.062 |       9.000 |     +0.062 |        2.000 | pass   |
+|    0.1618 |         0 | rise |      8.137 |       8.078 |     +0.058 |        2.000 | pass   |
+|    0.8596 |         0 | rise |      8.073 |       8.020 |     +0.053 |        2.000 | pass   |
+|    0.1225 |         0 | rise |      8.220 |       8.220 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.073 |       0.014 |     +0.059 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.492 |      -0.544 |     +0.052 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.201 |      -0.235 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.455 |      -0.455 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |      0.076 |       0.016 |     +0.060 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -0.488 |      -0.540 |     +0.052 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.197 |      -0.231 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -0.451 |      -0.451 |     -0.000 |        0.200 | pass   |
+
+## 8. Kit power comparison
+
+Each kit output table is converted to the internal energy of the whole event (rise less 1/2 C_L Vdd^2, fall plus 1/2 C_L Vdd^2, each plus the related pin's own power for the edge that causes the event), and each still state's hidden energy is compared with the kit's table of its pin and edge. The comparison was made by `python -m chelta.kitpower --corner tt --cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 --build build --out build/reports/kit_power_tt.md`, whose grids are in kit_power_tt.md. The signed error is (Chelta - kit) / |kit|. This is reported, not gated.
+
+| Cell     | Class               | Points | Median signed (%) | Median absolute (%) | Worst absolute (%) | Worst point                     |
+| -------- | ------------------- | -----: | ----------------: | ------------------: | -----------------: | ------------------------------- |
+| dfxtp_1  | CLK to Q rise       |     49 |             +7.22 |                7.22 |              21.08 | 1.5 ns, 162.0583 fF             |
+| dfxtp_1  | CLK to Q fall       |     49 |             +5.86 |                5.86 |               9.00 | 0.1224745 ns, 0.5 fF            |
+| dfxtp_1  | CLK rise hidden     |     14 |             +1.96 |                3.56 |               8.72 | !D&!Q, 0.0531329 ns             |
+| dfxtp_1  | CLK fall hidden     |     28 |            +32.43 |               32.43 |              80.78 | !D&Q, 0.0531329 ns              |
+| dfxtp_1  | D rise hidden       |     28 |          +1055.44 |             1087.85 |            5522.25 | !CLK&!Q, 0.650743 ns            |
+| dfxtp_1  | D fall hidden       |     28 |            +88.96 |               89.57 |             225.67 | !CLK&Q, 0.0531329 ns            |
+| dfrtp_4  | CLK to Q rise       |     49 |             +5.60 |                5.60 |              41.31 | 0.01 ns, 551.1573 fF            |
+| dfrtp_4  | CLK to Q fall       |     49 |             +8.78 |                8.78 |              20.69 | 0.1224745 ns, 1.607019 fF       |
+| dfrtp_4  | RESET_B to Q fall   |     49 |            +14.47 |               14.47 |              18.37 | 0.05313293 ns, 1.607019 fF      |
+| dfrtp_4  | CLK rise hidden     |     28 |             +5.04 |                5.04 |             125.61 | D&!RESET_B&!Q, 0.0531329 ns     |
+| dfrtp_4  | CLK fall hidden     |     42 |            +28.60 |               28.60 |              77.33 | !D&RESET_B&Q, 0.0531329 ns      |
+| dfrtp_4  | D rise hidden       |     42 |           +636.35 |             1330.40 |          199469.20 | !CLK&RESET_B&!Q, 1.5 ns         |
+| dfrtp_4  | D fall hidden       |     42 |            +85.71 |               86.68 |             226.28 | !CLK&RESET_B&Q, 0.0531329 ns    |
+| dfrtp_4  | RESET_B rise hidden |     28 |             +8.22 |                8.22 |              13.32 | CLK&D&!Q, 1.5 ns                |
+| dfrtp_4  | RESET_B fall hidden |     28 |            +10.95 |               10.95 |              24.93 | !CLK&D&!Q, 0.01 ns              |
+| dlclkp_1 | CLK to GCLK rise    |     49 |             +5.81 |                5.81 |              32.45 | 1.5 ns, 152.903 fF              |
+| dlclkp_1 | CLK to GCLK fall    |     49 |             +7.11 |                7.11 |              12.03 | 0.01 ns, 0.5 fF                 |
+| dlclkp_1 | CLK rise hidden     |      7 |             -2.23 |                2.23 |              11.51 | !GATE&!GCLK, 0.650743 ns        |
+| dlclkp_1 | CLK fall hidden     |     14 |            +38.11 |               38.11 |              81.55 | GATE&!GCLK, 0.0531329 ns        |
+| dlclkp_1 | GATE rise hidden    |     21 |           -122.77 |              122.77 |             123.32 | CLK&!GCLK, 0.122474 ns          |
+| dlclkp_1 | GATE fall hidden    |     21 |            -85.47 |               85.47 |              86.25 | CLK&!GCLK, 0.01 ns              |
+| sdfxtp_2 | CLK to Q rise       |     49 |             +4.30 |                4.30 |              24.52 | 0.1224745 ns, 308.5426 fF       |
+| sdfxtp_2 | CLK to Q fall       |     49 |             +4.85 |                4.85 |               9.71 | 0.1224745 ns, 0.5 fF            |
+| sdfxtp_2 | CLK rise hidden     |     56 |             +5.76 |                5.76 |              10.19 | !D&!SCD&SCE&!Q, 0.0531329 ns    |
+| sdfxtp_2 | CLK fall hidden     |    112 |            +29.51 |               29.51 |              83.24 | !D&!SCD&!SCE&Q, 0.0531329 ns    |
+| sdfxtp_2 | D rise hidden       |    112 |            -78.75 |              187.80 |            1014.39 | !CLK&!SCD&!SCE&!Q, 0.0531329 ns |
+| sdfxtp_2 | D fall hidden       |    112 |            -34.94 |               71.12 |             167.55 | !CLK&SCD&!SCE&Q, 0.0531329 ns   |
+| sdfxtp_2 | SCD rise hidden     |    112 |            +97.44 |               97.44 |             623.43 | !CLK&!D&SCE&!Q, 0.01 ns         |
+| sdfxtp_2 | SCD fall hidden     |    112 |           +128.66 |              143.04 |             679.88 | !CLK&D&SCE&Q, 0.01 ns           |
+| sdfxtp_2 | SCE rise hidden     |    112 |           +707.00 |             2001.18 |          169353.58 | !CLK&D&!SCD&Q, 0.0531329 ns     |
+| sdfxtp_2 | SCE fall hidden     |    112 |            +14.50 |               16.80 |             154.69 | !CLK&!D&SCD&Q, 0.0531329 ns     |
+| edfxtp_1 | CLK to Q rise       |     49 |             +6.89 |                6.89 |              23.08 | 1.5 ns, 171.2136 fF             |
+| edfxtp_1 | CLK to Q fall       |     49 |             +6.78 |                6.78 |              18.34 | 0.05313293 ns, 0.5 fF           |
+| edfxtp_1 | CLK rise hidden     |     42 |             +5.32 |                5.32 |               9.24 | !D&DE&!Q, 0.0531329 ns          |
+| edfxtp_1 | CLK fall hidden     |     56 |             +5.47 |                5.47 |              80.32 | !D&DE&Q, 0.0531329 ns           |
+| edfxtp_1 | D rise hidden       |     56 |            -67.67 |              146.49 |             397.76 | !CLK&DE&Q, 0.0531329 ns         |
+| edfxtp_1 | D fall hidden       |     56 |            -36.60 |               73.33 |             164.98 | !CLK&DE&!Q, 0.0531329 ns        |
+| edfxtp_1 | DE rise hidden      |     56 |           +360.41 |              523.09 |           39386.52 | !CLK&!D&Q, 0.0230506 ns         |
+| edfxtp_1 | DE fall hidden      |     56 |            +32.26 |               35.57 |             230.27 | !CLK&D&!Q, 0.0531329 ns         |
+| dlxtp_1  | GATE to Q rise      |     49 |             +6.41 |                6.41 |              20.09 | 0.05313293 ns, 160.2272 fF      |
+| dlxtp_1  | GATE to Q fall      |     49 |             +4.74 |                4.74 |               8.33 | 0.1224745 ns, 0.5 fF            |
+| dlxtp_1  | D to Q rise         |     49 |             +5.52 |                5.52 |              24.41 | 1.5 ns, 160.2272 fF             |
+| dlxtp_1  | D to Q fall         |     49 |             +3.52 |                3.52 |               7.00 | 0.02305058 ns, 0.5 fF           |
+| dlxtp_1  | D rise hidden       |     14 |            -16.17 |               16.17 |              28.40 | !GATE&Q, 0.650743 ns            |
+| dlxtp_1  | D fall hidden       |     14 |             +1.75 |                2.55 |               5.85 | !GATE&Q, 0.01 ns                |
+| dlxtp_1  | GATE rise hidden    |     14 |             +4.35 |                4.35 |               7.75 | !D&!Q, 0.0531329 ns             |
+| dlxtp_1  | GATE fall hidden    |     14 |             +4.34 |                4.34 |               6.78 | D&Q, 0.01 ns                    |
+
+## 9. Budget
 
 The timed runs below were read from reports/timing.tt.csv.
 
@@ -446,3 +1964,5 @@ The timed runs below were read from reports/timing.tt.csv.
 | clean clone of 35e112a (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1163.0 |    19.4 |
 | clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     2 | `taskset -c 2,3 bash .ci/run (make -j2 check)` |  1159.0 |    19.3 |
 | clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     8 | `bash .ci/run (make -j8 check)`                |   675.0 |    11.2 |
+| clean clone of 28d1d25 (output stages of the energy method added) with CI=true and an empty HOME  |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1228.0 |    20.5 |
+| clean clone of dfeb69f (hidden-power gate repair) with CI=true and an empty HOME                  |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1067.0 |    17.8 |
