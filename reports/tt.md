@@ -54,7 +54,7 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | b9895af    |
+| Source commit (`git rev-parse --short HEAD`)   | 23d7529    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -1953,16 +1953,17 @@ Each kit output table is converted to the internal energy of the whole event (ri
 
 The timed runs below were read from reports/timing.tt.csv.
 
-| Run                                                                                               | Cores | Command                                        | Seconds | Minutes |
-| ------------------------------------------------------------------------------------------------- | ----: | ---------------------------------------------- | ------: | ------: |
-| clean clone of 9f934c5 (dfxtp_1) with CI=true and an empty HOME                                   |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   236.0 |     3.9 |
-| clean clone of 4da0a79 (dfxtp_1) with CI=true and an empty HOME                                   |     8 | `bash .ci/run (make -j8 check)`                |   162.0 |     2.7 |
-| clean clone of 1909789 (dfxtp_1) with CI=true and an empty HOME                                   |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   278.0 |     4.6 |
-| clean clone of 1c14579 (dfxtp_1 with the energy gate) with CI=true and an empty HOME              |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   458.0 |     7.6 |
-| clean clone of cfb4a25 (dfxtp_1 with the edge check) with CI=true and an empty HOME               |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   463.0 |     7.7 |
-| clean clone of 930f129 (dfxtp_1 and dfrtp_4) with CI=true and an empty HOME                       |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   833.0 |    13.9 |
-| clean clone of 35e112a (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1163.0 |    19.4 |
-| clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     2 | `taskset -c 2,3 bash .ci/run (make -j2 check)` |  1159.0 |    19.3 |
-| clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME |     8 | `bash .ci/run (make -j8 check)`                |   675.0 |    11.2 |
-| clean clone of 28d1d25 (output stages of the energy method added) with CI=true and an empty HOME  |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1228.0 |    20.5 |
-| clean clone of dfeb69f (hidden-power gate repair) with CI=true and an empty HOME                  |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1067.0 |    17.8 |
+| Run                                                                                                                                          | Cores | Command                                        | Seconds | Minutes |
+| -------------------------------------------------------------------------------------------------------------------------------------------- | ----: | ---------------------------------------------- | ------: | ------: |
+| clean clone of 9f934c5 (dfxtp_1) with CI=true and an empty HOME                                                                              |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   236.0 |     3.9 |
+| clean clone of 4da0a79 (dfxtp_1) with CI=true and an empty HOME                                                                              |     8 | `bash .ci/run (make -j8 check)`                |   162.0 |     2.7 |
+| clean clone of 1909789 (dfxtp_1) with CI=true and an empty HOME                                                                              |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   278.0 |     4.6 |
+| clean clone of 1c14579 (dfxtp_1 with the energy gate) with CI=true and an empty HOME                                                         |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   458.0 |     7.6 |
+| clean clone of cfb4a25 (dfxtp_1 with the edge check) with CI=true and an empty HOME                                                          |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   463.0 |     7.7 |
+| clean clone of 930f129 (dfxtp_1 and dfrtp_4) with CI=true and an empty HOME                                                                  |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |   833.0 |    13.9 |
+| clean clone of 35e112a (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME                                            |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1163.0 |    19.4 |
+| clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME                                            |     2 | `taskset -c 2,3 bash .ci/run (make -j2 check)` |  1159.0 |    19.3 |
+| clean clone of 018ca0c (dfxtp_1 dfrtp_4 dlclkp_1 and hidden power) with CI=true and an empty HOME                                            |     8 | `bash .ci/run (make -j8 check)`                |   675.0 |    11.2 |
+| clean clone of 28d1d25 (output stages of the energy method added) with CI=true and an empty HOME                                             |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1228.0 |    20.5 |
+| clean clone of dfeb69f (hidden-power gate repair) with CI=true and an empty HOME                                                             |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1067.0 |    17.8 |
+| clean clone of 0db80d0 (hidden power on every still state of the sample; committed six-cell files signed off) with CI=true and an empty HOME |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1528.0 |    25.5 |
