@@ -18,10 +18,12 @@ PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 # or its own cell's description (build/desc/CELL.json). Reports, the kit
 # comparison and the fits read results and rerun nothing.
 SOURCES     := $(addprefix chelta/,cli.py jobs.py measure.py spice.py devices.py cells.py \
-                 kit.py stage.py checks/energy.py) $(wildcard decks/*.sp)
+                 kit.py stage.py constraints.py search.py checks/energy.py \
+                 checks/constraints.py) $(wildcard decks/*.sp)
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib stages stages-full check test map gate-energy gate-energy-full rewrite \
+.PHONY: venv lib stages stages-full constraints check test map gate-energy gate-energy-full \
+        gate-constraints gate-constraints-full rewrite \
         signoff signoff-full report clean
 .DELETE_ON_ERROR:
 
@@ -44,8 +46,11 @@ venv: .venv/installed
 build/kit/$(CORNER).json: $(DESCRIPTION) chelta/kit.py | .venv/installed
 	$(CHELTA) kit --corner $(CORNER)
 
+# A fresh extraction replaces the netlist of record only when it differs, so
+# an edit elsewhere in signoff/chelta.toml (a fault entry) reruns no job
 build/extracted/%.spice: signoff/chelta.toml
-	$(SIGNOFF) extract signoff/chelta.toml $*
+	$(SIGNOFF) extract signoff/chelta.toml $* --to build/extract/$*
+	cmp -s build/extract/$*/$*.spice $@ || cp build/extract/$*/$*.spice $@
 
 build/plain/%.spice: $(DESCRIPTION) chelta/kit.py | .venv/installed
 	$(CHELTA) plain $*
@@ -57,13 +62,13 @@ build/desc/%.json: $(DESCRIPTION) $(SOURCES) | .venv/installed
 # ----------------------------------------------------------------------
 # Jobs: one target and one ngspice process each
 # ----------------------------------------------------------------------
-build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) Makefile
+build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) cells/excluded.toml Makefile
 	@mkdir -p build
 	@{ for variant in extracted plain; do \
 	    if [ $$variant = extracted ]; then list="$(ALL_CELLS)"; else list="$(PLAIN_CELLS)"; fi; \
 	    for cell in $$list; do \
 	      short=$${cell#*__}; \
-	      jobs=$$($(CHELTA) jobs --corner $(CORNER) $$cell) || exit 1; \
+	      jobs=$$($(CHELTA) jobs --corner $(CORNER) --variant $$variant $$cell) || exit 1; \
 	      results=""; \
 	      for job in $$jobs; do \
 	        result=build/run/$(CORNER)/$$variant/$$short/$$job/result.json; \
@@ -73,8 +78,21 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) Makefile
 	      done; \
 	      if [ $$variant = extracted ]; then out=build/cells/$(CORNER)/$$cell.lib; \
 	      else out=build/plain/cells/$(CORNER)/$$cell.lib; fi; \
-	      echo "$$out:$$results build/desc/$$cell.json chelta/liberty.py"; \
+	      echo "$$out:$$results build/desc/$$cell.json chelta/liberty.py cells/excluded.toml"; \
 	      echo "	\$$(CHELTA) write --corner $(CORNER) --variant $$variant $$cell > /dev/null"; \
+	    done; \
+	  done; \
+	  for cell in $(ALL_CELLS); do \
+	    short=$${cell#*__}; \
+	    for job in $$($(CHELTA) jobs --corner $(CORNER) --constraints $$cell); do \
+	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
+	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(SOURCES)"; \
+	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
+	      case $$job in constraint_*) kind=grid;; *) kind=mid;; esac; \
+	      echo "constraint_$${kind}_$$cell += $$result"; \
+	    done; \
+	    for job in $$($(CHELTA) jobs --corner $(CORNER) --written $$cell); do \
+	      echo "build/cells/$(CORNER)/$$cell.lib: build/run/$(CORNER)/extracted/$$short/$$job/result.json"; \
 	    done; \
 	  done; \
 	  stages=$$($(CHELTA) stages $(ALL_CELLS)) || exit 1; \
@@ -120,6 +138,20 @@ lib: $(FULL_LIB) $(SAMPLE_LIB) $(PLAIN_LIB)
 $(COMMIT_LIB): $(COMMITTED)
 	$(CHELTA) merge $@ $^ > /dev/null
 
+# Constraints by bisection. A cell's library needs the grids of the edges
+# that it carries, and CI also searches every grid of its constraint sample.
+# A table that misses the bound stays out of the library as a listed miss
+# (cells/excluded.toml), which make signoff-full gates.
+CONSTRAINED       := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
+CONSTRAINT_SAMPLE := sky130_fd_sc_hd__dlclkp_1
+
+$(foreach cell,$(CONSTRAINT_SAMPLE),$(eval \
+  build/cells/$(CORNER)/$(cell).lib: $(constraint_grid_$(cell))))
+
+constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell)) $(constraint_mid_$(cell)))
+	$(PYTHON) -m chelta.constraintreport --corner $(CORNER) --cells $(CONSTRAINED) \
+	  --out build/reports/constraints_$(CORNER).md
+
 # Output stages of the energy method: inv_1 and each output of the cells
 INVERTER    := sky130_fd_sc_hd__inv_1
 stages: $(foreach cell,$(INVERTER) $(SAMPLE),$(stages_$(cell)))
@@ -145,6 +177,18 @@ gate-energy-full-%: $(FULL_LIB)
 gate-energy-%: $(SAMPLE_LIB)
 	$(CHELTA) check energy --corner $(CORNER) $*
 
+gate-constraints: $(patsubst %,gate-constraints-%,$(SAMPLE))
+
+gate-constraints-full: $(patsubst %,gate-constraints-full-%,$(CONSTRAINED))
+
+gate-constraints-full-%: $(FULL_LIB) constraints
+	$(CHELTA) check constraints --corner $(CORNER) --library $(FULL_LIB) $*
+
+gate-constraints-%: $(SAMPLE_LIB)
+	$(CHELTA) check constraints --corner $(CORNER) \
+	  $(if $(filter $*,$(CONSTRAINT_SAMPLE)),,--written) $*
+
+
 # Liberty again from the stored measurements, without running any job
 rewrite:
 	for cell in $(SAMPLE); do \
@@ -158,8 +202,8 @@ signoff: $(SAMPLE_LIB) $(PLAIN_LIB) $(COMMIT_LIB)
 	$(SIGNOFF) run signoff/chelta-committed.toml
 
 # Every cell of the set, before a release and at every review
-signoff-full: $(FULL_LIB) stages-full
-	$(MAKE) gate-energy-full
+signoff-full: $(FULL_LIB) stages-full constraints
+	$(MAKE) gate-energy-full gate-constraints-full
 	$(SIGNOFF) run signoff/chelta-full.toml
 
 build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json \
@@ -182,7 +226,7 @@ report: build/run/$(CORNER)/inverter/result.json $(foreach cell,$(INVERTER) $(RE
 check: $(SAMPLE_LIB) $(PLAIN_LIB) stages
 	$(MAKE) test
 	$(MAKE) map
-	$(MAKE) -j$(words $(SAMPLE)) gate-energy
+	$(MAKE) -j$(words $(SAMPLE)) gate-energy gate-constraints
 	$(MAKE) signoff
 	$(MAKE) report
 

@@ -87,3 +87,24 @@ def unit_scale(text):
         if unit.endswith(base) and unit[: -len(base)] in PREFIXES:
             return float(number or 1) * PREFIXES[unit[: -len(base)]]
     raise DescriptionError(f"unknown unit {text!r}")
+
+
+def constraint_axes(cache, cell, constraint):
+    """Related and constrained slew axes of a constraint (s), kit index plus added points.
+
+    A pulse width has no constrained axis, given as None.
+    """
+    from .kit import kit_index
+
+    scale = unit_scale(cache["header"]["time_unit"])
+    related, constrained = kit_index(cache, cell["name"], constraint["kit_table"])
+    related = axis([v * scale for v in related], constraint.get("added_related", []),
+                   "related slew")
+    if constrained is None:
+        if constraint.get("added_constrained"):
+            raise DescriptionError(f"{cell['name']} {constraint['pin']} "
+                                   f"{constraint['timing_type']} has no constrained axis")
+        return related, None
+    constrained = axis([v * scale for v in constrained],
+                       constraint.get("added_constrained", []), "constrained slew")
+    return related, constrained

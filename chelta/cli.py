@@ -7,10 +7,12 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import cells, devices, jobs, liberty, measure, spice, stage
+from . import cells, constraints, devices, jobs, liberty, measure, spice, stage
+from .checks import constraints as constraint_gate
 from .checks import energy
 from .checks.energy import GateError
 from .kit import Kit, KitError, read_cache, write_cache, write_if_changed
+from .search import SearchError
 
 BUILD = Path("build")
 LIBRARY = "chelta_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -34,7 +36,7 @@ def edges(arc):
     return tuple(arc.get("edges", ("rise", "fall")))
 
 
-def job_names(cache, cell):
+def job_names(cache, cell, variant="extracted"):
     names = []
     for arc in cell.get("arc", []):
         slews, _ = cells.arc_axes(cache, cell, arc)
@@ -44,6 +46,42 @@ def job_names(cache, cell):
         names += [f"hidden_{pin}_{edge}" for edge in ("rise", "fall")
                   if jobs.hidden_states(cell, pin, edge)]
     return names + ["leakage", "capacitance"]
+
+
+def constraint_job_names(cell):
+    """Grid and midpoint job of each constraint edge, on the netlist of record only."""
+    names = []
+    for constraint in cell.get("constraint", []):
+        for edge in constraints.constraint_edges(constraint):
+            name = constraints.job_name(constraint, edge)
+            names += [name, "midpoint" + name[len("constraint"):]]
+    return names
+
+
+def constraint_of(cell, job):
+    """The constraint and edge of a constraint or midpoint job."""
+    for constraint in cell.get("constraint", []):
+        for edge in constraints.constraint_edges(constraint):
+            name = constraints.job_name(constraint, edge)
+            if job in (name, "midpoint" + name[len("constraint"):]):
+                return constraint, edge
+    raise cells.DescriptionError(f"{cell['name']} has no constraint job {job}")
+
+
+def constraint_pairs(cache, cell, constraint, midpoints):
+    """(related, constrained) slews of a constraint job in s, grid or midpoints.
+
+    The midpoints are those of each interval of each axis, taken on the other
+    axis's grid values. A pulse width's constrained slew is its related one.
+    """
+    related, constrained = cells.constraint_axes(cache, cell, constraint)
+    if constrained is None:
+        values = energy.midpoints(related) if midpoints else related
+        return [(value, value) for value in values]
+    if not midpoints:
+        return [(r, c) for r in related for c in constrained]
+    pairs = [(r, c) for r in related for c in energy.midpoints(constrained)]
+    return pairs + [(r, c) for r in energy.midpoints(related) for c in constrained]
 
 
 def hidden_slews(cache, cell, pin, edge):
@@ -134,7 +172,17 @@ def command_jobs(args):
     kit_of(args, description)
     cache = read_cache(args.corner)
     for name in args.cells:
-        print(" ".join(job_names(cache, cells.find(description, name))))
+        cell = cells.find(description, name)
+        if args.written:
+            excluded = energy.read_excluded()
+            print(" ".join(constraints.job_name(constraint, edge)
+                           for constraint in cell.get("constraint", [])
+                           for edge in constraints.constraint_edges(constraint)
+                           if liberty.constraint_item(cell, constraint, edge) not in excluded))
+        elif args.constraints:
+            print(" ".join(constraint_job_names(cell)))
+        else:
+            print(" ".join(job_names(cache, cell, args.variant)))
 
 
 def command_run(args):
@@ -142,14 +190,21 @@ def command_run(args):
     kit = kit_of(args, description)
     cache = read_cache(args.corner)
     cell = cells.find(description, args.cell)
-    if args.job not in job_names(cache, cell):
+    known = job_names(cache, cell, args.variant)
+    if args.variant == "extracted":
+        known += constraint_job_names(cell)
+    if args.job not in known:
         raise cells.DescriptionError(f"{cell['name']} has no job {args.job}")
     folder = run_dir(args.corner, args.variant, cell["name"], args.job)
     netlist = VARIANTS[args.variant]["netlist"] / f"{cell['name']}.spice"
     spice.stage(folder, netlist)
     context = jobs.Context(kit, args.corner, cache["header"], folder / "cell.spice", folder)
 
-    if args.job == "leakage":
+    if args.job.startswith(("constraint_", "midpoint_")):
+        constraint, edge = constraint_of(cell, args.job)
+        pairs = constraint_pairs(cache, cell, constraint, args.job.startswith("midpoint_"))
+        result = constraints.constraint_table(context, cell, constraint, edge, pairs)
+    elif args.job == "leakage":
         result = jobs.leakage(context, cell)
     elif args.job == "capacitance":
         result = jobs.pin_capacitance(context, cell)
@@ -230,7 +285,7 @@ def read_result(path):
 
 def gather(cache, corner, variant, cell):
     results = {"arcs": {}}
-    for name in job_names(cache, cell):
+    for name in job_names(cache, cell, variant):
         result = read_result(run_dir(corner, variant, cell["name"], name) / "result.json")
         if result.get("cell") != cell["name"] or result.get("variant") != variant:
             raise measure.MeasureError(f"measurement of {name} belongs to another cell or variant")
@@ -245,12 +300,48 @@ def gather(cache, corner, variant, cell):
     return results
 
 
+def gather_constraints(corner, cell):
+    """Grid and midpoint results of every constraint edge, keyed by pin, related, type, edge."""
+    grid, middles = {}, {}
+    for name in constraint_job_names(cell):
+        result = read_result(run_dir(corner, "extracted", cell["name"], name) / "result.json")
+        if result.get("cell") != cell["name"] or result.get("kind") != "constraint":
+            raise measure.MeasureError(f"measurement of {name} belongs to another cell or kind")
+        key = (result["pin"], result["related"], result["timing_type"], result["edge"])
+        (grid if name.startswith("constraint_") else middles)[key] = result
+    return grid, middles
+
+
+def written_constraints(corner, cell, excluded):
+    """Grid results of every constraint edge that the library is to carry.
+
+    An edge listed as excluded is not read, so a build that ran no job for
+    it writes the same library as one that did.
+    """
+    found = {}
+    for constraint in cell.get("constraint", []):
+        for edge in constraints.constraint_edges(constraint):
+            if liberty.constraint_item(cell, constraint, edge) in excluded:
+                continue
+            name = constraints.job_name(constraint, edge)
+            result = read_result(run_dir(corner, "extracted", cell["name"], name) / "result.json")
+            if result.get("cell") != cell["name"] or result.get("kind") != "constraint":
+                raise measure.MeasureError(f"measurement of {name} belongs to another cell or kind")
+            found[constraint["pin"], constraint["related"], constraint["timing_type"], edge] = \
+                result["points"]
+    return found
+
+
 def command_write(args):
     description = cells.load()
     kit = kit_of(args, description)
     cache = read_cache(args.corner)
     cell = cells.find(description, args.cell)
+    excluded = energy.read_excluded()
+    if args.variant != "extracted":
+        cell = dict(cell, constraint=[])
     results = gather(cache, args.corner, args.variant, cell)
+    results["constraints"] = written_constraints(args.corner, cell, excluded)
     axes = {tuple(map(tuple, cells.arc_axes(cache, cell, arc))) for arc in cell["arc"]}
     if len(axes) != 1:
         raise cells.DescriptionError(f"{cell['name']}: arcs with different grids are not written yet")
@@ -271,8 +362,20 @@ def command_write(args):
     command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     liberty.write_cell_library(out, command, cache["header"], description["library"], cell,
                                kit.area(cell["name"]), results, list(slews), list(loads),
-                               excluded=energy.read_excluded())
+                               excluded=excluded)
     print(out)
+
+
+def gate_runs(kit, corner, header, cell):
+    """A gate's run folders for a cell, each staged with one fresh extraction."""
+    short = cells.short_name(cell["name"])
+    netlist = energy.fresh_netlist(cell, BUILD / "gate" / corner / "extracted")
+
+    def run_context(job):
+        folder = BUILD / "gate" / corner / short / job
+        spice.stage(folder, netlist)
+        return jobs.Context(kit, corner, header, folder / "cell.spice", folder)
+    return run_context
 
 
 def command_check_energy(args):
@@ -295,14 +398,7 @@ def command_check_energy(args):
     failures = 0
     for name in args.cells:
         cell = cells.find(description, name)
-        short = cells.short_name(cell["name"])
-        netlist = energy.fresh_netlist(cell, BUILD / "gate" / args.corner / "extracted")
-
-        def run_context(job):
-            folder = BUILD / "gate" / args.corner / short / job
-            spice.stage(folder, netlist)
-            return jobs.Context(kit, args.corner, header, folder / "cell.spice", folder)
-
+        run_context = gate_runs(kit, args.corner, header, cell)
         outcomes = []
         for arc in cell.get("arc", []):
             context = run_context(f"energy_{arc['related']}_{arc['output']}")
@@ -321,6 +417,50 @@ def command_check_energy(args):
             failures += not passed
     if failures:
         raise energy.GateError(f"{failures} energy item(s) failed")
+
+
+def command_check_constraints(args):
+    description = cells.load()
+    kit = kit_of(args, description)
+    cache = read_cache(args.corner)
+    header = cache["header"]
+    limits = constraint_gate.read_limits()
+    excluded = energy.read_excluded()
+    library = Path(args.library or VARIANTS["extracted"]["lib"] / args.corner / LIBRARY)
+    checks = BUILD / "checks" / args.corner
+
+    failures = 0
+    for name in args.cells:
+        cell = cells.find(description, name)
+        run_context = gate_runs(kit, args.corner, header, cell)
+        def stored(constraint, edge):
+            name = constraints.job_name(constraint, edge)
+            result = read_result(run_dir(args.corner, "extracted", cell["name"], name) /
+                                 "result.json")
+            if result.get("cell") != cell["name"] or result.get("edge") != edge:
+                raise GateError(f"stored result of {name} belongs to another cell or edge")
+            return result["points"]
+
+        for constraint in cell.get("constraint", []):
+            axes = cells.constraint_axes(cache, cell, constraint)
+            if args.written:
+                listed = [edge for edge in constraints.constraint_edges(constraint)
+                          if liberty.constraint_item(cell, constraint, edge) in excluded]
+                for edge in listed:
+                    print(f"constraints: {liberty.constraint_item(cell, constraint, edge)}: "
+                          "not run here, a listed miss that make signoff-full gates")
+                constraint = {key: value for key, value in constraint.items()
+                              if key not in listed}
+                if not any(edge in constraint for edge in ("rise", "fall")):
+                    continue
+            for passed, lines in constraint_gate.check_constraint(
+                    run_context, cell, constraint, axes, library, limits, excluded, checks,
+                    stored):
+                for line in lines:
+                    print(f"constraints: {line}")
+                failures += not passed
+    if failures:
+        raise energy.GateError(f"{failures} constraint item(s) failed")
 
 
 def command_merge(args):
@@ -351,6 +491,10 @@ def parser():
 
     p = sub.add_parser("jobs", help="list the jobs of cells")
     p.add_argument("--corner", default="tt")
+    p.add_argument("--variant", default="extracted", choices=VARIANTS)
+    p.add_argument("--constraints", action="store_true", help="the constraint jobs instead")
+    p.add_argument("--written", action="store_true",
+                   help="the grid jobs of the constraint edges that the library carries")
     p.add_argument("cells", nargs="+")
     p.set_defaults(func=command_jobs)
 
@@ -391,6 +535,14 @@ def parser():
     g.add_argument("cells", nargs="+")
     g.set_defaults(func=command_check_energy)
 
+    g = check.add_parser("constraints", help="setup, hold and pulse width at unseen points")
+    g.add_argument("--corner", default="tt")
+    g.add_argument("--library", help="written library (default: the CI sample's)")
+    g.add_argument("--written", action="store_true",
+                   help="only the edges that the library carries, not the listed misses")
+    g.add_argument("cells", nargs="+")
+    g.set_defaults(func=command_check_constraints)
+
     p = sub.add_parser("merge", help="merge per-cell libraries")
     p.add_argument("output")
     p.add_argument("inputs", nargs="+")
@@ -403,7 +555,8 @@ def main(argv=None):
     try:
         args.func(args)
     except (KitError, cells.DescriptionError, measure.MeasureError, spice.SpiceError,
-            liberty.LibertyError, GateError, devices.DeviceError, stage.StageError) as error:
+            liberty.LibertyError, GateError, devices.DeviceError, stage.StageError,
+            constraints.StimulusError, SearchError) as error:
         print(f"chelta: {error}", file=sys.stderr)
         return 1
     return 0

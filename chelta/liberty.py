@@ -183,6 +183,51 @@ def hidden_groups(hidden, pin, scale):
     return dict(sorted(groups.items()))
 
 
+def constraint_item(cell, constraint, edge):
+    return (f"{cell['name']}/{constraint['pin']}-{constraint['related']}/"
+            f"{constraint['timing_type']}/{edge}")
+
+
+def constraint_tables(cell, measured, scale, excluded=()):
+    """Each constrained pin's timing groups: [(constraint, {edge: (index_1, index_2, values)})].
+
+    Values are in the library's time unit. A pulse width has no index_2. An
+    edge listed in excluded is left out, and a group with no edge left is
+    not written.
+    """
+    groups = {}
+    for constraint in cell.get("constraint", []):
+        tables = {}
+        for edge in ("rise", "fall"):
+            if edge not in constraint or constraint_item(cell, constraint, edge) in excluded:
+                continue
+            key = (constraint["pin"], constraint["related"], constraint["timing_type"], edge)
+            if key not in measured:
+                raise LibertyError(f"{cell['name']}: no measurement of {constraint['pin']} "
+                                   f"{constraint['timing_type']} {edge}")
+            points = measured[key]
+            related = sorted({round(p["related_slew"], 18) for p in points})
+            pulse = constraint["timing_type"] == "min_pulse_width"
+            constrained = None if pulse else sorted({round(p["constrained_slew"], 18)
+                                                     for p in points})
+            grid = {(round(p["related_slew"], 18),
+                     None if pulse else round(p["constrained_slew"], 18)): p["value"]
+                    for p in points}
+            index_1 = [r / scale["time"] for r in related]
+            if pulse:
+                values = [grid[r, None] / scale["time"] for r in related]
+                tables[edge] = (index_1, None, values)
+                continue
+            if len(grid) != len(related) * len(constrained):
+                raise LibertyError(f"{cell['name']}: {constraint['pin']} "
+                                   f"{constraint['timing_type']} {edge} is not a full grid")
+            values = [[grid[r, c] / scale["time"] for c in constrained] for r in related]
+            tables[edge] = (index_1, [c / scale["time"] for c in constrained], values)
+        if tables:
+            groups.setdefault(constraint["pin"], []).append((constraint, tables))
+    return groups
+
+
 def hidden_index(hidden, scale):
     """The one input-transition index that every hidden table shares."""
     indices = {tuple(sorted({round(p["slew"] / scale["time"], 12) for p in points}))
@@ -246,6 +291,7 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
         writer.close()
 
     capacitances = results["capacitance"]["pins"]
+    constraint_groups = constraint_tables(cell, results.get("constraints", {}), scale, excluded)
     for pin in cell["inputs"]:
         if pin not in capacitances:
             raise LibertyError(f"{cell['name']}: no capacitance measured for {pin}")
@@ -263,6 +309,17 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
         writer.attribute("max_transition", slews[-1] / scale["time"])
         writer.attribute("related_power_pin", "VPWR", quote=True)
         writer.attribute("related_ground_pin", "VGND", quote=True)
+        for constraint, tables in constraint_groups.get(pin, []):
+            writer.open("timing")
+            writer.attribute("related_pin", constraint["related"], quote=True)
+            writer.attribute("timing_type", constraint["timing_type"])
+            for edge in ("rise", "fall"):
+                if edge not in tables:
+                    continue
+                index_1, index_2, values = tables[edge]
+                template = templates["pulse"] if index_2 is None else templates["constraint"]
+                writer.table(f"{edge}_constraint", template, index_1, index_2, values)
+            writer.close()
         for when, tables in hidden_groups(results.get("hidden", {}), pin, scale).items():
             writer.open("internal_power")
             writer.attribute("when", when, quote=True)
@@ -335,12 +392,29 @@ def write_cell_library(path, command, kit_header, library, cell, area, results, 
     if hidden:
         templates[hidden_template] = ("power_lut_template", ("input_transition_time",),
                                       hidden, None)
+
+    # Constraint templates carry a first table's index, and every table its own
+    constraint_template = f"chelta_constraint_{short}"
+    pulse_template = f"chelta_pulse_{short}"
+    written = [tables for groups in constraint_tables(cell, results.get("constraints", {}),
+                                                      scale, excluded).values()
+               for _, edges in groups for tables in edges.values()]
+    two = [t for t in written if t[1] is not None]
+    one = [t for t in written if t[1] is None]
+    if two:
+        templates[constraint_template] = ("lu_table_template",
+                                          ("related_pin_transition", "constrained_pin_transition"),
+                                          two[0][0], two[0][1])
+    if one:
+        templates[pulse_template] = ("lu_table_template", ("related_pin_transition",),
+                                     one[0][0], None)
     writer = Writer()
     writer.line(f"/* Generated by `{command}` from Chelta's own ngspice runs. Do not edit. */")
     name = library_name(library, kit_header["default_operating_conditions"])
     header(writer, name, kit_header, templates)
     cell_text(writer, cell, area, results, slews, loads, scale,
-              {"delay": delay_template, "power": power_template, "hidden": hidden_template},
+              {"delay": delay_template, "power": power_template, "hidden": hidden_template,
+               "constraint": constraint_template, "pulse": pulse_template},
               excluded)
     writer.close()
     path = Path(path)

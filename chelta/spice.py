@@ -125,3 +125,74 @@ def read_wrdata(path, stop=None, scale="time"):
     if stop is not None and abs(data[-1, 0] - stop) > 1e-6 * stop + 1e-15:
         raise SpiceError(f"{path} ends at {data[-1, 0]:.4g} s, not at {stop:.4g} s")
     return {name: data[:, k] for k, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------
+# Session: one ngspice process driven step by step
+# ----------------------------------------------------------------------
+class Session:
+    """ngspice in pipe mode, so that a search loads the models once.
+
+    Each step sends its commands and then an echo of a marker, and reads the
+    output up to that marker. The output of every step goes to the log and
+    is searched for the same faults as a batch run.
+    """
+
+    def __init__(self, run_dir, deck="deck.sp", ngspice="ngspice"):
+        self.run_dir = Path(run_dir)
+        if shutil.which(ngspice) is None:
+            raise SpiceError(f"{ngspice} is not on PATH")
+        self.log = open(self.run_dir / "ngspice.log", "w")
+        self.deck = deck
+        self.steps = 0
+        self.process = subprocess.Popen(
+            [ngspice, "-p", deck], cwd=self.run_dir, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+            env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.send(["set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, lines):
+        self.steps += 1
+        marker = f"chelta_step_{self.steps}_done"
+        try:
+            for line in list(lines) + [f"echo {marker}"]:
+                self.process.stdin.write(line + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"{self.run_dir / self.deck}: ngspice stopped") from None
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(text))
+                raise SpiceError(f"{self.run_dir / self.deck}: ngspice stopped in step "
+                                 f"{self.steps}")
+            if line.strip() == marker:
+                break
+            text.append(line)
+        output = "".join(text)
+        self.log.write(output)
+        self.log.flush()
+        faults = [m.group(0).strip() for m in LOG_FAULTS.finditer(output)
+                  if marker not in m.group(0)]
+        if faults:
+            raise SpiceError(f"{self.run_dir / self.deck}: ngspice failed in step "
+                             f"{self.steps}: {'; '.join(faults[:5])}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

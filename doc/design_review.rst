@@ -1206,3 +1206,134 @@ showed the faults in table 17. Each was shown by a run of ``make lib``,
      - None needed in Chelta's tables. The kit comparison gives every state
        its own row, and its summaries are read with this in mind.
      - reports/kit_power_tt.md.
+
+
+16. Review of the constraint search
+===================================
+
+The constraint search of step 4 was reviewed before it landed by a reviewer
+who saw only the specification, the plan and the proposed change with its
+code. The reviewer ran 14 ngspice processes on the extracted dfxtp_1,
+dfrtp_4 and dlclkp_1 through the project's own search and a skew sweep
+around each result. The findings are in table 18, with two found while the
+search was first run. The reviewer found the search sound beyond both
+bracket ends out to 3 ns, at negative holds and at a pulse floor that
+passes, and the start states of every setup, hold, recovery and removal
+edge right for each cell's logic. Removal, D hold, dlclkp_1 GATE setup and
+its CLK low pulse were not probed.
+
+.. list-table:: Table 18. Findings on the constraint search
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R67
+     - The delay was timed from the last measured edge before the output's
+       crossing, so a data edge after the clock edge restarted it. dfxtp_1
+       D setup fall at 1.5 ns and 0.01 ns read −71.35 ps where Q crossed
+       1.24 times the reference delay after CLK (right value about
+       −63.3 ps), and dfrtp_4 recovery read −440.1 ps where Q came 1.74
+       times the reference after CLK (right value about −415 ps).
+     - high
+     - The delay runs from the reference edge, and each pulse names the
+       edge that launches the output (``launch``).
+     - ``tests/test_search.py`` (a negative setup and a low pulse timed
+       from their launching edges) and the setup between the last fail
+       and the first pass of a second simulation
+       (``tests/test_second_simulation.py``).
+   * - R68
+     - A pulse edge named one start state. dfxtp_1's CLK low pulse at
+       0.01 ns needs 193.6 ps to move Q up and 234.8 ps to move it down,
+       and at 204.2 ps the data is lost. dfrtp_4 reads 193.6 against
+       234.7 ps.
+     - high
+     - Each pulse edge of the flip-flops names a state for each output
+       direction (RESET_B's low pulse with CLK low and high), all are
+       searched in the same process and the largest is written.
+     - ``tests/test_search.py`` (the largest state in either order).
+       dlclkp_1's CLK low pulse still names one state, and is listed.
+   * - R69
+     - No constraint was to be written and CI was to run none, so the
+       specification's bisected setup and hold and its accuracy gate would
+       be absent from CI, with the planted clock-nMOS fault uncaught.
+     - high
+     - A table that passes the gate is written, and one whose unseen points
+       miss stays out of the library and is listed with its error. CI
+       searches and gates the written tables of its sample and every table
+       of dlclkp_1. The gate also checks the middle grid point within
+       0.5 ps, which no listing excuses.
+     - ``make check``, ``tests/test_search.py``, and the
+       dlclkp_1_clock_nmos_length fault, which fails on GATE hold at the
+       grid point.
+   * - R70
+     - The search runs in ngspice's pipe mode, which echoes commands at a
+       prompt and has no exit status per step. An ``alter`` of an unknown
+       source only prints an error and the step goes on.
+     - medium
+     - Kept. Each step's output up to its marker is searched for the batch
+       log's fault patterns, which caught every such error in the review's
+       test, and a dead process fails the step. Batch mode's control
+       language cannot read a failed measurement. The deviation from the
+       plan is recorded in the method (table 8).
+     - The review's pipe test (long PWL lines, one-point PWLs, errors
+       before their own marker).
+   * - R71
+     - The plan classes every dlclkp_1 hold as an output that holds, but
+       GATE falling after CLK must let GCLK rise and stay up; at skew 0 the
+       failure is a full-height runt pulse.
+     - low
+     - The description keeps ``switches`` for that edge. The plan is not
+       the project's to edit.
+     - The reviewer's dlclkp_1 hold sweep.
+   * - R72
+     - A widened bracket simulated its old end again, which was known to
+       fail.
+     - low
+     - Each search keeps the outcome of every skew it has run.
+     - ``tests/test_search.py`` (the call counts of the widening cases).
+   * - R73
+     - At a 10 ps maximum step dfxtp_1's setup at 0.01 ns read 72.08 ps
+       against 73.30 ps at 2 ps.
+     - low
+     - The search runs at 5 ps (73.18 ps).
+     - The step comparison made when the search was first run.
+   * - R74
+     - The kit's 3 by 3 constraint index misses the midpoint rule on
+       nearly every table, by up to 29 ps at setup and hold and 107 ps at
+       a pulse width, where the width turns from a search result into the
+       ramp floor. The 40 grid and midpoint jobs of the three cells took
+       35 CPU-minutes (about 6.5 s a point), so refined grids for the
+       whole library come to roughly 330 to 830 CPU-minutes, not the
+       plan's 70 to 180.
+     - high
+     - Not fixed in this step. Refined grids are the next part of step 4.
+       On the kit's grid six tables pass the gate and five of them are
+       written (R76 leaves out the sixth). The other fourteen are listed
+       misses.
+     - ``make constraints`` (``build/reports/constraints_tt.md``) and the
+       pending list.
+   * - R75
+     - signoff's arcs check took dfxtp_1's D hold rise from Q=1, where the
+       clock edge moves Q to the captured 0, and found the cell failing at
+       −134.7 ps against the table's −143.3 ps, which was searched from
+       Q=0 only.
+     - high
+     - Each hold edge of dfxtp_1 and dfrtp_4 names both start states, the
+       one that holds Q and the one in which the edge moves it, each with
+       its outcome, and the larger value is written.
+     - ``tests/test_search.py`` and ``signoff run`` (arcs) on the CI sample.
+   * - R76
+     - signoff's arcs check found dfrtp_4's RESET_B removal failing at
+       378.2 ps (CLK 10 ps, RESET_B 500 ps, from CLK=0 D=1 RESET_B=0 Q=0)
+       against a table value of 360.2 ps, while Chelta's run of the same
+       state holds Q at 370 and 378 ps, also when the run is extended to
+       20 ns after the last edge.
+     - medium
+     - Not found. The table is left out of the written library and listed,
+       with signoff's figure as its error (``by = "signoff"`` in
+       cells/excluded.toml), and Chelta's own gate still runs it.
+     - ``signoff run`` (arcs) and the pending list.

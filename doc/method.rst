@@ -159,6 +159,102 @@ fall_transition and fall_power only. Leakage covers every state that the
 cell's ``legal`` expression allows (for dfrtp_4, 12 of 16, because Q cannot
 be 1 with RESET_B low), and a side pin is written last, after Q.
 
+3.1 Constraints
+---------------
+
+A constraint is the least skew, or pulse width, at which the cell still does
+what its edge asks. Each edge of a constraint names in the cell description
+its start states and its outcome, and each state is written by the leakage
+sequence of sharp edges. Every state is searched and the largest value is
+written, so a pulse of a flip-flop's clock names one state for each
+direction of Q (dfxtp_1's CLK low pulse at 0.01 ns needs 193.6 ps to move Q
+up and 234.8 ps to move it down). The measured edges are then placed by their 50 %
+points, 2 ns after the state is written. The constrained edge comes the skew
+before the reference edge for setup and recovery and the skew after it for
+hold and removal. A pulse width is the time between the 50 % points of the
+pulse's two edges, and the stimulus refuses a pulse shorter than its ramp.
+The run ends 3 ns after the last edge, with 0.5 fF on the output and a 5 ps
+maximum step (2 ps moved dfxtp_1's setup at 0.01 ns by 0.12 ps, and 10 ps by
+1.2 ps).
+
+The two outcomes are judged on the output as in table 4.
+
+.. list-table:: Table 4. Pass rules of a search step
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Outcome
+     - Pass rule
+   * - switches
+     - The output crosses 50 % towards its other rail and sits within 10 %
+       of Vdd of that rail at the end. Its delay from the reference edge
+       (for a pulse, the edge that the description names as launching the
+       output) is at most 1.1 times the reference delay.
+   * - holds
+     - The output stays within 10 % of Vdd of its old rail from the first
+       measured edge to the end.
+
+The reference delay is taken at three times the sum of both full ramps (for
+a pulse, at least three ramps). The skew is doubled, at most four times,
+until the delay at twice the skew agrees within 1 %, and a skew at which the
+output does not switch counts as unsettled. The search simulates both ends of
+its bracket first. A failing end that passes, or a passing end that fails,
+moves out by the bracket's width doubled, at most four times, or the job
+stops. The first point of a table starts from a 4 ns bracket around 0 (around
+the ramp for a pulse), and each later point from 50 ps either side of the
+result nearest to it in the logarithm of both slews. Bisection stops at
+0.1 ps and the passing end is the result. For a pulse the ramp is a floor,
+and it is the result wherever it passes.
+
+Every step of a table runs in one ngspice process in pipe mode. Python sends
+each step's ``alter`` of every PWL source, its ``tran``, ``wrdata`` and
+``destroy all``, and then an echo of a marker, and reads the output up to
+the marker. Each step's output is searched for the same faults as a batch
+log. The models are therefore loaded once per table, while the search logic
+stays in tested Python.
+
+The midpoint of each interval of each axis is searched in its own job and
+compared with the linear value of its neighbours (``make constraints``,
+``build/reports/constraints_tt.md``). On the kit's 3 by 3 index (0.01, 0.5
+and 1.5 ns) most midpoints miss by more than half the bound, by up to 29 ps
+at setup and hold and 107 ps at a pulse width, where the width turns from a
+search result into the ramp floor. The refined grids are not built yet.
+
+The constraint gate (``chelta check constraints``) searches each edge again
+on a fresh extraction at the unseen points of its table (a third of the way,
+in the logarithm, into the first and the last interval of each axis) and at
+its middle grid point. The unseen points must lie within 5 % or 2 ps of the
+table, whichever is larger. A table that misses them is left out of the
+written library and listed in ``cells/excluded.toml`` with its error, and
+the gate then judges its stored grid instead. The grid point holds the
+search's own result and must repeat within 0.5 ps in every case, listed or
+not, which catches a netlist or state that differs from the fresh
+extraction.
+
+A cell's library needs the grids of the edges that it carries, so CI
+searches and gates those of every sample cell, and every grid of dlclkp_1,
+whose GATE hold carries the planted clock-nMOS fault. The listed misses of
+dfxtp_1 and dfrtp_4 are searched by ``make constraints`` and gated by
+``make signoff-full``. On the kit's grid the tables in table 5 passed the
+gate and ``signoff run`` and are written. dfrtp_4's RESET_B removal passed
+the gate but not signoff's arcs check, whose testbench finds the cell
+failing 18 ps above the table where Chelta's run holds Q, and it is left out
+with that figure. Every other table of the three cells stands as a listed
+miss of the gate.
+
+.. list-table:: Table 5. Constraint tables written on the kit's grid
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cell
+     - Tables
+   * - dfxtp_1
+     - D hold_rising, rise
+   * - dfrtp_4
+     - D hold_rising, rise; RESET_B min_pulse_width (low pulse)
+   * - dlclkp_1
+     - GATE setup_rising, rise and fall
+
 
 4. Liberty
 ==========
@@ -190,9 +286,9 @@ connectivity, as the nMOS and pMOS with one terminal on the output and the
 other on VGND or VPWR. Fingers are placed in the device deck as one finger
 with ``m`` set to their count, because the models are binned by width. A
 DC sweep of the gate at Vdd drain bias gives the levels and the betas in
-table 4.
+table 6.
 
-.. list-table:: Table 4. Device figures
+.. list-table:: Table 6. Device figures
    :header-rows: 1
    :widths: 20 80
 
@@ -233,10 +329,10 @@ with the terminals). A capacitor to another net of the cell is tied to
 VGND, because that net is taken as quiet during the stage's edge.
 ``decks/stage_energy.sp`` drives the gate with an ideal ramp of full length
 tau and loads the output with C_L through its own source. One ngspice
-process runs one edge of one stage at every point of table 5, and inv_1
+process runs one edge of one stage at every point of table 7, and inv_1
 (kit SPICE) is studied beside the stages of the cells.
 
-.. list-table:: Table 5. Points of a stage job
+.. list-table:: Table 7. Points of a stage job
    :header-rows: 1
    :widths: 20 80
 
@@ -390,11 +486,11 @@ comparison is reported, not gated.
 6. Changes to the architecture
 ==============================
 
-Six measurements of step 1 and three of the energy repair changed the
-architecture. They are listed in table 6, and the design review keeps each
-as a finding with its covering test.
+Six measurements of step 1, three of the energy repair and two of the
+constraint search changed the architecture. They are listed in table 8, and
+the design review keeps each as a finding with its covering test.
 
-.. list-table:: Table 6. Changes made by measurement
+.. list-table:: Table 8. Changes made by measurement
    :header-rows: 1
    :widths: 25 40 35
 
@@ -448,15 +544,28 @@ as a finding with its covering test.
        output lags its transfer curve.
      - The check is taken at 20 ns within 10 %, and the 1 ns case is a
        listed miss.
+   * - Bisection in the deck's control block
+     - A search step must read the output's crossing and settling and
+       decide the next skew, and a failed measurement leaves no vector to
+       test in the control language.
+     - Each table's steps run in one ngspice process in pipe mode, driven
+       from Python (section 3.1). The models still load once per table.
+   * - Constraints of the CI sample in CI
+     - The kit's 3 by 3 grids miss the midpoint rule almost everywhere, and
+       the 40 grid and midpoint jobs of the sample on those grids took
+       35 CPU-minutes, so refined grids of three cells do not fit 50
+       minutes on 2 cores.
+     - The constraint sample in CI is dlclkp_1. ``make constraints`` and
+       ``make signoff-full`` search and gate dfxtp_1 and dfrtp_4.
 
 
 7. Rules for parts not built yet
 ================================
 
 The second review of the plan settled three cases whose parts are built in
-later steps. Each part must follow the rule in table 7.
+later steps. Each part must follow the rule in table 9.
 
-.. list-table:: Table 7. Rules carried by later parts
+.. list-table:: Table 9. Rules carried by later parts
    :header-rows: 1
    :widths: 25 75
 

@@ -34,3 +34,17 @@ def test_each_cell_apart(tmp_path, monkeypatch):
 def test_unknown_cell_fails():
     with pytest.raises(DescriptionError):
         cli.command_describe(type("Args", (), {"cells": ["nocell_1"]})())
+
+
+def test_written_constraint_jobs_skip_the_listed_misses(capsys):
+    from chelta.checks.energy import read_excluded
+
+    cli.main(["jobs", "--corner", "tt", "--written", "dfxtp_1"])
+    written = capsys.readouterr().out.split()
+    flop = cli.cells.find(cli.cells.load(), "dfxtp_1")
+    listed = read_excluded()
+    for constraint in flop["constraint"]:
+        for edge in cli.constraints.constraint_edges(constraint):
+            name = cli.constraints.job_name(constraint, edge)
+            item = cli.liberty.constraint_item(flop, constraint, edge)
+            assert (name in written) == (item not in listed)

@@ -61,7 +61,13 @@ def test_project_limits_are_the_specification_bounds():
     assert limits["percent"] == 5.0
     assert limits["joule"] == pytest.approx(2e-15, rel=1e-9, abs=0)
     assert limits["grid"] == pytest.approx(0.2e-15, rel=1e-9, abs=0)
-    assert energy.read_excluded() == {}
+    # No energy item is listed as a miss; the listed constraint tables are not energy
+    assert not [item for item in energy.read_excluded()
+                if item.endswith("/energy") or "/hidden/" in item]
+    from chelta.checks import constraints as constraint_gate
+
+    limits = constraint_gate.read_limits()
+    assert (limits["percent"], limits["second"]) == (5.0, pytest.approx(2e-12, rel=1e-9, abs=0))
 
 
 def test_missing_or_garbled_limits_and_exclusions(tmp_path):
@@ -117,12 +123,12 @@ def bent_rise(x1, x2):
 
 
 def written_bent(tmp_path, kit_header):
-    from test_liberty import LOADS, SLEWS
+    from test_liberty import LOADS, SLEWS, fake_constraints
 
     cell = cells.find(cells.load(), "dfxtp_1")
+    results = dict(bent_results(), constraints=fake_constraints(cell))
     path = liberty.write_cell_library(tmp_path / "cell.lib", "chelta write test", kit_header,
-                                      "sky130_fd_sc_hd", cell, 20.0, bent_results(),
-                                      SLEWS, LOADS)
+                                      "sky130_fd_sc_hd", cell, 20.0, results, SLEWS, LOADS)
     return cell, path
 
 
@@ -270,3 +276,17 @@ def test_grid_point_is_the_middle_of_the_index():
     with pytest.raises(GateError):
         energy.grid_point([])
 
+
+
+def test_item_left_out_for_signoff_may_pass_the_gate(tmp_path):
+    item = "sky130_fd_sc_hd__dfrtp_4/RESET_B-CLK/removal_rising/rise"
+    verdict = energy.judge(1e-9, 1e-9, "rise", 100e-15, 100e-15, energy.read_limits())
+    passed, text = energy.outcome(item, [verdict], {item: "signoff"})
+    assert passed and "left out for signoff" in text
+    other = "sky130_fd_sc_hd__dlclkp_1/GATE-CLK/hold_rising/rise"
+    passed, text = energy.outcome(other, [verdict], {other: "gate"})
+    assert not passed and "remove it" in text
+    garbled = tmp_path / "excluded.toml"
+    garbled.write_text('[[excluded]]\nitem = "x"\nerror = "y"\nby = "nobody"\n')
+    with pytest.raises(GateError, match="gate or signoff"):
+        energy.read_excluded(garbled)

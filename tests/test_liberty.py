@@ -27,7 +27,32 @@ def fake_results(slews=SLEWS, loads=LOADS):
     return {"arcs": {("CLK", "Q"): points},
             "leakage": {"states": states},
             "capacitance": {"pins": {"CLK": {"rise": 2.0e-15, "fall": 2.1e-15},
-                                     "D": {"rise": 1.8e-15, "fall": 1.7e-15}}}}
+                                     "D": {"rise": 1.8e-15, "fall": 1.7e-15}}},
+            "constraints": fake_constraints(cells.find(cells.load(), "dfxtp_1"))}
+
+
+CONSTRAINT_SLEWS = [0.01e-9, 0.5e-9, 1.5e-9]
+
+
+def constraint_value(related, constrained, edge):
+    """A table whose corners all differ: 10 + 30 r - 20 c + 8 r c ps, r and c in ns."""
+    r, c = related * 1e9, constrained * 1e9
+    return (10 + 30 * r - 20 * c + 8 * r * c + (5 if edge == "fall" else 0)) * 1e-12
+
+
+def fake_constraints(cell, slews=CONSTRAINT_SLEWS):
+    measured = {}
+    for constraint in cell.get("constraint", []):
+        pulse = constraint["timing_type"] == "min_pulse_width"
+        for edge in ("rise", "fall"):
+            if edge not in constraint:
+                continue
+            pairs = [(r, r) for r in slews] if pulse else [(r, c) for r in slews for c in slews]
+            key = (constraint["pin"], constraint["related"], constraint["timing_type"], edge)
+            measured[key] = [{"related_slew": r, "constrained_slew": c,
+                              "value": constraint_value(r, 0.0 if pulse else c, edge)}
+                             for r, c in pairs]
+    return measured
 
 
 def written(tmp_path, kit_header, results=None, name="cell.lib"):
@@ -92,7 +117,8 @@ def test_merge_checks_headers(tmp_path, kit_header):
     liberty.merge([first, second], merged, "chelta merge test")
     text = merged.read_text()
     assert text.count('cell ("sky130_fd_sc_hd__dfxtp_1")') == 2
-    assert text.count("lu_table_template") == 1
+    for template in ("chelta_delay_dfxtp_1", "chelta_constraint_dfxtp_1", "chelta_pulse_dfxtp_1"):
+        assert text.count(f'lu_table_template ("{template}")') == 1
     parse_liberty(text)
     second.write_text(second.read_text().replace("nom_voltage : 1.8;", "nom_voltage : 1.7;"))
     with pytest.raises(LibertyError, match="another header"):
@@ -123,3 +149,50 @@ def test_excluded_energy_arc_is_left_out(tmp_path, kit_header):
     assert "internal_power" not in text and "cell_rise" in text
     parse_liberty(text)
 
+
+
+def test_constraint_tables_by_related_then_constrained(tmp_path, kit_header):
+    from chelta.checks import constraints as gate
+
+    path, library = written(tmp_path, kit_header)
+    flop = cells.find(cells.load(), "dfxtp_1")
+    setup = next(c for c in flop["constraint"] if c["timing_type"] == "setup_rising")
+    tables, units = gate.written_tables(path, flop, setup)
+    # Off the grid in both axes, in the last interval of each
+    related, constrained = 1.2e-9, 0.9e-9
+    exact = constraint_value(related, constrained, "rise")
+    corners = [constraint_value(r, c, "rise") for r in (0.5e-9, 1.5e-9) for c in (0.5e-9, 1.5e-9)]
+    assert len(set(corners)) == 4
+    assert gate.lookup(tables["rise"], units, related, constrained, False) == \
+        pytest.approx(exact, rel=1e-9, abs=1e-18)
+    # Swapped axes read another value
+    assert abs(gate.lookup(tables["rise"], units, constrained, related, False) - exact) > 1e-12
+    assert gate.lookup(tables["fall"], units, related, constrained, False) == \
+        pytest.approx(exact + 5e-12, rel=1e-9, abs=1e-18)
+    pulse = next(c for c in flop["constraint"] if c["timing_type"] == "min_pulse_width")
+    tables, units = gate.written_tables(path, flop, pulse)
+    assert gate.lookup(tables["rise"], units, 1.2e-9, 1.2e-9, True) == \
+        pytest.approx(constraint_value(1.2e-9, 0.0, "rise"), rel=1e-9, abs=1e-18)
+
+
+def test_missing_constraint_measurement_fails(tmp_path, kit_header):
+    results = fake_results()
+    results["constraints"].pop(next(iter(results["constraints"])))
+    with pytest.raises(LibertyError, match="no measurement"):
+        written(tmp_path, kit_header, results)
+
+
+def test_listed_constraint_edges_are_left_out(tmp_path, kit_header):
+    flop = cells.find(cells.load(), "dfxtp_1")
+    setup = next(c for c in flop["constraint"] if c["timing_type"] == "setup_rising")
+    listed = {liberty.constraint_item(flop, setup, "rise")}
+    results = fake_results()
+    del results["constraints"][("D", "CLK", "setup_rising", "rise")]
+    path = liberty.write_cell_library(tmp_path / "cell.lib", "chelta write test", kit_header,
+                                      "sky130_fd_sc_hd", flop, 20.0192, results, SLEWS, LOADS,
+                                      excluded=listed)
+    d = group(group(parse_liberty(path.read_text()), "cell", flop["name"]), "pin", "D")
+    kinds = {str(t["timing_type"]).strip('"'): t for t in d.get_groups("timing")}
+    assert not kinds["setup_rising"].get_groups("rise_constraint")
+    assert kinds["setup_rising"].get_groups("fall_constraint")
+    assert kinds["hold_rising"].get_groups("rise_constraint")

@@ -128,3 +128,48 @@ def test_dfxtp_1_point_matches_second_simulation(tmp_path, kit_header):
             charge = results[edge]["load_charge"]
             assert abs(sign * charge - LOAD * VDD) <= LOAD_CHARGE * LOAD * VDD, \
                 f"{edge} load charge is not C_L Vdd\n{summary}"
+
+
+# ----------------------------------------------------------------------
+# Setup against a skew sweep
+# ----------------------------------------------------------------------
+SETUP_DECK = ROOT / "tests" / "cases" / "second_simulation" / "dfxtp_1_setup.sp"
+SETUP_SLEW = 0.01e-9
+SKEW_STEP  = 1e-12
+
+
+def setup_step(kit, netlist, run_dir, skew):
+    """Delay and final Q of the separate deck at one skew; delay None where Q did not rise."""
+    deck = SETUP_DECK.read_text().replace('"MODELS"', f'"{kit.models()}"')
+    deck = deck.replace('"NETLIST"', f'"{netlist}"').replace("SKEW", f"{skew:.6e}")
+    log = run_separate_deck(run_dir, deck)
+    final = re.findall(r"^\s*final\s*=\s*(\S+)", log, re.M | re.I)
+    assert final, f"measure final is missing from {run_dir / 'ngspice.log'}"
+    delay = re.findall(r"^\s*delay\s*=\s*(\S+)", log, re.M | re.I)
+    return (float(delay[-1]) if delay else None), float(final[-1])
+
+
+@pytest.mark.ngspice
+def test_setup_lies_between_the_last_fail_and_the_first_pass(tmp_path, kit_header):
+    from chelta import constraints, search
+
+    kit = Kit("sky130hd")
+    netlist = tmp_path / "kit.spice"
+    netlist.write_text(kit.plain_netlist("sky130_fd_sc_hd__dfxtp_1"))
+    run_dir = tmp_path / "chelta"
+    spice.stage(run_dir, netlist)
+    context = jobs.Context(kit, "tt", kit_header, run_dir / "cell.spice", run_dir)
+    flop = cells.find(cells.load(), "dfxtp_1")
+    setup = next(c for c in flop["constraint"] if c["timing_type"] == "setup_rising")
+    found = constraints.constraint_table(context, flop, setup, "rise",
+                                         [(SETUP_SLEW, SETUP_SLEW)])["points"][0]
+
+    reference, _ = setup_step(kit, netlist, tmp_path / "far", 2e-9)
+    passing, final = setup_step(kit, netlist, tmp_path / "pass", found["value"] + SKEW_STEP)
+    failing, _ = setup_step(kit, netlist, tmp_path / "fail", found["value"] - SKEW_STEP)
+    summary = (f"setup {1e12 * found['value']:.2f} ps; separate deck: reference "
+               f"{reference}, +1 ps {passing}, -1 ps {failing}")
+    assert reference == pytest.approx(found["reference_delay"], rel=0.01), summary
+    assert passing is not None and final > 0.9 * VDD, summary
+    assert passing <= (1 + search.PUSH_OUT) * reference, summary
+    assert failing is None or failing > (1 + search.PUSH_OUT) * reference, summary

@@ -66,8 +66,16 @@ def read_excluded(path=EXCLUDED):
     for entry in entries:
         if not entry.get("item") or not entry.get("error"):
             raise GateError(f"exclusion {entry} needs an item and its measured error")
+        if entry.get("by", "gate") not in ("gate", "signoff"):
+            raise GateError(f"exclusion {entry['item']} names {entry['by']!r}, not gate or signoff")
         items[entry["item"]] = entry["error"]
     return items
+
+
+def signoff_listed(path=EXCLUDED):
+    """Items left out because signoff's own check fails them while the gate passes."""
+    entries = tomllib.loads(Path(path).read_text()).get("excluded", [])
+    return {entry["item"] for entry in entries if entry.get("by") == "signoff"}
 
 
 def item_name(cell, arc):
@@ -327,15 +335,25 @@ def compare(points, tables, units, limits, edges=("rise", "fall")):
     return verdicts
 
 
-def outcome(item, verdicts, excluded):
-    """Pass, a listed miss, or a failure of the gate, with its line of text."""
+ENERGY_UNITS = ((1e15, "fJ"), (1e9, "ns"), (1e15, "fF"))
+
+
+def outcome(item, verdicts, excluded, units=ENERGY_UNITS):
+    """Pass, a listed miss, or a failure of the gate, with its line of text.
+
+    units give the scale and name of the figure and of the two axes.
+    """
     last = worst(verdicts)
-    text = (f"worst {100 * abs(last.error) / abs(last.direct):.2f} % "
-            f"({1e15 * abs(last.error):.3f} fJ, allowed {1e15 * last.allowed:.3f} fJ; "
-            f"table {1e15 * last.table:.3f} fJ, run {1e15 * last.direct:.3f} fJ) at "
-            f"{1e9 * last.slew:.4g} ns, {1e15 * last.load:.4g} fF, {last.edge}")
+    (scale, unit), (scale_1, unit_1), (scale_2, unit_2) = units
+    text = (f"worst {100 * abs(last.error) / max(abs(last.direct), 1e-30):.2f} % "
+            f"({scale * abs(last.error):.3f} {unit}, allowed {scale * last.allowed:.3f} {unit}; "
+            f"table {scale * last.table:.3f} {unit}, run {scale * last.direct:.3f} {unit}) at "
+            f"{scale_1 * last.slew:.4g} {unit_1}, {scale_2 * last.load:.4g} {unit_2}, "
+            f"{last.edge}")
     passed = all(v.passed for v in verdicts)
     if item in excluded:
+        if passed and item in signoff_listed():
+            return True, f"{item}: left out for signoff's check, own gate passes ({text})"
         if passed:
             return False, f"{item}: listed as excluded but passes ({text}); remove it"
         return True, f"{item}: listed miss, {text}"

@@ -1,0 +1,236 @@
+# ----------------------------------------------------------------------
+# constraints.py: setup, hold and pulse width at unseen points
+# ----------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .. import constraints, measure, spice
+from ..search import SearchError
+from ..table import Table, TableError
+from .energy import (LIMITS, GateError, Verdict, outcome, report, unseen_values,
+                     written_cell)
+
+
+# ----------------------------------------------------------------------
+# Limits and judgement
+# ----------------------------------------------------------------------
+def read_limits(path=LIMITS):
+    path = Path(path)
+    if not path.exists():
+        raise GateError(f"limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text())["constraints"]
+        percent, picoseconds = float(limits["percent"]), float(limits["ps"])
+        grid = float(limits["grid_ps"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise GateError(f"limits file {path} has no readable [constraints] bound: "
+                        f"{error}") from None
+    if percent <= 0 or picoseconds <= 0 or grid <= 0:
+        raise GateError(f"limits file {path}: constraint bounds must be positive")
+    return {"percent": percent, "second": picoseconds * 1e-12, "grid": grid * 1e-12}
+
+
+def judge(related, constrained, edge, table, direct, limits):
+    """A table value against a direct run: 5 % of the run or 2 ps, the larger."""
+    for value in (related, constrained, table, direct):
+        if not np.isfinite(value):
+            raise GateError(f"non-finite figure at {related:.4g} s, {constrained:.4g} s, {edge}")
+    allowed = max(limits["percent"] / 100 * abs(direct), limits["second"])
+    error = float(table) - float(direct)
+    return Verdict(float(related), float(constrained), edge, float(table), float(direct),
+                   error, allowed, bool(abs(error) <= allowed))
+
+
+def item_name(cell, constraint, edge):
+    from ..liberty import constraint_item
+
+    return constraint_item(cell, constraint, edge)
+
+
+# ----------------------------------------------------------------------
+# Grid refinement
+# ----------------------------------------------------------------------
+def refinement_needs(points, middles, limits, pulse=False):
+    """Midpoints whose value misses the linear value of their neighbours by half the bound.
+
+    points hold the grid and middles the midpoints of each interval of each
+    axis, on the other axis's grid values. Each returned verdict's midpoint
+    must join its axis.
+    """
+    def key(related, constrained):
+        return (round(related, 18), None if pulse else round(constrained, 18))
+
+    grid = {key(p["related_slew"], p["constrained_slew"]): p["value"] for p in points}
+    related = sorted({k[0] for k in grid})
+    constrained = None if pulse else sorted({k[1] for k in grid})
+    needs = []
+    for middle in middles:
+        r, c = key(middle["related_slew"], middle["constrained_slew"])
+        if r in related:
+            if pulse:
+                raise GateError(f"pulse midpoint {r:.4g} s lies on the grid")
+            axis, along, fixed = constrained, c, r
+            corner = lambda value: grid.get((fixed, value))
+        else:
+            axis, along, fixed = related, r, c
+            corner = lambda value: grid.get((value, fixed))
+        below = max((v for v in axis if v < along), default=None)
+        above = min((v for v in axis if v > along), default=None)
+        if below is None or above is None or corner(below) is None or corner(above) is None:
+            raise GateError(f"midpoint at {r:.4g} s, {c} has no grid values around it")
+        share = (along - below) / (above - below)
+        linear = corner(below) + share * (corner(above) - corner(below))
+        verdict = judge(middle["related_slew"], middle["constrained_slew"], "", linear,
+                        middle["value"], limits)
+        if abs(verdict.error) > 0.5 * verdict.allowed:
+            needs.append((verdict, "related" if r not in related else "constrained"))
+    return needs
+
+
+# ----------------------------------------------------------------------
+# Written tables
+# ----------------------------------------------------------------------
+def written_tables(library, cell, constraint, edges=None):
+    """rise_constraint and fall_constraint of a constraint in s, by edge."""
+    group, units, path = written_cell(library, cell)
+    pins = [p for p in group.get_groups("pin") if str(p.args[0]).strip('"') == constraint["pin"]]
+    if len(pins) != 1:
+        raise GateError(f"{path}: {cell['name']} has no single pin {constraint['pin']}")
+    timings = [t for t in pins[0].get_groups("timing")
+               if str(t["related_pin"]).strip('"') == constraint["related"]
+               and str(t["timing_type"]).strip('"') == constraint["timing_type"]]
+    if len(timings) != 1:
+        raise GateError(f"{path}: {len(timings)} {constraint['timing_type']} groups of "
+                        f"{constraint['pin']} related to {constraint['related']}, not one")
+    tables = {}
+    for edge in edges or constraints.constraint_edges(constraint):
+        found = timings[0].get_groups(f"{edge}_constraint")
+        if len(found) != 1:
+            raise GateError(f"{path}: {constraint['pin']} {constraint['timing_type']} has no "
+                            f"single {edge}_constraint")
+        try:
+            index_1 = [float(v) for v in found[0].get_array("index_1")[0]]
+            values = np.asarray(found[0].get_array("values"), dtype=float) * units["time"]
+            if constraint["timing_type"] == "min_pulse_width":
+                tables[edge] = Table(index_1, values=values.ravel().tolist())
+            else:
+                index_2 = [float(v) for v in found[0].get_array("index_2")[0]]
+                tables[edge] = Table(index_1, index_2, values.tolist())
+        except (TableError, KeyError, ValueError, TypeError, IndexError) as error:
+            raise GateError(f"{path}: {edge}_constraint of {constraint['pin']} is garbled: "
+                            f"{error}") from None
+    return tables, units
+
+
+def lookup(table, units, related, constrained, pulse):
+    if pulse:
+        return float(table.lookup(related / units["time"]))
+    return float(table.lookup(related / units["time"], constrained / units["time"]))
+
+
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+def unseen_pairs(related, constrained):
+    """The fixed unseen points of a table: every pair of each axis's unseen values."""
+    if constrained is None:
+        return [(value, value) for value in unseen_values(related)]
+    return [(r, c) for r in unseen_values(related) for c in unseen_values(constrained)]
+
+
+def grid_pair(related, constrained):
+    """The middle grid point, where the table holds a measurement of its own."""
+    middle = related[len(related) // 2]
+    if constrained is None:
+        return (middle, middle)
+    return (middle, constrained[len(constrained) // 2])
+
+
+def compare(points, table, units, limits, edge, pulse):
+    return [judge(p["related_slew"], p["constrained_slew"], edge,
+                  lookup(table, units, p["related_slew"], p["constrained_slew"], pulse),
+                  p["value"], limits) for p in points]
+
+
+def grid_check(point, table, units, limits, edge, pulse):
+    """A fresh run at a grid point against its table entry, within the grid figure.
+
+    The table holds its own measurement there, so this catches a netlist or
+    a state that differs from the fresh extraction's, whatever the grid.
+    """
+    value = lookup(table, units, point["related_slew"], point["constrained_slew"], pulse)
+    error = value - float(point["value"])
+    return Verdict(float(point["related_slew"]), float(point["constrained_slew"]), edge,
+                   value, float(point["value"]), error, limits["grid"],
+                   bool(abs(error) <= limits["grid"]))
+
+
+def measured_tables(points, pulse):
+    """A table from stored grid results, in s on an index in ns, for an excluded edge."""
+    related = sorted({p["related_slew"] for p in points})
+    try:
+        if pulse:
+            values = {p["related_slew"]: p["value"] for p in points}
+            return Table([r * 1e9 for r in related], values=[values[r] for r in related])
+        constrained = sorted({p["constrained_slew"] for p in points})
+        values = {(p["related_slew"], p["constrained_slew"]): p["value"] for p in points}
+        return Table([r * 1e9 for r in related], [c * 1e9 for c in constrained],
+                     [[values[r, c] for c in constrained] for r in related])
+    except (KeyError, TableError) as error:
+        raise GateError(f"stored constraint results are not a full grid: {error}") from None
+
+
+def check_constraint(run_context, cell, constraint, axes, library, limits, excluded, checks,
+                     stored):
+    """Each edge of a constraint at its unseen points and its middle grid point.
+
+    The unseen points are judged by the bound and may stand as a listed
+    miss. The grid point must repeat within the grid figure in every case.
+    stored(constraint, edge) gives the grid results of an excluded edge,
+    which is not in the written library.
+    """
+    from .. import cells as descriptions
+
+    pulse = constraint["timing_type"] == "min_pulse_width"
+    edges = constraints.constraint_edges(constraint)
+    written = [e for e in edges if item_name(cell, constraint, e) not in excluded]
+    tables, units = written_tables(library, cell, constraint, written) if written else ({}, {})
+    pairs = unseen_pairs(*axes) + [grid_pair(*axes)]
+    results = []
+    for edge in edges:
+        item = item_name(cell, constraint, edge)
+        if edge in written:
+            table, table_units = tables[edge], units
+        else:
+            table, table_units = measured_tables(stored(constraint, edge), pulse), {"time": 1e-9}
+        job = f"constraint_{constraint['pin']}_{constraint['timing_type']}_{edge}"
+        try:
+            points = constraints.constraint_table(run_context(job), cell, constraint, edge,
+                                                  pairs)["points"]
+        except (measure.MeasureError, spice.SpiceError, SearchError,
+                constraints.StimulusError) as error:
+            results.append((False, [f"{item}: FAIL, direct run: {' '.join(str(error).split())}"]))
+            continue
+        verdicts = compare(points[:-1], table, table_units, limits, edge, pulse)
+        passed, text = constraint_outcome(item, verdicts, excluded)
+        lines = [text]
+        grid = grid_check(points[-1], table, table_units, limits, edge, pulse)
+        if not grid.passed:
+            passed = False
+            lines.append(f"{item}: FAIL, grid point {1e9 * grid.slew:.4g} ns, "
+                         f"{1e9 * grid.load:.4g} ns: table {1e12 * grid.table:.3f} ps, run "
+                         f"{1e12 * grid.direct:.3f} ps, allowed {1e12 * grid.allowed:.3f} ps")
+        short = descriptions.short_name(cell["name"])
+        report(Path(checks) / f"constraint_{short}_{constraint['pin']}_"
+               f"{constraint['timing_type']}_{edge}.json", item, verdicts + [grid], text)
+        results.append((passed, lines))
+    return results
+
+
+CONSTRAINT_UNITS = ((1e12, "ps"), (1e9, "ns"), (1e9, "ns"))
+
+
+def constraint_outcome(item, verdicts, excluded):
+    return outcome(item, verdicts, excluded, CONSTRAINT_UNITS)

@@ -1,0 +1,346 @@
+# ----------------------------------------------------------------------
+# constraints.py: setup, hold and pulse width by bisection
+# ----------------------------------------------------------------------
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import jobs, measure, search, spice
+from .search import Outcome, SearchError
+
+
+class StimulusError(Exception):
+    pass
+
+
+SETTLE_BEFORE = 2e-9      # after the state is written, before any measured edge
+SETTLE_AFTER  = 3e-9      # after the last measured edge, to the end of the run
+LOAD          = 0.5e-15   # F, on the output that shows the outcome
+MAX_STEP      = 5e-12
+
+EARLY = ("setup", "recovery")      # constrained edge before the reference edge
+LATE  = ("hold", "removal")        # constrained edge after it
+OUTCOMES = ("switches", "holds")
+
+
+# ----------------------------------------------------------------------
+# Descriptions
+# ----------------------------------------------------------------------
+def family(timing_type):
+    for name in EARLY + LATE + ("min_pulse_width",):
+        if timing_type.startswith(name):
+            return name
+    raise StimulusError(f"no stimulus for timing_type {timing_type}")
+
+
+def related_rising(timing_type):
+    if timing_type.endswith("_rising"):
+        return True
+    if timing_type.endswith("_falling"):
+        return False
+    raise StimulusError(f"timing_type {timing_type} names no reference edge")
+
+
+def job_name(constraint, edge):
+    return (f"constraint_{constraint['pin']}_{constraint['related']}_"
+            f"{constraint['timing_type']}_{edge}")
+
+
+def constraint_edges(constraint):
+    edges = [edge for edge in ("rise", "fall") if edge in constraint]
+    if not edges:
+        raise StimulusError(f"constraint {constraint.get('pin')} {constraint.get('timing_type')} "
+                            "has no rise or fall entry")
+    return edges
+
+
+def parse_state(cell, text, where):
+    names = list(cell["inputs"]) + list(cell["outputs"])
+    state = {}
+    for term in str(text).split("&"):
+        name = term.strip().lstrip("!")
+        if name not in names or name in state:
+            raise StimulusError(f"{where}: state {text!r} has a term {term!r} it cannot use")
+        state[name] = 0 if term.strip().startswith("!") else 1
+    if set(state) != set(names):
+        raise StimulusError(f"{where}: state {text!r} does not name every pin")
+    if state not in jobs.cell_states(cell):
+        raise StimulusError(f"{where}: state {text} is not legal")
+    return state
+
+
+def edge_setup(cell, constraint, edge):
+    """Start states and outcome of one edge of a constraint, checked against the logic.
+
+    An edge may name several start states (a pulse must move the output both
+    ways), and the table takes the largest value over them.
+    """
+    entry = constraint[edge]
+    where = f"{constraint['pin']} {constraint['timing_type']} {edge}"
+    texts = entry.get("state")
+    texts = [texts] if isinstance(texts, str) else list(texts or [])
+    if not texts:
+        raise StimulusError(f"{where}: no start state")
+    outcomes = entry.get("outcome")
+    outcomes = [outcomes] * len(texts) if isinstance(outcomes, str) else list(outcomes or [])
+    if len(outcomes) != len(texts) or any(o not in OUTCOMES for o in outcomes):
+        raise StimulusError(f"{where}: outcome {entry.get('outcome')!r} needs one of "
+                            f"{', '.join(OUTCOMES)} for each state")
+    states = [parse_state(cell, text, where) for text in texts]
+    pin = constraint["pin"]
+    for state in states:
+        if family(constraint["timing_type"]) != "min_pulse_width":
+            if state[pin] != (0 if edge == "rise" else 1):
+                raise StimulusError(f"{where}: {pin} cannot start from {pin}={state[pin]}")
+            related_start = 0 if related_rising(constraint["timing_type"]) else 1
+            if state[constraint["related"]] != related_start:
+                raise StimulusError(f"{where}: {constraint['related']} edge cannot start from "
+                                    f"{constraint['related']}={state[constraint['related']]}")
+        elif state[pin] != (0 if edge == "rise" else 1):
+            raise StimulusError(f"{where}: a {'high' if edge == 'rise' else 'low'} pulse cannot "
+                                f"start from {pin}={state[pin]}")
+    if family(constraint["timing_type"]) == "min_pulse_width" and "switches" in outcomes and \
+            entry.get("launch") not in ("rise", "fall"):
+        raise StimulusError(f"{where}: a pulse that switches the output needs its launching "
+                            "edge (launch = rise or fall)")
+    return list(zip(states, outcomes))
+
+
+# ----------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------
+@dataclass
+class Stimulus:
+    waves: dict          # pin: [(t, v)]
+    edges: list          # (pin, rising, t50) of the measured edges, in time order
+    stop: float
+    reference: float = None   # t50 of the edge that the output's delay runs from
+
+
+def ramp_points(t50, ramp, rising, vdd):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(t50 - ramp / 2, low), (t50 + ramp / 2, high)]
+
+
+def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp, vdd):
+    """PWL waves of one search step: the state written, then the measured edges.
+
+    skew is the setup, hold or recovery time between the 50 % points, or the
+    pulse width between them.
+    """
+    waves, written = jobs.state_sequence(cell, state, 0.0, vdd)
+    waves = {pin: list(waves.get(pin, [(0.0, state[pin] * vdd)])) for pin in cell["inputs"]}
+    t0 = written + SETTLE_BEFORE
+    pin, related = constraint["pin"], constraint["related"]
+    kind = family(constraint["timing_type"])
+    rising = edge == "rise"
+
+    if kind == "min_pulse_width":
+        if skew < related_ramp * (1 - 1e-9):
+            raise StimulusError(f"pulse of {skew:.4g} s is shorter than its ramp of "
+                                f"{related_ramp:.4g} s")
+        first = t0 + related_ramp / 2
+        edges = [(pin, rising, first), (pin, not rising, first + skew)]
+        launch = constraint[edge].get("launch")
+        reference = next((t50 for _, up, t50 in edges if up == (launch == "rise")), None)
+    else:
+        related_up = related_rising(constraint["timing_type"])
+        offset = skew if kind in EARLY else -skew
+        reference = t0 + max(related_ramp / 2, constrained_ramp / 2 + offset)
+        edges = sorted([(related, related_up, reference), (pin, rising, reference - offset)],
+                       key=lambda e: e[2])
+
+    for name, up, t50 in edges:
+        ramp = constrained_ramp if (name == pin and kind != "min_pulse_width") else related_ramp
+        level = waves[name][-1][1]
+        start, end = ramp_points(t50, ramp, up, vdd)
+        # A pulse exactly as long as its ramp starts falling where it ends rising
+        previous = waves[name][-1][0]
+        if abs(level - start[1]) > 1e-9 or start[0] < previous - 1e-18:
+            raise StimulusError(f"{name} cannot take its measured edge at {t50:.4g} s")
+        waves[name] += [(max(start[0], previous), level), end]
+    last = max(t50 + related_ramp / 2 for _, _, t50 in edges)
+    last = max(last, max(t50 + constrained_ramp / 2 for _, _, t50 in edges))
+    # No point is put at the stop time, because a PWL corner a few
+    # attoseconds from the end of the run stalls the time step
+    return Stimulus(waves, edges, last + SETTLE_AFTER, reference)
+
+
+def pwl_values(points):
+    return " ".join(f"{t:.12g} {v:.10g}" for t, v in jobs._monotonic(points))
+
+
+# ----------------------------------------------------------------------
+# Outcome
+# ----------------------------------------------------------------------
+def judge(time, output, stim, outcome, old, vdd, reference=None):
+    """Pass or fail of one step from the output's waveform.
+
+    switches: the output crosses 50 % towards the other rail after the edge
+    that launches it (the reference edge, or a pulse's named edge), sits
+    within 10 % of that rail at the end, and is not pushed out past the
+    reference delay by 10 %.
+    holds: the output stays within 10 % of its old rail from the first
+    measured edge to the end.
+    """
+    first = stim.edges[0][2]
+    old_level = old * vdd
+    if outcome == "holds":
+        span = (time >= first) & (time <= stim.stop)
+        if not np.any(span):
+            raise measure.MeasureError("no samples after the measured edges")
+        moved = float(np.max(np.abs(output[span] - old_level)))
+        return Outcome(moved <= measure.OUTPUT_MOVE_SHARE * vdd)
+
+    new_level = (1 - old) * vdd
+    end = float(np.interp(stim.stop, time, output))
+    try:
+        crossing = measure.crossing(time, output, 0.5 * vdd, not old, first - 0.5e-9,
+                                    stim.stop)
+    except measure.MeasureError:
+        return Outcome(False)
+    if stim.reference is None:
+        raise StimulusError("a switching outcome needs the edge that launches it")
+    delay = crossing - stim.reference
+    if delay <= 0:
+        return Outcome(False)
+    settled = abs(end - new_level) <= measure.OUTPUT_MOVE_SHARE * vdd
+    if reference is None:
+        return Outcome(settled, delay)
+    return Outcome(settled and search.switched(delay, reference), delay)
+
+
+# ----------------------------------------------------------------------
+# Table job
+# ----------------------------------------------------------------------
+def sources(cell, nets):
+    return "\n".join(f"V{pin.lower()} {nets[pin]} 0 PWL(0 0 1e-9 0)" for pin in cell["inputs"])
+
+
+class Stepper:
+    """One ngspice session that runs search steps for one constraint edge."""
+
+    def __init__(self, context, cell, constraint, edge, session, state, outcome):
+        self.context, self.cell, self.constraint, self.edge = context, cell, constraint, edge
+        self.session = session
+        self.state, self.outcome = state, outcome
+        self.output = constraint["output"]
+        self.count = 0
+        _, self.nets = jobs.cell_nets(Path(context.run_dir), cell["name"])
+
+    def run(self, skew, related_ramp, constrained_ramp):
+        vdd = self.context.vdd
+        stim = stimulus(self.cell, self.constraint, self.edge, self.state, skew, related_ramp,
+                        constrained_ramp, vdd)
+        self.count += 1
+        name = f"step_{self.count % 2}.dat"
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {pwl_values(points)} ]"
+                 for pin, points in stim.waves.items()]
+        vectors = " ".join(f"v({self.nets[p]})" for p in list(self.cell["inputs"]) + [self.output])
+        lines += [spice.tran_line(stim.stop, MAX_STEP), f"wrdata {name} {vectors}", "destroy all"]
+        self.session.send(lines)
+        data = spice.read_wrdata(Path(self.context.run_dir) / name, stim.stop)
+        return stim, data
+
+    def step(self, skew, related_ramp, constrained_ramp, reference):
+        stim, data = self.run(skew, related_ramp, constrained_ramp)
+        output = data[f"v({self.nets[self.output]})"]
+        return judge(data["time"], output, stim, self.outcome, self.state[self.output],
+                     self.context.vdd, reference)
+
+
+def point(stepper, related_ramp, constrained_ramp, bracket, trace=None):
+    """Constraint at one grid point: reference delay, bracket and bisection."""
+    kind = family(stepper.constraint["timing_type"])
+    floor = related_ramp if kind == "min_pulse_width" else None
+    reference = None
+    if stepper.outcome == "switches":
+        def delay_at(skew):
+            outcome = stepper.step(skew, related_ramp, constrained_ramp, None)
+            return outcome.delay if outcome.passed else None
+        first = 3 * (related_ramp + constrained_ramp)
+        if floor is not None:
+            first = max(first, 3 * floor)
+        reference, _ = search.reference_delay(delay_at, first)
+
+    def check(skew):
+        return stepper.step(skew, related_ramp, constrained_ramp, reference)
+
+    value = search.least_passing(check, bracket[0], bracket[1], floor=floor, trace=trace)
+    return value, reference
+
+
+def neighbour(points, related_slew, constrained_slew):
+    """Result of the point nearest in the logarithm of both slews, or None."""
+    if not points:
+        return None
+    def distance(point):
+        return (abs(np.log(point["related_slew"] / related_slew)) +
+                abs(np.log(point["constrained_slew"] / constrained_slew)))
+    return min(points, key=distance)["value"]
+
+
+def constraint_table(context, cell, constraint, edge, pairs):
+    """One constraint edge at each (related, constrained) slew pair, in one ngspice process.
+
+    Each pair after the first starts from its neighbour's result.
+    """
+    run_dir = Path(context.run_dir)
+    ports, nets = jobs.cell_nets(run_dir, cell["name"])
+    output_net = nets[constraint["output"]]
+    deck = spice.render("constraint.sp", **context.fields(cell["name"]),
+                        instance=spice.instance("Xdut", cell["name"], ports, nets),
+                        output_net=output_net, load=f"{LOAD:g}", sources=sources(cell, nets),
+                        pin=constraint["pin"], related=constraint["related"],
+                        timing_type=constraint["timing_type"], edge=edge)
+    (run_dir / "deck.sp").write_text(deck)
+
+    starts = edge_setup(cell, constraint, edge)
+    points, steps = [], 0
+    with spice.Session(run_dir) as session:
+        steppers = [Stepper(context, cell, constraint, edge, session, state, outcome)
+                    for state, outcome in starts]
+        for related_slew, constrained_slew in pairs:
+            related_ramp = jobs.ramp_time(context.header, related_slew)
+            constrained_ramp = jobs.ramp_time(context.header, constrained_slew)
+            previous = neighbour(points, related_slew, constrained_slew)
+            if previous is None:
+                centre = related_ramp if family(constraint["timing_type"]) == \
+                    "min_pulse_width" else 0.0
+                bracket = (centre - search.FIRST_BRACKET / 2,
+                           centre + search.FIRST_BRACKET / 2)
+            else:
+                bracket = (previous - search.NEIGHBOUR_BRACKET,
+                           previous + search.NEIGHBOUR_BRACKET)
+            found = []
+            for stepper in steppers:
+                trace = search.Trace()
+                where = (f"{run_dir / 'deck.sp'} in {jobs.when_text(stepper.state)} at "
+                         f"{constraint['related']} slew {related_slew:.4g} s, "
+                         f"{constraint['pin']} slew {constrained_slew:.4g} s")
+                try:
+                    value, reference = point(stepper, related_ramp, constrained_ramp, bracket,
+                                             trace)
+                except (SearchError, StimulusError, measure.MeasureError,
+                        spice.SpiceError) as error:
+                    raise measure.MeasureError(f"{where}: {error}") from None
+                found.append({"state": jobs.when_text(stepper.state), "value": value,
+                              "reference_delay": reference, "steps": len(trace.steps)})
+            largest = largest_value(found)
+            points.append({"related_slew": related_slew, "constrained_slew": constrained_slew,
+                           "value": largest["value"], "state": largest["state"],
+                           "reference_delay": largest["reference_delay"], "states": found})
+        steps = sum(stepper.count for stepper in steppers)
+    return {"kind": "constraint", "cell": cell["name"], "pin": constraint["pin"],
+            "related": constraint["related"], "timing_type": constraint["timing_type"],
+            "edge": edge, "outcome": constraint[edge]["outcome"],
+            "state": constraint[edge]["state"],
+            "points": points, "simulations": steps}
+
+
+def largest_value(found):
+    """The state whose constraint is the largest, which the table must cover."""
+    if not found:
+        raise StimulusError("no state was searched")
+    return max(found, key=lambda entry: entry["value"])

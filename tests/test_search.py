@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------
+# test_search.py: constraint search, stimulus and grid refinement
+# ----------------------------------------------------------------------
+import pytest
+
+from chelta import cells, constraints, search
+from chelta.checks import constraints as gate
+from chelta.checks.energy import GateError
+from chelta.search import Outcome, SearchError
+
+LIMITS = {"percent": 5.0, "second": 2e-12}
+
+
+def threshold(answer):
+    """A check that passes from answer up, and counts its calls."""
+    calls = []
+
+    def check(skew):
+        calls.append(skew)
+        return Outcome(skew >= answer)
+    return check, calls
+
+
+# ----------------------------------------------------------------------
+# Bracket and bisection
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("answer", [-1.3e-9, -1e-9, 0.37e-9, 1e-9, 2.9e-9])
+def test_answer_inside_at_and_beyond_each_end(answer):
+    check, calls = threshold(answer)
+    found = search.least_passing(check, -1e-9, 1e-9)
+    assert answer <= found <= answer + search.RESOLUTION
+    assert calls[0] == 1e-9
+
+
+def test_answer_exactly_at_the_failing_end_widens_once():
+    check, calls = threshold(-1e-9)
+    found = search.least_passing(check, -1e-9, 1e-9)
+    assert found == pytest.approx(-1e-9, abs=search.RESOLUTION)
+    assert -3e-9 in calls
+
+
+def test_bracket_without_a_pass_fails_after_counted_doublings():
+    check, calls = threshold(1.0)
+    with pytest.raises(SearchError, match="no pass"):
+        search.least_passing(check, 0.0, 1e-9)
+    assert len(calls) == search.BRACKET_DOUBLINGS + 1
+
+
+def test_bracket_without_a_fail_fails_after_counted_doublings():
+    check, calls = threshold(-1.0)
+    with pytest.raises(SearchError, match="still a pass"):
+        search.least_passing(check, 0.0, 1e-9)
+    assert len(calls) == 1 + search.BRACKET_DOUBLINGS + 1
+
+
+def test_answer_just_past_the_last_doubling_fails():
+    # The failing end moves from 0 by 2, 4, 8 and 16 ns: -30 ns is the last
+    check, _ = threshold(-29.9e-9)
+    search.least_passing(check, 0.0, 1e-9)
+    check, _ = threshold(-30.1e-9)
+    with pytest.raises(SearchError):
+        search.least_passing(check, 0.0, 1e-9)
+
+
+def test_floor_that_passes_is_the_answer_and_one_that_fails_is_not():
+    check, _ = threshold(0.2e-9)
+    assert search.least_passing(check, 0.0, 4e-9, floor=0.833e-9) == 0.833e-9
+    check, _ = threshold(0.9e-9)
+    found = search.least_passing(check, 0.0, 4e-9, floor=0.833e-9)
+    assert 0.9e-9 <= found <= 0.9e-9 + search.RESOLUTION
+
+
+def test_empty_bracket_fails():
+    check, _ = threshold(0.0)
+    with pytest.raises(SearchError, match="empty"):
+        search.least_passing(check, 1e-9, 1e-9)
+
+
+# ----------------------------------------------------------------------
+# Reference delay
+# ----------------------------------------------------------------------
+def test_reference_settles_and_takes_the_farther_delay():
+    delays = {1e-9: 300e-12, 2e-9: 290e-12, 4e-9: 288e-12}
+    delay, skew = search.reference_delay(lambda s: delays[round(s, 18)], 1e-9)
+    assert (delay, skew) == (288e-12, 4e-9)
+
+
+def test_reference_just_past_one_percent_doubles_again():
+    delays = {1e-9: 101.01e-12, 2e-9: 100e-12, 4e-9: 100e-12}
+    delay, skew = search.reference_delay(lambda s: delays[round(s, 18)], 1e-9)
+    assert skew == 4e-9
+    delays = {1e-9: 100.99e-12, 2e-9: 100e-12}
+    assert search.reference_delay(lambda s: delays[round(s, 18)], 1e-9)[1] == 2e-9
+
+
+def test_reference_that_never_settles_or_never_switches_fails():
+    with pytest.raises(SearchError, match="not settled"):
+        search.reference_delay(lambda s: 1e-10 + s, 1e-9)
+    with pytest.raises(SearchError, match="no switch"):
+        search.reference_delay(lambda s: None, 1e-9)
+    with pytest.raises(SearchError):
+        search.reference_delay(lambda s: 1e-10, 0.0)
+
+
+def test_push_out_just_past_ten_percent():
+    assert search.switched(109.9e-12, 100e-12)
+    assert not search.switched(110.1e-12, 100e-12)
+    assert not search.switched(None, 100e-12)
+
+
+# ----------------------------------------------------------------------
+# Neighbour and stimulus
+# ----------------------------------------------------------------------
+def test_neighbour_is_the_nearest_in_either_order():
+    near = {"related_slew": 0.5e-9, "constrained_slew": 0.5e-9, "value": 1.0}
+    far = {"related_slew": 0.01e-9, "constrained_slew": 1.5e-9, "value": 2.0}
+    assert constraints.neighbour([near, far], 0.6e-9, 0.5e-9) == 1.0
+    assert constraints.neighbour([far, near], 0.6e-9, 0.5e-9) == 1.0
+    assert constraints.neighbour([], 0.6e-9, 0.5e-9) is None
+
+
+def flop_constraint(kind):
+    flop = cells.find(cells.load(), "dfxtp_1")
+    return flop, next(c for c in flop["constraint"] if c["timing_type"] == kind)
+
+
+def test_pulse_shorter_than_its_ramp_is_refused():
+    flop, pulse = flop_constraint("min_pulse_width")
+    starts = constraints.edge_setup(flop, pulse, "rise")
+    assert [state["Q"] for state, _ in starts] == [0, 1]
+    state = starts[0][0]
+    ramp = 0.8333e-9
+    stim = constraints.stimulus(flop, pulse, "rise", state, ramp, ramp, ramp, 1.8)
+    assert [e[2] for e in stim.edges][1] - stim.edges[0][2] == pytest.approx(ramp)
+    with pytest.raises(constraints.StimulusError, match="shorter than its ramp"):
+        constraints.stimulus(flop, pulse, "rise", state, 0.99 * ramp, ramp, ramp, 1.8)
+
+
+def test_setup_and_hold_place_the_data_edge_on_each_side():
+    flop, setup = flop_constraint("setup_rising")
+    ((state, _),) = constraints.edge_setup(flop, setup, "rise")
+    stim = constraints.stimulus(flop, setup, "rise", state, 80e-12, 20e-12, 30e-12, 1.8)
+    assert stim.reference == next(t for pin, _, t in stim.edges if pin == "CLK")
+    times = {pin: t for pin, _, t in stim.edges}
+    assert times["CLK"] - times["D"] == pytest.approx(80e-12)
+    flop, hold = flop_constraint("hold_rising")
+    stim = constraints.stimulus(flop, hold, "rise", state, 80e-12, 20e-12, 30e-12, 1.8)
+    times = {pin: t for pin, _, t in stim.edges}
+    assert times["D"] - times["CLK"] == pytest.approx(80e-12)
+
+
+@pytest.mark.parametrize("entry", [{"state": "!CLK&!D&!Q", "outcome": "moves"},
+                                   {"state": "!CLK&!D", "outcome": "switches"},
+                                   {"state": "!CLK&D&!Q", "outcome": "switches"},
+                                   {"state": "CLK&!D&!Q", "outcome": "switches"},
+                                   {"state": "!CLK&!D&!Q&!Q", "outcome": "switches"}])
+def test_garbled_or_unreachable_edge_entry_fails(entry):
+    flop, setup = flop_constraint("setup_rising")
+    with pytest.raises(constraints.StimulusError):
+        constraints.edge_setup(flop, dict(setup, rise=entry), "rise")
+
+
+# ----------------------------------------------------------------------
+# Gate bound and refinement
+# ----------------------------------------------------------------------
+def test_bound_just_past_five_percent_and_two_picoseconds():
+    assert gate.judge(1e-9, 1e-9, "rise", 104.9e-12, 100e-12, LIMITS).passed
+    assert not gate.judge(1e-9, 1e-9, "rise", 105.1e-12, 100e-12, LIMITS).passed
+    assert gate.judge(1e-9, 1e-9, "rise", 11.99e-12, 10e-12, LIMITS).passed
+    assert not gate.judge(1e-9, 1e-9, "rise", 7.99e-12, 10e-12, LIMITS).passed
+
+
+def grid(values):
+    return [{"related_slew": r, "constrained_slew": c, "value": v} for (r, c), v in values.items()]
+
+
+def test_refinement_just_past_half_the_bound_on_each_axis():
+    points = grid({(1e-9, 1e-9): 0.0, (1e-9, 3e-9): 10e-12,
+                   (3e-9, 1e-9): 20e-12, (3e-9, 3e-9): 40e-12})
+    # Linear values are 5 ps along the constrained axis and 10 ps along the related one
+    fine = grid({(1e-9, 2e-9): 5.99e-12, (2e-9, 1e-9): 10e-12 - 0.99e-12})
+    assert gate.refinement_needs(points, fine, LIMITS) == []
+    coarse = grid({(1e-9, 2e-9): 6.01e-12, (2e-9, 1e-9): 10e-12 - 1.01e-12})
+    needs = gate.refinement_needs(points, coarse, LIMITS)
+    assert [axis for _, axis in needs] == ["constrained", "related"]
+
+
+def test_refinement_midpoint_without_corners_fails():
+    points = grid({(1e-9, 1e-9): 0.0, (3e-9, 1e-9): 20e-12})
+    with pytest.raises(GateError, match="no grid values"):
+        gate.refinement_needs(points, grid({(1e-9, 2e-9): 5e-12}), LIMITS)
+
+
+def test_worst_of_the_gate_in_both_orders():
+    small = gate.judge(1e-9, 1e-9, "rise", 101e-12, 100e-12, LIMITS)
+    large = gate.judge(2e-9, 1e-9, "rise", 104e-12, 100e-12, LIMITS)
+    for order in ([small, large], [large, small]):
+        assert gate.constraint_outcome("item", order, {})[1].endswith("2 ns, 1 ns, rise")
+
+
+def test_pulse_without_its_launching_edge_fails():
+    flop, pulse = flop_constraint("min_pulse_width")
+    entry = {k: v for k, v in pulse["rise"].items() if k != "launch"}
+    with pytest.raises(constraints.StimulusError, match="launching"):
+        constraints.edge_setup(flop, dict(pulse, rise=entry), "rise")
+
+
+def test_largest_state_in_either_order():
+    low = {"state": "a", "value": 150e-12, "reference_delay": 1.0, "steps": 1}
+    high = {"state": "b", "value": 190e-12, "reference_delay": 1.0, "steps": 1}
+    assert constraints.largest_value([low, high]) is high
+    assert constraints.largest_value([high, low]) is high
+    with pytest.raises(constraints.StimulusError):
+        constraints.largest_value([])
+
+
+# ----------------------------------------------------------------------
+# Delay timed from the launching edge
+# ----------------------------------------------------------------------
+def step_wave(stim, crossing_time, vdd=1.8):
+    import numpy as np
+
+    time = np.linspace(0.0, stim.stop, 20001)
+    output = np.where(time < crossing_time, 0.0, vdd)
+    return time, output
+
+
+def test_negative_setup_is_timed_from_the_clock():
+    flop, setup = flop_constraint("setup_rising")
+    ((state, _),) = constraints.edge_setup(flop, setup, "rise")
+    # D's edge comes 60 ps after CLK's, and Q crosses 250 ps after CLK
+    stim = constraints.stimulus(flop, setup, "rise", state, -60e-12, 20e-12, 20e-12, 1.8)
+    clock = next(t for pin, _, t in stim.edges if pin == "CLK")
+    time, output = step_wave(stim, clock + 250e-12)
+    outcome = constraints.judge(time, output, stim, "switches", 0, 1.8, 240e-12)
+    assert outcome.delay == pytest.approx(250e-12, abs=1e-12)
+    assert outcome.passed
+    outcome = constraints.judge(time, output, stim, "switches", 0, 1.8, 220e-12)
+    assert not outcome.passed
+
+
+def test_low_pulse_is_timed_from_its_rising_edge():
+    flop, pulse = flop_constraint("min_pulse_width")
+    starts = constraints.edge_setup(flop, pulse, "fall")
+    stim = constraints.stimulus(flop, pulse, "fall", starts[0][0], 0.3e-9, 20e-12, 20e-12, 1.8)
+    rise = next(t for _, up, t in stim.edges if up)
+    time, output = step_wave(stim, rise + 270e-12)
+    assert constraints.judge(time, output, stim, "switches", 0, 1.8, 250e-12).passed
+    assert not constraints.judge(time, output, stim, "switches", 0, 1.8, 240e-12).passed
+
+
+def test_hold_names_both_output_directions_with_their_outcomes():
+    flop, hold = flop_constraint("hold_rising")
+    starts = constraints.edge_setup(flop, hold, "rise")
+    assert [(state["Q"], outcome) for state, outcome in starts] == [(0, "holds"), (1, "switches")]
+    with pytest.raises(constraints.StimulusError, match="each state"):
+        constraints.edge_setup(flop, dict(hold, rise=dict(hold["rise"], outcome=["holds"])),
+                               "rise")

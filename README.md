@@ -35,6 +35,13 @@ signoff/chelta-full.toml`. The per-cell files under `lib/tt/` are copies of
 (`signoff/chelta-committed.toml`), because OpenSTA warns on a second library
 of the same name.
 
+`make constraints` runs the setup, hold, recovery, removal and pulse-width
+searches of dfxtp_1, dfrtp_4 and dlclkp_1 on the kit's constraint index and
+at the midpoints of its intervals, and writes `build/reports/constraints_tt.md`.
+A table whose unseen points miss the bound is left out of the Liberty and
+listed in `cells/excluded.toml`. Most are, because those grids miss the
+refinement rule (see `signoff/pending`). CI searches and gates dlclkp_1 alone.
+
 ## 2. Tools
 
 The machine image provides the tools below, which are used where they lie.
