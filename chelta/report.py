@@ -41,6 +41,7 @@ MEDIAN_TOLERANCE = 0.01
 
 # Kit comparison classes
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CLASSES = {
     "delay":           ("cell_rise", "cell_fall"),
     "slew":            ("rise_transition", "fall_transition"),
@@ -208,7 +209,7 @@ def read_reference(path):
     entries = []
     for line, row in read_csv(path, REFERENCE_COLUMNS, "kit comparison"):
         where = f"{path} line {line}"
-        if row["table"] not in TABLES:
+        if row["table"] not in TABLES + CONSTRAINT_TABLES:
             raise ReportError(f"{where}: unknown table '{row['table']}'")
         try:
             index = tuple(int(part) for part in row["index"].split())
@@ -687,6 +688,16 @@ def section_kit(references, reports, corner):
         header = ["Class", "Entries", "Median signed (%)", "Median absolute (%)",
                   "Worst absolute (%)", "Worst entry (index)"]
         out += [table(header, rows, right=(1, 2, 3, 4)), ""]
+        constrained = [entry.error for entry in entries if entry.table in CONSTRAINT_TABLES]
+        if constrained:
+            stats = statistics(constrained)
+            out += [f"The same file holds {stats['count']} constraint entries (rise_constraint "
+                    f"and fall_constraint) of the written constraint tables, with a median "
+                    f"signed error of {signed(100 * stats['median'])} % and a median absolute "
+                    f"error of {100 * stats['median_abs']:.2f} % against the kit. `signoff` "
+                    "does not judge them, and they are not pooled with delays and slews.", ""]
+        else:
+            out += ["The file holds no constraint entry.", ""]
 
         out += [f"Table 2.{part}b counts the signed errors from the same file in bins "
                 f"of {BIN_WIDTH} %, each bin holding its lower edge.", ""]

@@ -541,3 +541,17 @@ def test_garbled_timing_row(tmp_path, capsys):
     timing.write_text("run,cores,command,seconds\nci,2,make -j2 check,1800\nci,two,make,60\n")
     code, _, error = run_main(tmp_path, write_tree(tmp_path), capsys, timing)
     assert code != 0 and error.startswith("report:") and "line 3" in error
+
+
+def test_constraint_rows_are_read_and_kept_out_of_the_pool(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    "c,CLK-Q,rising_edge,cell_rise,0 0,110,100\n"
+                    "c,CLK-D,hold_rising,rise_constraint,0 0,-50,-40\n")
+    entries = report.read_reference(path)
+    assert [e.table for e in entries] == ["cell_rise", "rise_constraint"]
+    assert report.pooled_median(entries) == pytest.approx(0.10)
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    "c,CLK-D,hold_rising,some_constraint,0 0,-50,-40\n")
+    with pytest.raises(report.ReportError, match="unknown table"):
+        report.read_reference(path)
