@@ -32,12 +32,15 @@ Every item of the runs read passed.
 
 The figures recorded by each run are listed below.
 
-| Run              | Figure                            |   Value |
-| ---------------- | --------------------------------- | ------: |
-| chelta           | kit_median_error_tt_extracted_pct |  3.4421 |
-| chelta-plain     | kit_median_error_tt_plain_pct     | 24.7597 |
-| chelta-full      | kit_median_error_tt_extracted_pct |  4.4776 |
-| chelta-committed | kit_median_error_tt_extracted_pct |  4.4776 |
+| Run              | Figure                              |   Value |
+| ---------------- | ----------------------------------- | ------: |
+| chelta           | kit_median_error_tt_constraints_pct | 28.3421 |
+| chelta           | kit_median_error_tt_extracted_pct   |  3.4421 |
+| chelta-plain     | kit_median_error_tt_plain_pct       | 24.7597 |
+| chelta-full      | kit_median_error_tt_constraints_pct | 28.3421 |
+| chelta-full      | kit_median_error_tt_extracted_pct   |  4.4776 |
+| chelta-committed | kit_median_error_tt_constraints_pct | 28.3421 |
+| chelta-committed | kit_median_error_tt_extracted_pct   |  4.4776 |
 
 The cells of the description and the run folders found for them under build/run/tt are listed below. The CI sample must be built. The other cells are built by the full library.
 
@@ -54,7 +57,7 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | 23d7529    |
+| Source commit (`git rev-parse --short HEAD`)   | dfe1da6    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -74,6 +77,8 @@ Table 2.1a gives the errors of each class from models/reference.tt.csv of `signo
 | cell_fall       |     224 |             +0.87 |                1.71 |               8.73 | dfrtp_4 cell_fall (0 0)       |
 | rise_transition |     161 |             +8.40 |                8.40 |              15.49 | dfxtp_1 rise_transition (1 4) |
 | fall_transition |     224 |             -1.75 |                5.11 |              12.85 | dfrtp_4 fall_transition (6 0) |
+
+The same file holds 39 constraint entries (rise_constraint and fall_constraint) of the written constraint tables, with a median signed error of +15.09 % and a median absolute error of 28.34 % against the kit. `signoff` does not judge them, and they are not pooled with delays and slews.
 
 Table 2.1b counts the signed errors from the same file in bins of 2.5 %, each bin holding its lower edge.
 
@@ -104,6 +109,8 @@ Table 2.2a gives the errors of each class from models/reference.tt.csv of `signo
 | cell_fall       |      49 |            -37.87 |               37.87 |              49.53 | dfxtp_1 cell_fall (6 0)       |
 | rise_transition |      49 |             +5.14 |               13.56 |              37.36 | dfxtp_1 rise_transition (6 0) |
 | fall_transition |      49 |            -15.26 |               15.26 |              36.62 | dfxtp_1 fall_transition (2 0) |
+
+The file holds no constraint entry.
 
 Table 2.2b counts the signed errors from the same file in bins of 2.5 %, each bin holding its lower edge.
 
@@ -140,7 +147,7 @@ The pooled medians below are recomputed from the same files and agree with the f
 
 | Netlist   | Run                                     | Entries | Pooled median (%) | signoff figure (%) | Bound (%) | signoff reference check |
 | --------- | --------------------------------------- | ------: | ----------------: | -----------------: | --------: | ----------------------- |
-| extracted | `signoff run signoff/chelta.toml`       |     770 |              3.44 |               3.44 |        10 | pass                    |
+| extracted | `signoff run signoff/chelta.toml`       |     809 |              3.44 |               3.44 |        10 | pass                    |
 | plain     | `signoff run signoff/chelta-plain.toml` |     196 |             24.76 |              24.76 |        25 | pass                    |
 
 ## 3. Internal energy
