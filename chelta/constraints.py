@@ -235,6 +235,8 @@ class Stepper:
                         constrained_ramp, vdd)
         self.count += 1
         name = f"step_{self.count % 2}.dat"
+        # A step whose wrdata never ran must not read an older step's file
+        (Path(self.context.run_dir) / name).unlink(missing_ok=True)
         lines = [f"alter @v{pin.lower()}[pwl] = [ {pwl_values(points)} ]"
                  for pin, points in stim.waves.items()]
         vectors = " ".join(f"v({self.nets[p]})" for p in list(self.cell["inputs"]) + [self.output])

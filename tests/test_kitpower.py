@@ -222,7 +222,7 @@ def test_factor_two_slip_in_stored_half_is_caught(small, monkeypatch):
 
 
 # ----------------------------------------------------------------------
-# Conversion of the other arc kinds, by hand from the kit's text
+# Conversion of the other arc kinds, worked out from the kit's text at one point
 # ----------------------------------------------------------------------
 def test_clear_arc_of_real_kit(real_kit):
     # dfrtp_4 Q related RESET_B fall_power and RESET_B fall_power at 0.01 ns,

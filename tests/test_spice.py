@@ -67,3 +67,32 @@ def test_clean_run_passes(tmp_path):
 def test_missing_simulator(tmp_path):
     with pytest.raises(SpiceError, match="not on PATH"):
         spice.run(tmp_path, ngspice="nosuch-ngspice")
+
+
+# ----------------------------------------------------------------------
+# Piped session
+# ----------------------------------------------------------------------
+RC_DECK = """* session test
+R1 a 0 1k
+V1 a 0 PWL(0 0 1n 1)
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_session_runs_steps_and_refuses_a_faulty_one(tmp_path):
+    (tmp_path / "deck.sp").write_text(RC_DECK)
+    with spice.Session(tmp_path) as session:
+        session.send(["alter @v1[pwl] = [ 0 0 1e-9 2 ]", "tran 10p 2n",
+                      "wrdata first.dat v(a)", "destroy all"])
+        assert spice.read_wrdata(tmp_path / "first.dat")["v(a)"][-1] == pytest.approx(2.0)
+        with pytest.raises(spice.SpiceError, match="failed in step"):
+            session.send(["alter @vnone[pwl] = [ 0 0 1e-9 1 ]"])
+        # A process that ends before its marker stops the step
+        with pytest.raises(spice.SpiceError, match="stopped"):
+            session.send(["quit"])
+
+
+def test_session_without_ngspice_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.Session(tmp_path, ngspice="nongspice")
