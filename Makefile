@@ -50,6 +50,7 @@ build/kit/$(CORNER).json: $(DESCRIPTION) chelta/kit.py | .venv/installed
 # an edit elsewhere in signoff/chelta.toml (a fault entry) reruns no job
 build/extracted/%.spice: signoff/chelta.toml
 	$(SIGNOFF) extract signoff/chelta.toml $* --to build/extract/$*
+	@mkdir -p $(@D)
 	cmp -s build/extract/$*/$*.spice $@ || cp build/extract/$*/$*.spice $@
 
 build/plain/%.spice: $(DESCRIPTION) chelta/kit.py | .venv/installed
