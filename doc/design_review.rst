@@ -1337,3 +1337,14 @@ its CLK low pulse were not probed.
        with signoff's figure as its error (``by = "signoff"`` in
        cells/excluded.toml), and Chelta's own gate still runs it.
      - ``signoff run`` (arcs) and the pending list.
+   * - R77
+     - The planted clock-nMOS fault must move GATE setup or hold and leave
+       CLK to GCLK inside its bound. On a patched copy with dlclkp_1
+       characterised again, X18 (l 0.15 to 0.3 µm) moved GATE hold at the
+       middle grid point by +12.8 ps (rise) and +23.3 ps (fall) and setup
+       by under 1 ps, and signoff's arcs check passed every dlclkp_1 delay
+       and slew of that library against its own extraction.
+     - low
+     - The fault's CI run fails on the hold grid points. The delay check
+       on the patched copy is not part of that run.
+     - The dlclkp_1_clock_nmos_length fault, and the pending list.
