@@ -21,7 +21,7 @@ Two commands do all the work on a fresh machine.
 | Command | Result |
 |---|---|
 | `make lib` | the tt library of all six cells in `build/full/lib/tt/`, the CI sample's in `build/lib/tt/` and the plain one in `build/plain/lib/tt/` |
-| `make check` | the sample's and the plain library, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy gate (`chelta check energy`), `signoff run` on the sample, the plain library and the committed files, and the reports in `build/reports/` |
+| `make check` | the sample's and the plain library, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy and constraint gates (`chelta check energy`, `chelta check constraints`), `signoff run` on the sample, the plain library and the committed files, and the reports in `build/reports/` |
 
 Both create the Python environment in `.venv` first (`make venv`). `.ci/run`
 is the CI entry. It installs the system packages it needs, then calls
