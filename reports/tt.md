@@ -57,7 +57,7 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | dfe1da6    |
+| Source commit (`git rev-parse --short HEAD`)   | 741c5eb    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -1974,3 +1974,4 @@ The timed runs below were read from reports/timing.tt.csv.
 | clean clone of 28d1d25 (output stages of the energy method added) with CI=true and an empty HOME                                             |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1228.0 |    20.5 |
 | clean clone of dfeb69f (hidden-power gate repair) with CI=true and an empty HOME                                                             |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1067.0 |    17.8 |
 | clean clone of 0db80d0 (hidden power on every still state of the sample; committed six-cell files signed off) with CI=true and an empty HOME |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1528.0 |    25.5 |
+| clean clone of d66a1a1 (constraint search with its gate and the clock-nMOS fault on the sample) with CI=true and an empty HOME               |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  2280.0 |    38.0 |
