@@ -300,13 +300,19 @@ def gather(cache, corner, variant, cell):
     return results
 
 
+def constraint_result(corner, cell, name):
+    """A constraint job's stored result, refused when it belongs to another cell or kind."""
+    result = read_result(run_dir(corner, "extracted", cell["name"], name) / "result.json")
+    if result.get("cell") != cell["name"] or result.get("kind") != "constraint":
+        raise measure.MeasureError(f"measurement of {name} belongs to another cell or kind")
+    return result
+
+
 def gather_constraints(corner, cell):
     """Grid and midpoint results of every constraint edge, keyed by pin, related, type, edge."""
     grid, middles = {}, {}
     for name in constraint_job_names(cell):
-        result = read_result(run_dir(corner, "extracted", cell["name"], name) / "result.json")
-        if result.get("cell") != cell["name"] or result.get("kind") != "constraint":
-            raise measure.MeasureError(f"measurement of {name} belongs to another cell or kind")
+        result = constraint_result(corner, cell, name)
         key = (result["pin"], result["related"], result["timing_type"], result["edge"])
         (grid if name.startswith("constraint_") else middles)[key] = result
     return grid, middles
@@ -324,9 +330,7 @@ def written_constraints(corner, cell, excluded):
             if liberty.constraint_item(cell, constraint, edge) in excluded:
                 continue
             name = constraints.job_name(constraint, edge)
-            result = read_result(run_dir(corner, "extracted", cell["name"], name) / "result.json")
-            if result.get("cell") != cell["name"] or result.get("kind") != "constraint":
-                raise measure.MeasureError(f"measurement of {name} belongs to another cell or kind")
+            result = constraint_result(corner, cell, name)
             found[constraint["pin"], constraint["related"], constraint["timing_type"], edge] = \
                 result["points"]
     return found
@@ -435,10 +439,9 @@ def command_check_constraints(args):
         run_context = gate_runs(kit, args.corner, header, cell)
         def stored(constraint, edge):
             name = constraints.job_name(constraint, edge)
-            result = read_result(run_dir(args.corner, "extracted", cell["name"], name) /
-                                 "result.json")
-            if result.get("cell") != cell["name"] or result.get("edge") != edge:
-                raise GateError(f"stored result of {name} belongs to another cell or edge")
+            result = constraint_result(args.corner, cell, name)
+            if result.get("edge") != edge:
+                raise GateError(f"stored result of {name} belongs to another edge")
             return result["points"]
 
         for constraint in cell.get("constraint", []):

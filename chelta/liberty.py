@@ -265,19 +265,15 @@ def cell_text(writer, cell, area, results, slews, loads, scale, templates, exclu
         writer.close()
     writer.attribute("cell_leakage_power", float(np.mean(powers)))
 
-    if "ff" in cell:
-        ff = cell["ff"]
-        writer.open("ff", *ff["state"])
-        for key in ("clear", "preset", "clocked_on", "next_state"):
-            if key in ff:
-                writer.attribute(key, ff[key], quote=True)
-        writer.close()
-    if "latch" in cell:
-        latch = cell["latch"]
-        writer.open("latch", *latch["state"])
-        for key in ("clear", "preset", "enable", "data_in"):
-            if key in latch:
-                writer.attribute(key, latch[key], quote=True)
+    storage = {"ff": ("clear", "preset", "clocked_on", "next_state"),
+               "latch": ("clear", "preset", "enable", "data_in")}
+    for kind, keys in storage.items():
+        if kind not in cell:
+            continue
+        writer.open(kind, *cell[kind]["state"])
+        for key in keys:
+            if key in cell[kind]:
+                writer.attribute(key, cell[kind][key], quote=True)
         writer.close()
     if "statetable" in cell:
         table = cell["statetable"]
