@@ -87,10 +87,9 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) cells/excluded
 	    short=$${cell#*__}; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --constraints $$cell); do \
 	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
-	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(SOURCES)"; \
+	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(SOURCES)"; \
 	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
-	      case $$job in constraint_*) kind=grid;; *) kind=mid;; esac; \
-	      echo "constraint_$${kind}_$$cell += $$result"; \
+	      echo "constraint_grid_$$cell += $$result"; \
 	    done; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --written $$cell); do \
 	      echo "build/cells/$(CORNER)/$$cell.lib: build/run/$(CORNER)/extracted/$$short/$$job/result.json"; \
@@ -149,7 +148,7 @@ CONSTRAINT_SAMPLE := sky130_fd_sc_hd__dlclkp_1
 $(foreach cell,$(CONSTRAINT_SAMPLE),$(eval \
   build/cells/$(CORNER)/$(cell).lib: $(constraint_grid_$(cell))))
 
-constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell)) $(constraint_mid_$(cell)))
+constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell)))
 	$(PYTHON) -m chelta.constraintreport --corner $(CORNER) --cells $(CONSTRAINED) \
 	  --out build/reports/constraints_$(CORNER).md
 

@@ -6,20 +6,60 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "cells" / "sky130_fd_sc_hd.toml"
+GRIDS = ROOT / "cells" / "constraint_grids.toml"
 
 
 class DescriptionError(Exception):
     pass
 
 
-def load(path=DESCRIPTION):
+def read_toml(path, what):
     path = Path(path)
     if not path.exists():
-        raise DescriptionError(f"cell description {path} is missing")
+        raise DescriptionError(f"{what} {path} is missing")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"cell description {path} is garbled: {error}") from None
+        raise DescriptionError(f"{what} {path} is garbled: {error}") from None
+
+
+def load(path=DESCRIPTION, grids=None):
+    """The cell description, with the constraint grids that the midpoint rule added.
+
+    The grid record is read with the project's own description, or when
+    named.
+    """
+    description = read_toml(path, "cell description")
+    if grids is None and Path(path) == DESCRIPTION:
+        grids = GRIDS
+    if grids is not None:
+        merge_grids(description, read_toml(grids, "constraint grid record"), grids)
+    return description
+
+
+def constraint_item(cell, constraint, edge):
+    return (f"{cell['name']}/{constraint['pin']}-{constraint['related']}/"
+            f"{constraint['timing_type']}/{edge}")
+
+
+def merge_grids(description, record, path):
+    """Each recorded table's added slews, as the grid entry of its constraint edge."""
+    record = dict(record)
+    for cell in description.get("cell", []):
+        for constraint in cell.get("constraint", []):
+            for edge in ("rise", "fall"):
+                entry = record.pop(constraint_item(cell, constraint, edge), None)
+                if entry is None or edge not in constraint:
+                    continue
+                if set(entry) != {"related", "constrained"} or not all(
+                        isinstance(v, float) and v > 0 for v in entry["related"] +
+                        entry["constrained"]):
+                    raise DescriptionError(f"{path}: {constraint_item(cell, constraint, edge)} "
+                                           "needs positive related and constrained slews")
+                constraint[edge] = dict(constraint[edge], grid=entry)
+    if record:
+        raise DescriptionError(f"{path} names tables the description does not hold: "
+                               f"{', '.join(sorted(record))}")
 
 
 def short_name(name):
@@ -89,22 +129,26 @@ def unit_scale(text):
     raise DescriptionError(f"unknown unit {text!r}")
 
 
-def constraint_axes(cache, cell, constraint):
-    """Related and constrained slew axes of a constraint (s), kit index plus added points.
+def constraint_axes(cache, cell, constraint, edge=None, added=True):
+    """Related and constrained slew axes of a constraint edge (s).
 
-    A pulse width has no constrained axis, given as None.
+    The kit's index, plus the points added with a reason and, for an edge,
+    the points that the midpoint rule added. A pulse width has no
+    constrained axis, given as None.
     """
     from .kit import kit_index
 
     scale = unit_scale(cache["header"]["time_unit"])
     related, constrained = kit_index(cache, cell["name"], constraint["kit_table"])
-    related = axis([v * scale for v in related], constraint.get("added_related", []),
-                   "related slew")
+    grid = constraint[edge].get("grid", {}) if (added and edge) else {}
+    related = axis([v * scale for v in related] + grid.get("related", []),
+                   constraint.get("added_related", []) if added else [], "related slew")
     if constrained is None:
-        if constraint.get("added_constrained"):
+        if constraint.get("added_constrained") or grid.get("constrained"):
             raise DescriptionError(f"{cell['name']} {constraint['pin']} "
                                    f"{constraint['timing_type']} has no constrained axis")
         return related, None
-    constrained = axis([v * scale for v in constrained],
-                       constraint.get("added_constrained", []), "constrained slew")
+    constrained = axis([v * scale for v in constrained] + grid.get("constrained", []),
+                       constraint.get("added_constrained", []) if added else [],
+                       "constrained slew")
     return related, constrained

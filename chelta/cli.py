@@ -49,39 +49,18 @@ def job_names(cache, cell, variant="extracted"):
 
 
 def constraint_job_names(cell):
-    """Grid and midpoint job of each constraint edge, on the netlist of record only."""
-    names = []
-    for constraint in cell.get("constraint", []):
-        for edge in constraints.constraint_edges(constraint):
-            name = constraints.job_name(constraint, edge)
-            names += [name, "midpoint" + name[len("constraint"):]]
-    return names
+    """One job for each constraint edge, on the netlist of record only."""
+    return [constraints.job_name(constraint, edge) for constraint in cell.get("constraint", [])
+            for edge in constraints.constraint_edges(constraint)]
 
 
 def constraint_of(cell, job):
-    """The constraint and edge of a constraint or midpoint job."""
+    """The constraint and edge of a constraint job."""
     for constraint in cell.get("constraint", []):
         for edge in constraints.constraint_edges(constraint):
-            name = constraints.job_name(constraint, edge)
-            if job in (name, "midpoint" + name[len("constraint"):]):
+            if job == constraints.job_name(constraint, edge):
                 return constraint, edge
     raise cells.DescriptionError(f"{cell['name']} has no constraint job {job}")
-
-
-def constraint_pairs(cache, cell, constraint, midpoints):
-    """(related, constrained) slews of a constraint job in s, grid or midpoints.
-
-    The midpoints are those of each interval of each axis, taken on the other
-    axis's grid values. A pulse width's constrained slew is its related one.
-    """
-    related, constrained = cells.constraint_axes(cache, cell, constraint)
-    if constrained is None:
-        values = energy.midpoints(related) if midpoints else related
-        return [(value, value) for value in values]
-    if not midpoints:
-        return [(r, c) for r in related for c in constrained]
-    pairs = [(r, c) for r in related for c in energy.midpoints(constrained)]
-    return pairs + [(r, c) for r in energy.midpoints(related) for c in constrained]
 
 
 def hidden_slews(cache, cell, pin, edge):
@@ -200,10 +179,12 @@ def command_run(args):
     spice.stage(folder, netlist)
     context = jobs.Context(kit, args.corner, cache["header"], folder / "cell.spice", folder)
 
-    if args.job.startswith(("constraint_", "midpoint_")):
+    if args.job.startswith("constraint_"):
         constraint, edge = constraint_of(cell, args.job)
-        pairs = constraint_pairs(cache, cell, constraint, args.job.startswith("midpoint_"))
-        result = constraints.constraint_table(context, cell, constraint, edge, pairs)
+        result = constraints.refined_table(
+            context, cell, constraint, edge, cells.constraint_axes(cache, cell, constraint, edge),
+            cells.constraint_axes(cache, cell, constraint, added=False),
+            constraint_gate.read_limits())
     elif args.job == "leakage":
         result = jobs.leakage(context, cell)
     elif args.job == "capacitance":
@@ -309,13 +290,12 @@ def constraint_result(corner, cell, name):
 
 
 def gather_constraints(corner, cell):
-    """Grid and midpoint results of every constraint edge, keyed by pin, related, type, edge."""
-    grid, middles = {}, {}
+    """Refined grid result of every constraint edge, keyed by pin, related, type, edge."""
+    grid = {}
     for name in constraint_job_names(cell):
         result = constraint_result(corner, cell, name)
-        key = (result["pin"], result["related"], result["timing_type"], result["edge"])
-        (grid if name.startswith("constraint_") else middles)[key] = result
-    return grid, middles
+        grid[result["pin"], result["related"], result["timing_type"], result["edge"]] = result
+    return grid
 
 
 def written_constraints(corner, cell, excluded):
@@ -445,7 +425,6 @@ def command_check_constraints(args):
             return result["points"]
 
         for constraint in cell.get("constraint", []):
-            axes = cells.constraint_axes(cache, cell, constraint)
             if args.written:
                 listed = [edge for edge in constraints.constraint_edges(constraint)
                           if liberty.constraint_item(cell, constraint, edge) in excluded]
@@ -457,13 +436,72 @@ def command_check_constraints(args):
                 if not any(edge in constraint for edge in ("rise", "fall")):
                     continue
             for passed, lines in constraint_gate.check_constraint(
-                    run_context, cell, constraint, axes, library, limits, excluded, checks,
-                    stored):
+                    run_context, cell, constraint, library, limits, excluded, checks, stored):
                 for line in lines:
                     print(f"constraints: {line}")
                 failures += not passed
     if failures:
         raise energy.GateError(f"{failures} constraint item(s) failed")
+
+
+def grid_record(corner, cell, cache):
+    """The slews that each constraint job added to the kit's index, by table."""
+    record = {}
+    for constraint in cell.get("constraint", []):
+        kit_related, kit_constrained = cells.constraint_axes(cache, cell, constraint, added=False)
+        for edge in constraints.constraint_edges(constraint):
+            result = constraint_result(corner, cell, constraints.job_name(constraint, edge))
+            axes = result.get("axes")
+            if not axes:
+                raise measure.MeasureError(f"{cell['name']} {constraint['pin']} "
+                                           f"{constraint['timing_type']} {edge}: the stored "
+                                           "result has no grid; run the job again")
+            record[cells.constraint_item(cell, constraint, edge)] = {
+                "related": [r for r in axes["related"] if r not in kit_related],
+                "constrained": [c for c in axes["constrained"] or []
+                                if c not in (kit_constrained or [])]}
+    return record
+
+
+def grid_text(record, command):
+    lines = ["# " + "-" * 70, "# constraint_grids.toml: slews added by the midpoint rule",
+             "# " + "-" * 70,
+             f"# Generated by `{command}` from the constraint jobs' results. Each job",
+             "# starts from these slews and the kit's index. Do not edit; run it again.", ""]
+    for item in sorted(record):
+        entry = record[item]
+        lines += [f'["{item}"]',
+                  "related     = [" + ", ".join(repr(v) for v in entry["related"]) + "]",
+                  "constrained = [" + ", ".join(repr(v) for v in entry["constrained"]) + "]",
+                  ""]
+    return "\n".join(lines)
+
+
+def command_grids(args):
+    """Record or compare the grids that the constraint jobs of cells ended on."""
+    description = cells.load()
+    cache = read_cache(args.corner)
+    record = cells.read_toml(cells.GRIDS, "constraint grid record")
+    found = {}
+    for name in args.cells:
+        cell = cells.find(description, name)
+        found.update(grid_record(args.corner, cell, cache))
+    if args.check:
+        differ = [item for item in sorted(found) if record.get(item, {"related": [],
+                  "constrained": []}) != found[item]]
+        if differ:
+            raise GateError(f"{cells.GRIDS} differs from the build in {', '.join(differ)}; "
+                            "run chelta grids and commit the file")
+        print(f"grids: {len(found)} tables agree with {cells.GRIDS}")
+        return
+    for name in args.cells:
+        cell = cells.find(description, name)
+        record = {item: entry for item, entry in record.items()
+                  if not item.startswith(cell["name"] + "/")}
+    record.update({item: entry for item, entry in found.items()
+                   if entry["related"] or entry["constrained"]})
+    command = "chelta grids --corner " + args.corner + " " + " ".join(args.cells)
+    print(write_if_changed(cells.GRIDS, grid_text(record, command)))
 
 
 def command_merge(args):
@@ -545,6 +583,12 @@ def parser():
                    help="only the edges that the library carries, not the listed misses")
     g.add_argument("cells", nargs="+")
     g.set_defaults(func=command_check_constraints)
+
+    p = sub.add_parser("grids", help="record the constraint grids that the jobs ended on")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--check", action="store_true", help="compare with the record instead")
+    p.add_argument("cells", nargs="+")
+    p.set_defaults(func=command_grids)
 
     p = sub.add_parser("merge", help="merge per-cell libraries")
     p.add_argument("output")

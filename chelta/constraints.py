@@ -100,10 +100,13 @@ def edge_setup(cell, constraint, edge):
         elif state[pin] != (0 if edge == "rise" else 1):
             raise StimulusError(f"{where}: a {'high' if edge == 'rise' else 'low'} pulse cannot "
                                 f"start from {pin}={state[pin]}")
-    if family(constraint["timing_type"]) == "min_pulse_width" and "switches" in outcomes and \
-            entry.get("launch") not in ("rise", "fall"):
-        raise StimulusError(f"{where}: a pulse that switches the output needs its launching "
-                            "edge (launch = rise or fall)")
+    if family(constraint["timing_type"]) == "min_pulse_width":
+        if "switches" in outcomes and entry.get("launch") not in ("rise", "fall"):
+            raise StimulusError(f"{where}: a pulse that switches the output needs its "
+                                "launching edge (launch = rise or fall)")
+    elif entry.get("launch", constraint["related"]) not in (pin, constraint["related"]):
+        raise StimulusError(f"{where}: the output can be launched by {pin} or "
+                            f"{constraint['related']} only, not {entry['launch']}")
     return list(zip(states, outcomes))
 
 
@@ -150,6 +153,10 @@ def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp
         reference = t0 + max(related_ramp / 2, constrained_ramp / 2 + offset)
         edges = sorted([(related, related_up, reference), (pin, rising, reference - offset)],
                        key=lambda e: e[2])
+
+        # A latch's setup is timed from its data edge, which passes the open latch
+        if constraint[edge].get("launch", related) == pin:
+            reference -= offset
 
     for name, up, t50 in edges:
         ramp = constrained_ramp if (name == pin and kind != "min_pulse_width") else related_ramp
@@ -283,62 +290,165 @@ def neighbour(points, related_slew, constrained_slew):
     return min(points, key=distance)["value"]
 
 
-def constraint_table(context, cell, constraint, edge, pairs):
-    """One constraint edge at each (related, constrained) slew pair, in one ngspice process.
+def slew_key(related_slew, constrained_slew):
+    return (round(related_slew, 18), round(constrained_slew, 18))
 
-    Each pair after the first starts from its neighbour's result.
+
+class TableSearch:
+    """Searched points of one constraint edge, each slew pair searched once.
+
+    Every start state of the edge is searched at each point and the largest
+    value is kept. A point after the first starts from its nearest searched
+    neighbour.
     """
+
+    def __init__(self, context, cell, constraint, edge, session):
+        self.context, self.cell, self.constraint, self.edge = context, cell, constraint, edge
+        self.steppers = [Stepper(context, cell, constraint, edge, session, state, outcome)
+                         for state, outcome in edge_setup(cell, constraint, edge)]
+        self.found = {}
+
+    @property
+    def simulations(self):
+        return sum(stepper.count for stepper in self.steppers)
+
+    def point(self, related_slew, constrained_slew):
+        key = slew_key(related_slew, constrained_slew)
+        if key in self.found:
+            return self.found[key]
+        constraint = self.constraint
+        related_ramp = jobs.ramp_time(self.context.header, related_slew)
+        constrained_ramp = jobs.ramp_time(self.context.header, constrained_slew)
+        previous = neighbour(list(self.found.values()), related_slew, constrained_slew)
+        if previous is None:
+            centre = related_ramp if family(constraint["timing_type"]) == \
+                "min_pulse_width" else 0.0
+            bracket = (centre - search.FIRST_BRACKET / 2, centre + search.FIRST_BRACKET / 2)
+        else:
+            bracket = (previous - search.NEIGHBOUR_BRACKET, previous + search.NEIGHBOUR_BRACKET)
+        found = []
+        for stepper in self.steppers:
+            trace = search.Trace()
+            where = (f"{Path(self.context.run_dir) / 'deck.sp'} in "
+                     f"{jobs.when_text(stepper.state)} at {constraint['related']} slew "
+                     f"{related_slew:.4g} s, {constraint['pin']} slew {constrained_slew:.4g} s")
+            try:
+                value, reference = point(stepper, related_ramp, constrained_ramp, bracket, trace)
+            except (SearchError, StimulusError, measure.MeasureError, spice.SpiceError) as error:
+                raise measure.MeasureError(f"{where}: {error}") from None
+            found.append({"state": jobs.when_text(stepper.state), "value": value,
+                          "reference_delay": reference, "steps": len(trace.steps)})
+        largest = largest_value(found)
+        entry = {"related_slew": related_slew, "constrained_slew": constrained_slew,
+                 "value": largest["value"], "state": largest["state"],
+                 "reference_delay": largest["reference_delay"], "states": found}
+        self.found[key] = entry
+        return entry
+
+
+def write_deck(context, cell, constraint, edge):
     run_dir = Path(context.run_dir)
     ports, nets = jobs.cell_nets(run_dir, cell["name"])
-    output_net = nets[constraint["output"]]
     deck = spice.render("constraint.sp", **context.fields(cell["name"]),
                         instance=spice.instance("Xdut", cell["name"], ports, nets),
-                        output_net=output_net, load=f"{LOAD:g}", sources=sources(cell, nets),
-                        pin=constraint["pin"], related=constraint["related"],
-                        timing_type=constraint["timing_type"], edge=edge)
+                        output_net=nets[constraint["output"]], load=f"{LOAD:g}",
+                        sources=sources(cell, nets), pin=constraint["pin"],
+                        related=constraint["related"], timing_type=constraint["timing_type"],
+                        edge=edge)
     (run_dir / "deck.sp").write_text(deck)
 
-    starts = edge_setup(cell, constraint, edge)
-    points, steps = [], 0
-    with spice.Session(run_dir) as session:
-        steppers = [Stepper(context, cell, constraint, edge, session, state, outcome)
-                    for state, outcome in starts]
-        for related_slew, constrained_slew in pairs:
-            related_ramp = jobs.ramp_time(context.header, related_slew)
-            constrained_ramp = jobs.ramp_time(context.header, constrained_slew)
-            previous = neighbour(points, related_slew, constrained_slew)
-            if previous is None:
-                centre = related_ramp if family(constraint["timing_type"]) == \
-                    "min_pulse_width" else 0.0
-                bracket = (centre - search.FIRST_BRACKET / 2,
-                           centre + search.FIRST_BRACKET / 2)
-            else:
-                bracket = (previous - search.NEIGHBOUR_BRACKET,
-                           previous + search.NEIGHBOUR_BRACKET)
-            found = []
-            for stepper in steppers:
-                trace = search.Trace()
-                where = (f"{run_dir / 'deck.sp'} in {jobs.when_text(stepper.state)} at "
-                         f"{constraint['related']} slew {related_slew:.4g} s, "
-                         f"{constraint['pin']} slew {constrained_slew:.4g} s")
-                try:
-                    value, reference = point(stepper, related_ramp, constrained_ramp, bracket,
-                                             trace)
-                except (SearchError, StimulusError, measure.MeasureError,
-                        spice.SpiceError) as error:
-                    raise measure.MeasureError(f"{where}: {error}") from None
-                found.append({"state": jobs.when_text(stepper.state), "value": value,
-                              "reference_delay": reference, "steps": len(trace.steps)})
-            largest = largest_value(found)
-            points.append({"related_slew": related_slew, "constrained_slew": constrained_slew,
-                           "value": largest["value"], "state": largest["state"],
-                           "reference_delay": largest["reference_delay"], "states": found})
-        steps = sum(stepper.count for stepper in steppers)
+
+def table_result(cell, constraint, edge, points, simulations):
     return {"kind": "constraint", "cell": cell["name"], "pin": constraint["pin"],
             "related": constraint["related"], "timing_type": constraint["timing_type"],
             "edge": edge, "outcome": constraint[edge]["outcome"],
-            "state": constraint[edge]["state"],
-            "points": points, "simulations": steps}
+            "state": constraint[edge]["state"], "points": points, "simulations": simulations}
+
+
+def constraint_table(context, cell, constraint, edge, pairs):
+    """One constraint edge at each (related, constrained) slew pair, in one ngspice process."""
+    write_deck(context, cell, constraint, edge)
+    with spice.Session(context.run_dir) as session:
+        table = TableSearch(context, cell, constraint, edge, session)
+        points = [table.point(*pair) for pair in pairs]
+        simulations = table.simulations
+    return table_result(cell, constraint, edge, points, simulations)
+
+
+def refined_table(context, cell, constraint, edge, axes, kit_axes, limits):
+    """One constraint edge on its grid, refined by the midpoint rule, in one ngspice process."""
+    write_deck(context, cell, constraint, edge)
+    with spice.Session(context.run_dir) as session:
+        table = TableSearch(context, cell, constraint, edge, session)
+        refined = refine(table.point, axes, kit_axes, limits)
+        simulations = table.simulations
+    result = table_result(cell, constraint, edge, refined.pop("grid"), simulations)
+    result.update(refined)
+    return result
+
+
+def refine(search_point, axes, kit_axes, limits):
+    """Grid, midpoint verdicts and joins of the midpoint rule.
+
+    The midpoint of each interval of each axis is searched on every line of
+    the other axis. A midpoint that misses the linear value of its corners
+    by more than half the bound joins its axis, and the rule is applied
+    again until no midpoint joins or every interval that misses has been
+    halved MAX_REFINEMENTS times. A pulse width has one axis.
+    search_point(related, constrained) gives a searched point.
+    """
+    from .checks import constraints as gate
+
+    related, constrained = list(axes[0]), None if axes[1] is None else list(axes[1])
+    pulse = constrained is None
+    rounds, joins = 0, []
+    while True:
+        rounds += 1
+        grid = [search_point(r, r if pulse else c) for r in related
+                for c in ([None] if pulse else constrained)]
+        probes = gate.midpoint_pairs(related, constrained, kit_axes[0], kit_axes[1])
+        verdicts = gate.midpoint_verdicts(grid, [search_point(*pair) for pair in probes],
+                                          limits, pulse)
+        joined = 0
+        for verdict, axis in verdicts:
+            if not gate.over_half(verdict):
+                continue
+            joins.append(dict(midpoint_entry(verdict, axis), round=rounds))
+            target = related if axis == "related" else constrained
+            value = verdict.slew if axis == "related" else verdict.load
+            if value not in target:
+                target.append(value)
+                target.sort()
+                joined += 1
+        if not joined:
+            break
+    return {"grid": grid,
+            "axes": {"related": related, "constrained": constrained},
+            "added": {"related": [r for r in related if r not in axes[0]],
+                      "constrained": [] if pulse else
+                      [c for c in constrained if c not in axes[1]]},
+            "joins": joins, "rounds": rounds,
+            "middles": [midpoint_entry(verdict, axis) for verdict, axis in verdicts],
+            "halved": halved_intervals(related, constrained, kit_axes)}
+
+
+def midpoint_entry(verdict, axis):
+    return {"related_slew": verdict.slew, "constrained_slew": verdict.load, "axis": axis,
+            "value": verdict.direct, "linear": verdict.table, "error": verdict.error,
+            "allowed": verdict.allowed}
+
+
+def halved_intervals(related, constrained, kit_axes):
+    """Intervals that the rule has halved MAX_REFINEMENTS times and probes no further."""
+    from .checks import constraints as gate
+
+    found = []
+    for name, axis, kit_axis in (("related", related, kit_axes[0]),
+                                 ("constrained", constrained, kit_axes[1])):
+        for low, high in zip(axis or [], (axis or [])[1:]):
+            if gate.interval_depth(kit_axis, low, high) >= gate.MAX_REFINEMENTS:
+                found.append({"axis": name, "low": low, "high": high})
+    return found
 
 
 def largest_value(found):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cells import unit_scale
+from .cells import constraint_item, unit_scale
 
 
 class LibertyError(Exception):
@@ -181,11 +181,6 @@ def hidden_groups(hidden, pin, scale):
             values = [row["energy"] / scale["energy"] for row in rows]
             groups.setdefault(when, {})[edge] = (index, values)
     return dict(sorted(groups.items()))
-
-
-def constraint_item(cell, constraint, edge):
-    return (f"{cell['name']}/{constraint['pin']}-{constraint['related']}/"
-            f"{constraint['timing_type']}/{edge}")
 
 
 def constraint_tables(cell, measured, scale, excluded=()):

@@ -6,16 +6,34 @@ import json
 import pytest
 
 from chelta import cli, constraintreport, measure
-from chelta.checks import constraints as gate
 
-LIMITS = {"percent": 5.0, "second": 2e-12}
+def refined(joins, middles=()):
+    return {"axes": {"related": [1e-11, 2.55e-10, 5e-10], "constrained": [1e-11, 5e-10]},
+            "added": {"related": [2.55e-10], "constrained": []}, "joins": list(joins),
+            "middles": list(middles), "rounds": 2, "halved": [], "simulations": 40}
 
 
-def test_worst_midpoint_in_both_orders():
-    small = (gate.judge(1e-9, 1e-9, "", 103e-12, 100e-12, LIMITS), "related")
-    large = (gate.judge(2e-9, 1e-9, "", 96e-12, 100e-12, LIMITS), "constrained")
-    assert constraintreport.worst_need([small, large]) is large
-    assert constraintreport.worst_need([large, small]) is large
+def joined(related, error, allowed):
+    return {"related_slew": related, "constrained_slew": 1e-11, "error": error,
+            "allowed": allowed}
+
+
+def test_worst_joined_midpoint_in_both_orders():
+    small = joined(2.55e-10, 3e-12, 2e-12)
+    large = joined(1.3e-10, -4e-12, 2e-12)
+    for order in ([small, large], [large, small]):
+        row = constraintreport.rule_row("D setup_rising rise", refined(order))
+        assert row[1] == "3 by 2" and row[5] == "-4.00 ps at 0.13, 0.01 ns"
+
+
+def test_rule_row_refuses_a_midpoint_left_over_half_or_an_old_result():
+    assert constraintreport.rule_row("t", refined([], [joined(3.8e-10, 0.99e-12, 2e-12)]))
+    with pytest.raises(measure.MeasureError, match="over half"):
+        constraintreport.rule_row("t", refined([], [joined(3.8e-10, 1.01e-12, 2e-12)]))
+    old = refined([])
+    del old["middles"]
+    with pytest.raises(measure.MeasureError, match="no middles"):
+        constraintreport.rule_row("t", old)
 
 
 def test_grid_text_needs_a_full_grid():

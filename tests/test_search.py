@@ -136,6 +136,33 @@ def test_pulse_shorter_than_its_ramp_is_refused():
         constraints.stimulus(flop, pulse, "rise", state, 0.99 * ramp, ramp, ramp, 1.8)
 
 
+def latch_setup(launch):
+    latch = cells.find(cells.load(), "dlxtp_1")
+    entry = {"state": "!D&GATE&!Q", "outcome": "switches"}
+    if launch:
+        entry["launch"] = launch
+    return latch, {"pin": "D", "related": "GATE", "timing_type": "setup_falling",
+                   "output": "Q", "rise": entry}
+
+
+def test_latch_setup_is_timed_from_its_data_edge():
+    latch, setup = latch_setup("D")
+    ((state, _),) = constraints.edge_setup(latch, setup, "rise")
+    stim = constraints.stimulus(latch, setup, "rise", state, 80e-12, 20e-12, 30e-12, 1.8)
+    times = {pin: t for pin, _, t in stim.edges}
+    assert stim.reference == times["D"] == pytest.approx(times["GATE"] - 80e-12)
+    latch, setup = latch_setup(None)
+    stim = constraints.stimulus(latch, setup, "rise", state, 80e-12, 20e-12, 30e-12, 1.8)
+    assert stim.reference == {pin: t for pin, _, t in stim.edges}["GATE"]
+
+
+def test_launch_by_a_third_pin_is_refused():
+    flop, setup = flop_constraint("setup_rising")
+    entry = dict(setup["rise"], launch="Q")
+    with pytest.raises(constraints.StimulusError, match="launched by D or CLK"):
+        constraints.edge_setup(flop, dict(setup, rise=entry), "rise")
+
+
 def test_setup_and_hold_place_the_data_edge_on_each_side():
     flop, setup = flop_constraint("setup_rising")
     ((state, _),) = constraints.edge_setup(flop, setup, "rise")
@@ -256,3 +283,65 @@ def test_hold_names_both_output_directions_with_their_outcomes():
     with pytest.raises(constraints.StimulusError, match="each state"):
         constraints.edge_setup(flop, dict(hold, rise=dict(hold["rise"], outcome=["holds"])),
                                "rise")
+
+
+# ----------------------------------------------------------------------
+# Refinement loop
+# ----------------------------------------------------------------------
+KIT = ([0.01e-9, 0.5e-9, 1.5e-9], [0.01e-9, 0.5e-9, 1.5e-9])
+
+
+def surface(bend):
+    """A search stand-in, bent along the related axis in its first interval."""
+    calls = []
+
+    def point(related, constrained):
+        calls.append((related, constrained))
+        x = min(related, 0.5e-9) / 0.5e-9
+        return {"related_slew": related, "constrained_slew": constrained,
+                "value": 50e-12 + 20e-12 * constrained / 1.5e-9 + bend * x * (1 - x)}
+    return point, calls
+
+
+def test_interval_depth_counts_halvings():
+    assert gate.interval_depth(KIT[0], 0.01e-9, 0.5e-9) == 0
+    assert gate.interval_depth(KIT[0], 0.255e-9, 0.5e-9) == 1
+    assert gate.interval_depth(KIT[0], 0.01e-9, 0.07125e-9) == 3
+    with pytest.raises(GateError, match="outside"):
+        gate.interval_depth(KIT[0], 1.0e-9, 2.0e-9)
+
+
+def test_flat_surface_adds_no_point():
+    point, _ = surface(0.0)
+    refined = constraints.refine(point, KIT, KIT, LIMITS)
+    assert refined["rounds"] == 1 and refined["added"] == {"related": [], "constrained": []}
+    assert len(refined["grid"]) == 9 and len(refined["middles"]) == 12
+
+
+def test_bent_surface_joins_until_three_halvings():
+    point, _ = surface(400e-12)
+    refined = constraints.refine(point, KIT, KIT, LIMITS)
+    added = refined["added"]["related"]
+    assert added[0] == pytest.approx(0.07125e-9) and max(added) < 0.5e-9
+    assert refined["added"]["constrained"] == []
+    assert {h["axis"] for h in refined["halved"]} == {"related"}
+    assert len(refined["grid"]) == len(refined["axes"]["related"]) * 3
+    assert all(abs(m["error"]) <= 0.5 * m["allowed"] for m in refined["middles"])
+
+
+def test_slight_bend_joins_once():
+    # 4 ps at the midpoint against a half bound near 1.6 ps, 1 ps a halving later
+    point, _ = surface(16e-12)
+    refined = constraints.refine(point, KIT, KIT, LIMITS)
+    assert refined["added"]["related"] == [pytest.approx(0.255e-9)]
+    assert refined["rounds"] == 2 and refined["halved"] == []
+
+
+def test_pulse_refines_its_one_axis():
+    def point(related, constrained):
+        assert related == constrained
+        return {"related_slew": related, "constrained_slew": constrained,
+                "value": max(related / 0.6, 3e-10 - 0.4 * related)}
+    refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS)
+    assert refined["axes"]["constrained"] is None and refined["added"]["related"]
+    assert len(refined["grid"]) == len(refined["axes"]["related"])

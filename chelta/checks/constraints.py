@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # constraints.py: setup, hold and pulse width at unseen points
 # ----------------------------------------------------------------------
+import math
 import tomllib
 from pathlib import Path
 
@@ -52,12 +53,39 @@ def item_name(cell, constraint, edge):
 # ----------------------------------------------------------------------
 # Grid refinement
 # ----------------------------------------------------------------------
-def refinement_needs(points, middles, limits, pulse=False):
-    """Midpoints whose value misses the linear value of their neighbours by half the bound.
+MAX_REFINEMENTS = 3       # halvings of each interval of the kit's index
 
-    points hold the grid and middles the midpoints of each interval of each
-    axis, on the other axis's grid values. Each returned verdict's midpoint
-    must join its axis.
+
+def interval_depth(kit_axis, low, high):
+    """How many times the rule has halved the kit interval that holds low to high."""
+    for start, end in zip(kit_axis, kit_axis[1:]):
+        if start - 1e-18 <= low and high <= end + 1e-18:
+            if not high > low:
+                raise GateError(f"interval {low:.4g} to {high:.4g} s is empty")
+            return max(0, math.ceil(math.log2((end - start) / (high - low)) - 1e-6))
+    raise GateError(f"interval {low:.4g} to {high:.4g} s lies outside the kit index {kit_axis}")
+
+
+def midpoint_pairs(related, constrained, kit_related, kit_constrained):
+    """Midpoints that the rule probes: each interval not yet halved three times, on every line.
+
+    A pulse width's midpoint takes the same slew on both axes.
+    """
+    def open_middles(axis, kit_axis):
+        return [0.5 * (a + b) for a, b in zip(axis, axis[1:])
+                if interval_depth(kit_axis, a, b) < MAX_REFINEMENTS]
+
+    if constrained is None:
+        return [(r, r) for r in open_middles(related, kit_related)]
+    pairs = [(r, c) for r in related for c in open_middles(constrained, kit_constrained)]
+    return pairs + [(r, c) for r in open_middles(related, kit_related) for c in constrained]
+
+
+def midpoint_verdicts(points, middles, limits, pulse=False):
+    """Each midpoint against the linear value of its two grid neighbours, with its axis.
+
+    points hold the grid and middles the midpoints of intervals of either
+    axis, each on a grid line of the other.
     """
     def key(related, constrained):
         return (round(related, 18), None if pulse else round(constrained, 18))
@@ -65,7 +93,7 @@ def refinement_needs(points, middles, limits, pulse=False):
     grid = {key(p["related_slew"], p["constrained_slew"]): p["value"] for p in points}
     related = sorted({k[0] for k in grid})
     constrained = None if pulse else sorted({k[1] for k in grid})
-    needs = []
+    verdicts = []
     for middle in middles:
         r, c = key(middle["related_slew"], middle["constrained_slew"])
         if r in related:
@@ -84,9 +112,21 @@ def refinement_needs(points, middles, limits, pulse=False):
         linear = corner(below) + share * (corner(above) - corner(below))
         verdict = judge(middle["related_slew"], middle["constrained_slew"], "", linear,
                         middle["value"], limits)
-        if abs(verdict.error) > 0.5 * verdict.allowed:
-            needs.append((verdict, "related" if r not in related else "constrained"))
-    return needs
+        verdicts.append((verdict, "related" if r not in related else "constrained"))
+    return verdicts
+
+
+def over_half(verdict):
+    return abs(verdict.error) > 0.5 * verdict.allowed
+
+
+def refinement_needs(points, middles, limits, pulse=False):
+    """Midpoints whose value misses the linear value of their neighbours by half the bound.
+
+    Each returned verdict's midpoint must join its axis.
+    """
+    return [(verdict, axis) for verdict, axis in midpoint_verdicts(points, middles, limits, pulse)
+            if over_half(verdict)]
 
 
 # ----------------------------------------------------------------------
@@ -182,14 +222,21 @@ def measured_tables(points, pulse):
         raise GateError(f"stored constraint results are not a full grid: {error}") from None
 
 
-def check_constraint(run_context, cell, constraint, axes, library, limits, excluded, checks,
-                     stored):
+def table_axes(table, units):
+    """Related and constrained slews of a table's own index, in s."""
+    related = [float(v) * units["time"] for v in table.index_1]
+    if table.index_2 is None:
+        return related, None
+    return related, [float(v) * units["time"] for v in table.index_2]
+
+
+def check_constraint(run_context, cell, constraint, library, limits, excluded, checks, stored):
     """Each edge of a constraint at its unseen points and its middle grid point.
 
-    The unseen points are judged by the bound and may stand as a listed
-    miss. The grid point must repeat within the grid figure in every case.
-    stored(constraint, edge) gives the grid results of an excluded edge,
-    which is not in the written library.
+    The points are placed on each table's own grid, as written or, for an
+    excluded edge, as stored by its job. The unseen points are judged by the
+    bound and may stand as a listed miss. The grid point must repeat within
+    the grid figure in every case.
     """
     from .. import cells as descriptions
 
@@ -197,7 +244,6 @@ def check_constraint(run_context, cell, constraint, axes, library, limits, exclu
     edges = constraints.constraint_edges(constraint)
     written = [e for e in edges if item_name(cell, constraint, e) not in excluded]
     tables, units = written_tables(library, cell, constraint, written) if written else ({}, {})
-    pairs = unseen_pairs(*axes) + [grid_pair(*axes)]
     results = []
     for edge in edges:
         item = item_name(cell, constraint, edge)
@@ -205,6 +251,8 @@ def check_constraint(run_context, cell, constraint, axes, library, limits, exclu
             table, table_units = tables[edge], units
         else:
             table, table_units = measured_tables(stored(constraint, edge), pulse), {"time": 1e-9}
+        axes = table_axes(table, table_units)
+        pairs = unseen_pairs(*axes) + [grid_pair(*axes)]
         job = f"constraint_{constraint['pin']}_{constraint['timing_type']}_{edge}"
         try:
             points = constraints.constraint_table(run_context(job), cell, constraint, edge,
