@@ -17,7 +17,11 @@ import numpy as np
 
 from . import cells
 from .cells import DescriptionError
+from .checks import constraints as constraint_gate
+from .checks.energy import GateError, Verdict, read_excluded, signoff_listed
+from .constraints import StimulusError, constraint_edges, family
 from .kit import Kit, KitError, read_cache
+from .liberty import constraint_item
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -51,6 +55,9 @@ CLASSES = {
     "fall_transition": ("fall_transition",),
 }
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+
+# Constraint gate classes, in the order of the report's columns
+CONSTRAINT_CLASSES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 
 # Histogram
 BIN_WIDTH = 2.5       # % of signed error
@@ -438,6 +445,130 @@ def pin_capacitances(result, path):
         raise ReportError(f"{path} holds no pins")
     return {(pin, edge): value(entry, edge, f"{path} pin {pin}")
             for pin, entry in pins.items() for edge in ("rise", "fall")}
+
+
+# ----------------------------------------------------------------------
+# Constraint gate
+# ----------------------------------------------------------------------
+@dataclass
+class GateTable:
+    cell: dict
+    constraint: dict
+    edge: str
+    item: str
+    library: str           # written, listed miss, or left out for signoff
+    path: Path
+    unseen: list = None    # Verdicts, None where the gate did not run the table
+    grid: Verdict = None
+
+    @property
+    def kind(self):
+        try:
+            return family(self.constraint["timing_type"])
+        except StimulusError as error:
+            raise ReportError(f"{self.item}: {error}") from None
+
+    @property
+    def worst(self):
+        return max(self.unseen, key=lambda verdict: verdict.share)
+
+    @property
+    def result(self):
+        """The gate's outcome for the table, as chelta check constraints judges it."""
+        if self.unseen is None:
+            return "not run by the gate in this build"
+        if not self.grid.passed:
+            return "FAIL at the grid point"
+        passed = all(verdict.passed for verdict in self.unseen)
+        if self.library == "written":
+            return "pass" if passed else "FAIL"
+        if not passed:
+            return "listed miss"
+        return "pass" if self.library == "left out for signoff" else "FAIL, listed but passes"
+
+
+def relative_error(verdict):
+    """Table less run over the size of the run, or None where the run is exactly 0."""
+    return verdict.error / abs(verdict.direct) if verdict.direct else None
+
+
+def read_gate_limits(excluded_path=None):
+    """Constraint bounds, listed items and the items left out for signoff's own check."""
+    try:
+        limits = constraint_gate.read_limits()
+        if excluded_path is None:
+            return limits, read_excluded(), signoff_listed()
+        return limits, read_excluded(excluded_path), signoff_listed(excluded_path)
+    except GateError as error:
+        raise ReportError(str(error)) from None
+
+
+def read_constraint_gate(path, item, edge, limits):
+    """Unseen verdicts and grid verdict of one gate file, refused where they disagree
+    with each other or with the bounds of the limits file."""
+    result = read_json(path, "constraint gate result")
+    if field(result, "item", str(path)) != item:
+        raise ReportError(f"{path} holds the item {result['item']}, not {item}")
+    points = field(result, "points", str(path))
+    if not isinstance(points, list) or len(points) < 2:
+        raise ReportError(f"{path} does not hold unseen points and a grid point")
+
+    verdicts = []
+    for position, point in enumerate(points):
+        where = f"{path} point {position}"
+        figures = {key: value(point, key, where)
+                   for key in ("slew", "load", "table", "direct", "error", "allowed")}
+        passed = field(point, "passed", where)
+        if field(point, "edge", where) != edge or not isinstance(passed, bool):
+            raise ReportError(f"{where} is not a verdict of the {edge} edge")
+        if not math.isclose(figures["error"], figures["table"] - figures["direct"],
+                            rel_tol=1e-9, abs_tol=1e-18):
+            raise ReportError(f"{where}: error is not the table less the run")
+
+        # The file marks no roles. The gate writes the grid point last, and
+        # its own bound confirms it.
+        if position == len(points) - 1:
+            bound, name = limits["grid"], "grid figure"
+        else:
+            bound, name = max(limits["percent"] / 100 * abs(figures["direct"]),
+                              limits["second"]), "bound"
+        if not math.isclose(figures["allowed"], bound, rel_tol=1e-9):
+            raise ReportError(f"{where}: allowed {1e12 * figures['allowed']:.3f} ps is not the "
+                              f"{name} of the limits file ({1e12 * bound:.3f} ps)")
+        if passed != (abs(figures["error"]) <= figures["allowed"]):
+            raise ReportError(f"{where}: passed does not agree with the error and its bound")
+        verdicts.append(Verdict(figures["slew"], figures["load"], edge, figures["table"],
+                                figures["direct"], figures["error"], figures["allowed"],
+                                passed))
+    return verdicts[:-1], verdicts[-1]
+
+
+def gate_tables(build, corner, description, limits, excluded, for_signoff):
+    """Every described constraint table with its gate verdicts, where the gate ran it."""
+    folder = Path(build) / "checks" / corner
+    tables = []
+    for cell in description.get("cell", []):
+        short = cells.short_name(cell["name"])
+        for constraint in cell.get("constraint", []):
+            try:
+                edges = constraint_edges(constraint)
+            except StimulusError as error:
+                raise ReportError(f"{cell['name']}: {error}") from None
+            for edge in edges:
+                item = constraint_item(cell, constraint, edge)
+                if item not in excluded:
+                    library = "written"
+                elif item in for_signoff:
+                    library = "left out for signoff"
+                else:
+                    library = "listed miss"
+                path = folder / (f"constraint_{short}_{constraint['pin']}_"
+                                 f"{constraint['timing_type']}_{edge}.json")
+                entry = GateTable(cell, constraint, edge, item, library, path)
+                if path.exists():
+                    entry.unseen, entry.grid = read_constraint_gate(path, item, edge, limits)
+                tables.append(entry)
+    return tables
 
 
 # ----------------------------------------------------------------------
@@ -963,8 +1094,140 @@ def section_gate(build, corner):
     return out
 
 
+def section_constraints(build, corner, description, runs, excluded_path=None):
+    limits, excluded, for_signoff = read_gate_limits(excluded_path)
+    tables = gate_tables(build, corner, description, limits, excluded, for_signoff)
+    folder = Path(build) / "checks" / corner
+    listed = excluded_path or "cells/excluded.toml"
+    bound = (f"{limits['percent']:g} % of the run or {1e12 * limits['second']:g} ps, "
+             "whichever is larger")
+    out = ["## 8. Constraints", "",
+           "`chelta check constraints` runs each constraint table at its fixed unseen points "
+           "(one third of the way, in the logarithm of the slew, into the first, a middle and "
+           "the last interval of each axis, on both axes at once for a pulse width) and at its "
+           "middle grid point, on a fresh `signoff extract` of the cell, and compares the run "
+           "with the table as OpenSTA interpolates it. An unseen point passes within "
+           f"{bound}. The grid point must repeat within {1e12 * limits['grid']:g} ps. The "
+           f"bounds are read from checks/limits.toml. A table that {listed} lists is left out "
+           "of the written library and is judged against the table of its stored grid. Its "
+           "unseen misses then stand as a listed miss, but its grid point must still repeat.",
+           ""]
+
+    # Gate results of each table
+    out += ["### 8.1 Gate results", "",
+            f"Each table's figures are read from {folder}/constraint_SHORT_PIN_TYPE_EDGE.json, "
+            "where SHORT is the cell's name without its library prefix, written by `chelta "
+            f"check constraints --corner {corner} CELL`. CI gates part of the tables and "
+            "`make signoff-full` gates them all. A table without a file is marked not run by "
+            "the gate in this build and is never counted as a pass.", ""]
+    if not tables:
+        return out + ["The cell description holds no constraint table, so no figure is "
+                      "given.", ""]
+
+    out += ["Table 8.1 gives each table's worst unseen point as the gate ranks them (by the "
+            "error over its allowed error), in ps and in percent of the run, and the error of "
+            "the repeat at the grid point. Every error is the table less the run, and a "
+            "percentage is taken over the size of the run, so a table above the run is "
+            "positive.", ""]
+    rows = []
+    for entry in tables:
+        row = [cells.short_name(entry.cell["name"]), entry.constraint["pin"],
+               entry.constraint["related"], entry.constraint["timing_type"], entry.edge,
+               entry.library]
+        if entry.unseen is None:
+            rows.append(row + ["not run"] * 4 + [entry.result])
+            continue
+        worst = entry.worst
+        share = relative_error(worst)
+        within = sum(verdict.passed for verdict in entry.unseen)
+        rows.append(row + [f"{within} of {len(entry.unseen)}", f"{1e12 * worst.error:+.3f}",
+                           "run is 0 ps" if share is None else signed(100 * share),
+                           f"{1e12 * entry.grid.error:+.3f}", entry.result])
+    header = ["Cell", "Pin", "Related", "Timing type", "Edge", "Library", "Within bound",
+              "Worst (ps)", "Worst (%)", "Repeat (ps)", "Gate"]
+    out += [table(header, rows, right=(7, 8, 9)), ""]
+
+    tally = Counter("not run" if entry.unseen is None else
+                    "fail" if entry.result.startswith("FAIL") else entry.result
+                    for entry in tables)
+    out += [f"Of the {len(tables)} tables, {tally['pass']} passed, {tally['listed miss']} stand "
+            f"as listed misses, {tally['fail']} failed and {tally['not run']} were not run by "
+            "the gate in this build.", ""]
+
+    stray = sorted(set(folder.glob("constraint_*.json")) - {entry.path for entry in tables})
+    if stray:
+        out += ["These gate files name no described table and were not read: "
+                f"{listing([path.name for path in stray])}.", ""]
+
+    # Signed errors by class
+    run = [entry for entry in tables if entry.unseen is not None]
+    points = {name: [verdict for entry in run if entry.kind == name for verdict in entry.unseen]
+              for name in CONSTRAINT_CLASSES}
+    points = {"all": [verdict for verdicts in points.values() for verdict in verdicts], **points}
+    measured = {name: verdicts for name, verdicts in points.items() if verdicts}
+    out += ["### 8.2 Error histogram", ""]
+    if not measured:
+        return out + ["No unseen point was measured in this build, so no histogram or share "
+                      "is given.", ""] + constraint_median(runs, corner)
+
+    empty = [name for name in CONSTRAINT_CLASSES if name not in measured]
+    if empty:
+        classes, pronoun = ("class", "it") if len(empty) == 1 else ("classes", "them")
+        out += [f"No point of the {classes} {listing(empty)} was measured in this build, so "
+                f"no column or figure is given for {pronoun} below.", ""]
+
+    errors = {name: [relative_error(v) for v in verdicts if v.direct]
+              for name, verdicts in measured.items()}
+    out += ["Table 8.2 counts the signed errors (%) of every unseen point of the files read "
+            f"for Table 8.1 in bins of {BIN_WIDTH} %, each bin holding its lower edge.", ""]
+    zero = len(measured["all"]) - len(errors["all"])
+    if zero:
+        out += [f"{zero} points have a run of exactly 0 ps and so no percentage. They are "
+                "left out of the histogram and counted in Table 8.3.", ""]
+    counted = {name: values for name, values in errors.items() if values}
+    if counted:
+        out += [histogram_table(counted), ""]
+
+    out += [f"Table 8.3 gives the share of unseen points within the bound ({bound}) in each "
+            "class.", ""]
+    rows = []
+    for name, verdicts in measured.items():
+        within = sum(verdict.passed for verdict in verdicts)
+        rows.append([name, len(verdicts), within, f"{100 * within / len(verdicts):.1f}"])
+    out += [table(["Class", "Points", "Within bound", "Share (%)"], rows, right=(1, 2, 3)), ""]
+    return out + constraint_median(runs, corner)
+
+
+def constraint_median(runs, corner):
+    key = f"kit_median_error_{corner}_constraints_pct"
+    out = ["### 8.3 Median against the kit", "",
+           "The reference check of `signoff run` compares the written constraint tables with "
+           f"the kit's and records the median absolute error as {key} in the figures of the "
+           "run's build/signoff/RUN/report.json. signoff judges it only where a [[goal]] of the "
+           "configuration bounds it, and otherwise notes it. Table 8.4 gives the figure of each "
+           "run read, with the run's goals check and the reference check's note on "
+           "constraints.", ""]
+    rows = []
+    for name, report in runs.items():
+        if report is None:
+            rows.append([name] + ["not run in this build"] * 3)
+            continue
+        figure = (f"{signoff_figure(report, corner, 'constraints'):.2f}"
+                  if key in report["figures"] else "absent from report.json")
+        checks = report["checks"]
+        notes = [note for note in checks.get("reference", {}).get("notes", [])
+                 if isinstance(note, str) and "constraint" in note]
+        rows.append([name, figure, checks.get("goals", {}).get("status", "absent"),
+                     " ".join(notes) or "none"])
+    header = ["Run", "Median (%)", "goals check", "Note of the reference check"]
+    out += [table(header, rows, right=(1,)), ""]
+    if not any(report is not None and key in report["figures"] for report in runs.values()):
+        out += [f"No run read records {key}, so no constraint median is given.", ""]
+    return out
+
+
 def section_kit_power(build, corner):
-    out = ["## 8. Kit power comparison", ""]
+    out = ["## 9. Kit power comparison", ""]
     path = Path(build) / "reports" / f"kit_power_{corner}.json"
     result = optional_json(path, "kit power comparison")
     if result is None:
@@ -992,7 +1255,7 @@ def section_kit_power(build, corner):
 
 
 def section_budget(path):
-    out = ["## 9. Budget", ""]
+    out = ["## 10. Budget", ""]
     if not Path(path).exists():
         return out + [f"No timed run is recorded, because {path} is missing.", ""]
     rows = [[row["run"], row["cores"], f"`{row['command']}`", f"{row['seconds']:.1f}",
@@ -1014,7 +1277,7 @@ def energy_arc(description):
     raise ReportError(f"{ENERGY_CELL} has no {ENERGY_RELATED} to {ENERGY_OUTPUT} arc")
 
 
-def build_report(corner, build="build", timing=None, description=None):
+def build_report(corner, build="build", timing=None, description=None, excluded=None):
     build = Path(build)
     timing = Path(timing) if timing else Path("reports") / f"timing.{corner}.csv"
 
@@ -1050,6 +1313,8 @@ def build_report(corner, build="build", timing=None, description=None):
     lines += section_static(build, corner, built)
     lines += section_inverter(build, corner)
     lines += section_gate(build, corner)
+    runs = {VARIANTS[variant]["config"]: report for variant, report in reports.items()}
+    lines += section_constraints(build, corner, description, {**runs, **further}, excluded)
     lines += section_kit_power(build, corner)
     lines += section_budget(timing)
     return "\n".join(lines).rstrip() + "\n"
@@ -1064,10 +1329,13 @@ def main(argv=None):
     parser.add_argument("--timing", type=Path, help="timing table (reports/timing.CORNER.csv)")
     parser.add_argument("--description", type=Path,
                         help="cell description (cells/sky130_fd_sc_hd.toml)")
+    parser.add_argument("--excluded", type=Path,
+                        help="list of items left out of the library (cells/excluded.toml)")
     args = parser.parse_args(argv)
 
     try:
-        text = build_report(args.corner, args.build, args.timing, args.description)
+        text = build_report(args.corner, args.build, args.timing, args.description,
+                            args.excluded)
     except (ReportError, KitError, DescriptionError) as error:
         print(f"report: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------
 # cells.toml: six-cell description for the report tests
 # ----------------------------------------------------------------------
-# The cells, pins and arcs of the full set, with no added slews or loads,
-# so that each arc's grid is the kit index of the test tree.
+# The cells, pins and arcs of the full set and two constraints of dfxtp_1,
+# with no added slews or loads, so that each arc's grid is the kit index of
+# the test tree.
 
 kit     = "sky130hd"
 library = "sky130_fd_sc_hd"
@@ -21,6 +22,23 @@ related     = "CLK"
 output      = "Q"
 timing_type = "rising_edge"
 kit_table   = "Q/CLK/rising_edge/cell_rise"
+
+[[cell.constraint]]
+pin         = "D"
+related     = "CLK"
+timing_type = "setup_rising"
+output      = "Q"
+kit_table   = "D/CLK/setup_rising/rise_constraint"
+rise        = {state = "!CLK&!D&!Q", outcome = "switches"}
+fall        = {state = "!CLK&D&Q", outcome = "switches"}
+
+[[cell.constraint]]
+pin         = "CLK"
+related     = "CLK"
+timing_type = "min_pulse_width"
+output      = "Q"
+kit_table   = "CLK/CLK/min_pulse_width/rise_constraint"
+rise        = {state = "!CLK&D&!Q", outcome = "switches", launch = "rise"}
 
 [[cell]]
 name      = "sky130_fd_sc_hd__dfrtp_4"
