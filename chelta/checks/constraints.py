@@ -253,6 +253,12 @@ def check_constraint(run_context, cell, constraint, library, limits, excluded, c
             table, table_units = measured_tables(stored(constraint, edge), pulse), {"time": 1e-9}
         axes = table_axes(table, table_units)
         pairs = unseen_pairs(*axes) + [grid_pair(*axes)]
+
+        # An older run's file must not stand for a run that fails below
+        short = descriptions.short_name(cell["name"])
+        path = Path(checks) / (f"constraint_{short}_{constraint['pin']}_"
+                               f"{constraint['timing_type']}_{edge}.json")
+        path.unlink(missing_ok=True)
         job = f"constraint_{constraint['pin']}_{constraint['timing_type']}_{edge}"
         try:
             points = constraints.constraint_table(run_context(job), cell, constraint, edge,
@@ -270,9 +276,7 @@ def check_constraint(run_context, cell, constraint, library, limits, excluded, c
             lines.append(f"{item}: FAIL, grid point {1e9 * grid.slew:.4g} ns, "
                          f"{1e9 * grid.load:.4g} ns: table {1e12 * grid.table:.3f} ps, run "
                          f"{1e12 * grid.direct:.3f} ps, allowed {1e12 * grid.allowed:.3f} ps")
-        short = descriptions.short_name(cell["name"])
-        report(Path(checks) / f"constraint_{short}_{constraint['pin']}_"
-               f"{constraint['timing_type']}_{edge}.json", item, verdicts + [grid], text)
+        report(path, item, verdicts + [grid], text)
         results.append((passed, lines))
     return results
 
