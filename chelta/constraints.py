@@ -89,6 +89,13 @@ def edge_setup(cell, constraint, edge):
                             f"{', '.join(OUTCOMES)} for each state")
     states = [parse_state(cell, text, where) for text in texts]
     pin = constraint["pin"]
+
+    # Launching pin of a setup or hold, the related pin unless named
+    if family(constraint["timing_type"]) != "min_pulse_width" and \
+            entry.get("launch", constraint["related"]) not in (pin, constraint["related"]):
+        raise StimulusError(f"{where}: launch {entry['launch']!r} must name {pin} or "
+                            f"{constraint['related']}")
+
     for state in states:
         if family(constraint["timing_type"]) != "min_pulse_width":
             if state[pin] != (0 if edge == "rise" else 1):
@@ -147,9 +154,11 @@ def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp
     else:
         related_up = related_rising(constraint["timing_type"])
         offset = skew if kind in EARLY else -skew
-        reference = t0 + max(related_ramp / 2, constrained_ramp / 2 + offset)
-        edges = sorted([(related, related_up, reference), (pin, rising, reference - offset)],
+        related_t50 = t0 + max(related_ramp / 2, constrained_ramp / 2 + offset)
+        edges = sorted([(related, related_up, related_t50), (pin, rising, related_t50 - offset)],
                        key=lambda e: e[2])
+        launch = constraint[edge].get("launch", related)
+        reference = next((t50 for name, _, t50 in edges if name == launch), None)
 
     for name, up, t50 in edges:
         ramp = constrained_ramp if (name == pin and kind != "min_pulse_width") else related_ramp
