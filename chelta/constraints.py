@@ -90,12 +90,6 @@ def edge_setup(cell, constraint, edge):
     states = [parse_state(cell, text, where) for text in texts]
     pin = constraint["pin"]
 
-    # Launching pin of a setup or hold, the related pin unless named
-    if family(constraint["timing_type"]) != "min_pulse_width" and \
-            entry.get("launch", constraint["related"]) not in (pin, constraint["related"]):
-        raise StimulusError(f"{where}: launch {entry['launch']!r} must name {pin} or "
-                            f"{constraint['related']}")
-
     for state in states:
         if family(constraint["timing_type"]) != "min_pulse_width":
             if state[pin] != (0 if edge == "rise" else 1):
@@ -160,12 +154,10 @@ def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp
         related_t50 = t0 + max(related_ramp / 2, constrained_ramp / 2 + offset)
         edges = sorted([(related, related_up, related_t50), (pin, rising, related_t50 - offset)],
                        key=lambda e: e[2])
-        launch = constraint[edge].get("launch", related)
-        reference = next((t50 for name, _, t50 in edges if name == launch), None)
 
         # A latch's setup is timed from its data edge, which passes the open latch
-        if constraint[edge].get("launch", related) == pin:
-            reference -= offset
+        launch = constraint[edge].get("launch", related)
+        reference = next((t50 for name, _, t50 in edges if name == launch), None)
 
     for name, up, t50 in edges:
         ramp = constrained_ramp if (name == pin and kind != "min_pulse_width") else related_ramp

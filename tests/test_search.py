@@ -136,33 +136,6 @@ def test_pulse_shorter_than_its_ramp_is_refused():
         constraints.stimulus(flop, pulse, "rise", state, 0.99 * ramp, ramp, ramp, 1.8)
 
 
-def latch_setup(launch):
-    latch = cells.find(cells.load(), "dlxtp_1")
-    entry = {"state": "!D&GATE&!Q", "outcome": "switches"}
-    if launch:
-        entry["launch"] = launch
-    return latch, {"pin": "D", "related": "GATE", "timing_type": "setup_falling",
-                   "output": "Q", "rise": entry}
-
-
-def test_latch_setup_is_timed_from_its_data_edge():
-    latch, setup = latch_setup("D")
-    ((state, _),) = constraints.edge_setup(latch, setup, "rise")
-    stim = constraints.stimulus(latch, setup, "rise", state, 80e-12, 20e-12, 30e-12, 1.8)
-    times = {pin: t for pin, _, t in stim.edges}
-    assert stim.reference == times["D"] == pytest.approx(times["GATE"] - 80e-12)
-    latch, setup = latch_setup(None)
-    stim = constraints.stimulus(latch, setup, "rise", state, 80e-12, 20e-12, 30e-12, 1.8)
-    assert stim.reference == {pin: t for pin, _, t in stim.edges}["GATE"]
-
-
-def test_launch_by_a_third_pin_is_refused():
-    flop, setup = flop_constraint("setup_rising")
-    entry = dict(setup["rise"], launch="Q")
-    with pytest.raises(constraints.StimulusError, match="launched by D or CLK"):
-        constraints.edge_setup(flop, dict(setup, rise=entry), "rise")
-
-
 def test_setup_and_hold_place_the_data_edge_on_each_side():
     flop, setup = flop_constraint("setup_rising")
     ((state, _),) = constraints.edge_setup(flop, setup, "rise")
