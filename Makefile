@@ -22,7 +22,7 @@ SOURCES     := $(addprefix chelta/,cli.py jobs.py measure.py spice.py devices.py
                  checks/constraints.py) $(wildcard decks/*.sp)
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib stages stages-full constraints check test map gate-energy gate-energy-full \
+.PHONY: venv lib stages stages-full constraints grids check test map gate-energy gate-energy-full \
         gate-constraints gate-constraints-full rewrite \
         signoff signoff-full report clean
 .DELETE_ON_ERROR:
@@ -81,6 +81,10 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) cells/excluded
 	      else out=build/plain/cells/$(CORNER)/$$cell.lib; fi; \
 	      echo "$$out:$$results build/desc/$$cell.json chelta/liberty.py cells/excluded.toml"; \
 	      echo "	\$$(CHELTA) write --corner $(CORNER) --variant $$variant $$cell > /dev/null"; \
+	      if [ $$variant = extracted ]; then \
+	        echo "build/sample/$(CORNER)/$$cell.lib:$$results build/desc/$$cell.json chelta/liberty.py cells/excluded.toml"; \
+	        echo "	\$$(CHELTA) write --corner $(CORNER) --variant $$variant --no-constraints --out \$$@ $$cell > /dev/null"; \
+	      fi; \
 	    done; \
 	  done; \
 	  for cell in $(ALL_CELLS); do \
@@ -90,6 +94,13 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) cells/excluded
 	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(SOURCES)"; \
 	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
 	      echo "constraint_grid_$$cell += $$result"; \
+	    done; \
+	    for job in $$($(CHELTA) jobs --corner $(CORNER) --refine $$cell); do \
+	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
+	      grid=build/run/$(CORNER)/extracted/$$short/constraint_$${job#refine_}/result.json; \
+	      echo "$$result: $$grid build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(SOURCES)"; \
+	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
+	      echo "constraint_refine_$$cell += $$result"; \
 	    done; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --written $$cell); do \
 	      echo "build/cells/$(CORNER)/$$cell.lib: build/run/$(CORNER)/extracted/$$short/$$job/result.json"; \
@@ -117,13 +128,19 @@ endif
 # ----------------------------------------------------------------------
 # The sample's library is the one that CI builds and signs off, the full
 # one holds every cell of the set
+# The sample's library carries the constraint groups of CONSTRAINT_SAMPLE
+# only, because a refined grid costs several CPU-minutes a table
+CONSTRAINED       := $(ALL_CELLS)
+CONSTRAINT_SAMPLE := sky130_fd_sc_hd__dlclkp_1
+SAMPLE_FILES      := $(foreach cell,$(SAMPLE),$(if $(filter $(cell),$(CONSTRAINT_SAMPLE)),\
+                       build/cells/$(CORNER)/$(cell).lib,build/sample/$(CORNER)/$(cell).lib))
 SAMPLE_LIB  := build/lib/$(CORNER)/$(LIBRARY)
 FULL_LIB    := build/full/lib/$(CORNER)/$(LIBRARY)
 PLAIN_LIB   := build/plain/lib/$(CORNER)/$(LIBRARY)
 COMMITTED   := $(wildcard lib/$(CORNER)/*.lib)
 COMMIT_LIB  := build/committed/lib/$(CORNER)/$(LIBRARY)
 
-$(SAMPLE_LIB): $(patsubst %,build/cells/$(CORNER)/%.lib,$(SAMPLE))
+$(SAMPLE_LIB): $(SAMPLE_FILES)
 	$(CHELTA) merge $@ $^ > /dev/null
 
 $(FULL_LIB): $(patsubst %,build/cells/$(CORNER)/%.lib,$(ALL_CELLS))
@@ -138,19 +155,22 @@ lib: $(FULL_LIB) $(SAMPLE_LIB) $(PLAIN_LIB)
 $(COMMIT_LIB): $(COMMITTED)
 	$(CHELTA) merge $@ $^ > /dev/null
 
-# Constraints by bisection. A cell's library needs the grids of the edges
-# that it carries, and CI also searches every grid of its constraint sample.
-# A table that misses the bound stays out of the library as a listed miss
-# (cells/excluded.toml), which make signoff-full gates.
-CONSTRAINED       := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
-CONSTRAINT_SAMPLE := sky130_fd_sc_hd__dlclkp_1
-
+# Constraints by bisection. A cell's library needs the grid jobs of the
+# edges that it carries, and CI searches every grid of its constraint sample.
+# The refinement jobs apply the midpoint rule to each grid, and make grids
+# records the slews they added in cells/constraint_grids.toml, which the grid
+# jobs start from. A table that misses the bound stays out of the library as
+# a listed miss (cells/excluded.toml), which make signoff-full gates.
 $(foreach cell,$(CONSTRAINT_SAMPLE),$(eval \
   build/cells/$(CORNER)/$(cell).lib: $(constraint_grid_$(cell))))
 
-constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell)))
+constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell)) $(constraint_refine_$(cell)))
+	$(CHELTA) grids --check --corner $(CORNER) $(CONSTRAINED)
 	$(PYTHON) -m chelta.constraintreport --corner $(CORNER) --cells $(CONSTRAINED) \
 	  --out build/reports/constraints_$(CORNER).md
+
+grids: $(foreach cell,$(CONSTRAINED),$(constraint_refine_$(cell)))
+	$(CHELTA) grids --corner $(CORNER) $(CONSTRAINED)
 
 # Output stages of the energy method: inv_1 and each output of the cells
 INVERTER    := sky130_fd_sc_hd__inv_1
@@ -177,7 +197,7 @@ gate-energy-full-%: $(FULL_LIB)
 gate-energy-%: $(SAMPLE_LIB)
 	$(CHELTA) check energy --corner $(CORNER) $*
 
-gate-constraints: $(patsubst %,gate-constraints-%,$(SAMPLE))
+gate-constraints: $(patsubst %,gate-constraints-%,$(CONSTRAINT_SAMPLE))
 
 gate-constraints-full: $(patsubst %,gate-constraints-full-%,$(CONSTRAINED))
 
@@ -185,16 +205,19 @@ gate-constraints-full-%: $(FULL_LIB) constraints
 	$(CHELTA) check constraints --corner $(CORNER) --library $(FULL_LIB) $*
 
 gate-constraints-%: $(SAMPLE_LIB)
-	$(CHELTA) check constraints --corner $(CORNER) \
-	  $(if $(filter $*,$(CONSTRAINT_SAMPLE)),,--written) $*
+	$(CHELTA) check constraints --corner $(CORNER) $*
 
 
 # Liberty again from the stored measurements, without running any job
 rewrite:
-	for cell in $(SAMPLE); do \
+	for cell in $(CONSTRAINT_SAMPLE); do \
 	  $(CHELTA) write --corner $(CORNER) --variant extracted $$cell > /dev/null || exit 1; \
 	done
-	$(CHELTA) merge $(SAMPLE_LIB) $(patsubst %,build/cells/$(CORNER)/%.lib,$(SAMPLE)) > /dev/null
+	for cell in $(filter-out $(CONSTRAINT_SAMPLE),$(SAMPLE)); do \
+	  $(CHELTA) write --corner $(CORNER) --variant extracted --no-constraints \
+	    --out build/sample/$(CORNER)/$$cell.lib $$cell > /dev/null || exit 1; \
+	done
+	$(CHELTA) merge $(SAMPLE_LIB) $(SAMPLE_FILES) > /dev/null
 
 signoff: $(SAMPLE_LIB) $(PLAIN_LIB) $(COMMIT_LIB)
 	$(SIGNOFF) run signoff/chelta.toml

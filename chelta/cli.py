@@ -49,16 +49,21 @@ def job_names(cache, cell, variant="extracted"):
 
 
 def constraint_job_names(cell):
-    """One job for each constraint edge, on the netlist of record only."""
+    """The grid job of each constraint edge, on the netlist of record only."""
     return [constraints.job_name(constraint, edge) for constraint in cell.get("constraint", [])
             for edge in constraints.constraint_edges(constraint)]
 
 
+def refine_name(job):
+    return "refine" + job[len("constraint"):]
+
+
 def constraint_of(cell, job):
-    """The constraint and edge of a constraint job."""
+    """The constraint and edge of a grid or refinement job."""
     for constraint in cell.get("constraint", []):
         for edge in constraints.constraint_edges(constraint):
-            if job == constraints.job_name(constraint, edge):
+            name = constraints.job_name(constraint, edge)
+            if job in (name, refine_name(name)):
                 return constraint, edge
     raise cells.DescriptionError(f"{cell['name']} has no constraint job {job}")
 
@@ -152,7 +157,9 @@ def command_jobs(args):
     cache = read_cache(args.corner)
     for name in args.cells:
         cell = cells.find(description, name)
-        if args.written:
+        if args.refine:
+            print(" ".join(refine_name(job) for job in constraint_job_names(cell)))
+        elif args.written:
             excluded = energy.read_excluded()
             print(" ".join(constraints.job_name(constraint, edge)
                            for constraint in cell.get("constraint", [])
@@ -172,6 +179,7 @@ def command_run(args):
     known = job_names(cache, cell, args.variant)
     if args.variant == "extracted":
         known += constraint_job_names(cell)
+        known += [refine_name(job) for job in constraint_job_names(cell)]
     if args.job not in known:
         raise cells.DescriptionError(f"{cell['name']} has no job {args.job}")
     folder = run_dir(args.corner, args.variant, cell["name"], args.job)
@@ -181,8 +189,13 @@ def command_run(args):
 
     if args.job.startswith("constraint_"):
         constraint, edge = constraint_of(cell, args.job)
+        result = constraints.grid_table(context, cell, constraint, edge,
+                                        cells.constraint_axes(cache, cell, constraint, edge))
+    elif args.job.startswith("refine_"):
+        constraint, edge = constraint_of(cell, args.job)
+        grid = constraint_result(args.corner, cell, constraints.job_name(constraint, edge))
         result = constraints.refined_table(
-            context, cell, constraint, edge, cells.constraint_axes(cache, cell, constraint, edge),
+            context, cell, constraint, edge, grid,
             cells.constraint_axes(cache, cell, constraint, added=False),
             constraint_gate.read_limits())
     elif args.job == "leakage":
@@ -281,12 +294,18 @@ def gather(cache, corner, variant, cell):
     return results
 
 
-def constraint_result(corner, cell, name):
-    """A constraint job's stored result, refused when it belongs to another cell or kind."""
+def constraint_result(corner, cell, name, kind="constraint"):
+    """A grid or refinement job's stored result, refused when it belongs to another cell or kind."""
     result = read_result(run_dir(corner, "extracted", cell["name"], name) / "result.json")
-    if result.get("cell") != cell["name"] or result.get("kind") != "constraint":
+    if result.get("cell") != cell["name"] or result.get("kind") != kind:
         raise measure.MeasureError(f"measurement of {name} belongs to another cell or kind")
     return result
+
+
+def refinement_result(corner, cell, constraint, edge):
+    """The midpoint rule's result of a constraint edge."""
+    return constraint_result(corner, cell, refine_name(constraints.job_name(constraint, edge)),
+                             "refinement")
 
 
 def gather_constraints(corner, cell):
@@ -322,7 +341,7 @@ def command_write(args):
     cache = read_cache(args.corner)
     cell = cells.find(description, args.cell)
     excluded = energy.read_excluded()
-    if args.variant != "extracted":
+    if args.variant != "extracted" or args.no_constraints:
         cell = dict(cell, constraint=[])
     results = gather(cache, args.corner, args.variant, cell)
     results["constraints"] = written_constraints(args.corner, cell, excluded)
@@ -342,7 +361,7 @@ def command_write(args):
                 f"{cell['name']} {arc['related']} to {arc['output']}: the energy between "
                 f"grid loads misses half the bound at {where}; add these loads to added_loads "
                 "with that reason")
-    out = VARIANTS[args.variant]["cells"] / args.corner / f"{cell['name']}.lib"
+    out = args.out or VARIANTS[args.variant]["cells"] / args.corner / f"{cell['name']}.lib"
     command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     liberty.write_cell_library(out, command, cache["header"], description["library"], cell,
                                kit.area(cell["name"]), results, list(slews), list(loads),
@@ -450,12 +469,7 @@ def grid_record(corner, cell, cache):
     for constraint in cell.get("constraint", []):
         kit_related, kit_constrained = cells.constraint_axes(cache, cell, constraint, added=False)
         for edge in constraints.constraint_edges(constraint):
-            result = constraint_result(corner, cell, constraints.job_name(constraint, edge))
-            axes = result.get("axes")
-            if not axes:
-                raise measure.MeasureError(f"{cell['name']} {constraint['pin']} "
-                                           f"{constraint['timing_type']} {edge}: the stored "
-                                           "result has no grid; run the job again")
+            axes = refinement_result(corner, cell, constraint, edge)["axes"]
             record[cells.constraint_item(cell, constraint, edge)] = {
                 "related": [r for r in axes["related"] if r not in kit_related],
                 "constrained": [c for c in axes["constrained"] or []
@@ -533,7 +547,8 @@ def parser():
     p = sub.add_parser("jobs", help="list the jobs of cells")
     p.add_argument("--corner", default="tt")
     p.add_argument("--variant", default="extracted", choices=VARIANTS)
-    p.add_argument("--constraints", action="store_true", help="the constraint jobs instead")
+    p.add_argument("--constraints", action="store_true", help="the constraint grid jobs instead")
+    p.add_argument("--refine", action="store_true", help="the constraint refinement jobs instead")
     p.add_argument("--written", action="store_true",
                    help="the grid jobs of the constraint edges that the library carries")
     p.add_argument("cells", nargs="+")
@@ -565,6 +580,9 @@ def parser():
     p = sub.add_parser("write", help="write one cell's Liberty from its measurements")
     p.add_argument("--corner", default="tt")
     p.add_argument("--variant", default="extracted", choices=VARIANTS)
+    p.add_argument("--no-constraints", action="store_true",
+                   help="leave every constraint group out (the CI sample's other cells)")
+    p.add_argument("--out", type=Path, help="Liberty file (default: build/cells/CORNER/CELL.lib)")
     p.add_argument("cell")
     p.set_defaults(func=command_write)
 

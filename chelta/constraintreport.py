@@ -70,7 +70,12 @@ def cell_section(corner, cell):
             key = (constraint["pin"], constraint["related"], constraint["timing_type"], edge)
             result = grid[key]
             name = f"{constraint['pin']} {constraint['timing_type']} {edge}"
-            summary.append(rule_row(name, result))
+            rule = cli.refinement_result(corner, cell, constraint, edge)
+            if rule["axes"] != result.get("axes"):
+                raise measure.MeasureError(f"{name}: the rule ended on another grid than the "
+                                           "grid job searched; run chelta grids and the jobs "
+                                           "again")
+            summary.append(rule_row(name, rule))
             outcome = result["outcome"]
             outcome = outcome if isinstance(outcome, str) else ", ".join(outcome)
             states = result["state"] if isinstance(result["state"], str) else \

@@ -309,6 +309,11 @@ class TableSearch:
                          for state, outcome in edge_setup(cell, constraint, edge)]
         self.found = {}
 
+    def seed(self, points):
+        """Points searched by an earlier job, taken as they are."""
+        for entry in points:
+            self.found[slew_key(entry["related_slew"], entry["constrained_slew"])] = entry
+
     @property
     def simulations(self):
         return sum(stepper.count for stepper in self.steppers)
@@ -366,6 +371,14 @@ def table_result(cell, constraint, edge, points, simulations):
             "state": constraint[edge]["state"], "points": points, "simulations": simulations}
 
 
+def grid_pairs(axes):
+    """Every (related, constrained) slew pair of a grid; a pulse width takes one slew."""
+    related, constrained = axes
+    if constrained is None:
+        return [(r, r) for r in related]
+    return [(r, c) for r in related for c in constrained]
+
+
 def constraint_table(context, cell, constraint, edge, pairs):
     """One constraint edge at each (related, constrained) slew pair, in one ngspice process."""
     write_deck(context, cell, constraint, edge)
@@ -376,15 +389,29 @@ def constraint_table(context, cell, constraint, edge, pairs):
     return table_result(cell, constraint, edge, points, simulations)
 
 
-def refined_table(context, cell, constraint, edge, axes, kit_axes, limits):
-    """One constraint edge on its grid, refined by the midpoint rule, in one ngspice process."""
+def grid_table(context, cell, constraint, edge, axes):
+    """One constraint edge on its recorded grid, the table that the library carries."""
+    result = constraint_table(context, cell, constraint, edge, grid_pairs(axes))
+    result["axes"] = {"related": list(axes[0]),
+                      "constrained": None if axes[1] is None else list(axes[1])}
+    return result
+
+
+def refined_table(context, cell, constraint, edge, grid, kit_axes, limits):
+    """The midpoint rule on a searched grid, in one ngspice process.
+
+    grid is the grid job's result. Its points are taken as searched, and
+    only midpoints and the lines that join are searched here.
+    """
+    axes = (grid["axes"]["related"], grid["axes"]["constrained"])
     write_deck(context, cell, constraint, edge)
     with spice.Session(context.run_dir) as session:
         table = TableSearch(context, cell, constraint, edge, session)
+        table.seed(grid["points"])
         refined = refine(table.point, axes, kit_axes, limits)
         simulations = table.simulations
     result = table_result(cell, constraint, edge, refined.pop("grid"), simulations)
-    result.update(refined)
+    result.update(refined, kind="refinement")
     return result
 
 
