@@ -87,15 +87,26 @@ def find(description, cell):
     raise DescriptionError(f"no cell {cell} in the description")
 
 
+def on_axis(value, values):
+    """Whether a value is one of an axis's, to rounding of the unit scale."""
+    return any(abs(value - other) <= 1e-9 * max(abs(value), abs(other)) for other in values)
+
+
 def axis(kit_index, added, what):
-    """Kit index in seconds or farads plus the added points, sorted."""
+    """Kit index in seconds or farads plus the added points, sorted.
+
+    A point equal to one already there but for rounding is taken once.
+    """
     values = list(kit_index)
     for point in added:
         if "value" not in point or not point.get("reason"):
             raise DescriptionError(f"added {what} point {point} needs a value and a reason")
         values.append(point["value"])
-    values = sorted(set(values))
-    return values
+    kept = []
+    for value in sorted(values):
+        if not on_axis(value, kept):
+            kept.append(value)
+    return kept
 
 
 def arc_axes(cache, cell, arc):

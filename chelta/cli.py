@@ -471,9 +471,9 @@ def grid_record(corner, cell, cache):
         for edge in constraints.constraint_edges(constraint):
             axes = refinement_result(corner, cell, constraint, edge)["axes"]
             record[cells.constraint_item(cell, constraint, edge)] = {
-                "related": [r for r in axes["related"] if r not in kit_related],
+                "related": [r for r in axes["related"] if not cells.on_axis(r, kit_related)],
                 "constrained": [c for c in axes["constrained"] or []
-                                if c not in (kit_constrained or [])]}
+                                if not cells.on_axis(c, kit_constrained or [])]}
     return record
 
 

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------
+# test_grids.py: record of the refined constraint grids
+# ----------------------------------------------------------------------
+import json
+import tomllib
+
+import pytest
+
+from chelta import cells, cli, constraints
+from chelta.checks.energy import GateError
+from chelta.measure import MeasureError
+
+KIT = [1e-11, 5e-10, 1.5e-09]
+
+
+def kit_cache(cell):
+    indices = {c["kit_table"]: {"index_1": [0.01, 0.5, 1.5],
+                                "index_2": None if c["timing_type"] == "min_pulse_width"
+                                else [0.01, 0.5, 1.5]}
+               for c in cell["constraint"]}
+    return {"header": {"time_unit": "1ns"}, "indices": {cell["name"]: indices}}
+
+
+def store(tmp_path, monkeypatch, cell, extra):
+    """Refinement results of every edge, the GATE setup rise with extra related slews."""
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    for constraint in cell["constraint"]:
+        for edge in constraints.constraint_edges(constraint):
+            name = cli.refine_name(constraints.job_name(constraint, edge))
+            pulse = constraint["timing_type"] == "min_pulse_width"
+            related = sorted(KIT + (extra if constraint["pin"] == "GATE" and edge == "rise" and
+                                    constraint["timing_type"] == "setup_rising" else []))
+            folder = cli.run_dir("tt", "extracted", cell["name"], name)
+            folder.mkdir(parents=True)
+            (folder / "result.json").write_text(json.dumps({
+                "kind": "refinement", "cell": cell["name"],
+                "axes": {"related": related, "constrained": None if pulse else KIT}}))
+
+
+def test_record_names_only_the_added_slews(tmp_path, monkeypatch):
+    cell = cells.find(cells.load(), "dlclkp_1")
+    store(tmp_path, monkeypatch, cell, [2.55e-10, 7.125e-11])
+    record = cli.grid_record("tt", cell, kit_cache(cell))
+    item = "sky130_fd_sc_hd__dlclkp_1/GATE-CLK/setup_rising/rise"
+    assert record[item] == {"related": [7.125e-11, 2.55e-10], "constrained": []}
+    assert all(entry == {"related": [], "constrained": []}
+               for name, entry in record.items() if name != item)
+
+    # The written text reads back as the same slews
+    text = cli.grid_text({item: record[item]}, "chelta grids")
+    path = tmp_path / "grids.toml"
+    path.write_text(text)
+    assert tomllib.loads(text)[item]["related"] == [7.125e-11, 2.55e-10]
+    merged = cells.find(cells.load(cells.DESCRIPTION, path), "dlclkp_1")
+    setup = next(c for c in merged["constraint"] if c["timing_type"] == "setup_rising")
+    assert setup["rise"]["grid"]["related"] == [7.125e-11, 2.55e-10]
+
+
+def test_check_fails_on_a_stale_record(tmp_path, monkeypatch):
+    cell = cells.find(cells.load(), "dlclkp_1")
+    store(tmp_path, monkeypatch, cell, [2.55e-10])
+    monkeypatch.setattr(cli, "read_cache", lambda corner: kit_cache(cell))
+    record = tmp_path / "record.toml"
+    record.write_text("")
+    monkeypatch.setattr(cells, "GRIDS", record)
+    args = cli.parser().parse_args(["grids", "--check", "sky130_fd_sc_hd__dlclkp_1"])
+    with pytest.raises(GateError, match="differs from the build"):
+        args.func(args)
+
+    args = cli.parser().parse_args(["grids", "sky130_fd_sc_hd__dlclkp_1"])
+    args.func(args)
+    args = cli.parser().parse_args(["grids", "--check", "sky130_fd_sc_hd__dlclkp_1"])
+    args.func(args)
+
+
+def test_missing_refinement_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    cell = cells.find(cells.load(), "dlclkp_1")
+    with pytest.raises(MeasureError, match="missing"):
+        cli.grid_record("tt", cell, kit_cache(cell))
