@@ -56,8 +56,8 @@ build/extracted/%.spice: signoff/chelta.toml
 build/plain/%.spice: $(DESCRIPTION) chelta/kit.py | .venv/installed
 	$(CHELTA) plain $*
 
-# Rewritten only when the cell's own entry changes
-build/desc/%.json: $(DESCRIPTION) $(SOURCES) | .venv/installed
+# Rewritten only when the cell's own entry or recorded grid changes
+build/desc/%.json: $(DESCRIPTION) cells/constraint_grids.toml $(SOURCES) | .venv/installed
 	$(CHELTA) describe $* > /dev/null
 
 # ----------------------------------------------------------------------

@@ -195,7 +195,7 @@ def command_run(args):
         constraint, edge = constraint_of(cell, args.job)
         grid = constraint_result(args.corner, cell, constraints.job_name(constraint, edge))
         result = constraints.refined_table(
-            context, cell, constraint, edge, grid,
+            context, cell, constraint, edge, grid, cells.constraint_axes(cache, cell, constraint),
             cells.constraint_axes(cache, cell, constraint, added=False),
             constraint_gate.read_limits())
     elif args.job == "leakage":
@@ -454,8 +454,10 @@ def command_check_constraints(args):
                               if key not in listed}
                 if not any(edge in constraint for edge in ("rise", "fall")):
                     continue
+            kit_axes = cells.constraint_axes(cache, cell, constraint, added=False)
             for passed, lines in constraint_gate.check_constraint(
-                    run_context, cell, constraint, library, limits, excluded, checks, stored):
+                    run_context, cell, constraint, kit_axes, library, limits, excluded, checks,
+                    stored):
                 for line in lines:
                     print(f"constraints: {line}")
                 failures += not passed

@@ -397,13 +397,14 @@ def grid_table(context, cell, constraint, edge, axes):
     return result
 
 
-def refined_table(context, cell, constraint, edge, grid, kit_axes, limits):
-    """The midpoint rule on a searched grid, in one ngspice process.
+def refined_table(context, cell, constraint, edge, grid, axes, kit_axes, limits):
+    """The midpoint rule from the kit's index, in one ngspice process.
 
-    grid is the grid job's result. Its points are taken as searched, and
-    only midpoints and the lines that join are searched here.
+    grid is the grid job's result. Its points are taken as searched, so a
+    recorded slew costs nothing when the rule joins it again, and only
+    midpoints and the lines that join are searched here. A recorded slew
+    that the rule no longer joins drops out of the record.
     """
-    axes = (grid["axes"]["related"], grid["axes"]["constrained"])
     write_deck(context, cell, constraint, edge)
     with spice.Session(context.run_dir) as session:
         table = TableSearch(context, cell, constraint, edge, session)

@@ -188,8 +188,9 @@ The two outcomes are judged on the output as in table 4.
    * - switches
      - The output crosses 50 % towards its other rail and sits within 10 %
        of Vdd of that rail at the end. Its delay from the reference edge
-       (for a pulse, the edge that the description names as launching the
-       output) is at most 1.1 times the reference delay.
+       (for a pulse, and for a latch's setup, the edge that the description
+       names as launching the output) is at most 1.1 times the reference
+       delay.
    * - holds
      - The output stays within 10 % of Vdd of its old rail from the first
        measured edge to the end.
@@ -213,12 +214,19 @@ the marker. Each step's output is searched for the same faults as a batch
 log. The models are therefore loaded once per table, while the search logic
 stays in tested Python.
 
-The midpoint of each interval of each axis is searched in its own job and
-compared with the linear value of its neighbours (``make constraints``,
-``build/reports/constraints_tt.md``). On the kit's 3 by 3 index (0.01, 0.5
-and 1.5 ns) most midpoints miss by more than half the bound, by up to 29 ps
-at setup and hold and 107 ps at a pulse width, where the width turns from a
-search result into the ramp floor. The refined grids are not built yet.
+Each table is refined before it is written. A grid job searches the kit's
+constraint index plus the slews recorded for that table in
+``cells/constraint_grids.toml``, and the library carries its values. A
+refinement job takes those values as searched and applies the midpoint rule.
+The arithmetic midpoint of each interval of each axis is searched on every
+line of the other axis and compared with the linear value of its two
+neighbours on that line. A midpoint that misses by more than half the bound
+joins its axis, so the whole new row or column is searched, and the rule
+runs again until no midpoint joins. An interval is halved at most three
+times from the kit's, and one halved three times is left to the gate's
+unseen points. A pulse width has one axis. ``make grids`` records the slews
+that the refinement jobs ended on, the grid jobs then search them, and
+``make constraints`` fails while the record and the refinement jobs differ.
 
 The constraint gate (``chelta check constraints``) searches each edge again
 on a fresh extraction at the unseen points of its table (a third of the way,

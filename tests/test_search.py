@@ -318,3 +318,15 @@ def test_pulse_refines_its_one_axis():
     refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS)
     assert refined["axes"]["constrained"] is None and refined["added"]["related"]
     assert len(refined["grid"]) == len(refined["axes"]["related"])
+
+
+def test_gate_adds_a_point_in_each_interval_halved_three_times():
+    related = [0.01e-9, 0.07125e-9, 0.1325e-9, 0.255e-9, 0.5e-9, 1.5e-9]
+    pulse = gate.halved_pairs((related, None), (KIT[0], None))
+    assert len(pulse) == 1 and 0.07125e-9 < pulse[0][0] < 0.1325e-9
+    assert pulse[0][0] == pulse[0][1]
+    pairs = gate.halved_pairs((related, KIT[1]), KIT)
+    assert len(pairs) == 1 and pairs[0][1] == gate.unseen_values(KIT[1])[1]
+    # Halved twice only, or already in the fixed list: no point added
+    assert gate.halved_pairs(([0.01e-9, 0.1325e-9, 0.255e-9, 0.5e-9, 1.5e-9], None),
+                             (KIT[0], None)) == []

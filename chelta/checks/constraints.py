@@ -180,6 +180,28 @@ def unseen_pairs(related, constrained):
     return [(r, c) for r in unseen_values(related) for c in unseen_values(constrained)]
 
 
+def halved_pairs(axes, kit_axes):
+    """One unseen point in each interval that the rule stopped halving.
+
+    The point lies a third of the way into the interval, in the logarithm,
+    on the middle unseen value of the other axis. Intervals that the fixed
+    list already covers are left to it.
+    """
+    def thirds(axis, kit_axis):
+        covered = {0, (len(axis) - 1) // 2, len(axis) - 2}
+        return [math.exp(math.log(a) + (math.log(b) - math.log(a)) / 3)
+                for k, (a, b) in enumerate(zip(axis, axis[1:]))
+                if k not in covered and interval_depth(kit_axis, a, b) >= MAX_REFINEMENTS]
+
+    related, constrained = axes
+    if constrained is None:
+        return [(r, r) for r in thirds(related, kit_axes[0])]
+    middle_related = unseen_values(related)[len(unseen_values(related)) // 2]
+    middle_constrained = unseen_values(constrained)[len(unseen_values(constrained)) // 2]
+    return ([(r, middle_constrained) for r in thirds(related, kit_axes[0])] +
+            [(middle_related, c) for c in thirds(constrained, kit_axes[1])])
+
+
 def grid_pair(related, constrained):
     """The middle grid point, where the table holds a measurement of its own."""
     middle = related[len(related) // 2]
@@ -230,13 +252,15 @@ def table_axes(table, units):
     return related, [float(v) * units["time"] for v in table.index_2]
 
 
-def check_constraint(run_context, cell, constraint, library, limits, excluded, checks, stored):
+def check_constraint(run_context, cell, constraint, kit_axes, library, limits, excluded, checks,
+                     stored):
     """Each edge of a constraint at its unseen points and its middle grid point.
 
     The points are placed on each table's own grid, as written or, for an
-    excluded edge, as stored by its job. The unseen points are judged by the
-    bound and may stand as a listed miss. The grid point must repeat within
-    the grid figure in every case.
+    excluded edge, as stored by its job, and one more lies in every interval
+    that the rule halved as often as it may. The unseen points are judged by
+    the bound and may stand as a listed miss. The grid point must repeat
+    within the grid figure in every case.
     """
     from .. import cells as descriptions
 
@@ -252,7 +276,7 @@ def check_constraint(run_context, cell, constraint, library, limits, excluded, c
         else:
             table, table_units = measured_tables(stored(constraint, edge), pulse), {"time": 1e-9}
         axes = table_axes(table, table_units)
-        pairs = unseen_pairs(*axes) + [grid_pair(*axes)]
+        pairs = unseen_pairs(*axes) + halved_pairs(axes, kit_axes) + [grid_pair(*axes)]
 
         # An older run's file must not stand for a run that fails below
         short = descriptions.short_name(cell["name"])
