@@ -1348,3 +1348,100 @@ its CLK low pulse were not probed.
      - The fault's CI run fails on the hold grid points. The delay check
        on the patched copy is not part of that run.
      - The dlclkp_1_clock_nmos_length fault, and the pending list.
+
+17. Review of the refined constraint grids
+==========================================
+
+The midpoint rule and the change to the CI sample were reviewed before they
+landed by a reviewer who saw only the specification, the plan and a note of
+the change with its code. The reviewer ran one ngspice process through the
+project's own search. The findings are in table 19, with those found while
+the change was built and run.
+
+.. list-table:: Table 19. Findings on the refined constraint grids
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R78
+     - One job that both searches a table and refines it must run its
+       midpoints in CI. dlclkp_1 GATE setup rise grew from 3 by 3 to 8 by 6
+       in four rounds, with 1677 simulations and 8 CPU-minutes, of which
+       the 48 grid points take about 3. The clock-nMOS fault characterises
+       dlclkp_1 a second time in CI.
+     - high
+     - Each table has a grid job, which searches the kit's index plus the
+       slews recorded in ``cells/constraint_grids.toml``, and a refinement
+       job, which applies the rule to the grid job's values. The library
+       carries the grid job's values, and CI runs grid jobs only.
+     - ``tests/test_search.py`` (refinement loop) and ``make constraints``.
+   * - R79
+     - The refined tables of the three sample cells cost about 45 to 60
+       CPU-minutes as grid jobs alone, which with the fault's second
+       characterisation of dlclkp_1 does not fit in 50 minutes on 2 cores.
+     - high
+     - CI's constraint sample is one whole cell, dlclkp_1. dfxtp_1 and
+       dfrtp_4 stay in CI for delay, slew, energy and their faults, and
+       their CI Liberty is written without constraint groups. Their
+       constraint-free files are committed under ``lib/tt/sample/`` and
+       compared with CI's build, and ``make signoff-full`` rebuilds and
+       gates every constraint of all six cells.
+     - The timed 2-core CI run in ``reports/timing.tt.csv``.
+   * - R80
+     - The unseen points of the gate lie in the first, a middle and the
+       last interval, so an interval that the rule stopped halving may go
+       unjudged. dfxtp_1's CLK high pulse meets its ramp floor between
+       0.0712 and 0.1325 ns, where direct runs at 0.09, 0.102 and 0.115 ns
+       gave 174.5, 178.3 and 191.7 ps against 185.4, 195.4 and 206.3 ps in
+       the table (up to 1.9 times the bound).
+     - high
+     - The gate adds one unseen point in every interval halved three
+       times, a third of the way into it. A pulse whose floor lies in such
+       an interval misses there and stands as a listed miss. Adding the
+       slew at which the width meets its ramp is not built.
+     - ``tests/test_search.py`` (halved intervals) and
+       ``chelta check constraints``.
+   * - R81
+     - The grid jobs did not depend on the record, so a slew added by
+       ``make grids`` left every grid job as it was.
+     - medium
+     - Each cell's description file depends on the record, and is
+       rewritten only when the cell's part changes.
+     - ``make -n`` after ``make grids``.
+   * - R82
+     - A refinement that starts from the recorded grid can never drop a
+       slew that an older netlist needed.
+     - low
+     - Refinement starts from the kit's index (and slews added with a
+       reason) and takes the grid job's values as searched, so a recorded
+       slew costs nothing when it joins again and drops out when it does
+       not.
+     - ``tests/test_grids.py``.
+   * - R83
+     - The constraint gate never removed a table's old result file, so a
+       run that failed before writing left an older pass in place for the
+       report.
+     - medium
+     - The gate removes each table's file before its run.
+     - ``chelta check constraints``.
+   * - R84
+     - A latch's setup is timed from its data edge, which the stimulus did
+       not allow for (review R1).
+     - medium
+     - A setup or hold edge may name its launching pin, the related pin by
+       default. dlxtp_1's D setup names D.
+     - ``tests/test_constraint_stimulus.py``.
+   * - R85
+     - The output-holds rule of review R1 names the stored node's final
+       rail as well as the output's glitch bound, and the search judges
+       the output only.
+     - low
+     - Not fixed. By each cell's logic, a stored node that a late edge
+       corrupts reaches the output through an open slave stage or latch
+       before the run ends, 3 ns after the last edge. This was reasoned from
+       the logic and not simulated.
+     - The pending list.
