@@ -309,7 +309,7 @@ def refinement_result(corner, cell, constraint, edge):
 
 
 def gather_constraints(corner, cell):
-    """Refined grid result of every constraint edge, keyed by pin, related, type, edge."""
+    """Grid job result of every constraint edge, keyed by pin, related, type, edge."""
     grid = {}
     for name in constraint_job_names(cell):
         result = constraint_result(corner, cell, name)
@@ -466,7 +466,7 @@ def command_check_constraints(args):
 
 
 def grid_record(corner, cell, cache):
-    """The slews that each constraint job added to the kit's index, by table."""
+    """The slews beyond the kit's index that each refinement job ended on, by table."""
     record = {}
     for constraint in cell.get("constraint", []):
         kit_related, kit_constrained = cells.constraint_axes(cache, cell, constraint, added=False)

@@ -209,7 +209,8 @@ class Entry:
 
     @property
     def error(self):
-        return (self.own - self.kit) / self.kit
+        # A hold below zero is above the kit's when it is nearer zero
+        return (self.own - self.kit) / abs(self.kit)
 
 
 def read_reference(path):

@@ -183,6 +183,13 @@ def test_histogram_bin_edges():
     assert report.bin_of(Entry(CELL, "CLK-Q", "cell_rise", (0, 0), 0.1025, 0.1).error) == 1
 
 
+def test_error_sign_against_a_negative_kit_value():
+    # A hold table nearer zero than the kit's lies above it
+    above = Entry(CELL, "D-CLK", "hold_rising", (0, 0), -40.0, -50.0)
+    below = Entry(CELL, "D-CLK", "hold_rising", (0, 0), -60.0, -50.0)
+    assert above.error == pytest.approx(0.2) and below.error == pytest.approx(-0.2)
+
+
 # ----------------------------------------------------------------------
 # Least, median, greatest and middle picks
 # ----------------------------------------------------------------------
