@@ -15,11 +15,14 @@ ALL_CELLS   := $(SAMPLE) sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 \
 PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 
 # A job is run again when the code that renders, runs or reduces it moves,
-# or its own cell's description (build/desc/CELL.json). Reports, the kit
-# comparison and the fits read results and rerun nothing.
+# or its own cell's description (build/desc/CELL.json). The constraint
+# searches add their own code, so a change to it leaves the energy jobs be.
+# Reports, the kit comparison and the fits read results and rerun nothing.
 SOURCES     := $(addprefix chelta/,cli.py jobs.py measure.py spice.py devices.py cells.py \
-                 kit.py stage.py constraints.py search.py checks/energy.py \
-                 checks/constraints.py) $(wildcard decks/*.sp)
+                 kit.py stage.py checks/energy.py) \
+               $(filter-out decks/constraint.sp,$(wildcard decks/*.sp))
+CONSTRAINT_SOURCES := $(SOURCES) $(addprefix chelta/,constraints.py search.py \
+                 checks/constraints.py) decks/constraint.sp
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: venv lib stages stages-full constraints grids check test map gate-energy gate-energy-full \
@@ -63,7 +66,7 @@ build/desc/%.json: $(DESCRIPTION) cells/constraint_grids.toml $(SOURCES) | .venv
 # ----------------------------------------------------------------------
 # Jobs: one target and one ngspice process each
 # ----------------------------------------------------------------------
-build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) cells/excluded.toml Makefile
+build/jobs.mk: build/kit/$(CORNER).json $(CONSTRAINT_SOURCES) $(DESCRIPTION) cells/excluded.toml Makefile
 	@mkdir -p build
 	@{ for variant in extracted plain; do \
 	    if [ $$variant = extracted ]; then list="$(ALL_CELLS)"; else list="$(PLAIN_CELLS)"; fi; \
@@ -91,14 +94,14 @@ build/jobs.mk: build/kit/$(CORNER).json $(SOURCES) $(DESCRIPTION) cells/excluded
 	    short=$${cell#*__}; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --constraints $$cell); do \
 	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
-	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(SOURCES)"; \
+	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(CONSTRAINT_SOURCES)"; \
 	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
 	      echo "constraint_grid_$$cell += $$result"; \
 	    done; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --refine $$cell); do \
 	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
 	      grid=build/run/$(CORNER)/extracted/$$short/constraint_$${job#refine_}/result.json; \
-	      echo "$$result: $$grid build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(SOURCES)"; \
+	      echo "$$result: $$grid build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(CONSTRAINT_SOURCES)"; \
 	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
 	      echo "constraint_refine_$$cell += $$result"; \
 	    done; \

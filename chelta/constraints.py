@@ -226,6 +226,27 @@ def sources(cell, nets):
     return "\n".join(f"V{pin.lower()} {nets[pin]} 0 PWL(0 0 1e-9 0)" for pin in cell["inputs"])
 
 
+def transient(session, run_dir, name, sources, vectors, stop):
+    """One search step's transient, its vectors read back from wrdata.
+
+    ngspice can stop a few attoseconds short of the end with "Timestep too
+    small", so a run that does is run once more, one maximum step longer.
+    The steps are judged up to stop either way.
+    """
+    for extra in (0.0, MAX_STEP):
+        # A step whose wrdata never ran must not read an older step's file
+        (run_dir / name).unlink(missing_ok=True)
+        lines = sources + [spice.tran_line(stop + extra, MAX_STEP), f"wrdata {name} {vectors}",
+                           "destroy all"]
+        try:
+            session.send(lines)
+        except spice.SpiceError as error:
+            if extra or "timestep too small" not in str(error).lower():
+                raise
+            continue
+        return spice.read_wrdata(run_dir / name, stop + extra)
+
+
 class Stepper:
     """One ngspice session that runs search steps for one constraint edge."""
 
@@ -238,19 +259,14 @@ class Stepper:
         _, self.nets = jobs.cell_nets(Path(context.run_dir), cell["name"])
 
     def run(self, skew, related_ramp, constrained_ramp):
-        vdd = self.context.vdd
         stim = stimulus(self.cell, self.constraint, self.edge, self.state, skew, related_ramp,
-                        constrained_ramp, vdd)
+                        constrained_ramp, self.context.vdd)
         self.count += 1
-        name = f"step_{self.count % 2}.dat"
-        # A step whose wrdata never ran must not read an older step's file
-        (Path(self.context.run_dir) / name).unlink(missing_ok=True)
-        lines = [f"alter @v{pin.lower()}[pwl] = [ {pwl_values(points)} ]"
-                 for pin, points in stim.waves.items()]
+        sources = [f"alter @v{pin.lower()}[pwl] = [ {pwl_values(points)} ]"
+                   for pin, points in stim.waves.items()]
         vectors = " ".join(f"v({self.nets[p]})" for p in list(self.cell["inputs"]) + [self.output])
-        lines += [spice.tran_line(stim.stop, MAX_STEP), f"wrdata {name} {vectors}", "destroy all"]
-        self.session.send(lines)
-        data = spice.read_wrdata(Path(self.context.run_dir) / name, stim.stop)
+        data = transient(self.session, Path(self.context.run_dir), f"step_{self.count % 2}.dat",
+                         sources, vectors, stim.stop)
         return stim, data
 
     def step(self, skew, related_ramp, constrained_ramp, reference):

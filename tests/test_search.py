@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import pytest
 
-from chelta import cells, constraints, search
+from chelta import cells, constraints, search, spice
 from chelta.checks import constraints as gate
 from chelta.checks.energy import GateError
 from chelta.search import Outcome, SearchError
@@ -330,3 +330,37 @@ def test_gate_adds_a_point_in_each_interval_halved_three_times():
     # Halved twice only, or already in the fixed list: no point added
     assert gate.halved_pairs(([0.01e-9, 0.1325e-9, 0.255e-9, 0.5e-9, 1.5e-9], None),
                              (KIT[0], None)) == []
+
+
+# ----------------------------------------------------------------------
+# One step's transient
+# ----------------------------------------------------------------------
+class StallingSession:
+    """Stands in for ngspice: fails the first runs, then writes the data."""
+
+    def __init__(self, run_dir, failures, message="TRAN:  Timestep too small; time = 4e-09"):
+        self.run_dir, self.failures, self.message, self.sent = run_dir, failures, message, []
+
+    def send(self, lines):
+        self.sent.append(lines)
+        if len(self.sent) <= self.failures:
+            raise spice.SpiceError(f"deck.sp: ngspice failed in step 1: {self.message}")
+        stop = float(next(line for line in lines if line.startswith("tran")).split()[2])
+        (self.run_dir / "step.dat").write_text(f"time v(q)\n0 0\n{stop!r} 1.8\n")
+
+
+def test_stall_at_the_end_is_run_once_more_a_step_longer(tmp_path):
+    session = StallingSession(tmp_path, failures=1)
+    data = constraints.transient(session, tmp_path, "step.dat", ["alter"], "v(q)", 4e-9)
+    assert len(session.sent) == 2 and data["time"][-1] == pytest.approx(4e-9 + constraints.MAX_STEP)
+    assert session.sent[1][1].split()[2] != session.sent[0][1].split()[2]
+
+
+def test_second_stall_or_other_fault_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        constraints.transient(StallingSession(tmp_path, failures=2), tmp_path, "step.dat",
+                              ["alter"], "v(q)", 4e-9)
+    session = StallingSession(tmp_path, failures=1, message="singular matrix")
+    with pytest.raises(spice.SpiceError, match="singular"):
+        constraints.transient(session, tmp_path, "step.dat", ["alter"], "v(q)", 4e-9)
+    assert len(session.sent) == 1
