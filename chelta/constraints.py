@@ -422,31 +422,38 @@ def refined_table(context, cell, constraint, edge, grid, axes, kit_axes, limits)
     that the rule no longer joins drops out of the record.
     """
     write_deck(context, cell, constraint, edge)
+    floor = None
+    if family(constraint["timing_type"]) == "min_pulse_width":
+        floor = lambda slew: jobs.ramp_time(context.header, slew)
     with spice.Session(context.run_dir) as session:
         table = TableSearch(context, cell, constraint, edge, session)
         table.seed(grid["points"])
-        refined = refine(table.point, axes, kit_axes, limits)
+        refined = refine(table.point, axes, kit_axes, limits, floor)
         simulations = table.simulations
     result = table_result(cell, constraint, edge, refined.pop("grid"), simulations)
     result.update(refined, kind="refinement")
     return result
 
 
-def refine(search_point, axes, kit_axes, limits):
+def refine(search_point, axes, kit_axes, limits, floor=None):
     """Grid, midpoint verdicts and joins of the midpoint rule.
 
     The midpoint of each interval of each axis is searched on every line of
     the other axis. A midpoint that misses the linear value of its corners
     by more than half the bound joins its axis, and the rule is applied
     again until no midpoint joins or every interval that misses has been
-    halved MAX_REFINEMENTS times. A pulse width has one axis.
+    halved MAX_REFINEMENTS times. A pulse width has one axis, and floor(slew)
+    gives its ramp, which the slew where the width meets it joins first.
     search_point(related, constrained) gives a searched point.
     """
     from .checks import constraints as gate
 
     related, constrained = list(axes[0]), None if axes[1] is None else list(axes[1])
     pulse = constrained is None
-    rounds, joins = 0, []
+    rounds, joins, corners = 0, [], []
+    if pulse and floor is not None:
+        corners = floor_corners(search_point, related, floor)
+        related = sorted(set(related + corners))
     while True:
         rounds += 1
         grid = [search_point(r, r if pulse else c) for r in related
@@ -472,9 +479,37 @@ def refine(search_point, axes, kit_axes, limits):
             "added": {"related": [r for r in related if r not in axes[0]],
                       "constrained": [] if pulse else
                       [c for c in constrained if c not in axes[1]]},
-            "joins": joins, "rounds": rounds,
+            "joins": joins, "rounds": rounds, "corners": corners,
             "middles": [midpoint_entry(verdict, axis) for verdict, axis in verdicts],
             "halved": halved_intervals(related, constrained, kit_axes)}
+
+
+FLOOR_STEPS = 12          # bisections of the slew where a pulse meets its ramp
+
+
+def floor_corners(search_point, related, floor):
+    """Slews where a pulse width turns from a searched value into its ramp.
+
+    The width is the larger of the two, so the table bends there and no
+    midpoint lands on the bend. Each interval whose lower end is above its
+    ramp and upper end on it is bisected FLOOR_STEPS times, and the slew
+    whose width is on the ramp is returned.
+    """
+    def on_floor(slew):
+        return search_point(slew, slew)["value"] <= floor(slew) * (1 + 1e-9)
+
+    corners = []
+    for low, high in zip(related, related[1:]):
+        if on_floor(low) or not on_floor(high):
+            continue
+        for _ in range(FLOOR_STEPS):
+            middle = 0.5 * (low + high)
+            if on_floor(middle):
+                high = middle
+            else:
+                low = middle
+        corners.append(high)
+    return corners
 
 
 def midpoint_entry(verdict, axis):

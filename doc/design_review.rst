@@ -1400,9 +1400,11 @@ the change was built and run.
        the table (up to 1.9 times the bound).
      - high
      - The gate adds one unseen point in every interval halved three
-       times, a third of the way into it. A pulse whose floor lies in such
-       an interval misses there and stands as a listed miss. Adding the
-       slew at which the width meets its ramp is not built.
+       times, a third of the way into it. Before the rule runs, a pulse
+       width's refinement bisects the slew at which the width turns into
+       its ramp, 12 times, and that slew joins the axis, so each side of the
+       bend is interpolated apart. This is the one search of the rule that
+       is not at a midpoint.
      - ``tests/test_search.py`` (halved intervals) and
        ``chelta check constraints``.
    * - R81

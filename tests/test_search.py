@@ -364,3 +364,24 @@ def test_second_stall_or_other_fault_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="singular"):
         constraints.transient(session, tmp_path, "step.dat", ["alter"], "v(q)", 4e-9)
     assert len(session.sent) == 1
+
+
+def test_pulse_joins_the_slew_where_it_meets_its_ramp():
+    # Width 170 ps until the ramp (slew / 0.6) passes it at 102 ps of slew
+    def point(related, constrained):
+        return {"related_slew": related, "constrained_slew": constrained,
+                "value": max(related / 0.6, 170e-12)}
+    refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS,
+                                 floor=lambda slew: slew / 0.6)
+    (corner,) = refined["corners"]
+    assert 102e-12 <= corner <= 102e-12 + 0.49e-9 / 2 ** constraints.FLOOR_STEPS
+    assert corner in refined["axes"]["related"] and refined["joins"] == []
+
+
+def test_pulse_without_a_bend_joins_no_corner():
+    def point(related, constrained):
+        return {"related_slew": related, "constrained_slew": constrained,
+                "value": related / 0.6}
+    refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS,
+                                 floor=lambda slew: slew / 0.6)
+    assert refined["corners"] == [] and refined["axes"]["related"] == KIT[0]
