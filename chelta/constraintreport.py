@@ -100,7 +100,9 @@ def build(corner, names, command):
              "misses by more than half the bound (5 % or 2 ps, whichever is larger) joins its "
              "axis, and the rule is applied again, at most three times per interval. Every "
              "midpoint of the last round is within half the bound. An interval halved three "
-             "times is not probed again, and the gate's unseen points judge it.", ""]
+             "times is not probed again, and the gate's unseen points judge it. A pulse "
+             "width's axis also gains, before the rule runs, the slew at which the width "
+             "meets its ramp, found by bisecting the slew 12 times.", ""]
     for name in names:
         cell = cells.find(description, name)
         if not cell.get("constraint"):
