@@ -230,10 +230,11 @@ def transient(session, run_dir, name, sources, vectors, stop):
     """One search step's transient, its vectors read back from wrdata.
 
     ngspice can stop a few attoseconds short of the end with "Timestep too
-    small", so a run that does is run once more, one maximum step longer.
-    The steps are judged up to stop either way.
+    small" where it reaches the end in whole maximum steps, so a run that
+    does is run once more, half a maximum step longer. The steps are judged
+    up to stop either way.
     """
-    for extra in (0.0, MAX_STEP):
+    for extra in (0.0, MAX_STEP / 2):
         # A step whose wrdata never ran must not read an older step's file
         (run_dir / name).unlink(missing_ok=True)
         lines = sources + [spice.tran_line(stop + extra, MAX_STEP), f"wrdata {name} {vectors}",

@@ -349,10 +349,11 @@ class StallingSession:
         (self.run_dir / "step.dat").write_text(f"time v(q)\n0 0\n{stop!r} 1.8\n")
 
 
-def test_stall_at_the_end_is_run_once_more_a_step_longer(tmp_path):
+def test_stall_at_the_end_is_run_once_more_half_a_step_longer(tmp_path):
     session = StallingSession(tmp_path, failures=1)
     data = constraints.transient(session, tmp_path, "step.dat", ["alter"], "v(q)", 4e-9)
-    assert len(session.sent) == 2 and data["time"][-1] == pytest.approx(4e-9 + constraints.MAX_STEP)
+    assert len(session.sent) == 2
+    assert data["time"][-1] == pytest.approx(4e-9 + constraints.MAX_STEP / 2)
     assert session.sent[1][1].split()[2] != session.sent[0][1].split()[2]
 
 
