@@ -1447,3 +1447,15 @@ the change was built and run.
        before the run ends, 3 ns after the last edge. This was reasoned from
        the logic and not simulated.
      - The pending list.
+   * - R86
+     - dfrtp_4's D hold rise refinement stopped with "Timestep too small"
+       a few attoseconds before the end of a step (CLK 0.01 ns, D 0.75 ns,
+       Q=1 start), where ngspice reaches the end of the run in whole 5 ps
+       steps. The same step run 5 ps longer stopped the same way, and
+       1 ps or 2.5 ps longer ran through.
+     - medium
+     - A step that stops with that message is run once more, 2.5 ps
+       longer, and judged up to its own end as before. A second stop fails
+       the job.
+     - ``tests/test_search.py`` (stalling session) and the dfrtp_4 D hold
+       rise refinement job.

@@ -211,7 +211,9 @@ Every step of a table runs in one ngspice process in pipe mode. Python sends
 each step's ``alter`` of every PWL source, its ``tran``, ``wrdata`` and
 ``destroy all``, and then an echo of a marker, and reads the output up to
 the marker. Each step's output is searched for the same faults as a batch
-log. The models are therefore loaded once per table, while the search logic
+log. ngspice can stop a few attoseconds short of a run's end with "Timestep
+too small" where it reaches the end in whole maximum steps, so such a step
+is run once more, 2.5 ps longer, and is judged up to its own end as before. The models are therefore loaded once per table, while the search logic
 stays in tested Python.
 
 Each table is refined before it is written. A grid job searches the kit's
@@ -239,16 +241,12 @@ search's own result and must repeat within 0.5 ps in every case, listed or
 not, which catches a netlist or state that differs from the fresh
 extraction.
 
-A cell's library needs the grids of the edges that it carries, so CI
-searches and gates those of every sample cell, and every grid of dlclkp_1,
-whose GATE hold carries the planted clock-nMOS fault. The listed misses of
-dfxtp_1 and dfrtp_4 are searched by ``make constraints`` and gated by
-``make signoff-full``. On the kit's grid the tables in table 5 passed the
-gate and ``signoff run`` and are written. dfrtp_4's RESET_B removal passed
-the gate but not signoff's arcs check, whose testbench finds the cell
-failing 18 ps above the table where Chelta's run holds Q, and it is left out
-with that figure. Every other table of the three cells stands as a listed
-miss of the gate.
+CI characterises dlclkp_1's constraints alone, on its recorded grids, and
+gates every table of it, because its GATE hold carries the planted clock-nMOS
+fault and the fault characterises dlclkp_1 a second time. CI writes dfxtp_1
+and dfrtp_4 without constraint groups and compares them with the files under
+``lib/tt/sample/``. ``make signoff-full`` searches and gates every table of
+the six cells.
 
 .. list-table:: Table 5. Constraint tables written on the kit's grid
    :header-rows: 1
