@@ -317,7 +317,32 @@ def gather_constraints(corner, cell):
     return grid
 
 
-def written_constraints(corner, cell, excluded):
+def grid_result(corner, cell, constraint, edge, cache):
+    """A grid job's stored result, refused when it was searched on another grid.
+
+    A result left from before a slew was recorded must not stand for the
+    recorded grid, whichever command reads it.
+    """
+    name = constraints.job_name(constraint, edge)
+    result = constraint_result(corner, cell, name)
+    if result.get("edge") != edge:
+        raise measure.MeasureError(f"stored result of {name} belongs to another edge")
+    related, constrained = cells.constraint_axes(cache, cell, constraint, edge)
+    axes = result.get("axes") or {}
+
+    def same(found, wanted):
+        return found is not None and len(found) == len(wanted) and all(
+            cells.on_axis(f, [w]) for f, w in zip(found, wanted))
+
+    if not same(axes.get("related"), related) or (
+            constrained is None and axes.get("constrained") is not None) or (
+            constrained is not None and not same(axes.get("constrained"), constrained)):
+        raise measure.MeasureError(f"stored result of {name} was searched on another grid "
+                                   "than the description's; run its job again")
+    return result
+
+
+def written_constraints(corner, cell, excluded, cache):
     """Grid results of every constraint edge that the library is to carry.
 
     An edge listed as excluded is not read, so a build that ran no job for
@@ -328,8 +353,7 @@ def written_constraints(corner, cell, excluded):
         for edge in constraints.constraint_edges(constraint):
             if liberty.constraint_item(cell, constraint, edge) in excluded:
                 continue
-            name = constraints.job_name(constraint, edge)
-            result = constraint_result(corner, cell, name)
+            result = grid_result(corner, cell, constraint, edge, cache)
             found[constraint["pin"], constraint["related"], constraint["timing_type"], edge] = \
                 result["points"]
     return found
@@ -344,7 +368,7 @@ def command_write(args):
     if args.variant != "extracted" or args.no_constraints:
         cell = dict(cell, constraint=[])
     results = gather(cache, args.corner, args.variant, cell)
-    results["constraints"] = written_constraints(args.corner, cell, excluded)
+    results["constraints"] = written_constraints(args.corner, cell, excluded, cache)
     axes = {tuple(map(tuple, cells.arc_axes(cache, cell, arc))) for arc in cell["arc"]}
     if len(axes) != 1:
         raise cells.DescriptionError(f"{cell['name']}: arcs with different grids are not written yet")
@@ -437,11 +461,7 @@ def command_check_constraints(args):
         cell = cells.find(description, name)
         run_context = gate_runs(kit, args.corner, header, cell)
         def stored(constraint, edge):
-            name = constraints.job_name(constraint, edge)
-            result = constraint_result(args.corner, cell, name)
-            if result.get("edge") != edge:
-                raise GateError(f"stored result of {name} belongs to another edge")
-            return result["points"]
+            return grid_result(args.corner, cell, constraint, edge, cache)["points"]
 
         for constraint in cell.get("constraint", []):
             if args.written:

@@ -78,3 +78,35 @@ def test_missing_refinement_result_fails(tmp_path, monkeypatch):
     cell = cells.find(cells.load(), "dlclkp_1")
     with pytest.raises(MeasureError, match="missing"):
         cli.grid_record("tt", cell, kit_cache(cell))
+
+
+def store_grid(tmp_path, monkeypatch, cell, constraint, edge, related, constrained):
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    folder = cli.run_dir("tt", "extracted", cell["name"], constraints.job_name(constraint, edge))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").write_text(json.dumps({
+        "kind": "constraint", "cell": cell["name"], "edge": edge, "points": [],
+        "axes": {"related": related, "constrained": constrained}}))
+
+
+def test_grid_result_on_another_grid_fails(tmp_path, monkeypatch):
+    cell = cells.find(cells.load(), "dlclkp_1")
+    setup = next(c for c in cell["constraint"] if c["timing_type"] == "setup_rising")
+    setup = dict(setup, rise=dict(setup["rise"], grid={"related": [2.55e-10],
+                                                       "constrained": []}))
+    cell = dict(cell, constraint=[setup])
+    kit = [0.01e-9, 0.5e-9, 1.5e-9]
+
+    # The description's grid, to rounding of the unit scale, is taken
+    store_grid(tmp_path, monkeypatch, cell, setup, "rise", sorted(kit + [2.55e-10]), kit)
+    assert cli.grid_result("tt", cell, setup, "rise", kit_cache(cell))["edge"] == "rise"
+
+    # The kit's grid, left from before the slew was recorded, is refused
+    store_grid(tmp_path, monkeypatch, cell, setup, "rise", kit, kit)
+    with pytest.raises(MeasureError, match="another grid"):
+        cli.grid_result("tt", cell, setup, "rise", kit_cache(cell))
+
+    # So is a result with no grid at all
+    store_grid(tmp_path, monkeypatch, cell, setup, "rise", None, None)
+    with pytest.raises(MeasureError, match="another grid"):
+        cli.grid_result("tt", cell, setup, "rise", kit_cache(cell))
