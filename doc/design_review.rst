@@ -1459,3 +1459,23 @@ the change was built and run.
        the job.
      - ``tests/test_search.py`` (stalling session) and the dfrtp_4 D hold
        rise refinement job.
+   * - R87
+     - The gate judged a listed table from its stored grid result, and the
+       writer wrote a table from its stored result, without asking whether
+       that result was searched on the grid that the description now
+       records. After ``make grids``, dfxtp_1's listed tables were still
+       judged on their kit-grid results, because no library target needed
+       their grid jobs.
+     - high
+     - A grid result whose axes differ from the description's grid for
+       that edge is refused by the writer and the gate, which ask for the
+       job to be run again.
+     - ``tests/test_grids.py``.
+   * - R88
+     - Each job depends on its cell's whole description file, and the grid
+       record is part of it, so recording a slew reruns every energy and
+       hidden-power job of the cell, with the same results (dfrtp_4's
+       constraint-free Liberty was byte-identical after the rerun).
+     - low
+     - Not fixed. The rerun costs about 10 CPU-minutes a cell.
+     - ``make -n`` after ``make grids``.
