@@ -226,14 +226,17 @@ neighbours on that line. A midpoint that misses by more than half the bound
 joins its axis, so the whole new row or column is searched, and the rule
 runs again until no midpoint joins. An interval is halved at most three
 times from the kit's, and one halved three times is left to the gate's
-unseen points. A pulse width has one axis. ``make grids`` records the slews
+unseen points. A pulse width has one axis, and before the rule runs the
+slew at which the width turns into its ramp is bisected 12 times and joins
+the axis, because the table bends there. ``make grids`` records the slews
 that the refinement jobs ended on, the grid jobs then search them, and
 ``make constraints`` fails while the record and the refinement jobs differ.
 
 The constraint gate (``chelta check constraints``) searches each edge again
 on a fresh extraction at the unseen points of its table (a third of the way,
-in the logarithm, into the first and the last interval of each axis) and at
-its middle grid point. The unseen points must lie within 5 % or 2 ps of the
+in the logarithm, into the first, a middle and the last interval of each
+axis, and into every interval halved three times) and at its middle grid
+point. The unseen points must lie within 5 % or 2 ps of the
 table, whichever is larger. A table that misses them is left out of the
 written library and listed in ``cells/excluded.toml`` with its error, and
 the gate then judges its stored grid instead. The grid point holds the
@@ -246,21 +249,132 @@ gates every table of it, because its GATE hold carries the planted clock-nMOS
 fault and the fault characterises dlclkp_1 a second time. CI writes dfxtp_1
 and dfrtp_4 without constraint groups and compares them with the files under
 ``lib/tt/sample/``. ``make signoff-full`` searches and gates every table of
-the six cells.
+the six cells. A grid result searched on another grid than the one recorded
+is refused by the writer and the gate.
 
-.. list-table:: Table 5. Constraint tables written on the kit's grid
+Table 5 gives the refined grids of the three sample cells. Each was refined
+once, from the kit's index, by the refinement jobs of the build of c92ab73,
+and its grid job then searched the recorded grid. The worst point is the
+constraint gate's, with its allowed error, on that grid.
+
+.. list-table:: Table 5. Refined constraint grids of the sample cells
    :header-rows: 1
-   :widths: 30 70
+   :widths: 28 12 10 14 36
 
-   * - Cell
-     - Tables
-   * - dfxtp_1
-     - D hold_rising, rise
-   * - dfrtp_4
-     - D hold_rising, rise; RESET_B min_pulse_width (low pulse)
-   * - dlclkp_1
-     - GATE setup_rising, rise and fall
+   * - Table
+     - Grid
+     - Rounds
+     - Simulations
+     - Gate, worst unseen point
+   * - dfxtp_1 D setup_rising rise
+     - 11 by 10
+     - 4
+     - 3024
+     - 0.97 % (1.214 of 6.250 ps)
+   * - dfxtp_1 D setup_rising fall
+     - 10 by 5
+     - 4
+     - 1686
+     - 8.25 % (0.887 of 2.000 ps)
+   * - dfxtp_1 D hold_rising rise
+     - 10 by 10
+     - 4
+     - 5486
+     - 1.28 % (1.159 of 4.539 ps)
+   * - dfxtp_1 D hold_rising fall
+     - 12 by 9
+     - 4
+     - 5923
+     - 1.79 % (0.609 of 2.000 ps)
+   * - dfxtp_1 CLK min_pulse_width rise
+     - 4
+     - 1
+     - 204
+     - 0.98 % (1.598 of 8.126 ps)
+   * - dfxtp_1 CLK min_pulse_width fall
+     - 5
+     - 2
+     - 244
+     - 1.20 % (3.181 of 13.239 ps)
+   * - dfrtp_4 D setup_rising rise
+     - 11 by 9
+     - 4
+     - 2940
+     - 0.94 % (1.285 of 6.846 ps)
+   * - dfrtp_4 D setup_rising fall
+     - 10 by 5
+     - 4
+     - 1686
+     - 8.81 % (0.910 of 2.000 ps)
+   * - dfrtp_4 D hold_rising rise
+     - 11 by 10
+     - 4
+     - 5616
+     - 1.10 % (1.157 of 5.242 ps)
+   * - dfrtp_4 D hold_rising fall
+     - 12 by 9
+     - 5
+     - 5985
+     - 1.71 % (0.515 of 2.000 ps)
+   * - dfrtp_4 RESET_B recovery_rising rise
+     - 12 by 7
+     - 4
+     - 2603
+     - 2.06 % (0.919 of 2.230 ps)
+   * - dfrtp_4 RESET_B removal_rising rise
+     - 5 by 3
+     - 2
+     - 350
+     - 2.62 % (5.942 of 11.359 ps)
+   * - dfrtp_4 CLK min_pulse_width rise
+     - 4
+     - 1
+     - 194
+     - 0.29 % (0.570 of 9.725 ps)
+   * - dfrtp_4 CLK min_pulse_width fall
+     - 5
+     - 2
+     - 244
+     - 1.15 % (3.089 of 13.444 ps)
+   * - dfrtp_4 RESET_B min_pulse_width fall
+     - 5
+     - 2
+     - 292
+     - 1.15 % (4.065 of 17.647 ps)
+   * - dlclkp_1 GATE setup_rising rise
+     - 8 by 6
+     - 4
+     - 1538
+     - 0.61 % (1.060 of 8.649 ps)
+   * - dlclkp_1 GATE setup_rising fall
+     - 7 by 5
+     - 3
+     - 1050
+     - 0.73 % (2.138 of 14.582 ps)
+   * - dlclkp_1 GATE hold_rising rise
+     - 9 by 7
+     - 4
+     - 1584
+     - 1.33 % (1.233 of 4.621 ps)
+   * - dlclkp_1 GATE hold_rising fall
+     - 10 by 7
+     - 4
+     - 2125
+     - 0.38 % (1.246 of 16.330 ps)
+   * - dlclkp_1 CLK min_pulse_width fall
+     - 5
+     - 2
+     - 146
+     - 1.28 % (3.083 of 11.998 ps)
 
+The rule took three to five rounds on each two-dimensional table and two on
+dfrtp_4's removal, and the refinement of each hold with two start states ran
+33 to 49 minutes on the loaded machine.
+Each pulse width turned into its ramp between 0.1 and 0.4 ns of slew, and
+with that slew on its axis one or two rounds sufficed. The tables of
+sdfxtp_2, edfxtp_1 and dlxtp_1 have not been refined. On the kit's index 12
+of their 29 tables meet the bound and are written, and 17 stand as listed
+misses in ``cells/excluded.toml``.
 
 4. Liberty
 ==========
