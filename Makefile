@@ -16,13 +16,14 @@ PLAIN_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 
 # A job is run again when the code that renders, runs or reduces it moves,
 # or its own cell's description (build/desc/CELL.json). The constraint
-# searches add their own code, so a change to it leaves the energy jobs be.
-# Reports, the kit comparison and the fits read results and rerun nothing.
+# searches add their own code, so a change to it leaves the energy jobs be,
+# and the refinement jobs add the midpoint rule and its bound. The gates,
+# reports, the kit comparison and the fits read results and rerun nothing.
 SOURCES     := $(addprefix chelta/,cli.py jobs.py measure.py spice.py devices.py cells.py \
-                 kit.py stage.py checks/energy.py) \
+                 kit.py stage.py refinement.py) \
                $(filter-out decks/constraint.sp,$(wildcard decks/*.sp))
-CONSTRAINT_SOURCES := $(SOURCES) $(addprefix chelta/,constraints.py search.py \
-                 checks/constraints.py) decks/constraint.sp
+GRID_SOURCES   := $(SOURCES) $(addprefix chelta/,constraints.py search.py) decks/constraint.sp
+REFINE_SOURCES := $(GRID_SOURCES) checks/limits.toml
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: venv lib stages stages-full constraints grids check test map gate-energy gate-energy-full \
@@ -66,7 +67,7 @@ build/desc/%.json: $(DESCRIPTION) cells/constraint_grids.toml $(SOURCES) | .venv
 # ----------------------------------------------------------------------
 # Jobs: one target and one ngspice process each
 # ----------------------------------------------------------------------
-build/jobs.mk: build/kit/$(CORNER).json $(CONSTRAINT_SOURCES) $(DESCRIPTION) cells/excluded.toml Makefile
+build/jobs.mk: build/kit/$(CORNER).json $(REFINE_SOURCES) $(DESCRIPTION) cells/excluded.toml Makefile
 	@mkdir -p build
 	@{ for variant in extracted plain; do \
 	    if [ $$variant = extracted ]; then list="$(ALL_CELLS)"; else list="$(PLAIN_CELLS)"; fi; \
@@ -94,14 +95,14 @@ build/jobs.mk: build/kit/$(CORNER).json $(CONSTRAINT_SOURCES) $(DESCRIPTION) cel
 	    short=$${cell#*__}; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --constraints $$cell); do \
 	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
-	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(CONSTRAINT_SOURCES)"; \
+	      echo "$$result: build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(GRID_SOURCES)"; \
 	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
 	      echo "constraint_grid_$$cell += $$result"; \
 	    done; \
 	    for job in $$($(CHELTA) jobs --corner $(CORNER) --refine $$cell); do \
 	      result=build/run/$(CORNER)/extracted/$$short/$$job/result.json; \
 	      grid=build/run/$(CORNER)/extracted/$$short/constraint_$${job#refine_}/result.json; \
-	      echo "$$result: $$grid build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json checks/limits.toml \$$(CONSTRAINT_SOURCES)"; \
+	      echo "$$result: $$grid build/extracted/$$cell.spice build/kit/$(CORNER).json build/desc/$$cell.json \$$(REFINE_SOURCES)"; \
 	      echo "	\$$(CHELTA) run --corner $(CORNER) --variant extracted $$cell $$job > /dev/null"; \
 	      echo "constraint_refine_$$cell += $$result"; \
 	    done; \
@@ -160,20 +161,27 @@ $(COMMIT_LIB): $(COMMITTED)
 
 # Constraints by bisection. A cell's library needs the grid jobs of the
 # edges that it carries, and CI searches every grid of its constraint sample.
-# The refinement jobs apply the midpoint rule to each grid, and make grids
-# records the slews they added in cells/constraint_grids.toml, which the grid
-# jobs start from. A table that misses the bound stays out of the library as
-# a listed miss (cells/excluded.toml), which make signoff-full gates.
+# The refinement jobs apply the midpoint rule to each grid of the cells that
+# cells/constraint_grids.toml names (REFINED), and make grids records the
+# slews they added there, which the grid jobs start from. The other cells'
+# tables are searched on the kit's index and left out of the library as
+# listed items (cells/excluded.toml), and make signoff-full gates them all.
+REFINED := $(shell sed -n 's/^cells *= *\[\(.*\)\]$$/\1/p' cells/constraint_grids.toml | tr -d '",')
+ifeq ($(strip $(REFINED)),)
+$(error cells/constraint_grids.toml names no refined cell)
+endif
+
 $(foreach cell,$(CONSTRAINT_SAMPLE),$(eval \
   build/cells/$(CORNER)/$(cell).lib: $(constraint_grid_$(cell))))
 
-constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell)) $(constraint_refine_$(cell)))
-	$(CHELTA) grids --check --corner $(CORNER) $(CONSTRAINED)
+constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell))) \
+             $(foreach cell,$(REFINED),$(constraint_refine_$(cell)))
+	$(CHELTA) grids --check --corner $(CORNER) $(REFINED)
 	$(PYTHON) -m chelta.constraintreport --corner $(CORNER) --cells $(CONSTRAINED) \
-	  --out build/reports/constraints_$(CORNER).md
+	  --refined $(REFINED) --out build/reports/constraints_$(CORNER).md
 
-grids: $(foreach cell,$(CONSTRAINED),$(constraint_refine_$(cell)))
-	$(CHELTA) grids --corner $(CORNER) $(CONSTRAINED)
+grids: $(foreach cell,$(REFINED),$(constraint_refine_$(cell)))
+	$(CHELTA) grids --corner $(CORNER) $(REFINED)
 
 # Output stages of the energy method: inv_1 and each output of the cells
 INVERTER    := sky130_fd_sc_hd__inv_1

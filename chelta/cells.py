@@ -37,14 +37,33 @@ def load(path=DESCRIPTION, grids=None):
     return description
 
 
+def refined_cells(path=GRIDS):
+    """The cells whose constraint grids have been through the midpoint rule."""
+    refined = read_toml(path, "constraint grid record").get("cells")
+    if not isinstance(refined, list):
+        raise DescriptionError(f"{path} names no list of refined cells")
+    return refined
+
+
 def constraint_item(cell, constraint, edge):
     return (f"{cell['name']}/{constraint['pin']}-{constraint['related']}/"
             f"{constraint['timing_type']}/{edge}")
 
 
 def merge_grids(description, record, path):
-    """Each recorded table's added slews, as the grid entry of its constraint edge."""
+    """Each recorded table's added slews, as the grid entry of its constraint edge.
+
+    cells names the cells whose refinement the record holds, and every
+    recorded table must belong to one of them.
+    """
     record = dict(record)
+    refined = record.pop("cells", None)
+    names = {cell["name"] for cell in description.get("cell", [])}
+    if not isinstance(refined, list) or not all(name in names for name in refined):
+        raise DescriptionError(f"{path}: cells must list described cells, not {refined!r}")
+    stray = [item for item in record if item.split("/")[0] not in refined]
+    if stray:
+        raise DescriptionError(f"{path}: {', '.join(sorted(stray))} belong to no refined cell")
     for cell in description.get("cell", []):
         for constraint in cell.get("constraint", []):
             for edge in ("rise", "fall"):

@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import cells, constraints, devices, jobs, liberty, measure, spice, stage
+from . import cells, constraints, devices, jobs, liberty, measure, refinement, spice, stage
 from .checks import constraints as constraint_gate
 from .checks import energy
 from .checks.energy import GateError
@@ -212,7 +212,7 @@ def command_run(args):
                    if args.job == f"{kind}_{a['related']}_{a['output']}_{row}")
         slews, loads = cells.arc_axes(cache, cell, arc)
         if kind == "midload":
-            loads = energy.midpoints(loads)
+            loads = refinement.midpoints(loads)
         slew = slews[int(row[1:])]
         result = jobs.arc_runner(arc)(context, cell, arc, [(slew, load) for load in loads])
     result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
@@ -477,7 +477,7 @@ def command_check_constraints(args):
             kit_axes = cells.constraint_axes(cache, cell, constraint, added=False)
             for passed, lines in constraint_gate.check_constraint(
                     run_context, cell, constraint, kit_axes, library, limits, excluded, checks,
-                    stored):
+                    stored, lambda slew: jobs.ramp_time(header, slew)):
                 for line in lines:
                     print(f"constraints: {line}")
                 failures += not passed
@@ -499,12 +499,14 @@ def grid_record(corner, cell, cache):
     return record
 
 
-def grid_text(record, command):
+def grid_text(record, command, refined):
     lines = ["# " + "-" * 70, "# constraint_grids.toml: slews added by the midpoint rule",
              "# " + "-" * 70, "# Generated from the refinement jobs' results by",
              f"#   {command}",
-             "# Each grid job starts from these slews and the kit's index. Do not",
-             "# edit; run the command again.", ""]
+             "# Each grid job starts from these slews and the kit's index. cells",
+             "# names the cells whose refinement the record holds. Do not edit; run",
+             "# the command again.", "",
+             "cells = [" + ", ".join(f'"{name}"' for name in refined) + "]", ""]
     for item in sorted(record):
         entry = record[item]
         lines += [f'["{item}"]',
@@ -519,11 +521,18 @@ def command_grids(args):
     description = cells.load()
     cache = read_cache(args.corner)
     record = cells.read_toml(cells.GRIDS, "constraint grid record")
+    refined = record.pop("cells", None)
+    if not isinstance(refined, list):
+        raise GateError(f"{cells.GRIDS} names no list of refined cells")
+    names = [cells.find(description, name)["name"] for name in args.cells]
     found = {}
-    for name in args.cells:
+    for name in names:
         cell = cells.find(description, name)
         found.update(grid_record(args.corner, cell, cache))
     if args.check:
+        stray = [name for name in names if name not in refined]
+        if stray:
+            raise GateError(f"{cells.GRIDS} holds no refinement of {', '.join(stray)}")
         differ = [item for item in sorted(found) if record.get(item, {"related": [],
                   "constrained": []}) != found[item]]
         if differ:
@@ -531,14 +540,14 @@ def command_grids(args):
                             "run chelta grids and commit the file")
         print(f"grids: {len(found)} tables agree with {cells.GRIDS}")
         return
-    for name in args.cells:
-        cell = cells.find(description, name)
+    for name in names:
         record = {item: entry for item, entry in record.items()
-                  if not item.startswith(cell["name"] + "/")}
+                  if not item.startswith(name + "/")}
     record.update({item: entry for item, entry in found.items()
                    if entry["related"] or entry["constrained"]})
+    refined = sorted(set(refined) | set(names))
     command = "chelta grids --corner " + args.corner + " " + " ".join(args.cells)
-    print(write_if_changed(cells.GRIDS, grid_text(record, command)))
+    print(write_if_changed(cells.GRIDS, grid_text(record, command, refined)))
 
 
 def command_merge(args):

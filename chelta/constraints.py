@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, measure, search, spice
+from . import jobs, measure, refinement, search, spice
 from .search import Outcome, SearchError
 
 
@@ -447,8 +447,6 @@ def refine(search_point, axes, kit_axes, limits, floor=None):
     gives its ramp, which the slew where the width meets it joins first.
     search_point(related, constrained) gives a searched point.
     """
-    from .checks import constraints as gate
-
     related, constrained = list(axes[0]), None if axes[1] is None else list(axes[1])
     pulse = constrained is None
     rounds, joins, corners = 0, [], []
@@ -459,12 +457,12 @@ def refine(search_point, axes, kit_axes, limits, floor=None):
         rounds += 1
         grid = [search_point(r, r if pulse else c) for r in related
                 for c in ([None] if pulse else constrained)]
-        probes = gate.midpoint_pairs(related, constrained, kit_axes[0], kit_axes[1])
-        verdicts = gate.midpoint_verdicts(grid, [search_point(*pair) for pair in probes],
-                                          limits, pulse)
+        probes = refinement.midpoint_pairs(related, constrained, kit_axes[0], kit_axes[1])
+        verdicts = refinement.midpoint_verdicts(grid, [search_point(*pair) for pair in probes],
+                                                limits, pulse)
         joined = 0
         for verdict, axis in verdicts:
-            if not gate.over_half(verdict):
+            if not refinement.over_half(verdict):
                 continue
             joins.append(dict(midpoint_entry(verdict, axis), round=rounds))
             target = related if axis == "related" else constrained
@@ -521,14 +519,13 @@ def midpoint_entry(verdict, axis):
 
 def halved_intervals(related, constrained, kit_axes):
     """Intervals that the rule has halved MAX_REFINEMENTS times and probes no further."""
-    from .checks import constraints as gate
-
     found = []
     for name, axis, kit_axis in (("related", related, kit_axes[0]),
                                  ("constrained", constrained, kit_axes[1])):
-        for low, high in zip(axis or [], (axis or [])[1:]):
-            if gate.interval_depth(kit_axis, low, high) >= gate.MAX_REFINEMENTS:
-                found.append({"axis": name, "low": low, "high": high})
+        if axis is None:
+            continue
+        for low, high in refinement.closed_intervals(axis, kit_axis):
+            found.append({"axis": name, "low": low, "high": high})
     return found
 
 

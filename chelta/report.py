@@ -18,7 +18,7 @@ import numpy as np
 from . import cells
 from .cells import DescriptionError
 from .checks import constraints as constraint_gate
-from .checks.energy import GateError, Verdict, read_excluded, signoff_listed
+from .checks.energy import GateError, Verdict, listed_by, read_excluded
 from .constraints import StimulusError, constraint_edges, family
 from .kit import Kit, KitError, read_cache
 from .liberty import constraint_item
@@ -497,9 +497,8 @@ def read_gate_limits(excluded_path=None):
     """Constraint bounds, listed items and the items left out for signoff's own check."""
     try:
         limits = constraint_gate.read_limits()
-        if excluded_path is None:
-            return limits, read_excluded(), signoff_listed()
-        return limits, read_excluded(excluded_path), signoff_listed(excluded_path)
+        excluded = read_excluded() if excluded_path is None else read_excluded(excluded_path)
+        return limits, excluded, listed_by(excluded, "signoff")
     except GateError as error:
         raise ReportError(str(error)) from None
 

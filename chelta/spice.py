@@ -130,12 +130,16 @@ def read_wrdata(path, stop=None, scale="time"):
 # ----------------------------------------------------------------------
 # Session: one ngspice process driven step by step
 # ----------------------------------------------------------------------
+# A step prints a few dozen lines; one that prints far more is looping
+STEP_LINES = 20000
+
+
 class Session:
     """ngspice in pipe mode, so that a search loads the models once.
 
     Each step sends its commands and then an echo of a marker, and reads the
-    output up to that marker. The output of every step goes to the log and
-    is searched for the same faults as a batch run.
+    output up to that marker, at most STEP_LINES lines. The output of every
+    step goes to the log and is searched for the same faults as a batch run.
     """
 
     def __init__(self, run_dir, deck="deck.sp", ngspice="ngspice"):
@@ -170,6 +174,10 @@ class Session:
             if line.strip() == marker:
                 break
             text.append(line)
+            if len(text) > STEP_LINES:
+                self.log.write("".join(text))
+                raise SpiceError(f"{self.run_dir / self.deck}: ngspice printed more than "
+                                 f"{STEP_LINES} lines in step {self.steps} without ending it")
         output = "".join(text)
         self.log.write(output)
         self.log.flush()

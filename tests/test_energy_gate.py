@@ -47,7 +47,7 @@ def test_outcome_of_listed_and_unlisted_items():
     hit = [energy.judge(1e-10, 1e-15, "rise", 101 * FJ, 100 * FJ, LIMITS)]
     assert energy.outcome("cell/CLK-Q/energy", miss, {})[0] is False
     assert energy.outcome("cell/CLK-Q/energy", hit, {})[0] is True
-    listed = {"cell/CLK-Q/energy": "worst 10 %"}
+    listed = {"cell/CLK-Q/energy": {"error": "worst 10 %", "by": "gate"}}
     assert energy.outcome("cell/CLK-Q/energy", miss, listed)[0] is True
     passed, text = energy.outcome("cell/CLK-Q/energy", hit, listed)
     assert passed is False and "remove it" in text
@@ -278,15 +278,45 @@ def test_grid_point_is_the_middle_of_the_index():
 
 
 
-def test_item_left_out_for_signoff_may_pass_the_gate(tmp_path):
+def test_each_reason_for_leaving_an_item_out(tmp_path):
     item = "sky130_fd_sc_hd__dfrtp_4/RESET_B-CLK/removal_rising/rise"
-    verdict = energy.judge(1e-9, 1e-9, "rise", 100e-15, 100e-15, energy.read_limits())
-    passed, text = energy.outcome(item, [verdict], {item: "signoff"})
+    limits = energy.read_limits()
+    hit = [energy.judge(1e-9, 1e-9, "rise", 100e-15, 100e-15, limits)]
+    miss = [energy.judge(1e-9, 1e-9, "rise", 110e-15, 100e-15, limits)]
+
+    # Left out for signoff: the own gate must still pass
+    listed = {item: {"error": "signoff arcs", "by": "signoff"}}
+    passed, text = energy.outcome(item, hit, listed)
     assert passed and "left out for signoff" in text
-    other = "sky130_fd_sc_hd__dlclkp_1/GATE-CLK/hold_rising/rise"
-    passed, text = energy.outcome(other, [verdict], {other: "gate"})
-    assert not passed and "remove it" in text
+    passed, text = energy.outcome(item, miss, listed)
+    assert not passed and "misses its own gate" in text
+
+    # Left out for its own miss: a pass must remove it
+    listed = {item: {"error": "worst 10 %", "by": "gate"}}
+    assert not energy.outcome(item, hit, listed)[0]
+    assert energy.outcome(item, miss, listed)[0]
+
+    # Left out because its grid is not refined: out whatever the gate says
+    listed = {item: {"error": "kit grid", "by": "grid"}}
+    assert energy.outcome(item, hit, listed) == (True, energy.outcome(item, hit, listed)[1])
+    passed, text = energy.outcome(item, miss, listed)
+    assert passed and "grid not refined, misses" in text
+
+
+def test_reason_is_read_from_the_list_that_the_gate_is_given(tmp_path):
+    path = tmp_path / "excluded.toml"
+    path.write_text('[[excluded]]\nitem = "x"\nerror = "y"\nby = "signoff"\n'
+                    '[[excluded]]\nitem = "z"\nerror = "w"\n')
+    listed = energy.read_excluded(path)
+    assert listed == {"x": {"error": "y", "by": "signoff"}, "z": {"error": "w", "by": "gate"}}
+    assert energy.listed_by(listed, "signoff") == {"x"}
+
+
+def test_garbled_or_doubled_reason_fails(tmp_path):
     garbled = tmp_path / "excluded.toml"
     garbled.write_text('[[excluded]]\nitem = "x"\nerror = "y"\nby = "nobody"\n')
-    with pytest.raises(GateError, match="gate or signoff"):
+    with pytest.raises(GateError, match="not one of gate, signoff, grid"):
+        energy.read_excluded(garbled)
+    garbled.write_text('[[excluded]]\nitem = "x"\nerror = "y"\n' * 2)
+    with pytest.raises(GateError, match="listed twice"):
         energy.read_excluded(garbled)

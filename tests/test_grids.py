@@ -47,7 +47,7 @@ def test_record_names_only_the_added_slews(tmp_path, monkeypatch):
                for name, entry in record.items() if name != item)
 
     # The written text reads back as the same slews
-    text = cli.grid_text({item: record[item]}, "chelta grids")
+    text = cli.grid_text({item: record[item]}, "chelta grids", [cell["name"]])
     path = tmp_path / "grids.toml"
     path.write_text(text)
     assert tomllib.loads(text)[item]["related"] == [7.125e-11, 2.55e-10]
@@ -61,16 +61,39 @@ def test_check_fails_on_a_stale_record(tmp_path, monkeypatch):
     store(tmp_path, monkeypatch, cell, [2.55e-10])
     monkeypatch.setattr(cli, "read_cache", lambda corner: kit_cache(cell))
     record = tmp_path / "record.toml"
-    record.write_text("")
+    record.write_text('cells = ["sky130_fd_sc_hd__dlclkp_1"]\n')
     monkeypatch.setattr(cells, "GRIDS", record)
     args = cli.parser().parse_args(["grids", "--check", "sky130_fd_sc_hd__dlclkp_1"])
     with pytest.raises(GateError, match="differs from the build"):
         args.func(args)
 
+    # A cell that the record does not name as refined is refused by the check
+    record.write_text("cells = []\n")
+    with pytest.raises(GateError, match="no refinement of sky130_fd_sc_hd__dlclkp_1"):
+        args.func(args)
+    record.write_text('cells = ["sky130_fd_sc_hd__dlclkp_1"]\n')
+
     args = cli.parser().parse_args(["grids", "sky130_fd_sc_hd__dlclkp_1"])
     args.func(args)
     args = cli.parser().parse_args(["grids", "--check", "sky130_fd_sc_hd__dlclkp_1"])
     args.func(args)
+
+
+def test_record_must_name_its_refined_cells(tmp_path):
+    item = "sky130_fd_sc_hd__dlclkp_1/GATE-CLK/setup_rising/rise"
+    entry = f'["{item}"]\nrelated = [2.55e-10]\nconstrained = []\n'
+    path = tmp_path / "grids.toml"
+    path.write_text(entry)
+    with pytest.raises(cells.DescriptionError, match="cells must list"):
+        cells.load(cells.DESCRIPTION, path)
+    path.write_text('cells = ["sky130_fd_sc_hd__dfxtp_1"]\n' + entry)
+    with pytest.raises(cells.DescriptionError, match="belong to no refined cell"):
+        cells.load(cells.DESCRIPTION, path)
+    path.write_text('cells = ["sky130_fd_sc_hd__nokit_1"]\n')
+    with pytest.raises(cells.DescriptionError, match="cells must list"):
+        cells.load(cells.DESCRIPTION, path)
+    path.write_text('cells = ["sky130_fd_sc_hd__dlclkp_1"]\n' + entry)
+    assert cells.refined_cells(path) == ["sky130_fd_sc_hd__dlclkp_1"]
 
 
 def test_missing_refinement_result_fails(tmp_path, monkeypatch):

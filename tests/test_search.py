@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------
 import pytest
 
-from chelta import cells, constraints, search, spice
+from chelta import cells, constraints, refinement, search, spice
 from chelta.checks import constraints as gate
-from chelta.checks.energy import GateError
+from chelta.refinement import GridError
 from chelta.search import Outcome, SearchError
 
 LIMITS = {"percent": 5.0, "second": 2e-12}
@@ -179,16 +179,16 @@ def test_refinement_just_past_half_the_bound_on_each_axis():
                    (3e-9, 1e-9): 20e-12, (3e-9, 3e-9): 40e-12})
     # Linear values are 5 ps along the constrained axis and 10 ps along the related one
     fine = grid({(1e-9, 2e-9): 5.99e-12, (2e-9, 1e-9): 10e-12 - 0.99e-12})
-    assert gate.refinement_needs(points, fine, LIMITS) == []
+    assert refinement.refinement_needs(points, fine, LIMITS) == []
     coarse = grid({(1e-9, 2e-9): 6.01e-12, (2e-9, 1e-9): 10e-12 - 1.01e-12})
-    needs = gate.refinement_needs(points, coarse, LIMITS)
+    needs = refinement.refinement_needs(points, coarse, LIMITS)
     assert [axis for _, axis in needs] == ["constrained", "related"]
 
 
 def test_refinement_midpoint_without_corners_fails():
     points = grid({(1e-9, 1e-9): 0.0, (3e-9, 1e-9): 20e-12})
-    with pytest.raises(GateError, match="no grid values"):
-        gate.refinement_needs(points, grid({(1e-9, 2e-9): 5e-12}), LIMITS)
+    with pytest.raises(GridError, match="no grid values"):
+        refinement.refinement_needs(points, grid({(1e-9, 2e-9): 5e-12}), LIMITS)
 
 
 def test_worst_of_the_gate_in_both_orders():
@@ -277,11 +277,38 @@ def surface(bend):
 
 
 def test_interval_depth_counts_halvings():
-    assert gate.interval_depth(KIT[0], 0.01e-9, 0.5e-9) == 0
-    assert gate.interval_depth(KIT[0], 0.255e-9, 0.5e-9) == 1
-    assert gate.interval_depth(KIT[0], 0.01e-9, 0.07125e-9) == 3
-    with pytest.raises(GateError, match="outside"):
-        gate.interval_depth(KIT[0], 1.0e-9, 2.0e-9)
+    axis = [0.01e-9, 0.07125e-9, 0.1325e-9, 0.255e-9, 0.5e-9, 1.5e-9]
+    assert refinement.interval_depth(KIT[0], KIT[0], 0.01e-9, 0.5e-9) == 0
+    assert refinement.interval_depth(KIT[0], axis, 0.255e-9, 0.5e-9) == 1
+    assert refinement.interval_depth(KIT[0], axis, 0.01e-9, 0.07125e-9) == 3
+    with pytest.raises(GridError, match="outside"):
+        refinement.interval_depth(KIT[0], KIT[0] + [2.0e-9], 1.5e-9, 2.0e-9)
+    with pytest.raises(GridError, match="not an interval"):
+        refinement.interval_depth(KIT[0], axis, 0.01e-9, 0.1325e-9)
+
+
+def test_split_at_a_pulse_corner_is_no_halving():
+    # dfxtp_1 CLK fall: the corner joined at 0.1837 ns, then one midpoint below it
+    corner = 0.1837e-9
+    middle = 0.5 * (0.01e-9 + corner)
+    axis = [0.01e-9, middle, corner, 0.5e-9, 1.5e-9]
+    femto = lambda value: round(value * 1e15)
+    depths = {(femto(low), femto(high)): depth
+              for low, high, depth in refinement.interval_depths(KIT[0], axis)}
+    assert depths[femto(0.01e-9), femto(middle)] == 1
+    assert depths[femto(middle), femto(corner)] == 1
+    assert depths[femto(corner), femto(0.5e-9)] == 0
+    assert depths[femto(0.5e-9), femto(1.5e-9)] == 0
+
+    # Both sides of the corner are still probed, so the rule may halve each three times
+    middles = refinement.midpoint_pairs(axis, None, KIT[0], None)
+    assert (0.5 * (corner + 0.5e-9),) * 2 in middles
+    assert (0.5 * (middle + corner),) * 2 in middles
+
+
+def test_two_slews_joined_off_their_midpoints_are_refused():
+    with pytest.raises(GridError, match="neither midpoints"):
+        refinement.interval_depths(KIT[0], [0.01e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1.5e-9])
 
 
 def test_flat_surface_adds_no_point():

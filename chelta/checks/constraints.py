@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import constraints, measure, spice
-from ..search import SearchError
+from .. import constraints, measure, refinement, spice
+from ..refinement import GridError, Verdict
+from ..search import RESOLUTION, SearchError
 from ..table import Table, TableError
-from .energy import (LIMITS, GateError, Verdict, outcome, report, unseen_values,
-                     written_cell)
+from .energy import LIMITS, GateError, outcome, report, unseen_values, written_cell
 
 
 # ----------------------------------------------------------------------
@@ -35,98 +35,16 @@ def read_limits(path=LIMITS):
 
 def judge(related, constrained, edge, table, direct, limits):
     """A table value against a direct run: 5 % of the run or 2 ps, the larger."""
-    for value in (related, constrained, table, direct):
-        if not np.isfinite(value):
-            raise GateError(f"non-finite figure at {related:.4g} s, {constrained:.4g} s, {edge}")
-    allowed = max(limits["percent"] / 100 * abs(direct), limits["second"])
-    error = float(table) - float(direct)
-    return Verdict(float(related), float(constrained), edge, float(table), float(direct),
-                   error, allowed, bool(abs(error) <= allowed))
+    try:
+        return refinement.judge(related, constrained, edge, table, direct, limits)
+    except GridError as error:
+        raise GateError(str(error)) from None
 
 
 def item_name(cell, constraint, edge):
     from ..liberty import constraint_item
 
     return constraint_item(cell, constraint, edge)
-
-
-# ----------------------------------------------------------------------
-# Grid refinement
-# ----------------------------------------------------------------------
-MAX_REFINEMENTS = 3       # halvings of each interval of the kit's index
-
-
-def interval_depth(kit_axis, low, high):
-    """How many times the rule has halved the kit interval that holds low to high."""
-    for start, end in zip(kit_axis, kit_axis[1:]):
-        if start - 1e-18 <= low and high <= end + 1e-18:
-            if not high > low:
-                raise GateError(f"interval {low:.4g} to {high:.4g} s is empty")
-            return max(0, math.ceil(math.log2((end - start) / (high - low)) - 1e-6))
-    raise GateError(f"interval {low:.4g} to {high:.4g} s lies outside the kit index {kit_axis}")
-
-
-def midpoint_pairs(related, constrained, kit_related, kit_constrained):
-    """Midpoints that the rule probes: each interval not yet halved three times, on every line.
-
-    A pulse width's midpoint takes the same slew on both axes.
-    """
-    def open_middles(axis, kit_axis):
-        return [0.5 * (a + b) for a, b in zip(axis, axis[1:])
-                if interval_depth(kit_axis, a, b) < MAX_REFINEMENTS]
-
-    if constrained is None:
-        return [(r, r) for r in open_middles(related, kit_related)]
-    pairs = [(r, c) for r in related for c in open_middles(constrained, kit_constrained)]
-    return pairs + [(r, c) for r in open_middles(related, kit_related) for c in constrained]
-
-
-def midpoint_verdicts(points, middles, limits, pulse=False):
-    """Each midpoint against the linear value of its two grid neighbours, with its axis.
-
-    points hold the grid and middles the midpoints of intervals of either
-    axis, each on a grid line of the other.
-    """
-    def key(related, constrained):
-        return (round(related, 18), None if pulse else round(constrained, 18))
-
-    grid = {key(p["related_slew"], p["constrained_slew"]): p["value"] for p in points}
-    related = sorted({k[0] for k in grid})
-    constrained = None if pulse else sorted({k[1] for k in grid})
-    verdicts = []
-    for middle in middles:
-        r, c = key(middle["related_slew"], middle["constrained_slew"])
-        if r in related:
-            if pulse:
-                raise GateError(f"pulse midpoint {r:.4g} s lies on the grid")
-            axis, along, fixed = constrained, c, r
-            corner = lambda value: grid.get((fixed, value))
-        else:
-            axis, along, fixed = related, r, c
-            corner = lambda value: grid.get((value, fixed))
-        below = max((v for v in axis if v < along), default=None)
-        above = min((v for v in axis if v > along), default=None)
-        if below is None or above is None or corner(below) is None or corner(above) is None:
-            raise GateError(f"midpoint at {r:.4g} s, {c} has no grid values around it")
-        share = (along - below) / (above - below)
-        linear = corner(below) + share * (corner(above) - corner(below))
-        verdict = judge(middle["related_slew"], middle["constrained_slew"], "", linear,
-                        middle["value"], limits)
-        verdicts.append((verdict, "related" if r not in related else "constrained"))
-    return verdicts
-
-
-def over_half(verdict):
-    return abs(verdict.error) > 0.5 * verdict.allowed
-
-
-def refinement_needs(points, middles, limits, pulse=False):
-    """Midpoints whose value misses the linear value of their neighbours by half the bound.
-
-    Each returned verdict's midpoint must join its axis.
-    """
-    return [(verdict, axis) for verdict, axis in midpoint_verdicts(points, middles, limits, pulse)
-            if over_half(verdict)]
 
 
 # ----------------------------------------------------------------------
@@ -189,9 +107,14 @@ def halved_pairs(axes, kit_axes):
     """
     def thirds(axis, kit_axis):
         covered = {0, (len(axis) - 1) // 2, len(axis) - 2}
+        try:
+            closed = refinement.closed_intervals(axis, kit_axis)
+        except GridError as error:
+            raise GateError(str(error)) from None
         return [math.exp(math.log(a) + (math.log(b) - math.log(a)) / 3)
                 for k, (a, b) in enumerate(zip(axis, axis[1:]))
-                if k not in covered and interval_depth(kit_axis, a, b) >= MAX_REFINEMENTS]
+                if k not in covered and any(refinement.same(a, low) and refinement.same(b, high)
+                                            for low, high in closed)]
 
     related, constrained = axes
     if constrained is None:
@@ -208,6 +131,37 @@ def grid_pair(related, constrained):
     if constrained is None:
         return (middle, middle)
     return (middle, constrained[len(constrained) // 2])
+
+
+# ----------------------------------------------------------------------
+# Pulse widths on their ramp
+# ----------------------------------------------------------------------
+def on_ramp(width, ramp):
+    """Whether a width is its ramp, to the search's resolution."""
+    return width - ramp <= RESOLUTION
+
+
+def pulse_plan(related, widths, ramp):
+    """Judged axis and grid slew of a pulse table.
+
+    A width on its ramp is the ramp whatever the netlist, so the unseen
+    points lie among the intervals below the first slew whose width meets
+    its ramp, where the width bends, and the grid point is the middle one
+    of the slews whose width is above its ramp. widths are the table's own
+    values at related, and ramp(slew) gives the full ramp.
+    """
+    if len(widths) != len(related):
+        raise GateError(f"{len(widths)} pulse widths for {len(related)} slews")
+    meets = next((k for k, (slew, width) in enumerate(zip(related, widths))
+                  if on_ramp(width, ramp(slew))), None)
+    judged = related if meets is None else related[:meets + 1]
+    if len(judged) < 2:
+        raise GateError(f"the width meets its ramp at the first slew {1e9 * related[0]:.4g} ns, "
+                        "so no interval lies below it")
+    above = [slew for slew, width in zip(related, widths) if not on_ramp(width, ramp(slew))]
+    if not above:
+        raise GateError("no grid width lies above its ramp")
+    return judged, above[len(above) // 2]
 
 
 def compare(points, table, units, limits, edge, pulse):
@@ -231,6 +185,8 @@ def grid_check(point, table, units, limits, edge, pulse):
 
 def measured_tables(points, pulse):
     """A table from stored grid results, in s on an index in ns, for an excluded edge."""
+    if not points:
+        raise GateError("no stored constraint result")
     related = sorted({p["related_slew"] for p in points})
     try:
         if pulse:
@@ -252,15 +208,40 @@ def table_axes(table, units):
     return related, [float(v) * units["time"] for v in table.index_2]
 
 
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+def table_plan(table, units, kit_axes, pulse, ramp):
+    """Unseen pairs and the grid pair of one table, on its own grid."""
+    axes = table_axes(table, units)
+    if not pulse:
+        return unseen_pairs(*axes) + halved_pairs(axes, kit_axes), grid_pair(*axes)
+    widths = [float(v) * units["time"] for v in table.values]
+    judged, grid = pulse_plan(axes[0], widths, ramp)
+    closed = halved_pairs((axes[0], None), kit_axes)
+    unseen = unseen_pairs(judged, None)
+    unseen += [pair for pair in closed if pair[0] < judged[-1] and pair not in unseen]
+    return unseen, (grid, grid)
+
+
+def roles(points, pulse, ramp):
+    """unseen or ramp for each unseen run: a pulse run that returns its ramp proves nothing."""
+    if not pulse:
+        return ["unseen"] * len(points)
+    return ["ramp" if on_ramp(p["value"], ramp(p["related_slew"])) else "unseen"
+            for p in points]
+
+
 def check_constraint(run_context, cell, constraint, kit_axes, library, limits, excluded, checks,
-                     stored):
-    """Each edge of a constraint at its unseen points and its middle grid point.
+                     stored, ramp):
+    """Each edge of a constraint at its unseen points and a grid point.
 
     The points are placed on each table's own grid, as written or, for an
     excluded edge, as stored by its job, and one more lies in every interval
     that the rule halved as often as it may. The unseen points are judged by
     the bound and may stand as a listed miss. The grid point must repeat
-    within the grid figure in every case.
+    within the grid figure in every case. ramp(slew) gives a pulse's full
+    ramp.
     """
     from .. import cells as descriptions
 
@@ -271,28 +252,45 @@ def check_constraint(run_context, cell, constraint, kit_axes, library, limits, e
     results = []
     for edge in edges:
         item = item_name(cell, constraint, edge)
-        if edge in written:
-            table, table_units = tables[edge], units
-        else:
-            table, table_units = measured_tables(stored(constraint, edge), pulse), {"time": 1e-9}
-        axes = table_axes(table, table_units)
-        pairs = unseen_pairs(*axes) + halved_pairs(axes, kit_axes) + [grid_pair(*axes)]
 
         # An older run's file must not stand for a run that fails below
         short = descriptions.short_name(cell["name"])
         path = Path(checks) / (f"constraint_{short}_{constraint['pin']}_"
                                f"{constraint['timing_type']}_{edge}.json")
         path.unlink(missing_ok=True)
+        try:
+            if edge in written:
+                table, table_units = tables[edge], units
+            else:
+                table, table_units = measured_tables(stored(constraint, edge), pulse), \
+                    {"time": 1e-9}
+            unseen, grid_slews = table_plan(table, table_units, kit_axes, pulse, ramp)
+        except GateError as error:
+            results.append((False, [f"{item}: FAIL, {' '.join(str(error).split())}"]))
+            continue
+
         job = f"constraint_{constraint['pin']}_{constraint['timing_type']}_{edge}"
         try:
             points = constraints.constraint_table(run_context(job), cell, constraint, edge,
-                                                  pairs)["points"]
+                                                  unseen + [grid_slews])["points"]
         except (measure.MeasureError, spice.SpiceError, SearchError,
                 constraints.StimulusError) as error:
             results.append((False, [f"{item}: FAIL, direct run: {' '.join(str(error).split())}"]))
             continue
+        if len(points) != len(unseen) + 1:
+            results.append((False, [f"{item}: FAIL, {len(points)} direct runs for "
+                                    f"{len(unseen) + 1} points"]))
+            continue
         verdicts = compare(points[:-1], table, table_units, limits, edge, pulse)
-        passed, text = constraint_outcome(item, verdicts, excluded)
+        kinds = roles(points[:-1], pulse, ramp)
+        judged = [v for v, kind in zip(verdicts, kinds) if kind == "unseen"]
+        if judged:
+            passed, text = constraint_outcome(item, judged, excluded)
+        else:
+            passed, text = False, f"{item}: FAIL, every unseen run returned its ramp"
+        on_ramps = kinds.count("ramp")
+        if on_ramps:
+            text += f"; {on_ramps} of {len(kinds)} unseen runs on the ramp, not judged"
         lines = [text]
         grid = grid_check(points[-1], table, table_units, limits, edge, pulse)
         if not grid.passed:
@@ -300,7 +298,7 @@ def check_constraint(run_context, cell, constraint, kit_axes, library, limits, e
             lines.append(f"{item}: FAIL, grid point {1e9 * grid.slew:.4g} ns, "
                          f"{1e9 * grid.load:.4g} ns: table {1e12 * grid.table:.3f} ps, run "
                          f"{1e12 * grid.direct:.3f} ps, allowed {1e12 * grid.allowed:.3f} ps")
-        report(path, item, verdicts + [grid], text)
+        report(path, item, verdicts + [grid], text, kinds + ["grid"])
         results.append((passed, lines))
     return results
 

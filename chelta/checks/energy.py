@@ -5,12 +5,13 @@ import json
 import math
 import subprocess
 import tomllib
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
 from .. import cells, jobs, measure, spice
+from ..refinement import Verdict, midpoints
 from ..table import Table, TableError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -54,7 +55,13 @@ def read_stage_limits(path=LIMITS):
     return {"through_percent": figure}
 
 
+# Why an item is left out: its own gate misses, signoff's check fails it
+# while the gate passes, or its grid has not been through the midpoint rule
+REASONS = ("gate", "signoff", "grid")
+
+
 def read_excluded(path=EXCLUDED):
+    """Items left out of the written library: {item: {"error": text, "by": reason}}."""
     path = Path(path)
     if not path.exists():
         raise GateError(f"exclusion list {path} is missing")
@@ -66,16 +73,18 @@ def read_excluded(path=EXCLUDED):
     for entry in entries:
         if not entry.get("item") or not entry.get("error"):
             raise GateError(f"exclusion {entry} needs an item and its measured error")
-        if entry.get("by", "gate") not in ("gate", "signoff"):
-            raise GateError(f"exclusion {entry['item']} names {entry['by']!r}, not gate or signoff")
-        items[entry["item"]] = entry["error"]
+        if entry.get("by", "gate") not in REASONS:
+            raise GateError(f"exclusion {entry['item']} names {entry['by']!r}, not one of "
+                            f"{', '.join(REASONS)}")
+        if entry["item"] in items:
+            raise GateError(f"exclusion {entry['item']} is listed twice")
+        items[entry["item"]] = {"error": entry["error"], "by": entry.get("by", "gate")}
     return items
 
 
-def signoff_listed(path=EXCLUDED):
-    """Items left out because signoff's own check fails them while the gate passes."""
-    entries = tomllib.loads(Path(path).read_text()).get("excluded", [])
-    return {entry["item"] for entry in entries if entry.get("by") == "signoff"}
+def listed_by(excluded, reason):
+    """Items of an exclusion mapping left out for one reason."""
+    return {item for item, entry in excluded.items() if entry["by"] == reason}
 
 
 def item_name(cell, arc):
@@ -94,22 +103,6 @@ def unseen_values(index):
     intervals = sorted({0, (len(index) - 1) // 2, len(index) - 2})
     return [math.exp(math.log(index[k]) + (math.log(index[k + 1]) - math.log(index[k])) / 3)
             for k in intervals]
-
-
-@dataclass
-class Verdict:
-    slew: float
-    load: float
-    edge: str
-    table: float       # J, from the written table
-    direct: float      # J, from the direct run
-    error: float       # J, table less direct
-    allowed: float     # J
-    passed: bool
-
-    @property
-    def share(self):
-        return abs(self.error) / self.allowed
 
 
 def judge(slew, load, edge, table, direct, limits):
@@ -155,10 +148,6 @@ def worst(verdicts):
 # ----------------------------------------------------------------------
 # Load-axis refinement
 # ----------------------------------------------------------------------
-def midpoints(index):
-    return [0.5 * (a + b) for a, b in zip(index, index[1:])]
-
-
 def refinement_needs(points, middles, slews, loads, limits, edges=("rise", "fall")):
     """Load midpoints whose energy misses the linear value of its row by half the bound.
 
@@ -351,19 +340,40 @@ def outcome(item, verdicts, excluded, units=ENERGY_UNITS):
             f"{scale_1 * last.slew:.4g} {unit_1}, {scale_2 * last.load:.4g} {unit_2}, "
             f"{last.edge}")
     passed = all(v.passed for v in verdicts)
-    if item in excluded:
-        if passed and item in signoff_listed():
-            return True, f"{item}: left out for signoff's check, own gate passes ({text})"
+    return judged_outcome(item, passed, text, excluded)
+
+
+def judged_outcome(item, passed, text, excluded):
+    """The gate's word on an item from its pass or miss and its exclusion reason.
+
+    An item left out for signoff's check must still pass its own gate. An
+    item left out because its grid was not refined stays out, pass or miss.
+    An item left out for its own miss must miss, or it is to be removed.
+    """
+    if item not in excluded:
+        return passed, f"{item}: {'pass' if passed else 'FAIL'}, {text}"
+    reason = excluded[item]["by"]
+    if reason == "signoff":
         if passed:
-            return False, f"{item}: listed as excluded but passes ({text}); remove it"
-        return True, f"{item}: listed miss, {text}"
-    return passed, f"{item}: {'pass' if passed else 'FAIL'}, {text}"
+            return True, f"{item}: left out for signoff's check, own gate passes ({text})"
+        return False, f"{item}: FAIL, left out for signoff's check and misses its own gate ({text})"
+    if reason == "grid":
+        return True, (f"{item}: left out, grid not refined, "
+                      f"{'passes' if passed else 'misses'} ({text})")
+    if passed:
+        return False, f"{item}: listed as excluded but passes ({text}); remove it"
+    return True, f"{item}: listed miss, {text}"
 
 
-def report(path, item, verdicts, text):
+def report(path, item, verdicts, text, roles=None):
+    """The gate's file of an item: its summary and every verdict, each with its role."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    if roles is not None and len(roles) != len(verdicts):
+        raise GateError(f"{item}: {len(roles)} roles for {len(verdicts)} verdicts")
     rows = [dict(asdict(v), share=v.share) for v in verdicts]
+    if roles is not None:
+        rows = [dict(row, role=role) for row, role in zip(rows, roles)]
     path.write_text(json.dumps({"item": item, "summary": text, "points": rows}, indent=1))
 
 
