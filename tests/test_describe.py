@@ -48,3 +48,28 @@ def test_written_constraint_jobs_skip_the_listed_misses(capsys):
             name = cli.constraints.job_name(constraint, edge)
             item = cli.liberty.constraint_item(flop, constraint, edge)
             assert (name in written) == (item not in listed)
+
+
+def test_every_excluded_item_stands_in_pending_by_its_own_name():
+    from chelta.checks.energy import read_excluded
+
+    pending = (cli.cells.ROOT / "signoff" / "pending").read_text().splitlines()
+    keys = {line.split()[0] for line in pending if line.strip()}
+    missing = [item for item in read_excluded() if item not in keys]
+    assert not missing, f"excluded but not in signoff/pending: {missing}"
+
+
+def test_unrefined_cells_have_every_constraint_table_left_out():
+    from chelta.checks.energy import read_excluded
+
+    description = cli.cells.load()
+    refined = cli.cells.refined_cells()
+    listed = read_excluded()
+    for cell in description["cell"]:
+        for constraint in cell.get("constraint", []):
+            for edge in cli.constraints.constraint_edges(constraint):
+                item = cli.cells.constraint_item(cell, constraint, edge)
+                if cell["name"] not in refined:
+                    assert listed.get(item, {}).get("by") == "grid", item
+                else:
+                    assert listed.get(item, {}).get("by") != "grid", item

@@ -152,15 +152,15 @@ def pulse_plan(related, widths, ramp):
     """
     if len(widths) != len(related):
         raise GateError(f"{len(widths)} pulse widths for {len(related)} slews")
+    above = [slew for slew, width in zip(related, widths) if not on_ramp(width, ramp(slew))]
+    if not above:
+        raise GateError("no grid width lies above its ramp")
     meets = next((k for k, (slew, width) in enumerate(zip(related, widths))
                   if on_ramp(width, ramp(slew))), None)
     judged = related if meets is None else related[:meets + 1]
     if len(judged) < 2:
         raise GateError(f"the width meets its ramp at the first slew {1e9 * related[0]:.4g} ns, "
                         "so no interval lies below it")
-    above = [slew for slew, width in zip(related, widths) if not on_ramp(width, ramp(slew))]
-    if not above:
-        raise GateError("no grid width lies above its ramp")
     return judged, above[len(above) // 2]
 
 
@@ -216,7 +216,7 @@ def table_plan(table, units, kit_axes, pulse, ramp):
     axes = table_axes(table, units)
     if not pulse:
         return unseen_pairs(*axes) + halved_pairs(axes, kit_axes), grid_pair(*axes)
-    widths = [float(v) * units["time"] for v in table.values]
+    widths = [float(v) for v in table.values]
     judged, grid = pulse_plan(axes[0], widths, ramp)
     closed = halved_pairs((axes[0], None), kit_axes)
     unseen = unseen_pairs(judged, None)
