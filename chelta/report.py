@@ -18,7 +18,7 @@ import numpy as np
 from . import cells
 from .cells import DescriptionError
 from .checks import constraints as constraint_gate
-from .checks.energy import GateError, Verdict, listed_by, read_excluded
+from .checks.energy import GateError, Verdict, read_excluded
 from .constraints import StimulusError, constraint_edges, family
 from .kit import Kit, KitError, read_cache
 from .liberty import constraint_item
@@ -451,15 +451,35 @@ def pin_capacitances(result, path):
 # ----------------------------------------------------------------------
 # Constraint gate
 # ----------------------------------------------------------------------
+# Library column by the reason a table is left out, None where it is written
+LIBRARY = {None:      "written",
+           "gate":    "listed miss",
+           "signoff": "left out for signoff",
+           "grid":    "left out, grid not refined"}
+
+# Gate column by the same reason, for judged unseen points that pass and miss
+OUTCOMES = {
+    None:      {True: "pass",                         False: "FAIL"},
+    "gate":    {True: "FAIL, listed but passes",      False: "listed miss"},
+    "signoff": {True: "pass",                         False: "FAIL, own gate misses"},
+    "grid":    {True: "left out, not refined (pass)", False: "left out, not refined (miss)"},
+}
+
+ROLES = ("unseen", "ramp", "grid")
+ALL_ON_RAMP = "FAIL, every unseen run returned its ramp"
+GRID_MISS = "FAIL at the grid point"
+
+
 @dataclass
 class GateTable:
     cell: dict
     constraint: dict
     edge: str
     item: str
-    library: str           # written, listed miss, or left out for signoff
+    reason: str            # why the table is left out, None where it is written
     path: Path
-    unseen: list = None    # Verdicts, None where the gate did not run the table
+    unseen: list = None    # judged unseen Verdicts, None where the gate did not run the table
+    ramp: list = None      # unseen Verdicts on the ramp, not judged
     grid: Verdict = None
 
     @property
@@ -470,8 +490,20 @@ class GateTable:
             raise ReportError(f"{self.item}: {error}") from None
 
     @property
+    def library(self):
+        return LIBRARY[self.reason]
+
+    @property
     def worst(self):
-        return max(self.unseen, key=lambda verdict: verdict.share)
+        """The judged point with the greatest error over its allowed error, if any."""
+        return max(self.unseen, key=lambda verdict: verdict.share, default=None)
+
+    @property
+    def judged(self):
+        """Judged unseen points out of those run, with those on the ramp."""
+        ramp = len(self.ramp or [])
+        text = f"{len(self.unseen)} of {len(self.unseen) + ramp}"
+        return text + f", {ramp} on the ramp" if ramp else text
 
     @property
     def result(self):
@@ -479,13 +511,10 @@ class GateTable:
         if self.unseen is None:
             return "not run by the gate in this build"
         if not self.grid.passed:
-            return "FAIL at the grid point"
-        passed = all(verdict.passed for verdict in self.unseen)
-        if self.library == "written":
-            return "pass" if passed else "FAIL"
-        if not passed:
-            return "listed miss"
-        return "pass" if self.library == "left out for signoff" else "FAIL, listed but passes"
+            return GRID_MISS
+        if not self.unseen:
+            return ALL_ON_RAMP
+        return OUTCOMES[self.reason][all(verdict.passed for verdict in self.unseen)]
 
 
 def relative_error(verdict):
@@ -494,18 +523,21 @@ def relative_error(verdict):
 
 
 def read_gate_limits(excluded_path=None):
-    """Constraint bounds, listed items and the items left out for signoff's own check."""
+    """Constraint bounds and the listed items, each with its error and reason."""
     try:
         limits = constraint_gate.read_limits()
         excluded = read_excluded() if excluded_path is None else read_excluded(excluded_path)
-        return limits, excluded, listed_by(excluded, "signoff")
     except GateError as error:
         raise ReportError(str(error)) from None
+    return limits, excluded
 
 
-def read_constraint_gate(path, item, edge, limits):
-    """Unseen verdicts and grid verdict of one gate file, refused where they disagree
-    with each other or with the bounds of the limits file."""
+def read_constraint_gate(path, item, edge, limits, pulse):
+    """Judged unseen verdicts, on-the-ramp verdicts and grid verdict of one gate file.
+
+    The file is refused where a point's role, bound or pass disagrees with
+    the gate's rules or with the bounds of the limits file.
+    """
     result = read_json(path, "constraint gate result")
     if field(result, "item", str(path)) != item:
         raise ReportError(f"{path} holds the item {result['item']}, not {item}")
@@ -513,9 +545,17 @@ def read_constraint_gate(path, item, edge, limits):
     if not isinstance(points, list) or len(points) < 2:
         raise ReportError(f"{path} does not hold unseen points and a grid point")
 
-    verdicts = []
+    verdicts = {role: [] for role in ROLES}
     for position, point in enumerate(points):
         where = f"{path} point {position}"
+        role = field(point, "role", where)
+        if role not in ROLES:
+            raise ReportError(f"{where}: role {role!r} is not one of {', '.join(ROLES)}")
+        if role == "ramp" and not pulse:
+            raise ReportError(f"{where}: only a pulse width has runs on the ramp")
+        if (role == "grid") != (position == len(points) - 1):
+            raise ReportError(f"{path}: the grid point is not exactly one and last")
+
         figures = {key: value(point, key, where)
                    for key in ("slew", "load", "table", "direct", "error", "allowed")}
         passed = field(point, "passed", where)
@@ -525,25 +565,25 @@ def read_constraint_gate(path, item, edge, limits):
                             rel_tol=1e-9, abs_tol=1e-18):
             raise ReportError(f"{where}: error is not the table less the run")
 
-        # The file marks no roles. The gate writes the grid point last, and
-        # its own bound confirms it.
-        if position == len(points) - 1:
+        # A run on the ramp keeps the bound of an unseen point
+        if role == "grid":
             bound, name = limits["grid"], "grid figure"
         else:
             bound, name = max(limits["percent"] / 100 * abs(figures["direct"]),
                               limits["second"]), "bound"
         if not math.isclose(figures["allowed"], bound, rel_tol=1e-9):
             raise ReportError(f"{where}: allowed {1e12 * figures['allowed']:.3f} ps is not the "
-                              f"{name} of the limits file ({1e12 * bound:.3f} ps)")
+                              f"{name} of the limits file ({1e12 * bound:.3f} ps) for a "
+                              f"{role} point")
         if passed != (abs(figures["error"]) <= figures["allowed"]):
             raise ReportError(f"{where}: passed does not agree with the error and its bound")
-        verdicts.append(Verdict(figures["slew"], figures["load"], edge, figures["table"],
-                                figures["direct"], figures["error"], figures["allowed"],
-                                passed))
-    return verdicts[:-1], verdicts[-1]
+        verdicts[role].append(Verdict(figures["slew"], figures["load"], edge,
+                                      figures["table"], figures["direct"], figures["error"],
+                                      figures["allowed"], passed))
+    return verdicts["unseen"], verdicts["ramp"], verdicts["grid"][0]
 
 
-def gate_tables(build, corner, description, limits, excluded, for_signoff):
+def gate_tables(build, corner, description, limits, excluded):
     """Every described constraint table with its gate verdicts, where the gate ran it."""
     folder = Path(build) / "checks" / corner
     tables = []
@@ -554,19 +594,18 @@ def gate_tables(build, corner, description, limits, excluded, for_signoff):
                 edges = constraint_edges(constraint)
             except StimulusError as error:
                 raise ReportError(f"{cell['name']}: {error}") from None
+            pulse = constraint["timing_type"] == "min_pulse_width"
             for edge in edges:
                 item = constraint_item(cell, constraint, edge)
-                if item not in excluded:
-                    library = "written"
-                elif item in for_signoff:
-                    library = "left out for signoff"
-                else:
-                    library = "listed miss"
+                reason = excluded[item]["by"] if item in excluded else None
+                if reason not in LIBRARY:
+                    raise ReportError(f"{item} is left out for an unknown reason {reason!r}")
                 path = folder / (f"constraint_{short}_{constraint['pin']}_"
                                  f"{constraint['timing_type']}_{edge}.json")
-                entry = GateTable(cell, constraint, edge, item, library, path)
+                entry = GateTable(cell, constraint, edge, item, reason, path)
                 if path.exists():
-                    entry.unseen, entry.grid = read_constraint_gate(path, item, edge, limits)
+                    entry.unseen, entry.ramp, entry.grid = read_constraint_gate(
+                        path, item, edge, limits, pulse)
                 tables.append(entry)
     return tables
 
@@ -1095,23 +1134,37 @@ def section_gate(build, corner):
 
 
 def section_constraints(build, corner, description, runs, excluded_path=None):
-    limits, excluded, for_signoff = read_gate_limits(excluded_path)
-    tables = gate_tables(build, corner, description, limits, excluded, for_signoff)
+    limits, excluded = read_gate_limits(excluded_path)
+    tables = gate_tables(build, corner, description, limits, excluded)
     folder = Path(build) / "checks" / corner
     listed = excluded_path or "cells/excluded.toml"
     bound = (f"{limits['percent']:g} % of the run or {1e12 * limits['second']:g} ps, "
              "whichever is larger")
     out = ["## 8. Constraints", "",
-           "`chelta check constraints` runs each constraint table at its fixed unseen points "
-           "(one third of the way, in the logarithm of the slew, into the first, a middle and "
-           "the last interval of each axis, on both axes at once for a pulse width) and at its "
-           "middle grid point, on a fresh `signoff extract` of the cell, and compares the run "
-           "with the table as OpenSTA interpolates it. An unseen point passes within "
-           f"{bound}. The grid point must repeat within {1e12 * limits['grid']:g} ps. The "
-           f"bounds are read from checks/limits.toml. A table that {listed} lists is left out "
-           "of the written library and is judged against the table of its stored grid. Its "
-           "unseen misses then stand as a listed miss, but its grid point must still repeat.",
-           ""]
+           "`chelta check constraints` runs each constraint table on a fresh `signoff extract` "
+           "of the cell and compares every run with the table as OpenSTA interpolates it. The "
+           "unseen points lie one third of the way, in the logarithm of the slew, into the "
+           "first, a middle and the last interval of each axis, and one more lies in every "
+           "interval that the midpoint rule halved as often as it may. The grid point is the "
+           "middle point of the table's own grid, where the table holds a measurement of its "
+           f"own. An unseen point passes within {bound}. The grid point must repeat within "
+           f"{1e12 * limits['grid']:g} ps. The bounds are read from checks/limits.toml.", "",
+           "A pulse width has a single axis, and a width that equals its ramp is the ramp "
+           "whatever the netlist, so the pulse gate places its points by the widths that the "
+           "table holds. The grid point is the middle one of the slews whose width is above "
+           "its ramp. The unseen points lie in the first, a middle and the last of the "
+           "intervals below the first slew whose width meets its ramp, or of every interval "
+           "where none does. A run that returns its "
+           "ramp is on the ramp and is not judged, because it proves nothing about the table. "
+           "A pulse table with no judged unseen point fails.", "",
+           f"A table that {listed} lists is left out of the written library and is judged "
+           "against the table of its stored grid. The reason that its entry gives (`by`) sets "
+           "the outcome. A table left out for its own miss (`gate`, the default) stands as a "
+           "listed miss while it misses and fails once it passes. A table left out for "
+           "signoff's check (`signoff`) must still pass its own gate. A table left out because "
+           "its grid has not been through the midpoint rule (`grid`) stays out and is "
+           "reported as not refined, whether its unseen points pass or miss. The grid point "
+           "must repeat whatever the reason.", ""]
 
     # Gate results of each table
     out += ["### 8.1 Gate results", "",
@@ -1124,42 +1177,57 @@ def section_constraints(build, corner, description, runs, excluded_path=None):
         return out + ["The cell description holds no constraint table, so no figure is "
                       "given.", ""]
 
-    out += ["Table 8.1 gives each table's worst unseen point as the gate ranks them (by the "
-            "error over its allowed error), in ps and in percent of the run, and the error of "
-            "the repeat at the grid point. Every error is the table less the run, and a "
-            "percentage is taken over the size of the run, so a table above the run is "
-            "positive.", ""]
+    out += ["Table 8.1 gives, for each table, how many unseen runs were judged out of those "
+            "made and how many returned their ramp, and how many judged points lie within the "
+            "bound. It gives the worst judged point as the gate ranks them (by the error over "
+            "its allowed error), in ps and in percent of the run, and the error of the repeat "
+            "at the grid point. Every error is the table less the run, and a percentage is "
+            "taken over the size of the run, so a table above the run is positive.", ""]
     rows = []
     for entry in tables:
         row = [cells.short_name(entry.cell["name"]), entry.constraint["pin"],
                entry.constraint["related"], entry.constraint["timing_type"], entry.edge,
                entry.library]
         if entry.unseen is None:
-            rows.append(row + ["not run"] * 4 + [entry.result])
+            rows.append(row + ["not run"] * 5 + [entry.result])
             continue
         worst = entry.worst
-        share = relative_error(worst)
-        within = sum(verdict.passed for verdict in entry.unseen)
-        rows.append(row + [f"{within} of {len(entry.unseen)}", f"{1e12 * worst.error:+.3f}",
-                           "run is 0 ps" if share is None else signed(100 * share),
-                           f"{1e12 * entry.grid.error:+.3f}", entry.result])
-    header = ["Cell", "Pin", "Related", "Timing type", "Edge", "Library", "Within bound",
-              "Worst (ps)", "Worst (%)", "Repeat (ps)", "Gate"]
-    out += [table(header, rows, right=(7, 8, 9)), ""]
+        if worst is None:
+            figures = ["none"] * 3
+        else:
+            share = relative_error(worst)
+            within = sum(verdict.passed for verdict in entry.unseen)
+            figures = [f"{within} of {len(entry.unseen)}", f"{1e12 * worst.error:+.3f}",
+                       "run is 0 ps" if share is None else signed(100 * share)]
+        rows.append(row + [entry.judged] + figures + [f"{1e12 * entry.grid.error:+.3f}",
+                                                      entry.result])
+    header = ["Cell", "Pin", "Related", "Timing type", "Edge", "Library", "Judged",
+              "Within bound", "Worst (ps)", "Worst (%)", "Repeat (ps)", "Gate"]
+    out += [table(header, rows, right=(8, 9, 10)), ""]
 
-    tally = Counter("not run" if entry.unseen is None else
-                    "fail" if entry.result.startswith("FAIL") else entry.result
-                    for entry in tables)
-    out += [f"Of the {len(tables)} tables, {tally['pass']} passed, {tally['listed miss']} stand "
-            f"as listed misses, {tally['fail']} failed and {tally['not run']} were not run by "
-            "the gate in this build.", ""]
+    # Tally, with every kind of failure apart
+    results = Counter(entry.result for entry in tables)
+    failed = sum(count for result, count in results.items() if result.startswith("FAIL"))
+    unrefined = [results[OUTCOMES["grid"][passed]] for passed in (True, False)]
+    tally = (f"Of the {len(tables)} tables, {results['pass']} passed, "
+             f"{results['listed miss']} stand as listed misses, {sum(unrefined)} are left out "
+             f"on grids not yet refined ({unrefined[0]} within the bound and {unrefined[1]} "
+             f"missing it), {failed} failed and {results['not run by the gate in this build']} "
+             "were not run by the gate in this build.")
+    if failed:
+        tally += (f" Of those that failed, {results['FAIL']} missed the bound in the written "
+                  f"library, {results[OUTCOMES['gate'][True]]} are listed as misses but pass, "
+                  f"{results[OUTCOMES['signoff'][False]]} are left out for signoff and miss "
+                  f"their own gate, {results[ALL_ON_RAMP]} returned their ramp at every unseen "
+                  f"run and {results[GRID_MISS]} did not repeat at the grid point.")
+    out += [tally, ""]
 
     stray = sorted(set(folder.glob("constraint_*.json")) - {entry.path for entry in tables})
     if stray:
         out += ["These gate files name no described table and were not read: "
                 f"{listing([path.name for path in stray])}.", ""]
 
-    # Signed errors by class
+    # Signed errors by class, of judged points only
     run = [entry for entry in tables if entry.unseen is not None]
     points = {name: [verdict for entry in run if entry.kind == name for verdict in entry.unseen]
               for name in CONSTRAINT_CLASSES}
@@ -1167,19 +1235,20 @@ def section_constraints(build, corner, description, runs, excluded_path=None):
     measured = {name: verdicts for name, verdicts in points.items() if verdicts}
     out += ["### 8.2 Error histogram", ""]
     if not measured:
-        return out + ["No unseen point was measured in this build, so no histogram or share "
+        return out + ["No unseen point was judged in this build, so no histogram or share "
                       "is given.", ""] + constraint_median(runs, corner)
 
     empty = [name for name in CONSTRAINT_CLASSES if name not in measured]
     if empty:
         classes, pronoun = ("class", "it") if len(empty) == 1 else ("classes", "them")
-        out += [f"No point of the {classes} {listing(empty)} was measured in this build, so "
+        out += [f"No point of the {classes} {listing(empty)} was judged in this build, so "
                 f"no column or figure is given for {pronoun} below.", ""]
 
     errors = {name: [relative_error(v) for v in verdicts if v.direct]
               for name, verdicts in measured.items()}
-    out += ["Table 8.2 counts the signed errors (%) of every unseen point of the files read "
-            f"for Table 8.1 in bins of {BIN_WIDTH} %, each bin holding its lower edge.", ""]
+    out += ["Table 8.2 counts the signed errors (%) of every judged unseen point of the files "
+            f"read for Table 8.1 in bins of {BIN_WIDTH} %, each bin holding its lower edge. A "
+            "run on the ramp is not judged and is not counted here or in Table 8.3.", ""]
     zero = len(measured["all"]) - len(errors["all"])
     if zero:
         out += [f"{zero} points have a run of exactly 0 ps and so no percentage. They are "
@@ -1188,8 +1257,8 @@ def section_constraints(build, corner, description, runs, excluded_path=None):
     if counted:
         out += [histogram_table(counted), ""]
 
-    out += [f"Table 8.3 gives the share of unseen points within the bound ({bound}) in each "
-            "class.", ""]
+    out += [f"Table 8.3 gives the share of judged unseen points within the bound ({bound}) in "
+            "each class.", ""]
     rows = []
     for name, verdicts in measured.items():
         within = sum(verdict.passed for verdict in verdicts)

@@ -411,3 +411,9 @@ def test_pulse_file_marks_the_run_on_its_ramp(monkeypatch, tmp_path):
     saved = json.loads(gate_file(checks, PULSE, "fall").read_text())
     assert [p["role"] for p in saved["points"]] == ["unseen", "ramp", "unseen", "grid"]
     assert saved["points"][-1]["slew"] == pytest.approx(PULSE_AXIS[1], rel=1e-9)
+
+
+def test_width_below_its_ramp_is_refused():
+    assert gate.on_ramp(ramp(0.1 * NS) - 0.09 * PS, ramp(0.1 * NS))
+    with pytest.raises(GateError, match="below its ramp"):
+        gate.on_ramp(ramp(0.1 * NS) - 0.11 * PS, ramp(0.1 * NS))

@@ -577,39 +577,85 @@ def test_constraint_rows_are_read_and_kept_out_of_the_pool(tmp_path):
 # Constraint gate
 # ----------------------------------------------------------------------
 LIMITS = report.constraint_gate.read_limits()
+SETUP = f"{CELL}/D-CLK/setup_rising"
+PULSE = f"{CELL}/CLK-CLK/min_pulse_width/rise"
 
 
-def gate_point(table_ps, run_ps, edge="rise", grid=False, slew=0.01e-9):
+def gate_point(table_ps, run_ps, edge="rise", role="unseen", slew=0.01e-9):
     table, run = 1e-12 * table_ps, 1e-12 * run_ps
-    allowed = LIMITS["grid"] if grid else max(LIMITS["percent"] / 100 * abs(run),
-                                              LIMITS["second"])
+    allowed = LIMITS["grid"] if role == "grid" else max(LIMITS["percent"] / 100 * abs(run),
+                                                         LIMITS["second"])
     error = table - run
     return {"slew": slew, "load": slew, "edge": edge, "table": table, "direct": run,
             "error": error, "allowed": allowed, "passed": abs(error) <= allowed,
-            "share": abs(error) / allowed}
+            "share": abs(error) / allowed, "role": role}
+
+
+def verdict(point):
+    return report.Verdict(point["slew"], point["load"], point["edge"], point["table"],
+                          point["direct"], point["error"], point["allowed"], point["passed"])
+
+
+def write_points(path, item, points):
+    write_json(path, {"item": item, "summary": f"{item}: test", "points": points})
+    return path
 
 
 def write_gate(build, edge, unseen, grid=(50.0, 50.1)):
     """A setup gate file of dfxtp_1: unseen (table, run) pairs in ps, then the grid point."""
     points = [gate_point(table, run, edge) for table, run in unseen]
-    points.append(gate_point(*grid, edge, grid=True, slew=0.5e-9))
+    points.append(gate_point(*grid, edge, role="grid", slew=0.5e-9))
     path = build / "checks" / "tt" / f"constraint_dfxtp_1_D_setup_rising_{edge}.json"
-    item = f"{CELL}/D-CLK/setup_rising/{edge}"
-    write_json(path, {"item": item, "summary": f"{item}: test", "points": points})
-    return path
+    return write_points(path, f"{SETUP}/{edge}", points)
 
 
-def gate_row(*cells):
-    """A row of Table 8.1 of dfxtp_1's setup, from its edge on."""
-    cells = ("dfxtp_1", "D", "CLK", "setup_rising") + cells
+def write_pulse(build, unseen, grid=(200.0, 200.0)):
+    """The rise pulse gate file of dfxtp_1: unseen (table, run, role) in ps, then the grid point."""
+    points = [gate_point(table, run, role=role) for table, run, role in unseen]
+    points.append(gate_point(*grid, role="grid", slew=0.5e-9))
+    path = build / "checks" / "tt" / "constraint_dfxtp_1_CLK_min_pulse_width_rise.json"
+    return write_points(path, PULSE, points)
+
+
+def write_excluded(tmp_path, reasons):
+    """An exclusion list of {item: reason}, read by run_main in place of EXCLUDED."""
+    (tmp_path / "excluded.toml").write_text("".join(
+        f'[[excluded]]\nitem  = "{item}"\nby    = "{reason}"\nerror = "test"\n\n'
+        for item, reason in reasons.items()))
+
+
+SETUP_HEAD = ("dfxtp_1", "D", "CLK", "setup_rising")
+PULSE_HEAD = ("dfxtp_1", "CLK", "CLK", "min_pulse_width")
+
+
+def gate_row(*cells, head=SETUP_HEAD):
+    """A row of Table 8.1, from the edge on."""
+    cells = head + cells
     return r"\| " + r" *\| *".join(re.escape(cell) for cell in cells) + r" *\|"
+
+
+def tally(passed=0, listed=0, unrefined=(0, 0), failed=(), not_run=0):
+    """The tally sentence under Table 8.1. failed counts, in order: written misses, listed
+    tables that pass, signoff items that miss, pulses all on the ramp and grid misses."""
+    text = (f"Of the {passed + listed + sum(unrefined) + sum(failed) + not_run} tables, "
+            f"{passed} passed, {listed} stand as listed misses, {sum(unrefined)} are left out "
+            f"on grids not yet refined ({unrefined[0]} within the bound and {unrefined[1]} "
+            f"missing it), {sum(failed)} failed and {not_run} were not run by the gate in this "
+            "build.")
+    if sum(failed):
+        text += (" Of those that failed, {} missed the bound in the written library, {} are "
+                 "listed as misses but pass, {} are left out for signoff and miss their own "
+                 "gate, {} returned their ramp at every unseen run and {} did not repeat at the "
+                 "grid point.").format(*failed)
+    return text
 
 
 # Unseen (table, run) pairs in ps and the row they give. The worst is taken
 # by share of the bound: +8 ps over 100 ps is 1.6 times its 5 ps, and -3 ps
 # over 43 ps is 1.4 times its 2.15 ps.
-LARGER = ([(101.0, 100.0), (108.0, 100.0), (40.0, 41.0)], ("2 of 3", "+8.000", "+8.00"))
-SMALLER = ([(40.0, 43.0), (200.0, 199.0)], ("1 of 2", "-3.000", "-6.98"))
+LARGER = ([(101.0, 100.0), (108.0, 100.0), (40.0, 41.0)],
+          ("3 of 3", "2 of 3", "+8.000", "+8.00"))
+SMALLER = ([(40.0, 43.0), (200.0, 199.0)], ("2 of 2", "1 of 2", "-3.000", "-6.98"))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -623,16 +669,15 @@ def test_constraint_worst_of_each_table(tmp_path, capsys, rise, fall, reverse):
     text = out.read_text()
     assert re.search(gate_row("rise", "written", *rise[1], "-0.100", "FAIL"), text)
     assert re.search(gate_row("fall", "listed miss", *fall[1], "+0.100", "listed miss"), text)
-    assert ("Of the 3 tables, 0 passed, 1 stand as listed misses, 1 failed and 1 were not run "
-            "by the gate in this build.") in text
+    assert tally(listed=1, failed=(1, 0, 0, 0, 0), not_run=1) in text
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_constraint_worst_both_orders(reverse):
     unseen = [report.Verdict(0, 0, "rise", 1e-12 * table, 1e-12 * run, 1e-12 * (table - run),
                              LIMITS["second"], False) for table, run in ((103, 100), (96, 100))]
-    entry = report.GateTable({}, {}, "rise", "item", "written", Path("x"),
-                             unseen[::-1] if reverse else unseen)
+    entry = report.GateTable({}, {}, "rise", "item", None, Path("x"),
+                             unseen[::-1] if reverse else unseen, [])
     assert entry.worst.error == pytest.approx(-4e-12)
 
 
@@ -642,15 +687,14 @@ def test_constraint_gate_not_run(tmp_path, capsys):
     code, out, _ = run_main(tmp_path, build, capsys)
     assert code == 0
     text = out.read_text()
-    assert re.search(gate_row("rise", "written", "2 of 2", "-1.000", "-2.44", "-0.100", "pass"),
-                     text)
-    assert re.search(gate_row("fall", "listed miss", *["not run"] * 4,
+    assert re.search(gate_row("rise", "written", "2 of 2", "2 of 2", "-1.000", "-2.44",
+                              "-0.100", "pass"), text)
+    assert re.search(gate_row("fall", "listed miss", *["not run"] * 5,
                               "not run by the gate in this build"), text)
     assert re.search(r"\| min_pulse_width \| rise \| written +\| not run .*\| not run by the "
                      r"gate in this build \|", text)
-    assert ("Of the 3 tables, 1 passed, 0 stand as listed misses, 0 failed and 2 were not run "
-            "by the gate in this build.") in text
-    assert ("No point of the classes hold, recovery, removal and min_pulse_width was measured "
+    assert tally(passed=1, not_run=2) in text
+    assert ("No point of the classes hold, recovery, removal and min_pulse_width was judged "
             "in this build") in text
 
 
@@ -658,8 +702,8 @@ def test_constraint_gate_run_for_no_table(tmp_path, capsys):
     code, out, _ = run_main(tmp_path, write_tree(tmp_path), capsys)
     assert code == 0
     text = out.read_text()
-    assert "0 passed, 0 stand as listed misses, 0 failed and 3 were not run" in text
-    assert "No unseen point was measured in this build, so no histogram" in text
+    assert tally(not_run=3) in text
+    assert "No unseen point was judged in this build, so no histogram" in text
 
 
 @pytest.mark.parametrize("change, message", [
@@ -668,6 +712,7 @@ def test_constraint_gate_run_for_no_table(tmp_path, capsys):
     (lambda text: text.replace('"edge": "rise"', '"edge": "fall"', 1), "not a verdict of the rise"),
     (lambda text: text.replace('"passed": true', '"passed": false', 1), "passed does not agree"),
     (lambda text: text.replace("setup_rising/rise", "setup_rising/fall", 1), "holds the item"),
+    (lambda text: text.replace(', "role": "unseen"', "", 1), "point 0 has no role"),
 ])
 def test_garbled_constraint_gate(tmp_path, capsys, change, message):
     build = write_tree(tmp_path)
@@ -685,7 +730,165 @@ def test_constraint_gate_without_grid_point(tmp_path, capsys):
     result["points"].pop()
     path.write_text(json.dumps(result))
     code, _, error = run_main(tmp_path, build, capsys)
-    assert code != 0 and "is not the grid figure of the limits file" in error
+    assert code != 0 and "the grid point is not exactly one and last" in error
+
+
+def set_point(position, **changes):
+    return lambda points: points[position].update(changes)
+
+
+@pytest.mark.parametrize("pulse, change, message", [
+    (False, lambda points: points[1].pop("role"), "point 1 has no role"),
+    (False, set_point(0, role="seen"), "role 'seen' is not one of unseen, ramp, grid"),
+    (False, set_point(0, role=None), "role None is not one of"),
+    (False, lambda points: points.insert(0, points.pop()),
+     "grid point is not exactly one and last"),
+    (False, set_point(0, role="grid"), "grid point is not exactly one and last"),
+    (False, set_point(-1, role="unseen"), "grid point is not exactly one and last"),
+    (False, set_point(0, role="ramp"), "only a pulse width has runs on the ramp"),
+    (False, set_point(0, allowed=LIMITS["grid"]), "is not the bound of the limits file"),
+    (False, set_point(-1, allowed=LIMITS["second"]), "is not the grid figure of the limits file"),
+    (True, set_point(1, role="ramp", allowed=LIMITS["grid"]),
+     "is not the bound of the limits file"),
+])
+def test_constraint_gate_roles_refused(tmp_path, pulse, change, message):
+    points = [gate_point(100.0, 100.5), gate_point(40.0, 41.0),
+              gate_point(50.0, 50.1, role="grid", slew=0.5e-9)]
+    change(points)
+    path = write_points(tmp_path / "gate.json", PULSE, points)
+    with pytest.raises(ReportError, match=message):
+        report.read_constraint_gate(path, PULSE, "rise", LIMITS, pulse)
+
+
+# A pulse table's unseen runs, one of them on its ramp and far off the table.
+# The worst judged point is +1 ps over 149 ps, 0.13 of its 7.45 ps, against
+# -1 ps over 251 ps, 0.08 of its 12.55 ps.
+MIXED = [(150.0, 149.0, "unseen"), (300.0, 200.0, "ramp"), (250.0, 251.0, "unseen")]
+ALL_ON_RAMP = [(180.0, 180.0, "ramp"), (200.0, 200.0, "ramp"), (260.0, 260.0, "ramp")]
+
+
+def test_constraint_gate_roles_read_apart(tmp_path):
+    path = write_pulse(tmp_path, MIXED)
+    judged, ramp, grid = report.read_constraint_gate(path, PULSE, "rise", LIMITS, True)
+    assert [v.table for v in judged] == pytest.approx([150e-12, 250e-12])
+    assert [v.table for v in ramp] == pytest.approx([300e-12]) and not ramp[0].passed
+    assert grid.allowed == LIMITS["grid"] and grid.slew == 0.5e-9
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pulse_run_on_ramp_not_judged(tmp_path, capsys, reverse):
+    build = write_tree(tmp_path)
+    write_pulse(build, MIXED[::-1] if reverse else MIXED)
+    code, out, _ = run_main(tmp_path, build, capsys)
+    assert code == 0
+    text = out.read_text()
+    assert re.search(gate_row("rise", "written", "2 of 3, 1 on the ramp", "2 of 2", "+1.000",
+                              "+0.67", "+0.000", "pass", head=PULSE_HEAD), text)
+    assert tally(passed=1, not_run=2) in text
+
+    # The ramp run's +50 % reaches neither histogram nor share
+    assert re.search(r"\| all +\| +2 \| +2 \| +100.0 \|", text)
+    assert re.search(r"\| min_pulse_width +\| +2 \| +2 \| +100.0 \|", text)
+    assert "+50.0 to +52.5" not in text
+
+
+@pytest.mark.parametrize("reason, library", [(None, "written"), ("gate", "listed miss"),
+                                             ("signoff", "left out for signoff"),
+                                             ("grid", "left out, grid not refined")])
+def test_pulse_all_on_ramp_fails(tmp_path, capsys, reason, library):
+    build = write_tree(tmp_path)
+    write_excluded(tmp_path, {} if reason is None else {PULSE: reason})
+    write_pulse(build, ALL_ON_RAMP)
+    code, out, _ = run_main(tmp_path, build, capsys)
+    assert code == 0
+    text = out.read_text()
+    assert re.search(gate_row("rise", library, "0 of 3, 3 on the ramp", *["none"] * 3, "+0.000",
+                              "FAIL, every unseen run returned its ramp", head=PULSE_HEAD), text)
+    assert tally(failed=(0, 0, 0, 1, 0), not_run=2) in text
+    assert "No unseen point was judged in this build" in text
+
+
+# Library column and gate result of each reason, on a pass and on a miss
+REASON_RESULTS = {
+    None:      ("written",                    "pass",
+                "FAIL"),
+    "gate":    ("listed miss",                "FAIL, listed but passes",
+                "listed miss"),
+    "signoff": ("left out for signoff",       "pass",
+                "FAIL, own gate misses"),
+    "grid":    ("left out, grid not refined", "left out, not refined (pass)",
+                "left out, not refined (miss)"),
+}
+
+# Just within and just past the 5 ps bound of a 100 ps run, each the worst
+# beside -1 ps over 41 ps, 0.49 of its 2.05 ps
+WITHIN = [(104.999, 100.0), (40.0, 41.0)]
+PAST = [(105.001, 100.0), (40.0, 41.0)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("miss", [False, True])
+@pytest.mark.parametrize("reason", list(REASON_RESULTS))
+def test_constraint_result_of_each_reason(reason, miss, reverse):
+    pairs = PAST if miss else WITHIN
+    unseen = [verdict(gate_point(table, run)) for table, run in pairs]
+    grid = verdict(gate_point(50.0, 50.1, role="grid"))
+    entry = report.GateTable({}, {}, "rise", "item", reason, Path("x"),
+                             unseen[::-1] if reverse else unseen, [], grid)
+    library, passed, missed = REASON_RESULTS[reason]
+    assert entry.library == library
+    assert entry.result == (missed if miss else passed)
+    assert entry.worst.table == pytest.approx(1e-12 * pairs[0][0])
+
+    # The gate's own word agrees
+    excluded = {} if reason is None else {"item": {"error": "test", "by": reason}}
+    gate_passed, _ = report.constraint_gate.outcome("item", unseen, excluded)
+    assert entry.result.startswith("FAIL") != gate_passed
+
+
+@pytest.mark.parametrize("miss", [False, True])
+@pytest.mark.parametrize("reason", list(REASON_RESULTS))
+def test_constraint_reason_in_report(tmp_path, capsys, reason, miss):
+    build = write_tree(tmp_path)
+    write_excluded(tmp_path, {} if reason is None else {f"{SETUP}/rise": reason})
+    write_gate(build, "rise", PAST if miss else WITHIN)
+    code, out, _ = run_main(tmp_path, build, capsys)
+    assert code == 0
+    library, passed, missed = REASON_RESULTS[reason]
+    worst = ("1 of 2", "+5.001") if miss else ("2 of 2", "+4.999")
+    assert re.search(gate_row("rise", library, "2 of 2", *worst, "+5.00", "-0.100",
+                              missed if miss else passed), out.read_text())
+
+
+@pytest.mark.parametrize("reason", list(REASON_RESULTS))
+def test_constraint_grid_miss_fails_for_every_reason(reason):
+    unseen = [verdict(gate_point(table, run)) for table, run in WITHIN]
+    for run_ps, result in ((50.4999, REASON_RESULTS[reason][1]),
+                           (50.5001, "FAIL at the grid point")):
+        grid = verdict(gate_point(50.0, run_ps, role="grid"))
+        entry = report.GateTable({}, {}, "rise", "item", reason, Path("x"), unseen, [], grid)
+        assert entry.result == result
+
+
+@pytest.mark.parametrize("reasons, gates, count", [
+    ({f"{SETUP}/rise": "grid", f"{SETUP}/fall": "signoff"},
+     {"rise": (WITHIN, (50.0, 50.1)), "fall": (PAST, (50.0, 50.1))},
+     {"unrefined": (1, 0), "failed": (0, 0, 1, 1, 0)}),
+    ({f"{SETUP}/rise": "gate", f"{SETUP}/fall": "grid", PULSE: "grid"},
+     {"rise": (WITHIN, (50.0, 50.1)), "fall": (PAST, (50.0, 50.1))},
+     {"unrefined": (0, 1), "failed": (0, 1, 0, 1, 0)}),
+    ({f"{SETUP}/fall": "grid"},
+     {"rise": (PAST, (50.0, 50.1)), "fall": (WITHIN, (50.0, 50.6))},
+     {"failed": (1, 0, 0, 1, 1)}),
+])
+def test_constraint_tally_counts_each_outcome(tmp_path, capsys, reasons, gates, count):
+    build = write_tree(tmp_path)
+    write_excluded(tmp_path, reasons)
+    for edge, (unseen, grid) in gates.items():
+        write_gate(build, edge, unseen, grid)
+    write_pulse(build, ALL_ON_RAMP)
+    code, out, _ = run_main(tmp_path, build, capsys)
+    assert code == 0 and tally(**count) in out.read_text()
 
 
 @pytest.mark.parametrize("table_ps, run_ps, index", [

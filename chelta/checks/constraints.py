@@ -137,7 +137,13 @@ def grid_pair(related, constrained):
 # Pulse widths on their ramp
 # ----------------------------------------------------------------------
 def on_ramp(width, ramp):
-    """Whether a width is its ramp, to the search's resolution."""
+    """Whether a width is its ramp, to the search's resolution.
+
+    The search never returns a width below its ramp, so one is refused.
+    """
+    if width < ramp - RESOLUTION:
+        raise GateError(f"width {1e12 * width:.3f} ps lies below its ramp of "
+                        f"{1e12 * ramp:.3f} ps")
     return width - ramp <= RESOLUTION
 
 
