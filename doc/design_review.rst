@@ -1479,3 +1479,132 @@ the change was built and run.
      - low
      - Not fixed. The rerun costs about 10 CPU-minutes a cell.
      - ``make -n`` after ``make grids``.
+
+
+18. Review of the constraint gate
+=================================
+
+A review of the constraint code read the gate, the search, the refinement
+rule, the Makefile rules and the pending list, and ran mutations of the gate
+in a scratch copy. An independent random draw (seed 1222, with its own decks
+and bisection) scored 40 points on 20 written tables. Its findings are in
+table 20, with those found while the repair was built. The repair changes
+no part of the plan. It makes the code do what sections 4.1 and 10.1 of the
+plan say, so no new review of the plan was held.
+
+.. list-table:: Table 20. Findings on the constraint gate
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R89
+     - The search returns the ramp wherever the ramp passes, and the middle
+       grid slew of every pulse table lies on its ramp (dfxtp_1 CLK rise,
+       0.5 ns, 833.3 ps), so the grid repeat compared the ramp with itself
+       (0.000 ps on all seven pulse tables). The middle and last unseen
+       points of all six sample pulse tables lay past the slew at which the
+       width meets its ramp, so one point was judged.
+     - high
+     - The grid point of a pulse table is the middle slew whose stored
+       width is above its ramp, and the gate fails when there is none. The
+       unseen points lie among the intervals below the first slew whose
+       width meets its ramp. A run that returns its ramp (within the
+       search's 0.1 ps) is marked as on the ramp and is not judged, and a
+       table with no judged unseen point fails. A width below its ramp is
+       refused.
+     - ``tests/test_constraint_gate.py`` (pulse cases) and
+       ``chelta check constraints`` in ``make signoff-full``.
+   * - R90
+     - The halving count rounded the logarithm of the width up, so an
+       interval split at a pulse's ramp corner counted as halved three
+       times after one split and was never probed (dfxtp_1 CLK fall after
+       0.09685 ns joined).
+     - high
+     - A halving counts only where an interval is split at its midpoint.
+       The intervals are rebuilt from the kit's index, with at most one
+       slew per kit interval joined elsewhere (the ramp corner), which
+       starts both of its parts from zero. Slews that fit neither rule are
+       refused. The pulse refinements were run again.
+     - ``tests/test_search.py`` (split at a pulse corner) and the six
+       sample pulse refinements of the run in section 18.1.
+   * - R91
+     - The gate's core had no tests of its own. With the grid repeat
+       computing the value less itself, or with only the first unseen point
+       judged, every test still passed.
+     - high
+     - Tests with a stand-in run: a repeat of 0.49 and 0.51 ps, unseen
+       errors just past 5 % and just past 2 ps, unequal errors in both
+       orders, a miss at one unseen point only, a stored grid missing or
+       not full, a search error. Each was checked against its mutation in a
+       scratch copy.
+     - ``tests/test_constraint_gate.py``.
+   * - R92
+     - ``make constraints`` and ``make signoff-full`` checked the grid record
+       of all six cells, and three have no record, so both stopped before
+       the gates. The committed constraint report named three cells, so it
+       came from another command than the one the README named.
+     - high
+     - The record names the cells whose refinement it holds, and the
+       Makefile takes that list as ``REFINED``. ``make constraints`` runs
+       the refinement of those cells only, checks their record and writes
+       the report of all six, the others' tables on the kit's index.
+     - ``tests/test_grids.py`` and ``make constraints`` in section 18.1.
+   * - R93
+     - The pending row of the refinement gave 4 rounds and 3024
+       simulations, where the report showed 5 rounds and 5985 (dfrtp_4 D
+       hold fall). The dfrtp_4 removal row was keyed differently from its
+       exclusion.
+     - medium
+     - The row gives the figures of the run in section 18.1, and the key is
+       the exclusion's.
+     - ``tests/test_describe.py`` (every excluded item stands in the
+       pending list by its own name).
+   * - R94
+     - An item left out for signoff's check that missed its own gate would
+       have stood as a listed miss with no error written, and the reason
+       was read from the project's list, not from the list the gate was
+       given.
+     - high
+     - An item left out for signoff's check fails the gate when its own
+       unseen points miss. The reason travels with the list that the gate
+       is given.
+     - ``tests/test_energy_gate.py`` and ``tests/test_constraint_gate.py``
+       (each reason on a pass and a miss).
+   * - R95
+     - Of 40 random points on 20 written tables, the 16 on refined tables
+       passed, and 7 of the points on the 12 tables that stood on the kit's
+       3 by 3 index missed, three of them holds on the unsafe side (dlxtp_1
+       D hold fall 11.357 ps in the table against 16.846 ps).
+     - high
+     - A table is written only after the rule has run on it. The 29
+       tables of sdfxtp_2, edfxtp_1 and dlxtp_1 are left out with the
+       reason ``grid`` and listed by name, with the draw's figure where it
+       has one. The gate still runs them and reports them, and never fails
+       on their value.
+     - ``tests/test_describe.py`` (every table of an unrefined cell is left
+       out) and ``chelta check constraints`` in ``make signoff-full``.
+   * - R96
+     - A pipe-mode step read ngspice's output with no limit, so a process
+       that kept printing without its marker would hold the search and CI.
+     - medium
+     - A step that prints more than 20000 lines without its marker fails
+       the job with its deck and step. A process that stops is a failure
+       already. A process that hangs silent is not caught by a count, and
+       the batch-mode search of the next repair replaces the pipe.
+     - ``tests/test_spice.py``.
+   * - R97
+     - The refinement rule lived in the gate's module and the search
+       imported it, against the project's rule that the gates import the
+       core and not the reverse. The grid jobs depended on the gate, so an
+       edit to it reran every constraint search.
+     - low
+     - The rule and its verdict moved to ``chelta/refinement.py``. The grid
+       jobs depend on the search code, and the refinement jobs add the rule
+       and ``checks/limits.toml``. The gate modules and the reports are no
+       dependency of any job. ``cli.py``, which holds the gate commands
+       beside the job runner, still is.
+     - ``make -n`` after an edit to ``chelta/checks/constraints.py``.

@@ -210,7 +210,7 @@ and it is the result wherever it passes.
 Every step of a table runs in one ngspice process in pipe mode. Python sends
 each step's ``alter`` of every PWL source, its ``tran``, ``wrdata`` and
 ``destroy all``, and then an echo of a marker, and reads the output up to
-the marker. Each step's output is searched for the same faults as a batch
+the marker, at most 20000 lines. Each step's output is searched for the same faults as a batch
 log. ngspice can stop a few attoseconds short of a run's end with "Timestep
 too small" where it reaches the end in whole maximum steps, so such a step
 is run once more, 2.5 ps longer, and is judged up to its own end as before. The models are therefore loaded once per table, while the search logic
@@ -236,13 +236,29 @@ The constraint gate (``chelta check constraints``) searches each edge again
 on a fresh extraction at the unseen points of its table (a third of the way,
 in the logarithm, into the first, a middle and the last interval of each
 axis, and into every interval halved three times) and at its middle grid
-point. The unseen points must lie within 5 % or 2 ps of the
-table, whichever is larger. A table that misses them is left out of the
-written library and listed in ``cells/excluded.toml`` with its error, and
-the gate then judges its stored grid instead. The grid point holds the
-search's own result and must repeat within 0.5 ps in every case, listed or
-not, which catches a netlist or state that differs from the fresh
-extraction.
+point. The unseen points must lie within 5 % or 2 ps of the table,
+whichever is larger. The grid point holds the search's own result and must
+repeat within 0.5 ps in every case, listed or not, which catches a netlist
+or state that differs from the fresh extraction. An interval counts as
+halved only where it was split at its midpoint, so the two parts of a kit
+interval split at a pulse's ramp corner start again from zero.
+
+A pulse width that equals its ramp is the ramp whatever the netlist, so the
+pulse gate places its points where the width bends. The grid point is the
+middle slew whose stored width is above its ramp, and a table with none
+fails. The unseen points lie among the intervals below the first slew whose
+width meets its ramp. A direct run that returns its ramp (within the
+search's 0.1 ps) is reported as on the ramp and is not judged, and a table
+with no judged unseen point fails.
+
+A table that cannot be written stays out of the library and is listed in
+``cells/excluded.toml`` with its measured error and one of three reasons,
+and the gate then judges its stored grid. A table left out for its own miss
+must go on missing, or the gate asks for it to be removed from the list. A
+table left out for signoff's check must pass its own gate. A table whose
+grid has not been through the rule (every table of sdfxtp_2, edfxtp_1 and
+dlxtp_1) is gated and reported, and stays out whatever its value, because
+the gate's fixed points cannot stand in for the rule.
 
 CI characterises dlclkp_1's constraints alone, on its recorded grids, and
 gates every table of it, because its GATE hold carries the planted clock-nMOS

@@ -58,8 +58,9 @@ SETUP_RISE = "sky130_fd_sc_hd__dlclkp_1/GATE-CLK/setup_rising/rise"
 
 
 def record_file(tmp_path, text):
+    """A grid record of dlclkp_1's refinement holding text."""
     path = tmp_path / "grids.toml"
-    path.write_text(text)
+    path.write_text('cells = ["sky130_fd_sc_hd__dlclkp_1"]\n' + text)
     return path
 
 

@@ -96,3 +96,14 @@ def test_session_runs_steps_and_refuses_a_faulty_one(tmp_path):
 def test_session_without_ngspice_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="not on PATH"):
         spice.Session(tmp_path, ngspice="nongspice")
+
+
+@pytest.mark.ngspice
+def test_session_step_past_its_line_count_fails(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text(RC_DECK)
+    with spice.Session(tmp_path) as session:
+        # Set after start-up, whose step holds the deck's banner
+        monkeypatch.setattr(spice, "STEP_LINES", 5)
+        session.send([f"echo line {k}" for k in range(2)])
+        with pytest.raises(spice.SpiceError, match="more than 5 lines in step"):
+            session.send([f"echo line {k}" for k in range(12)])
