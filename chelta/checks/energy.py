@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cells, jobs, measure, spice
+from .. import cells, jobs, measure, refinement, spice
 from ..refinement import Verdict, midpoints
 from ..table import Table, TableError
 
@@ -106,13 +106,11 @@ def unseen_values(index):
 
 
 def judge(slew, load, edge, table, direct, limits):
-    for value in (slew, load, table, direct):
-        if not np.isfinite(value):
-            raise GateError(f"non-finite figure at {slew:.4g} s, {load:.4g} F, {edge}")
-    allowed = max(limits["percent"] / 100 * abs(direct), limits["joule"])
-    error = float(table) - float(direct)
-    return Verdict(float(slew), float(load), edge, float(table), float(direct), error,
-                   allowed, bool(abs(error) <= allowed))
+    """A table energy against a direct run: 5 % of the run or 2 fJ, the larger."""
+    try:
+        return refinement.judge(slew, load, edge, table, direct, limits, floor="joule")
+    except refinement.GridError as error:
+        raise GateError(str(error)) from None
 
 
 def grid_point(index):
