@@ -28,16 +28,12 @@ class Verdict:
         return abs(self.error) / self.allowed
 
 
-def judge(related, constrained, edge, table, direct, limits, floor="second"):
-    """A table value against a direct run: a share of the run or a floor, the larger.
-
-    floor names the limits' absolute figure (second for constraints, joule
-    for energy).
-    """
+def judge(related, constrained, edge, table, direct, limits):
+    """A table value against a direct run: 5 % of the run or 2 ps, the larger."""
     for value in (related, constrained, table, direct):
         if not np.isfinite(value):
-            raise GridError(f"non-finite figure at {related:.4g}, {constrained:.4g}, {edge}")
-    allowed = max(limits["percent"] / 100 * abs(direct), limits[floor])
+            raise GridError(f"non-finite figure at {related:.4g} s, {constrained:.4g} s, {edge}")
+    allowed = max(limits["percent"] / 100 * abs(direct), limits["second"])
     error = float(table) - float(direct)
     return Verdict(float(related), float(constrained), edge, float(table), float(direct),
                    error, allowed, bool(abs(error) <= allowed))

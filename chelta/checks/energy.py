@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import json
 import math
+import os
 import subprocess
 import tomllib
 from dataclasses import asdict
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cells, jobs, measure, refinement, spice
+from .. import cells, jobs, measure, spice
 from ..refinement import Verdict, midpoints
 from ..table import Table, TableError
 
@@ -107,10 +108,13 @@ def unseen_values(index):
 
 def judge(slew, load, edge, table, direct, limits):
     """A table energy against a direct run: 5 % of the run or 2 fJ, the larger."""
-    try:
-        return refinement.judge(slew, load, edge, table, direct, limits, floor="joule")
-    except refinement.GridError as error:
-        raise GateError(str(error)) from None
+    for value in (slew, load, table, direct):
+        if not np.isfinite(value):
+            raise GateError(f"non-finite figure at {slew:.4g} s, {load:.4g} F, {edge}")
+    allowed = max(limits["percent"] / 100 * abs(direct), limits["joule"])
+    error = float(table) - float(direct)
+    return Verdict(float(slew), float(load), edge, float(table), float(direct), error,
+                   allowed, bool(abs(error) <= allowed))
 
 
 def grid_point(index):
@@ -292,11 +296,17 @@ def measured_tables(points, slews, loads, scale, edges=("rise", "fall")):
 # Direct runs
 # ----------------------------------------------------------------------
 def fresh_netlist(cell, folder):
-    """A new extraction of the cell, apart from the staged netlist of record."""
-    folder = Path(folder)
+    """A new extraction of the cell, apart from the staged netlist of record.
+
+    signoff refuses two extractions of one cell into one folder at once, and
+    the energy and constraint gates of a cell run side by side under make,
+    so each gate process extracts into a folder of its own.
+    """
+    folder = Path(folder) / f"process_{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     status = subprocess.run(["signoff", "extract", "signoff/chelta.toml", cell["name"],
-                             "--to", str(folder)], cwd=ROOT, capture_output=True, text=True)
+                             "--to", str(folder), "--out", str(folder / "signoff")],
+                            cwd=ROOT, capture_output=True, text=True)
     netlist = folder / f"{cell['name']}.spice"
     if status.returncode != 0 or not netlist.exists():
         raise GateError(f"signoff extract of {cell['name']} failed: "
