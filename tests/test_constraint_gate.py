@@ -417,3 +417,16 @@ def test_width_below_its_ramp_is_refused():
     assert gate.on_ramp(ramp(0.1 * NS) - 0.09 * PS, ramp(0.1 * NS))
     with pytest.raises(GateError, match="below its ramp"):
         gate.on_ramp(ramp(0.1 * NS) - 0.11 * PS, ramp(0.1 * NS))
+
+
+@pytest.mark.parametrize("judged, inside", [
+    ([0.01 * NS, 0.1086 * NS], [3]),
+    ([0.01 * NS, 0.0968 * NS, 0.1837 * NS], [2, 1]),
+    ([0.01 * NS, 0.05 * NS, 0.1 * NS, 0.2 * NS], [1, 1, 1])])
+def test_pulse_takes_three_unseen_slews_off_the_grid(judged, inside):
+    slews = gate.pulse_unseen(judged)
+    assert len(slews) == 3 and slews == sorted(slews)
+    counts = [sum(low < s < high for s in slews) for low, high in zip(judged, judged[1:])]
+    assert counts == inside
+    with pytest.raises(GateError, match="no interval"):
+        gate.pulse_unseen(judged[:1])

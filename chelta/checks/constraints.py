@@ -225,9 +225,34 @@ def table_plan(table, units, kit_axes, pulse, ramp):
     widths = [float(v) for v in table.values]
     judged, grid = pulse_plan(axes[0], widths, ramp)
     closed = halved_pairs((axes[0], None), kit_axes)
-    unseen = unseen_pairs(judged, None)
+    unseen = [(slew, slew) for slew in pulse_unseen(judged)]
     unseen += [pair for pair in closed if pair[0] < judged[-1] and pair not in unseen]
     return unseen, (grid, grid)
+
+
+# Points a pulse table's unseen runs share out among fewer than three
+# intervals below its ramp corner
+PULSE_SHARES = {1: (3,), 2: (2, 1)}
+
+
+def pulse_unseen(judged):
+    """Three unseen slews below a pulse's ramp corner.
+
+    With three intervals or more they are the first, a middle and the last
+    interval's, a third of the way in. Below most corners the rule leaves
+    one or two intervals, so the three slews share them, evenly spaced in
+    the logarithm inside each, and never on a grid slew.
+    """
+    count = len(judged) - 1
+    if count >= 3:
+        return unseen_values(judged)
+    if count < 1:
+        raise GateError("no interval lies below the ramp corner")
+    slews = []
+    for (low, high), share in zip(zip(judged, judged[1:]), PULSE_SHARES[count]):
+        step = (math.log(high) - math.log(low)) / (share + 1)
+        slews += [math.exp(math.log(low) + step * (k + 1)) for k in range(share)]
+    return slews
 
 
 def roles(points, pulse, ramp):
