@@ -1511,8 +1511,10 @@ plan say, so no new review of the plan was held.
      - high
      - The grid point of a pulse table is the middle slew whose stored
        width is above its ramp, and the gate fails when there is none. The
-       unseen points lie among the intervals below the first slew whose
-       width meets its ramp. A run that returns its ramp (within the
+       three unseen points lie among the intervals below the first slew
+       whose width meets its ramp. The rule left one or two intervals there
+       on every sample table, so the three points share them rather than
+       fall on one. A run that returns its ramp (within the
        search's 0.1 ps) is marked as on the ramp and is not judged, and a
        table with no judged unseen point fails. A width below its ramp is
        refused.
@@ -1530,7 +1532,8 @@ plan say, so no new review of the plan was held.
        starts both of its parts from zero. Slews that fit neither rule are
        refused. The pulse refinements were run again.
      - ``tests/test_search.py`` (split at a pulse corner) and the six
-       sample pulse refinements of the run in section 18.1.
+       sample pulse refinements of the build in table 5 of the method,
+       which probed both sides of each corner and joined no midpoint.
    * - R91
      - The gate's core had no tests of its own. With the grid repeat
        computing the value less itself, or with only the first unseen point
@@ -1552,15 +1555,17 @@ plan say, so no new review of the plan was held.
        Makefile takes that list as ``REFINED``. ``make constraints`` runs
        the refinement of those cells only, checks their record and writes
        the report of all six, the others' tables on the kit's index.
-     - ``tests/test_grids.py`` and ``make constraints`` in section 18.1.
+     - ``tests/test_grids.py`` and ``make constraints signoff-full`` on the
+       build in table 5 of the method, which ran to its end.
    * - R93
      - The pending row of the refinement gave 4 rounds and 3024
        simulations, where the report showed 5 rounds and 5985 (dfrtp_4 D
        hold fall). The dfrtp_4 removal row was keyed differently from its
        exclusion.
      - medium
-     - The row gives the figures of the run in section 18.1, and the key is
-       the exclusion's.
+     - The row gives the figures of the build in table 5 of the method
+       (up to 5 rounds and 3240 refinement simulations, dfrtp_4 D hold
+       fall), and the key is the exclusion's.
      - ``tests/test_describe.py`` (every excluded item stands in the
        pending list by its own name).
    * - R94
@@ -1608,3 +1613,18 @@ plan say, so no new review of the plan was held.
        dependency of any job. ``cli.py``, which holds the gate commands
        beside the job runner, still is.
      - ``make -n`` after an edit to ``chelta/checks/constraints.py``.
+   * - R98
+     - The removal table of dfrtp_4 had been left out for signoff's check
+       on the kit's grid, and signoff had not seen the refined table. A
+       probe library that carried the refined table (5 by 3) failed
+       signoff's arcs check at CLK 500 ps and RESET_B 500 ps: the table gave
+       481.9 ps and signoff's run still failed at 506 ps from the same
+       state, with Q moved by its whole swing. Chelta's gate passes the same
+       table (worst 2.62 %, 5.942 ps against 11.359 ps allowed, at CLK
+       0.029 ns and RESET_B 0.037 ns).
+     - medium
+     - Not found, as R76. The table stays out with signoff's new figure as
+       its error, and the gate now fails it if its own points miss.
+     - A probe library written from the build in table 5 of the method with
+       the item taken off a scratch copy of the list, and ``signoff run
+       --only arcs``; the pending list.

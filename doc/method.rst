@@ -246,10 +246,13 @@ interval split at a pulse's ramp corner start again from zero.
 A pulse width that equals its ramp is the ramp whatever the netlist, so the
 pulse gate places its points where the width bends. The grid point is the
 middle slew whose stored width is above its ramp, and a table with none
-fails. The unseen points lie among the intervals below the first slew whose
-width meets its ramp. A direct run that returns its ramp (within the
-search's 0.1 ps) is reported as on the ramp and is not judged, and a table
-with no judged unseen point fails.
+fails. The three unseen points lie among the intervals below the first slew
+whose width meets its ramp, a third of the way into the first, a middle and
+the last of them. The rule leaves one or two intervals below most corners,
+and the three points then share them, evenly spaced in the logarithm inside
+each. A direct run that returns its ramp (within the search's 0.1 ps) is
+reported as on the ramp and is not judged, and a table with no judged
+unseen point fails.
 
 A table that cannot be written stays out of the library and is listed in
 ``cells/excluded.toml`` with its measured error and one of three reasons,
@@ -268,129 +271,175 @@ and dfrtp_4 without constraint groups and compares them with the files under
 the six cells. A grid result searched on another grid than the one recorded
 is refused by the writer and the gate.
 
-Table 5 gives the refined grids of the three sample cells. Each was refined
-once, from the kit's index, by the refinement jobs of the build of c92ab73,
-and its grid job then searched the recorded grid. The worst point is the
-constraint gate's, with its allowed error, on that grid.
+Table 5 gives the refined grids of the three sample cells, from one build
+of ``make constraints signoff-full`` whose job sources are those of
+b7bfb6f (the later commits of this change touch no job source). Each table
+was refined from the kit's index, and its grid job searched the recorded
+grid, which the refinement jobs ended on again. A refinement job takes the
+grid job's points as searched, so its count holds the midpoints and any
+line that joined. The gate columns are those of the constraint gate of
+6bae1fd on that build.
 
 .. list-table:: Table 5. Refined constraint grids of the sample cells
    :header-rows: 1
-   :widths: 28 12 10 14 36
+   :widths: 26 9 7 10 10 12 26
 
    * - Table
      - Grid
      - Rounds
-     - Simulations
+     - Grid job simulations
+     - Refinement simulations
+     - Unseen points judged
      - Gate, worst unseen point
    * - dfxtp_1 D setup_rising rise
      - 11 by 10
      - 4
-     - 3024
+     - 1547
+     - 1610
+     - 15 of 15
      - 0.97 % (1.214 of 6.250 ps)
    * - dfxtp_1 D setup_rising fall
      - 10 by 5
      - 4
-     - 1686
+     - 715
+     - 1107
+     - 10 of 10
      - 8.25 % (0.887 of 2.000 ps)
    * - dfxtp_1 D hold_rising rise
      - 10 by 10
      - 4
-     - 5486
+     - 2612
+     - 3120
+     - 13 of 13
      - 1.28 % (1.159 of 4.539 ps)
    * - dfxtp_1 D hold_rising fall
      - 12 by 9
      - 4
-     - 5923
+     - 2982
+     - 3184
+     - 15 of 15
      - 1.79 % (0.609 of 2.000 ps)
    * - dfxtp_1 CLK min_pulse_width rise
      - 4
      - 1
-     - 204
-     - 0.98 % (1.598 of 8.126 ps)
+     - 64
+     - 219
+     - 3 of 3
+     - 2.31 % (3.872 of 8.379 ps)
    * - dfxtp_1 CLK min_pulse_width fall
      - 5
      - 2
-     - 244
-     - 1.20 % (3.181 of 13.239 ps)
+     - 94
+     - 255
+     - 3 of 3
+     - 1.62 % (3.865 of 11.940 ps)
    * - dfrtp_4 D setup_rising rise
      - 11 by 9
      - 4
-     - 2940
+     - 1393
+     - 1680
+     - 13 of 13
      - 0.94 % (1.285 of 6.846 ps)
    * - dfrtp_4 D setup_rising fall
      - 10 by 5
      - 4
-     - 1686
+     - 715
+     - 1107
+     - 10 of 10
      - 8.81 % (0.910 of 2.000 ps)
    * - dfrtp_4 D hold_rising rise
      - 11 by 10
      - 4
-     - 5616
+     - 2872
+     - 2990
+     - 15 of 15
      - 1.10 % (1.157 of 5.242 ps)
    * - dfrtp_4 D hold_rising fall
      - 12 by 9
      - 5
-     - 5985
+     - 3050
+     - 3240
+     - 15 of 15
      - 1.71 % (0.515 of 2.000 ps)
    * - dfrtp_4 RESET_B recovery_rising rise
      - 12 by 7
      - 4
-     - 2603
+     - 1191
+     - 1525
+     - 15 of 15
      - 2.06 % (0.919 of 2.230 ps)
    * - dfrtp_4 RESET_B removal_rising rise
      - 5 by 3
      - 2
-     - 350
+     - 193
+     - 282
+     - 6 of 6
      - 2.62 % (5.942 of 11.359 ps)
    * - dfrtp_4 CLK min_pulse_width rise
      - 4
      - 1
-     - 194
-     - 0.29 % (0.570 of 9.725 ps)
+     - 66
+     - 209
+     - 3 of 3
+     - 1.15 % (2.258 of 9.799 ps)
    * - dfrtp_4 CLK min_pulse_width fall
      - 5
      - 2
-     - 244
-     - 1.15 % (3.089 of 13.444 ps)
+     - 94
+     - 255
+     - 3 of 3
+     - 1.69 % (4.058 of 11.991 ps)
    * - dfrtp_4 RESET_B min_pulse_width fall
      - 5
      - 2
-     - 292
-     - 1.15 % (4.065 of 17.647 ps)
+     - 96
+     - 248
+     - 3 of 3
+     - 2.01 % (7.742 of 19.307 ps)
    * - dlclkp_1 GATE setup_rising rise
      - 8 by 6
      - 4
-     - 1538
+     - 686
+     - 981
+     - 10 of 10
      - 0.61 % (1.060 of 8.649 ps)
    * - dlclkp_1 GATE setup_rising fall
      - 7 by 5
      - 3
-     - 1050
+     - 435
+     - 725
+     - 9 of 9
      - 0.73 % (2.138 of 14.582 ps)
    * - dlclkp_1 GATE hold_rising rise
      - 9 by 7
      - 4
-     - 1584
+     - 762
+     - 936
+     - 11 of 11
      - 1.33 % (1.233 of 4.621 ps)
    * - dlclkp_1 GATE hold_rising fall
      - 10 by 7
      - 4
-     - 2125
+     - 1000
+     - 1265
+     - 11 of 11
      - 0.38 % (1.246 of 16.330 ps)
    * - dlclkp_1 CLK min_pulse_width fall
      - 5
      - 2
-     - 146
-     - 1.28 % (3.083 of 11.998 ps)
+     - 47
+     - 150
+     - 3 of 3
+     - 1.62 % (3.940 of 12.176 ps)
 
 The rule took three to five rounds on each two-dimensional table and two on
-dfrtp_4's removal, and the refinement of each hold with two start states ran
-33 to 49 minutes on the loaded machine.
-Each pulse width turned into its ramp between 0.1 and 0.4 ns of slew, and
-with that slew on its axis one or two rounds sufficed. The tables of
-sdfxtp_2, edfxtp_1 and dlxtp_1 have not been refined. On the kit's index 12
-of their 29 tables meet the bound and are written, and 17 stand as listed
-misses in ``cells/excluded.toml``.
+dfrtp_4's removal. Each pulse width turned into its ramp between 0.1 and
+0.4 ns of slew, and with that slew on its axis one or two rounds sufficed.
+With halvings counted only at midpoints, the intervals on both sides of each
+ramp corner were probed, and none of their midpoints joined. The tables of
+sdfxtp_2, edfxtp_1 and dlxtp_1 have not been refined. They are searched on
+the kit's index and left out of the written library, and their gate figures
+stand in ``cells/excluded.toml``.
 
 4. Liberty
 ==========
