@@ -1152,9 +1152,10 @@ def section_constraints(build, corner, description, runs, excluded_path=None):
            "A pulse width has a single axis, and a width that equals its ramp is the ramp "
            "whatever the netlist, so the pulse gate places its points by the widths that the "
            "table holds. The grid point is the middle one of the slews whose width is above "
-           "its ramp. The unseen points lie in the first, a middle and the last of the "
+           "its ramp. The three unseen points lie in the first, a middle and the last of the "
            "intervals below the first slew whose width meets its ramp, or of every interval "
-           "where none does. A run that returns its "
+           "where none does. Where fewer than three intervals lie there, the three points "
+           "share them, evenly spaced in the logarithm inside each. A run that returns its "
            "ramp is on the ramp and is not judged, because it proves nothing about the table. "
            "A pulse table with no judged unseen point fails.", "",
            f"A table that {listed} lists is left out of the written library and is judged "
