@@ -37,9 +37,9 @@ The figures recorded by each run are listed below.
 | chelta           | kit_median_error_tt_constraints_pct | 24.9520 |
 | chelta           | kit_median_error_tt_extracted_pct   |  3.4421 |
 | chelta-plain     | kit_median_error_tt_plain_pct       | 24.7597 |
-| chelta-full      | kit_median_error_tt_constraints_pct | 14.8621 |
+| chelta-full      | kit_median_error_tt_constraints_pct | 15.1384 |
 | chelta-full      | kit_median_error_tt_extracted_pct   |  4.4776 |
-| chelta-committed | kit_median_error_tt_constraints_pct | 14.8621 |
+| chelta-committed | kit_median_error_tt_constraints_pct | 15.1384 |
 | chelta-committed | kit_median_error_tt_extracted_pct   |  4.4776 |
 
 The cells of the description and the run folders found for them under build/run/tt are listed below. The CI sample must be built. The other cells are built by the full library.
@@ -57,7 +57,7 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | 3934778    |
+| Source commit (`git rev-parse --short HEAD`)   | 90814f5    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -624,11 +624,65 @@ Table 5.8 gives the input pin capacitance of each cell, in fF, measured with the
 
 ## 6. Inverter hand check
 
-The inverter hand check was not run, because build/run/tt/inverter/result.json is missing (`chelta inverter --corner tt` writes it). No figure is given.
+An inverter drives a capacitor C_L through its own 0 V source. The figures come from build/run/tt/inverter/result.json, written by `chelta inverter --corner tt` (Vdd = 1.8 V). The rising supply energy must grow by C_L Vdd^2, the load must take C_L Vdd from VPWR on the rising edge, and the falling supply energy must hardly depend on C_L. The slope is the least-squares line through every point.
+
+| Figure                                       |   Value | Limit               | Result |
+| -------------------------------------------- | ------: | ------------------- | ------ |
+| Rising supply energy slope over Vdd^2        |  0.9998 | 1 +/- 0.01          | pass   |
+| Falling supply energy change per 100 fF (fJ) | -0.0028 | at most 0.5 in size | pass   |
+
+The load charge of each point is given over C_L Vdd. The rising edge's is held to 1 +/- 0.001. The falling load drains to VGND, mostly after the supply current has gone quiet, so its charge over the event window is shown negated and is no figure of the method.
+
+| C_L (fF) |    Rise | Rise result | Fall, within the window |
+| -------: | ------: | ----------- | ----------------------: |
+|     10.0 | 0.99984 | pass        |                 0.99925 |
+|     50.0 | 0.99921 | pass        |                 0.99837 |
+|    100.0 | 0.99962 | pass        |                 0.99849 |
+|    551.0 | 0.99975 | pass        |                 0.92399 |
 
 ## 7. Energy gate
 
 `chelta check energy` runs each arc and each written hidden-power group at the fixed unseen points (one third of the way, in the logarithm of the index, into the first, a middle and the last interval of each axis) on a fresh `signoff extract` of the cell, and compares the energy with the written tables as OpenSTA interpolates them. The bound is 5 % or 2 fJ, whichever is larger. The last points of each item lie on the middle grid point, where each edge must repeat within 0.2 fJ. A hidden group is run in the state its `when` names, and an output that moves by more than 10 % of Vdd fails it. Load is 0 for a hidden group.
+
+sky130_fd_sc_hd__dfrtp_4/CLK-Q/energy: pass, worst 1.00 % (0.569 fJ, allowed 2.836 fJ; table 57.293 fJ, run 56.724 fJ) at 0.8596 ns, 485.9 fF, rise (from build/checks/tt/energy_dfrtp_4_CLK_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.7379 | rise |     53.083 |      53.082 |     +0.001 |        2.654 | pass   |
+|   0.01321 |    0.7379 | fall |     56.563 |      56.557 |     +0.006 |        2.828 | pass   |
+|   0.01321 |     78.74 | rise |     54.593 |      54.722 |     -0.130 |        2.736 | pass   |
+|   0.01321 |     78.74 | fall |     57.457 |      57.633 |     -0.176 |        2.882 | pass   |
+|   0.01321 |     485.9 | rise |     58.142 |      57.690 |     +0.452 |        2.885 | pass   |
+|   0.01321 |     485.9 | fall |     58.990 |      58.999 |     -0.009 |        2.950 | pass   |
+|    0.1618 |    0.7379 | rise |     52.351 |      52.298 |     +0.054 |        2.615 | pass   |
+|    0.1618 |    0.7379 | fall |     55.830 |      55.774 |     +0.056 |        2.789 | pass   |
+|    0.1618 |     78.74 | rise |     53.891 |      53.982 |     -0.090 |        2.699 | pass   |
+|    0.1618 |     78.74 | fall |     56.754 |      56.894 |     -0.139 |        2.845 | pass   |
+|    0.1618 |     485.9 | rise |     57.555 |      57.028 |     +0.527 |        2.851 | pass   |
+|    0.1618 |     485.9 | fall |     58.328 |      58.290 |     +0.038 |        2.914 | pass   |
+|    0.8596 |    0.7379 | rise |     52.008 |      51.945 |     +0.064 |        2.597 | pass   |
+|    0.8596 |    0.7379 | fall |     55.761 |      55.706 |     +0.056 |        2.785 | pass   |
+|    0.8596 |     78.74 | rise |     53.547 |      53.622 |     -0.076 |        2.681 | pass   |
+|    0.8596 |     78.74 | fall |     56.690 |      56.826 |     -0.135 |        2.841 | pass   |
+|    0.8596 |     485.9 | rise |     57.293 |      56.724 |     +0.569 |        2.836 | pass   |
+|    0.8596 |     485.9 | fall |     58.286 |      58.238 |     +0.047 |        2.912 | pass   |
+|    0.1225 |     53.35 | rise |     53.699 |      53.699 |     +0.000 |        0.200 | pass   |
+|    0.1225 |     53.35 | fall |     56.572 |      56.572 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/RESET_B-Q/energy: pass, worst 0.37 % (0.175 fJ, allowed 2.368 fJ; table 47.190 fJ, run 47.365 fJ) at 0.01321 ns, 78.74 fF, fall (from build/checks/tt/energy_dfrtp_4_RESET_B_Q.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |    0.7379 | fall |     46.459 |      46.448 |     +0.012 |        2.322 | pass   |
+|   0.01321 |     78.74 | fall |     47.190 |      47.365 |     -0.175 |        2.368 | pass   |
+|   0.01321 |     485.9 | fall |     48.787 |      48.752 |     +0.035 |        2.438 | pass   |
+|    0.1618 |    0.7379 | fall |     46.000 |      45.975 |     +0.026 |        2.299 | pass   |
+|    0.1618 |     78.74 | fall |     46.706 |      46.868 |     -0.162 |        2.343 | pass   |
+|    0.1618 |     485.9 | fall |     48.345 |      48.336 |     +0.009 |        2.417 | pass   |
+|    0.8596 |    0.7379 | fall |     46.378 |      46.240 |     +0.138 |        2.312 | pass   |
+|    0.8596 |     78.74 | fall |     45.905 |      45.862 |     +0.043 |        2.293 | pass   |
+|    0.8596 |     485.9 | fall |     47.648 |      47.567 |     +0.081 |        2.378 | pass   |
+|    0.1225 |     53.35 | fall |     46.513 |      46.513 |     +0.000 |        0.200 | pass   |
 
 sky130_fd_sc_hd__dfxtp_1/CLK-Q/energy: pass, worst 0.82 % (0.307 fJ, allowed 2.000 fJ; table 37.596 fJ, run 37.289 fJ) at 0.8596 ns, 85.25 fF, rise (from build/checks/tt/energy_dfxtp_1_CLK_Q.json).
 
@@ -779,6 +833,156 @@ sky130_fd_sc_hd__sdfxtp_2/CLK-Q/energy: pass, worst 0.82 % (0.359 fJ, allowed 2.
 |    0.8596 |     151.1 | fall |     46.528 |      46.500 |     +0.028 |        2.325 | pass   |
 |    0.1225 |     12.42 | rise |     43.043 |      43.043 |     -0.000 |        0.200 | pass   |
 |    0.1225 |     12.42 | fall |     45.889 |      45.889 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/fall: pass, worst 0.21 % (0.079 fJ, allowed 2.000 fJ; table 38.117 fJ, run 38.038 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_CLK_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     26.642 |      26.662 |     -0.020 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.981 |      25.966 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.920 |      25.870 |     +0.050 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.047 |      26.047 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.614 |      26.628 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.972 |      25.956 |     +0.015 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.909 |      25.859 |     +0.050 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     26.038 |      26.038 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     43.562 |      43.573 |     -0.012 |        2.179 | pass   |
+|    0.1618 |         0 | fall |     42.887 |      42.860 |     +0.027 |        2.143 | pass   |
+|    0.8596 |         0 | fall |     43.161 |      43.143 |     +0.019 |        2.157 | pass   |
+|    0.1225 |         0 | fall |     42.954 |      42.954 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     39.038 |      39.052 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     38.342 |      38.325 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     38.117 |      38.038 |     +0.079 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     38.427 |      38.427 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     40.046 |      40.018 |     +0.028 |        2.001 | pass   |
+|    0.1618 |         0 | fall |     39.316 |      39.300 |     +0.016 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     39.081 |      39.002 |     +0.079 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     39.401 |      39.401 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     26.516 |      26.530 |     -0.014 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     25.875 |      25.860 |     +0.014 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     25.816 |      25.767 |     +0.049 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     25.940 |      25.940 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/CLK/hidden/rise: pass, worst 0.23 % (0.081 fJ, allowed 2.000 fJ; table 34.868 fJ, run 34.788 fJ) at 0.8596 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_CLK_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     17.367 |      17.363 |     +0.003 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.736 |      16.707 |     +0.029 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.562 |      16.508 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.813 |      16.813 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     17.359 |      17.357 |     +0.002 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.731 |      16.703 |     +0.028 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.553 |      16.496 |     +0.057 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.808 |      16.808 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     36.287 |      36.282 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     35.444 |      35.366 |     +0.078 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     34.868 |      34.788 |     +0.081 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     35.584 |      35.584 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     16.894 |      16.890 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     16.281 |      16.254 |     +0.028 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     16.143 |      16.089 |     +0.054 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     16.351 |      16.351 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/D/hidden/fall: pass, worst 0.21 % (0.039 fJ, allowed 2.000 fJ; table 19.073 fJ, run 19.034 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_D_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |     19.306 |      19.283 |     +0.023 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     18.944 |      18.932 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.194 |      19.156 |     +0.038 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     18.963 |      18.963 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     19.193 |      19.206 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     18.840 |      18.828 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.073 |      19.034 |     +0.039 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     18.860 |      18.860 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |     19.807 |      19.821 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |     19.456 |      19.444 |     +0.012 |        2.000 | pass   |
+|    0.8596 |         0 | fall |     19.686 |      19.649 |     +0.037 |        2.000 | pass   |
+|    0.1225 |         0 | fall |     19.476 |      19.476 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      6.190 |       6.178 |     +0.012 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.923 |       5.929 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      6.355 |       6.341 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.906 |       5.906 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      6.159 |       6.127 |     +0.032 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.920 |       5.925 |     -0.006 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      6.349 |       6.334 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.903 |       5.903 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      6.350 |       6.339 |     +0.011 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      6.085 |       6.090 |     -0.005 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      6.518 |       6.504 |     +0.014 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      6.067 |       6.067 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/D/hidden/rise: pass, worst 0.36 % (0.043 fJ, allowed 2.000 fJ; table 12.164 fJ, run 12.121 fJ) at 0.1618 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_D_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     12.232 |      12.218 |     +0.015 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     12.164 |      12.121 |     +0.043 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     12.215 |      12.181 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     12.189 |      12.189 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     13.120 |      13.106 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     13.054 |      13.011 |     +0.042 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     13.099 |      13.065 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     13.078 |      13.078 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     12.748 |      12.733 |     +0.015 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     12.683 |      12.641 |     +0.041 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     12.727 |      12.693 |     +0.034 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     12.708 |      12.708 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.969 |      -0.975 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.101 |      -1.118 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.697 |      -0.716 |     +0.019 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.099 |      -1.099 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -0.953 |      -0.956 |     +0.004 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.105 |      -1.122 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.704 |      -0.723 |     +0.019 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.102 |      -1.102 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -1.113 |      -1.118 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -1.262 |      -1.279 |     +0.017 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -0.857 |      -0.875 |     +0.019 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -1.259 |      -1.259 |     +0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/RESET_B/hidden/fall: pass, worst 0.31 % (0.018 fJ, allowed 2.000 fJ; table 5.842 fJ, run 5.824 fJ) at 0.01321 ns, 0 fF, fall (from build/checks/tt/hidden_dfrtp_4_RESET_B_fall.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | fall |      5.842 |       5.824 |     +0.018 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.868 |       5.868 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.872 |       5.872 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.867 |       5.867 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      5.973 |       5.968 |     +0.005 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      5.930 |       5.929 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.917 |       5.916 |     +0.001 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      5.931 |       5.931 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      4.982 |       4.966 |     +0.016 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      4.999 |       5.000 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.004 |       5.004 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      4.998 |       4.998 |     +0.000 |        0.200 | pass   |
+|   0.01321 |         0 | fall |      5.014 |       5.027 |     -0.013 |        2.000 | pass   |
+|    0.1618 |         0 | fall |      4.999 |       5.000 |     -0.001 |        2.000 | pass   |
+|    0.8596 |         0 | fall |      5.004 |       5.004 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | fall |      4.999 |       4.999 |     -0.000 |        0.200 | pass   |
+
+sky130_fd_sc_hd__dfrtp_4/RESET_B/hidden/rise: pass, worst 0.80 % (0.040 fJ, allowed 2.000 fJ; table -5.028 fJ, run -5.068 fJ) at 0.01321 ns, 0 fF, rise (from build/checks/tt/hidden_dfrtp_4_RESET_B_rise.json).
+
+| Slew (ns) | Load (fF) | Edge | Table (fJ) | Direct (fJ) | Error (fJ) | Allowed (fJ) | Result |
+| --------: | --------: | ---- | ---------: | ----------: | ---------: | -----------: | ------ |
+|   0.01321 |         0 | rise |     -5.890 |      -5.927 |     +0.037 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -5.865 |      -5.865 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -5.862 |      -5.862 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -5.865 |      -5.865 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -5.148 |      -5.164 |     +0.016 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -5.118 |      -5.119 |     +0.001 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -5.127 |      -5.127 |     +0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -5.116 |      -5.116 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -5.069 |      -5.083 |     +0.014 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -4.993 |      -4.992 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -4.988 |      -4.988 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -4.993 |      -4.993 |     -0.000 |        0.200 | pass   |
+|   0.01321 |         0 | rise |     -5.028 |      -5.068 |     +0.040 |        2.000 | pass   |
+|    0.1618 |         0 | rise |     -4.993 |      -4.992 |     -0.000 |        2.000 | pass   |
+|    0.8596 |         0 | rise |     -4.988 |      -4.988 |     -0.000 |        2.000 | pass   |
+|    0.1225 |         0 | rise |     -4.993 |      -4.993 |     -0.000 |        0.200 | pass   |
 
 sky130_fd_sc_hd__dfxtp_1/CLK/hidden/fall: pass, worst 0.24 % (0.086 fJ, allowed 2.000 fJ; table 36.612 fJ, run 36.526 fJ) at 0.8596 ns, 0 fF, fall (from build/checks/tt/hidden_dfxtp_1_CLK_fall.json).
 
@@ -1700,210 +1904,219 @@ sky130_fd_sc_hd__sdfxtp_2/SCE/hidden/rise: pass, worst 0.44 % (0.076 fJ, allowed
 
 ## 8. Constraints
 
-`chelta check constraints` runs each constraint table at its fixed unseen points (one third of the way, in the logarithm of the slew, into the first, a middle and the last interval of each axis, on both axes at once for a pulse width) and at its middle grid point, on a fresh `signoff extract` of the cell, and compares the run with the table as OpenSTA interpolates it. An unseen point passes within 5 % of the run or 2 ps, whichever is larger. The grid point must repeat within 0.5 ps. The bounds are read from checks/limits.toml. A table that cells/excluded.toml lists is left out of the written library and is judged against the table of its stored grid. Its unseen misses then stand as a listed miss, but its grid point must still repeat.
+`chelta check constraints` runs each constraint table on a fresh `signoff extract` of the cell and compares every run with the table as OpenSTA interpolates it. The unseen points lie one third of the way, in the logarithm of the slew, into the first, a middle and the last interval of each axis, and one more lies in every interval that the midpoint rule halved as often as it may. The grid point is the middle point of the table's own grid, where the table holds a measurement of its own. An unseen point passes within 5 % of the run or 2 ps, whichever is larger. The grid point must repeat within 0.5 ps. The bounds are read from checks/limits.toml.
+
+A pulse width has a single axis, and a width that equals its ramp is the ramp whatever the netlist, so the pulse gate places its points by the widths that the table holds. The grid point is the middle one of the slews whose width is above its ramp. The three unseen points lie in the first, a middle and the last of the intervals below the first slew whose width meets its ramp, or of every interval where none does. Where fewer than three intervals lie there, the three points share them, evenly spaced in the logarithm inside each. A run that returns its ramp is on the ramp and is not judged, because it proves nothing about the table. A pulse table with no judged unseen point fails.
+
+A table that cells/excluded.toml lists is left out of the written library and is judged against the table of its stored grid. The reason that its entry gives (`by`) sets the outcome. A table left out for its own miss (`gate`, the default) stands as a listed miss while it misses and fails once it passes. A table left out for signoff's check (`signoff`) must still pass its own gate. A table left out because its grid has not been through the midpoint rule (`grid`) stays out and is reported as not refined, whether its unseen points pass or miss. The grid point must repeat whatever the reason.
 
 ### 8.1 Gate results
 
 Each table's figures are read from build/checks/tt/constraint_SHORT_PIN_TYPE_EDGE.json, where SHORT is the cell's name without its library prefix, written by `chelta check constraints --corner tt CELL`. CI gates part of the tables and `make signoff-full` gates them all. A table without a file is marked not run by the gate in this build and is never counted as a pass.
 
-Table 8.1 gives each table's worst unseen point as the gate ranks them (by the error over its allowed error), in ps and in percent of the run, and the error of the repeat at the grid point. Every error is the table less the run, and a percentage is taken over the size of the run, so a table above the run is positive.
+Table 8.1 gives, for each table, how many unseen runs were judged out of those made and how many returned their ramp, and how many judged points lie within the bound. It gives the worst judged point as the gate ranks them (by the error over its allowed error), in ps and in percent of the run, and the error of the repeat at the grid point. Every error is the table less the run, and a percentage is taken over the size of the run, so a table above the run is positive.
 
-| Cell     | Pin     | Related | Timing type     | Edge | Library              | Within bound | Worst (ps) | Worst (%) | Repeat (ps) | Gate        |
-| -------- | ------- | ------- | --------------- | ---- | -------------------- | ------------ | ---------: | --------: | ----------: | ----------- |
-| dfxtp_1  | D       | CLK     | setup_rising    | rise | written              | 15 of 15     |     -1.214 |     -0.97 |      +0.037 | pass        |
-| dfxtp_1  | D       | CLK     | setup_rising    | fall | written              | 10 of 10     |     +0.887 |     +8.25 |      -0.024 | pass        |
-| dfxtp_1  | D       | CLK     | hold_rising     | rise | written              | 13 of 13     |     +1.159 |     +1.28 |      +0.024 | pass        |
-| dfxtp_1  | D       | CLK     | hold_rising     | fall | written              | 15 of 15     |     -0.609 |     -1.79 |      +0.037 | pass        |
-| dfxtp_1  | CLK     | CLK     | min_pulse_width | rise | written              | 3 of 3       |     +1.598 |     +0.98 |      -0.000 | pass        |
-| dfxtp_1  | CLK     | CLK     | min_pulse_width | fall | written              | 4 of 4       |     +3.181 |     +1.20 |      -0.000 | pass        |
-| dfrtp_4  | D       | CLK     | setup_rising    | rise | written              | 13 of 13     |     -1.285 |     -0.94 |      +0.073 | pass        |
-| dfrtp_4  | D       | CLK     | setup_rising    | fall | written              | 10 of 10     |     +0.910 |     +8.81 |      -0.037 | pass        |
-| dfrtp_4  | D       | CLK     | hold_rising     | rise | written              | 15 of 15     |     +1.157 |     +1.10 |      +0.049 | pass        |
-| dfrtp_4  | D       | CLK     | hold_rising     | fall | written              | 15 of 15     |     -0.515 |     -1.71 |      +0.000 | pass        |
-| dfrtp_4  | RESET_B | CLK     | recovery_rising | rise | written              | 15 of 15     |     +0.919 |     +2.06 |      +0.061 | pass        |
-| dfrtp_4  | RESET_B | CLK     | removal_rising  | rise | left out for signoff | 6 of 6       |     +5.942 |     +2.62 |      +0.012 | pass        |
-| dfrtp_4  | CLK     | CLK     | min_pulse_width | rise | written              | 3 of 3       |     +0.570 |     +0.29 |      -0.000 | pass        |
-| dfrtp_4  | CLK     | CLK     | min_pulse_width | fall | written              | 4 of 4       |     +3.089 |     +1.15 |      -0.000 | pass        |
-| dfrtp_4  | RESET_B | RESET_B | min_pulse_width | fall | written              | 3 of 3       |     +4.065 |     +1.15 |      +0.000 | pass        |
-| dlclkp_1 | GATE    | CLK     | setup_rising    | rise | written              | 10 of 10     |     -1.060 |     -0.61 |      +0.012 | pass        |
-| dlclkp_1 | GATE    | CLK     | setup_rising    | fall | written              | 9 of 9       |     -2.138 |     -0.73 |      +0.037 | pass        |
-| dlclkp_1 | GATE    | CLK     | hold_rising     | rise | written              | 11 of 11     |     +1.233 |     +1.33 |      -0.037 | pass        |
-| dlclkp_1 | GATE    | CLK     | hold_rising     | fall | written              | 11 of 11     |     +1.246 |     +0.38 |      -0.012 | pass        |
-| dlclkp_1 | CLK     | CLK     | min_pulse_width | fall | written              | 4 of 4       |     +3.083 |     +1.28 |      +0.000 | pass        |
-| sdfxtp_2 | D       | CLK     | setup_rising    | rise | written              | 4 of 4       |     +2.275 |     +3.87 |      +0.049 | pass        |
-| sdfxtp_2 | D       | CLK     | setup_rising    | fall | listed miss          | 3 of 4       |    +10.122 |    +11.93 |      -0.037 | listed miss |
-| sdfxtp_2 | D       | CLK     | hold_rising     | rise | written              | 4 of 4       |     -1.739 |     -5.40 |      -0.037 | pass        |
-| sdfxtp_2 | D       | CLK     | hold_rising     | fall | listed miss          | 2 of 4       |     -8.433 |   -276.35 |      -0.000 | listed miss |
-| sdfxtp_2 | SCD     | CLK     | setup_rising    | rise | written              | 4 of 4       |     +3.012 |     +3.56 |      +0.012 | pass        |
-| sdfxtp_2 | SCD     | CLK     | setup_rising    | fall | written              | 4 of 4       |     +7.132 |     +4.69 |      -0.049 | pass        |
-| sdfxtp_2 | SCD     | CLK     | hold_rising     | rise | written              | 4 of 4       |     -2.592 |     -4.52 |      +0.037 | pass        |
-| sdfxtp_2 | SCD     | CLK     | hold_rising     | fall | listed miss          | 3 of 4       |     -4.740 |     -7.64 |      +0.073 | listed miss |
-| sdfxtp_2 | SCE     | CLK     | setup_rising    | rise | listed miss          | 3 of 4       |    +19.653 |     +8.21 |      -0.012 | listed miss |
-| sdfxtp_2 | SCE     | CLK     | setup_rising    | fall | written              | 4 of 4       |     +5.049 |     +3.76 |      +0.012 | pass        |
-| sdfxtp_2 | SCE     | CLK     | hold_rising     | rise | listed miss          | 3 of 4       |     +5.162 |    +10.44 |      +0.037 | listed miss |
-| sdfxtp_2 | SCE     | CLK     | hold_rising     | fall | listed miss          | 3 of 4       |     -5.393 |   -103.95 |      -0.073 | listed miss |
-| sdfxtp_2 | CLK     | CLK     | min_pulse_width | rise | listed miss          | 1 of 2       |    +35.049 |    +20.96 |      +0.000 | listed miss |
-| sdfxtp_2 | CLK     | CLK     | min_pulse_width | fall | listed miss          | 1 of 2       |    +30.017 |    +11.40 |      +0.000 | listed miss |
-| edfxtp_1 | D       | CLK     | setup_rising    | rise | written              | 4 of 4       |     +3.002 |     +4.53 |      -0.037 | pass        |
-| edfxtp_1 | D       | CLK     | setup_rising    | fall | listed miss          | 3 of 4       |    +10.204 |     +5.66 |      -0.000 | listed miss |
-| edfxtp_1 | D       | CLK     | hold_rising     | rise | listed miss          | 3 of 4       |     -2.887 |     -5.52 |      +0.024 | listed miss |
-| edfxtp_1 | D       | CLK     | hold_rising     | fall | listed miss          | 3 of 4       |     -9.826 |    -10.84 |      +0.024 | listed miss |
-| edfxtp_1 | DE      | CLK     | setup_rising    | rise | written              | 4 of 4       |     +3.818 |     +1.29 |      -0.012 | pass        |
-| edfxtp_1 | DE      | CLK     | setup_rising    | fall | written              | 4 of 4       |     +4.217 |     +3.28 |      +0.061 | pass        |
-| edfxtp_1 | DE      | CLK     | hold_rising     | rise | listed miss          | 3 of 4       |    +14.930 |     +7.08 |      +0.012 | listed miss |
-| edfxtp_1 | DE      | CLK     | hold_rising     | fall | listed miss          | 3 of 4       |     -6.397 |     -6.30 |      +0.061 | listed miss |
-| edfxtp_1 | CLK     | CLK     | min_pulse_width | rise | listed miss          | 1 of 2       |    +30.100 |     +9.97 |      +0.000 | listed miss |
-| edfxtp_1 | CLK     | CLK     | min_pulse_width | fall | listed miss          | 1 of 2       |    +27.627 |     +8.32 |      +0.000 | listed miss |
-| dlxtp_1  | D       | GATE    | setup_falling   | rise | written              | 4 of 4       |     -1.197 |     -1.34 |      +0.024 | pass        |
-| dlxtp_1  | D       | GATE    | setup_falling   | fall | listed miss          | 3 of 4       |     +2.267 |    +34.26 |      -0.037 | listed miss |
-| dlxtp_1  | D       | GATE    | hold_falling    | rise | written              | 4 of 4       |     +1.967 |     +4.13 |      -0.012 | pass        |
-| dlxtp_1  | D       | GATE    | hold_falling    | fall | written              | 4 of 4       |     -1.998 |   -202.09 |      -0.049 | pass        |
-| dlxtp_1  | GATE    | GATE    | min_pulse_width | rise | listed miss          | 1 of 2       |    +37.052 |    +20.93 |      +0.000 | listed miss |
+| Cell     | Pin     | Related | Timing type     | Edge | Library                    | Judged                | Within bound | Worst (ps) | Worst (%) | Repeat (ps) | Gate                         |
+| -------- | ------- | ------- | --------------- | ---- | -------------------------- | --------------------- | ------------ | ---------: | --------: | ----------: | ---------------------------- |
+| dfxtp_1  | D       | CLK     | setup_rising    | rise | written                    | 15 of 15              | 15 of 15     |     -1.214 |     -0.97 |      +0.037 | pass                         |
+| dfxtp_1  | D       | CLK     | setup_rising    | fall | written                    | 10 of 10              | 10 of 10     |     +0.887 |     +8.25 |      -0.024 | pass                         |
+| dfxtp_1  | D       | CLK     | hold_rising     | rise | written                    | 13 of 13              | 13 of 13     |     +1.159 |     +1.28 |      +0.024 | pass                         |
+| dfxtp_1  | D       | CLK     | hold_rising     | fall | written                    | 15 of 15              | 15 of 15     |     -0.609 |     -1.79 |      +0.037 | pass                         |
+| dfxtp_1  | CLK     | CLK     | min_pulse_width | rise | written                    | 3 of 3                | 3 of 3       |     +3.872 |     +2.31 |      -0.074 | pass                         |
+| dfxtp_1  | CLK     | CLK     | min_pulse_width | fall | written                    | 3 of 3                | 3 of 3       |     +3.865 |     +1.62 |      -0.037 | pass                         |
+| dfrtp_4  | D       | CLK     | setup_rising    | rise | written                    | 13 of 13              | 13 of 13     |     -1.285 |     -0.94 |      +0.073 | pass                         |
+| dfrtp_4  | D       | CLK     | setup_rising    | fall | written                    | 10 of 10              | 10 of 10     |     +0.910 |     +8.81 |      -0.037 | pass                         |
+| dfrtp_4  | D       | CLK     | hold_rising     | rise | written                    | 15 of 15              | 15 of 15     |     +1.157 |     +1.10 |      +0.049 | pass                         |
+| dfrtp_4  | D       | CLK     | hold_rising     | fall | written                    | 15 of 15              | 15 of 15     |     -0.515 |     -1.71 |      +0.000 | pass                         |
+| dfrtp_4  | RESET_B | CLK     | recovery_rising | rise | written                    | 15 of 15              | 15 of 15     |     +0.919 |     +2.06 |      +0.061 | pass                         |
+| dfrtp_4  | RESET_B | CLK     | removal_rising  | rise | left out for signoff       | 6 of 6                | 6 of 6       |     +5.942 |     +2.62 |      +0.012 | pass                         |
+| dfrtp_4  | CLK     | CLK     | min_pulse_width | rise | written                    | 3 of 3                | 3 of 3       |     +2.258 |     +1.15 |      -0.033 | pass                         |
+| dfrtp_4  | CLK     | CLK     | min_pulse_width | fall | written                    | 3 of 3                | 3 of 3       |     +4.058 |     +1.69 |      -0.032 | pass                         |
+| dfrtp_4  | RESET_B | RESET_B | min_pulse_width | fall | written                    | 3 of 3                | 3 of 3       |     +7.742 |     +2.01 |      +0.042 | pass                         |
+| dlclkp_1 | GATE    | CLK     | setup_rising    | rise | written                    | 10 of 10              | 10 of 10     |     -1.060 |     -0.61 |      +0.012 | pass                         |
+| dlclkp_1 | GATE    | CLK     | setup_rising    | fall | written                    | 9 of 9                | 9 of 9       |     -2.138 |     -0.73 |      +0.037 | pass                         |
+| dlclkp_1 | GATE    | CLK     | hold_rising     | rise | written                    | 11 of 11              | 11 of 11     |     +1.233 |     +1.33 |      -0.037 | pass                         |
+| dlclkp_1 | GATE    | CLK     | hold_rising     | fall | written                    | 11 of 11              | 11 of 11     |     +1.246 |     +0.38 |      -0.012 | pass                         |
+| dlclkp_1 | CLK     | CLK     | min_pulse_width | fall | written                    | 3 of 3                | 3 of 3       |     +3.940 |     +1.62 |      -0.037 | pass                         |
+| sdfxtp_2 | D       | CLK     | setup_rising    | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     +2.275 |     +3.87 |      +0.049 | left out, not refined (pass) |
+| sdfxtp_2 | D       | CLK     | setup_rising    | fall | left out, grid not refined | 4 of 4                | 3 of 4       |    +10.122 |    +11.93 |      -0.037 | left out, not refined (miss) |
+| sdfxtp_2 | D       | CLK     | hold_rising     | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     -1.740 |     -5.40 |      -0.037 | left out, not refined (pass) |
+| sdfxtp_2 | D       | CLK     | hold_rising     | fall | left out, grid not refined | 4 of 4                | 2 of 4       |     -8.433 |   -276.35 |      -0.000 | left out, not refined (miss) |
+| sdfxtp_2 | SCD     | CLK     | setup_rising    | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     +3.012 |     +3.56 |      +0.012 | left out, not refined (pass) |
+| sdfxtp_2 | SCD     | CLK     | setup_rising    | fall | left out, grid not refined | 4 of 4                | 4 of 4       |     +7.132 |     +4.69 |      -0.049 | left out, not refined (pass) |
+| sdfxtp_2 | SCD     | CLK     | hold_rising     | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     -2.592 |     -4.52 |      +0.037 | left out, not refined (pass) |
+| sdfxtp_2 | SCD     | CLK     | hold_rising     | fall | left out, grid not refined | 4 of 4                | 3 of 4       |     -4.740 |     -7.64 |      +0.073 | left out, not refined (miss) |
+| sdfxtp_2 | SCE     | CLK     | setup_rising    | rise | left out, grid not refined | 4 of 4                | 3 of 4       |    +19.653 |     +8.21 |      -0.012 | left out, not refined (miss) |
+| sdfxtp_2 | SCE     | CLK     | setup_rising    | fall | left out, grid not refined | 4 of 4                | 4 of 4       |     +5.049 |     +3.76 |      +0.012 | left out, not refined (pass) |
+| sdfxtp_2 | SCE     | CLK     | hold_rising     | rise | left out, grid not refined | 4 of 4                | 3 of 4       |     +5.162 |    +10.44 |      +0.037 | left out, not refined (miss) |
+| sdfxtp_2 | SCE     | CLK     | hold_rising     | fall | left out, grid not refined | 4 of 4                | 3 of 4       |     -5.393 |   -103.95 |      -0.073 | left out, not refined (miss) |
+| sdfxtp_2 | CLK     | CLK     | min_pulse_width | rise | left out, grid not refined | 2 of 3, 1 on the ramp | 0 of 2       |    +76.948 |    +44.87 |      -0.052 | left out, not refined (miss) |
+| sdfxtp_2 | CLK     | CLK     | min_pulse_width | fall | left out, grid not refined | 3 of 3                | 0 of 3       |   +149.085 |    +46.51 |      +0.021 | left out, not refined (miss) |
+| edfxtp_1 | D       | CLK     | setup_rising    | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     +3.002 |     +4.53 |      -0.037 | left out, not refined (pass) |
+| edfxtp_1 | D       | CLK     | setup_rising    | fall | left out, grid not refined | 4 of 4                | 3 of 4       |    +10.204 |     +5.66 |      -0.000 | left out, not refined (miss) |
+| edfxtp_1 | D       | CLK     | hold_rising     | rise | left out, grid not refined | 4 of 4                | 3 of 4       |     -2.887 |     -5.52 |      +0.024 | left out, not refined (miss) |
+| edfxtp_1 | D       | CLK     | hold_rising     | fall | left out, grid not refined | 4 of 4                | 3 of 4       |     -9.826 |    -10.84 |      +0.024 | left out, not refined (miss) |
+| edfxtp_1 | DE      | CLK     | setup_rising    | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     +3.818 |     +1.29 |      -0.012 | left out, not refined (pass) |
+| edfxtp_1 | DE      | CLK     | setup_rising    | fall | left out, grid not refined | 4 of 4                | 4 of 4       |     +4.217 |     +3.28 |      +0.061 | left out, not refined (pass) |
+| edfxtp_1 | DE      | CLK     | hold_rising     | rise | left out, grid not refined | 4 of 4                | 3 of 4       |    +14.930 |     +7.08 |      +0.012 | left out, not refined (miss) |
+| edfxtp_1 | DE      | CLK     | hold_rising     | fall | left out, grid not refined | 4 of 4                | 3 of 4       |     -6.397 |     -6.30 |      +0.061 | left out, not refined (miss) |
+| edfxtp_1 | CLK     | CLK     | min_pulse_width | rise | left out, grid not refined | 2 of 3, 1 on the ramp | 0 of 2       |    +67.467 |    +22.41 |      -0.016 | left out, not refined (miss) |
+| edfxtp_1 | CLK     | CLK     | min_pulse_width | fall | left out, grid not refined | 3 of 3                | 0 of 3       |   +153.296 |    +42.45 |      -0.016 | left out, not refined (miss) |
+| dlxtp_1  | D       | GATE    | setup_falling   | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     -1.197 |     -1.34 |      +0.024 | left out, not refined (pass) |
+| dlxtp_1  | D       | GATE    | setup_falling   | fall | left out, grid not refined | 4 of 4                | 3 of 4       |     +2.267 |    +34.26 |      -0.037 | left out, not refined (miss) |
+| dlxtp_1  | D       | GATE    | hold_falling    | rise | left out, grid not refined | 4 of 4                | 4 of 4       |     +1.967 |     +4.13 |      -0.012 | left out, not refined (pass) |
+| dlxtp_1  | D       | GATE    | hold_falling    | fall | left out, grid not refined | 4 of 4                | 4 of 4       |     -1.998 |   -202.09 |      -0.049 | left out, not refined (pass) |
+| dlxtp_1  | GATE    | GATE    | min_pulse_width | rise | left out, grid not refined | 2 of 3, 1 on the ramp | 0 of 2       |    +81.574 |    +45.89 |      -0.089 | left out, not refined (miss) |
 
-Of the 49 tables, 32 passed, 17 stand as listed misses, 0 failed and 0 were not run by the gate in this build.
+Of the 49 tables, 20 passed, 0 stand as listed misses, 29 are left out on grids not yet refined (12 within the bound and 17 missing it), 0 failed and 0 were not run by the gate in this build.
 
 ### 8.2 Error histogram
 
-Table 8.2 counts the signed errors (%) of every unseen point of the files read for Table 8.1 in bins of 2.5 %, each bin holding its lower edge.
+Table 8.2 counts the signed errors (%) of every judged unseen point of the files read for Table 8.1 in bins of 2.5 %, each bin holding its lower edge. A run on the ramp is not judged and is not counted here or in Table 8.3.
 
-| Signed error (%) | all              | setup       | hold         | recovery | removal | min_pulse_width |
-| ---------------- | ---------------- | ----------- | ------------ | -------- | ------- | --------------- |
-| -277.5 to -275.0 |   1 #            |   0         |   1 #        |   0      |   0     |   0             |
-| -275.0 to -272.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -272.5 to -270.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -270.0 to -267.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -267.5 to -265.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -265.0 to -262.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -262.5 to -260.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -260.0 to -257.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -257.5 to -255.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -255.0 to -252.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -252.5 to -250.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -250.0 to -247.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -247.5 to -245.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -245.0 to -242.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -242.5 to -240.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -240.0 to -237.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -237.5 to -235.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -235.0 to -232.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -232.5 to -230.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -230.0 to -227.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -227.5 to -225.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -225.0 to -222.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -222.5 to -220.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -220.0 to -217.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -217.5 to -215.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -215.0 to -212.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -212.5 to -210.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -210.0 to -207.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -207.5 to -205.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -205.0 to -202.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -202.5 to -200.0 |   1 #            |   0         |   1 #        |   0      |   0     |   0             |
-| -200.0 to -197.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -197.5 to -195.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -195.0 to -192.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -192.5 to -190.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -190.0 to -187.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -187.5 to -185.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -185.0 to -182.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -182.5 to -180.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -180.0 to -177.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -177.5 to -175.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -175.0 to -172.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -172.5 to -170.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -170.0 to -167.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -167.5 to -165.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -165.0 to -162.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -162.5 to -160.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -160.0 to -157.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -157.5 to -155.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -155.0 to -152.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -152.5 to -150.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -150.0 to -147.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -147.5 to -145.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -145.0 to -142.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -142.5 to -140.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -140.0 to -137.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -137.5 to -135.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -135.0 to -132.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -132.5 to -130.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -130.0 to -127.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -127.5 to -125.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -125.0 to -122.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -122.5 to -120.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -120.0 to -117.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -117.5 to -115.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -115.0 to -112.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -112.5 to -110.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -110.0 to -107.5 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -107.5 to -105.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -105.0 to -102.5 |   1 #            |   0         |   1 #        |   0      |   0     |   0             |
-| -102.5 to -100.0 |   0              |   0         |   0          |   0      |   0     |   0             |
-| -100.0 to -97.5  |   0              |   0         |   0          |   0      |   0     |   0             |
-| -97.5 to -95.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -95.0 to -92.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -92.5 to -90.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -90.0 to -87.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -87.5 to -85.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -85.0 to -82.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -82.5 to -80.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -80.0 to -77.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -77.5 to -75.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -75.0 to -72.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -72.5 to -70.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -70.0 to -67.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -67.5 to -65.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -65.0 to -62.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -62.5 to -60.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -60.0 to -57.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -57.5 to -55.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -55.0 to -52.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -52.5 to -50.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -50.0 to -47.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -47.5 to -45.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -45.0 to -42.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -42.5 to -40.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -40.0 to -37.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -37.5 to -35.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -35.0 to -32.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -32.5 to -30.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -30.0 to -27.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -27.5 to -25.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -25.0 to -22.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -22.5 to -20.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -20.0 to -17.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -17.5 to -15.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -15.0 to -12.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| -12.5 to -10.0   |   1 #            |   0         |   1 #        |   0      |   0     |   0             |
-| -10.0 to -7.5    |   1 #            |   0         |   1 #        |   0      |   0     |   0             |
-| -7.5 to -5.0     |   4 #            |   0         |   4 #        |   0      |   0     |   0             |
-| -5.0 to -2.5     |  13 ##           |   2 #       |  11 ##       |   0      |   0     |   0             |
-| -2.5 to +0.0     | 106 ##########   |  68 ####### |  19 ##       |   3 #    |   3 #   |  13 ##          |
-| +0.0 to +2.5     | 129 ############ |  24 ###     |  78 ######## |  12 ##   |   2 #   |  13 ##          |
-| +2.5 to +5.0     |  24 ###          |  15 ##      |   8 #        |   0      |   1 #   |   0             |
-| +5.0 to +7.5     |   3 #            |   1 #       |   2 #        |   0      |   0     |   0             |
-| +7.5 to +10.0    |   5 #            |   3 #       |   0          |   0      |   0     |   2 #           |
-| +10.0 to +12.5   |   3 #            |   1 #       |   1 #        |   0      |   0     |   1 #           |
-| +12.5 to +15.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +15.0 to +17.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +17.5 to +20.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +20.0 to +22.5   |   2 #            |   0         |   0          |   0      |   0     |   2 #           |
-| +22.5 to +25.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +25.0 to +27.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +27.5 to +30.0   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +30.0 to +32.5   |   0              |   0         |   0          |   0      |   0     |   0             |
-| +32.5 to +35.0   |   1 #            |   1 #       |   0          |   0      |   0     |   0             |
+| Signed error (%) | all              | setup       | hold        | recovery | removal | min_pulse_width |
+| ---------------- | ---------------- | ----------- | ----------- | -------- | ------- | --------------- |
+| -277.5 to -275.0 |   1 #            |   0         |   1 #       |   0      |   0     |   0             |
+| -275.0 to -272.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -272.5 to -270.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -270.0 to -267.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -267.5 to -265.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -265.0 to -262.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -262.5 to -260.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -260.0 to -257.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -257.5 to -255.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -255.0 to -252.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -252.5 to -250.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -250.0 to -247.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -247.5 to -245.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -245.0 to -242.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -242.5 to -240.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -240.0 to -237.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -237.5 to -235.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -235.0 to -232.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -232.5 to -230.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -230.0 to -227.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -227.5 to -225.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -225.0 to -222.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -222.5 to -220.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -220.0 to -217.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -217.5 to -215.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -215.0 to -212.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -212.5 to -210.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -210.0 to -207.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -207.5 to -205.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -205.0 to -202.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -202.5 to -200.0 |   1 #            |   0         |   1 #       |   0      |   0     |   0             |
+| -200.0 to -197.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -197.5 to -195.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -195.0 to -192.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -192.5 to -190.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -190.0 to -187.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -187.5 to -185.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -185.0 to -182.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -182.5 to -180.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -180.0 to -177.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -177.5 to -175.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -175.0 to -172.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -172.5 to -170.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -170.0 to -167.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -167.5 to -165.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -165.0 to -162.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -162.5 to -160.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -160.0 to -157.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -157.5 to -155.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -155.0 to -152.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -152.5 to -150.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -150.0 to -147.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -147.5 to -145.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -145.0 to -142.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -142.5 to -140.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -140.0 to -137.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -137.5 to -135.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -135.0 to -132.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -132.5 to -130.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -130.0 to -127.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -127.5 to -125.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -125.0 to -122.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -122.5 to -120.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -120.0 to -117.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -117.5 to -115.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -115.0 to -112.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -112.5 to -110.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -110.0 to -107.5 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -107.5 to -105.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -105.0 to -102.5 |   1 #            |   0         |   1 #       |   0      |   0     |   0             |
+| -102.5 to -100.0 |   0              |   0         |   0         |   0      |   0     |   0             |
+| -100.0 to -97.5  |   0              |   0         |   0         |   0      |   0     |   0             |
+| -97.5 to -95.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -95.0 to -92.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -92.5 to -90.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -90.0 to -87.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -87.5 to -85.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -85.0 to -82.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -82.5 to -80.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -80.0 to -77.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -77.5 to -75.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -75.0 to -72.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -72.5 to -70.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -70.0 to -67.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -67.5 to -65.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -65.0 to -62.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -62.5 to -60.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -60.0 to -57.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -57.5 to -55.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -55.0 to -52.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -52.5 to -50.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -50.0 to -47.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -47.5 to -45.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -45.0 to -42.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -42.5 to -40.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -40.0 to -37.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -37.5 to -35.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -35.0 to -32.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -32.5 to -30.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -30.0 to -27.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -27.5 to -25.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -25.0 to -22.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -22.5 to -20.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -20.0 to -17.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -17.5 to -15.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -15.0 to -12.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| -12.5 to -10.0   |   1 #            |   0         |   1 #       |   0      |   0     |   0             |
+| -10.0 to -7.5    |   1 #            |   0         |   1 #       |   0      |   0     |   0             |
+| -7.5 to -5.0     |   4 #            |   0         |   4 #       |   0      |   0     |   0             |
+| -5.0 to -2.5     |  13 ##           |   2 #       |  11 #       |   0      |   0     |   0             |
+| -2.5 to +0.0     |  93 #########    |  68 ####### |  19 ##      |   3 #    |   3 #   |   0             |
+| +0.0 to +2.5     | 134 ############ |  24 ###     |  78 ####### |  12 ##   |   2 #   |  18 ##          |
+| +2.5 to +5.0     |  24 ###          |  15 ##      |   8 #       |   0      |   1 #   |   0             |
+| +5.0 to +7.5     |   6 #            |   1 #       |   2 #       |   0      |   0     |   3 #           |
+| +7.5 to +10.0    |   3 #            |   3 #       |   0         |   0      |   0     |   0             |
+| +10.0 to +12.5   |   2 #            |   1 #       |   1 #       |   0      |   0     |   0             |
+| +12.5 to +15.0   |   2 #            |   0         |   0         |   0      |   0     |   2 #           |
+| +15.0 to +17.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| +17.5 to +20.0   |   1 #            |   0         |   0         |   0      |   0     |   1 #           |
+| +20.0 to +22.5   |   1 #            |   0         |   0         |   0      |   0     |   1 #           |
+| +22.5 to +25.0   |   1 #            |   0         |   0         |   0      |   0     |   1 #           |
+| +25.0 to +27.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| +27.5 to +30.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| +30.0 to +32.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| +32.5 to +35.0   |   1 #            |   1 #       |   0         |   0      |   0     |   0             |
+| +35.0 to +37.5   |   0              |   0         |   0         |   0      |   0     |   0             |
+| +37.5 to +40.0   |   0              |   0         |   0         |   0      |   0     |   0             |
+| +40.0 to +42.5   |   1 #            |   0         |   0         |   0      |   0     |   1 #           |
+| +42.5 to +45.0   |   1 #            |   0         |   0         |   0      |   0     |   1 #           |
+| +45.0 to +47.5   |   2 #            |   0         |   0         |   0      |   0     |   2 #           |
 
-Table 8.3 gives the share of unseen points within the bound (5 % of the run or 2 ps, whichever is larger) in each class.
+Table 8.3 gives the share of judged unseen points within the bound (5 % of the run or 2 ps, whichever is larger) in each class.
 
 | Class           | Points | Within bound | Share (%) |
 | --------------- | -----: | -----------: | --------: |
-| all             |    295 |          277 |      93.9 |
+| all             |    294 |          269 |      91.5 |
 | setup           |    115 |          111 |      96.5 |
 | hold            |    128 |          119 |      93.0 |
 | recovery        |     15 |           15 |     100.0 |
 | removal         |      6 |            6 |     100.0 |
-| min_pulse_width |     31 |           26 |      83.9 |
+| min_pulse_width |     30 |           18 |      60.0 |
 
 ### 8.3 Median against the kit
 
@@ -1913,8 +2126,8 @@ The reference check of `signoff run` compares the written constraint tables with
 | ---------------- | ----------------------: | ----------- | ------------------------------------------------------------------------------------------------------------ |
 | chelta           |                   24.95 | n/a         | corner tt: constraints, whose definitions vary, are 25% from the kit's at the median and are not judged here |
 | chelta-plain     | absent from report.json | n/a         | none                                                                                                         |
-| chelta-full      |                   14.86 | n/a         | corner tt: constraints, whose definitions vary, are 15% from the kit's at the median and are not judged here |
-| chelta-committed |                   14.86 | n/a         | corner tt: constraints, whose definitions vary, are 15% from the kit's at the median and are not judged here |
+| chelta-full      |                   15.14 | n/a         | corner tt: constraints, whose definitions vary, are 15% from the kit's at the median and are not judged here |
+| chelta-committed |                   15.14 | n/a         | corner tt: constraints, whose definitions vary, are 15% from the kit's at the median and are not judged here |
 
 ## 9. Kit power comparison
 
