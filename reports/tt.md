@@ -57,7 +57,7 @@ The source and tools at the time of this report are listed below. Chelta's own f
 
 | Item                                           | Value      |
 | ---------------------------------------------- | ---------- |
-| Source commit (`git rev-parse --short HEAD`)   | 90814f5    |
+| Source commit (`git rev-parse --short HEAD`)   | fa51905    |
 | Uncommitted changes (`git status --porcelain`) | none       |
 | Simulator (`ngspice -v`)                       | ngspice-45 |
 
@@ -2203,3 +2203,5 @@ The timed runs below were read from reports/timing.tt.csv.
 | clean clone of 0db80d0 (hidden power on every still state of the sample; committed six-cell files signed off) with CI=true and an empty HOME                          |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  1528.0 |    25.5 |
 | clean clone of d66a1a1 (constraint search with its gate and the clock-nMOS fault on the sample) with CI=true and an empty HOME                                        |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  2280.0 |    38.0 |
 | clean clone of 0e355ca (refined constraint grids; dlclkp_1 the constraint sample) with CI=true and an empty HOME; the other six cores were busy with characterisation |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  3034.0 |    50.6 |
+| clean clone of a7d6bdc (constraint gate repair) with CI=true and an empty HOME; a second CI run of the same commit took the other six cores                           |     2 | `taskset -c 0,1 bash .ci/run (make -j2 check)` |  3175.0 |    52.9 |
+| clean clone of a7d6bdc (constraint gate repair) with CI=true and an empty HOME; a second CI run of the same commit took cores 0 and 1                                 |     6 | `taskset -c 2-7 bash .ci/run (make -j6 check)` |  2263.0 |    37.7 |
