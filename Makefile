@@ -26,8 +26,13 @@ GRID_SOURCES   := $(SOURCES) $(addprefix chelta/,constraints.py search.py) decks
 REFINE_SOURCES := $(GRID_SOURCES) checks/limits.toml
 LIBRARY     := chelta_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: venv lib stages stages-full constraints grids check test map gate-energy gate-energy-full \
-        gate-constraints gate-constraints-full rewrite \
+# Every core that nproc counts (taskset narrows it) unless -j is given
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
+
+.PHONY: venv lib stages stages-full constraints grids check characterise test map gates timing \
+        gate-energy gate-energy-full gate-constraints gate-constraints-full rewrite \
         signoff signoff-full report clean
 .DELETE_ON_ERROR:
 
@@ -183,6 +188,23 @@ constraints: $(foreach cell,$(CONSTRAINED),$(constraint_grid_$(cell))) \
 grids: $(foreach cell,$(REFINED),$(constraint_refine_$(cell)))
 	$(CHELTA) grids --corner $(CORNER) $(REFINED)
 
+# The constraint tables of one pin pair alone, written from their grid jobs
+# and no other job of the cell (build/tables/CORNER/CELL/PIN-RELATED.lib).
+# They hold nothing but constraint groups, for chelta check constraints.
+table_cell = $(patsubst %/,%,$(dir $(1)))
+table_jobs = $(foreach job,$(constraint_grid_$(call table_cell,$(1))),\
+               $(if $(findstring /constraint_$(subst -,_,$(notdir $(1)))_,$(job)),$(job)))
+
+.SECONDEXPANSION:
+build/tables/$(CORNER)/%.lib: $$(call table_jobs,$$*) build/desc/$$(call table_cell,$$*).json \
+  chelta/liberty.py cells/excluded.toml
+	$(CHELTA) write --corner $(CORNER) --table $(notdir $*) --out $@ $(call table_cell,$*) > /dev/null
+
+# dlclkp_1's GATE tables, which the clock-nMOS fault builds again alone.
+# The unpatched build must hold them too, because the fault's command
+# must pass there.
+FAULT_TABLES := build/tables/$(CORNER)/sky130_fd_sc_hd__dlclkp_1/GATE-CLK.lib
+
 # Output stages of the energy method: inv_1 and each output of the cells
 INVERTER    := sky130_fd_sc_hd__inv_1
 stages: $(foreach cell,$(INVERTER) $(SAMPLE),$(stages_$(cell)))
@@ -230,7 +252,7 @@ rewrite:
 	done
 	$(CHELTA) merge $(SAMPLE_LIB) $(SAMPLE_FILES) > /dev/null
 
-signoff: $(SAMPLE_LIB) $(PLAIN_LIB) $(COMMIT_LIB)
+signoff: $(SAMPLE_LIB) $(PLAIN_LIB) $(COMMIT_LIB) $(FAULT_TABLES)
 	$(SIGNOFF) run signoff/chelta.toml
 	$(SIGNOFF) run signoff/chelta-plain.toml
 	$(SIGNOFF) run signoff/chelta-committed.toml
@@ -256,13 +278,29 @@ report: build/run/$(CORNER)/inverter/result.json $(foreach cell,$(INVERTER) $(RE
 	  --cells $(REPORT_CELLS) --out build/reports/energy_$(CORNER).md
 	$(PYTHON) -m chelta.report --corner $(CORNER) --out build/reports/$(CORNER).md
 
-# CI: the sample's library and every gate on it
-check: $(SAMPLE_LIB) $(PLAIN_LIB) stages
-	$(MAKE) test
-	$(MAKE) map
+# CPU time of every job under build/run, by target class and cell
+timing:
+	$(PYTHON) -m chelta.timing --corner $(CORNER) --out build/reports/timing_$(CORNER).md
+
+# CI: the sample's library and every gate on it. Each step is a make of its
+# own, so that its wall time can be printed and kept for .ci/run.
+CHECK_STEPS := characterise test map gates timing signoff report
+CHECK_TIMES := build/reports/check_steps.txt
+
+characterise: $(SAMPLE_LIB) $(PLAIN_LIB) stages
+
+gates:
 	$(MAKE) -j$(words $(SAMPLE)) gate-energy gate-constraints
-	$(MAKE) signoff
-	$(MAKE) report
+
+check:
+	@mkdir -p $(dir $(CHECK_TIMES)) && : > $(CHECK_TIMES) && \
+	for step in $(CHECK_STEPS); do \
+	  begin=$$(date +%s); \
+	  $(MAKE) $$step || exit 1; \
+	  seconds=$$(( $$(date +%s) - begin )); \
+	  echo "check: $$step took $$seconds s"; \
+	  echo "$$step $$seconds" >> $(CHECK_TIMES); \
+	done
 
 clean:
 	rm -rf build

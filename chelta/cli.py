@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import argparse
 import json
+import resource
 import shlex
 import sys
 from pathlib import Path
@@ -66,6 +67,39 @@ def constraint_of(cell, job):
             if job in (name, refine_name(name)):
                 return constraint, edge
     raise cells.DescriptionError(f"{cell['name']} has no constraint job {job}")
+
+
+def with_edges(constraint, edges):
+    return {key: value for key, value in constraint.items()
+            if key not in ("rise", "fall") or key in edges}
+
+
+def chosen_tables(cell, tables):
+    """Each constraint of a cell cut to the edges that a --table filter names.
+
+    An entry names PIN-RELATED, PIN-RELATED/TYPE or PIN-RELATED/TYPE/EDGE,
+    the constraint item without the cell's name. Without a filter every
+    constraint is whole. An entry that names no table of the cell fails, so
+    a mistyped filter cannot pass by judging nothing.
+    """
+    if tables is None:
+        return list(cell.get("constraint", []))
+    chosen, used = [], set()
+    for constraint in cell.get("constraint", []):
+        kept = []
+        for edge in constraints.constraint_edges(constraint):
+            tail = liberty.constraint_item(cell, constraint, edge).split("/", 1)[1]
+            named = {entry for entry in tables if tail == entry or tail.startswith(entry + "/")}
+            used |= named
+            if named:
+                kept.append(edge)
+        if kept:
+            chosen.append(with_edges(constraint, kept))
+    unknown = [entry for entry in tables if entry not in used]
+    if unknown:
+        raise GateError(f"{cell['name']} has no constraint table "
+                        f"{', '.join(repr(entry) for entry in unknown)}")
+    return chosen
 
 
 def hidden_slews(cache, cell, pin, edge):
@@ -171,6 +205,13 @@ def command_jobs(args):
             print(" ".join(job_names(cache, cell, args.variant)))
 
 
+def cpu_seconds():
+    """CPU time of this job and the ngspice processes that it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), \
+        resource.getrusage(resource.RUSAGE_CHILDREN)
+    return round(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, 2)
+
+
 def command_run(args):
     description = cells.load()
     kit = kit_of(args, description)
@@ -215,7 +256,8 @@ def command_run(args):
             loads = refinement.midpoints(loads)
         slew = slews[int(row[1:])]
         result = jobs.arc_runner(arc)(context, cell, arc, [(slew, load) for load in loads])
-    result.update(corner=args.corner, variant=args.variant, netlist=str(netlist))
+    result.update(corner=args.corner, variant=args.variant, netlist=str(netlist),
+                  job=args.job, cpu_seconds=cpu_seconds())
     jobs.write_result(folder / "result.json", result)
     print(folder / "result.json")
 
@@ -246,7 +288,8 @@ def command_stage(args):
         result = stage.stage_energy(context, args.cell, args.output, args.job, netlist, points,
                                     drive)
         result["slews"] = slews
-    result.update(corner=args.corner, variant=args.variant, netlist=str(netlist), job=args.job)
+    result.update(corner=args.corner, variant=args.variant, netlist=str(netlist), job=args.job,
+                  cpu_seconds=cpu_seconds())
     jobs.write_result(folder / "result.json", result)
     print(folder / "result.json")
 
@@ -263,6 +306,7 @@ def command_inverter(args):
     spice.stage(folder, netlist)
     context = jobs.Context(kit, args.corner, cache["header"], folder / "cell.spice", folder)
     result = jobs.inverter_energy(context, check)
+    result.update(job="inverter", cpu_seconds=cpu_seconds())
     jobs.write_result(folder / "result.json", result)
     print(folder / "result.json")
 
@@ -359,12 +403,82 @@ def written_constraints(corner, cell, excluded, cache):
     return found
 
 
+def write_tables(path, command, corner, description, cache, cell, excluded, tables):
+    """The constraint groups that tables names, alone in one cell of a library.
+
+    Only their grid jobs are read, so the file holds no delay, energy, leakage
+    or capacitance and serves chelta check constraints alone. A listed table
+    is left out as in the whole library, and the gate judges it on its grid
+    job.
+    """
+    cell = dict(cell, constraint=chosen_tables(cell, tables))
+    measured = written_constraints(corner, cell, excluded, cache)
+    if not measured:
+        raise GateError(f"{cell['name']}: every table that --table names is left out of the "
+                        "library, so there is nothing to write")
+    scale = liberty.scales(cache["header"])
+    groups = liberty.constraint_tables(cell, measured, scale, excluded)
+
+    # Templates as in the whole library: the first table's index of each kind
+    short = cells.short_name(cell["name"])
+    names = {"constraint": f"chelta_constraint_{short}", "pulse": f"chelta_pulse_{short}"}
+    templates = {}
+    for entries in groups.values():
+        for _, edges in entries:
+            for index_1, index_2, _ in edges.values():
+                if index_2 is None:
+                    templates.setdefault(names["pulse"], (
+                        "lu_table_template", ("related_pin_transition",), index_1, None))
+                else:
+                    templates.setdefault(names["constraint"], (
+                        "lu_table_template",
+                        ("related_pin_transition", "constrained_pin_transition"),
+                        index_1, index_2))
+
+    writer = liberty.Writer()
+    writer.line(f"/* Generated by `{command}` from Chelta's own ngspice runs. Constraint "
+                "tables only, for the constraint gate. Do not edit. */")
+    header = cache["header"]
+    liberty.header(writer, liberty.library_name(description["library"],
+                                                header["default_operating_conditions"]),
+                   header, templates)
+    writer.open("cell", cell["name"])
+    for pin, entries in groups.items():
+        writer.open("pin", pin)
+        writer.attribute("direction", "input")
+        for constraint, edges in entries:
+            writer.open("timing")
+            writer.attribute("related_pin", constraint["related"], quote=True)
+            writer.attribute("timing_type", constraint["timing_type"])
+            for edge in ("rise", "fall"):
+                if edge in edges:
+                    index_1, index_2, values = edges[edge]
+                    template = names["pulse"] if index_2 is None else names["constraint"]
+                    writer.table(f"{edge}_constraint", template, index_1, index_2, values)
+            writer.close()
+        writer.close()
+    writer.close()
+    writer.close()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(writer.text())
+    return path
+
+
 def command_write(args):
     description = cells.load()
     kit = kit_of(args, description)
     cache = read_cache(args.corner)
     cell = cells.find(description, args.cell)
     excluded = energy.read_excluded()
+    if args.tables is not None:
+        if args.variant != "extracted" or args.no_constraints or args.out is None:
+            raise cells.DescriptionError("--table writes constraint tables of the extracted "
+                                         "netlist, and needs --out")
+        command = "chelta " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+        print(write_tables(args.out, command, args.corner, description, cache, cell, excluded,
+                           args.tables))
+        return
     if args.variant != "extracted" or args.no_constraints:
         cell = dict(cell, constraint=[])
     results = gather(cache, args.corner, args.variant, cell)
@@ -456,6 +570,10 @@ def command_check_constraints(args):
     library = Path(args.library or VARIANTS["extracted"]["lib"] / args.corner / LIBRARY)
     checks = BUILD / "checks" / args.corner
 
+    # Every cell's filter is settled before the first run
+    chosen = {name: chosen_tables(cells.find(description, name), args.tables)
+              for name in args.cells}
+
     failures = 0
     for name in args.cells:
         cell = cells.find(description, name)
@@ -463,7 +581,7 @@ def command_check_constraints(args):
         def stored(constraint, edge):
             return grid_result(args.corner, cell, constraint, edge, cache)["points"]
 
-        for constraint in cell.get("constraint", []):
+        for constraint in chosen[name]:
             if args.written:
                 listed = [edge for edge in constraints.constraint_edges(constraint)
                           if liberty.constraint_item(cell, constraint, edge) in excluded]
@@ -615,6 +733,9 @@ def parser():
     p.add_argument("--no-constraints", action="store_true",
                    help="leave every constraint group out (the CI sample's other cells)")
     p.add_argument("--out", type=Path, help="Liberty file (default: build/cells/CORNER/CELL.lib)")
+    p.add_argument("--table", action="append", dest="tables", metavar="TABLE",
+                   help="only this constraint table (PIN-RELATED[/TYPE[/EDGE]], repeatable), "
+                        "from its grid jobs alone, for the constraint gate; needs --out")
     p.add_argument("cell")
     p.set_defaults(func=command_write)
 
@@ -631,6 +752,9 @@ def parser():
     g.add_argument("--library", help="written library (default: the CI sample's)")
     g.add_argument("--written", action="store_true",
                    help="only the edges that the library carries, not the listed misses")
+    g.add_argument("--table", action="append", dest="tables", metavar="TABLE",
+                   help="only this table (PIN-RELATED[/TYPE[/EDGE]], repeatable), which every "
+                        "cell must have")
     g.add_argument("cells", nargs="+")
     g.set_defaults(func=command_check_constraints)
 

@@ -1,13 +1,11 @@
 # ----------------------------------------------------------------------
-# constraints.py: setup, hold and pulse width by bisection
+# constraints.py: setup, hold and pulse width searches and grids
 # ----------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import jobs, measure, refinement, search, spice
-from .search import Outcome, SearchError
 
 
 class StimulusError(Exception):
@@ -127,15 +125,21 @@ def ramp_points(t50, ramp, rising, vdd):
     return [(t50 - ramp / 2, low), (t50 + ramp / 2, high)]
 
 
+def prelude(cell, state, vdd):
+    """PWL points that write the start state, and the time from which edges may be placed."""
+    waves, written = jobs.state_sequence(cell, state, 0.0, vdd)
+    waves = {pin: jobs._monotonic(list(waves.get(pin, [(0.0, state[pin] * vdd)])))
+             for pin in cell["inputs"]}
+    return waves, written + SETTLE_BEFORE
+
+
 def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp, vdd):
     """PWL waves of one search step: the state written, then the measured edges.
 
     skew is the setup, hold or recovery time between the 50 % points, or the
     pulse width between them.
     """
-    waves, written = jobs.state_sequence(cell, state, 0.0, vdd)
-    waves = {pin: list(waves.get(pin, [(0.0, state[pin] * vdd)])) for pin in cell["inputs"]}
-    t0 = written + SETTLE_BEFORE
+    waves, t0 = prelude(cell, state, vdd)
     pin, related = constraint["pin"], constraint["related"]
     kind = family(constraint["timing_type"])
     rising = edge == "rise"
@@ -168,224 +172,355 @@ def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp
         if abs(level - start[1]) > 1e-9 or start[0] < previous - 1e-18:
             raise StimulusError(f"{name} cannot take its measured edge at {t50:.4g} s")
         waves[name] += [(max(start[0], previous), level), end]
-    last = max(t50 + related_ramp / 2 for _, _, t50 in edges)
-    last = max(last, max(t50 + constrained_ramp / 2 for _, _, t50 in edges))
+    last = max(t50 + (constrained_ramp if name == pin and kind != "min_pulse_width"
+                      else related_ramp) / 2 for name, _, t50 in edges)
     # No point is put at the stop time, because a PWL corner a few
     # attoseconds from the end of the run stalls the time step
     return Stimulus(waves, edges, last + SETTLE_AFTER, reference)
 
 
-def pwl_values(points):
-    return " ".join(f"{t:.12g} {v:.10g}" for t, v in jobs._monotonic(points))
-
 
 # ----------------------------------------------------------------------
-# Outcome
+# Control block
 # ----------------------------------------------------------------------
-def judge(time, output, stim, outcome, old, vdd, reference=None):
-    """Pass or fail of one step from the output's waveform.
-
-    switches: the output crosses 50 % towards the other rail after the edge
-    that launches it (the reference edge, or a pulse's named edge), sits
-    within 10 % of that rail at the end, and is not pushed out past the
-    reference delay by 10 %.
-    holds: the output stays within 10 % of its old rail from the first
-    measured edge to the end.
-    """
-    first = stim.edges[0][2]
-    old_level = old * vdd
-    if outcome == "holds":
-        span = (time >= first) & (time <= stim.stop)
-        if not np.any(span):
-            raise measure.MeasureError("no samples after the measured edges")
-        moved = float(np.max(np.abs(output[span] - old_level)))
-        return Outcome(moved <= measure.OUTPUT_MOVE_SHARE * vdd)
-
-    new_level = (1 - old) * vdd
-    end = float(np.interp(stim.stop, time, output))
-    try:
-        crossing = measure.crossing(time, output, 0.5 * vdd, not old, first - 0.5e-9,
-                                    stim.stop)
-    except measure.MeasureError:
-        return Outcome(False)
-    if stim.reference is None:
-        raise StimulusError("a switching outcome needs the edge that launches it")
-    delay = crossing - stim.reference
-    if delay <= 0:
-        return Outcome(False)
-    settled = abs(end - new_level) <= measure.OUTPUT_MOVE_SHARE * vdd
-    if reference is None:
-        return Outcome(settled, delay)
-    return Outcome(settled and search.switched(delay, reference), delay)
+def search_states(cell, constraint, edge, nets, vdd):
+    """States of the control block: each start state's prelude, its outcome and old output."""
+    pin, related = constraint["pin"], constraint["related"]
+    kind = family(constraint["timing_type"])
+    output = constraint["output"]
+    states = []
+    for state, outcome in edge_setup(cell, constraint, edge):
+        waves, t0 = prelude(cell, state, vdd)
+        sources = []
+        for name in cell["inputs"]:
+            points = waves[name]
+            if points[-1][0] >= t0:
+                raise StimulusError(f"{name} is still moving at {points[-1][0]:.4g} s, after "
+                                    f"the measured edges may start at {t0:.4g} s")
+            level = points[-1][1]
+            if abs(level - state[name] * vdd) > 1e-9:
+                raise StimulusError(f"{name} ends its prelude at {level:g} V, not at its state")
+            if name == pin and kind == "min_pulse_width":
+                edges = (level, vdd - level)
+            elif name == pin:
+                edges = ("constrained", level, vdd - level)
+            elif name == related and kind != "min_pulse_width":
+                edges = ("related", level, vdd - level)
+            else:
+                edges = None
+            sources.append((f"v{name.lower()}", points, edges))
+        states.append(search.State(outcome, state[output], t0, sources))
+    return states
 
 
-# ----------------------------------------------------------------------
-# Table job
-# ----------------------------------------------------------------------
+def search_plan(context, cell, constraint, edge, nets):
+    kind = family(constraint["timing_type"])
+    entry = constraint[edge]
+    slews = context.header["driver_waveform"]["slew"]
+    scale = jobs.unit_scale(context.header["time_unit"])
+    low, high = slews[0] * scale, slews[-1] * scale
+    ratio = jobs.ramp_time(context.header, high) / high
+    if abs(jobs.ramp_time(context.header, low) / low - ratio) > 1e-6 * ratio:
+        raise StimulusError("the driver ramp is not proportional to its slew")
+    return search.Plan(
+        kind=kind, sign=1 if kind in EARLY else -1,
+        launch_constrained=entry.get("launch", constraint["related"]) == constraint["pin"],
+        launch_first=entry.get("launch") == edge, vdd=context.vdd,
+        output=nets[constraint["output"]], settle_after=SETTLE_AFTER, ramp_per_slew=ratio)
+
+
 def sources(cell, nets):
     return "\n".join(f"V{pin.lower()} {nets[pin]} 0 PWL(0 0 1e-9 0)" for pin in cell["inputs"])
-
-
-def transient(session, run_dir, name, sources, vectors, stop):
-    """One search step's transient, its vectors read back from wrdata.
-
-    ngspice can stop a few attoseconds short of the end with "Timestep too
-    small" where it reaches the end in whole maximum steps, so a run that
-    does is run once more, half a maximum step longer. The steps are judged
-    up to stop either way.
-    """
-    for extra in (0.0, MAX_STEP / 2):
-        # A step whose wrdata never ran must not read an older step's file
-        (run_dir / name).unlink(missing_ok=True)
-        lines = sources + [spice.tran_line(stop + extra, MAX_STEP), f"wrdata {name} {vectors}",
-                           "destroy all"]
-        try:
-            session.send(lines)
-        except spice.SpiceError as error:
-            if extra or "timestep too small" not in str(error).lower():
-                raise
-            continue
-        return spice.read_wrdata(run_dir / name, stop + extra)
-
-
-class Stepper:
-    """One ngspice session that runs search steps for one constraint edge."""
-
-    def __init__(self, context, cell, constraint, edge, session, state, outcome):
-        self.context, self.cell, self.constraint, self.edge = context, cell, constraint, edge
-        self.session = session
-        self.state, self.outcome = state, outcome
-        self.output = constraint["output"]
-        self.count = 0
-        _, self.nets = jobs.cell_nets(Path(context.run_dir), cell["name"])
-
-    def run(self, skew, related_ramp, constrained_ramp):
-        stim = stimulus(self.cell, self.constraint, self.edge, self.state, skew, related_ramp,
-                        constrained_ramp, self.context.vdd)
-        self.count += 1
-        sources = [f"alter @v{pin.lower()}[pwl] = [ {pwl_values(points)} ]"
-                   for pin, points in stim.waves.items()]
-        vectors = " ".join(f"v({self.nets[p]})" for p in list(self.cell["inputs"]) + [self.output])
-        data = transient(self.session, Path(self.context.run_dir), f"step_{self.count % 2}.dat",
-                         sources, vectors, stim.stop)
-        return stim, data
-
-    def step(self, skew, related_ramp, constrained_ramp, reference):
-        stim, data = self.run(skew, related_ramp, constrained_ramp)
-        output = data[f"v({self.nets[self.output]})"]
-        return judge(data["time"], output, stim, self.outcome, self.state[self.output],
-                     self.context.vdd, reference)
-
-
-def point(stepper, related_ramp, constrained_ramp, bracket, trace=None):
-    """Constraint at one grid point: reference delay, bracket and bisection."""
-    kind = family(stepper.constraint["timing_type"])
-    floor = related_ramp if kind == "min_pulse_width" else None
-    reference = None
-    if stepper.outcome == "switches":
-        def delay_at(skew):
-            outcome = stepper.step(skew, related_ramp, constrained_ramp, None)
-            return outcome.delay if outcome.passed else None
-        first = 3 * (related_ramp + constrained_ramp)
-        if floor is not None:
-            first = max(first, 3 * floor)
-        reference, _ = search.reference_delay(delay_at, first)
-
-    def check(skew):
-        return stepper.step(skew, related_ramp, constrained_ramp, reference)
-
-    value = search.least_passing(check, bracket[0], bracket[1], floor=floor, trace=trace)
-    return value, reference
-
-
-def neighbour(points, related_slew, constrained_slew):
-    """Result of the point nearest in the logarithm of both slews, or None."""
-    if not points:
-        return None
-    def distance(point):
-        return (abs(np.log(point["related_slew"] / related_slew)) +
-                abs(np.log(point["constrained_slew"] / constrained_slew)))
-    return min(points, key=distance)["value"]
 
 
 def slew_key(related_slew, constrained_slew):
     return (round(related_slew, 18), round(constrained_slew, 18))
 
 
-class TableSearch:
-    """Searched points of one constraint edge, each slew pair searched once.
+class Table:
+    """Searched points of one constraint edge, run as batches of control-block tasks.
 
-    Every start state of the edge is searched at each point and the largest
-    value is kept. A point after the first starts from its nearest searched
-    neighbour.
+    Each batch is one ngspice process. Every start state of the edge is a
+    task of its own at each point, and a point's value is the largest over
+    its states.
     """
 
-    def __init__(self, context, cell, constraint, edge, session):
+    def __init__(self, context, cell, constraint, edge):
         self.context, self.cell, self.constraint, self.edge = context, cell, constraint, edge
-        self.steppers = [Stepper(context, cell, constraint, edge, session, state, outcome)
-                         for state, outcome in edge_setup(cell, constraint, edge)]
-        self.found = {}
+        self.run_dir = Path(context.run_dir)
+        _, self.nets = jobs.cell_nets(self.run_dir, cell["name"])
+        self.starts = edge_setup(cell, constraint, edge)
+        self.states = search_states(cell, constraint, edge, self.nets, context.vdd)
+        self.plan = search_plan(context, cell, constraint, edge, self.nets)
+        self.pulse = self.plan.kind == "min_pulse_width"
+        self.found = {}           # (key, state): {"value", "reference_delay", "simulations"}
+        self.decisions = {}       # (key, low, high): decided midpoint
+        self.simulations = 0
+        self.processes = 0
+
+    def ramp(self, slew):
+        return jobs.ramp_time(self.context.header, slew)
+
+    def ramps(self, related_slew, constrained_slew):
+        return self.ramp(related_slew), self.ramp(constrained_slew)
 
     def seed(self, points):
         """Points searched by an earlier job, taken as they are."""
         for entry in points:
-            self.found[slew_key(entry["related_slew"], entry["constrained_slew"])] = entry
+            key = slew_key(entry["related_slew"], entry["constrained_slew"])
+            for index, (state, _) in enumerate(self.starts):
+                stored = next((s for s in entry["states"]
+                               if s["state"] == jobs.when_text(state)), None)
+                if stored is None:
+                    raise StimulusError(f"stored point at {key} has no state "
+                                        f"{jobs.when_text(state)}")
+                self.found[(key, index)] = {"value": stored["value"],
+                                            "reference_delay": stored["reference_delay"],
+                                            "simulations": 0}
 
-    @property
-    def simulations(self):
-        return sum(stepper.count for stepper in self.steppers)
+    # ------------------------------------------------------------------
+    # Running
+    # ------------------------------------------------------------------
+    def run(self, tasks, name):
+        """One ngspice process over tasks; its deck and log stay in the run folder."""
+        self.processes += 1
+        control = search.control_text(self.plan, self.states, tasks)
+        cell, constraint = self.cell, self.constraint
+        ports, nets = jobs.cell_nets(self.run_dir, cell["name"])
+        deck = spice.render("constraint.sp", **self.context.fields(cell["name"]),
+                            instance=spice.instance("Xdut", cell["name"], ports, nets),
+                            output_net=nets[constraint["output"]], load=f"{LOAD:g}",
+                            sources=sources(cell, nets), pin=constraint["pin"],
+                            related=constraint["related"],
+                            timing_type=constraint["timing_type"], edge=self.edge,
+                            control=control)
+        deck_name = f"{name}.sp"
+        (self.run_dir / deck_name).write_text(deck)
+        where = self.run_dir / deck_name
+        try:
+            text = spice.run(self.run_dir, deck_name, log=f"{name}.log")
+            results = search.read_results(text, tasks)
+            for result in results:
+                self.check_stops(tasks[result.task], result)
+        except (search.SearchError, StimulusError, spice.SpiceError) as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
+        self.simulations += sum(r.simulations for r in results)
+        return results
 
-    def point(self, related_slew, constrained_slew):
-        key = slew_key(related_slew, constrained_slew)
-        if key in self.found:
-            return self.found[key]
-        constraint = self.constraint
-        related_ramp = jobs.ramp_time(self.context.header, related_slew)
-        constrained_ramp = jobs.ramp_time(self.context.header, constrained_slew)
-        previous = neighbour(list(self.found.values()), related_slew, constrained_slew)
-        if previous is None:
-            centre = related_ramp if family(constraint["timing_type"]) == \
-                "min_pulse_width" else 0.0
-            bracket = (centre - search.FIRST_BRACKET / 2, centre + search.FIRST_BRACKET / 2)
+    def check_stops(self, task, result):
+        """Each step's stop time against the stimulus that Python places for it."""
+        if task.kind == search.KNOWN:
+            return
+        for step in result.steps:
+            if task.kind == search.FLOOR:
+                continue
+            state, _ = self.starts[task.state]
+            skew = step.skew
+            # A printed width keeps six digits, so one on its ramp may read just below it
+            if self.pulse and task.related_ramp * (1 - search.PRINTED) <= skew < \
+                    task.related_ramp:
+                skew = task.related_ramp
+            stim = stimulus(self.cell, self.constraint, self.edge, state, skew,
+                            task.related_ramp, task.constrained_ramp, self.context.vdd)
+            if abs(step.stop - stim.stop) > search.PRINTED * stim.stop + 1e-15:
+                raise StimulusError(f"step {step.number} stops at {step.stop:.6g} s where its "
+                                    f"stimulus ends at {stim.stop:.6g} s")
+
+    # ------------------------------------------------------------------
+    # Searched points
+    # ------------------------------------------------------------------
+    def search(self, pairs, name):
+        """Search every state at each pair not searched yet, in one process."""
+        missing = []
+        for pair in pairs:
+            key = slew_key(*pair)
+            if key not in [m[0] for m in missing] and \
+                    any((key, i) not in self.found for i in range(len(self.starts))):
+                missing.append((key, pair))
+        if not missing:
+            return
+        tasks, index = [], {}
+        for (key, state), entry in self.found.items():
+            index[(key, state)] = len(tasks)
+            tasks.append(search.Task(search.KNOWN, state, value=entry["value"]))
+        known = len(tasks)
+        for key, pair in missing:
+            related_ramp, constrained_ramp = self.ramps(*pair)
+            for state in range(len(self.starts)):
+                if (key, state) in self.found:
+                    continue
+                task = search.Task(search.SEARCH, state, related_ramp, constrained_ramp,
+                                   first_reference=3 * (related_ramp + constrained_ramp))
+                self.predict(task, pair, state, index, tasks)
+                index[(key, state)] = len(tasks)
+                tasks.append(task)
+        results = self.run(tasks, name)
+        for (key, state), position in index.items():
+            if position < known:
+                continue
+            result = results[position]
+            value = result.value
+            # A width on its ramp is printed to six digits, so it is taken as the ramp
+            ramp = tasks[position].related_ramp
+            if self.pulse and abs(value - ramp) <= search.PRINTED * ramp:
+                value = ramp
+            self.found[(key, state)] = {"value": value,
+                                        "reference_delay": result.reference or None,
+                                        "simulations": result.simulations}
+
+    def predict(self, task, pair, state, index, tasks):
+        """Bracket of a search from its neighbours on the same line, or from scratch."""
+        places = {key: position for (key, s), position in index.items() if s == state}
+        lines = neighbour_lines(pair, list(places), self.pulse)
+        if lines["line"]:
+            near, far = lines["line"]
+            task.near, task.plus, task.minus = places[near], places[near], places[far]
+            task.weight = lines["weight"]
+        elif lines["corner"]:
+            near, plus, minus = lines["corner"]
+            task.near, task.plus, task.minus = places[near], places[plus], places[minus]
+            task.weight = 1.0
+        elif lines["nearest"]:
+            task.near = places[lines["nearest"]]
         else:
-            bracket = (previous - search.NEIGHBOUR_BRACKET, previous + search.NEIGHBOUR_BRACKET)
+            centre = task.related_ramp if self.pulse else 0.0
+            task.low = centre - search.FIRST_BRACKET / 2
+            task.high = centre + search.FIRST_BRACKET / 2
+
+    def entry(self, pair):
+        """A grid point: the largest value over the states, with each state's own."""
+        key = slew_key(*pair)
         found = []
-        for stepper in self.steppers:
-            trace = search.Trace()
-            where = (f"{Path(self.context.run_dir) / 'deck.sp'} in "
-                     f"{jobs.when_text(stepper.state)} at {constraint['related']} slew "
-                     f"{related_slew:.4g} s, {constraint['pin']} slew {constrained_slew:.4g} s")
-            try:
-                value, reference = point(stepper, related_ramp, constrained_ramp, bracket, trace)
-            except (SearchError, StimulusError, measure.MeasureError, spice.SpiceError) as error:
-                raise measure.MeasureError(f"{where}: {error}") from None
-            found.append({"state": jobs.when_text(stepper.state), "value": value,
-                          "reference_delay": reference, "steps": len(trace.steps)})
+        for index, (state, _) in enumerate(self.starts):
+            stored = self.found.get((key, index))
+            if stored is None:
+                raise StimulusError(f"point {key} was not searched in {jobs.when_text(state)}")
+            found.append({"state": jobs.when_text(state), "value": stored["value"],
+                          "reference_delay": stored["reference_delay"],
+                          "simulations": stored["simulations"]})
         largest = largest_value(found)
-        entry = {"related_slew": related_slew, "constrained_slew": constrained_slew,
-                 "value": largest["value"], "state": largest["state"],
-                 "reference_delay": largest["reference_delay"], "states": found}
-        self.found[key] = entry
-        return entry
+        return {"related_slew": pair[0], "constrained_slew": pair[1], "value": largest["value"],
+                "state": largest["state"], "reference_delay": largest["reference_delay"],
+                "states": found, "simulations": sum(f["simulations"] for f in found)}
+
+    # ------------------------------------------------------------------
+    # Midpoints and ramp corners
+    # ------------------------------------------------------------------
+    def decide(self, middles, name):
+        """Whether each midpoint's value lies within half the bound of its linear value.
+
+        middles hold related_slew, constrained_slew, linear, low and high.
+        Every state is tested at high and low. The table's value, the
+        largest over the states, is within where every state passes at high
+        and one fails at low.
+        """
+        def key(middle):
+            return (slew_key(middle["related_slew"], middle["constrained_slew"]),
+                    round(middle["low"], 18), round(middle["high"], 18))
+
+        # A midpoint whose corners have not moved keeps its decision
+        fresh = [m for m in middles if key(m) not in self.decisions]
+        tasks = []
+        for middle in fresh:
+            related_ramp, constrained_ramp = self.ramps(middle["related_slew"],
+                                                        middle["constrained_slew"])
+            for state in range(len(self.starts)):
+                tasks.append(search.Task(search.DECIDE, state, related_ramp, constrained_ramp,
+                                         first_reference=3 * (related_ramp + constrained_ramp),
+                                         low=middle["low"], high=middle["high"]))
+        results = self.run(tasks, name) if tasks else []
+        count = len(self.starts)
+        for number, middle in enumerate(fresh):
+            own = results[number * count:(number + 1) * count]
+            self.decisions[key(middle)] = dict(
+                middle, decision=combined([search.DECIDED[r.decision] for r in own]),
+                simulations=sum(r.simulations for r in own), fresh=True)
+        decided = [dict(self.decisions[key(m)]) for m in middles]
+        for middle in fresh:
+            self.decisions[key(middle)]["fresh"] = False
+        return decided
+
+    def corners(self, intervals, name):
+        """Slew in each interval where the width turns from a searched value into its ramp."""
+        if not intervals:
+            return [], 0
+        tasks = [search.Task(search.FLOOR, 0, low=low, high=high) for low, high in intervals]
+        results = self.run(tasks, name)
+        return [r.value for r in results], sum(r.simulations for r in results)
 
 
-def write_deck(context, cell, constraint, edge):
-    run_dir = Path(context.run_dir)
-    ports, nets = jobs.cell_nets(run_dir, cell["name"])
-    deck = spice.render("constraint.sp", **context.fields(cell["name"]),
-                        instance=spice.instance("Xdut", cell["name"], ports, nets),
-                        output_net=nets[constraint["output"]], load=f"{LOAD:g}",
-                        sources=sources(cell, nets), pin=constraint["pin"],
-                        related=constraint["related"], timing_type=constraint["timing_type"],
-                        edge=edge)
-    (run_dir / "deck.sp").write_text(deck)
+def combined(outcomes):
+    """A midpoint's decision from its states' own, for the largest value over the states."""
+    if not outcomes or any(o not in ("within", "above", "below") for o in outcomes):
+        raise StimulusError(f"midpoint outcomes {outcomes} cannot be combined")
+    if "above" in outcomes:
+        return "above"
+    if all(o == "below" for o in outcomes):
+        return "below"
+    return "within"
 
 
-def table_result(cell, constraint, edge, points, simulations):
+def neighbour_lines(pair, places, pulse):
+    """Neighbours of a point among searched places, for its predicted bracket.
+
+    line: the nearest and next nearest place on one line through the point,
+    with the weight that moves the nearest along the line in the logarithm
+    of the slew. corner: where each line holds one place, those two and the
+    place that closes the parallelogram. nearest: the nearest place of all.
+    """
+    r, c = (math.log(v) for v in pair)
+    found = {"line": None, "weight": 0.0, "corner": None, "nearest": None}
+    if not places:
+        return found
+    def at(key):
+        return math.log(key[0]), math.log(key[1])
+
+    if pulse:
+        lines = [[(abs(at(k)[0] - r), at(k)[0], k) for k in places]]
+        coordinate = [r]
+    else:
+        lines = [[(abs(at(k)[1] - c), at(k)[1], k) for k in places
+                  if refinement.same(k[0], pair[0])],
+                 [(abs(at(k)[0] - r), at(k)[0], k) for k in places
+                  if refinement.same(k[1], pair[1])]]
+        coordinate = [c, r]
+    best = None
+    for line, x in zip(lines, coordinate):
+        line.sort()
+        if len(line) >= 2 and (best is None or line[0][0] < best[0][0]):
+            best = (line[0], line[1], x)
+    if best is not None:
+        (_, near_x, near), (_, far_x, far), x = best
+        found["line"] = (near, far)
+        found["weight"] = (x - near_x) / (near_x - far_x)
+        return found
+    if not pulse and lines[0] and lines[1]:
+        along, across = lines[0][0][2], lines[1][0][2]
+        closing = slew_key(across[0], along[1])
+        if closing in places:
+            found["corner"] = (along, across, closing)
+            return found
+    ones = [line[0] for line in lines if line]
+    if ones:
+        found["nearest"] = min(ones)[2]
+        return found
+    found["nearest"] = min(places, key=lambda k: abs(at(k)[0] - r) +
+                           (0 if pulse else abs(at(k)[1] - c)))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Table jobs
+# ----------------------------------------------------------------------
+def table_result(cell, constraint, edge, points, table):
+    searched = [p for p in points if p["simulations"]]
     return {"kind": "constraint", "cell": cell["name"], "pin": constraint["pin"],
             "related": constraint["related"], "timing_type": constraint["timing_type"],
             "edge": edge, "outcome": constraint[edge]["outcome"],
-            "state": constraint[edge]["state"], "points": points, "simulations": simulations}
+            "state": constraint[edge]["state"], "points": points,
+            "simulations": table.simulations, "processes": table.processes,
+            "searched": len(searched),
+            "point_simulations": sum(p["simulations"] for p in searched)}
 
 
 def grid_pairs(axes):
@@ -398,12 +533,10 @@ def grid_pairs(axes):
 
 def constraint_table(context, cell, constraint, edge, pairs):
     """One constraint edge at each (related, constrained) slew pair, in one ngspice process."""
-    write_deck(context, cell, constraint, edge)
-    with spice.Session(context.run_dir) as session:
-        table = TableSearch(context, cell, constraint, edge, session)
-        points = [table.point(*pair) for pair in pairs]
-        simulations = table.simulations
-    return table_result(cell, constraint, edge, points, simulations)
+    table = Table(context, cell, constraint, edge)
+    table.search(pairs, "search")
+    points = [table.entry(pair) for pair in pairs]
+    return table_result(cell, constraint, edge, points, table)
 
 
 def grid_table(context, cell, constraint, edge, axes):
@@ -415,58 +548,66 @@ def grid_table(context, cell, constraint, edge, axes):
 
 
 def refined_table(context, cell, constraint, edge, grid, axes, kit_axes, limits):
-    """The midpoint rule from the kit's index, in one ngspice process.
+    """The midpoint rule from the kit's index.
 
     grid is the grid job's result. Its points are taken as searched, so a
-    recorded slew costs nothing when the rule joins it again, and only
-    midpoints and the lines that join are searched here. A recorded slew
-    that the rule no longer joins drops out of the record.
+    recorded slew costs nothing when the rule joins it again, and only the
+    midpoints and the lines that join are run here. A recorded slew that the
+    rule no longer joins drops out of the record.
     """
-    write_deck(context, cell, constraint, edge)
-    floor = None
-    if family(constraint["timing_type"]) == "min_pulse_width":
-        floor = lambda slew: jobs.ramp_time(context.header, slew)
-    with spice.Session(context.run_dir) as session:
-        table = TableSearch(context, cell, constraint, edge, session)
-        table.seed(grid["points"])
-        refined = refine(table.point, axes, kit_axes, limits, floor)
-        simulations = table.simulations
-    result = table_result(cell, constraint, edge, refined.pop("grid"), simulations)
-    result.update(refined, kind="refinement")
+    table = Table(context, cell, constraint, edge)
+    table.seed(grid["points"])
+    refined = refine(table, axes, kit_axes, limits)
+    points = refined.pop("grid")
+    result = table_result(cell, constraint, edge, points, table)
+    result.update(refined, kind="refinement",
+                  midpoint_simulations=sum(m["simulations"] for m in refined["tested"]))
     return result
 
 
-def refine(search_point, axes, kit_axes, limits, floor=None):
-    """Grid, midpoint verdicts and joins of the midpoint rule.
+def refine(table, axes, kit_axes, limits):
+    """Grid, midpoint decisions and joins of the midpoint rule.
 
-    The midpoint of each interval of each axis is searched on every line of
-    the other axis. A midpoint that misses the linear value of its corners
-    by more than half the bound joins its axis, and the rule is applied
-    again until no midpoint joins or every interval that misses has been
-    halved MAX_REFINEMENTS times. A pulse width has one axis, and floor(slew)
-    gives its ramp, which the slew where the width meets it joins first.
-    search_point(related, constrained) gives a searched point.
+    The midpoint of each interval of each axis is decided on every line of
+    the other axis by two skews. A midpoint whose value lies outside half
+    the bound of the linear value of its corners joins its axis, and the
+    rule is applied again until no midpoint joins or every interval that
+    misses has been halved MAX_REFINEMENTS times. A pulse width has one
+    axis, and the slew where the width meets its ramp joins it first.
     """
     related, constrained = list(axes[0]), None if axes[1] is None else list(axes[1])
     pulse = constrained is None
-    rounds, joins, corners = 0, [], []
-    if pulse and floor is not None:
-        corners = floor_corners(search_point, related, floor)
+    rounds, joins, corners, tested = 0, [], [], []
+    corner_simulations = 0
+    if pulse:
+        table.search(grid_pairs((related, None)), "search_0")
+        def on_floor(slew):
+            return table.entry((slew, slew))["value"] <= table.ramp(slew) * (1 + 1e-9)
+        intervals = [(low, high) for low, high in zip(related, related[1:])
+                     if not on_floor(low) and on_floor(high)]
+        corners, corner_simulations = table.corners(intervals, "corners")
         related = sorted(set(related + corners))
     while True:
         rounds += 1
-        grid = [search_point(r, r if pulse else c) for r in related
-                for c in ([None] if pulse else constrained)]
+        pairs = grid_pairs((related, constrained))
+        table.search(pairs, f"search_{rounds}")
+        grid = [table.entry(pair) for pair in pairs]
         probes = refinement.midpoint_pairs(related, constrained, kit_axes[0], kit_axes[1])
-        verdicts = refinement.midpoint_verdicts(grid, [search_point(*pair) for pair in probes],
-                                                limits, pulse)
+        middles = []
+        for (r, c), (linear, axis) in zip(probes, refinement.linear_values(grid, probes, pulse)):
+            low, high = refinement.window(linear, limits)
+            middles.append({"related_slew": r, "constrained_slew": c, "axis": axis,
+                            "linear": linear, "low": low, "high": high})
+        decided = table.decide(middles, f"decide_{rounds}")
+        tested += [m for m in decided if m.pop("fresh")]
         joined = 0
-        for verdict, axis in verdicts:
-            if not refinement.over_half(verdict):
+        for middle in decided:
+            if middle["decision"] == "within":
                 continue
-            joins.append(dict(midpoint_entry(verdict, axis), round=rounds))
-            target = related if axis == "related" else constrained
-            value = verdict.slew if axis == "related" else verdict.load
+            joins.append(dict(middle, round=rounds))
+            target = related if middle["axis"] == "related" else constrained
+            value = middle["related_slew"] if middle["axis"] == "related" else \
+                middle["constrained_slew"]
             if value not in target:
                 target.append(value)
                 target.sort()
@@ -479,42 +620,9 @@ def refine(search_point, axes, kit_axes, limits, floor=None):
                       "constrained": [] if pulse else
                       [c for c in constrained if c not in axes[1]]},
             "joins": joins, "rounds": rounds, "corners": corners,
-            "middles": [midpoint_entry(verdict, axis) for verdict, axis in verdicts],
+            "corner_simulations": corner_simulations,
+            "middles": decided, "tested": tested,
             "halved": halved_intervals(related, constrained, kit_axes)}
-
-
-FLOOR_STEPS = 12          # bisections of the slew where a pulse meets its ramp
-
-
-def floor_corners(search_point, related, floor):
-    """Slews where a pulse width turns from a searched value into its ramp.
-
-    The width is the larger of the two, so the table bends there and no
-    midpoint lands on the bend. Each interval whose lower end is above its
-    ramp and upper end on it is bisected FLOOR_STEPS times, and the slew
-    whose width is on the ramp is returned.
-    """
-    def on_floor(slew):
-        return search_point(slew, slew)["value"] <= floor(slew) * (1 + 1e-9)
-
-    corners = []
-    for low, high in zip(related, related[1:]):
-        if on_floor(low) or not on_floor(high):
-            continue
-        for _ in range(FLOOR_STEPS):
-            middle = 0.5 * (low + high)
-            if on_floor(middle):
-                high = middle
-            else:
-                low = middle
-        corners.append(high)
-    return corners
-
-
-def midpoint_entry(verdict, axis):
-    return {"related_slew": verdict.slew, "constrained_slew": verdict.load, "axis": axis,
-            "value": verdict.direct, "linear": verdict.table, "error": verdict.error,
-            "allowed": verdict.allowed}
 
 
 def halved_intervals(related, constrained, kit_axes):

@@ -141,11 +141,11 @@ def midpoint_pairs(related, constrained, kit_related, kit_constrained):
     return pairs + [(r, c) for r in open_middles(related, kit_related) for c in constrained]
 
 
-def midpoint_verdicts(points, middles, limits, pulse=False):
-    """Each midpoint against the linear value of its two grid neighbours, with its axis.
+def linear_values(points, middles, pulse=False):
+    """Linear value of each midpoint from its two grid neighbours, with its axis.
 
-    points hold the grid and middles the midpoints of intervals of either
-    axis, each on a grid line of the other.
+    points hold the grid and middles the (related, constrained) slews of
+    midpoints of intervals of either axis, each on a grid line of the other.
     """
     def key(related, constrained):
         return (round(related, 18), None if pulse else round(constrained, 18))
@@ -153,9 +153,9 @@ def midpoint_verdicts(points, middles, limits, pulse=False):
     grid = {key(p["related_slew"], p["constrained_slew"]): p["value"] for p in points}
     related = sorted({k[0] for k in grid})
     constrained = None if pulse else sorted({k[1] for k in grid})
-    verdicts = []
+    found = []
     for middle in middles:
-        r, c = key(middle["related_slew"], middle["constrained_slew"])
+        r, c = key(*middle)
         if r in related:
             if pulse:
                 raise GridError(f"pulse midpoint {r:.4g} s lies on the grid")
@@ -170,20 +170,38 @@ def midpoint_verdicts(points, middles, limits, pulse=False):
             raise GridError(f"midpoint at {r:.4g} s, {c} has no grid values around it")
         share = (along - below) / (above - below)
         linear = corner(below) + share * (corner(above) - corner(below))
-        verdict = judge(middle["related_slew"], middle["constrained_slew"], "", linear,
-                        middle["value"], limits)
-        verdicts.append((verdict, "related" if r not in related else "constrained"))
-    return verdicts
+        found.append((float(linear), "related" if r not in related else "constrained"))
+    return found
 
 
-def over_half(verdict):
-    return abs(verdict.error) > 0.5 * verdict.allowed
+WINDOW_STEPS = 200        # bisections of each end of a window
 
 
-def refinement_needs(points, middles, limits, pulse=False):
-    """Midpoints whose value misses the linear value of their neighbours by half the bound.
+def window(linear, limits):
+    """Least and greatest value whose miss of linear is within half its own bound.
 
-    Each returned verdict's midpoint must join its axis.
+    The bound is 5 % of the value or 2 ps, the larger, so each end is the
+    root of a function whose slope never changes sign, found by bisection.
     """
-    return [(verdict, axis) for verdict, axis in midpoint_verdicts(points, middles, limits, pulse)
-            if over_half(verdict)]
+    if not np.isfinite(linear):
+        raise GridError(f"linear value {linear!r} is not finite")
+    share, least = limits["percent"] / 200, limits["second"] / 2
+    if not 0 <= share < 1 or not least > 0:
+        raise GridError(f"limits {limits} give no window")
+
+    def half(value):
+        return max(share * abs(value), least)
+
+    def end(sign):
+        inside, outside = linear, linear + sign * (least + abs(linear))
+        while abs(outside - linear) <= half(outside):
+            outside = linear + 2 * (outside - linear)
+        for _ in range(WINDOW_STEPS):
+            middle = 0.5 * (inside + outside)
+            if abs(middle - linear) <= half(middle):
+                inside = middle
+            else:
+                outside = middle
+        return inside
+
+    return end(-1), end(1)

@@ -1324,15 +1324,31 @@ def section_kit_power(build, corner):
     return out + [table(header, rows, right=(2, 3, 4, 5)), ""]
 
 
-def section_budget(path):
-    out = ["## 10. Budget", ""]
-    if not Path(path).exists():
-        return out + [f"No timed run is recorded, because {path} is missing.", ""]
-    rows = [[row["run"], row["cores"], f"`{row['command']}`", f"{row['seconds']:.1f}",
-             f"{row['seconds'] / 60:.1f}"] for row in read_timings(path)]
-    out += [f"The timed runs below were read from {path}.", ""]
-    out += [table(["Run", "Cores", "Command", "Seconds", "Minutes"], rows,
-                  right=(1, 3, 4)), ""]
+def section_budget(path, build, corner):
+    # chelta.timing imports this module, so it is imported here
+    from .timing import CELL_HEADER, CLASS_HEADER, cell_rows, class_rows, read_jobs
+
+    out = ["## 10. Budget", "", "### 10.1 Timed runs", ""]
+    if Path(path).exists():
+        rows = [[row["run"], row["cores"], f"`{row['command']}`", f"{row['seconds']:.1f}",
+                 f"{row['seconds'] / 60:.1f}"] for row in read_timings(path)]
+        out += [f"The timed runs below were read from {path}.", ""]
+        out += [table(["Run", "Cores", "Command", "Seconds", "Minutes"], rows,
+                      right=(1, 3, 4)), ""]
+    else:
+        out += [f"No timed run is recorded, because {path} is missing.", ""]
+
+    jobs = read_jobs(build, corner)
+    out += ["### 10.2 CPU time of the jobs", "",
+            f"Every job under build/run/{corner} records in its result.json the CPU time of "
+            "its own process and of the ngspice processes that it ran. A result without it "
+            "stops this report. Table 10.1 gives the jobs and CPU time of each make target "
+            f"class, {len(jobs)} jobs in all. `python -m chelta.timing --corner {corner}` "
+            f"writes the same figures with each class of each cell in "
+            f"build/reports/timing_{corner}.md.", "",
+            table(CLASS_HEADER, class_rows(jobs), right=(1, 2, 3, 4)), "",
+            "Table 10.2 gives them by cell and netlist.", "",
+            table(CELL_HEADER, cell_rows(jobs), right=(2, 3, 4, 5)), ""]
     return out
 
 
@@ -1386,7 +1402,7 @@ def build_report(corner, build="build", timing=None, description=None, excluded=
     runs = {VARIANTS[variant]["config"]: report for variant, report in reports.items()}
     lines += section_constraints(build, corner, description, {**runs, **further}, excluded)
     lines += section_kit_power(build, corner)
-    lines += section_budget(timing)
+    lines += section_budget(timing, build, corner)
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -19,7 +19,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # ngspice keeps going after these, so the log is searched for them
 LOG_FAULTS = re.compile(
     r"^(.*\berror\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*|"
-    r".*could not find a valid modelname.*|.*unknown subckt.*|.*measure.*failed.*)$",
+    r".*could not find a valid modelname.*|.*unknown subckt.*|.*measure.*failed.*|"
+    r"\s*meas\s.*failed.*|.*non-increasing pwl.*|.*warning from checkvalid.*)$",
     re.I | re.M)
 
 
@@ -88,13 +89,13 @@ def tran_line(stop, max_step):
 # ----------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------
-def run(run_dir, deck="deck.sp", ngspice="ngspice"):
+def run(run_dir, deck="deck.sp", ngspice="ngspice", log="ngspice.log"):
     """Run one batch ngspice process on one thread; refuse any error in its log."""
     run_dir = Path(run_dir)
     if shutil.which(ngspice) is None:
         raise SpiceError(f"{ngspice} is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log = run_dir / "ngspice.log"
+    log = run_dir / log
     with open(log, "w") as stream:
         status = subprocess.run([ngspice, "-b", deck], cwd=run_dir, env=environment,
                                 stdout=stream, stderr=subprocess.STDOUT).returncode
@@ -125,82 +126,3 @@ def read_wrdata(path, stop=None, scale="time"):
     if stop is not None and abs(data[-1, 0] - stop) > 1e-6 * stop + 1e-15:
         raise SpiceError(f"{path} ends at {data[-1, 0]:.4g} s, not at {stop:.4g} s")
     return {name: data[:, k] for k, name in enumerate(names)}
-
-
-# ----------------------------------------------------------------------
-# Session: one ngspice process driven step by step
-# ----------------------------------------------------------------------
-# A step prints a few dozen lines; one that prints far more is looping
-STEP_LINES = 20000
-
-
-class Session:
-    """ngspice in pipe mode, so that a search loads the models once.
-
-    Each step sends its commands and then an echo of a marker, and reads the
-    output up to that marker, at most STEP_LINES lines. The output of every
-    step goes to the log and is searched for the same faults as a batch run.
-    """
-
-    def __init__(self, run_dir, deck="deck.sp", ngspice="ngspice"):
-        self.run_dir = Path(run_dir)
-        if shutil.which(ngspice) is None:
-            raise SpiceError(f"{ngspice} is not on PATH")
-        self.log = open(self.run_dir / "ngspice.log", "w")
-        self.deck = deck
-        self.steps = 0
-        self.process = subprocess.Popen(
-            [ngspice, "-p", deck], cwd=self.run_dir, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-            env=dict(os.environ, OMP_NUM_THREADS="1"))
-        self.send(["set wr_singlescale", "set wr_vecnames"])
-
-    def send(self, lines):
-        self.steps += 1
-        marker = f"chelta_step_{self.steps}_done"
-        try:
-            for line in list(lines) + [f"echo {marker}"]:
-                self.process.stdin.write(line + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SpiceError(f"{self.run_dir / self.deck}: ngspice stopped") from None
-        text = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(text))
-                raise SpiceError(f"{self.run_dir / self.deck}: ngspice stopped in step "
-                                 f"{self.steps}")
-            if line.strip() == marker:
-                break
-            text.append(line)
-            if len(text) > STEP_LINES:
-                self.log.write("".join(text))
-                raise SpiceError(f"{self.run_dir / self.deck}: ngspice printed more than "
-                                 f"{STEP_LINES} lines in step {self.steps} without ending it")
-        output = "".join(text)
-        self.log.write(output)
-        self.log.flush()
-        faults = [m.group(0).strip() for m in LOG_FAULTS.finditer(output)
-                  if marker not in m.group(0)]
-        if faults:
-            raise SpiceError(f"{self.run_dir / self.deck}: ngspice failed in step "
-                             f"{self.steps}: {'; '.join(faults[:5])}")
-        return output
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()

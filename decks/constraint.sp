@@ -1,11 +1,12 @@
 * Chelta constraint: ${cell} ${pin} ${edge} to ${related}, ${timing_type}
 * ----------------------------------------------------------------------
-* constraint.sp: one search step per transient, driven through a pipe
+* constraint.sp: a constraint search in one batch control block
 * ----------------------------------------------------------------------
 .lib "${models}" ${section}
 .include "cell.spice"
 .temp ${temp}
-.options reltol=1e-4 method=gear
+* noinit keeps each step's operating point out of the log
+.options reltol=1e-4 method=gear noinit
 
 Vvpwr vpwr 0 ${vdd}
 Vvgnd vgnd 0 0
@@ -14,4 +15,6 @@ Cload ${output_net} 0 ${load}
 
 * Every input is a PWL source, rewritten for each step by alter
 ${sources}
+
+${control}
 .end

@@ -1628,3 +1628,124 @@ plan say, so no new review of the plan was held.
      - A probe library written from the build in table 5 of the method with
        the item taken off a scratch copy of the list, and ``signoff run
        --only arcs``; the pending list.
+
+
+19. Constraint search in batch mode
+===================================
+
+The repair of the constraint search follows the second part of the third
+round of the shared review, whose rows S1 to S5 changed sections 4.1, 10.1
+and 12 of the plan. Table 21 names the test or run that covers each of
+them. Table 22 holds the findings made while the control block was built
+and measured. The plan was not changed again, so no new review of it was
+held.
+
+.. list-table:: Table 21. Rows of the shared review on the constraint search
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Row
+     - What was built
+     - Test or run
+   * - S1
+     - Where a pulse midpoint's lower skew is at or below its ramp, the
+       upper skew alone decides, and an upper skew below the ramp joins
+       without a run. The control block refuses a pulse shorter than its
+       ramp with an error line.
+     - ``tests/test_search.py`` (pulse decision with its lower skew on the
+       ramp, and a control block patched to run 0.9 of the ramp, which must
+       fail).
+   * - S2
+     - Each step prints its last time point and its stop. A run that ends
+       short is run once more 2.5 ps longer and then refused. Any error,
+       failed measurement, non-increasing PWL or checkvalid line in the log
+       fails the job, and so does an ``alter`` of a missing source.
+     - ``tests/test_search.py`` (reader with a short run, an error line and
+       a failed measure line) and ``tests/test_spice.py`` (failed alter).
+   * - S3
+     - Every job records its CPU time, ``make timing`` sums it per target
+       class and cell, and ``make check`` prints the wall time of each of its
+       steps. The clock-nMOS fault builds dlclkp_1's GATE tables alone and
+       judges only them. ``make`` uses every core unless ``-j`` is given.
+     - RUN_S3
+   * - S4
+     - Two-skew midpoints, predicted brackets and a secant step on the
+       delay. The constraint report gives the simulations per searched point
+       and per midpoint, the processes and the CPU time of every table.
+     - RUN_S4
+   * - S5
+     - Built by the repair of the constraint gate (table 20, R89): the pulse
+       gate's unseen points lie below the slew at which the width meets its
+       ramp.
+     - The constraint gate in RUN_S5.
+
+.. list-table:: Table 22. Findings on the batch-mode search
+   :header-rows: 1
+   :widths: 5 37 9 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R99
+     - A number put into a command by ``$&`` keeps six significant digits.
+       PWL times written that way moved a stand-in's crossing from
+       1.0500123 ns to 1.05001 ns, and at 10 ns the rounding reaches the
+       search's 0.1 ps.
+     - high
+     - Each step fills a vector with every PWL point of a source and hands
+       the vector to ``alter`` whole. Stop times and measurement windows
+       still pass through ``$&``, so a run's end is compared with its stop
+       to a share of 1e-5, and the output's end value is read 1 ps before
+       the stop.
+     - ``tests/test_search.py`` (stand-in answers within 0.05 ps of the
+       known boundary).
+   * - R100
+     - In the control language ``vector(n)`` holds 0 to n-1, not zeros, a
+       vector of one element is a scalar that cannot be indexed, a ``let``
+       of a new name made after a transient dies with ``destroy all``, and a
+       failed measurement leaves any older vector of the same name in view.
+     - high
+     - Vectors are made as ``vector(n) * 0`` with one spare element. Every
+       loop variable is made in the constants plot before the first run, no
+       measured name ever is, and a failed measure line fails the job.
+     - ``tests/test_search.py`` (every stand-in search).
+   * - R101
+     - The two-skew test decides a midpoint at the ends of its window,
+       where the old rule compared the passing end of a full search, up to
+       0.1 ps above the boundary. On dfxtp_1 D setup_rising rise three
+       midpoints that the old rule joined lie within their window (old
+       values 0.021, 0.014 and 0.029 ps past its upper end), so the refined
+       grid lost the constrained slew 0.19375 ns.
+     - low
+     - None needed: both answers lie within the search's resolution, and
+       the new one tests the rule's own bound. ``make grids`` records the
+       grid that the new rule ends on.
+     - RUN_R101
+   * - R102
+     - A refinement round decided again every midpoint whose corners had
+       not moved, which doubled the simulations of the first try on dfxtp_1
+       D setup_rising rise.
+     - medium
+     - A midpoint keeps its decision while its window is unchanged, and
+       only fresh decisions count in the report.
+     - ``tests/test_search.py`` (a midpoint whose corners stay is not run
+       again).
+   * - R103
+     - A refinement job needs the decisions of a whole round before it can
+       search the lines that join, so it cannot run as one process as the
+       plan says.
+     - low
+     - One process for each phase of a round and one for a pulse's ramp
+       corners, listed in the pending list
+       (``search:refinement_processes``).
+     - RUN_R103
+   * - R104
+     - A width on its ramp is printed to six digits, so it could read up to
+       0.0005 ps below its ramp, and the stop check of that step then
+       refused a pulse shorter than its ramp.
+     - low
+     - A printed width within the print's share of its ramp is taken as
+       the ramp, in the stop check and in the stored value.
+     - ``make constraints`` on dfxtp_1's CLK tables.

@@ -195,42 +195,69 @@ The two outcomes are judged on the output as in table 4.
      - The output stays within 10 % of Vdd of its old rail from the first
        measured edge to the end.
 
-The reference delay is taken at three times the sum of both full ramps (for
-a pulse, at least three ramps). The skew is doubled, at most four times,
-until the delay at twice the skew agrees within 1 %, and a skew at which the
-output does not switch counts as unsettled. The search simulates both ends of
-its bracket first. A failing end that passes, or a passing end that fails,
-moves out by the bracket's width doubled, at most four times, or the job
-stops. The first point of a table starts from a 4 ns bracket around 0 (around
-the ramp for a pulse), and each later point from 50 ps either side of the
-result nearest to it in the logarithm of both slews. Bisection stops at
-0.1 ps and the passing end is the result. For a pulse the ramp is a floor,
-and it is the result wherever it passes.
+The reference delay is taken at three times the sum of both full ramps. The
+skew is doubled, at most four times, until the delay at twice the skew
+agrees within 1 %, and a skew at which the output does not switch counts as
+unsettled. The search simulates both ends of its bracket first. A failing
+end that passes, or a passing end that fails, moves out by the bracket's
+width doubled, at most four times, or the job stops. The first point of a
+table starts from a 4 ns bracket around 0 (around the ramp for a pulse).
+A later point starts from a bracket around the value extrapolated in the
+logarithm of the slew from the two nearest searched points on a line through
+it, half as wide as the extrapolation moves the nearer one and held between
+2 and 50 ps. Where each line holds one searched point, the fourth corner of
+their parallelogram gives the value, and a point with one neighbour starts
+50 ps either side of it. Bisection stops at 0.1 ps and the passing end is
+the result. Where both ends of the bracket switched, the next skew is the
+secant of their delays at 1.1 times the reference delay, kept at least
+0.1 ps inside the bracket, and a plain halving follows two secant steps that
+moved the same end. For a pulse the ramp is a floor, and it is the result
+wherever it passes.
 
-Every step of a table runs in one ngspice process in pipe mode. Python sends
-each step's ``alter`` of every PWL source, its ``tran``, ``wrdata`` and
-``destroy all``, and then an echo of a marker, and reads the output up to
-the marker, at most 20000 lines. Each step's output is searched for the same faults as a batch
-log. ngspice can stop a few attoseconds short of a run's end with "Timestep
-too small" where it reaches the end in whole maximum steps, so such a step
-is run once more, 2.5 ps longer, and is judged up to its own end as before. The models are therefore loaded once per table, while the search logic
-stays in tested Python.
+Each table runs in ``ngspice -b``. Python writes the whole search into the
+deck's control block as a loop over tasks (a searched point in one start
+state, a midpoint test, a ramp corner, or a value searched earlier that
+later points start from), with the tasks' ramps, brackets and neighbours
+in vectors. Each step builds every source's PWL points into a vector and
+hands it to ``alter`` whole, because a number that ``$&`` puts into a
+command keeps six digits. Before a crossing is measured the step measures
+the output's extreme over its window, so an output that never crosses is a
+fail and not a failed measurement. Each step prints one line with its
+number, task, phase, skew, outcome, delay, last time point and stop, and
+each task one line with its value, reference delay, decision and step
+count. Python refuses a garbled, missing, repeated or out-of-order line, a
+count that disagrees, more than 80 steps a task, a step whose stop differs
+from the stimulus that Python places for it, and any error, failed
+measurement or non-increasing PWL line in the log. A run that ends short of
+its stop is run once more 2.5 ps longer, and is then refused. The control
+block refuses a pulse shorter than its ramp with an error line. A grid job
+is one process. A refinement job is one process for each phase of a round
+(the lines that joined, then the midpoint tests), and one for the ramp
+corners of a pulse.
 
 Each table is refined before it is written. A grid job searches the kit's
 constraint index plus the slews recorded for that table in
 ``cells/constraint_grids.toml``, and the library carries its values. A
 refinement job takes those values as searched and applies the midpoint rule.
-The arithmetic midpoint of each interval of each axis is searched on every
-line of the other axis and compared with the linear value of its two
-neighbours on that line. A midpoint that misses by more than half the bound
-joins its axis, so the whole new row or column is searched, and the rule
-runs again until no midpoint joins. An interval is halved at most three
+The arithmetic midpoint of each interval of each axis is tested on every
+line of the other axis against the linear value of its two neighbours on
+that line. Two skews decide it, the least and the greatest value whose own
+bound (5 % of it or 2 ps) is twice its distance from the linear value.
+Where the upper skew passes and the lower one fails in one state at least,
+the table's value lies within half the bound and the midpoint stays out.
+Otherwise it joins its axis, the whole new row or column is searched, and
+the rule runs again until no midpoint joins. A midpoint of an output that
+switches takes its own reference delay first. Where the lower skew of a
+pulse is at or below its ramp, the upper skew alone decides, and an upper
+skew below the ramp joins. A midpoint whose corners have not moved keeps
+its decision from the round before. An interval is halved at most three
 times from the kit's, and one halved three times is left to the gate's
 unseen points. A pulse width has one axis, and before the rule runs the
-slew at which the width turns into its ramp is bisected 12 times and joins
-the axis, because the table bends there. ``make grids`` records the slews
-that the refinement jobs ended on, the grid jobs then search them, and
-``make constraints`` fails while the record and the refinement jobs differ.
+slew at which the pulse of its own ramp starts to pass in every state is
+bisected 12 times and joins the axis, because the table bends there.
+``make grids`` records the slews that the refinement jobs ended on, the grid
+jobs then search them, and ``make constraints`` fails while the record and
+the refinement jobs differ.
 
 The constraint gate (``chelta check constraints``) searches each edge again
 on a fresh extraction at the unseen points of its table (a third of the way,
@@ -729,12 +756,13 @@ the design review keeps each as a finding with its covering test.
        output lags its transfer curve.
      - The check is taken at 20 ns within 10 %, and the 1 ns case is a
        listed miss.
-   * - Bisection in the deck's control block
-     - A search step must read the output's crossing and settling and
-       decide the next skew, and a failed measurement leaves no vector to
-       test in the control language.
-     - Each table's steps run in one ngspice process in pipe mode, driven
-       from Python (section 3.1). The models still load once per table.
+   * - One batch process a table, holding every step of its search
+     - The midpoint rule decides which lines join from the decisions of a
+       whole round, and a joined line must be searched before the next
+       round's midpoints have corners.
+     - A grid job is one process. A refinement job runs one process for
+       each phase of a round and one for a pulse's ramp corners (section
+       3.1), so the models load up to about ten times a table.
    * - Constraints of the CI sample in CI
      - The kit's 3 by 3 grids miss the midpoint rule almost everywhere, and
        the 40 grid and midpoint jobs of the sample on those grids took

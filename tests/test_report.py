@@ -80,6 +80,14 @@ def hidden_point(when, slew, energy):
     return {"state": {}, "when": when, "slew": slew, "energy": energy}
 
 
+# CPU seconds that each job of the small tree records
+CPU = {"arc": 2.0, "leakage": 1.0, "capacitance": 0.5, "hidden": 3.0}
+
+
+def write_job(folder, job, result, seconds):
+    write_json(folder / job / "result.json", dict(result, job=job, cpu_seconds=seconds))
+
+
 def write_cell(build, cell, variant="extracted"):
     short = report.cells.short_name(cell["name"])
     folder = build / "run" / "tt" / variant / short
@@ -90,14 +98,15 @@ def write_cell(build, cell, variant="extracted"):
             for row, slew in enumerate(SLEWS):
                 points = [arc_point(slew, load, row, column, edges)
                           for column, load in enumerate(LOADS)]
-                write_json(folder / f"arc_{arc['related']}_{arc['output']}_s{row}" / "result.json",
-                           {"kind": "arc", "points": points, **owner})
+                write_job(folder, f"arc_{arc['related']}_{arc['output']}_s{row}",
+                          {"kind": "arc", "points": points, **owner}, CPU["arc"])
     states = [{"when": f"!{pin}", "power": 16e-12} for pin in cell["inputs"]]
     states[-1]["power"] = 18e-12
-    write_json(folder / "leakage" / "result.json", {"kind": "leakage", "states": states, **owner})
+    write_job(folder, "leakage", {"kind": "leakage", "states": states, **owner}, CPU["leakage"])
     pins = {pin: {"rise": 1.8e-15, "fall": 1.9e-15} for pin in cell["inputs"]}
-    write_json(folder / "capacitance" / "result.json",
-               {"kind": "pin_capacitance", "slew": 1.224745e-10, "pins": pins, **owner})
+    write_job(folder, "capacitance",
+              {"kind": "pin_capacitance", "slew": 1.224745e-10, "pins": pins, **owner},
+              CPU["capacitance"])
 
 
 def write_tree(root, extracted_figure=POOLED, built=BUILT):
@@ -120,10 +129,11 @@ def write_tree(root, extracted_figure=POOLED, built=BUILT):
             write_cell(build, cell)
     write_cell(build, report.cells.find(description, CELL), "plain")
 
-    folder = build / "run" / "tt" / "extracted" / "dfxtp_1" / "hidden_CLK_rise"
+    folder = build / "run" / "tt" / "extracted" / "dfxtp_1"
     points = [hidden_point("!D&!Q", slew, energy) for slew, energy in zip(SLEWS, (18e-15, 19e-15))]
     points += [hidden_point("D&Q", slew, energy) for slew, energy in zip(SLEWS, (17e-15, 16e-15))]
-    write_json(folder / "result.json", hidden_result(CELL, "CLK", "rise", points))
+    write_job(folder, "hidden_CLK_rise", hidden_result(CELL, "CLK", "rise", points),
+              CPU["hidden"])
     return build
 
 
@@ -936,3 +946,43 @@ def test_constraint_median_absent(tmp_path, capsys):
     text = out.read_text().split("### 8.3")[1].split("## 9.")[0]
     assert code == 0 and "0.00" not in text
     assert "No run read records kit_median_error_tt_constraints_pct" in text
+
+
+# ----------------------------------------------------------------------
+# Job CPU time
+# ----------------------------------------------------------------------
+def test_job_cpu_time_in_budget(tmp_path, capsys):
+    code, out, _ = run_main(tmp_path, write_tree(tmp_path), capsys)
+    assert code == 0
+    text = out.read_text()
+    section = text[text.index("### 10.2 CPU time of the jobs"):]
+
+    # 10 arc jobs at 2 s, 5 leakage jobs at 1 s, 5 capacitance jobs at 0.5 s
+    # and one hidden job at 3 s
+    assert re.search(r"\| arc and midload \| +10 \| +20.0 \| +0.3 \| +65.6 \|", section)
+    assert re.search(r"\| leakage +\| +5 \| +5.0 \|", section)
+    assert re.search(r"\| all +\| +21 \| +30.5 \| +0.5 \| +100.0 \|", section)
+    assert re.search(r"\| dfxtp_1 +\| plain +\| +2 \| +1.5 \|", section)
+    assert re.search(r"\| dfrtp_4 +\| extracted \| +6 \| +9.5 \|", section)
+
+
+@pytest.mark.parametrize("key", ["job", "cpu_seconds"])
+def test_result_without_cpu_time(tmp_path, capsys, key):
+    build = write_tree(tmp_path)
+    path = build / "run" / "tt" / "extracted" / "sdfxtp_2" / "leakage" / "result.json"
+    result = json.loads(path.read_text())
+    del result[key]
+    path.write_text(json.dumps(result))
+    code, out, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and error.startswith("report:") and f"{path} has no {key}" in error
+    assert not out.exists()
+
+
+def test_garbled_stage_result(tmp_path, capsys):
+    build = write_tree(tmp_path)
+    path = build / "run" / "tt" / "stage" / "dfxtp_1_Q" / "rise" / "result.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"job": "rise", "cpu_seconds": 4.0')
+    code, out, error = run_main(tmp_path, build, capsys)
+    assert code != 0 and f"{path} is garbled" in error
+    assert not out.exists()

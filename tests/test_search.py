@@ -1,105 +1,188 @@
 # ----------------------------------------------------------------------
-# test_search.py: constraint search, stimulus and grid refinement
+# test_search.py: constraint search control block, result lines and grid rule
 # ----------------------------------------------------------------------
+import math
+
 import pytest
 
 from chelta import cells, constraints, refinement, search, spice
 from chelta.checks import constraints as gate
 from chelta.refinement import GridError
-from chelta.search import Outcome, SearchError
+from chelta.search import DECIDE, FLOOR, KNOWN, SEARCH, Plan, SearchError, State, Task
 
+VDD    = 1.8
 LIMITS = {"percent": 5.0, "second": 2e-12}
+RAMP   = 0.5e-12          # s, both edges of the stand-ins
+TAU    = 10e-12           # s, the pulse stand-in's output time constant
+
+# ----------------------------------------------------------------------
+# Stand-in circuits
+# ----------------------------------------------------------------------
+# The hold stand-in's switch closes, and moves Q, where D is high while the
+# (delayed) clock is still low by more than half the rails' product. With
+# both ramps RAMP long, that happens exactly when D's 50 % point leads the
+# clock's by (sqrt(2) - 1) RAMP, so the least passing hold is known.
+HOLD_TEXT = """* hold stand-in
+.options noinit
+Vvpwr vpwr 0 1.8
+Bctrl ctrl 0 V = v(dd) * (1.8 - v(clkd)) / 1.8
+S1 vpwr q ctrl 0 close
+Cq q 0 1f
+Rq q 0 1e9
+.model close sw vt=0.9 vh=0 ron=1 roff=1e12
+Vd d 0 PWL(0 0 1e-9 0)
+Vclk clk 0 PWL(0 0 1e-9 0)
+{lines}
+"""
+
+# The pulse stand-in's switch charges Q towards the supply while the clock
+# is high, and Q keeps its charge after, so a high pulse passes where it is
+# at least TAU ln 10 long: Q then ends within 10 % of the supply.
+PULSE_TEXT = """* pulse stand-in
+.options noinit
+Vvpwr vpwr 0 1.8
+S1 vpwr q clk 0 close
+Rq q qc 10e3
+Cq qc 0 1f
+Rs q 0 1e9
+.model close sw vt=0.9 vh=0 ron=1 roff=1e15
+Vclk clk 0 PWL(0 0 1e-9 0)
+"""
 
 
-def threshold(answer):
-    """A check that passes from answer up, and counts its calls."""
-    calls = []
+def hold_circuit(delay):
+    """The hold stand-in with its clock delayed by delay, or its data where delay < 0."""
+    line = "T1 {} 0 {} 0 Z0=50 TD={:.6g}\nRt {} 0 50"
+    if delay >= 0:
+        lines = line.format("clk", "clkd", delay, "clkd") + "\nVdd dd d 0"
+    else:
+        lines = line.format("d", "dd", -delay, "dd") + "\nVcd clkd clk 0"
+    return HOLD_TEXT.format(lines=lines), delay - (math.sqrt(2) - 1) * RAMP
 
-    def check(skew):
-        calls.append(skew)
-        return Outcome(skew >= answer)
-    return check, calls
+
+HOLD_PLAN = Plan(kind="hold", sign=-1, launch_constrained=False, launch_first=True, vdd=VDD,
+                 output="q", settle_after=0.2e-9, ramp_per_slew=1.0)
+HOLD_STATE = State("holds", 0, 0.1e-9, [("vd", [(0.0, 0.0)], ("constrained", 0.0, VDD)),
+                                        ("vclk", [(0.0, 0.0)], ("related", 0.0, VDD))])
+PULSE_PLAN = Plan(kind="min_pulse_width", sign=1, launch_constrained=False, launch_first=True,
+                  vdd=VDD, output="qc", settle_after=0.2e-9, ramp_per_slew=1 / 0.6)
+PULSE_STATE = State("switches", 0, 0.1e-9, [("vclk", [(0.0, 0.0)], (0.0, VDD))])
+PULSE_ANSWER = TAU * math.log(10)
+
+
+def run(tmp_path, circuit, plan, states, tasks, patch=None):
+    control = search.control_text(plan, states, tasks)
+    if patch:
+        control = control.replace(*patch)
+    (tmp_path / "deck.sp").write_text(circuit + control + ".end\n")
+    return search.read_results(spice.run(tmp_path), tasks)
+
+
+def hold_search(tmp_path, delay, low=-1e-9, high=1e-9, known=()):
+    circuit, answer = hold_circuit(delay)
+    tasks = [Task(KNOWN, 0, value=v) for v in known]
+    tasks.append(Task(SEARCH, 0, RAMP, RAMP, low=low, high=high))
+    return run(tmp_path, circuit, HOLD_PLAN, [HOLD_STATE], tasks)[-1], answer
+
+
+def pulse_task(kind=SEARCH, ramp=RAMP, **fields):
+    return Task(kind, 0, ramp, ramp, first_reference=30e-12, **fields)
 
 
 # ----------------------------------------------------------------------
 # Bracket and bisection
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("answer", [-1.3e-9, -1e-9, 0.37e-9, 1e-9, 2.9e-9])
-def test_answer_inside_at_and_beyond_each_end(answer):
-    check, calls = threshold(answer)
-    found = search.least_passing(check, -1e-9, 1e-9)
-    assert answer <= found <= answer + search.RESOLUTION
-    assert calls[0] == 1e-9
+@pytest.mark.ngspice
+@pytest.mark.parametrize("delay", [-1.3e-9, -1e-9, 0.37e-9, 1e-9, 2.9e-9])
+def test_answer_inside_at_and_beyond_each_end(tmp_path, delay):
+    result, answer = hold_search(tmp_path, delay)
+    assert answer - 0.05e-12 <= result.value <= answer + search.RESOLUTION + 0.05e-12
+    assert result.decision == 0 and result.simulations == len(result.steps)
 
 
-def test_answer_exactly_at_the_failing_end_widens_once():
-    check, calls = threshold(-1e-9)
-    found = search.least_passing(check, -1e-9, 1e-9)
-    assert found == pytest.approx(-1e-9, abs=search.RESOLUTION)
-    assert -3e-9 in calls
+@pytest.mark.ngspice
+@pytest.mark.parametrize("delay, fails", [(30.9e-9, False), (31.1e-9, True)])
+def test_passing_end_widens_four_times_at_most(tmp_path, delay, fails):
+    if fails:
+        with pytest.raises(spice.SpiceError, match="no pass at the widened upper end"):
+            hold_search(tmp_path, delay, 0.0, 1e-9)
+    else:
+        result, answer = hold_search(tmp_path, delay, 0.0, 1e-9)
+        assert result.value == pytest.approx(answer, abs=0.2e-12)
 
 
-def test_bracket_without_a_pass_fails_after_counted_doublings():
-    check, calls = threshold(1.0)
-    with pytest.raises(SearchError, match="no pass"):
-        search.least_passing(check, 0.0, 1e-9)
-    assert len(calls) == search.BRACKET_DOUBLINGS + 1
+@pytest.mark.ngspice
+@pytest.mark.parametrize("delay, fails", [(-30.9e-9, False), (-31.1e-9, True)])
+def test_failing_end_widens_four_times_at_most(tmp_path, delay, fails):
+    if fails:
+        with pytest.raises(spice.SpiceError, match="still a pass at the widened lower end"):
+            hold_search(tmp_path, delay, -1e-9, 0.0)
+    else:
+        result, answer = hold_search(tmp_path, delay, -1e-9, 0.0)
+        assert result.value == pytest.approx(answer, abs=0.2e-12)
 
 
-def test_bracket_without_a_fail_fails_after_counted_doublings():
-    check, calls = threshold(-1.0)
-    with pytest.raises(SearchError, match="still a pass"):
-        search.least_passing(check, 0.0, 1e-9)
-    assert len(calls) == 1 + search.BRACKET_DOUBLINGS + 1
+@pytest.mark.ngspice
+def test_prediction_that_misses_widens_and_ends_on_a_pass(tmp_path):
+    # The line 100 ps, 90 ps predicts 110 ps within 5 ps, where the answer lies near 2 ps
+    circuit, answer = hold_circuit(2e-12)
+    tasks = [Task(KNOWN, 0, value=100e-12), Task(KNOWN, 0, value=90e-12),
+             Task(SEARCH, 0, RAMP, RAMP, near=0, plus=0, minus=1, weight=1.0)]
+    result = run(tmp_path, circuit, HOLD_PLAN, [HOLD_STATE], tasks)[-1]
+    assert result.value == pytest.approx(answer, abs=0.2e-12)
+    assert result.steps[0].skew == pytest.approx(115e-12, rel=1e-5)
+    assert [s.passed for s in result.steps[:4]] == [True] * 4
+    (last,) = [s for s in result.steps if s.skew == pytest.approx(result.value, abs=1e-16)]
+    assert last.passed
 
 
-def test_answer_just_past_the_last_doubling_fails():
-    # The failing end moves from 0 by 2, 4, 8 and 16 ns: -30 ns is the last
-    check, _ = threshold(-29.9e-9)
-    search.least_passing(check, 0.0, 1e-9)
-    check, _ = threshold(-30.1e-9)
-    with pytest.raises(SearchError):
-        search.least_passing(check, 0.0, 1e-9)
+# ----------------------------------------------------------------------
+# Pulse width and its ramp
+# ----------------------------------------------------------------------
+@pytest.mark.ngspice
+def test_pulse_longer_than_its_ramp_is_searched(tmp_path):
+    (result,) = run(tmp_path, PULSE_TEXT, PULSE_PLAN, [PULSE_STATE],
+                    [pulse_task(low=0.0, high=100e-12)])
+    assert result.value == pytest.approx(PULSE_ANSWER, abs=0.3e-12)
+    assert result.reference == pytest.approx(TAU * math.log(2), rel=0.02)
 
 
-def test_floor_that_passes_is_the_answer_and_one_that_fails_is_not():
-    check, _ = threshold(0.2e-9)
-    assert search.least_passing(check, 0.0, 4e-9, floor=0.833e-9) == 0.833e-9
-    check, _ = threshold(0.9e-9)
-    found = search.least_passing(check, 0.0, 4e-9, floor=0.833e-9)
-    assert 0.9e-9 <= found <= 0.9e-9 + search.RESOLUTION
+@pytest.mark.ngspice
+def test_pulse_whose_ramp_passes_is_its_ramp(tmp_path):
+    ramp = 30e-12
+    (result,) = run(tmp_path, PULSE_TEXT, PULSE_PLAN, [PULSE_STATE],
+                    [pulse_task(ramp=ramp, low=0.0, high=100e-12)])
+    assert result.value == ramp
+    assert min(step.skew for step in result.steps) >= ramp * (1 - search.PRINTED)
 
 
-def test_empty_bracket_fails():
-    check, _ = threshold(0.0)
-    with pytest.raises(SearchError, match="empty"):
-        search.least_passing(check, 1e-9, 1e-9)
+@pytest.mark.ngspice
+def test_pulse_shorter_than_its_ramp_fails_in_the_control_block(tmp_path):
+    with pytest.raises(spice.SpiceError, match="pulse shorter than its ramp"):
+        run(tmp_path, PULSE_TEXT, PULSE_PLAN, [PULSE_STATE],
+            [pulse_task(FLOOR, low=5e-12, high=50e-12)],
+            patch=("    let skew = r1\n", "    let skew = 0.9 * r1\n"))
+
+
+@pytest.mark.ngspice
+def test_floor_task_finds_the_slew_where_the_ramp_passes(tmp_path):
+    (result,) = run(tmp_path, PULSE_TEXT, PULSE_PLAN, [PULSE_STATE],
+                    [pulse_task(FLOOR, low=5e-12, high=50e-12)])
+    corner = PULSE_ANSWER / (1 / 0.6)
+    assert result.value == pytest.approx(corner, abs=0.3e-12 * 0.6 + 45e-12 / 2 ** 12)
 
 
 # ----------------------------------------------------------------------
 # Reference delay
 # ----------------------------------------------------------------------
-def test_reference_settles_and_takes_the_farther_delay():
-    delays = {1e-9: 300e-12, 2e-9: 290e-12, 4e-9: 288e-12}
-    delay, skew = search.reference_delay(lambda s: delays[round(s, 18)], 1e-9)
-    assert (delay, skew) == (288e-12, 4e-9)
-
-
-def test_reference_just_past_one_percent_doubles_again():
-    delays = {1e-9: 101.01e-12, 2e-9: 100e-12, 4e-9: 100e-12}
-    delay, skew = search.reference_delay(lambda s: delays[round(s, 18)], 1e-9)
-    assert skew == 4e-9
-    delays = {1e-9: 100.99e-12, 2e-9: 100e-12}
-    assert search.reference_delay(lambda s: delays[round(s, 18)], 1e-9)[1] == 2e-9
-
-
-def test_reference_that_never_settles_or_never_switches_fails():
-    with pytest.raises(SearchError, match="not settled"):
-        search.reference_delay(lambda s: 1e-10 + s, 1e-9)
-    with pytest.raises(SearchError, match="no switch"):
-        search.reference_delay(lambda s: None, 1e-9)
-    with pytest.raises(SearchError):
-        search.reference_delay(lambda s: 1e-10, 0.0)
+@pytest.mark.ngspice
+def test_reference_that_never_switches_fails(tmp_path):
+    # A pulse stand-in whose switch never closes
+    circuit = PULSE_TEXT.replace("vt=0.9", "vt=5")
+    with pytest.raises(spice.SpiceError, match="reference delay not settled"):
+        run(tmp_path, circuit, PULSE_PLAN, [PULSE_STATE], [pulse_task(low=0.0, high=1e-10)])
+    steps = (tmp_path / "ngspice.log").read_text().count("chelta step")
+    assert steps == 1 + search.REFERENCE_DOUBLINGS
 
 
 def test_push_out_just_past_ten_percent():
@@ -109,16 +192,155 @@ def test_push_out_just_past_ten_percent():
 
 
 # ----------------------------------------------------------------------
-# Neighbour and stimulus
+# Midpoint decision
 # ----------------------------------------------------------------------
-def test_neighbour_is_the_nearest_in_either_order():
-    near = {"related_slew": 0.5e-9, "constrained_slew": 0.5e-9, "value": 1.0}
-    far = {"related_slew": 0.01e-9, "constrained_slew": 1.5e-9, "value": 2.0}
-    assert constraints.neighbour([near, far], 0.6e-9, 0.5e-9) == 1.0
-    assert constraints.neighbour([far, near], 0.6e-9, 0.5e-9) == 1.0
-    assert constraints.neighbour([], 0.6e-9, 0.5e-9) is None
+@pytest.mark.ngspice
+def test_decision_just_inside_and_just_outside_each_skew(tmp_path):
+    circuit, answer = hold_circuit(20e-12)
+    windows = {"within": (answer - 0.3e-12, answer + 0.3e-12),
+               "above": (answer - 1e-12, answer - 0.3e-12),
+               "below": (answer + 0.3e-12, answer + 1e-12)}
+    tasks = [Task(DECIDE, 0, RAMP, RAMP, low=low, high=high) for low, high in windows.values()]
+    results = run(tmp_path, circuit, HOLD_PLAN, [HOLD_STATE], tasks)
+    assert [search.DECIDED[r.decision] for r in results] == list(windows)
+    assert [r.simulations for r in results] == [2, 1, 2]
 
 
+@pytest.mark.ngspice
+def test_pulse_decision_with_its_lower_skew_on_the_ramp(tmp_path):
+    # Upper skew alone: passing, and below the ramp, which needs no run
+    ramp = 30e-12
+    tasks = [pulse_task(DECIDE, ramp=ramp, low=25e-12, high=31e-12),
+             pulse_task(DECIDE, ramp=ramp, low=20e-12, high=29e-12)]
+    results = run(tmp_path, PULSE_TEXT, PULSE_PLAN, [PULSE_STATE], tasks)
+    assert [search.DECIDED[r.decision] for r in results] == ["within", "above"]
+    assert [s.phase for s in results[0].steps].count(12) == 0
+
+
+@pytest.mark.parametrize("outcomes, verdict", [
+    (["within", "above"], "above"), (["above", "within"], "above"),
+    (["below", "within"], "within"), (["within", "below"], "within"),
+    (["below", "below"], "below"), (["within"], "within")])
+def test_states_combine_for_the_largest_value_in_either_order(outcomes, verdict):
+    assert constraints.combined(outcomes) == verdict
+
+
+@pytest.mark.parametrize("outcomes", [[], ["searched"], ["inside"]])
+def test_states_without_a_decision_fail(outcomes):
+    with pytest.raises(constraints.StimulusError):
+        constraints.combined(outcomes)
+
+
+@pytest.mark.parametrize("linear", [100e-12, -100e-12, 10e-12, 0.0, 1e-9])
+def test_window_ends_just_inside_half_the_bound(linear):
+    low, high = refinement.window(linear, LIMITS)
+    def within(value):
+        return abs(value - linear) <= 0.5 * max(0.05 * abs(value), 2e-12)
+    for end in (low, high):
+        assert within(end)
+    assert not within(low - 1e-17) and not within(high + 1e-17)
+    assert low < linear < high
+
+
+def test_window_of_a_garbled_value_fails():
+    with pytest.raises(GridError):
+        refinement.window(float("nan"), LIMITS)
+
+
+# ----------------------------------------------------------------------
+# Result lines
+# ----------------------------------------------------------------------
+STEP  = "chelta step {n} {t} 2 1e-10 {p} -1 3e-09 3e-09"
+POINT = "chelta point {t} 0 1e-10 0 0 {n}"
+TASKS = [Task(SEARCH, 0), Task(SEARCH, 0)]
+
+
+def lines(*rows, done=True):
+    text = list(rows)
+    if done:
+        text.append(f"chelta done {sum(1 for r in rows if 'step' in r)}")
+    return "\n".join(text)
+
+
+def good():
+    return [STEP.format(n=1, t=0, p=1), POINT.format(t=0, n=1),
+            STEP.format(n=2, t=1, p=0), STEP.format(n=3, t=1, p=1), POINT.format(t=1, n=2)]
+
+
+def test_reader_takes_each_task_in_order():
+    results = search.read_results(lines(*good()), TASKS)
+    assert [r.simulations for r in results] == [1, 2]
+    assert [s.passed for s in results[1].steps] == [False, True]
+
+
+@pytest.mark.parametrize("broken, message", [
+    (lambda rows: rows[:1] + ["chelta step 2 0 2 1e-10 one -1 3e-09 3e-09"] + rows[1:],
+     "garbled"),
+    (lambda rows: rows[:1] + ["chelta point 0 0 1e-10"] + rows[1:], "garbled"),
+    (lambda rows: rows[:1] + ["chelta stpe 2 0"] + rows[1:], "garbled"),
+    (lambda rows: rows[:4], "1 of 2 tasks"),
+    (lambda rows: rows[:2] + [POINT.format(t=0, n=0)] + rows[2:], "task 1 was due"),
+    (lambda rows: rows[:2] + rows[3:], "step 3 where step 2"),
+    (lambda rows: rows[:1] + [POINT.format(t=0, n=2)] + rows[2:], "counts 2 steps"),
+    (lambda rows: [rows[0].replace("3e-09 3e-09", "1.55e-09 3e-09")] + rows[1:], "short"),
+])
+def test_reader_refuses_a_garbled_missing_repeated_or_short_line(broken, message):
+    with pytest.raises(SearchError, match=message):
+        search.read_results(lines(*broken(good())), TASKS)
+
+
+def test_reader_refuses_a_missing_last_line():
+    with pytest.raises(SearchError, match="stopped after 2 of 2"):
+        search.read_results(lines(*good(), done=False), TASKS)
+
+
+def test_reader_step_count_one_past_its_limit():
+    assert search.read_results(lines(*good()), TASKS, limit=3)
+    with pytest.raises(SearchError, match="more than 2 steps"):
+        search.read_results(lines(*good()), TASKS, limit=2)
+
+
+@pytest.mark.ngspice
+def test_error_and_failed_measure_lines_fail_the_run(tmp_path):
+    deck = "* fault line\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho {}\n.endc\n.end\n"
+    (tmp_path / "deck.sp").write_text(deck.format("chelta done 0"))
+    spice.run(tmp_path)
+    for line in ("Error: chelta run ended short of its stop in task 3",
+                 " meas tran tcr when v(q)=0.9 rise=1 failed!",
+                 "Warning : voltage source vclk has non-increasing PWL time points.",
+                 "doAnalyses: TRAN:  Timestep too small; time = 1.55e-09"):
+        (tmp_path / "deck.sp").write_text(deck.format(line))
+        with pytest.raises(spice.SpiceError):
+            spice.run(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Neighbours of a predicted bracket
+# ----------------------------------------------------------------------
+def test_neighbours_on_a_line_give_the_logarithmic_weight():
+    places = [(1e-9, 1e-10), (1e-9, 1e-11), (2e-9, 3e-9)]
+    found = constraints.neighbour_lines((1e-9, 1e-9), places, pulse=False)
+    assert found["line"] == ((1e-9, 1e-10), (1e-9, 1e-11))
+    assert found["weight"] == pytest.approx(1.0)
+    # In either order, and interpolated between two neighbours
+    found = constraints.neighbour_lines((1e-9, 1e-10), [(1e-9, 1e-9), (1e-9, 1e-11)], False)
+    assert found["weight"] == pytest.approx(-0.5)
+
+
+def test_neighbours_close_a_corner_or_fall_back_to_the_nearest():
+    places = [(1e-9, 1e-10), (2e-9, 1e-9), (2e-9, 1e-10)]
+    found = constraints.neighbour_lines((1e-9, 1e-9), places, pulse=False)
+    assert found["corner"] == ((1e-9, 1e-10), (2e-9, 1e-9), (2e-9, 1e-10))
+    found = constraints.neighbour_lines((1e-9, 1e-9), places[:2], pulse=False)
+    assert found["nearest"] in places[:2] and found["line"] is None
+    found = constraints.neighbour_lines((1e-9, 1e-9), [(3e-9, 3e-10)], pulse=False)
+    assert found["nearest"] == (3e-9, 3e-10)
+    assert constraints.neighbour_lines((1e-9, 1e-9), [], False)["nearest"] is None
+
+
+# ----------------------------------------------------------------------
+# Stimulus and start states
+# ----------------------------------------------------------------------
 def flop_constraint(kind):
     flop = cells.find(cells.load(), "dfxtp_1")
     return flop, next(c for c in flop["constraint"] if c["timing_type"] == kind)
@@ -160,35 +382,13 @@ def test_garbled_or_unreachable_edge_entry_fails(entry):
         constraints.edge_setup(flop, dict(setup, rise=entry), "rise")
 
 
-# ----------------------------------------------------------------------
-# Gate bound and refinement
-# ----------------------------------------------------------------------
+
 def test_bound_just_past_five_percent_and_two_picoseconds():
     assert gate.judge(1e-9, 1e-9, "rise", 104.9e-12, 100e-12, LIMITS).passed
     assert not gate.judge(1e-9, 1e-9, "rise", 105.1e-12, 100e-12, LIMITS).passed
     assert gate.judge(1e-9, 1e-9, "rise", 11.99e-12, 10e-12, LIMITS).passed
     assert not gate.judge(1e-9, 1e-9, "rise", 7.99e-12, 10e-12, LIMITS).passed
 
-
-def grid(values):
-    return [{"related_slew": r, "constrained_slew": c, "value": v} for (r, c), v in values.items()]
-
-
-def test_refinement_just_past_half_the_bound_on_each_axis():
-    points = grid({(1e-9, 1e-9): 0.0, (1e-9, 3e-9): 10e-12,
-                   (3e-9, 1e-9): 20e-12, (3e-9, 3e-9): 40e-12})
-    # Linear values are 5 ps along the constrained axis and 10 ps along the related one
-    fine = grid({(1e-9, 2e-9): 5.99e-12, (2e-9, 1e-9): 10e-12 - 0.99e-12})
-    assert refinement.refinement_needs(points, fine, LIMITS) == []
-    coarse = grid({(1e-9, 2e-9): 6.01e-12, (2e-9, 1e-9): 10e-12 - 1.01e-12})
-    needs = refinement.refinement_needs(points, coarse, LIMITS)
-    assert [axis for _, axis in needs] == ["constrained", "related"]
-
-
-def test_refinement_midpoint_without_corners_fails():
-    points = grid({(1e-9, 1e-9): 0.0, (3e-9, 1e-9): 20e-12})
-    with pytest.raises(GridError, match="no grid values"):
-        refinement.refinement_needs(points, grid({(1e-9, 2e-9): 5e-12}), LIMITS)
 
 
 def test_worst_of_the_gate_in_both_orders():
@@ -214,40 +414,6 @@ def test_largest_state_in_either_order():
         constraints.largest_value([])
 
 
-# ----------------------------------------------------------------------
-# Delay timed from the launching edge
-# ----------------------------------------------------------------------
-def step_wave(stim, crossing_time, vdd=1.8):
-    import numpy as np
-
-    time = np.linspace(0.0, stim.stop, 20001)
-    output = np.where(time < crossing_time, 0.0, vdd)
-    return time, output
-
-
-def test_negative_setup_is_timed_from_the_clock():
-    flop, setup = flop_constraint("setup_rising")
-    ((state, _),) = constraints.edge_setup(flop, setup, "rise")
-    # D's edge comes 60 ps after CLK's, and Q crosses 250 ps after CLK
-    stim = constraints.stimulus(flop, setup, "rise", state, -60e-12, 20e-12, 20e-12, 1.8)
-    clock = next(t for pin, _, t in stim.edges if pin == "CLK")
-    time, output = step_wave(stim, clock + 250e-12)
-    outcome = constraints.judge(time, output, stim, "switches", 0, 1.8, 240e-12)
-    assert outcome.delay == pytest.approx(250e-12, abs=1e-12)
-    assert outcome.passed
-    outcome = constraints.judge(time, output, stim, "switches", 0, 1.8, 220e-12)
-    assert not outcome.passed
-
-
-def test_low_pulse_is_timed_from_its_rising_edge():
-    flop, pulse = flop_constraint("min_pulse_width")
-    starts = constraints.edge_setup(flop, pulse, "fall")
-    stim = constraints.stimulus(flop, pulse, "fall", starts[0][0], 0.3e-9, 20e-12, 20e-12, 1.8)
-    rise = next(t for _, up, t in stim.edges if up)
-    time, output = step_wave(stim, rise + 270e-12)
-    assert constraints.judge(time, output, stim, "switches", 0, 1.8, 250e-12).passed
-    assert not constraints.judge(time, output, stim, "switches", 0, 1.8, 240e-12).passed
-
 
 def test_hold_names_both_output_directions_with_their_outcomes():
     flop, hold = flop_constraint("hold_rising")
@@ -257,23 +423,6 @@ def test_hold_names_both_output_directions_with_their_outcomes():
         constraints.edge_setup(flop, dict(hold, rise=dict(hold["rise"], outcome=["holds"])),
                                "rise")
 
-
-# ----------------------------------------------------------------------
-# Refinement loop
-# ----------------------------------------------------------------------
-KIT = ([0.01e-9, 0.5e-9, 1.5e-9], [0.01e-9, 0.5e-9, 1.5e-9])
-
-
-def surface(bend):
-    """A search stand-in, bent along the related axis in its first interval."""
-    calls = []
-
-    def point(related, constrained):
-        calls.append((related, constrained))
-        x = min(related, 0.5e-9) / 0.5e-9
-        return {"related_slew": related, "constrained_slew": constrained,
-                "value": 50e-12 + 20e-12 * constrained / 1.5e-9 + bend * x * (1 - x)}
-    return point, calls
 
 
 def test_interval_depth_counts_halvings():
@@ -311,41 +460,6 @@ def test_two_slews_joined_off_their_midpoints_are_refused():
         refinement.interval_depths(KIT[0], [0.01e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1.5e-9])
 
 
-def test_flat_surface_adds_no_point():
-    point, _ = surface(0.0)
-    refined = constraints.refine(point, KIT, KIT, LIMITS)
-    assert refined["rounds"] == 1 and refined["added"] == {"related": [], "constrained": []}
-    assert len(refined["grid"]) == 9 and len(refined["middles"]) == 12
-
-
-def test_bent_surface_joins_until_three_halvings():
-    point, _ = surface(400e-12)
-    refined = constraints.refine(point, KIT, KIT, LIMITS)
-    added = refined["added"]["related"]
-    assert added[0] == pytest.approx(0.07125e-9) and max(added) < 0.5e-9
-    assert refined["added"]["constrained"] == []
-    assert {h["axis"] for h in refined["halved"]} == {"related"}
-    assert len(refined["grid"]) == len(refined["axes"]["related"]) * 3
-    assert all(abs(m["error"]) <= 0.5 * m["allowed"] for m in refined["middles"])
-
-
-def test_slight_bend_joins_once():
-    # 4 ps at the midpoint against a half bound near 1.6 ps, 1 ps a halving later
-    point, _ = surface(16e-12)
-    refined = constraints.refine(point, KIT, KIT, LIMITS)
-    assert refined["added"]["related"] == [pytest.approx(0.255e-9)]
-    assert refined["rounds"] == 2 and refined["halved"] == []
-
-
-def test_pulse_refines_its_one_axis():
-    def point(related, constrained):
-        assert related == constrained
-        return {"related_slew": related, "constrained_slew": constrained,
-                "value": max(related / 0.6, 3e-10 - 0.4 * related)}
-    refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS)
-    assert refined["axes"]["constrained"] is None and refined["added"]["related"]
-    assert len(refined["grid"]) == len(refined["axes"]["related"])
-
 
 def test_gate_adds_a_point_in_each_interval_halved_three_times():
     related = [0.01e-9, 0.07125e-9, 0.1325e-9, 0.255e-9, 0.5e-9, 1.5e-9]
@@ -359,57 +473,142 @@ def test_gate_adds_a_point_in_each_interval_halved_three_times():
                              (KIT[0], None)) == []
 
 
+
+
 # ----------------------------------------------------------------------
-# One step's transient
+# Refinement loop
 # ----------------------------------------------------------------------
-class StallingSession:
-    """Stands in for ngspice: fails the first runs, then writes the data."""
-
-    def __init__(self, run_dir, failures, message="TRAN:  Timestep too small; time = 4e-09"):
-        self.run_dir, self.failures, self.message, self.sent = run_dir, failures, message, []
-
-    def send(self, lines):
-        self.sent.append(lines)
-        if len(self.sent) <= self.failures:
-            raise spice.SpiceError(f"deck.sp: ngspice failed in step 1: {self.message}")
-        stop = float(next(line for line in lines if line.startswith("tran")).split()[2])
-        (self.run_dir / "step.dat").write_text(f"time v(q)\n0 0\n{stop!r} 1.8\n")
+KIT = ([0.01e-9, 0.5e-9, 1.5e-9], [0.01e-9, 0.5e-9, 1.5e-9])
 
 
-def test_stall_at_the_end_is_run_once_more_half_a_step_longer(tmp_path):
-    session = StallingSession(tmp_path, failures=1)
-    data = constraints.transient(session, tmp_path, "step.dat", ["alter"], "v(q)", 4e-9)
-    assert len(session.sent) == 2
-    assert data["time"][-1] == pytest.approx(4e-9 + constraints.MAX_STEP / 2)
-    assert session.sent[1][1].split()[2] != session.sent[0][1].split()[2]
+class Surface:
+    """Stands in for a constraint table: values from a function, decisions from its windows."""
+
+    def __init__(self, value, ramp=None):
+        self.value, self.floor = value, ramp
+        self.searched, self.decided = [], []
+
+    def ramp(self, slew):
+        return self.floor(slew)
+
+    def search(self, pairs, name):
+        self.searched += [p for p in pairs if p not in self.searched]
+
+    def entry(self, pair):
+        if pair not in self.searched:
+            raise AssertionError(f"{pair} read before it was searched")
+        return {"related_slew": pair[0], "constrained_slew": pair[1],
+                "value": self.value(*pair), "simulations": 1}
+
+    def decide(self, middles, name):
+        found = []
+        for middle in middles:
+            value = self.value(middle["related_slew"], middle["constrained_slew"])
+            decision = "above" if value > middle["high"] else \
+                "below" if value <= middle["low"] else "within"
+            found.append(dict(middle, decision=decision, simulations=2,
+                              fresh=middle not in self.decided))
+        self.decided += [m for m in middles if m not in self.decided]
+        return found
+
+    def corners(self, intervals, name):
+        found = []
+        for low, high in intervals:
+            for _ in range(search.FLOOR_STEPS):
+                middle = 0.5 * (low + high)
+                if self.value(middle, middle) <= self.floor(middle):
+                    high = middle
+                else:
+                    low = middle
+            found.append(high)
+        return found, len(intervals) * search.FLOOR_STEPS
 
 
-def test_second_stall_or_other_fault_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="Timestep too small"):
-        constraints.transient(StallingSession(tmp_path, failures=2), tmp_path, "step.dat",
-                              ["alter"], "v(q)", 4e-9)
-    session = StallingSession(tmp_path, failures=1, message="singular matrix")
-    with pytest.raises(spice.SpiceError, match="singular"):
-        constraints.transient(session, tmp_path, "step.dat", ["alter"], "v(q)", 4e-9)
-    assert len(session.sent) == 1
+def bent(bend):
+    """Bent along the related axis in its first interval."""
+    def value(related, constrained):
+        x = min(related, 0.5e-9) / 0.5e-9
+        return 50e-12 + 20e-12 * constrained / 1.5e-9 + bend * x * (1 - x)
+    return value
+
+
+def test_flat_surface_adds_no_point():
+    refined = constraints.refine(Surface(bent(0.0)), KIT, KIT, LIMITS)
+    assert refined["rounds"] == 1 and refined["added"] == {"related": [], "constrained": []}
+    assert len(refined["grid"]) == 9 and len(refined["middles"]) == 12
+    assert {m["decision"] for m in refined["middles"]} == {"within"}
+
+
+def test_bent_surface_joins_until_three_halvings():
+    table = Surface(bent(400e-12))
+    refined = constraints.refine(table, KIT, KIT, LIMITS)
+    added = refined["added"]["related"]
+    assert added[0] == pytest.approx(0.07125e-9) and max(added) < 0.5e-9
+    assert refined["added"]["constrained"] == []
+    assert {h["axis"] for h in refined["halved"]} == {"related"}
+    assert len(refined["grid"]) == len(refined["axes"]["related"]) * 3
+    closed = {(h["low"], h["high"]) for h in refined["halved"]}
+    for middle in refined["middles"]:
+        assert middle["decision"] == "within" or middle["axis"] == "related"
+
+
+def test_slight_bend_joins_once():
+    # 4 ps at the midpoint against a half bound near 1.6 ps, 1 ps a halving later
+    refined = constraints.refine(Surface(bent(16e-12)), KIT, KIT, LIMITS)
+    assert refined["added"]["related"] == [pytest.approx(0.255e-9)]
+    assert refined["rounds"] == 2 and refined["halved"] == []
+    assert [j["decision"] for j in refined["joins"]] == ["above"] * 3
+
+
+def test_midpoint_below_its_window_joins_too():
+    refined = constraints.refine(Surface(bent(-16e-12)), KIT, KIT, LIMITS)
+    assert refined["added"]["related"] == [pytest.approx(0.255e-9)]
+    assert {j["decision"] for j in refined["joins"]} == {"below"}
+
+
+def test_pulse_refines_its_one_axis():
+    table = Surface(lambda r, c: max(r / 0.6, 3e-10 - 0.4 * r), ramp=lambda s: s / 0.6)
+    refined = constraints.refine(table, (KIT[0], None), (KIT[0], None), LIMITS)
+    assert refined["axes"]["constrained"] is None and refined["added"]["related"]
+    assert len(refined["grid"]) == len(refined["axes"]["related"])
 
 
 def test_pulse_joins_the_slew_where_it_meets_its_ramp():
     # Width 170 ps until the ramp (slew / 0.6) passes it at 102 ps of slew
-    def point(related, constrained):
-        return {"related_slew": related, "constrained_slew": constrained,
-                "value": max(related / 0.6, 170e-12)}
-    refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS,
-                                 floor=lambda slew: slew / 0.6)
+    table = Surface(lambda r, c: max(r / 0.6, 170e-12), ramp=lambda s: s / 0.6)
+    refined = constraints.refine(table, (KIT[0], None), (KIT[0], None), LIMITS)
     (corner,) = refined["corners"]
-    assert 102e-12 <= corner <= 102e-12 + 0.49e-9 / 2 ** constraints.FLOOR_STEPS
+    assert 102e-12 <= corner <= 102e-12 + 0.49e-9 / 2 ** search.FLOOR_STEPS
     assert corner in refined["axes"]["related"] and refined["joins"] == []
 
 
 def test_pulse_without_a_bend_joins_no_corner():
-    def point(related, constrained):
-        return {"related_slew": related, "constrained_slew": constrained,
-                "value": related / 0.6}
-    refined = constraints.refine(point, (KIT[0], None), (KIT[0], None), LIMITS,
-                                 floor=lambda slew: slew / 0.6)
+    table = Surface(lambda r, c: r / 0.6, ramp=lambda s: s / 0.6)
+    refined = constraints.refine(table, (KIT[0], None), (KIT[0], None), LIMITS)
     assert refined["corners"] == [] and refined["axes"]["related"] == KIT[0]
+
+
+def test_linear_value_of_a_midpoint_without_corners_fails():
+    points = [{"related_slew": 1e-9, "constrained_slew": 1e-9, "value": 0.0},
+              {"related_slew": 3e-9, "constrained_slew": 1e-9, "value": 20e-12}]
+    assert refinement.linear_values(points, [(2e-9, 1e-9)]) == [(pytest.approx(10e-12), "related")]
+    with pytest.raises(GridError, match="no grid values"):
+        refinement.linear_values(points, [(1e-9, 2e-9)])
+
+
+def test_midpoint_whose_corners_stay_is_not_run_again():
+    table = object.__new__(constraints.Table)
+    table.starts, table.decisions = [({}, "holds")], {}
+    table.ramps = lambda related, constrained: (1e-10, 1e-10)
+    runs = []
+
+    def run(tasks, name):
+        runs.append(len(tasks))
+        return [search.Result(k, DECIDE, 0.0, 0.0, 1, [None, None]) for k in range(len(tasks))]
+    table.run = run
+    middle = {"related_slew": 1e-10, "constrained_slew": 2e-10, "low": 1e-11, "high": 2e-11}
+    first = table.decide([middle], "decide_1")
+    second = table.decide([middle, dict(middle, low=1.1e-11)], "decide_2")
+    assert runs == [1, 1]
+    assert [m["fresh"] for m in first] == [True] and [m["fresh"] for m in second] == [False, True]
+    assert first[0]["simulations"] == 2 and first[0]["decision"] == "within"

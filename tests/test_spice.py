@@ -70,40 +70,34 @@ def test_missing_simulator(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Piped session
+# Batch control block
 # ----------------------------------------------------------------------
-RC_DECK = """* session test
+RC_DECK = """* batch test
 R1 a 0 1k
 V1 a 0 PWL(0 0 1n 1)
+.control
+let w = vector(4) * 0
+let w[2] = 1e-9
+let w[3] = 2
+alter {source}[pwl] = w
+tran 10p 2n
+meas tran top MAX v(a)
+echo chelta top $&top
+.endc
 .end
 """
 
 
 @pytest.mark.ngspice
-def test_session_runs_steps_and_refuses_a_faulty_one(tmp_path):
-    (tmp_path / "deck.sp").write_text(RC_DECK)
-    with spice.Session(tmp_path) as session:
-        session.send(["alter @v1[pwl] = [ 0 0 1e-9 2 ]", "tran 10p 2n",
-                      "wrdata first.dat v(a)", "destroy all"])
-        assert spice.read_wrdata(tmp_path / "first.dat")["v(a)"][-1] == pytest.approx(2.0)
-        with pytest.raises(spice.SpiceError, match="failed in step"):
-            session.send(["alter @vnone[pwl] = [ 0 0 1e-9 1 ]"])
-        # A process that ends before its marker stops the step
-        with pytest.raises(spice.SpiceError, match="stopped"):
-            session.send(["quit"])
+def test_batch_alter_runs_and_a_failed_one_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text(RC_DECK.format(source="@v1"))
+    assert "chelta top 2" in spice.run(tmp_path)
+    # ngspice goes on after an alter of no source, and exits 0
+    (tmp_path / "deck.sp").write_text(RC_DECK.format(source="@vnone"))
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(tmp_path)
 
 
-def test_session_without_ngspice_fails(tmp_path):
+def test_batch_run_without_ngspice_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="not on PATH"):
-        spice.Session(tmp_path, ngspice="nongspice")
-
-
-@pytest.mark.ngspice
-def test_session_step_past_its_line_count_fails(tmp_path, monkeypatch):
-    (tmp_path / "deck.sp").write_text(RC_DECK)
-    with spice.Session(tmp_path) as session:
-        # Set after start-up, whose step holds the deck's banner
-        monkeypatch.setattr(spice, "STEP_LINES", 5)
-        session.send([f"echo line {k}" for k in range(2)])
-        with pytest.raises(spice.SpiceError, match="more than 5 lines in step"):
-            session.send([f"echo line {k}" for k in range(12)])
+        spice.run(tmp_path, ngspice="nongspice")

@@ -57,7 +57,7 @@ The machine image provides the tools below, which are used where they lie.
 
 | Tool | Use |
 |---|---|
-| ngspice 45 | every simulation, one thread per process, in batch mode except the constraint searches, which drive one process per job through a pipe |
+| ngspice 45 | every simulation, one thread per process, in batch mode; a constraint search runs in the deck's control block |
 | `signoff` | the project's sign-off: extraction, Liberty reading by OpenSTA and Yosys, kit medians, arcs against fresh ngspice runs, rebuilt views and planted faults |
 | Yosys | mapping gate (`make map`) |
 | OpenSTA (`sta`) | reads every written Liberty inside `signoff run` |
