@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cells, cli, constraints, measure
 from .checks.energy import GateError
-from .report import table
+from .report import table, write_or_fail
 
 
 # ----------------------------------------------------------------------
@@ -283,15 +283,9 @@ def main(argv=None):
                f"{' '.join(args.cells)}"
                + (f" --refined {' '.join(args.refined)}" if args.refined else "")
                + f" --out {args.out}")
-    try:
-        text = build(args.corner, args.cells, command, args.refined)
-    except (measure.MeasureError, cells.DescriptionError, GateError, KeyError) as error:
-        print(f"constraintreport: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(args.out)
-    return 0
+    return write_or_fail("constraintreport", args.out,
+                         lambda: build(args.corner, args.cells, command, args.refined),
+                         (measure.MeasureError, cells.DescriptionError, GateError, KeyError))
 
 
 if __name__ == "__main__":

@@ -1406,6 +1406,20 @@ def build_report(corner, build="build", timing=None, description=None, excluded=
     return "\n".join(lines).rstrip() + "\n"
 
 
+
+def write_or_fail(name, out, produce, errors):
+    """Write the text of produce() to out, or print the error it raised and return 1."""
+    try:
+        text = produce()
+    except errors as error:
+        print(f"{name}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(out)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m chelta.report",
                                      description="Write the Markdown report of one corner.")
@@ -1419,16 +1433,10 @@ def main(argv=None):
                         help="list of items left out of the library (cells/excluded.toml)")
     args = parser.parse_args(argv)
 
-    try:
-        text = build_report(args.corner, args.build, args.timing, args.description,
-                            args.excluded)
-    except (ReportError, KitError, DescriptionError) as error:
-        print(f"report: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(args.out)
-    return 0
+    return write_or_fail("report", args.out,
+                         lambda: build_report(args.corner, args.build, args.timing,
+                                              args.description, args.excluded),
+                         (ReportError, KitError, DescriptionError))
 
 
 if __name__ == "__main__":

@@ -23,9 +23,13 @@ Two commands do all the work on a fresh machine.
 | `make lib` | the tt library of all six cells in `build/full/lib/tt/`, the CI sample's in `build/lib/tt/` and the plain one in `build/plain/lib/tt/` |
 | `make check` | the sample's and the plain library, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy and constraint gates (`chelta check energy`, `chelta check constraints`), `signoff run` on the sample, the plain library and the committed files, and the reports in `build/reports/` |
 
-Both create the Python environment in `.venv` first (`make venv`). `.ci/run`
-is the CI entry. It installs the system packages it needs, then calls
-`make check` and prints `signoff/pending`.
+Both create the Python environment in `.venv` first (`make venv`) and use
+every core that `nproc` counts unless `-j` is given. `make check` runs its
+steps (`characterise test map gates timing signoff report`) one after
+another and prints the wall time of each, and `make timing` writes the CPU
+time of every job by class and cell to `build/reports/timing_tt.md`.
+`.ci/run` is the CI entry. It installs the system packages it needs, then
+calls `make check` and prints the step times and `signoff/pending`.
 
 `make signoff-full` signs off all six cells before a release and at every
 review. It builds the whole library and every output stage, runs the energy
