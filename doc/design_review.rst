@@ -1667,17 +1667,23 @@ held.
        class and cell, and ``make check`` prints the wall time of each of its
        steps. The clock-nMOS fault builds dlclkp_1's GATE tables alone and
        judges only them. ``make`` uses every core unless ``-j`` is given.
-     - RUN_S3
+     - The clean-clone CI run of 14ef515 pinned to 2 cores beside the
+       six-cell build: 2450 s, of which characterisation 1173 s, pytest
+       184 s, the gates 248 s and signoff 761 s (its five faults 723 s,
+       1248 s before). Its job table is ``reports/timing_ci_tt.md``.
    * - S4
      - Two-skew midpoints, predicted brackets and a secant step on the
        delay. The constraint report gives the simulations per searched point
        and per midpoint, the processes and the CPU time of every table.
-     - RUN_S4
+     - The build of 9dd1f33 (table 5 of the method): the sample's 20
+       tables in 23,795 simulations against 45,702, nine of them at half or
+       less, and the other eleven listed (``search:half_simulations``).
    * - S5
      - Built by the repair of the constraint gate (table 20, R89): the pulse
        gate's unseen points lie below the slew at which the width meets its
        ramp.
-     - The constraint gate in RUN_S5.
+     - The constraint gate on the whole library of the build of 9dd1f33:
+       every pulse table judged three unseen points.
 
 .. list-table:: Table 22. Findings on the batch-mode search
    :header-rows: 1
@@ -1722,7 +1728,8 @@ held.
      - None needed: both answers lie within the search's resolution, and
        the new one tests the rule's own bound. ``make grids`` records the
        grid that the new rule ends on.
-     - RUN_R101
+     - The build of 9dd1f33 against the stored results of b7bfb6f: every
+       grid point of dfxtp_1, dfrtp_4 and dlclkp_1 agrees within 0.107 ps.
    * - R102
      - A refinement round decided again every midpoint whose corners had
        not moved, which doubled the simulations of the first try on dfxtp_1
@@ -1740,7 +1747,7 @@ held.
      - One process for each phase of a round and one for a pulse's ramp
        corners, listed in the pending list
        (``search:refinement_processes``).
-     - RUN_R103
+     - The build of 9dd1f33 (up to seven processes a refinement job).
    * - R104
      - A width on its ramp is printed to six digits, so it could read up to
        0.0005 ps below its ramp, and the stop check of that step then
@@ -1749,3 +1756,18 @@ held.
      - A printed width within the print's share of its ramp is taken as
        the ramp, in the stop check and in the stored value.
      - ``make constraints`` on dfxtp_1's CLK tables.
+   * - R105
+     - A midpoint decided next to the end of its window flips when its
+       corners move by less than the search's 0.1 ps, and a grid job and a
+       refinement job that search the same point may differ by that much.
+       A second refinement from the recorded grids of the build of 9dd1f33
+       ended on one slew fewer in 3 of 49 tables.
+     - medium
+     - Not repaired. The record holds the first refinement, whose grid
+       jobs the library carries and the gate passed, and the three tables
+       stand in the pending list (``constraint:grid_fixed_point``). A rule
+       that keeps a recorded slew unless its midpoint lies inside its
+       window by more than the resolution would settle it, and is not
+       built.
+     - ``make constraints`` in the build of 9dd1f33, which stops at the
+       check of the record on those three tables.

@@ -286,9 +286,10 @@ A table that cannot be written stays out of the library and is listed in
 and the gate then judges its stored grid. A table left out for its own miss
 must go on missing, or the gate asks for it to be removed from the list. A
 table left out for signoff's check must pass its own gate. A table whose
-grid has not been through the rule (every table of sdfxtp_2, edfxtp_1 and
-dlxtp_1) is gated and reported, and stays out whatever its value, because
-the gate's fixed points cannot stand in for the rule.
+grid has not been through the rule is gated and reported, and stays out
+whatever its value, because the gate's fixed points cannot stand in for the
+rule. Since the build of 9dd1f33 every table of the six cells has been
+through the rule.
 
 CI characterises dlclkp_1's constraints alone, on its recorded grids, and
 gates every table of it, because its GATE hold carries the planted clock-nMOS
@@ -298,175 +299,438 @@ and dfrtp_4 without constraint groups and compares them with the files under
 the six cells. A grid result searched on another grid than the one recorded
 is refused by the writer and the gate.
 
-Table 5 gives the refined grids of the three sample cells, from one build
-of ``make constraints signoff-full`` whose job sources are those of
-b7bfb6f (the later commits of this change touch no job source). Each table
-was refined from the kit's index, and its grid job searched the recorded
-grid, which the refinement jobs ended on again. A refinement job takes the
-grid job's points as searched, so its count holds the midpoints and any
-line that joined. The gate columns are those of the constraint gate of
-6bae1fd on that build.
+Table 5 gives the refined grids of the six cells from the build of 9dd1f33
+(job sources of 14ef515), in which ``make grids`` refined all six from the
+kit's index and the grid and refinement jobs then ran on the recorded grids.
+The simulations count every run, reference runs included. The column before
+gives both jobs' simulations in the build of b7bfb6f, whose search bisected
+every midpoint, for the three cells refined then. The CPU time is that of
+the grid and refinement jobs, ngspice included. The gate column is the
+constraint gate of every table on the whole library of that build, run one
+table to a process. signoff's checks of that library (``signoff run
+signoff/chelta-full.toml``) passed its liberty, reference, logic and arcs
+groups (169 arcs), and failed only its rebuilt group, because the committed
+files under ``lib/tt/`` were then those of the earlier build.
 
-.. list-table:: Table 5. Refined constraint grids of the sample cells
+.. list-table:: Table 5. Refined constraint grids of the six cells
    :header-rows: 1
-   :widths: 26 9 7 10 10 12 26
+   :widths: 28 9 7 10 10 10 8 18
 
    * - Table
      - Grid
      - Rounds
      - Grid job simulations
      - Refinement simulations
-     - Unseen points judged
+     - Before (both jobs)
+     - CPU (s)
      - Gate, worst unseen point
    * - dfxtp_1 D setup_rising rise
-     - 11 by 10
+     - 11 by 9
      - 4
-     - 1547
-     - 1610
-     - 15 of 15
-     - 0.97 % (1.214 of 6.250 ps)
+     - 767
+     - 744
+     - 3157
+     - 456
+     - 0.94 % (1.177 of 6.251 ps)
    * - dfxtp_1 D setup_rising fall
-     - 10 by 5
+     - 11 by 5
      - 4
-     - 715
-     - 1107
-     - 10 of 10
-     - 8.25 % (0.887 of 2.000 ps)
+     - 597
+     - 459
+     - 1822
+     - 327
+     - 7.70 % (0.828 of 2.000 ps)
    * - dfxtp_1 D hold_rising rise
      - 10 by 10
      - 4
-     - 2612
-     - 3120
-     - 13 of 13
-     - 1.28 % (1.159 of 4.539 ps)
+     - 1980
+     - 1131
+     - 5732
+     - 920
+     - 1.19 % (1.079 of 4.534 ps)
    * - dfxtp_1 D hold_rising fall
      - 12 by 9
      - 4
-     - 2982
-     - 3184
-     - 15 of 15
-     - 1.79 % (0.609 of 2.000 ps)
+     - 2086
+     - 1165
+     - 6166
+     - 919
+     - 1.70 % (0.577 of 2.000 ps)
    * - dfxtp_1 CLK min_pulse_width rise
      - 4
      - 1
-     - 64
-     - 219
-     - 3 of 3
-     - 2.31 % (3.872 of 8.379 ps)
+     - 63
+     - 71
+     - 283
+     - 49
+     - 2.33 % (3.907 of 8.378 ps)
    * - dfxtp_1 CLK min_pulse_width fall
      - 5
      - 2
-     - 94
-     - 255
-     - 3 of 3
-     - 1.62 % (3.865 of 11.940 ps)
+     - 84
+     - 102
+     - 349
+     - 64
+     - 1.64 % (3.911 of 11.941 ps)
    * - dfrtp_4 D setup_rising rise
      - 11 by 9
      - 4
-     - 1393
-     - 1680
-     - 13 of 13
-     - 0.94 % (1.285 of 6.846 ps)
+     - 828
+     - 744
+     - 3073
+     - 670
+     - 0.91 % (1.241 of 6.846 ps)
    * - dfrtp_4 D setup_rising fall
      - 10 by 5
      - 4
-     - 715
-     - 1107
-     - 10 of 10
-     - 8.81 % (0.910 of 2.000 ps)
+     - 539
+     - 443
+     - 1822
+     - 430
+     - 9.47 % (0.975 of 2.000 ps)
    * - dfrtp_4 D hold_rising rise
-     - 11 by 10
+     - 10 by 10
      - 4
-     - 2872
-     - 2990
-     - 15 of 15
-     - 1.10 % (1.157 of 5.242 ps)
+     - 2007
+     - 1131
+     - 5862
+     - 1269
+     - 1.12 % (1.171 of 5.242 ps)
    * - dfrtp_4 D hold_rising fall
-     - 12 by 9
-     - 5
-     - 3050
-     - 3240
-     - 15 of 15
-     - 1.71 % (0.515 of 2.000 ps)
+     - 12 by 8
+     - 4
+     - 1888
+     - 1111
+     - 6290
+     - 1204
+     - 2.48 % (0.794 of 2.000 ps)
    * - dfrtp_4 RESET_B recovery_rising rise
      - 12 by 7
      - 4
-     - 1191
-     - 1525
-     - 15 of 15
-     - 2.06 % (0.919 of 2.230 ps)
+     - 705
+     - 680
+     - 2716
+     - 630
+     - 1.87 % (0.833 of 2.233 ps)
    * - dfrtp_4 RESET_B removal_rising rise
      - 5 by 3
      - 2
-     - 193
-     - 282
-     - 6 of 6
-     - 2.62 % (5.942 of 11.359 ps)
+     - 183
+     - 53
+     - 475
+     - 96
+     - 2.62 % (5.941 of 11.359 ps), left out for signoff
    * - dfrtp_4 CLK min_pulse_width rise
      - 4
      - 1
-     - 66
-     - 209
-     - 3 of 3
-     - 1.15 % (2.258 of 9.799 ps)
+     - 63
+     - 74
+     - 275
+     - 63
+     - 1.13 % (2.219 of 9.801 ps)
    * - dfrtp_4 CLK min_pulse_width fall
      - 5
      - 2
-     - 94
-     - 255
-     - 3 of 3
-     - 1.69 % (4.058 of 11.991 ps)
+     - 84
+     - 102
+     - 349
+     - 82
+     - 1.65 % (3.970 of 11.995 ps)
    * - dfrtp_4 RESET_B min_pulse_width fall
      - 5
      - 2
-     - 96
-     - 248
-     - 3 of 3
-     - 2.01 % (7.742 of 19.307 ps)
+     - 98
+     - 87
+     - 344
+     - 88
+     - 2.00 % (7.742 of 19.307 ps)
    * - dlclkp_1 GATE setup_rising rise
      - 8 by 6
      - 4
-     - 686
-     - 981
-     - 10 of 10
-     - 0.61 % (1.060 of 8.649 ps)
+     - 430
+     - 404
+     - 1667
+     - 209
+     - 0.61 % (1.047 of 8.649 ps)
    * - dlclkp_1 GATE setup_rising fall
      - 7 by 5
      - 3
-     - 435
-     - 725
-     - 9 of 9
-     - 0.73 % (2.138 of 14.582 ps)
+     - 388
+     - 157
+     - 1160
+     - 119
+     - 0.74 % (2.150 of 14.582 ps)
    * - dlclkp_1 GATE hold_rising rise
      - 9 by 7
      - 4
-     - 762
-     - 936
-     - 11 of 11
-     - 1.33 % (1.233 of 4.621 ps)
+     - 624
+     - 231
+     - 1698
+     - 178
+     - 1.35 % (1.245 of 4.623 ps)
    * - dlclkp_1 GATE hold_rising fall
      - 10 by 7
      - 4
-     - 1000
-     - 1265
-     - 11 of 11
-     - 0.38 % (1.246 of 16.330 ps)
+     - 847
+     - 551
+     - 2265
+     - 347
+     - 0.38 % (1.237 of 16.329 ps)
    * - dlclkp_1 CLK min_pulse_width fall
      - 5
      - 2
-     - 47
-     - 150
-     - 3 of 3
-     - 1.62 % (3.940 of 12.176 ps)
+     - 40
+     - 54
+     - 197
+     - 38
+     - 1.63 % (3.969 of 12.174 ps)
+   * - sdfxtp_2 D setup_rising rise
+     - 10 by 6
+     - 4
+     - 509
+     - 486
+     - n/a
+     - 552
+     - 1.17 % (2.003 of 8.546 ps)
+   * - sdfxtp_2 D setup_rising fall
+     - 8 by 4
+     - 3
+     - 361
+     - 289
+     - n/a
+     - 368
+     - 4.36 % (2.049 of 2.352 ps)
+   * - sdfxtp_2 D hold_rising rise
+     - 9 by 6
+     - 4
+     - 1087
+     - 698
+     - n/a
+     - 826
+     - 1.53 % (1.837 of 6.022 ps)
+   * - sdfxtp_2 D hold_rising fall
+     - 10 by 4
+     - 4
+     - 793
+     - 513
+     - n/a
+     - 664
+     - 6.93 % (1.817 of 2.000 ps)
+   * - sdfxtp_2 SCD setup_rising rise
+     - 8 by 5
+     - 4
+     - 367
+     - 330
+     - n/a
+     - 408
+     - 1.21 % (2.626 of 10.864 ps)
+   * - sdfxtp_2 SCD setup_rising fall
+     - 7 by 4
+     - 3
+     - 328
+     - 247
+     - n/a
+     - 359
+     - 0.48 % (1.847 of 19.101 ps)
+   * - sdfxtp_2 SCD hold_rising rise
+     - 8 by 5
+     - 4
+     - 865
+     - 492
+     - n/a
+     - 698
+     - 1.36 % (2.573 of 9.492 ps)
+   * - sdfxtp_2 SCD hold_rising fall
+     - 8 by 4
+     - 3
+     - 663
+     - 431
+     - n/a
+     - 579
+     - 4.67 % (1.514 of 2.000 ps)
+   * - sdfxtp_2 SCE setup_rising rise
+     - 8 by 7
+     - 4
+     - 1032
+     - 1087
+     - n/a
+     - 1104
+     - 0.74 % (0.833 of 5.652 ps)
+   * - sdfxtp_2 SCE setup_rising fall
+     - 6 by 5
+     - 3
+     - 651
+     - 524
+     - n/a
+     - 662
+     - 1.88 % (2.777 of 7.368 ps)
+   * - sdfxtp_2 SCE hold_rising rise
+     - 9 by 10
+     - 4
+     - 3484
+     - 1776
+     - n/a
+     - 2197
+     - 1.03 % (0.953 of 4.609 ps)
+   * - sdfxtp_2 SCE hold_rising fall
+     - 10 by 6
+     - 4
+     - 2431
+     - 1608
+     - n/a
+     - 1789
+     - 0.98 % (0.287 of 2.000 ps)
+   * - sdfxtp_2 CLK min_pulse_width rise
+     - 4
+     - 1
+     - 61
+     - 74
+     - n/a
+     - 76
+     - 2.23 % (3.791 of 8.493 ps)
+   * - sdfxtp_2 CLK min_pulse_width fall
+     - 5
+     - 2
+     - 83
+     - 105
+     - n/a
+     - 107
+     - 1.49 % (4.368 of 14.678 ps)
+   * - edfxtp_1 D setup_rising rise
+     - 8 by 5
+     - 4
+     - 440
+     - 330
+     - n/a
+     - 386
+     - 1.39 % (3.709 of 13.319 ps)
+   * - edfxtp_1 D setup_rising fall
+     - 6 by 4
+     - 3
+     - 244
+     - 201
+     - n/a
+     - 263
+     - 2.33 % (3.463 of 7.426 ps)
+   * - edfxtp_1 D hold_rising rise
+     - 9 by 5
+     - 4
+     - 949
+     - 575
+     - n/a
+     - 733
+     - 1.84 % (3.695 of 10.055 ps)
+   * - edfxtp_1 D hold_rising fall
+     - 8 by 4
+     - 3
+     - 724
+     - 431
+     - n/a
+     - 560
+     - 4.32 % (2.298 of 2.662 ps)
+   * - edfxtp_1 DE setup_rising rise
+     - 6 by 6
+     - 3
+     - 749
+     - 650
+     - n/a
+     - 709
+     - 1.77 % (4.825 of 13.667 ps)
+   * - edfxtp_1 DE setup_rising fall
+     - 6 by 5
+     - 3
+     - 672
+     - 261
+     - n/a
+     - 382
+     - 1.29 % (1.576 of 6.116 ps)
+   * - edfxtp_1 DE hold_rising rise
+     - 8 by 8
+     - 4
+     - 1301
+     - 553
+     - n/a
+     - 753
+     - 2.22 % (4.168 of 9.386 ps)
+   * - edfxtp_1 DE hold_rising fall
+     - 8 by 6
+     - 3
+     - 1121
+     - 903
+     - n/a
+     - 1047
+     - 1.94 % (1.127 of 2.907 ps)
+   * - edfxtp_1 CLK min_pulse_width rise
+     - 4
+     - 1
+     - 66
+     - 92
+     - n/a
+     - 84
+     - 1.27 % (3.834 of 15.062 ps)
+   * - edfxtp_1 CLK min_pulse_width fall
+     - 5
+     - 2
+     - 83
+     - 105
+     - n/a
+     - 99
+     - 1.33 % (4.686 of 17.632 ps)
+   * - dlxtp_1 D setup_falling rise
+     - 6 by 7
+     - 4
+     - 422
+     - 335
+     - n/a
+     - 179
+     - 1.52 % (1.857 of 6.118 ps)
+   * - dlxtp_1 D setup_falling fall
+     - 10 by 12
+     - 4
+     - 1383
+     - 768
+     - n/a
+     - 481
+     - 4.10 % (1.152 of 2.000 ps)
+   * - dlxtp_1 D hold_falling rise
+     - 7 by 11
+     - 4
+     - 748
+     - 316
+     - n/a
+     - 202
+     - 4.60 % (0.660 of 2.000 ps)
+   * - dlxtp_1 D hold_falling fall
+     - 11 by 11
+     - 4
+     - 1317
+     - 422
+     - n/a
+     - 309
+     - 1.77 % (0.420 of 2.000 ps)
+   * - dlxtp_1 GATE min_pulse_width rise
+     - 4
+     - 1
+     - 61
+     - 74
+     - n/a
+     - 40
+     - 1.53 % (2.702 of 8.855 ps)
 
-The rule took three to five rounds on each two-dimensional table and two on
-dfrtp_4's removal. Each pulse width turned into its ramp between 0.1 and
-0.4 ns of slew, and with that slew on its axis one or two rounds sufficed.
-With halvings counted only at midpoints, the intervals on both sides of each
-ramp corner were probed, and none of their midpoints joined. The tables of
-sdfxtp_2, edfxtp_1 and dlxtp_1 have not been refined. They are searched on
-the kit's index and left out of the written library, and their gate figures
-stand in ``cells/excluded.toml``.
+
+The rule took two to five rounds on each two-dimensional table. Each pulse
+width turned into its ramp between 0.1 and 0.4 ns of slew, and with that
+slew on its axis one or two rounds sufficed. Every written table passed its
+gate. The worst share of the bound is sdfxtp_2's D hold fall (1.817 of
+2 ps). Against the earlier search the sample's 20 tables took 23,795
+simulations instead of 45,702 (52 %) and 8,159 CPU-s instead of about
+20,190 s of job wall time. Every grid point of dfxtp_1, dfrtp_4 and dlclkp_1
+that both searches hold agrees within 0.107 ps. A second refinement from the
+grid jobs of the recorded grids ended on one slew fewer in three tables
+(dfrtp_4 D hold fall, dlxtp_1 D setup fall, sdfxtp_2 SCE hold rise),
+because a midpoint decided next to the end of its window flips when its
+corners move by less than the search's 0.1 ps. ``make constraints`` stops on
+those three at its check of the record, which holds the first refinement.
 
 4. Liberty
 ==========
