@@ -271,12 +271,17 @@ build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json \
 # report REPORT_CELLS="$(ALL_CELLS)"` on a clean build.
 REPORT_CELLS ?= $(SAMPLE)
 
+# Section 11 of the report compares the build's per-cell Liberty with the
+# committed lib/$(CORNER)/*.lib of this revision, which must be in the clone
+REPORT_BASE  ?= 31e3adb
+
 report: build/run/$(CORNER)/inverter/result.json $(foreach cell,$(INVERTER) $(REPORT_CELLS),$(stages_$(cell)))
 	$(PYTHON) -m chelta.kitpower --corner $(CORNER) --cells $(REPORT_CELLS) \
 	  --out build/reports/kit_power_$(CORNER).md
 	$(PYTHON) -m chelta.energyreport --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
 	  --cells $(REPORT_CELLS) --out build/reports/energy_$(CORNER).md
-	$(PYTHON) -m chelta.report --corner $(CORNER) --out build/reports/$(CORNER).md
+	$(PYTHON) -m chelta.report --corner $(CORNER) --base $(REPORT_BASE) \
+	  --out build/reports/$(CORNER).md
 
 # CPU time of every job under build/run, by target class and cell
 timing:

@@ -236,7 +236,7 @@ def command_run(args):
         constraint, edge = constraint_of(cell, args.job)
         grid = constraint_result(args.corner, cell, constraints.job_name(constraint, edge))
         result = constraints.refined_table(
-            context, cell, constraint, edge, grid, cells.constraint_axes(cache, cell, constraint),
+            context, cell, constraint, edge, grid,
             cells.constraint_axes(cache, cell, constraint, added=False),
             constraint_gate.read_limits())
     elif args.job == "leakage":
@@ -479,6 +479,7 @@ def command_check_energy(args):
     header = cache["header"]
     scale = liberty.scales(header)
     limits = energy.read_limits()
+    lead = energy.read_lead_check()
     excluded = energy.read_excluded()
     library = Path(args.library or VARIANTS["extracted"]["lib"] / args.corner / LIBRARY)
     checks = BUILD / "checks" / args.corner
@@ -498,6 +499,16 @@ def command_check_energy(args):
             context = run_context(f"energy_{arc['related']}_{arc['output']}")
             outcomes.append(energy.check_arc(context, cell, arc, cells.arc_axes(cache, cell, arc),
                                              library, limits, excluded, stored, checks))
+            if (lead["cell"], lead["related"], lead["output"]) == \
+                    (cell["name"], arc["related"], arc["output"]):
+                outcomes.append(energy.check_lead(
+                    run_context(f"energy_lead_{arc['related']}_{arc['output']}"), cell, arc,
+                    cells.arc_axes(cache, cell, arc), library, lead, excluded, stored, checks))
+        if cell["name"] == lead["cell"] and not any(
+                (a["related"], a["output"]) == (lead["related"], lead["output"])
+                for a in cell.get("arc", [])):
+            raise energy.GateError(f"{cell['name']} has no arc {lead['related']} to "
+                                   f"{lead['output']} for the second simulation")
         for pin in jobs.hidden_pins(cell):
             groups, units = energy.written_hidden(library, cell, pin)
             for edge in ("rise", "fall"):

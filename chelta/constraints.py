@@ -12,7 +12,6 @@ class StimulusError(Exception):
     pass
 
 
-SETTLE_BEFORE = 2e-9      # after the state is written, before any measured edge
 SETTLE_AFTER  = 3e-9      # after the last measured edge, to the end of the run
 LOAD          = 0.5e-15   # F, on the output that shows the outcome
 MAX_STEP      = 5e-12
@@ -130,7 +129,8 @@ def prelude(cell, state, vdd):
     waves, written = jobs.state_sequence(cell, state, 0.0, vdd)
     waves = {pin: jobs._monotonic(list(waves.get(pin, [(0.0, state[pin] * vdd)])))
              for pin in cell["inputs"]}
-    return waves, written + SETTLE_BEFORE
+    # The output's writing edge into LOAD settles by the rule of every deck
+    return waves, written + jobs.settle_time(cell["drive_ohm"], LOAD)
 
 
 def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp, vdd):
@@ -302,6 +302,7 @@ class Table:
             results = search.read_results(text, tasks)
             for result in results:
                 self.check_stops(tasks[result.task], result)
+                self.check_quiescence(result)
         except (search.SearchError, StimulusError, spice.SpiceError) as error:
             raise measure.MeasureError(f"{where}: {error}") from None
         self.simulations += sum(r.simulations for r in results)
@@ -325,6 +326,23 @@ class Table:
             if abs(step.stop - stim.stop) > search.PRINTED * stim.stop + 1e-15:
                 raise StimulusError(f"step {step.number} stops at {step.stop:.6g} s where its "
                                     f"stimulus ends at {stim.stop:.6g} s")
+
+    def check_quiescence(self, result):
+        """Output on its rail and VPWR quiet where the earliest edge's window opens."""
+        for step in result.steps:
+            if not 0 <= step.state < len(self.states):
+                raise StimulusError(f"step {step.number} names state {step.state} of "
+                                    f"{len(self.states)}")
+            state = self.states[step.state]
+            output = self.constraint["output"]
+            try:
+                measure.judge_quiescence(
+                    {output: (step.output, state.old * self.context.vdd)}, step.current,
+                    measure.quiet_threshold(step.peak), self.context.vdd,
+                    f"step {step.number} (task {step.task}, skew {step.skew:.6g} s, "
+                    f"{jobs.when_text(self.starts[step.state][0])})")
+            except measure.MeasureError as error:
+                raise StimulusError(str(error)) from None
 
     # ------------------------------------------------------------------
     # Searched points
@@ -547,17 +565,25 @@ def grid_table(context, cell, constraint, edge, axes):
     return result
 
 
-def refined_table(context, cell, constraint, edge, grid, axes, kit_axes, limits):
-    """The midpoint rule from the kit's index.
+def refined_table(context, cell, constraint, edge, grid, kit_axes, limits):
+    """The midpoint rule applied to the grid that the grid job searched.
 
-    grid is the grid job's result. Its points are taken as searched, so a
-    recorded slew costs nothing when the rule joins it again, and only the
-    midpoints and the lines that join are run here. A recorded slew that the
-    rule no longer joins drops out of the record.
+    grid is the grid job's result: its axes are the kit's index with the
+    slews that an earlier refinement recorded, and its points are taken as
+    searched, so only midpoints and the lines that join are run here. The
+    rule only adds slews, so refining the recorded grid again reaches a
+    fixed point: a midpoint decided next to the end of its window cannot
+    flip a recorded slew out when its corners move by the search's
+    resolution. A table's entry taken out of the record starts it again
+    from the kit's index.
     """
     table = Table(context, cell, constraint, edge)
     table.seed(grid["points"])
-    refined = refine(table, axes, kit_axes, limits)
+    axes = grid.get("axes")
+    if not isinstance(axes, dict) or "related" not in axes or "constrained" not in axes:
+        raise StimulusError(f"{constraint['pin']} {constraint['timing_type']} {edge}: the grid "
+                            "job's result has no axes; run it again")
+    refined = refine(table, (axes["related"], axes["constrained"]), kit_axes, limits)
     points = refined.pop("grid")
     result = table_result(cell, constraint, edge, points, table)
     result.update(refined, kind="refinement",
@@ -573,7 +599,8 @@ def refine(table, axes, kit_axes, limits):
     the bound of the linear value of its corners joins its axis, and the
     rule is applied again until no midpoint joins or every interval that
     misses has been halved MAX_REFINEMENTS times. A pulse width has one
-    axis, and the slew where the width meets its ramp joins it first.
+    axis, and the slew where the width meets its ramp joins it first,
+    unless the kit interval that holds the turn already has its corner.
     """
     related, constrained = list(axes[0]), None if axes[1] is None else list(axes[1])
     pulse = constrained is None
@@ -583,8 +610,11 @@ def refine(table, axes, kit_axes, limits):
         table.search(grid_pairs((related, None)), "search_0")
         def on_floor(slew):
             return table.entry((slew, slew))["value"] <= table.ramp(slew) * (1 + 1e-9)
-        intervals = [(low, high) for low, high in zip(related, related[1:])
-                     if not on_floor(low) and on_floor(high)]
+        kit = sorted(kit_axes[0])
+        held = refinement.corner_slews(kit, related)
+        intervals = [(low, high) for low, high in zip(kit, kit[1:])
+                     if not on_floor(low) and on_floor(high)
+                     and not any(low < c < high for c in held)]
         corners, corner_simulations = table.corners(intervals, "corners")
         related = sorted(set(related + corners))
     while True:
@@ -616,13 +646,19 @@ def refine(table, axes, kit_axes, limits):
             break
     return {"grid": grid,
             "axes": {"related": related, "constrained": constrained},
-            "added": {"related": [r for r in related if r not in axes[0]],
-                      "constrained": [] if pulse else
-                      [c for c in constrained if c not in axes[1]]},
+            "added": {"related": beyond(related, kit_axes[0]),
+                      "constrained": [] if pulse else beyond(constrained, kit_axes[1])},
+            "new": {"related": beyond(related, axes[0]),
+                    "constrained": [] if pulse else beyond(constrained, axes[1])},
             "joins": joins, "rounds": rounds, "corners": corners,
             "corner_simulations": corner_simulations,
             "middles": decided, "tested": tested,
             "halved": halved_intervals(related, constrained, kit_axes)}
+
+
+def beyond(axis, other):
+    """Slews of axis that other does not hold."""
+    return [v for v in axis if not any(refinement.same(v, o) for o in other)]
 
 
 def halved_intervals(related, constrained, kit_axes):

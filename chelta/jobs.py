@@ -14,6 +14,19 @@ from .kit import Kit
 
 SHARP_EDGE = 20e-12     # settling sequences use this edge, never a measured one
 
+# Every output edge into a load settles within SETTLE_BASE plus SETTLE_RC
+# time constants of the cell's drive into it. The same rule places the next
+# stimulus after a measured edge and the measured edge after the edge that
+# wrote the state: a fixed 3 ns lead left dfxtp_1's Q 3.75 mV off its rail
+# at 162 fF when the window opened, and its rise_power 0.9 fJ high.
+SETTLE_BASE = 2e-9
+SETTLE_RC   = 12
+WRITE_END   = 2e-9      # after the writing pulse (0.5 to 1.5 ns) and its own tail
+# The data moves this long before the measured clock edge. edfxtp_1 still
+# drew 54.9 nA 0.8 ns after its data edge, above the 52.9 nA at which its
+# clock edge's window closes, so the 1 ns of the first decks was too short.
+DATA_LEAD   = 2e-9
+
 # The data returns to its old level between the two measured clock edges.
 # sdfxtp_2 still drew 140 nA from that edge 1.2 ns later, above the quiet
 # threshold of the next event's window, so the second edge waits longer.
@@ -50,6 +63,19 @@ def thresholds(header, rising):
         "upper": header[f"slew_upper_threshold_pct_{edge}"] / 100,
         "derate": header["slew_derate_from_library"],
     }
+
+
+def settle_time(drive_ohm, load):
+    """Time for an output edge into load to settle, from the cell's drive (s)."""
+    if not drive_ohm >= 0 or not load >= 0:
+        raise measure.MeasureError(f"drive {drive_ohm!r} ohm and load {load!r} F give no "
+                                   "settling time")
+    return SETTLE_BASE + SETTLE_RC * drive_ohm * load
+
+
+def lead_time(drive_ohm, load):
+    """Time of the measured edge in a deck whose writing pulse rises at 0.5 ns."""
+    return WRITE_END + settle_time(drive_ohm, load)
 
 
 def ramp_time(header, slew):
@@ -157,33 +183,40 @@ def reduce_points(run_dir, points, reducer):
 # ----------------------------------------------------------------------
 # Clocked arc of a flip-flop: delay, slew and energy
 # ----------------------------------------------------------------------
-def clock_to_output(context, cell, arc, pairs):
-    """Both output edges at every (slew, load) pair, in one ngspice process."""
+def clock_to_output(context, cell, arc, pairs, t1=None):
+    """Both output edges at every (slew, load) pair, in one ngspice process.
+
+    t1 is the time of the first measured clock edge. It follows the load by
+    lead_time unless given, which a second simulation at a longer lead does.
+    """
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])
     vdd = context.vdd
     gate = stage_gate_vector(run_dir, cell["name"], arc["output"])
 
     points, sweep = [], []
-    t1 = 3e-9
     for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
-        settle = 2e-9 + 12 * cell["drive_ohm"] * load
-        t2 = t1 + 2 * ramp + settle + DATA_GAP
+        settle = settle_time(cell["drive_ohm"], load)
+        first = lead_time(cell["drive_ohm"], load) if t1 is None else t1
+        if first < lead_time(cell["drive_ohm"], load):
+            raise measure.MeasureError(f"a clock edge at {first:.4g} s comes before the state "
+                                       f"written into {load:.4g} F has settled")
+        t2 = first + 2 * ramp + settle + DATA_GAP
         stop = t2 + ramp + settle
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle,
-                           t1=t1, t2=t2, stop=stop, file=name))
+                           t1=first, t2=t2, stop=stop, file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["data"], arc["output"]))
         vectors += f" {gate}"
-        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle, t2=t2), stop,
+        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle, t1=first, t2=t2), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
     render_and_run(context, "clock_to_output.sp", cell["name"], ports, nets,
                    related=arc["related"], output=arc["output"],
                    output_net=nets[arc["output"]], related_net=nets[arc["related"]],
                    data_net=nets[cell["data"]], data_old="0", data_new=f"{vdd:g}",
-                   data_gap=f"{DATA_GAP:g}",
+                   data_gap=f"{DATA_GAP:g}", data_lead=f"{DATA_LEAD:g}",
                    side_sources=side_sources(cell, nets, vdd), sweep="\n".join(sweep))
 
     results = reduce_points(run_dir, points, lambda data, point: _reduce_clocked(
@@ -216,7 +249,8 @@ def reduce_event(header, vdd, data, driver, driver_rising, output, rising, edge,
                           levels["input"], levels["output"], edge - 1e-12, limit)
     slew = measure.transition(time, output, vdd, rising, levels["lower"], levels["upper"],
                               levels["derate"], edge, limit)
-    energy = measure.event_energy(time, supply, load_current, vdd, edge, limit, rising, load)
+    energy = measure.event_energy(time, supply, load_current, vdd, edge, limit, rising, load,
+                                  {label: (output, 0.0 if rising else vdd)})
     measure.check_level(time, output, energy.window.stop, vdd if rising else 0.0, vdd,
                         f"{label} at the end of its window")
     ramp = stage_ramp(time, gate, vdd, rising, edge, limit)
@@ -237,10 +271,10 @@ def clear_to_output(context, cell, arc, pairs):
     gate = stage_gate_vector(run_dir, cell["name"], arc["output"])
 
     points, sweep = [], []
-    t1 = 3e-9
     for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
-        settle = 2e-9 + 12 * cell["drive_ohm"] * load
+        settle = settle_time(cell["drive_ohm"], load)
+        t1 = lead_time(cell["drive_ohm"], load)
         stop = t1 + ramp + settle
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, ramp=ramp, settle=settle, t1=t1, stop=stop,
@@ -248,7 +282,7 @@ def clear_to_output(context, cell, arc, pairs):
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], cell["clock"],
                                                       cell["data"], arc["output"]))
         vectors += f" {gate}"
-        sweep += sweep_lines(dict(ramp=ramp, cl=load), stop,
+        sweep += sweep_lines(dict(ramp=ramp, cl=load, t1=t1), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
     render_and_run(context, "clear_to_output.sp", cell["name"], ports, nets,
@@ -285,17 +319,17 @@ def enabled_to_output(context, cell, arc, pairs):
                                    f"needs an enable pin other than its own, not {enable!r}")
 
     points, sweep = [], []
-    t1 = 3e-9
     for index, (slew, load) in enumerate(pairs):
         ramp = ramp_time(context.header, slew)
-        settle = 2e-9 + 12 * cell["drive_ohm"] * load
+        settle = settle_time(cell["drive_ohm"], load)
+        t1 = lead_time(cell["drive_ohm"], load)
         t2 = t1 + ramp + settle
         stop = t2 + ramp + settle
         name = f"point_{index:03d}.dat"
         points.append(dict(slew=slew, load=load, t1=t1, t2=t2, stop=stop, file=name))
         vectors = " ".join(f"v({nets[p]})" for p in (arc["related"], enable, arc["output"]))
         vectors += f" {gate}"
-        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle), stop,
+        sweep += sweep_lines(dict(ramp=ramp, cl=load, settle=settle, t1=t1), stop,
                              max_step(cell["drive_ohm"], load), name, vectors)
 
     render_and_run(context, "enabled_to_output.sp", cell["name"], ports, nets,
@@ -356,7 +390,7 @@ def inverter_energy(context, check):
 
     points, sweep = [], []
     for index, load in enumerate(check["loads"]):
-        settle = 2e-9 + 12 * check["drive_ohm"] * load
+        settle = settle_time(check["drive_ohm"], load)
         t2 = t1 + ramp + settle
         stop = t2 + ramp + settle
         name = f"point_{index:03d}.dat"
@@ -373,10 +407,15 @@ def inverter_energy(context, check):
         data = spice.read_wrdata(run_dir / point["file"], point["stop"])
         time = data["time"]
         supply, load = data["i(vvpwr)"], data["i(vload)"]
-        rise = measure.event_energy(time, supply, load, vdd, point["t1"], point["t2"], True,
-                                    point["load"])
-        fall = measure.event_energy(time, supply, load, vdd, point["t2"], point["stop"], False,
-                                    point["load"])
+        output = data[f"v({nets[check['output']]})"]
+        where = f"{run_dir / 'deck.sp'} at load {point['load']:.4g} F"
+        try:
+            rise = measure.event_energy(time, supply, load, vdd, point["t1"], point["t2"], True,
+                                        point["load"], {check["output"]: (output, 0.0)})
+            fall = measure.event_energy(time, supply, load, vdd, point["t2"], point["stop"],
+                                        False, point["load"], {check["output"]: (output, vdd)})
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{where}: {error}") from None
         results.append({"load": point["load"],
                         "rise_supply_energy": vdd * rise.supply_charge,
                         "rise_load_charge": rise.load_charge,
@@ -509,6 +548,9 @@ def leakage(context, cell):
             for pin in list(cell["inputs"]) + [output]:
                 measure.check_level(time, data[f"v({nets[pin]})"], end - 0.1e-9,
                                     state[pin] * vdd, vdd, pin)
+            # The current is read where the output has long settled on its rail
+            measure.check_rails(time, {output: (data[f"v({nets[output]})"], state[output] * vdd)},
+                                end - 0.01 * HOLD_TIME, vdd, "leakage reading")
             measure.check_still(time, data[f"v({nets[output]})"], written, end, vdd, output)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{where}: {error}") from None
@@ -557,7 +599,8 @@ def pin_capacitance(context, cell):
     for pin, inactive in side.items():
         waves[pin] = [(0, inactive * vdd)]
         moves += [(pin, not inactive), (pin, bool(inactive))]
-    edges, t = [], 3e-9
+    # The output is unloaded, so the lead rule gives its base time
+    edges, t = [], lead_time(cell["drive_ohm"], 0.0)
     for pin, rising in moves:
         low, high = (0.0, vdd) if rising else (vdd, 0.0)
         waves[pin] += [(t, low), (t + ramp, high)]
@@ -576,6 +619,8 @@ def pin_capacitance(context, cell):
     measure.check_still(time, wave[f"v({nets[output]})"], 2.5e-9, stop, vdd, output)
     results = {}
     for pin, rising, start in edges:
+        measure.check_rails(time, {output: (wave[f"v({nets[output]})"], 0.0)},
+                            start - measure.WINDOW_LEAD, vdd, f"{pin} ramp's opening")
         charge = -measure.integral(time, wave[f"i(v{pin.lower()})"], start - 0.2e-9,
                                    start + ramp + 1e-9)
         capacitance = charge / vdd if rising else -charge / vdd
@@ -592,8 +637,10 @@ def pin_capacitance(context, cell):
 # ----------------------------------------------------------------------
 # A measured edge comes this long after the last edge that wrote the state,
 # because the tail of that edge stays above the quiet threshold that a small
-# hidden event sets for itself
-HIDDEN_GAP = 10e-9
+# hidden event sets for itself: sdfxtp_2 still drew 5.5 nA 9.8 ns after the
+# edges that wrote !CLK&D&SCD&SCE&!Q, above the 5 nA floor. The output is
+# unloaded, so the lead rule alone would give 2 ns.
+HIDDEN_GAP = 20e-9
 
 # No output edge is timed here, so the step need not follow one
 HIDDEN_STEP = 10e-12
@@ -690,8 +737,9 @@ def hidden_power(context, cell, pin, edge, states, slews):
             for name in inputs + [output]:
                 measure.check_level(time, data[f"v({nets[name]})"], point["start"],
                                     point["state"][name] * vdd, vdd, f"{name} before the edge")
-            energy = measure.event_energy(time, supply, np.zeros_like(time), vdd,
-                                          point["start"], point["stop"], False, 0.0)
+            energy = measure.event_energy(
+                time, supply, np.zeros_like(time), vdd, point["start"], point["stop"], False,
+                0.0, {output: (data[f"v({nets[output]})"], point["state"][output] * vdd)})
             swing = measure.check_still(time, data[f"v({nets[output]})"], point["start"],
                                         energy.window.stop, vdd, output)
         except (measure.MeasureError, spice.SpiceError) as error:

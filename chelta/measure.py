@@ -18,6 +18,7 @@ QUIET_FRACTION    = 5e-4      # supply current below this share of its peak
 QUIET_FLOOR       = 5e-9      # A, or below this, whichever is larger
 QUIET_TIME        = 0.5e-9    # for this long closes the window
 OUTPUT_MOVE_SHARE = 0.10      # a held output may move this share of Vdd
+QUIESCENT_SHARE   = 1e-3      # an output at the window's opening is this near its rail
 
 
 def _check(time, *waves):
@@ -94,6 +95,7 @@ class Window:
     start: float
     stop: float
     peak: float
+    quiet: float = None       # A, the closing threshold: the current counts as quiet below it
 
 
 def event_window(time, supply, edge_start, limit):
@@ -123,7 +125,8 @@ def event_window(time, supply, edge_start, limit):
     # First time after the peak from which the current stays quiet for QUIET_TIME.
     # A small event's share of its peak can lie under the tail of the edges
     # that wrote its state, so the threshold has an absolute floor.
-    loud = np.nonzero(current > max(QUIET_FRACTION * peak, QUIET_FLOOR))[0]
+    quiet = quiet_threshold(peak)
+    loud = np.nonzero(current > quiet)[0]
     last_loud = peak_index
     for k in loud[loud >= peak_index]:
         if stamps[k] - stamps[last_loud] > QUIET_TIME:
@@ -137,7 +140,76 @@ def event_window(time, supply, edge_start, limit):
     if stop > end:
         raise MeasureError(
             f"supply current not settled {1e9 * (end - edge_start):.3g} ns after the edge")
-    return Window(start, stop, peak)
+    return Window(start, stop, peak, quiet)
+
+
+def quiet_threshold(peak):
+    """Supply current under which an event's window counts as quiet (A)."""
+    if not np.isfinite(peak) or peak <= 0:
+        raise MeasureError(f"peak supply current {peak!r} gives no quiet threshold")
+    return max(QUIET_FRACTION * peak, QUIET_FLOOR)
+
+
+# ----------------------------------------------------------------------
+# Quiescence at the window's opening
+# ----------------------------------------------------------------------
+def judge_quiescence(levels, current, quiet, vdd, what):
+    """Refuse a state that had not settled: levels map each output to its (value, rail).
+
+    Every output must be within QUIESCENT_SHARE of Vdd of its rail and, where
+    current is given, the supply current under quiet, the closing threshold
+    of the window that opens then. Returns the worst output offset (V).
+    """
+    if not levels:
+        raise MeasureError(f"{what}: no output to check")
+    figures = [v for pair in levels.values() for v in pair]
+    if current is not None:
+        figures += [current, quiet]
+    if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in figures):
+        raise MeasureError(f"{what}: figures {figures} are not all finite numbers")
+    if current is not None and quiet <= 0:
+        raise MeasureError(f"{what}: quiet threshold {quiet!r} is not a current")
+    worst = 0.0
+    for name, (value, rail) in levels.items():
+        offset = abs(value - rail)
+        if offset > QUIESCENT_SHARE * vdd:
+            raise MeasureError(
+                f"{what}: {name} is {1e3 * offset:.3f} mV off {rail:g} V, more than "
+                f"{QUIESCENT_SHARE:.1%} of Vdd ({1e3 * QUIESCENT_SHARE * vdd:.3f} mV)")
+        worst = max(worst, offset)
+    if current is not None and abs(current) > quiet:
+        raise MeasureError(f"{what}: the supply draws {1e9 * abs(current):.4g} nA, above the "
+                           f"closing threshold of {1e9 * quiet:.4g} nA")
+    return worst
+
+
+def check_rails(time, outputs, at, vdd, what):
+    """Refuse a state whose outputs (name: (wave, rail)) are off their rails at time at."""
+    levels = {}
+    for name, (wave, rail) in outputs.items():
+        stamps, wave = _check(time, wave)
+        if not stamps[0] <= at <= stamps[-1]:
+            raise MeasureError(f"{what}: {1e9 * at:.3f} ns lies outside the run")
+        levels[name] = (float(np.interp(at, stamps, wave)), rail)
+    return judge_quiescence(levels, None, None, vdd, f"{what} at {1e9 * at:.3f} ns")
+
+
+def check_quiescent(time, supply, outputs, at, quiet, vdd, what):
+    """Refuse an event whose state had not settled when its window opened at time at.
+
+    outputs map each output's name to its wave and the rail it sits on. The
+    supply current must also be under quiet, the window's closing threshold.
+    Returns the worst output offset (V) and the current (A).
+    """
+    time, supply = _check(time, supply)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{what}: the window opens at {1e9 * at:.3f} ns, outside the run")
+    levels = {name: (float(np.interp(at, *_check(time, wave))), rail)
+              for name, (wave, rail) in outputs.items()}
+    current = float(np.interp(at, time, supply))
+    worst = judge_quiescence(levels, current, quiet, vdd,
+                             f"{what} when the window opens at {1e9 * at:.3f} ns")
+    return worst, abs(current)
 
 
 # ----------------------------------------------------------------------
@@ -153,14 +225,18 @@ class Energy:
     window: Window
 
 
-def event_energy(time, supply, load, vdd, edge_start, limit, output_rising, load_cap):
+def event_energy(time, supply, load, vdd, edge_start, limit, output_rising, load_cap,
+                 outputs):
     """Thesis split of one event's supply energy.
 
     supply is the VPWR source current (ngspice sign: negative when sourcing),
     load the current into the load capacitor through its own 0 V source.
+    outputs are the cell's outputs with the rails they sit on before the
+    edge, which check_quiescent judges at the window's opening.
     """
     time, supply, load = _check(time, supply, load)
     window = event_window(time, supply, edge_start, limit)
+    check_quiescent(time, supply, outputs, window.start, window.quiet, vdd, "quiescence")
 
     # No leakage is subtracted. The cells leak at most tens of pA, under 0.001 fJ
     # over a window, while the 10 to 40 nA still flowing when the window closes

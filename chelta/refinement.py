@@ -68,14 +68,8 @@ def _halvings(low, high, inner, depth):
                       depth + 1))
 
 
-def interval_depths(kit_axis, axis):
-    """(low, high, halvings) of every interval of axis.
-
-    A halving counts only where an interval was split at its midpoint. A kit
-    interval may also hold one slew joined elsewhere (a pulse's ramp corner),
-    which splits it without a halving, so the two parts start again from
-    zero.
-    """
+def _split(kit_axis, axis):
+    """(intervals with their halvings, corner slews) of axis against the kit's index."""
     axis, kit_axis = sorted(axis), sorted(kit_axis)
     for value in kit_axis:
         if not any(same(value, a) for a in axis):
@@ -83,7 +77,7 @@ def interval_depths(kit_axis, axis):
     for value in axis:
         if not kit_axis[0] <= value <= kit_axis[-1] and not any(same(value, k) for k in kit_axis):
             raise GridError(f"slew {value:.4g} s lies outside the kit index {kit_axis}")
-    found = []
+    found, corners = [], []
     for start, end in zip(kit_axis, kit_axis[1:]):
         inner = [a for a in axis if start < a < end and not same(a, start) and not same(a, end)]
         try:
@@ -95,13 +89,30 @@ def interval_depths(kit_axis, axis):
             try:
                 found += (_halvings(start, corner, [p for p in inner if p < corner], 0) +
                           _halvings(corner, end, [p for p in inner if p > corner], 0))
+                corners.append(corner)
                 break
             except GridError:
                 continue
         else:
             raise GridError(f"the slews {inner} between {start:.4g} and {end:.4g} s are "
                             "neither midpoints nor one corner with midpoints")
-    return found
+    return found, corners
+
+
+def interval_depths(kit_axis, axis):
+    """(low, high, halvings) of every interval of axis.
+
+    A halving counts only where an interval was split at its midpoint. A kit
+    interval may also hold one slew joined elsewhere (a pulse's ramp corner),
+    which splits it without a halving, so the two parts start again from
+    zero.
+    """
+    return _split(kit_axis, axis)[0]
+
+
+def corner_slews(kit_axis, axis):
+    """Slews of axis that split a kit interval elsewhere than at a midpoint."""
+    return _split(kit_axis, axis)[1]
 
 
 def interval_depth(kit_axis, axis, low, high):

@@ -21,6 +21,7 @@ from .checks import constraints as constraint_gate
 from .checks.energy import GateError, Verdict, read_excluded
 from .constraints import StimulusError, constraint_edges, family
 from .kit import Kit, KitError, read_cache
+from .libchange import TIMING_LIMIT, LibChangeError, compare_build
 from .liberty import constraint_item
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1352,6 +1353,105 @@ def section_budget(path, build, corner):
     return out
 
 
+def change_place(change):
+    place = change.place
+    return [cells.short_name(change.cell), place.pin, place.related or "none",
+            f"`{place.when}`" if place.when else "none"]
+
+
+def change_point(change):
+    return [f"{1e9 * change.slew:.4f}" if change.slew is not None else "none",
+            f"{1e15 * change.load:.2f}" if change.load is not None else "none"]
+
+
+def change_percent(change, digits):
+    return "base is 0" if change.percent is None else f"{change.percent:+.{digits}f}"
+
+
+def section_change(build, corner, built, base):
+    out = ["## 11. Change from the base library", ""]
+    if base is None:
+        return out + ["No base revision was given (`--base REV`), so no change from a "
+                      "previous library is given.", ""]
+
+    folder = Path(build) / "cells" / corner
+    written = {cell["name"]: folder / f"{cell['name']}.lib" for cell in built}
+    unwritten = [name for name, path in written.items() if not path.exists()]
+    written = {name: path for name, path in written.items() if path.exists()}
+    change = compare_build(base, written, corner)
+    commit, _ = source_state()
+
+    named = change.revision if change.revision == change.commit else \
+        f"{change.revision} (commit {change.commit})"
+    out += [f"The per-cell Liberty files that this build wrote (build/cells/{corner}/CELL.lib) "
+            f"are compared with the committed files lib/{corner}/CELL.lib of the base "
+            f"revision {named}, read by `git show`. The build's source commit is {commit}, "
+            "and Section 1 tells whether it had uncommitted changes. Every figure is the "
+            "build less the base, "
+            "read in each file's own units, and a percentage is taken over the size of the "
+            "base value. A table whose index differs between the two files is marked grid "
+            "changed and given no figure.", ""]
+    short = [cells.short_name(name) for name in change.compared]
+    out += [f"Cells compared: {listing(short)}." if short else
+            "No cell has a Liberty file both in this build and at the base revision, so no "
+            "table is compared.", ""]
+    if unwritten:
+        out += ["These built cells have no Liberty file in this build and are not compared: "
+                f"{listing([cells.short_name(name) for name in unwritten])}.", ""]
+    base_only = [cells.short_name(name) for name in change.base_only if name not in unwritten]
+    if base_only:
+        out += ["These cells have a committed file at the base revision but were not built: "
+                f"{listing(base_only)}.", ""]
+    if change.build_only:
+        out += ["These cells have a file in this build but none at the base revision: "
+                f"{listing([cells.short_name(name) for name in change.build_only])}.", ""]
+    if not short:
+        return out
+
+    # Energy at the largest load
+    out += ["### 11.1 Energy at the largest load", "",
+            "Table 11.1 gives each rise_power and fall_power table that has a load axis "
+            "at the largest load of its index, at the slew where the change is greatest in "
+            "size, in fJ.", ""]
+    rows = []
+    for entry in change.energy:
+        row = change_place(entry) + [entry.place.edge]
+        if entry.status != "compared":
+            rows.append(row + [entry.status] + [""] * 5)
+            continue
+        rows.append(row + change_point(entry) + [
+            f"{1e15 * entry.old:.3f}", f"{1e15 * entry.new:.3f}",
+            f"{1e15 * entry.difference:+.3f}", change_percent(entry, 2)])
+    header = ["Cell", "Pin", "Related", "When", "Edge", "Slew (ns)", "Load (fF)", "Base (fJ)",
+              "Build (fJ)", "Change (fJ)", "Change (%)"]
+    out += [table(header, rows, right=(5, 6, 7, 8, 9, 10)) if rows else
+            "The compared cells hold no internal power table with a load axis.", ""]
+
+    # Delay and slew
+    limit = 100 * TIMING_LIMIT
+    out += ["### 11.2 Delay and slew", ""]
+    if not change.timing:
+        return out + [f"None of the {change.timing_compared} delay and slew tables compared "
+                      f"moved by more than {limit:g} % of its base value at any point.", ""]
+    out += [f"Table 11.2 lists the delay and slew tables (cell_rise, cell_fall, "
+            f"rise_transition and fall_transition) in which some point moved by more than "
+            f"{limit:g} % of its base value, out of {change.timing_compared} compared, with "
+            "the point of the greatest relative move. Values are in ps, and a table only in "
+            "one file or with a changed grid is always listed.", ""]
+    rows = []
+    for entry in change.timing:
+        row = change_place(entry) + [entry.place.timing_type, entry.place.table]
+        if entry.status != "compared":
+            rows.append(row + [entry.status] + [""] * 4)
+            continue
+        rows.append(row + change_point(entry) + [f"{1e12 * entry.old:.3f}",
+                                                  f"{1e12 * entry.new:.3f}",
+                                                  change_percent(entry, 3)])
+    header = ["Cell", "Pin", "Related", "When", "Timing type", "Table", "Slew (ns)",
+              "Load (fF)", "Base (ps)", "Build (ps)", "Change (%)"]
+    return out + [table(header, rows, right=(6, 7, 8, 9, 10)), ""]
+
+
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
@@ -1363,7 +1463,8 @@ def energy_arc(description):
     raise ReportError(f"{ENERGY_CELL} has no {ENERGY_RELATED} to {ENERGY_OUTPUT} arc")
 
 
-def build_report(corner, build="build", timing=None, description=None, excluded=None):
+def build_report(corner, build="build", timing=None, description=None, excluded=None,
+                 base=None):
     build = Path(build)
     timing = Path(timing) if timing else Path("reports") / f"timing.{corner}.csv"
 
@@ -1385,7 +1486,8 @@ def build_report(corner, build="build", timing=None, description=None, excluded=
     cell, arc = energy_arc(description)
     vdd = Kit(field(description, "kit", "cell description")).corner(corner).vdd
 
-    lines = [f"<!-- Generated by `python -m chelta.report --corner {corner}`. "
+    command = f"python -m chelta.report --corner {corner}" + (f" --base {base}" if base else "")
+    lines = [f"<!-- Generated by `{command}`. "
              "Do not edit; run the command again instead. -->",
              f"# Chelta {corner} characterisation report", "",
              f"This datasheet gathers the {corner} figures of the Chelta library of "
@@ -1403,6 +1505,7 @@ def build_report(corner, build="build", timing=None, description=None, excluded=
     lines += section_constraints(build, corner, description, {**runs, **further}, excluded)
     lines += section_kit_power(build, corner)
     lines += section_budget(timing, build, corner)
+    lines += section_change(build, corner, built, base)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -1431,12 +1534,14 @@ def main(argv=None):
                         help="cell description (cells/sky130_fd_sc_hd.toml)")
     parser.add_argument("--excluded", type=Path,
                         help="list of items left out of the library (cells/excluded.toml)")
+    parser.add_argument("--base", help="Git revision whose lib/CORNER/*.lib the build's "
+                                       "per-cell Liberty is compared with")
     args = parser.parse_args(argv)
 
     return write_or_fail("report", args.out,
                          lambda: build_report(args.corner, args.build, args.timing,
-                                              args.description, args.excluded),
-                         (ReportError, KitError, DescriptionError))
+                                              args.description, args.excluded, args.base),
+                         (ReportError, KitError, DescriptionError, LibChangeError))
 
 
 if __name__ == "__main__":

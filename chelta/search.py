@@ -25,6 +25,7 @@ TASK_STEPS          = 80      # simulations of one task, at most
 MAX_STEP            = 5e-12
 WINDOW_BEFORE       = 0.5e-9  # s, a crossing is looked for from this before the first edge
 END_BEFORE          = 1e-12   # s, the output's end value is read this before the stop
+QUIET_LEAD          = 0.2e-9  # s, quiescence is read this before the earliest edge may start
 # A time put in a command by $& keeps six digits
 PRINTED             = 1e-5
 
@@ -418,12 +419,24 @@ def _step_lines(plan, states, pulse):
         *_indent(_fail("run ended short of its stop"), 6),
         "    end",
         "  end",
+        # Quiescence where the window of the earliest possible edge opens,
+        # copied into scalars because destroy all drops the measures
+        f"  let tq = t0 - {number(QUIET_LEAD)}",
+        f"  meas tran mqv FIND v({plan.output}) AT=$&tq",
+        "  meas tran mqi FIND i(vvpwr) AT=$&tq",
+        "  meas tran mqx MAX i(vvpwr) from=$&tq to=$&tstop",
+        "  meas tran mqn MIN i(vvpwr) from=$&tq to=$&tstop",
+        "  let qv = mqv",
+        "  let qi = mqi",
+        "  let qx = mqx",
+        "  let qn = mqn",
     ]
     for index, state in enumerate(states):
         lines += [f"  if s = {index}"] + _indent(_judge(plan, state), 2) + ["  end"]
     lines += [
         "  destroy all",
-        "  echo chelta step $&nstep $&t $&cur $&skew $&pass $&dly $&last $&trun",
+        "  echo chelta step $&nstep $&t $&cur $&skew $&pass $&dly $&last $&trun "
+        "$&s $&qv $&qi $&qx $&qn",
         "end",
     ]
     return lines
@@ -576,7 +589,8 @@ def _update_lines(nstates):
 
 SCALARS = ("t ph s k r1 r2 fw skew pass dly refd rk prevd lo hi ld hp width bd lok pfl "
            "nsim nstep dec flo fhi fn fj sx side thr last tstop trun t0 tfirst tref tw trel "
-           "tcon off tlast e1 e2 f1 f2 g1 g2 g3 g4 ta tb mv mv2 cur found tve").split()
+           "tcon off tlast e1 e2 f1 f2 g1 g2 g3 g4 ta tb mv mv2 cur found tve "
+           "tq qv qi qx qn").split()
 
 
 def control_text(plan, states, tasks):
@@ -650,6 +664,16 @@ class Step:
     delay: float
     last: float
     stop: float
+    state: int = 0
+    output: float = 0.0       # V, at the opening of the earliest edge's window
+    current: float = 0.0      # A, VPWR current then
+    highest: float = 0.0      # A, VPWR current's greatest and least from then to the stop
+    lowest: float = 0.0
+
+    @property
+    def peak(self):
+        """Greatest departure of the supply current from its value at the opening."""
+        return max(self.highest - self.current, self.current - self.lowest)
 
 
 @dataclass
@@ -699,7 +723,8 @@ def read_results(text, tasks, limit=None):
             raise SearchError(f"result line after the last one: {line!r}")
         current = len(results)
         if kind == "step":
-            number, task, phase, skew, passed, delay, last, stop = _fields(kind, rest, 8, line)
+            (number, task, phase, skew, passed, delay, last, stop, state, output, supply,
+             highest, lowest) = _fields(kind, rest, 13, line)
             expected = len(steps) + sum(len(r.steps) for r in results) + 1
             if number != expected:
                 raise SearchError(f"step {number:g} where step {expected} was due: {line!r}")
@@ -712,8 +737,10 @@ def read_results(text, tasks, limit=None):
                                   f"at {stop:.6g} s")
             if expected > limit:
                 raise SearchError(f"more than {limit} steps")
+            if state != int(state) or state < 0 or not lowest <= supply <= highest:
+                raise SearchError(f"step {number:g} has a garbled state or current: {line!r}")
             steps.append(Step(int(number), int(task), int(phase), skew, bool(passed), delay,
-                              last, stop))
+                              last, stop, int(state), output, supply, highest, lowest))
         elif kind == "rerun":
             number, _, _ = _fields(kind, rest, 3, line)
             if number in reruns:

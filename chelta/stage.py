@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import devices, measure, spice
-from .jobs import max_step, sweep_lines
+from .jobs import max_step, settle_time, sweep_lines
 
 SUBCKT         = "chelta_stage"
 SHORTEST_RAMP  = 1e-12     # s, reference ramp of the differenced energy
@@ -134,7 +134,9 @@ def reduce_point(data, point, vdd, channels):
     if abs(end - new) > SETTLED_SHARE * vdd:
         raise StageError(f"output ends at {end:.4f} V, not within {SETTLED_SHARE:.1%} of Vdd "
                          f"of {new:g} V")
-    measure.check_level(time, output, START, vdd - new, vdd, "output before the ramp")
+    # The stage starts from its operating point, so only its output is read
+    measure.check_rails(time, {"out": (output, vdd - new)}, START - measure.WINDOW_LEAD, vdd,
+                        "stage output before the ramp")
 
     # Charges from the integrators, over the whole run from just before the ramp
     def charge(name):
@@ -200,7 +202,7 @@ def stage_energy(context, cell, output, edge, netlist, points, drive_ohm):
         for name, value in (("tau", tau), ("load", load)):
             if not math.isfinite(value) or value <= 0:
                 raise StageError(f"{name} {value!r} of a {role} point is not positive")
-        stop = START + tau + 2e-9 + 12 * drive_ohm * load
+        stop = START + tau + settle_time(drive_ohm, load)
         file = f"point_{index:03d}.dat"
         records.append({"role": role, "tau": tau, "load": load, "edge": edge, "stop": stop,
                         "file": file})

@@ -30,7 +30,8 @@ Cload load 0 {cl}
 * Stimulus
 * ----------------------------------------------------------------------
 * A clock pulse with sharp edges writes a 1 while the clear is inactive,
-* then the clear falls as a straight ramp of length ramp and stays low.
+* then, once the output's edge into the load has settled (t1), the clear
+* falls as a straight ramp of length ramp and stays low.
 Vclk ${clock_net} 0 PWL(0 0 0.5e-9 0 {0.5e-9+edge} {vdd} 1.5e-9 {vdd} {1.5e-9+edge} 0)
 Vdata ${data_net} 0 {vdd}
 Vclear ${related_net} 0 PWL(0 {vdd} {t1} {vdd} {t1+ramp} 0)

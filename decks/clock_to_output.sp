@@ -29,13 +29,14 @@ Cload load 0 {cl}
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* The first clock pulse writes the old state with sharp edges. The data
-* moves while the clock is low, then each measured clock edge is a
-* straight rail-to-rail ramp of length ramp.
+* The first clock pulse writes the old state with sharp edges. The first
+* measured edge t1 follows it by the settling time of the output's edge
+* into the load. The data moves while the clock is low, then each measured
+* clock edge is a straight rail-to-rail ramp of length ramp.
 Vclk ${related_net} 0 PWL(0 0 0.5e-9 0 {0.5e-9+edge} {vdd} 1.5e-9 {vdd} {1.5e-9+edge} 0
 + {t1} 0 {t1+ramp} {vdd} {t1+ramp+settle} {vdd} {t1+2*ramp+settle} 0
 + {t2} 0 {t2+ramp} {vdd})
-Vdata ${data_net} 0 PWL(0 ${data_old} 2e-9 ${data_old} {2e-9+edge} ${data_new}
+Vdata ${data_net} 0 PWL(0 ${data_old} {t1-${data_lead}} ${data_old} {t1-${data_lead}+edge} ${data_new}
 + {t1+2*ramp+settle+0.3e-9} ${data_new} {t1+2*ramp+settle+0.3e-9+edge} ${data_old})
 ${side_sources}
 

@@ -31,7 +31,8 @@ Cload load 0 {cl}
 * ----------------------------------------------------------------------
 * The enable is high from the start, so a clock gate's latch holds 1 and
 * a latch is transparent. Each edge of the related pin is a straight
-* rail-to-rail ramp of length ramp.
+* rail-to-rail ramp of length ramp. The first starts at t1, the settling
+* time of an output edge into the load, as in the decks that write a state.
 Vrelated ${related_net} 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 Venable ${enable_net} 0 {vdd}
 ${side_sources}

@@ -1763,11 +1763,74 @@ held.
        A second refinement from the recorded grids of the build of 9dd1f33
        ended on one slew fewer in 3 of 49 tables.
      - medium
-     - Not repaired. The record holds the first refinement, whose grid
-       jobs the library carries and the gate passed, and the three tables
-       stand in the pending list (``constraint:grid_fixed_point``). A rule
-       that keeps a recorded slew unless its midpoint lies inside its
-       window by more than the resolution would settle it, and is not
-       built.
-     - ``make constraints`` in the build of 9dd1f33, which stops at the
-       check of the record on those three tables.
+     - The rule is applied to the recorded grid, the one that the grid job
+       searched, and only adds slews, so a recorded slew never drops out
+       and refining again ends on the same grid unless a midpoint now
+       misses. A table's entry taken out of the record starts it again
+       from the kit's index. A pulse whose kit interval already holds its
+       ramp corner is not searched for another.
+     - ``tests/test_search.py`` (a recorded grid refined again adds
+       nothing, a recorded slew stays where its midpoint is now within, a
+       recorded corner is not searched again), and ``make constraints`` on
+       all six cells in the build named in section 20.
+
+20. Settled state before each measured edge
+===========================================
+
+An independent off-grid draw found dfxtp_1's CLK to Q rise_power about
+0.9 fJ high at its largest load, because the measured clock edge came a
+fixed 3 ns after the pulse that wrote the state, while the written output
+was still settling into 162 fF. The energy gate could not see it, because
+its direct runs used the same deck. Table 23 gives the finding and the
+two that the repair brought up.
+
+.. list-table:: Table 23. Findings on the settled state
+   :header-rows: 1
+   :widths: 8 42 8 26 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R106
+     - With the measured edge 3 ns after the writing pulse, dfxtp_1's Q was
+       still 3.75 mV off its rail and its load still drew 2.6 uA when the
+       window opened at 162 fF, and rise_power read 39.38 fJ where an edge
+       at 20 ns gives 38.43 fJ. Read again from the stored waveforms of the
+       build of 9dd1f33, the same check failed every clocked arc of
+       dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 at its largest load.
+     - high
+     - The measured edge follows the writing pulse by 2 ns plus the
+       settling time that already placed the next stimulus (2 ns plus 12
+       drive time constants into the load), and at each window's opening
+       every output must lie within 0.1 % of Vdd of its rail and the VPWR
+       current under the window's closing threshold, or the job stops.
+     - ``tests/test_measure.py`` (just inside and just outside each
+       figure, in both senses, a missing or garbled input) and the energy
+       gate's second simulation of dfxtp_1 at 0.0231 ns and 162.06 fF with
+       the edge at 20 ns, within 0.1 fJ (``checks/limits.toml``).
+   * - R107
+     - The same check found edfxtp_1's supply at 54.9 nA 0.8 ns after the
+       data's move, above the 52.9 nA threshold of its clock edge's window,
+       and sdfxtp_2's at 5.5 nA 9.8 ns after the edges that wrote a hidden
+       state, above the 5 nA floor.
+     - medium
+     - The data moves 2 ns before the first measured clock edge, not 1 ns,
+       and a hidden edge comes 20 ns after its state is written, not
+       10 ns.
+     - The characterisation of every cell in the build named in the
+       constraint report, in which no job stopped on the check.
+   * - R108
+     - A constraint step has no energy window, so its quiescence had no
+       threshold, and a measure made inside the control block dies with
+       ``destroy all`` before the step's line is printed.
+     - medium
+     - Each step measures the output and the VPWR current 0.2 ns before
+       the earliest edge that its stimulus can place, and the current's
+       greatest departure from then to the end, copies them into loop
+       variables and prints them. Python judges them by the closing
+       threshold that the departure sets.
+     - ``tests/test_search.py`` (result lines with a garbled state or
+       current, a step just inside and just outside each figure, the peak
+       in either sense).

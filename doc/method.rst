@@ -129,12 +129,36 @@ a straight ramp is refused. The definitions are given in table 3.
 A measurement that fails stops its job with the deck, the point and the
 message. No figure is ever defaulted.
 
+Every measured edge starts from a settled state. An output edge into a load
+settles within 2 ns plus 12 time constants of the cell's drive resistance
+(from the description) into the load, and that one rule places the next
+stimulus after a measured edge and the measured edge after the pulse that
+wrote the state. The first measured edge of an arc deck comes 2 ns plus that
+settling time after the start of the run, whose writing pulse lies between
+0.5 and 1.5 ns. A fixed 3 ns lead used before left dfxtp_1's Q 3.75 mV off
+its rail at 162 fF when the window opened, and its rise_power 0.9 fJ high.
+
+Where each event window opens, every output must lie within 0.1 % of Vdd of
+its rail and the VPWR current must be under the window's closing threshold,
+or the job stops with the deck, the point and both figures. The check runs
+in every arc, hidden-power and inverter job and in the energy gate's direct
+runs. A constraint search step reads the output and the VPWR current
+0.2 ns before the earliest edge that its stimulus can place, with the
+greatest departure of the current from then to the end of the run as the
+peak, and Python judges every step. The leakage reading and each ramp of the
+pin capacitance deck check the output alone, because no window closes
+there, and the stage decks start from their operating point and check their
+output at 0.2 ns before the ramp.
+
 The rising and falling events of a flip-flop's clocked arc are taken in one
 transient. A first clock pulse with sharp edges writes the old state, the
 data moves while the clock is low, and each measured clock edge is a ramp of
 the point's slew. The data returns to its old level 0.3 ns after the first
 clock event and 3.5 ns before the second clock edge, because sdfxtp_2 still
-drew 140 nA from the data's edge 1.2 ns after it. Q must sit within 10 % of
+drew 140 nA from the data's edge 1.2 ns after it. The data's first move comes
+2 ns before the first measured clock edge, because edfxtp_1 still drew
+54.9 nA 0.8 ns after it, above the 52.9 nA at which its clock edge's window
+closes. Q must sit within 10 % of
 Vdd of its old rail before each measured edge and of its new rail when the
 window closes. The side pins are held at their levels in the description
 during clocked arcs (dfrtp_4's RESET_B high, sdfxtp_2's SCE and SCD low and
@@ -169,7 +193,8 @@ sequence of sharp edges. Every state is searched and the largest value is
 written, so a pulse of a flip-flop's clock names one state for each
 direction of Q (dfxtp_1's CLK low pulse at 0.01 ns needs 193.6 ps to move Q
 up and 234.8 ps to move it down). The measured edges are then placed by their 50 %
-points, 2 ns after the state is written. The constrained edge comes the skew
+points, after the state is written and the output's edge into 0.5 fF has
+settled by the lead rule (2.04 ns for a 6 kohm drive). The constrained edge comes the skew
 before the reference edge for setup and recovery and the skew after it for
 hold and removal. A pulse width is the time between the 50 % points of the
 pulse's two edges, and the stimulus refuses a pulse shorter than its ramp.
@@ -906,9 +931,10 @@ with GATE low, and its GATE edges with D equal to Q. dlclkp_1's CLK rise is
 still with GATE low, its CLK fall with GCLK low, and its GATE edges with CLK
 low and with CLK high. Each state is written by the leakage sequence of sharp
 edges, whose capturing edge takes the data through the side pins' levels, and
-the measured edge comes 10 ns later, because the tail of the last writing
+the measured edge comes 20 ns later, because the tail of the last writing
 edge otherwise stays above the quiet threshold that a small event sets for
-itself. Every input and the output must sit within 10 % of Vdd of their
+itself (sdfxtp_2 still drew 5.5 nA 9.8 ns after the edges that wrote
+!CLK&D&SCD&SCE&!Q, against the 5 nA floor). Every input and the output must sit within 10 % of Vdd of their
 levels in the state when the edge starts, and the output must stay there to
 the window's end, or the run is refused. These decks run with a 10 ps maximum step, because
 no output edge is timed. Against 1 ps it moved dfxtp_1's hidden energies by

@@ -320,3 +320,45 @@ def test_garbled_or_doubled_reason_fails(tmp_path):
     garbled.write_text('[[excluded]]\nitem = "x"\nerror = "y"\n' * 2)
     with pytest.raises(GateError, match="listed twice"):
         energy.read_excluded(garbled)
+
+
+# ----------------------------------------------------------------------
+# Second simulation at a long lead
+# ----------------------------------------------------------------------
+LEAD = {"cell": "sky130_fd_sc_hd__dfxtp_1", "related": "CLK", "output": "Q", "edge": "rise",
+        "slew": 0.0230506e-9, "load": 0.16206e-12, "t1": 20e-9, "bound": 0.1e-15}
+
+
+@pytest.mark.parametrize("offset, passed", [(0.099e-15, True), (0.101e-15, False),
+                                            (-0.099e-15, True), (-0.101e-15, False)])
+def test_lead_check_just_past_its_bound(offset, passed):
+    verdict = energy.lead_verdict(LEAD, 38.43e-15 + offset, 38.43e-15)
+    assert verdict.passed is passed
+    assert verdict.error == pytest.approx(offset, abs=1e-21)
+
+
+def test_lead_check_point_must_lie_on_the_index():
+    loads = [0.5e-15, 9.00162e-15, 0.16206e-12]
+    assert energy.on_index(0.16206e-12, loads, "load") == 0.16206e-12
+    with pytest.raises(GateError, match="not a point"):
+        energy.on_index(0.15e-12, loads, "load")
+
+
+def test_project_lead_check_is_the_specification_point():
+    check = energy.read_lead_check()
+    assert check["cell"] == "sky130_fd_sc_hd__dfxtp_1" and check["edge"] == "rise"
+    assert check["t1"] == pytest.approx(20e-9) and check["bound"] == pytest.approx(0.1e-15)
+    assert check["load"] == pytest.approx(162.06e-15)
+
+
+def test_missing_or_garbled_lead_check_fails(tmp_path):
+    with pytest.raises(GateError, match="missing"):
+        energy.read_lead_check(tmp_path / "none.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text("[energy]\npercent = 5.0\n")
+    with pytest.raises(GateError, match="no readable"):
+        energy.read_lead_check(path)
+    path.write_text('[energy.lead]\ncell = "a"\nrelated = "CLK"\noutput = "Q"\nedge = "up"\n'
+                    "slew_ns = 0.02\nload_pf = 0.1\nedge_ns = 20.0\nfj = 0.1\n")
+    with pytest.raises(GateError, match="rise or fall"):
+        energy.read_lead_check(path)

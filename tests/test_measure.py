@@ -83,21 +83,29 @@ def charging_event(tau, load_cap, internal_charge, stop, cut=None):
     return time, supply, load, edge
 
 
+def settled(rising, length=200001):
+    """The outputs argument of an event whose output starts on its rail."""
+    return {"Q": (np.full(length, 0.0 if rising else VDD), 0.0 if rising else VDD)}
+
+
 def test_event_energy_split():
     cap, charge = 100e-15, 10e-15
     time, supply, load, edge = charging_event(0.3e-9, cap, charge, 8e-9)
-    energy = measure.event_energy(time, supply, load, VDD, edge, 8e-9, True, cap)
+    energy = measure.event_energy(time, supply, load, VDD, edge, 8e-9, True, cap,
+                                  settled(True))
     assert energy.load_charge == pytest.approx(cap * VDD, rel=1e-3, abs=0)
     assert energy.internal == pytest.approx(charge * VDD, rel=1e-2, abs=0)
     assert energy.stored == pytest.approx(0.5 * cap * VDD ** 2, rel=1e-6, abs=0)
-    falling = measure.event_energy(time, supply, load, VDD, edge, 8e-9, False, cap)
+    falling = measure.event_energy(time, supply, load, VDD, edge, 8e-9, False, cap,
+                                   settled(False))
     assert falling.internal == pytest.approx((cap * VDD + charge) * VDD, rel=1e-3, abs=0)
 
 
 def test_load_tail_does_not_bias_internal_energy():
     cap, charge = 162e-15, 20e-15
     time, supply, load, edge = charging_event(0.8e-9, cap, charge, 16e-9)
-    energy = measure.event_energy(time, supply, load, VDD, edge, 16e-9, True, cap)
+    energy = measure.event_energy(time, supply, load, VDD, edge, 16e-9, True, cap,
+                                  settled(True))
     assert abs(energy.internal - charge * VDD) < 0.1e-15
 
 
@@ -105,7 +113,8 @@ def test_window_cut_at_99_percent_fails():
     cap = 551e-15
     time, supply, load, edge = charging_event(0.5e-9, cap, 5e-15, 12e-9, cut=0.99)
     with pytest.raises(MeasureError, match="not settled"):
-        measure.event_energy(time, supply, load, VDD, edge, time[-1], True, cap)
+        measure.event_energy(time, supply, load, VDD, edge, time[-1], True, cap,
+                             settled(True, len(time)))
 
 
 def test_window_closes_only_after_quiet_time():
@@ -169,3 +178,80 @@ def test_check_still_just_past_limit_both_orders():
         measure.check_still(time, np.array([0.0, 0.1001 * VDD, 0.0]), 0, 1e-9, VDD, "Q")
     with pytest.raises(MeasureError):
         measure.check_still(time, np.array([VDD, VDD - 0.1001 * VDD, VDD]), 0, 1e-9, VDD, "Q")
+
+
+# ----------------------------------------------------------------------
+# Quiescence at the window's opening
+# ----------------------------------------------------------------------
+def quiescence_case(offset, current, rising=True):
+    """An event whose output sits offset V off its rail and whose supply draws current
+    (A) throughout, so also at the window's opening (0.8 ns), with a 100 uA pulse at 1 ns."""
+    time = np.linspace(0, 4e-9, 4001)
+    rail = 0.0 if rising else VDD
+    output = np.full_like(time, rail + (offset if rising else -offset))
+    supply = np.where((time >= 1e-9) & (time < 1.1e-9), -1e-4 - current, -current)
+    return time, supply, {"Q": (output, rail)}
+
+
+LIMIT_V = measure.QUIESCENT_SHARE * VDD
+QUIET_A = measure.QUIET_FRACTION * 1e-4
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_quiescence_just_inside_passes(rising):
+    time, supply, outputs = quiescence_case(0.99 * LIMIT_V, 0.99 * QUIET_A, rising)
+    worst, current = measure.check_quiescent(time, supply, outputs, 0.8e-9,
+                                             measure.quiet_threshold(1e-4), VDD, "case")
+    assert worst == pytest.approx(0.99 * LIMIT_V, rel=1e-6)
+    assert current == pytest.approx(0.99 * QUIET_A, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_just_off_its_rail_fails(rising):
+    time, supply, outputs = quiescence_case(1.01 * LIMIT_V, 0.0, rising)
+    with pytest.raises(MeasureError, match="mV off"):
+        measure.check_quiescent(time, supply, outputs, 0.8e-9, measure.quiet_threshold(1e-4),
+                                VDD, "case")
+
+
+def test_supply_just_above_its_threshold_fails():
+    time, supply, outputs = quiescence_case(0.0, 1.01 * QUIET_A)
+    with pytest.raises(MeasureError, match="closing threshold"):
+        measure.check_quiescent(time, supply, outputs, 0.8e-9, measure.quiet_threshold(1e-4),
+                                VDD, "case")
+
+
+def test_event_energy_refuses_an_unsettled_start():
+    time, supply, outputs = quiescence_case(0.0, 1.01 * QUIET_A)
+    with pytest.raises(MeasureError, match="closing threshold"):
+        measure.event_energy(time, supply, np.zeros_like(time), VDD, 1e-9, 4e-9, False, 0.0,
+                             outputs)
+    time, supply, outputs = quiescence_case(1.01 * LIMIT_V, 0.0)
+    with pytest.raises(MeasureError, match="mV off"):
+        measure.event_energy(time, supply, np.zeros_like(time), VDD, 1e-9, 4e-9, True, 0.0,
+                             outputs)
+
+
+def test_worst_output_in_either_order():
+    time, supply, _ = quiescence_case(0.0, 0.0)
+    near = np.full_like(time, 0.2 * LIMIT_V)
+    far = np.full_like(time, 0.7 * LIMIT_V)
+    for outputs in ({"Q": (near, 0.0), "Q_N": (far, 0.0)}, {"Q": (far, 0.0), "Q_N": (near, 0.0)}):
+        worst, _ = measure.check_quiescent(time, supply, outputs, 0.8e-9,
+                                           measure.quiet_threshold(1e-4), VDD, "case")
+        assert worst == pytest.approx(0.7 * LIMIT_V, rel=1e-6)
+
+
+def test_missing_or_garbled_quiescence_input_fails():
+    time, supply, outputs = quiescence_case(0.0, 0.0)
+    with pytest.raises(MeasureError, match="no output"):
+        measure.check_quiescent(time, supply, {}, 0.8e-9, 1e-7, VDD, "case")
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.check_quiescent(time, supply, {"Q": (np.zeros(10), 0.0)}, 0.8e-9, 1e-7, VDD,
+                                "case")
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.check_quiescent(time, supply, outputs, 5e-9, 1e-7, VDD, "case")
+    with pytest.raises(MeasureError, match="not all finite"):
+        measure.judge_quiescence({"Q": (float("nan"), 0.0)}, 0.0, 1e-7, VDD, "case")
+    with pytest.raises(MeasureError, match="no quiet threshold"):
+        measure.quiet_threshold(0.0)

@@ -62,11 +62,11 @@ def hold_circuit(delay):
 
 HOLD_PLAN = Plan(kind="hold", sign=-1, launch_constrained=False, launch_first=True, vdd=VDD,
                  output="q", settle_after=0.2e-9, ramp_per_slew=1.0)
-HOLD_STATE = State("holds", 0, 0.1e-9, [("vd", [(0.0, 0.0)], ("constrained", 0.0, VDD)),
+HOLD_STATE = State("holds", 0, 0.3e-9, [("vd", [(0.0, 0.0)], ("constrained", 0.0, VDD)),
                                         ("vclk", [(0.0, 0.0)], ("related", 0.0, VDD))])
 PULSE_PLAN = Plan(kind="min_pulse_width", sign=1, launch_constrained=False, launch_first=True,
                   vdd=VDD, output="qc", settle_after=0.2e-9, ramp_per_slew=1 / 0.6)
-PULSE_STATE = State("switches", 0, 0.1e-9, [("vclk", [(0.0, 0.0)], (0.0, VDD))])
+PULSE_STATE = State("switches", 0, 0.3e-9, [("vclk", [(0.0, 0.0)], (0.0, VDD))])
 PULSE_ANSWER = TAU * math.log(10)
 
 
@@ -250,7 +250,7 @@ def test_window_of_a_garbled_value_fails():
 # ----------------------------------------------------------------------
 # Result lines
 # ----------------------------------------------------------------------
-STEP  = "chelta step {n} {t} 2 1e-10 {p} -1 3e-09 3e-09"
+STEP  = "chelta step {n} {t} 2 1e-10 {p} -1 3e-09 3e-09 0 1e-06 -2e-09 1e-06 -1e-04"
 POINT = "chelta point {t} 0 1e-10 0 0 {n}"
 TASKS = [Task(SEARCH, 0), Task(SEARCH, 0)]
 
@@ -274,15 +274,20 @@ def test_reader_takes_each_task_in_order():
 
 
 @pytest.mark.parametrize("broken, message", [
-    (lambda rows: rows[:1] + ["chelta step 2 0 2 1e-10 one -1 3e-09 3e-09"] + rows[1:],
+    (lambda rows: rows[:1] + ["chelta step 2 0 2 1e-10 one -1 3e-09 3e-09 0 0 0 0 0"] + rows[1:],
      "garbled"),
+    (lambda rows: [rows[0].rsplit(" ", 1)[0]] + rows[1:], "garbled"),
+    (lambda rows: [rows[0].replace(" 0 1e-06 -2e-09", " 0.5 1e-06 -2e-09")] + rows[1:],
+     "garbled state"),
+    (lambda rows: [rows[0].replace("-2e-09 1e-06 -1e-04", "2e-06 1e-06 -1e-04")] + rows[1:],
+     "garbled state"),
     (lambda rows: rows[:1] + ["chelta point 0 0 1e-10"] + rows[1:], "garbled"),
     (lambda rows: rows[:1] + ["chelta stpe 2 0"] + rows[1:], "garbled"),
     (lambda rows: rows[:4], "1 of 2 tasks"),
     (lambda rows: rows[:2] + [POINT.format(t=0, n=0)] + rows[2:], "task 1 was due"),
     (lambda rows: rows[:2] + rows[3:], "step 3 where step 2"),
     (lambda rows: rows[:1] + [POINT.format(t=0, n=2)] + rows[2:], "counts 2 steps"),
-    (lambda rows: [rows[0].replace("3e-09 3e-09", "1.55e-09 3e-09")] + rows[1:], "short"),
+    (lambda rows: [rows[0].replace("3e-09 3e-09", "1.55e-09 3e-09", 1)] + rows[1:], "short"),
 ])
 def test_reader_refuses_a_garbled_missing_repeated_or_short_line(broken, message):
     with pytest.raises(SearchError, match=message):
@@ -612,3 +617,94 @@ def test_midpoint_whose_corners_stay_is_not_run_again():
     assert runs == [1, 1]
     assert [m["fresh"] for m in first] == [True] and [m["fresh"] for m in second] == [False, True]
     assert first[0]["simulations"] == 2 and first[0]["decision"] == "within"
+
+
+# ----------------------------------------------------------------------
+# Refining a recorded grid again
+# ----------------------------------------------------------------------
+def test_recorded_grid_refined_again_adds_nothing():
+    first = constraints.refine(Surface(bent(400e-12)), KIT, KIT, LIMITS)
+    axes = (first["axes"]["related"], first["axes"]["constrained"])
+    again = constraints.refine(Surface(bent(400e-12)), axes, KIT, LIMITS)
+    assert again["new"] == {"related": [], "constrained": []} and again["rounds"] == 1
+    assert again["added"] == first["added"]
+
+
+def test_recorded_slew_stays_where_its_midpoint_is_now_within():
+    # The flat surface would not join 0.255 ns, but the rule only adds
+    axes = (sorted(KIT[0] + [0.255e-9]), KIT[1])
+    refined = constraints.refine(Surface(bent(0.0)), axes, KIT, LIMITS)
+    assert refined["added"]["related"] == [pytest.approx(0.255e-9)]
+    assert refined["new"] == {"related": [], "constrained": []}
+
+
+def test_pulse_with_a_recorded_corner_searches_no_other():
+    table = Surface(lambda r, c: max(r / 0.6, 170e-12), ramp=lambda s: s / 0.6)
+    first = constraints.refine(table, (KIT[0], None), (KIT[0], None), LIMITS)
+    again = constraints.refine(table, (first["axes"]["related"], None), (KIT[0], None), LIMITS)
+    assert again["corners"] == [] and again["corner_simulations"] == 0
+    assert again["axes"]["related"] == first["axes"]["related"]
+
+
+def test_corner_slews_against_the_kit_index():
+    kit = [0.01e-9, 0.5e-9, 1.5e-9]
+    assert refinement.corner_slews(kit, kit) == []
+    assert refinement.corner_slews(kit, kit + [0.102e-9]) == [0.102e-9]
+    assert refinement.corner_slews(kit, kit + [0.255e-9]) == []
+    with pytest.raises(GridError):
+        refinement.corner_slews(kit, [0.01e-9, 1.5e-9])
+
+
+# ----------------------------------------------------------------------
+# Quiescence of a search step
+# ----------------------------------------------------------------------
+def quiet_table():
+    table = object.__new__(constraints.Table)
+    table.states = [State("holds", 0, 5e-9, []), State("switches", 1, 5e-9, [])]
+    table.starts = [({"D": 0}, "holds"), ({"D": 1}, "switches")]
+    table.constraint = {"output": "Q"}
+    table.context = type("Context", (), {"vdd": VDD})()
+    return table
+
+
+def quiet_step(state=0, output=0.0, supply=-2e-9, highest=1e-6, lowest=-1e-4):
+    return search.Step(1, 0, 2, 1e-10, True, -1, 3e-9, 3e-9, state, output, supply, highest,
+                       lowest)
+
+
+LIMIT_V = 1e-3 * VDD
+
+
+@pytest.mark.parametrize("state, rail", [(0, 0.0), (1, VDD)])
+def test_step_output_just_inside_and_just_outside_its_rail(state, rail):
+    table = quiet_table()
+    near = rail + (0.99 if rail == 0 else -0.99) * LIMIT_V
+    far = rail + (1.01 if rail == 0 else -1.01) * LIMIT_V
+    table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0, [quiet_step(state, near)]))
+    with pytest.raises(constraints.StimulusError, match="mV off"):
+        table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0, [quiet_step(state, far)]))
+
+
+@pytest.mark.parametrize("supply", [-1.0, 1.0])
+def test_step_supply_just_under_and_just_over_its_threshold(supply):
+    # Peak 100 uA below the opening's current gives a 50 nA threshold
+    table = quiet_table()
+    inside = quiet_step(supply=supply * 49.5e-9, highest=1e-6, lowest=supply * 49.5e-9 - 1e-4)
+    table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0, [inside]))
+    outside = quiet_step(supply=supply * 50.5e-9, highest=1e-6, lowest=supply * 50.5e-9 - 1e-4)
+    with pytest.raises(constraints.StimulusError, match="closing threshold"):
+        table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0, [outside]))
+
+
+def test_step_peak_is_the_larger_departure_in_either_sense():
+    assert quiet_step(supply=0.0, highest=3e-4, lowest=-1e-4).peak == pytest.approx(3e-4)
+    assert quiet_step(supply=0.0, highest=1e-4, lowest=-3e-4).peak == pytest.approx(3e-4)
+
+
+def test_step_of_an_unknown_state_or_no_current_fails():
+    table = quiet_table()
+    with pytest.raises(constraints.StimulusError, match="names state 2"):
+        table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0, [quiet_step(state=2)]))
+    with pytest.raises(Exception, match="no quiet threshold"):
+        table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0,
+                                             [quiet_step(supply=0.0, highest=0.0, lowest=0.0)]))

@@ -42,6 +42,27 @@ def read_limits(path=LIMITS):
     return {"percent": percent, "joule": femtojoule * 1e-15, "grid": grid * 1e-15}
 
 
+def read_lead_check(path=LIMITS):
+    """The point, edge time and bound of the second simulation at a long lead."""
+    path = Path(path)
+    if not path.exists():
+        raise GateError(f"limits file {path} is missing")
+    try:
+        entry = tomllib.loads(path.read_text())["energy"]["lead"]
+        check = {"cell": str(entry["cell"]), "related": str(entry["related"]),
+                 "output": str(entry["output"]), "edge": str(entry["edge"]),
+                 "slew": float(entry["slew_ns"]) * 1e-9, "load": float(entry["load_pf"]) * 1e-12,
+                 "t1": float(entry["edge_ns"]) * 1e-9, "bound": float(entry["fj"]) * 1e-15}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise GateError(f"limits file {path} has no readable [energy.lead] check: "
+                        f"{error}") from None
+    if check["edge"] not in ("rise", "fall") or min(check["slew"], check["load"], check["t1"],
+                                                    check["bound"]) <= 0:
+        raise GateError(f"limits file {path}: [energy.lead] needs rise or fall and positive "
+                        "figures")
+    return check
+
+
 def read_stage_limits(path=LIMITS):
     """Bound of the stage's hand check against the through current, in percent."""
     path = Path(path)
@@ -414,6 +435,58 @@ def check_arc(context, cell, arc, axes, library, limits, excluded, stored, check
     report(Path(checks) / f"energy_{short}_{arc['related']}_{arc['output']}.json", item,
            verdicts, text)
     return passed, [text]
+
+
+# ----------------------------------------------------------------------
+# Second simulation at a long lead
+# ----------------------------------------------------------------------
+def on_index(value, index, what):
+    """The index entry that value names, within the seven digits a library keeps."""
+    found = [v for v in index if abs(v - value) <= 1e-6 * abs(v)]
+    if len(found) != 1:
+        raise GateError(f"{what} {value:.6g} is not a point of the index {index}")
+    return found[0]
+
+
+def lead_verdict(check, table_value, direct):
+    error = float(table_value) - float(direct)
+    return Verdict(check["slew"], check["load"], check["edge"], float(table_value),
+                   float(direct), error, check["bound"], bool(abs(error) <= check["bound"]))
+
+
+def check_lead(context, cell, arc, axes, library, check, excluded, stored, checks):
+    """One grid point run again with its measured edge long after the written state.
+
+    The table's value came from an edge placed by the lead rule, so a rule
+    too short for the load shows as a difference here.
+    """
+    from .. import cells as descriptions
+
+    slews, loads = axes
+    slew = on_index(check["slew"], slews, "slew")
+    load = on_index(check["load"], loads, "load")
+    item = item_name(cell, arc)
+    try:
+        (point,) = jobs.clock_to_output(context, cell, arc, [(slew, load)],
+                                        t1=check["t1"])["points"]
+    except (measure.MeasureError, spice.SpiceError) as error:
+        raise GateError(f"second simulation of {item} failed: {error}") from None
+    if item in excluded:
+        tables, units = stored(cell, arc)
+    else:
+        tables, units = written_tables(library, cell, arc, (check["edge"],))
+    table_value = tables[f"{check['edge']}_power"].lookup(slew / units["time"],
+                                                          load / units["capacitance"])
+    verdict = lead_verdict(check, table_value, point[check["edge"]]["internal"])
+    text = (f"{item}: {'pass' if verdict.passed else 'FAIL'}, second simulation with the "
+            f"edge at {1e9 * check['t1']:g} ns: table {1e15 * verdict.table:.3f} fJ, run "
+            f"{1e15 * verdict.direct:.3f} fJ, difference {1e15 * verdict.error:+.3f} fJ "
+            f"against {1e15 * check['bound']:g} fJ at {1e9 * slew:.4g} ns, {1e15 * load:.4g} "
+            f"fF, {check['edge']}")
+    short = descriptions.short_name(cell["name"])
+    report(Path(checks) / f"energy_lead_{short}_{arc['related']}_{arc['output']}.json", item,
+           [verdict], text)
+    return verdict.passed, [text]
 
 
 # ----------------------------------------------------------------------
