@@ -268,19 +268,20 @@ build/run/$(CORNER)/inverter/result.json: build/kit/$(CORNER).json \
 
 # The committed report is a copy of build/reports/ from a clean run
 # CI reports on the sample. The committed copy comes from `make signoff-full
-# report REPORT_CELLS="$(ALL_CELLS)"` on a clean build.
+# report REPORT_CELLS="$(ALL_CELLS)" REPORT_BASE=REV` on a clean build.
 REPORT_CELLS ?= $(SAMPLE)
 
 # Section 11 of the report compares the build's per-cell Liberty with the
-# committed lib/$(CORNER)/*.lib of this revision, which must be in the clone
-REPORT_BASE  ?= 31e3adb
+# committed lib/$(CORNER)/*.lib of revision REPORT_BASE, which must be in the
+# clone. CI gives none, because a shallow clone would not hold it.
+REPORT_BASE  ?=
 
 report: build/run/$(CORNER)/inverter/result.json $(foreach cell,$(INVERTER) $(REPORT_CELLS),$(stages_$(cell)))
 	$(PYTHON) -m chelta.kitpower --corner $(CORNER) --cells $(REPORT_CELLS) \
 	  --out build/reports/kit_power_$(CORNER).md
 	$(PYTHON) -m chelta.energyreport --corner $(CORNER) --cell sky130_fd_sc_hd__dfxtp_1 \
 	  --cells $(REPORT_CELLS) --out build/reports/energy_$(CORNER).md
-	$(PYTHON) -m chelta.report --corner $(CORNER) --base $(REPORT_BASE) \
+	$(PYTHON) -m chelta.report --corner $(CORNER) $(if $(REPORT_BASE),--base $(REPORT_BASE)) \
 	  --out build/reports/$(CORNER).md
 
 # CPU time of every job under build/run, by target class and cell

@@ -13,6 +13,12 @@ class StimulusError(Exception):
 
 
 SETTLE_AFTER  = 3e-9      # after the last measured edge, to the end of the run
+
+# The measured edges follow the prelude by the lead rule of every deck plus
+# this. sdfxtp_2 and edfxtp_1 still drew up to 33 nA 1.8 ns after the
+# prelude's last edge, where the smallest step of a search closes its window
+# at 22 nA, and 12 nA 4.8 ns after it.
+PRELUDE_QUIET = 3e-9
 LOAD          = 0.5e-15   # F, on the output that shows the outcome
 MAX_STEP      = 5e-12
 
@@ -129,8 +135,7 @@ def prelude(cell, state, vdd):
     waves, written = jobs.state_sequence(cell, state, 0.0, vdd)
     waves = {pin: jobs._monotonic(list(waves.get(pin, [(0.0, state[pin] * vdd)])))
              for pin in cell["inputs"]}
-    # The output's writing edge into LOAD settles by the rule of every deck
-    return waves, written + jobs.settle_time(cell["drive_ohm"], LOAD)
+    return waves, written + PRELUDE_QUIET + jobs.settle_time(cell["drive_ohm"], LOAD)
 
 
 def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp, vdd):

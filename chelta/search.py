@@ -775,7 +775,3 @@ def read_results(text, tasks, limit=None):
                           f"{sum(r.simulations for r in results)} were printed")
     return results
 
-
-def switched(delay, reference):
-    """Pass rule of an output that must switch: not pushed out past 10 %."""
-    return delay is not None and delay <= (1 + PUSH_OUT) * reference

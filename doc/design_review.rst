@@ -1834,3 +1834,16 @@ two that the repair brought up.
      - ``tests/test_search.py`` (result lines with a garbled state or
        current, a step just inside and just outside each figure, the peak
        in either sense).
+   * - R109
+     - With the measured edges 2.04 ns after the prelude, a midpoint test
+       of sdfxtp_2 SCE hold_rising fall in !CLK&!D&SCD&SCE&Q read
+       29.41 nA at the opening against a closing threshold of 29.23 nA, and
+       the refinement job stopped. Held preludes of every constraint state
+       drew up to 32.7 nA 1.84 ns after the last writing edge, 15.2 nA at
+       3.84 ns and 11.9 nA at 4.84 ns, and the smallest peak of any search
+       step of that build set a threshold of 22 nA.
+     - medium
+     - The measured edges follow the prelude by 3 ns more than the lead
+       rule gives.
+     - The grid and refinement jobs of all six cells in the build named in
+       the constraint report.

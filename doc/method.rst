@@ -193,8 +193,11 @@ sequence of sharp edges. Every state is searched and the largest value is
 written, so a pulse of a flip-flop's clock names one state for each
 direction of Q (dfxtp_1's CLK low pulse at 0.01 ns needs 193.6 ps to move Q
 up and 234.8 ps to move it down). The measured edges are then placed by their 50 %
-points, after the state is written and the output's edge into 0.5 fF has
-settled by the lead rule (2.04 ns for a 6 kohm drive). The constrained edge comes the skew
+points, 3 ns plus the lead rule's settling time into 0.5 fF (5.04 ns for a
+6 kohm drive) after the state is written. The 3 ns are there because
+sdfxtp_2 and edfxtp_1 still drew up to 33 nA 1.8 ns after the last writing
+edge, and 12 nA 4.8 ns after it, where the smallest step of a search closes
+its window at 22 nA. The constrained edge comes the skew
 before the reference edge for setup and recovery and the skew after it for
 hold and removal. A pulse width is the time between the 50 % points of the
 pulse's two edges, and the stimulus refuses a pulse shorter than its ramp.
@@ -256,14 +259,21 @@ from the stimulus that Python places for it, and any error, failed
 measurement or non-increasing PWL line in the log. A run that ends short of
 its stop is run once more 2.5 ps longer, and is then refused. The control
 block refuses a pulse shorter than its ramp with an error line. A grid job
-is one process. A refinement job is one process for each phase of a round
-(the lines that joined, then the midpoint tests), and one for the ramp
-corners of a pulse.
+is one process. A refinement job on a grid that the rule accepts is one
+process (the midpoint tests). Where a midpoint joins, it runs one process
+more for each phase of a round (the lines that joined, then the midpoint
+tests), and one for the ramp corners of a pulse whose kit interval has no
+corner yet.
 
 Each table is refined before it is written. A grid job searches the kit's
 constraint index plus the slews recorded for that table in
 ``cells/constraint_grids.toml``, and the library carries its values. A
-refinement job takes those values as searched and applies the midpoint rule.
+refinement job takes that grid and its values as searched and applies the
+midpoint rule to it, so the rule only adds slews to the record. Refining
+again therefore ends on the recorded grid unless a midpoint now misses, and
+a recorded slew whose midpoint has since come within its window stays. A
+table's entry taken out of the record starts its rule again from the kit's
+index.
 The arithmetic midpoint of each interval of each axis is tested on every
 line of the other axis against the linear value of its two neighbours on
 that line. Two skews decide it, the least and the greatest value whose own
@@ -279,7 +289,8 @@ its decision from the round before. An interval is halved at most three
 times from the kit's, and one halved three times is left to the gate's
 unseen points. A pulse width has one axis, and before the rule runs the
 slew at which the pulse of its own ramp starts to pass in every state is
-bisected 12 times and joins the axis, because the table bends there.
+bisected 12 times and joins the axis, because the table bends there. A kit
+interval that already holds such a corner is not bisected again.
 ``make grids`` records the slews that the refinement jobs ended on, the grid
 jobs then search them, and ``make constraints`` fails while the record and
 the refinement jobs differ.

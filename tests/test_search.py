@@ -185,10 +185,48 @@ def test_reference_that_never_switches_fails(tmp_path):
     assert steps == 1 + search.REFERENCE_DOUBLINGS
 
 
-def test_push_out_just_past_ten_percent():
-    assert search.switched(109.9e-12, 100e-12)
-    assert not search.switched(110.1e-12, 100e-12)
-    assert not search.switched(None, 100e-12)
+# The setup stand-in's Q charges while the clock is high at a rate set by
+# m, D filtered through SETUP_TAU, so a late D pushes Q out. Q crosses 50 %
+# once the integral of the clock times m reaches SETUP_T (both taken as
+# shares of the supply), so the least setup whose delay stays within 10 %
+# of the reference follows from SETUP_TAU exp(-s / SETUP_TAU)
+# (1 - exp(-1.1 SETUP_T / SETUP_TAU)) = 0.1 SETUP_T.
+SETUP_TAU = 20e-12
+SETUP_T   = 1.8 * math.log(2) / 1e10
+SETUP_TEXT = """* setup stand-in
+.options noinit reltol=1e-4 method=gear
+Vvpwr vpwr 0 1.8
+Rm d m 1k
+Cm m 0 20f
+Bq vpwr q I = 1e-4 * (v(clk) / 1.8) * (v(m) / 1.8) * (1.8 - v(q)) / 1.8
+Cq q 0 10f
+Rq q 0 1e12
+Vd d 0 PWL(0 0 1e-9 0)
+Vclk clk 0 PWL(0 0 1e-9 0)
+"""
+SETUP_PLAN = Plan(kind="setup", sign=1, launch_constrained=False, launch_first=False, vdd=VDD,
+                  output="q", settle_after=1.5e-9, ramp_per_slew=1.0)
+SETUP_STATE = State("switches", 0, 0.3e-9, [("vd", [(0.0, 0.0)], ("constrained", 0.0, VDD)),
+                                            ("vclk", [(0.0, 0.0)], ("related", 0.0, VDD))])
+
+
+def least_setup(push_out):
+    late = (1 + push_out) * SETUP_T
+    share = push_out * SETUP_T / (SETUP_TAU * (1 - math.exp(-late / SETUP_TAU)))
+    return -SETUP_TAU * math.log(share)
+
+
+@pytest.mark.ngspice
+def test_push_out_just_past_ten_percent(tmp_path):
+    task = Task(SEARCH, 0, RAMP, RAMP, first_reference=100e-12, low=0.0, high=40e-12)
+    (result,) = run(tmp_path, SETUP_TEXT, SETUP_PLAN, [SETUP_STATE], [task])
+    assert result.reference == pytest.approx(SETUP_T, rel=2e-3)
+    # 9.4 ps at 10 %, against -4.4 ps at 20 % and 23.3 ps at 5 %
+    assert result.value == pytest.approx(least_setup(search.PUSH_OUT), abs=0.3e-12)
+    passed = [s for s in result.steps if s.phase == 4 and s.passed]
+    failed = [s for s in result.steps if s.phase == 4 and not s.passed]
+    assert all(s.delay <= 1.1 * result.reference for s in passed)
+    assert all(s.delay > 1.1 * result.reference for s in failed if s.delay > 0)
 
 
 # ----------------------------------------------------------------------
