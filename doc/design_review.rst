@@ -1744,10 +1744,13 @@ held.
        search the lines that join, so it cannot run as one process as the
        plan says.
      - low
-     - One process for each phase of a round and one for a pulse's ramp
-       corners, listed in the pending list
-       (``search:refinement_processes``).
-     - The build of 9dd1f33 (up to seven processes a refinement job).
+     - The rule is applied to the recorded grid (R105), so on a grid that
+       it accepts a refinement job is one process, the midpoint tests.
+       Only a round in which a midpoint joins runs one process more for
+       each phase and one for a pulse's ramp corners.
+     - The build of 9dd1f33 (up to seven processes a refinement job), and
+       the build named in the constraint report (one process in each of
+       the 49 refinement jobs).
    * - R104
      - A width on its ramp is printed to six digits, so it could read up to
        0.0005 ps below its ramp, and the stop check of that step then

@@ -338,10 +338,12 @@ def test_lead_check_just_past_its_bound(offset, passed):
 
 
 def test_lead_check_point_must_lie_on_the_index():
-    loads = [0.5e-15, 9.00162e-15, 0.16206e-12]
-    assert energy.on_index(0.16206e-12, loads, "load") == 0.16206e-12
-    with pytest.raises(GateError, match="not a point"):
-        energy.on_index(0.15e-12, loads, "load")
+    loads = [0.5e-15, 9.00162e-15, 0.162058e-12]
+    assert energy.on_index(0.16206e-12, loads, "load") == 0.162058e-12
+    # Just past five digits either way, and a point off the index
+    for value in (0.162058e-12 * (1 + 5.1e-5), 0.162058e-12 * (1 - 5.1e-5), 0.15e-12):
+        with pytest.raises(GateError, match="not a point"):
+            energy.on_index(value, loads, "load")
 
 
 def test_project_lead_check_is_the_specification_point():

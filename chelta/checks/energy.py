@@ -440,9 +440,14 @@ def check_arc(context, cell, arc, axes, library, limits, excluded, stored, check
 # ----------------------------------------------------------------------
 # Second simulation at a long lead
 # ----------------------------------------------------------------------
+# The check's point names its index entry to five significant digits
+# (162.06 fF for the kit's 162.058 fF)
+INDEX_SHARE = 5e-5
+
+
 def on_index(value, index, what):
-    """The index entry that value names, within the seven digits a library keeps."""
-    found = [v for v in index if abs(v - value) <= 1e-6 * abs(v)]
+    """The one index entry that value names."""
+    found = [v for v in index if abs(v - value) <= INDEX_SHARE * abs(v)]
     if len(found) != 1:
         raise GateError(f"{what} {value:.6g} is not a point of the index {index}")
     return found[0]
