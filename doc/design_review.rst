@@ -1675,9 +1675,12 @@ held.
      - Two-skew midpoints, predicted brackets and a secant step on the
        delay. The constraint report gives the simulations per searched point
        and per midpoint, the processes and the CPU time of every table.
-     - The build of 9dd1f33 (table 5 of the method): the sample's 20
-       tables in 23,795 simulations against 45,702, nine of them at half or
-       less, and the other eleven listed (``search:half_simulations``).
+     - The build of 9dd1f33: the sample's 20 tables in 23,795 simulations
+       against 45,702, nine of them at half or less. The settled-state
+       build (table 5 of the method), whose refinement applies the rule to
+       the recorded grid (R105): 20,246 simulations, 19 tables at half or
+       less, and dlclkp_1 GATE hold_rising fall at 53 % listed
+       (``search:half_simulations``).
    * - S5
      - Built by the repair of the constraint gate (table 20, R89): the pulse
        gate's unseen points lie below the slew at which the width meets its

@@ -1061,9 +1061,10 @@ the design review keeps each as a finding with its covering test.
      - The midpoint rule decides which lines join from the decisions of a
        whole round, and a joined line must be searched before the next
        round's midpoints have corners.
-     - A grid job is one process. A refinement job runs one process for
-       each phase of a round and one for a pulse's ramp corners (section
-       3.1), so the models load up to about ten times a table.
+     - A grid job is one process. A refinement job on a grid that the rule
+       accepts is one process, and a round in which a midpoint joins runs
+       one process more for each phase and one for a pulse's ramp corners
+       (section 3.1).
    * - Constraints of the CI sample in CI
      - The kit's 3 by 3 grids miss the midpoint rule almost everywhere, and
        the 40 grid and midpoint jobs of the sample on those grids took
