@@ -1668,9 +1668,12 @@ held.
        steps. The clock-nMOS fault builds dlclkp_1's GATE tables alone and
        judges only them. ``make`` uses every core unless ``-j`` is given.
      - The clean-clone CI run of 14ef515 pinned to 2 cores beside the
-       six-cell build: 2450 s, of which characterisation 1173 s, pytest
-       184 s, the gates 248 s and signoff 761 s (its five faults 723 s,
-       1248 s before). Its job table is ``reports/timing_ci_tt.md``.
+       six-cell build: 2450 s (its five faults 723 s, 1248 s before). That
+       of 31e3adb on an idle machine: 1752 s. That of 4fd05a7, with the
+       settled-state decks, beside the six-cell sign-off: 2362 s, of which
+       characterisation 1003 s, pytest 138 s, the gates 232 s and signoff
+       922 s (its five faults 878 s). Its job table is
+       ``reports/timing_ci_tt.md``.
    * - S4
      - Two-skew midpoints, predicted brackets and a secant step on the
        delay. The constraint report gives the simulations per searched point

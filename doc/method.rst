@@ -335,18 +335,18 @@ and dfrtp_4 without constraint groups and compares them with the files under
 the six cells. A grid result searched on another grid than the one recorded
 is refused by the writer and the gate.
 
-Table 5 gives the refined grids of the six cells from the build of 9dd1f33
-(job sources of 14ef515), in which ``make grids`` refined all six from the
-kit's index and the grid and refinement jobs then ran on the recorded grids.
-The simulations count every run, reference runs included. The column before
-gives both jobs' simulations in the build of b7bfb6f, whose search bisected
-every midpoint, for the three cells refined then. The CPU time is that of
-the grid and refinement jobs, ngspice included. The gate column is the
-constraint gate of every table on the whole library of that build, run one
-table to a process. signoff's checks of that library (``signoff run
-signoff/chelta-full.toml``) passed its liberty, reference, logic and arcs
-groups (169 arcs), and failed only its rebuilt group, because the committed
-files under ``lib/tt/`` were then those of the earlier build.
+Table 5 gives the refined grids of the six cells from the settled-state
+build (job sources of caaee77), whose grid jobs searched the grids recorded
+by the build of 9dd1f33 and whose refinement jobs applied the rule to them.
+One table gained a related slew (sdfxtp_2 D hold_rising rise, 1.25 ns), and
+a second round on the record of 0f84cef added nothing. The simulations count
+every run, reference runs included. The column before gives both jobs'
+simulations in the build of b7bfb6f, whose search bisected every midpoint,
+for the three cells refined then. The CPU time is that of the grid and
+refinement jobs, ngspice included, with eight jobs sharing eight cores. The
+gate column is the constraint gate of every table on the whole library of
+that build (``make signoff-full``), whose ``signoff run
+signoff/chelta-full.toml`` passed every group.
 
 .. list-table:: Table 5. Refined constraint grids of the six cells
    :header-rows: 1
@@ -354,7 +354,7 @@ files under ``lib/tt/`` were then those of the earlier build.
 
    * - Table
      - Grid
-     - Rounds
+     - Rounds of this refinement
      - Grid job simulations
      - Refinement simulations
      - Before (both jobs)
@@ -362,411 +362,408 @@ files under ``lib/tt/`` were then those of the earlier build.
      - Gate, worst unseen point
    * - dfxtp_1 D setup_rising rise
      - 11 by 9
-     - 4
-     - 767
-     - 744
+     - 1
+     - 765
+     - 480
      - 3157
-     - 456
-     - 0.94 % (1.177 of 6.251 ps)
+     - 526
+     - 0.94 % (1.178 of 6.251 ps)
    * - dfxtp_1 D setup_rising fall
      - 11 by 5
-     - 4
+     - 1
      - 597
-     - 459
+     - 296
      - 1822
-     - 327
-     - 7.70 % (0.828 of 2.000 ps)
+     - 390
+     - 7.69 % (0.828 of 2.000 ps)
    * - dfxtp_1 D hold_rising rise
      - 10 by 10
-     - 4
+     - 1
      - 1980
-     - 1131
+     - 720
      - 5732
-     - 920
-     - 1.19 % (1.079 of 4.534 ps)
+     - 1009
+     - 1.19 % (1.080 of 4.535 ps)
    * - dfxtp_1 D hold_rising fall
      - 12 by 9
-     - 4
-     - 2086
-     - 1165
+     - 1
+     - 2081
+     - 702
      - 6166
-     - 919
-     - 1.70 % (0.577 of 2.000 ps)
+     - 1032
+     - 1.70 % (0.579 of 2.000 ps)
    * - dfxtp_1 CLK min_pulse_width rise
      - 4
      - 1
      - 63
-     - 71
+     - 20
      - 283
-     - 49
-     - 2.33 % (3.907 of 8.378 ps)
+     - 37
+     - 2.32 % (3.882 of 8.381 ps)
    * - dfxtp_1 CLK min_pulse_width fall
      - 5
-     - 2
-     - 84
-     - 102
+     - 1
+     - 82
+     - 28
      - 349
-     - 64
-     - 1.64 % (3.911 of 11.941 ps)
+     - 47
+     - 1.63 % (3.902 of 11.945 ps)
    * - dfrtp_4 D setup_rising rise
      - 11 by 9
-     - 4
-     - 828
-     - 744
+     - 1
+     - 829
+     - 480
      - 3073
-     - 670
-     - 0.91 % (1.241 of 6.846 ps)
+     - 761
+     - 0.91 % (1.240 of 6.846 ps)
    * - dfrtp_4 D setup_rising fall
      - 10 by 5
-     - 4
+     - 1
      - 539
-     - 443
+     - 300
      - 1822
-     - 430
+     - 518
      - 9.47 % (0.975 of 2.000 ps)
    * - dfrtp_4 D hold_rising rise
      - 10 by 10
-     - 4
-     - 2007
-     - 1131
+     - 1
+     - 2006
+     - 720
      - 5862
-     - 1269
+     - 1456
      - 1.12 % (1.171 of 5.242 ps)
    * - dfrtp_4 D hold_rising fall
      - 12 by 8
-     - 4
+     - 1
      - 1888
-     - 1111
+     - 744
      - 6290
-     - 1204
-     - 2.48 % (0.794 of 2.000 ps)
+     - 1408
+     - 2.51 % (0.804 of 2.000 ps)
    * - dfrtp_4 RESET_B recovery_rising rise
      - 12 by 7
-     - 4
-     - 705
-     - 680
+     - 1
+     - 701
+     - 428
      - 2716
-     - 630
-     - 1.87 % (0.833 of 2.233 ps)
+     - 690
+     - 1.94 % (0.869 of 2.238 ps)
    * - dfrtp_4 RESET_B removal_rising rise
      - 5 by 3
-     - 2
+     - 1
      - 183
-     - 53
+     - 44
      - 475
-     - 96
-     - 2.62 % (5.941 of 11.359 ps), left out for signoff
+     - 138
+     - left out for signoff's check, 2.59 % (5.893 of 11.359 ps)
    * - dfrtp_4 CLK min_pulse_width rise
      - 4
      - 1
      - 63
-     - 74
+     - 20
      - 275
-     - 63
-     - 1.13 % (2.219 of 9.801 ps)
+     - 66
+     - 1.12 % (2.194 of 9.804 ps)
    * - dfrtp_4 CLK min_pulse_width fall
      - 5
-     - 2
-     - 84
-     - 102
+     - 1
+     - 86
+     - 28
      - 349
-     - 82
-     - 1.65 % (3.970 of 11.995 ps)
+     - 75
+     - 1.66 % (3.994 of 11.999 ps)
    * - dfrtp_4 RESET_B min_pulse_width fall
      - 5
-     - 2
-     - 98
-     - 87
+     - 1
+     - 96
+     - 28
      - 344
      - 88
      - 2.00 % (7.742 of 19.307 ps)
    * - dlclkp_1 GATE setup_rising rise
      - 8 by 6
-     - 4
-     - 430
-     - 404
+     - 1
+     - 428
+     - 280
      - 1667
      - 209
-     - 0.61 % (1.047 of 8.649 ps)
+     - 0.61 % (1.053 of 8.649 ps)
    * - dlclkp_1 GATE setup_rising fall
      - 7 by 5
-     - 3
+     - 1
      - 388
-     - 157
+     - 116
      - 1160
-     - 119
+     - 140
      - 0.74 % (2.150 of 14.582 ps)
    * - dlclkp_1 GATE hold_rising rise
      - 9 by 7
-     - 4
+     - 1
      - 624
-     - 231
+     - 156
      - 1698
-     - 178
+     - 186
      - 1.35 % (1.245 of 4.623 ps)
    * - dlclkp_1 GATE hold_rising fall
      - 10 by 7
-     - 4
+     - 1
      - 847
-     - 551
+     - 356
      - 2265
-     - 347
+     - 341
      - 0.38 % (1.237 of 16.329 ps)
    * - dlclkp_1 CLK min_pulse_width fall
      - 5
-     - 2
+     - 1
      - 40
-     - 54
+     - 14
      - 197
-     - 38
-     - 1.63 % (3.969 of 12.174 ps)
+     - 25
+     - 1.67 % (4.062 of 12.162 ps)
    * - sdfxtp_2 D setup_rising rise
      - 10 by 6
-     - 4
-     - 509
-     - 486
+     - 1
+     - 508
+     - 320
      - n/a
-     - 552
-     - 1.17 % (2.003 of 8.546 ps)
+     - 451
+     - 1.17 % (2.009 of 8.548 ps)
    * - sdfxtp_2 D setup_rising fall
      - 8 by 4
-     - 3
+     - 1
      - 361
-     - 289
+     - 208
      - n/a
-     - 368
-     - 4.36 % (2.049 of 2.352 ps)
+     - 334
+     - 4.36 % (2.049 of 2.353 ps)
    * - sdfxtp_2 D hold_rising rise
-     - 9 by 6
-     - 4
-     - 1087
-     - 698
+     - 10 by 6
+     - 1
+     - 1210
+     - 552
      - n/a
-     - 826
-     - 1.53 % (1.837 of 6.022 ps)
+     - 891
+     - 1.91 % (2.192 of 5.746 ps)
    * - sdfxtp_2 D hold_rising fall
      - 10 by 4
-     - 4
-     - 793
-     - 513
+     - 1
+     - 796
+     - 348
      - n/a
-     - 664
-     - 6.93 % (1.817 of 2.000 ps)
+     - 619
+     - 6.91 % (1.814 of 2.000 ps)
    * - sdfxtp_2 SCD setup_rising rise
      - 8 by 5
-     - 4
+     - 1
      - 367
-     - 330
+     - 228
      - n/a
-     - 408
-     - 1.21 % (2.626 of 10.864 ps)
+     - 350
+     - 1.21 % (2.632 of 10.871 ps)
    * - sdfxtp_2 SCD setup_rising fall
      - 7 by 4
-     - 3
-     - 328
-     - 247
+     - 1
+     - 333
+     - 180
      - n/a
-     - 359
-     - 0.48 % (1.847 of 19.101 ps)
+     - 299
+     - 0.47 % (1.809 of 19.128 ps)
    * - sdfxtp_2 SCD hold_rising rise
      - 8 by 5
-     - 4
-     - 865
-     - 492
+     - 1
+     - 861
+     - 342
      - n/a
-     - 698
-     - 1.36 % (2.573 of 9.492 ps)
+     - 644
+     - 1.36 % (3.053 of 11.227 ps)
    * - sdfxtp_2 SCD hold_rising fall
      - 8 by 4
-     - 3
-     - 663
-     - 431
+     - 1
+     - 658
+     - 312
      - n/a
-     - 579
-     - 4.67 % (1.514 of 2.000 ps)
+     - 537
+     - 4.40 % (1.440 of 2.000 ps)
    * - sdfxtp_2 SCE setup_rising rise
      - 8 by 7
-     - 4
-     - 1032
-     - 1087
+     - 1
+     - 1034
+     - 776
      - n/a
-     - 1104
-     - 0.74 % (0.833 of 5.652 ps)
+     - 994
+     - 0.79 % (0.891 of 5.652 ps)
    * - sdfxtp_2 SCE setup_rising fall
      - 6 by 5
-     - 3
-     - 651
-     - 524
+     - 1
+     - 652
+     - 392
      - n/a
-     - 662
-     - 1.88 % (2.777 of 7.368 ps)
+     - 599
+     - 1.89 % (2.790 of 7.374 ps)
    * - sdfxtp_2 SCE hold_rising rise
      - 9 by 10
-     - 4
-     - 3484
-     - 1776
+     - 1
+     - 3488
+     - 1260
      - n/a
-     - 2197
-     - 1.03 % (0.953 of 4.609 ps)
+     - 2276
+     - 1.06 % (0.971 of 4.595 ps)
    * - sdfxtp_2 SCE hold_rising fall
      - 10 by 6
-     - 4
-     - 2431
-     - 1608
+     - 1
+     - 2421
+     - 1104
      - n/a
-     - 1789
-     - 0.98 % (0.287 of 2.000 ps)
+     - 1784
+     - 1.09 % (0.327 of 2.000 ps)
    * - sdfxtp_2 CLK min_pulse_width rise
      - 4
      - 1
      - 61
-     - 74
+     - 20
      - n/a
-     - 76
-     - 2.23 % (3.791 of 8.493 ps)
+     - 52
+     - 2.23 % (3.797 of 8.497 ps)
    * - sdfxtp_2 CLK min_pulse_width fall
      - 5
-     - 2
-     - 83
-     - 105
+     - 1
+     - 84
+     - 28
      - n/a
-     - 107
-     - 1.49 % (4.368 of 14.678 ps)
+     - 64
+     - 1.50 % (4.392 of 14.679 ps)
    * - edfxtp_1 D setup_rising rise
      - 8 by 5
-     - 4
+     - 1
      - 440
-     - 330
+     - 228
      - n/a
-     - 386
+     - 390
      - 1.39 % (3.709 of 13.319 ps)
    * - edfxtp_1 D setup_rising fall
      - 6 by 4
-     - 3
-     - 244
-     - 201
+     - 1
+     - 245
+     - 152
      - n/a
-     - 263
-     - 2.33 % (3.463 of 7.426 ps)
+     - 252
+     - 2.33 % (3.462 of 7.426 ps)
    * - edfxtp_1 D hold_rising rise
      - 9 by 5
-     - 4
-     - 949
-     - 575
+     - 1
+     - 951
+     - 396
      - n/a
-     - 733
-     - 1.84 % (3.695 of 10.055 ps)
+     - 731
+     - 1.84 % (3.695 of 10.068 ps)
    * - edfxtp_1 D hold_rising fall
      - 8 by 4
-     - 3
-     - 724
-     - 431
+     - 1
+     - 723
+     - 312
      - n/a
-     - 560
-     - 4.32 % (2.298 of 2.662 ps)
+     - 586
+     - 4.27 % (2.298 of 2.691 ps)
    * - edfxtp_1 DE setup_rising rise
      - 6 by 6
-     - 3
-     - 749
-     - 650
+     - 1
+     - 750
+     - 481
      - n/a
-     - 709
-     - 1.77 % (4.825 of 13.667 ps)
+     - 706
+     - 1.74 % (4.757 of 13.687 ps)
    * - edfxtp_1 DE setup_rising fall
      - 6 by 5
-     - 3
+     - 1
      - 672
-     - 261
+     - 196
      - n/a
-     - 382
-     - 1.29 % (1.576 of 6.116 ps)
+     - 435
+     - 1.33 % (1.623 of 6.122 ps)
    * - edfxtp_1 DE hold_rising rise
      - 8 by 8
-     - 4
-     - 1301
-     - 553
+     - 1
+     - 1299
+     - 384
      - n/a
-     - 753
-     - 2.22 % (4.168 of 9.386 ps)
+     - 824
+     - 2.20 % (4.137 of 9.396 ps)
    * - edfxtp_1 DE hold_rising fall
      - 8 by 6
-     - 3
-     - 1121
-     - 903
+     - 1
+     - 1124
+     - 656
      - n/a
-     - 1047
-     - 1.94 % (1.127 of 2.907 ps)
+     - 1015
+     - 1.96 % (1.147 of 2.924 ps)
    * - edfxtp_1 CLK min_pulse_width rise
      - 4
      - 1
      - 66
-     - 92
+     - 20
      - n/a
-     - 84
+     - 56
      - 1.27 % (3.834 of 15.062 ps)
    * - edfxtp_1 CLK min_pulse_width fall
      - 5
-     - 2
+     - 1
      - 83
-     - 105
+     - 28
      - n/a
-     - 99
-     - 1.33 % (4.686 of 17.632 ps)
+     - 65
+     - 1.32 % (4.653 of 17.638 ps)
    * - dlxtp_1 D setup_falling rise
      - 6 by 7
-     - 4
-     - 422
-     - 335
+     - 1
+     - 420
+     - 236
      - n/a
-     - 179
-     - 1.52 % (1.857 of 6.118 ps)
+     - 186
+     - 1.48 % (1.811 of 6.130 ps)
    * - dlxtp_1 D setup_falling fall
      - 10 by 12
-     - 4
-     - 1383
-     - 768
+     - 1
+     - 1382
+     - 440
      - n/a
-     - 481
-     - 4.10 % (1.152 of 2.000 ps)
+     - 544
+     - 3.94 % (1.109 of 2.000 ps)
    * - dlxtp_1 D hold_falling rise
      - 7 by 11
-     - 4
-     - 748
-     - 316
+     - 1
+     - 747
+     - 216
      - n/a
-     - 202
-     - 4.60 % (0.660 of 2.000 ps)
+     - 253
+     - 4.42 % (0.616 of 2.000 ps)
    * - dlxtp_1 D hold_falling fall
      - 11 by 11
-     - 4
+     - 1
      - 1317
-     - 422
+     - 264
      - n/a
-     - 309
-     - 1.77 % (0.420 of 2.000 ps)
+     - 401
+     - 1.97 % (0.471 of 2.000 ps)
    * - dlxtp_1 GATE min_pulse_width rise
      - 4
      - 1
-     - 61
-     - 74
+     - 63
+     - 20
      - n/a
-     - 40
-     - 1.53 % (2.702 of 8.855 ps)
+     - 39
+     - 1.45 % (2.574 of 8.848 ps)
 
-
-The rule took two to five rounds on each two-dimensional table. Each pulse
-width turned into its ramp between 0.1 and 0.4 ns of slew, and with that
-slew on its axis one or two rounds sufficed. Every written table passed its
-gate. The worst share of the bound is sdfxtp_2's D hold fall (1.817 of
-2 ps). Against the earlier search the sample's 20 tables took 23,795
-simulations instead of 45,702 (52 %) and 8,159 CPU-s instead of about
-20,190 s of job wall time. Every grid point of dfxtp_1, dfrtp_4 and dlclkp_1
-that both searches hold agrees within 0.107 ps. A second refinement from the
-grid jobs of the recorded grids ended on one slew fewer in three tables
-(dfrtp_4 D hold fall, dlxtp_1 D setup fall, sdfxtp_2 SCE hold rise),
-because a midpoint decided next to the end of its window flips when its
-corners move by less than the search's 0.1 ps. ``make constraints`` stops on
-those three at its check of the record, which holds the first refinement.
+Every refinement job was one process, and every pulse width kept the ramp
+corner that its record holds. Every written table passed its gate, the worst at 0.91 of its bound
+(sdfxtp_2 D hold_rising fall, 1.814 of 2 ps). Against
+the earlier search the sample's 20 tables took 20,246 simulations instead of
+45,702 (44 %), a grid point 13.6 simulations instead of 19.1 and a midpoint
+4.5 instead of 19.3, and 9,142 CPU-s against about 20,190 s of job wall time.
+19 of the 20 tables took half or less, and dlclkp_1 GATE hold_rising fall
+took 53 % (``search:half_simulations``). The whole library took 53,461
+simulations and 7.1 CPU-hours. Every grid point of dfxtp_1, dfrtp_4 and
+dlclkp_1 that the build of 9dd1f33 and the earlier search both hold agrees
+within 0.107 ps.
 
 4. Liberty
 ==========
