@@ -40,11 +40,11 @@ The table gives the split at the first, middle and last point of the grid, from 
 
 | Job          | Slew (ns) | Load (fF) | Output | Supply (fJ) | Stored (fJ) | Dissipated (fJ) | Internal (fJ) |
 | ------------ | --------: | --------: | ------ | ----------: | ----------: | --------------: | ------------: |
-| arc_CLK_Q_s0 |    0.0100 |      0.50 | rise   |      39.093 |       0.810 |           0.810 |        37.473 |
+| arc_CLK_Q_s0 |    0.0100 |      0.50 | rise   |      39.089 |       0.810 |           0.810 |        37.469 |
 | arc_CLK_Q_s0 |    0.0100 |      0.50 | fall   |      40.956 |       0.000 |           0.000 |        40.956 |
-| arc_CLK_Q_s3 |    0.1225 |      9.00 | rise   |      66.436 |      14.583 |          14.583 |        37.271 |
+| arc_CLK_Q_s3 |    0.1225 |      9.00 | rise   |      66.430 |      14.583 |          14.583 |        37.265 |
 | arc_CLK_Q_s3 |    0.1225 |      9.00 | fall   |      40.834 |       0.000 |           0.000 |        40.834 |
-| arc_CLK_Q_s6 |    1.5000 |    162.06 | rise   |     562.810 |     262.534 |         262.534 |        38.962 |
+| arc_CLK_Q_s6 |    1.5000 |    162.06 | rise   |     562.800 |     262.534 |         262.534 |        37.777 |
 | arc_CLK_Q_s6 |    1.5000 |    162.06 | fall   |      41.475 |       0.000 |           0.000 |        41.475 |
 
 ## 4. Short-circuit energy against the term
@@ -245,18 +245,18 @@ The cell figures come from build/run/tt/extracted/CELL/arc_RELATED_OUTPUT_sN/res
 
 | Arc                  | Edge | tau_stage (ps) | E_int (fJ)     | E_sc (fJ)      | E_nodes (fJ)   | Share explained (%) | Note |
 | -------------------- | ---- | -------------- | -------------- | -------------- | -------------- | ------------------: | ---- |
-| dfxtp_1 CLK to Q     | rise | 92.9 to 99.2   | 36.23 to 39.40 | 0.003 to 0.036 | 36.20 to 39.40 |                -1.8 |      |
+| dfxtp_1 CLK to Q     | rise | 92.9 to 99.2   | 36.23 to 38.38 | 0.003 to 0.036 | 36.19 to 38.37 |                -2.3 |      |
 | dfxtp_1 CLK to Q     | fall | 111.3 to 122.9 | 39.91 to 41.72 | 0.003 to 0.046 | 39.86 to 41.71 |                -3.7 |      |
-| dfrtp_4 CLK to Q     | rise | 268.2 to 328.8 | 51.87 to 60.39 | 0.064 to 0.937 | 50.94 to 60.33 |               -18.8 |      |
-| dfrtp_4 CLK to Q     | fall | 509.4 to 609.4 | 55.16 to 59.03 | 0.136 to 2.000 | 53.62 to 58.89 |              -100.5 |      |
-| dfrtp_4 RESET_B to Q | fall | 477.8 to 933.1 | 45.10 to 48.87 | 0.124 to 3.558 | 43.55 to 48.74 |              -103.9 |      |
+| dfrtp_4 CLK to Q     | rise | 268.3 to 328.8 | 51.87 to 56.74 | 0.064 to 0.937 | 50.94 to 56.67 |               -33.5 |      |
+| dfrtp_4 CLK to Q     | fall | 509.4 to 609.4 | 55.16 to 59.09 | 0.136 to 2.000 | 53.62 to 58.95 |              -100.4 |      |
+| dfrtp_4 RESET_B to Q | fall | 477.9 to 933.1 | 45.10 to 48.84 | 0.124 to 3.558 | 43.55 to 48.72 |              -104.1 |      |
 | dlclkp_1 CLK to GCLK | rise | 81.4 to 396.3  | 16.72 to 19.29 | 0.002 to 0.228 | 16.65 to 19.29 |                -3.5 |      |
 | dlclkp_1 CLK to GCLK | fall | 122.9 to 537.1 | 29.40 to 32.14 | 0.003 to 0.336 | 29.30 to 32.12 |                -1.3 |      |
-| sdfxtp_2 CLK to Q    | rise | 108.2 to 120.1 | 41.78 to 46.32 | 0.008 to 0.122 | 41.66 to 46.31 |                -4.5 |      |
+| sdfxtp_2 CLK to Q    | rise | 108.2 to 120.1 | 41.77 to 44.96 | 0.008 to 0.122 | 41.65 to 44.95 |                -6.7 |      |
 | sdfxtp_2 CLK to Q    | fall | 144.8 to 164.8 | 44.51 to 47.32 | 0.009 to 0.179 | 44.33 to 47.31 |               -12.7 |      |
-| edfxtp_1 CLK to Q    | rise | 147.9 to 162.0 | 45.90 to 51.46 | 0.005 to 0.070 | 45.83 to 51.46 |                -1.5 |      |
-| edfxtp_1 CLK to Q    | fall | 562.2 to 632.0 | 43.87 to 45.97 | 0.027 to 0.417 | 43.49 to 45.94 |               -23.5 |      |
-| dlxtp_1 GATE to Q    | rise | 101.2 to 105.3 | 28.83 to 30.98 | 0.003 to 0.040 | 28.79 to 30.97 |                -2.7 |      |
+| edfxtp_1 CLK to Q    | rise | 147.9 to 162.0 | 45.87 to 47.99 | 0.005 to 0.070 | 45.81 to 47.98 |                -4.7 |      |
+| edfxtp_1 CLK to Q    | fall | 562.2 to 632.0 | 43.88 to 45.98 | 0.027 to 0.417 | 43.49 to 45.95 |               -23.5 |      |
+| dlxtp_1 GATE to Q    | rise | 101.2 to 105.3 | 28.82 to 30.78 | 0.003 to 0.040 | 28.79 to 30.77 |                -2.8 |      |
 | dlxtp_1 GATE to Q    | fall | 109.6 to 121.2 | 30.45 to 32.13 | 0.003 to 0.045 | 30.41 to 32.13 |                -4.3 |      |
 | dlxtp_1 D to Q       | rise | 102.3 to 104.9 | 22.43 to 24.52 | 0.003 to 0.039 | 22.39 to 24.52 |                -3.2 |      |
 | dlxtp_1 D to Q       | fall | 108.4 to 121.7 | 28.68 to 30.54 | 0.002 to 0.046 | 28.63 to 30.54 |                -4.4 |      |
