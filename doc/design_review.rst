@@ -1668,16 +1668,22 @@ held.
        steps. The clock-nMOS fault builds dlclkp_1's GATE tables alone and
        judges only them. ``make`` uses every core unless ``-j`` is given.
      - The clean-clone CI run of 14ef515 pinned to 2 cores beside the
-       six-cell build: 2450 s, of which characterisation 1173 s, pytest
-       184 s, the gates 248 s and signoff 761 s (its five faults 723 s,
-       1248 s before). Its job table is ``reports/timing_ci_tt.md``.
+       six-cell build: 2450 s (its five faults 723 s, 1248 s before). That
+       of 31e3adb on an idle machine: 1752 s. That of 4fd05a7, with the
+       settled-state decks, beside the six-cell sign-off: 2362 s, of which
+       characterisation 1003 s, pytest 138 s, the gates 232 s and signoff
+       922 s (its five faults 878 s). Its job table is
+       ``reports/timing_ci_tt.md``.
    * - S4
      - Two-skew midpoints, predicted brackets and a secant step on the
        delay. The constraint report gives the simulations per searched point
        and per midpoint, the processes and the CPU time of every table.
-     - The build of 9dd1f33 (table 5 of the method): the sample's 20
-       tables in 23,795 simulations against 45,702, nine of them at half or
-       less, and the other eleven listed (``search:half_simulations``).
+     - The build of 9dd1f33: the sample's 20 tables in 23,795 simulations
+       against 45,702, nine of them at half or less. The settled-state
+       build (table 5 of the method), whose refinement applies the rule to
+       the recorded grid (R105): 20,246 simulations, 19 tables at half or
+       less, and dlclkp_1 GATE hold_rising fall at 53 % listed
+       (``search:half_simulations``).
    * - S5
      - Built by the repair of the constraint gate (table 20, R89): the pulse
        gate's unseen points lie below the slew at which the width meets its
