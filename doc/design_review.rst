@@ -1807,8 +1807,13 @@ two that the repair brought up.
        still 3.75 mV off its rail and its load still drew 2.6 uA when the
        window opened at 162 fF, and rise_power read 39.38 fJ where an edge
        at 20 ns gives 38.43 fJ. Read again from the stored waveforms of the
-       build of 9dd1f33, the same check failed every clocked arc of
-       dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 at its largest load.
+       build of 9dd1f33, the same check stopped every clocked arc job of
+       dfxtp_1, dfrtp_4 and sdfxtp_2 at its largest load (Q 2.8 to 4.0 mV
+       off its rail), and edfxtp_1's at its middle loads (3.3 mV) and at
+       0.5 fF (R107). With the new lead the rise_power at the largest load
+       and the slowest clock fell by 1.19 fJ (dfxtp_1), 4.01 fJ (dfrtp_4),
+       1.60 fJ (sdfxtp_2), 4.10 fJ (edfxtp_1) and 0.30 fJ (dlxtp_1 GATE),
+       section 11 of the report.
      - high
      - The measured edge follows the writing pulse by 2 ns plus the
        settling time that already placed the next stimulus (2 ns plus 12
