@@ -251,9 +251,11 @@ hands it to ``alter`` whole, because a number that ``$&`` puts into a
 command keeps six digits. Before a crossing is measured the step measures
 the output's extreme over its window, so an output that never crosses is a
 fail and not a failed measurement. Each step prints one line with its
-number, task, phase, skew, outcome, delay, last time point and stop, and
-each task one line with its value, reference delay, decision and step
-count. Python refuses a garbled, missing, repeated or out-of-order line, a
+number, task, phase, skew, outcome, delay, last time point and stop, its
+state, and the output, the VPWR current and that current's greatest and
+least values from 0.2 ns before the earliest edge that its stimulus can
+place (section 3), and each task one line with its value, reference delay,
+decision and step count. Python refuses a garbled, missing, repeated or out-of-order line, a
 count that disagrees, more than 80 steps a task, a step whose stop differs
 from the stimulus that Python places for it, and any error, failed
 measurement or non-increasing PWL line in the log. A run that ends short of
