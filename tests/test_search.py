@@ -222,7 +222,8 @@ def test_push_out_just_past_ten_percent(tmp_path):
     (result,) = run(tmp_path, SETUP_TEXT, SETUP_PLAN, [SETUP_STATE], [task])
     assert result.reference == pytest.approx(SETUP_T, rel=2e-3)
     # 9.4 ps at 10 %, against -4.4 ps at 20 % and 23.3 ps at 5 %
-    assert result.value == pytest.approx(least_setup(search.PUSH_OUT), abs=0.3e-12)
+    # The specification's 10 %, not the product's constant, so a wrong constant fails
+    assert result.value == pytest.approx(least_setup(0.10), abs=0.3e-12)
     passed = [s for s in result.steps if s.phase == 4 and s.passed]
     failed = [s for s in result.steps if s.phase == 4 and not s.passed]
     assert all(s.delay <= 1.1 * result.reference for s in passed)
