@@ -32,7 +32,7 @@ MAKEFLAGS += -j$(shell nproc)
 endif
 
 .PHONY: venv lib stages stages-full constraints grids check characterise test map gates timing \
-        gate-energy gate-energy-full gate-constraints gate-constraints-full rewrite \
+        gate-energy gate-energy-full gate-constraints gate-constraints-full gate-points rewrite \
         signoff signoff-full report clean
 .DELETE_ON_ERROR:
 
@@ -240,6 +240,10 @@ gate-constraints-full-%: $(FULL_LIB) constraints
 gate-constraints-%: $(SAMPLE_LIB)
 	$(CHELTA) check constraints --corner $(CORNER) $*
 
+# The fixed points of checks/limits.toml on the committed per-cell files
+gate-points: $(COMMIT_LIB)
+	$(CHELTA) check constraints --corner $(CORNER) --points --library $(COMMIT_LIB) $(ALL_CELLS)
+
 
 # Liberty again from the stored measurements, without running any job
 rewrite:
@@ -296,7 +300,7 @@ CHECK_TIMES := build/reports/check_steps.txt
 characterise: $(SAMPLE_LIB) $(PLAIN_LIB) stages
 
 gates:
-	$(MAKE) -j$(words $(SAMPLE)) gate-energy gate-constraints
+	$(MAKE) -j$(words $(SAMPLE)) gate-energy gate-constraints gate-points
 
 check:
 	@mkdir -p $(dir $(CHECK_TIMES)) && : > $(CHECK_TIMES) && \

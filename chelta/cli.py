@@ -534,16 +534,29 @@ def command_check_constraints(args):
     library = Path(args.library or VARIANTS["extracted"]["lib"] / args.corner / LIBRARY)
     checks = BUILD / "checks" / args.corner
 
-    # Every cell's filter is settled before the first run
+    # Every cell's filter and fixed points are settled before the first run
     chosen = {name: chosen_tables(cells.find(description, name), args.tables)
               for name in args.cells}
+    points = fixed_points(description, chosen, constraint_gate.read_points(), args.points)
 
     failures = 0
     for name in args.cells:
         cell = cells.find(description, name)
+        if args.points and not points[name]:
+            continue
         run_context = gate_runs(kit, args.corner, header, cell)
         def stored(constraint, edge):
             return grid_result(args.corner, cell, constraint, edge, cache)["points"]
+
+        for constraint, point in points[name]:
+            passed, lines = constraint_gate.check_point(run_context, cell, constraint, point,
+                                                        library, limits, excluded, checks,
+                                                        stored)
+            for line in lines:
+                print(f"constraints: {line}")
+            failures += not passed
+        if args.points:
+            continue
 
         for constraint in chosen[name]:
             if args.written:
@@ -565,6 +578,35 @@ def command_check_constraints(args):
                 failures += not passed
     if failures:
         raise energy.GateError(f"{failures} constraint item(s) failed")
+
+
+def fixed_points(description, chosen, fixed, required):
+    """The fixed points of each cell's chosen tables; every point must name a table."""
+    for point in fixed:
+        cell = cells.find(description, point["cell"])
+        if not cell_points(cell, cell.get("constraint", []), [point]):
+            raise GateError(f"fixed constraint point {point['item']} names no described table")
+    points = {name: cell_points(cells.find(description, name), tables, fixed)
+              for name, tables in chosen.items()}
+    if required and not any(points.values()):
+        raise GateError(f"no fixed constraint point names a chosen table of "
+                        f"{', '.join(chosen)}")
+    return points
+
+
+def cell_points(cell, chosen, fixed):
+    """The fixed points of a cell's chosen tables, each with its constraint."""
+    found = []
+    for point in fixed:
+        if point["cell"] != cell["name"]:
+            continue
+        owners = [constraint for constraint in chosen
+                  if (constraint["pin"], constraint["related"], constraint["timing_type"]) ==
+                  (point["pin"], point["related"], point["timing_type"])
+                  and point["edge"] in constraint]
+        if owners:
+            found.append((owners[0], point))
+    return found
 
 
 def grid_record(corner, cell, cache):
@@ -719,6 +761,8 @@ def parser():
     g.add_argument("--table", action="append", dest="tables", metavar="TABLE",
                    help="only this table (PIN-RELATED[/TYPE[/EDGE]], repeatable), which every "
                         "cell must have")
+    g.add_argument("--points", action="store_true",
+                   help="only the fixed points of checks/limits.toml, not the tables' own")
     g.add_argument("cells", nargs="+")
     g.set_defaults(func=command_check_constraints)
 

@@ -46,7 +46,8 @@ def grid_size(axes):
 # ----------------------------------------------------------------------
 # Job counts
 # ----------------------------------------------------------------------
-JOB_COUNTS = ("simulations", "processes", "searched", "point_simulations")
+JOB_COUNTS = ("simulations", "processes", "searched", "point_simulations", "other_runs",
+              "second_searches", "other_simulations")
 DECISIONS  = ("within", "above", "below")
 
 
@@ -56,6 +57,9 @@ class Figures:
     processes: int = 0
     searched: int = 0
     point_simulations: int = 0
+    other_runs: int = 0
+    second_searches: int = 0
+    other_simulations: int = 0
     midpoints: int = 0
     midpoint_simulations: int = 0
     cpu_seconds: float = 0.0
@@ -107,15 +111,26 @@ def per_midpoint(figures):
     return f"{figures.midpoint_simulations / figures.midpoints:.1f}"
 
 
-def count_row(name, grid, rule):
+def count_row(name, grid, rule, points):
     both = grid + rule
     return [name, str(both.searched), per_point(name, both), str(both.midpoints),
-            per_midpoint(both), str(both.processes), f"{grid.cpu_seconds:.1f}",
-            f"{rule.cpu_seconds:.1f}"]
+            per_midpoint(both), str(both.other_runs), str(both.second_searches),
+            str(both.other_simulations), set_by(name, points), str(both.processes),
+            f"{grid.cpu_seconds:.1f}", f"{rule.cpu_seconds:.1f}"]
+
+
+def set_by(name, points):
+    """How many of a table's points take their value from the reopened start."""
+    histories = [p.get("history") for p in points]
+    if any(h not in ("first", "reopened") for h in histories):
+        raise measure.MeasureError(f"{name}: a stored point names no start history; run the "
+                                   "job again")
+    return f"{histories.count('reopened')} of {len(histories)}"
 
 
 def total_row(label, figures, refined=True):
-    return [label, str(figures.simulations), str(figures.searched),
+    return [label, str(figures.simulations), str(figures.other_simulations),
+            str(figures.second_searches), str(figures.searched),
             str(figures.midpoints) if refined else "not refined", str(figures.processes),
             f"{figures.cpu_seconds:.1f}"]
 
@@ -168,10 +183,13 @@ RULE_HEADER  = ["Table", "Grid", "Related slews beyond the kit (ns)",
                 "Rounds", "Midpoints tested", "Midpoints joined",
                 "Midpoints of the last round", "Intervals halved three times (ns)"]
 COUNT_HEADER = ["Table", "Points searched", "Simulations per point", "Midpoints",
-                "Simulations per midpoint", "Processes", "CPU, grid (s)", "CPU, rule (s)"]
+                "Simulations per midpoint", "Other history runs", "Second searches",
+                "Other history simulations", "Points from the reopened start", "Processes",
+                "CPU, grid (s)", "CPU, rule (s)"]
 KIT_HEADER   = ["Table", "Grid", "Points searched", "Simulations", "Simulations per point",
                 "Processes", "CPU (s)"]
-TOTAL_HEADER = ["Cell", "Simulations", "Points searched", "Midpoints", "Processes", "CPU (s)"]
+TOTAL_HEADER = ["Cell", "Simulations", "Other history simulations", "Second searches",
+                "Points searched", "Midpoints", "Processes", "CPU (s)"]
 
 
 def cell_section(corner, cell, refined=True):
@@ -200,7 +218,7 @@ def cell_section(corner, cell, refined=True):
                                                "the jobs again")
                 rule_figures = job_figures(cli.refine_name(job), rule, rule=True)
                 summary.append(rule_row(name, rule))
-                counts.append(count_row(name, figures, rule_figures))
+                counts.append(count_row(name, figures, rule_figures, result["points"]))
                 figures = figures + rule_figures
             else:
                 summary.append(kit_row(name, result, figures))
@@ -221,8 +239,15 @@ def cell_section(corner, cell, refined=True):
             table(RULE_HEADER, summary), "",
             "The counts below cover the grid job and the rule job of each table. Simulations "
             "per point are taken over the points searched in both jobs, and simulations per "
-            "midpoint over every midpoint that the rule decided.", "",
-            table(COUNT_HEADER, counts, right=tuple(range(1, 8))), ""] + lines[2:], \
+            "midpoint over every midpoint that the rule decided. Each start state is searched "
+            "in one history at a point, and the other history is run once at the skew found "
+            "(a check) or, at a midpoint, at its upper skew. A check that fails is searched "
+            "on upwards (a second search). The other history's simulations are counted in "
+            "both columns before them. The last count gives the grid points whose value is "
+            "the search of the reopened start, in which each latch has closed on its stored "
+            "level and opened again. At those points the first start passed at that value or "
+            "was searched to a smaller one.", "",
+            table(COUNT_HEADER, counts, right=tuple(range(1, 12))), ""] + lines[2:], \
         lines[0], total
 
 
@@ -233,10 +258,10 @@ def totals_section(totals):
     everything = sum((figures for figures, _ in totals.values()), Figures())
     rows.append(total_row("All cells", everything))
     return ["## Totals", "",
-            "The simulations, searched points, decided midpoints, ngspice processes and CPU "
-            "time of every grid and rule job are summed below for each cell and for the "
-            "library.", "",
-            table(TOTAL_HEADER, rows, right=tuple(range(1, 6))), ""]
+            "The simulations (with those of the other history apart), second searches, "
+            "searched points, decided midpoints, ngspice processes and CPU time of every grid "
+            "and rule job are summed below for each cell and for the library.", "",
+            table(TOTAL_HEADER, rows, right=tuple(range(1, 8))), ""]
 
 
 def build(corner, names, command, refined=None):

@@ -130,21 +130,22 @@ def ramp_points(t50, ramp, rising, vdd):
     return [(t50 - ramp / 2, low), (t50 + ramp / 2, high)]
 
 
-def prelude(cell, state, vdd):
+def prelude(cell, state, vdd, history=jobs.FIRST):
     """PWL points that write the start state, and the time from which edges may be placed."""
-    waves, written = jobs.state_sequence(cell, state, 0.0, vdd)
+    waves, written = jobs.history_sequence(cell, state, 0.0, vdd, history)
     waves = {pin: jobs._monotonic(list(waves.get(pin, [(0.0, state[pin] * vdd)])))
              for pin in cell["inputs"]}
     return waves, written + PRELUDE_QUIET + jobs.settle_time(cell["drive_ohm"], LOAD)
 
 
-def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp, vdd):
+def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp, vdd,
+             history=jobs.FIRST):
     """PWL waves of one search step: the state written, then the measured edges.
 
     skew is the setup, hold or recovery time between the 50 % points, or the
     pulse width between them.
     """
-    waves, t0 = prelude(cell, state, vdd)
+    waves, t0 = prelude(cell, state, vdd, history)
     pin, related = constraint["pin"], constraint["related"]
     kind = family(constraint["timing_type"])
     rising = edge == "rise"
@@ -188,14 +189,56 @@ def stimulus(cell, constraint, edge, state, skew, related_ramp, constrained_ramp
 # ----------------------------------------------------------------------
 # Control block
 # ----------------------------------------------------------------------
-def search_states(cell, constraint, edge, nets, vdd):
-    """States of the control block: each start state's prelude, its outcome and old output."""
+@dataclass
+class Start:
+    """One start of a searched edge: the state, its outcome and the history that wrote it."""
+    state: dict
+    outcome: str
+    history: str
+
+    @property
+    def name(self):
+        return f"{jobs.when_text(self.state)} ({self.history})"
+
+
+def edge_starts(cell, constraint, edge, histories=jobs.HISTORIES):
+    """Every start state of an edge, written after each history."""
+    if not histories or any(h not in jobs.HISTORIES for h in histories):
+        raise StimulusError(f"start histories {histories!r} are not among "
+                            f"{', '.join(jobs.HISTORIES)}")
+    return [Start(state, outcome, history)
+            for state, outcome in edge_setup(cell, constraint, edge) for history in histories]
+
+
+def start_groups(starts):
+    """Indices of the starts of each start state, in the order of its histories."""
+    groups = []
+    for index, start in enumerate(starts):
+        if groups and starts[groups[-1][0]].state == start.state:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+def ran_start(result, group):
+    """The start that every step of a task ran, which must belong to group."""
+    ran = {step.state for step in result.steps}
+    if len(ran) != 1 or not ran <= set(group):
+        raise StimulusError(f"task {result.task} ran the starts {sorted(ran)}, not one of "
+                            f"{group}")
+    return ran.pop()
+
+
+def search_states(cell, constraint, starts, vdd):
+    """States of the control block: each start's prelude, its outcome and old output."""
     pin, related = constraint["pin"], constraint["related"]
     kind = family(constraint["timing_type"])
     output = constraint["output"]
     states = []
-    for state, outcome in edge_setup(cell, constraint, edge):
-        waves, t0 = prelude(cell, state, vdd)
+    for start in starts:
+        state = start.state
+        waves, t0 = prelude(cell, state, vdd, start.history)
         sources = []
         for name in cell["inputs"]:
             points = waves[name]
@@ -214,7 +257,7 @@ def search_states(cell, constraint, edge, nets, vdd):
             else:
                 edges = None
             sources.append((f"v{name.lower()}", points, edges))
-        states.append(search.State(outcome, state[output], t0, sources))
+        states.append(search.State(start.outcome, state[output], t0, sources))
     return states
 
 
@@ -245,23 +288,31 @@ def slew_key(related_slew, constrained_slew):
 class Table:
     """Searched points of one constraint edge, run as batches of control-block tasks.
 
-    Each batch is one ngspice process. Every start state of the edge is a
-    task of its own at each point, and a point's value is the largest over
-    its states.
+    Each batch is one ngspice process. A start is a start state after one
+    history. At each point every start state is searched in one history,
+    the one that gave the larger value at the nearest searched point, and
+    the other history is run once at the skew found. A pass there shows
+    its own value no larger, because a pass only grows with the skew, and
+    a fail searches it on upwards. A point's value is the largest over its
+    starts.
     """
 
-    def __init__(self, context, cell, constraint, edge):
+    def __init__(self, context, cell, constraint, edge, histories=jobs.HISTORIES):
         self.context, self.cell, self.constraint, self.edge = context, cell, constraint, edge
         self.run_dir = Path(context.run_dir)
         _, self.nets = jobs.cell_nets(self.run_dir, cell["name"])
-        self.starts = edge_setup(cell, constraint, edge)
-        self.states = search_states(cell, constraint, edge, self.nets, context.vdd)
+        self.starts = edge_starts(cell, constraint, edge, histories)
+        self.groups = start_groups(self.starts)
+        self.states = search_states(cell, constraint, self.starts, context.vdd)
         self.plan = search_plan(context, cell, constraint, edge, self.nets)
         self.pulse = self.plan.kind == "min_pulse_width"
-        self.found = {}           # (key, state): {"value", "reference_delay", "simulations"}
+        self.found = {}           # (key, start): {"value", "searched", "reference_delay", ...}
         self.decisions = {}       # (key, low, high): decided midpoint
         self.simulations = 0
         self.processes = 0
+        self.other_runs = 0       # checks and upper runs of the other history
+        self.second_searches = 0  # checks that failed and searched on
+        self.other_simulations = 0
 
     def ramp(self, slew):
         return jobs.ramp_time(self.context.header, slew)
@@ -273,15 +324,23 @@ class Table:
         """Points searched by an earlier job, taken as they are."""
         for entry in points:
             key = slew_key(entry["related_slew"], entry["constrained_slew"])
-            for index, (state, _) in enumerate(self.starts):
+            for index, start in enumerate(self.starts):
                 stored = next((s for s in entry["states"]
-                               if s["state"] == jobs.when_text(state)), None)
-                if stored is None:
-                    raise StimulusError(f"stored point at {key} has no state "
-                                        f"{jobs.when_text(state)}")
+                               if s["state"] == jobs.when_text(start.state)
+                               and s.get("history") == start.history), None)
+                if stored is None or "searched" not in stored:
+                    raise StimulusError(f"stored point at {key} has no start {start.name}")
                 self.found[(key, index)] = {"value": stored["value"],
+                                            "searched": stored["searched"],
                                             "reference_delay": stored["reference_delay"],
                                             "simulations": 0}
+
+    def group_value(self, key, group):
+        """The larger value over a start state's histories at a point, and its start."""
+        records = [(self.found[(key, i)]["value"], self.found[(key, i)]["searched"], i)
+                   for i in self.groups[group]]
+        value, _, start = max(records, key=lambda r: (r[0], r[1]))
+        return value, start
 
     # ------------------------------------------------------------------
     # Running
@@ -320,14 +379,18 @@ class Table:
         for step in result.steps:
             if task.kind == search.FLOOR:
                 continue
-            state, _ = self.starts[task.state]
+            if not 0 <= step.state < len(self.starts):
+                raise StimulusError(f"step {step.number} names state {step.state} of "
+                                    f"{len(self.starts)}")
+            start = self.starts[step.state]
             skew = step.skew
             # A printed width keeps six digits, so one on its ramp may read just below it
             if self.pulse and task.related_ramp * (1 - search.PRINTED) <= skew < \
                     task.related_ramp:
                 skew = task.related_ramp
-            stim = stimulus(self.cell, self.constraint, self.edge, state, skew,
-                            task.related_ramp, task.constrained_ramp, self.context.vdd)
+            stim = stimulus(self.cell, self.constraint, self.edge, start.state, skew,
+                            task.related_ramp, task.constrained_ramp, self.context.vdd,
+                            start.history)
             if abs(step.stop - stim.stop) > search.PRINTED * stim.stop + 1e-15:
                 raise StimulusError(f"step {step.number} stops at {step.stop:.6g} s where its "
                                     f"stimulus ends at {stim.stop:.6g} s")
@@ -345,7 +408,7 @@ class Table:
                     {output: (step.output, state.old * self.context.vdd)}, step.current,
                     measure.quiet_threshold(step.peak), self.context.vdd,
                     f"step {step.number} (task {step.task}, skew {step.skew:.6g} s, "
-                    f"{jobs.when_text(self.starts[step.state][0])})")
+                    f"{self.starts[step.state].name})")
             except measure.MeasureError as error:
                 raise StimulusError(str(error)) from None
 
@@ -353,47 +416,82 @@ class Table:
     # Searched points
     # ------------------------------------------------------------------
     def search(self, pairs, name):
-        """Search every state at each pair not searched yet, in one process."""
+        """Search every start state at each pair not searched yet, in one process."""
         missing = []
         for pair in pairs:
             key = slew_key(*pair)
-            if key not in [m[0] for m in missing] and \
-                    any((key, i) not in self.found for i in range(len(self.starts))):
-                missing.append((key, pair))
+            for group, starts in enumerate(self.groups):
+                done = [(key, i) in self.found for i in starts]
+                if all(done) or (key, group) in [(m[0], m[2]) for m in missing]:
+                    continue
+                if any(done):
+                    raise StimulusError(f"point {key} holds some histories of "
+                                        f"{jobs.when_text(self.starts[starts[0]].state)} only")
+                missing.append((key, pair, group))
         if not missing:
             return
         tasks, index = [], {}
-        for (key, state), entry in self.found.items():
-            index[(key, state)] = len(tasks)
-            tasks.append(search.Task(search.KNOWN, state, value=entry["value"]))
-        known = len(tasks)
-        for key, pair in missing:
+        for key, group in dict.fromkeys((key, g) for (key, i) in self.found
+                                        for g, starts in enumerate(self.groups) if i in starts):
+            value, top = self.group_value(key, group)
+            index[(key, group)] = len(tasks)
+            tasks.append(search.Task(search.KNOWN, self.groups[group][0], value=value, top=top))
+        leads = {}
+        for key, pair, group in missing:
             related_ramp, constrained_ramp = self.ramps(*pair)
-            for state in range(len(self.starts)):
-                if (key, state) in self.found:
-                    continue
-                task = search.Task(search.SEARCH, state, related_ramp, constrained_ramp,
-                                   first_reference=3 * (related_ramp + constrained_ramp))
-                self.predict(task, pair, state, index, tasks)
-                index[(key, state)] = len(tasks)
-                tasks.append(task)
+            starts = self.groups[group]
+            other = starts[0] if len(starts) > 1 else -1
+            fields = dict(related_ramp=related_ramp, constrained_ramp=constrained_ramp,
+                          first_reference=3 * (related_ramp + constrained_ramp))
+            task = search.Task(search.SEARCH, starts[-1], other=other, **fields)
+            self.predict(task, pair, group, index)
+            index[(key, group)] = leads[(key, group)] = len(tasks)
+            tasks.append(task)
+            if other >= 0:
+                tasks.append(search.Task(search.CHECK, other, near=len(tasks) - 1, **fields))
         results = self.run(tasks, name)
-        for (key, state), position in index.items():
-            if position < known:
-                continue
-            result = results[position]
-            value = result.value
-            # A width on its ramp is printed to six digits, so it is taken as the ramp
-            ramp = tasks[position].related_ramp
-            if self.pulse and abs(value - ramp) <= search.PRINTED * ramp:
-                value = ramp
-            self.found[(key, state)] = {"value": value,
-                                        "reference_delay": result.reference or None,
-                                        "simulations": result.simulations}
+        for (key, group), position in leads.items():
+            self.take_search(key, group, tasks, results, position)
 
-    def predict(self, task, pair, state, index, tasks):
+    def take_search(self, key, group, tasks, results, position):
+        """A point's search and its check, stored by the start that each ran."""
+        ramp = tasks[position].related_ramp
+        lead = results[position]
+        lead_start = ran_start(lead, self.groups[group])
+        value = self.on_ramp(lead.value, ramp)
+        self.found[(key, lead_start)] = {"value": value, "searched": True,
+                                         "reference_delay": lead.reference or None,
+                                         "simulations": lead.simulations}
+        if len(self.groups[group]) == 1:
+            return
+        check = results[position + 1]
+        check_start = ran_start(check, self.groups[group])
+        if check_start == lead_start:
+            raise StimulusError(f"point {key}: the check ran the search's own history")
+        covered = check.decision == search.COVERED
+        other = value if covered else self.on_ramp(check.value, ramp)
+        if covered and abs(check.value - lead.value) > search.PRINTED * abs(lead.value) + 1e-16:
+            raise StimulusError(f"point {key}: the check passed at {check.value:.6g} s, not at "
+                                f"the search's {lead.value:.6g} s")
+        if not covered and other <= value:
+            raise StimulusError(f"point {key}: the check failed at {value:.6g} s but found "
+                                f"{other:.6g} s")
+        self.found[(key, check_start)] = {"value": other, "searched": not covered,
+                                          "reference_delay": check.reference or None,
+                                          "simulations": check.simulations}
+        self.other_runs += 1
+        self.second_searches += not covered
+        self.other_simulations += check.simulations
+
+    def on_ramp(self, value, ramp):
+        # A width on its ramp is printed to six digits, so it is taken as the ramp
+        if self.pulse and abs(value - ramp) <= search.PRINTED * ramp:
+            return ramp
+        return value
+
+    def predict(self, task, pair, group, index):
         """Bracket of a search from its neighbours on the same line, or from scratch."""
-        places = {key: position for (key, s), position in index.items() if s == state}
+        places = {key: position for (key, g), position in index.items() if g == group}
         lines = neighbour_lines(pair, list(places), self.pulse)
         if lines["line"]:
             near, far = lines["line"]
@@ -411,19 +509,21 @@ class Table:
             task.high = centre + search.FIRST_BRACKET / 2
 
     def entry(self, pair):
-        """A grid point: the largest value over the states, with each state's own."""
+        """A grid point: the largest value over the starts, with each start's own."""
         key = slew_key(*pair)
         found = []
-        for index, (state, _) in enumerate(self.starts):
+        for index, start in enumerate(self.starts):
             stored = self.found.get((key, index))
             if stored is None:
-                raise StimulusError(f"point {key} was not searched in {jobs.when_text(state)}")
-            found.append({"state": jobs.when_text(state), "value": stored["value"],
+                raise StimulusError(f"point {key} was not searched from {start.name}")
+            found.append({"state": jobs.when_text(start.state), "history": start.history,
+                          "value": stored["value"], "searched": stored["searched"],
                           "reference_delay": stored["reference_delay"],
                           "simulations": stored["simulations"]})
         largest = largest_value(found)
         return {"related_slew": pair[0], "constrained_slew": pair[1], "value": largest["value"],
-                "state": largest["state"], "reference_delay": largest["reference_delay"],
+                "state": largest["state"], "history": largest["history"],
+                "reference_delay": largest["reference_delay"],
                 "states": found, "simulations": sum(f["simulations"] for f in found)}
 
     # ------------------------------------------------------------------
@@ -432,10 +532,11 @@ class Table:
     def decide(self, middles, name):
         """Whether each midpoint's value lies within half the bound of its linear value.
 
-        middles hold related_slew, constrained_slew, linear, low and high.
-        Every state is tested at high and low. The table's value, the
-        largest over the states, is within where every state passes at high
-        and one fails at low.
+        middles hold related_slew, constrained_slew, axis, linear, low and
+        high. Each start state is tested at high and low in the history that
+        gave the larger value at the midpoint's corners, and at high alone
+        in the other. The table's value, the largest over the starts, is
+        within where every start passes at high and one fails at low.
         """
         def key(middle):
             return (slew_key(middle["related_slew"], middle["constrained_slew"]),
@@ -443,25 +544,65 @@ class Table:
 
         # A midpoint whose corners have not moved keeps its decision
         fresh = [m for m in middles if key(m) not in self.decisions]
-        tasks = []
-        for middle in fresh:
+        tasks, owners = [], []
+        for number, middle in enumerate(fresh):
             related_ramp, constrained_ramp = self.ramps(middle["related_slew"],
                                                         middle["constrained_slew"])
-            for state in range(len(self.starts)):
-                tasks.append(search.Task(search.DECIDE, state, related_ramp, constrained_ramp,
-                                         first_reference=3 * (related_ramp + constrained_ramp),
-                                         low=middle["low"], high=middle["high"]))
+            fields = dict(related_ramp=related_ramp, constrained_ramp=constrained_ramp,
+                          first_reference=3 * (related_ramp + constrained_ramp),
+                          low=middle["low"], high=middle["high"])
+            for group, starts in enumerate(self.groups):
+                lead = self.corner_start(middle, group)
+                tasks.append(search.Task(search.DECIDE, lead, **fields))
+                owners.append(number)
+                for other in starts:
+                    if other != lead:
+                        tasks.append(search.Task(search.UPPER, other, **fields))
+                        owners.append(number)
         results = self.run(tasks, name) if tasks else []
-        count = len(self.starts)
         for number, middle in enumerate(fresh):
-            own = results[number * count:(number + 1) * count]
+            own = [(task, result) for task, result, owner in zip(tasks, results, owners)
+                   if owner == number]
+            upper = [result for task, result in own if task.kind == search.UPPER]
+            self.other_runs += len(upper)
+            self.other_simulations += sum(r.simulations for r in upper)
             self.decisions[key(middle)] = dict(
-                middle, decision=combined([search.DECIDED[r.decision] for r in own]),
-                simulations=sum(r.simulations for r in own), fresh=True)
+                middle, decision=combined([search.DECIDED[r.decision] for _, r in own]),
+                simulations=sum(r.simulations for _, r in own), fresh=True)
         decided = [dict(self.decisions[key(m)]) for m in middles]
         for middle in fresh:
             self.decisions[key(middle)]["fresh"] = False
         return decided
+
+    def corner_start(self, middle, group):
+        """The start of a group that gave the larger value at more of a midpoint's corners.
+
+        Where its two corners disagree, the corner with the larger value
+        decides. A midpoint with no searched corner takes the group's last
+        history.
+        """
+        starts = self.groups[group]
+        related, constrained = middle["related_slew"], middle["constrained_slew"]
+        along_related = self.pulse or middle.get("axis") == "related"
+        position = related if along_related else constrained
+        line = []
+        for key in dict.fromkeys(k for (k, i) in self.found if i in starts):
+            if along_related and (self.pulse or refinement.same(key[1], constrained)):
+                line.append((key[0], key))
+            elif not along_related and refinement.same(key[0], related):
+                line.append((key[1], key))
+        below = [item for item in line if item[0] < position]
+        above = [item for item in line if item[0] > position]
+        corners = ([max(below)[1]] if below else []) + ([min(above)[1]] if above else [])
+        votes = [self.group_value(key, group) for key in corners]
+        if not votes:
+            return starts[-1]
+        counts = {start: sum(1 for _, s in votes if s == start) for _, start in votes}
+        best = max(counts.values())
+        tied = [start for start, count in counts.items() if count == best]
+        if len(tied) == 1:
+            return tied[0]
+        return max(votes)[1]
 
     def corners(self, intervals, name):
         """Slew in each interval where the width turns from a searched value into its ramp."""
@@ -473,14 +614,18 @@ class Table:
 
 
 def combined(outcomes):
-    """A midpoint's decision from its states' own, for the largest value over the states."""
-    if not outcomes or any(o not in ("within", "above", "below") for o in outcomes):
+    """A midpoint's decision from its starts' own, for the largest value over the starts.
+
+    An upper run that passes (under) bounds its start from above only, so
+    where no start is within or above the midpoint joins as if below.
+    """
+    if not outcomes or any(o not in ("within", "above", "below", "under") for o in outcomes):
         raise StimulusError(f"midpoint outcomes {outcomes} cannot be combined")
     if "above" in outcomes:
         return "above"
-    if all(o == "below" for o in outcomes):
-        return "below"
-    return "within"
+    if "within" in outcomes:
+        return "within"
+    return "below"
 
 
 def neighbour_lines(pair, places, pulse):
@@ -540,8 +685,12 @@ def table_result(cell, constraint, edge, points, table):
     return {"kind": "constraint", "cell": cell["name"], "pin": constraint["pin"],
             "related": constraint["related"], "timing_type": constraint["timing_type"],
             "edge": edge, "outcome": constraint[edge]["outcome"],
-            "state": constraint[edge]["state"], "points": points,
+            "state": constraint[edge]["state"],
+            "histories": list(dict.fromkeys(start.history for start in table.starts)),
+            "points": points,
             "simulations": table.simulations, "processes": table.processes,
+            "other_runs": table.other_runs, "second_searches": table.second_searches,
+            "other_simulations": table.other_simulations,
             "searched": len(searched),
             "point_simulations": sum(p["simulations"] for p in searched)}
 
@@ -554,9 +703,9 @@ def grid_pairs(axes):
     return [(r, c) for r in related for c in constrained]
 
 
-def constraint_table(context, cell, constraint, edge, pairs):
+def constraint_table(context, cell, constraint, edge, pairs, histories=jobs.HISTORIES):
     """One constraint edge at each (related, constrained) slew pair, in one ngspice process."""
-    table = Table(context, cell, constraint, edge)
+    table = Table(context, cell, constraint, edge, histories)
     table.search(pairs, "search")
     points = [table.entry(pair) for pair in pairs]
     return table_result(cell, constraint, edge, points, table)
@@ -679,7 +828,7 @@ def halved_intervals(related, constrained, kit_axes):
 
 
 def largest_value(found):
-    """The state whose constraint is the largest, which the table must cover."""
+    """The start whose constraint is the largest, which the table must cover."""
     if not found:
-        raise StimulusError("no state was searched")
-    return max(found, key=lambda entry: entry["value"])
+        raise StimulusError("no start was searched")
+    return max(found, key=lambda entry: (entry["value"], entry.get("searched", True)))

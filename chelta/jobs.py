@@ -515,6 +515,43 @@ def state_sequence(cell, state, start, vdd):
     return capture_sequence(cell, state, start, vdd)
 
 
+# Start histories of a constraint search: the storing element opened once
+# from the operating point, or closed on the stored level and opened again
+FIRST, REOPENED = "first", "reopened"
+HISTORIES = (FIRST, REOPENED)
+REOPEN_PULSE = (1e-9, 2e-9)     # clock pulse edges after the start
+
+
+def reopened_sequence(cell, state, start, vdd):
+    """The state sequence after one clock pulse at the levels it starts from.
+
+    Every sequence starts with the clock low and the data at the level it
+    stores, so the pulse closes each latch of the cell on that level and
+    opens it again. A node of a feedback stack keeps the charge of that
+    closed phase, as in a running circuit, and the sequence then writes
+    the state as it does from the operating point.
+    """
+    first, written = state_sequence(cell, state, start + REOPEN_PULSE[1] + SHARP_EDGE, vdd)
+    clock = cell["clock"]
+    if first[clock][0][1] != 0.0:
+        raise measure.MeasureError(f"{cell['name']}: the state sequence does not start with "
+                                   f"{clock} low")
+    rise, fall = (start + t for t in REOPEN_PULSE)
+    waves = {pin: [(start, points[0][1])] + points for pin, points in first.items()}
+    waves[clock] = [(start, 0.0), (rise, 0.0), (rise + SHARP_EDGE, vdd), (fall, vdd),
+                    (fall + SHARP_EDGE, 0.0)] + first[clock]
+    return waves, written
+
+
+def history_sequence(cell, state, start, vdd, history):
+    if history == FIRST:
+        return state_sequence(cell, state, start, vdd)
+    if history == REOPENED:
+        return reopened_sequence(cell, state, start, vdd)
+    raise measure.MeasureError(f"no start history {history!r}; the histories are "
+                               f"{', '.join(HISTORIES)}")
+
+
 def leakage(context, cell):
     run_dir = Path(context.run_dir)
     ports, nets = cell_nets(run_dir, cell["name"])

@@ -1238,7 +1238,8 @@ def section_constraints(build, corner, description, runs, excluded_path=None):
     out += ["### 8.2 Error histogram", ""]
     if not measured:
         return out + ["No unseen point was judged in this build, so no histogram or share "
-                      "is given.", ""] + constraint_median(runs, corner)
+                      "is given.", ""] + constraint_median(runs, corner) + \
+            fixed_points(build, corner, limits)
 
     empty = [name for name in CONSTRAINT_CLASSES if name not in measured]
     if empty:
@@ -1266,7 +1267,64 @@ def section_constraints(build, corner, description, runs, excluded_path=None):
         within = sum(verdict.passed for verdict in verdicts)
         rows.append([name, len(verdicts), within, f"{100 * within / len(verdicts):.1f}"])
     out += [table(["Class", "Points", "Within bound", "Share (%)"], rows, right=(1, 2, 3)), ""]
-    return out + constraint_median(runs, corner)
+    return out + constraint_median(runs, corner) + fixed_points(build, corner, limits)
+
+
+def read_point(path, point, limits):
+    """The verdict of one fixed point's gate file, refused where it disagrees with the bound."""
+    result = read_json(path, "fixed point result")
+    where = str(path)
+    if field(result, "item", where) != point["item"] or \
+            field(result, "history", where) != point["history"]:
+        raise ReportError(f"{path} holds another point than {point['item']} "
+                          f"({point['history']})")
+    points = field(result, "points", where)
+    if not isinstance(points, list) or len(points) != 1:
+        raise ReportError(f"{path} does not hold one verdict")
+    figures = {key: value(points[0], key, where)
+               for key in ("slew", "load", "table", "direct", "error", "allowed")}
+    passed = field(points[0], "passed", where)
+    bound = max(limits["percent"] / 100 * abs(figures["direct"]), limits["second"])
+    if not isinstance(passed, bool) or not math.isclose(figures["allowed"], bound,
+                                                        rel_tol=1e-9) or \
+            not math.isclose(figures["error"], figures["table"] - figures["direct"],
+                             rel_tol=1e-9, abs_tol=1e-18) or \
+            passed != (abs(figures["error"]) <= figures["allowed"]):
+        raise ReportError(f"{path}: the verdict disagrees with its figures or the bound")
+    if not all(math.isclose(figures[key], wanted, rel_tol=1e-9)
+               for key, wanted in zip(("slew", "load"), point["slews"])):
+        raise ReportError(f"{path} was run at other slews than the limits file gives")
+    return figures, passed, str(field(result, "library", where))
+
+
+def fixed_points(build, corner, limits):
+    """Each fixed point of the limits file with the verdict that the gate last wrote."""
+    try:
+        fixed = constraint_gate.read_points()
+    except GateError as error:
+        raise ReportError(str(error)) from None
+    folder = Path(build) / "checks" / corner
+    out = ["### 8.4 Fixed points", "",
+           "Each fixed point of checks/limits.toml is searched from one start history alone on "
+           "a fresh extraction and judged against the table by the bound of the unseen points. "
+           "`make gates` runs them on the merged committed files and `make signoff-full` with "
+           "each cell's tables. Table 8.5 gives the verdict that the gate last wrote in "
+           f"{folder}/point_*.json, with the library that it read.", ""]
+    rows = []
+    for point in fixed:
+        path = constraint_gate.point_path(folder, point)
+        slews = f"{1e9 * point['slews'][0]:.4g}, {1e9 * point['slews'][1]:.4g}"
+        if not path.exists():
+            rows.append([point["item"], point["history"], slews] + ["not run"] * 5)
+            continue
+        figures, passed, library = read_point(path, point, limits)
+        rows.append([point["item"], point["history"], slews,
+                     f"{1e12 * figures['table']:.3f}", f"{1e12 * figures['direct']:.3f}",
+                     f"{1e12 * figures['error']:+.3f}", f"{1e12 * figures['allowed']:.3f}",
+                     f"{'pass' if passed else 'FAIL'} ({library})"])
+    header = ["Table", "Start", "Slews (ns)", "Table (ps)", "Run (ps)", "Error (ps)",
+              "Allowed (ps)", "Gate (library)"]
+    return out + [table(header, rows, right=(3, 4, 5, 6)), ""]
 
 
 def constraint_median(runs, corner):

@@ -17,6 +17,7 @@ FIRST_BRACKET       = 4e-9    # s, around the first point of a table
 NEIGHBOUR_BRACKET   = 50e-12  # s, each side of a single neighbour's result
 PREDICTED_LEAST     = 2e-12   # s, least half-width of a predicted bracket
 PREDICTED_SHARE     = 0.5     # half-width over the two predictions' spread
+OTHER_BRACKET       = 10e-12  # s, above the found skew, where the other history fails it
 RESOLUTION          = 0.1e-12 # s, bisection stops at this bracket
 PUSH_OUT            = 0.10    # delay may exceed the reference by this share
 RERUN               = 2.5e-12 # s, added to a run that ended short of its stop
@@ -30,11 +31,14 @@ QUIET_LEAD          = 0.2e-9  # s, quiescence is read this before the earliest e
 PRINTED             = 1e-5
 
 # Kinds of task
-SEARCH, DECIDE, FLOOR, KNOWN = 0, 1, 2, 3
+SEARCH, DECIDE, FLOOR, KNOWN, CHECK, UPPER = 0, 1, 2, 3, 4, 5
 
 # A decision's outcome: the value lies within its two skews, above the
-# upper one, or at or below the lower one
-DECIDED = {0: "searched", 1: "within", 2: "above", 3: "below"}
+# upper one, at or below the lower one, or (one run at the upper skew) at
+# or below the upper one. A check passes at its lead's skew (covered) or
+# is searched on from there.
+DECIDED = {0: "searched", 1: "within", 2: "above", 3: "below", 4: "under"}
+COVERED = 1
 
 
 @dataclass
@@ -43,10 +47,16 @@ class Task:
 
     A search brackets from (low, high) where it has no neighbour, or from
     its neighbours' values: near alone, or near moved by weight times the
-    difference of plus and minus. A decision tests the skews low and high.
-    A floor task bisects the slew between low and high, where the pulse of
-    its ramp turns from failing to passing in every state. A known task
-    holds a value searched earlier, for its neighbours.
+    difference of plus and minus. Its neighbours give their point's larger
+    value over both histories, and it runs in state, or in other where
+    other gave near's larger value. A check that follows it (near names the
+    search) runs the state of the other history once at the skew found, and
+    searches on upwards where that fails. A decision tests the skews low
+    and high, and an upper task the skew high alone. A floor task bisects
+    the slew between low and high, where the pulse of its ramp turns from
+    failing to passing in every state. A known task holds the larger value
+    searched earlier at a point, and top the state that gave it (its own
+    state where top is -1), for its neighbours.
     """
     kind: int
     state: int
@@ -60,6 +70,8 @@ class Task:
     minus: int = -1
     weight: float = 0.0
     value: float = 0.0
+    other: int = -1
+    top: int = -1
 
 
 @dataclass
@@ -248,10 +260,25 @@ def _start_lines(plan, pulse):
         "  if k = 3",
         "    let ph = 13",
         "  end",
-        "  if k < 2",
+        "  if k < 2 | k > 3",
         "    let s = st[t]",
         "    let r1 = rrel[t]",
         "    let r2 = rcon[t]",
+        "  end",
+
+        # A search runs in the history that gave its nearest neighbour's
+        # larger value, and its check in the other one
+        "  if k = 0",
+        "    let oth[t] = alt[t]",
+        "    if near[t] >= 0",
+        "      if big[near[t]] = alt[t]",
+        "        let s = alt[t]",
+        "        let oth[t] = st[t]",
+        "      end",
+        "    end",
+        "  end",
+        "  if k = 4",
+        "    let s = oth[near[t]]",
         "  end",
         "end",
 
@@ -293,16 +320,28 @@ def _start_lines(plan, pulse):
         "      let ph = 11",
         "    end",
         "  end",
+        "  if k = 5",
+        "    let skew = high[t]",
+        "    let ph = 15",
+        "    if fw > 0 & skew < fw",
+        "      let dec = 2",
+        "      let ph = 11",
+        "    end",
+        "  end",
+        "  if k = 4",
+        "    let skew = val[near[t]]",
+        "    let ph = 14",
+        "  end",
         "  if k = 0",
         "    if near[t] < 0",
         "      let lo = low[t]",
         "      let hi = high[t]",
         "    else",
-        "      let sx = val[near[t]]",
+        "      let sx = top[near[t]]",
         f"      let width = {number(NEIGHBOUR_BRACKET)}",
         "      if plus[t] >= 0",
-        "        let sx = val[near[t]] + wt[t] * (val[plus[t]] - val[minus[t]])",
-        f"        let width = {number(PREDICTED_SHARE)} * abs(sx - val[near[t]])",
+        "        let sx = top[near[t]] + wt[t] * (top[plus[t]] - top[minus[t]])",
+        f"        let width = {number(PREDICTED_SHARE)} * abs(sx - top[near[t]])",
         f"        if width < {number(PREDICTED_LEAST)}",
         f"          let width = {number(PREDICTED_LEAST)}",
         "        end",
@@ -372,7 +411,7 @@ def _start_lines(plan, pulse):
     return lines
 
 
-SIMULATING = (1, 2, 3, 4, 5, 10, 12)
+SIMULATING = (1, 2, 3, 4, 5, 10, 12, 14, 15)
 
 
 def _step_lines(plan, states, pulse):
@@ -430,6 +469,14 @@ def _step_lines(plan, states, pulse):
         "  let qi = mqi",
         "  let qx = mqx",
         "  let qn = mqn",
+        # The window holds its opening, whose value MAX and MIN can read
+        # about 4 parts in 1e5 apart from FIND's
+        "  if qi > qx",
+        "    let qx = qi",
+        "  end",
+        "  if qi < qn",
+        "    let qn = qi",
+        "  end",
     ]
     for index, state in enumerate(states):
         lines += [f"  if s = {index}"] + _indent(_judge(plan, state), 2) + ["  end"]
@@ -561,6 +608,33 @@ def _update_lines(nstates):
         "    end",
         "    let ph = 11",
         "  end",
+        "  if cur = 15",
+        "    let dec = 2",
+        "    if pass = 1",
+        "      let dec = 4",
+        "    end",
+        "    let ph = 11",
+        "  end",
+
+        # Check: covered where it passes at the search's skew, otherwise
+        # searched upwards from that failing skew
+        "  if cur = 14",
+        "    if pass = 1",
+        f"      let dec = {COVERED}",
+        "      let val[t] = skew",
+        "      let ph = 13",
+        "    else",
+        "      let lo = skew",
+        "      let ld = dly",
+        "      let lok = 1",
+        f"      let width = {number(OTHER_BRACKET)}",
+        "      let hi = lo + width",
+        "      let bd = 0",
+        "      let side = 0",
+        "      let skew = hi",
+        "      let ph = 2",
+        "    end",
+        "  end",
 
         # Floor task: the ramp's pulse passes in every state, or the slew
         # lies below the corner
@@ -590,18 +664,30 @@ def _update_lines(nstates):
 SCALARS = ("t ph s k r1 r2 fw skew pass dly refd rk prevd lo hi ld hp width bd lok pfl "
            "nsim nstep dec flo fhi fn fj sx side thr last tstop trun t0 tfirst tref tw trel "
            "tcon off tlast e1 e2 f1 f2 g1 g2 g3 g4 ta tb mv mv2 cur found tve "
-           "tq qv qi qx qn").split()
+           "tq qv qi qx qn nt").split()
 
 
 def control_text(plan, states, tasks):
     """The .control block that runs every task in order and prints its result lines."""
     if not tasks:
         raise SearchError("no task to run")
-    for task in tasks:
-        if task.kind not in (SEARCH, DECIDE, FLOOR, KNOWN):
+    for number_, task in enumerate(tasks):
+        if task.kind not in (SEARCH, DECIDE, FLOOR, KNOWN, CHECK, UPPER):
             raise SearchError(f"unknown task kind {task.kind}")
-        if task.kind in (SEARCH, DECIDE) and not 0 <= task.state < len(states):
+        if task.kind in (SEARCH, DECIDE, CHECK, UPPER) and not 0 <= task.state < len(states):
             raise SearchError(f"task names state {task.state} of {len(states)}")
+        if task.kind == SEARCH and not -1 <= task.other < len(states):
+            raise SearchError(f"task names other state {task.other} of {len(states)}")
+        if task.kind == KNOWN and not -1 <= task.top < len(states):
+            raise SearchError(f"known task names state {task.top} of {len(states)}")
+        if task.kind == CHECK and not (0 <= task.near < number_ and
+                                       tasks[task.near].kind == SEARCH and
+                                       tasks[task.near].other >= 0):
+            raise SearchError(f"check {number_} follows no search with another history")
+        if task.kind == SEARCH and task.near >= 0 and \
+                tasks[task.near].kind not in (SEARCH, KNOWN):
+            raise SearchError(f"search {number_} starts from task {task.near}, which is "
+                              "neither a search nor a known value")
     pulse = plan.kind == "min_pulse_width"
     lines = [".control", "set noaskquit"]
     lines += [f"let {name} = 0" for name in SCALARS]
@@ -616,6 +702,11 @@ def control_text(plan, states, tasks):
                          ("minus", [t.minus for t in tasks]),
                          ("wt", [t.weight for t in tasks]),
                          ("val", [t.value if t.kind == KNOWN else 0.0 for t in tasks]),
+                         ("top", [t.value if t.kind == KNOWN else 0.0 for t in tasks]),
+                         ("big", [(t.top if t.top >= 0 else t.state) if t.kind == KNOWN
+                                  else -1 for t in tasks]),
+                         ("alt", [t.other if t.other >= 0 else t.state for t in tasks]),
+                         ("oth", [-1 for t in tasks]),
                          ("oc", [1 if s.outcome == "switches" else 0 for s in states]),
                          ("tz", [s.start for s in states])):
         lines += _array(name, values)
@@ -628,6 +719,18 @@ def control_text(plan, states, tasks):
     lines += [
         "if ph = 6",
         "  let val[t] = hi",
+        "  if k = 0",
+        "    let top[t] = hi",
+        "    let big[t] = s",
+        "  end",
+        # An element is set through a scalar, because let takes no nested index
+        "  if k = 4",
+        "    let nt = near[t]",
+        "    if hi > top[nt]",
+        "      let top[nt] = hi",
+        "      let big[nt] = s",
+        "    end",
+        "  end",
         "  let ph = 13",
         "end",
         "if ph = 11",

@@ -1861,3 +1861,10 @@ two that the repair brought up.
        rule gives.
      - The grid and refinement jobs of all six cells in the build named in
        the constraint report.
+   * - R110
+     - dlxtp_1 D setup_falling fall at 0.01 ns, after GATE closed on 1 and
+       reopened: the table was optimistic past the bound.
+     - high
+     - Every constraint is searched from both histories, the larger
+       written.
+     - Fixed point in ``checks/limits.toml``.

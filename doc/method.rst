@@ -188,11 +188,28 @@ be 1 with RESET_B low), and a side pin is written last, after Q.
 
 A constraint is the least skew, or pulse width, at which the cell still does
 what its edge asks. Each edge of a constraint names in the cell description
-its start states and its outcome, and each state is written by the leakage
-sequence of sharp edges. Every state is searched and the largest value is
+its start states and its outcome. Every state is searched and the largest value is
 written, so a pulse of a flip-flop's clock names one state for each
 direction of Q (dfxtp_1's CLK low pulse at 0.01 ns needs 193.6 ps to move Q
-up and 234.8 ps to move it down). The measured edges are then placed by their 50 %
+up and 234.8 ps to move it down).
+
+Each start state is reached by two histories, and the table takes the
+larger value of the two. The first history is the leakage sequence of sharp
+edges, which opens each latch of the cell once from the operating point.
+The reopened history runs one more clock pulse (the clock rises at 1 ns and
+falls at 2 ns, with every other input at the level that the sequence starts
+from) before that sequence. Every latch of the cell then closes on the
+stored level and opens again, as it does in a running circuit. The clock is
+GATE for dlxtp_1 and CLK for the flip-flops and the clock gate. The two
+histories leave the middle nodes of the clocked stacks at different
+voltages. In dlxtp_1 in D&GATE&Q the node between the two nMOS devices of
+the feedback pull-down stack (a_659_47 of the extraction) reads -0.12 V
+after the first history and 0.72 V after the reopened one, 0.2 ns before
+the earliest measured edge. D setup_falling fall at 0.01 ns then needs
+36.2 ps in the two-history build (table 5), where the settled-state build,
+which searched the first history alone, wrote 31.8 ps.
+
+The measured edges are then placed by their 50 %
 points, 3 ns plus the lead rule's settling time into 0.5 fF (5.04 ns for a
 6 kohm drive) after the state is written. The 3 ns are there because
 sdfxtp_2 and edfxtp_1 still drew up to 33 nA 1.8 ns after the last writing
@@ -242,11 +259,20 @@ secant of their delays at 1.1 times the reference delay, kept at least
 moved the same end. For a pulse the ramp is a floor, and it is the result
 wherever it passes.
 
+A point is searched in full in one history only, the one that gave the
+larger value at the nearest searched point on the same line (the reopened
+one at a table's first point), and its bracket is predicted from the larger
+values of its neighbours. The other history is then run once at the skew
+found. A pass there shows that its own value is no larger, because a pass
+only grows with the skew. A fail searches it on upwards from that skew,
+from a 10 ps bracket, and the larger value is written.
+
 Each table runs in ``ngspice -b``. Python writes the whole search into the
 deck's control block as a loop over tasks (a searched point in one start
-state, a midpoint test, a ramp corner, or a value searched earlier that
-later points start from), with the tasks' ramps, brackets and neighbours
-in vectors. Each step builds every source's PWL points into a vector and
+state, the other history's check of it, a midpoint test, a ramp corner, or
+a value searched earlier that later points start from), with the tasks'
+ramps, brackets and neighbours in vectors. The history that a search runs
+is chosen inside the control block from its neighbour's result. Each step builds every source's PWL points into a vector and
 hands it to ``alter`` whole, because a number that ``$&`` puts into a
 command keeps six digits. Before a crossing is measured the step measures
 the output's extreme over its window, so an output that never crosses is a
@@ -280,8 +306,13 @@ The arithmetic midpoint of each interval of each axis is tested on every
 line of the other axis against the linear value of its two neighbours on
 that line. Two skews decide it, the least and the greatest value whose own
 bound (5 % of it or 2 ps) is twice its distance from the linear value.
-Where the upper skew passes and the lower one fails in one state at least,
-the table's value lies within half the bound and the midpoint stays out.
+Each start state is tested at both skews in the history that gave the
+larger value at more of the midpoint's corners (where they disagree, at the
+corner with the larger value), and at the upper skew alone in the other.
+Where every run at the upper skew passes and a lower one fails in one state
+at least, the table's value lies within half the bound and the midpoint
+stays out. Where the lower skew passes in every state, the midpoint joins,
+although the other history may lie between the skews.
 Otherwise it joins its axis, the whole new row or column is searched, and
 the rule runs again until no midpoint joins. A midpoint of an output that
 switches takes its own reference delay first. Where the lower skew of a
@@ -297,7 +328,8 @@ interval that already holds such a corner is not bisected again.
 jobs then search them, and ``make constraints`` fails while the record and
 the refinement jobs differ.
 
-The constraint gate (``chelta check constraints``) searches each edge again
+The constraint gate (``chelta check constraints``) searches each edge again,
+from both histories in the same way,
 on a fresh extraction at the unseen points of its table (a third of the way,
 in the logarithm, into the first, a middle and the last interval of each
 axis, and into every interval halved three times) and at its middle grid
@@ -307,6 +339,13 @@ repeat within 0.5 ps in every case, listed or not, which catches a netlist
 or state that differs from the fresh extraction. An interval counts as
 halved only where it was split at its midpoint, so the two parts of a kit
 interval split at a pulse's ramp corner start again from zero.
+
+The gate also searches the fixed points of ``checks/limits.toml``, each from
+one history alone, and judges them against the table by the bound of the
+unseen points. The one fixed point is dlxtp_1 D setup_falling fall at GATE
+0.01 ns and D 0.01 ns from the reopened history. ``make gates`` runs the
+fixed points in CI on the merged committed files (``gate-points``), and the
+gate of each cell runs those of its tables.
 
 A pulse width that equals its ramp is the ramp whatever the netlist, so the
 pulse gate places its points where the width bends. The grid point is the
@@ -337,435 +376,490 @@ and dfrtp_4 without constraint groups and compares them with the files under
 the six cells. A grid result searched on another grid than the one recorded
 is refused by the writer and the gate.
 
-Table 5 gives the refined grids of the six cells from the settled-state
-build (job sources of caaee77), whose grid jobs searched the grids recorded
-by the build of 9dd1f33 and whose refinement jobs applied the rule to them.
-One table gained a related slew (sdfxtp_2 D hold_rising rise, 1.25 ns), and
-a second round on the record of 0f84cef added nothing. The simulations count
-every run, reference runs included. The column before gives both jobs'
-simulations in the build of b7bfb6f, whose search bisected every midpoint,
-for the three cells refined then. The CPU time is that of the grid and
-refinement jobs, ngspice included, with eight jobs sharing eight cores. The
-gate column is the constraint gate of every table on the whole library of
-that build (``make signoff-full``), whose ``signoff run
-signoff/chelta-full.toml`` passed every group.
+Table 5 gives the refined grids of the six cells from the two-history
+build. Its grid jobs searched the grids recorded by the build of 9dd1f33
+and the settled-state build (job sources of 46afb64), and its refinement
+jobs applied the rule to them. Two tables gained a slew (dlclkp_1 GATE
+setup_rising rise, related 0.19375 ns, and sdfxtp_2 SCE hold_rising fall,
+constrained 0.07125 ns). Their cells' jobs ran again on the record of
+e2f0778, and that second round added nothing. The simulations count every
+run, reference runs and the other history's runs included, and the other
+history's column gives its checks and upper runs in both jobs, with the
+checks that failed and searched on in parentheses. The column before gives
+both jobs' simulations in the build of b7bfb6f, which searched one history
+and bisected every midpoint, for the three cells refined then. The CPU time
+is that of the grid and refinement jobs, ngspice included, with eight jobs
+sharing eight cores. The gate column is the constraint gate of every table
+on the whole library of that build (``make signoff-full``), whose
+``signoff run signoff/chelta-full.toml`` passed every group.
 
 .. list-table:: Table 5. Refined constraint grids of the six cells
    :header-rows: 1
-   :widths: 28 9 7 10 10 10 8 18
+   :widths: 26 8 7 9 9 11 9 8 13
 
    * - Table
      - Grid
      - Rounds of this refinement
      - Grid job simulations
      - Refinement simulations
+     - Other history simulations (second searches)
      - Before (both jobs)
      - CPU (s)
      - Gate, worst unseen point
    * - dfxtp_1 D setup_rising rise
      - 11 by 9
      - 1
-     - 765
-     - 480
+     - 1065
+     - 840
+     - 658 (0)
      - 3157
-     - 526
+     - 812
      - 0.94 % (1.178 of 6.251 ps)
    * - dfxtp_1 D setup_rising fall
      - 11 by 5
      - 1
-     - 597
-     - 296
+     - 762
+     - 518
+     - 388 (0)
      - 1822
-     - 390
-     - 7.69 % (0.828 of 2.000 ps)
+     - 559
+     - 7.63 % (0.831 of 2.000 ps)
    * - dfxtp_1 D hold_rising rise
      - 10 by 10
      - 1
-     - 1980
-     - 720
+     - 2400
+     - 1200
+     - 900 (4)
      - 5732
-     - 1009
-     - 1.19 % (1.080 of 4.535 ps)
+     - 1423
+     - 1.19 % (1.083 of 4.535 ps)
    * - dfxtp_1 D hold_rising fall
      - 12 by 9
      - 1
-     - 2081
-     - 702
+     - 2534
+     - 1170
+     - 916 (5)
      - 6166
-     - 1032
-     - 1.70 % (0.579 of 2.000 ps)
+     - 1437
+     - 1.71 % (0.582 of 2.000 ps)
    * - dfxtp_1 CLK min_pulse_width rise
      - 4
      - 1
-     - 63
-     - 20
+     - 89
+     - 38
+     - 44 (0)
      - 283
-     - 37
-     - 2.32 % (3.882 of 8.381 ps)
+     - 61
+     - 2.31 % (3.875 of 8.382 ps)
    * - dfxtp_1 CLK min_pulse_width fall
      - 5
      - 1
-     - 82
-     - 28
+     - 121
+     - 52
+     - 58 (0)
      - 349
-     - 47
-     - 1.63 % (3.902 of 11.945 ps)
+     - 77
+     - 1.20 % (3.198 of 13.270 ps)
    * - dfrtp_4 D setup_rising rise
      - 11 by 9
      - 1
-     - 829
-     - 480
+     - 1126
+     - 840
+     - 658 (0)
      - 3073
-     - 761
+     - 1300
      - 0.91 % (1.240 of 6.846 ps)
    * - dfrtp_4 D setup_rising fall
      - 10 by 5
      - 1
-     - 539
-     - 300
+     - 690
+     - 525
+     - 376 (0)
      - 1822
-     - 518
-     - 9.47 % (0.975 of 2.000 ps)
+     - 809
+     - 9.57 % (1.004 of 2.000 ps)
    * - dfrtp_4 D hold_rising rise
      - 10 by 10
      - 1
-     - 2006
-     - 720
+     - 2416
+     - 1200
+     - 888 (1)
      - 5862
-     - 1456
-     - 1.12 % (1.171 of 5.242 ps)
+     - 2019
+     - 1.12 % (1.172 of 5.242 ps)
    * - dfrtp_4 D hold_rising fall
      - 12 by 8
      - 1
-     - 1888
-     - 744
+     - 2289
+     - 1240
+     - 898 (6)
      - 6290
-     - 1408
-     - 2.51 % (0.804 of 2.000 ps)
+     - 1995
+     - 2.52 % (0.806 of 2.000 ps)
    * - dfrtp_4 RESET_B recovery_rising rise
      - 12 by 7
      - 1
-     - 701
-     - 428
+     - 946
+     - 749
+     - 573 (0)
      - 2716
-     - 690
-     - 1.94 % (0.869 of 2.238 ps)
+     - 1116
+     - 2.26 % (1.009 of 2.235 ps)
    * - dfrtp_4 RESET_B removal_rising rise
      - 5 by 3
      - 1
-     - 183
-     - 44
+     - 206
+     - 66
+     - 45 (1)
      - 475
-     - 138
-     - left out for signoff's check, 2.59 % (5.893 of 11.359 ps)
+     - 152
+     - 2.62 % (5.959 of 11.357 ps)
    * - dfrtp_4 CLK min_pulse_width rise
      - 4
      - 1
-     - 63
-     - 20
+     - 91
+     - 38
+     - 46 (0)
      - 275
-     - 66
-     - 1.12 % (2.194 of 9.804 ps)
+     - 95
+     - 1.12 % (2.189 of 9.805 ps)
    * - dfrtp_4 CLK min_pulse_width fall
      - 5
      - 1
-     - 86
-     - 28
+     - 118
+     - 52
+     - 58 (0)
      - 349
-     - 75
-     - 1.66 % (3.994 of 11.999 ps)
+     - 119
+     - 1.67 % (3.999 of 11.999 ps)
    * - dfrtp_4 RESET_B min_pulse_width fall
      - 5
      - 1
-     - 96
-     - 28
+     - 127
+     - 52
+     - 58 (0)
      - 344
-     - 88
+     - 123
      - 2.00 % (7.742 of 19.307 ps)
    * - dlclkp_1 GATE setup_rising rise
-     - 8 by 6
+     - 9 by 6
      - 1
-     - 428
-     - 280
+     - 647
+     - 483
+     - 392 (7)
      - 1667
-     - 209
-     - 0.61 % (1.053 of 8.649 ps)
+     - 416
+     - 0.82 % (1.443 of 8.816 ps)
    * - dlclkp_1 GATE setup_rising fall
      - 7 by 5
      - 1
-     - 388
-     - 116
+     - 422
+     - 174
+     - 93 (0)
      - 1160
-     - 140
-     - 0.74 % (2.150 of 14.582 ps)
+     - 188
+     - 0.75 % (2.187 of 14.623 ps)
    * - dlclkp_1 GATE hold_rising rise
      - 9 by 7
      - 1
-     - 624
-     - 156
+     - 695
+     - 234
+     - 149 (1)
      - 1698
-     - 186
-     - 1.35 % (1.245 of 4.623 ps)
+     - 240
+     - 1.40 % (1.292 of 4.625 ps)
    * - dlclkp_1 GATE hold_rising fall
      - 10 by 7
      - 1
-     - 847
-     - 356
+     - 1065
+     - 623
+     - 485 (1)
      - 2265
-     - 341
-     - 0.38 % (1.237 of 16.329 ps)
+     - 598
+     - 0.38 % (1.253 of 16.330 ps)
    * - dlclkp_1 CLK min_pulse_width fall
      - 5
      - 1
-     - 40
-     - 14
+     - 57
+     - 26
+     - 29 (0)
      - 197
-     - 25
-     - 1.67 % (4.062 of 12.162 ps)
+     - 35
+     - 1.67 % (4.065 of 12.162 ps)
    * - sdfxtp_2 D setup_rising rise
      - 10 by 6
      - 1
-     - 508
-     - 320
+     - 694
+     - 560
+     - 422 (0)
      - n/a
-     - 451
-     - 1.17 % (2.009 of 8.548 ps)
+     - 717
+     - 1.18 % (2.012 of 8.548 ps)
    * - sdfxtp_2 D setup_rising fall
      - 8 by 4
      - 1
-     - 361
-     - 208
+     - 459
+     - 364
+     - 254 (0)
      - n/a
-     - 334
-     - 4.36 % (2.049 of 2.353 ps)
+     - 506
+     - 4.34 % (2.050 of 2.359 ps)
    * - sdfxtp_2 D hold_rising rise
      - 10 by 6
      - 1
-     - 1210
-     - 552
+     - 1465
+     - 920
+     - 619 (2)
      - n/a
-     - 891
-     - 1.91 % (2.192 of 5.746 ps)
+     - 1367
+     - 1.91 % (2.193 of 5.746 ps)
    * - sdfxtp_2 D hold_rising fall
      - 10 by 4
      - 1
-     - 796
-     - 348
+     - 967
+     - 580
+     - 404 (3)
      - n/a
-     - 619
-     - 6.91 % (1.814 of 2.000 ps)
+     - 846
+     - 6.95 % (1.824 of 2.000 ps)
    * - sdfxtp_2 SCD setup_rising rise
      - 8 by 5
      - 1
-     - 367
-     - 228
+     - 489
+     - 399
+     - 293 (0)
      - n/a
-     - 350
-     - 1.21 % (2.632 of 10.871 ps)
+     - 572
+     - 1.21 % (2.626 of 10.871 ps)
    * - sdfxtp_2 SCD setup_rising fall
      - 7 by 4
      - 1
-     - 333
-     - 180
+     - 418
+     - 315
+     - 221 (0)
      - n/a
-     - 299
-     - 0.47 % (1.809 of 19.128 ps)
+     - 484
+     - 0.47 % (1.805 of 19.135 ps)
    * - sdfxtp_2 SCD hold_rising rise
      - 8 by 5
      - 1
-     - 861
-     - 342
+     - 1055
+     - 570
+     - 422 (5)
      - n/a
-     - 644
-     - 1.36 % (3.053 of 11.227 ps)
+     - 948
+     - 1.37 % (2.610 of 9.501 ps)
    * - sdfxtp_2 SCD hold_rising fall
      - 8 by 4
      - 1
-     - 658
-     - 312
+     - 799
+     - 520
+     - 348 (3)
      - n/a
-     - 537
-     - 4.40 % (1.440 of 2.000 ps)
+     - 791
+     - 4.69 % (1.539 of 2.000 ps)
    * - sdfxtp_2 SCE setup_rising rise
      - 8 by 7
      - 1
-     - 1034
-     - 776
+     - 1369
+     - 1358
+     - 922 (0)
      - n/a
-     - 994
-     - 0.79 % (0.891 of 5.652 ps)
+     - 1857
+     - 0.74 % (0.836 of 5.659 ps)
    * - sdfxtp_2 SCE setup_rising fall
      - 6 by 5
      - 1
-     - 652
-     - 392
+     - 838
+     - 686
+     - 478 (0)
      - n/a
-     - 599
-     - 1.89 % (2.790 of 7.374 ps)
+     - 995
+     - 1.90 % (2.804 of 7.375 ps)
    * - sdfxtp_2 SCE hold_rising rise
      - 9 by 10
      - 1
-     - 3488
-     - 1260
+     - 4233
+     - 2100
+     - 1585 (6)
      - n/a
-     - 2276
-     - 1.06 % (0.971 of 4.595 ps)
+     - 3606
+     - 1.05 % (0.966 of 4.595 ps)
    * - sdfxtp_2 SCE hold_rising fall
-     - 10 by 6
+     - 10 by 7
      - 1
-     - 2421
-     - 1104
+     - 3389
+     - 1780
+     - 1316 (10)
      - n/a
-     - 1784
-     - 1.09 % (0.327 of 2.000 ps)
+     - 3054
+     - 0.71 % (0.541 of 3.780 ps)
    * - sdfxtp_2 CLK min_pulse_width rise
      - 4
      - 1
-     - 61
-     - 20
+     - 87
+     - 38
+     - 44 (0)
      - n/a
-     - 52
-     - 2.23 % (3.797 of 8.497 ps)
+     - 82
+     - 2.23 % (3.788 of 8.497 ps)
    * - sdfxtp_2 CLK min_pulse_width fall
      - 5
      - 1
-     - 84
-     - 28
+     - 124
+     - 52
+     - 58 (0)
      - n/a
-     - 64
-     - 1.50 % (4.392 of 14.679 ps)
+     - 104
+     - 1.20 % (3.455 of 14.392 ps)
    * - edfxtp_1 D setup_rising rise
      - 8 by 5
      - 1
-     - 440
-     - 228
+     - 570
+     - 399
+     - 292 (0)
      - n/a
-     - 390
-     - 1.39 % (3.709 of 13.319 ps)
+     - 697
+     - 1.40 % (4.022 of 14.369 ps)
    * - edfxtp_1 D setup_rising fall
      - 6 by 4
      - 1
-     - 245
-     - 152
+     - 318
+     - 266
+     - 188 (0)
      - n/a
-     - 252
-     - 2.33 % (3.462 of 7.426 ps)
+     - 439
+     - 2.32 % (3.456 of 7.443 ps)
    * - edfxtp_1 D hold_rising rise
      - 9 by 5
      - 1
-     - 951
-     - 396
+     - 1163
+     - 660
+     - 476 (4)
      - n/a
-     - 731
-     - 1.84 % (3.695 of 10.068 ps)
+     - 1269
+     - 1.83 % (3.695 of 10.068 ps)
    * - edfxtp_1 D hold_rising fall
      - 8 by 4
      - 1
-     - 723
-     - 312
+     - 865
+     - 520
+     - 349 (3)
      - n/a
-     - 586
-     - 4.27 % (2.298 of 2.691 ps)
+     - 984
+     - 4.46 % (2.398 of 2.686 ps)
    * - edfxtp_1 DE setup_rising rise
      - 6 by 6
      - 1
-     - 750
-     - 481
+     - 966
+     - 842
+     - 580 (0)
      - n/a
-     - 706
-     - 1.74 % (4.757 of 13.687 ps)
+     - 1381
+     - 1.71 % (4.679 of 13.705 ps)
    * - edfxtp_1 DE setup_rising fall
      - 6 by 5
      - 1
-     - 672
-     - 196
+     - 732
+     - 294
+     - 158 (0)
      - n/a
-     - 435
+     - 689
      - 1.33 % (1.623 of 6.122 ps)
    * - edfxtp_1 DE hold_rising rise
      - 8 by 8
      - 1
-     - 1299
-     - 384
+     - 1477
+     - 576
+     - 368 (6)
      - n/a
-     - 824
-     - 2.20 % (4.137 of 9.396 ps)
+     - 1186
+     - 2.19 % (4.106 of 9.396 ps)
    * - edfxtp_1 DE hold_rising fall
      - 8 by 6
      - 1
-     - 1124
-     - 656
+     - 1417
+     - 1148
+     - 783 (1)
      - n/a
-     - 1015
-     - 1.96 % (1.147 of 2.924 ps)
+     - 1927
+     - 1.96 % (1.149 of 2.924 ps)
    * - edfxtp_1 CLK min_pulse_width rise
      - 4
      - 1
-     - 66
-     - 20
+     - 94
+     - 38
+     - 46 (0)
      - n/a
-     - 56
+     - 105
      - 1.27 % (3.834 of 15.062 ps)
    * - edfxtp_1 CLK min_pulse_width fall
      - 5
      - 1
-     - 83
-     - 28
+     - 119
+     - 52
+     - 58 (0)
      - n/a
-     - 65
-     - 1.32 % (4.653 of 17.638 ps)
+     - 129
+     - 1.32 % (4.644 of 17.639 ps)
    * - dlxtp_1 D setup_falling rise
      - 6 by 7
      - 1
-     - 420
-     - 236
+     - 551
+     - 413
+     - 305 (0)
      - n/a
-     - 186
-     - 1.48 % (1.811 of 6.130 ps)
+     - 352
+     - 1.47 % (1.808 of 6.134 ps)
    * - dlxtp_1 D setup_falling fall
      - 10 by 12
      - 1
-     - 1382
-     - 440
+     - 1747
+     - 770
+     - 690 (0)
      - n/a
-     - 544
-     - 3.94 % (1.109 of 2.000 ps)
+     - 854
+     - 2.99 % (0.969 of 2.000 ps)
    * - dlxtp_1 D hold_falling rise
      - 7 by 11
      - 1
-     - 747
-     - 216
+     - 831
+     - 324
+     - 193 (1)
      - n/a
-     - 253
-     - 4.42 % (0.616 of 2.000 ps)
+     - 314
+     - 4.55 % (0.635 of 2.000 ps)
    * - dlxtp_1 D hold_falling fall
      - 11 by 11
      - 1
-     - 1317
-     - 264
+     - 1446
+     - 396
+     - 261 (1)
      - n/a
-     - 401
-     - 1.97 % (0.471 of 2.000 ps)
+     - 477
+     - 1.76 % (0.420 of 2.000 ps)
    * - dlxtp_1 GATE min_pulse_width rise
      - 4
      - 1
-     - 63
-     - 20
+     - 89
+     - 38
+     - 44 (0)
      - n/a
-     - 39
-     - 1.45 % (2.574 of 8.848 ps)
+     - 48
+     - 1.45 % (2.570 of 8.849 ps)
+
 
 Every refinement job was one process, and every pulse width kept the ramp
-corner that its record holds. Every written table passed its gate, the worst at 0.91 of its bound
-(sdfxtp_2 D hold_rising fall, 1.814 of 2 ps). Against
-the earlier search the sample's 20 tables took 20,246 simulations instead of
-45,702 (44 %), a grid point 13.6 simulations instead of 19.1 and a midpoint
-4.5 instead of 19.3, and 9,142 CPU-s against about 20,190 s of job wall time.
-19 of the 20 tables took half or less, and dlclkp_1 GATE hold_rising fall
-took 53 % (``search:half_simulations``). The whole library took 53,461
-simulations and 7.1 CPU-hours. Every grid point of dfxtp_1, dfrtp_4 and
-dlclkp_1 that the build of 9dd1f33 and the earlier search both hold agrees
-within 0.107 ps.
+corner that its record holds. Every written table passed its gate, the
+worst at 0.91 of its bound (sdfxtp_2 D hold_rising fall, 1.824 of 2 ps).
+The whole library took 73,735 simulations and 11.2 CPU-hours, against
+53,461 and 7.1 CPU-hours when one history was searched (settled-state
+build). The other history took 19,889 of them (27 %), and 71 of its checks
+failed and were searched on. Each check and each upper run of an output
+that switches needs its own reference delay, so most of them cost three
+simulations. Against the build of b7bfb6f the sample's 20 tables took
+27,986 simulations instead of 45,702 (61 %), and 5 of the 20 took half or
+less (``search:half_simulations``).
 
 4. Liberty
 ==========

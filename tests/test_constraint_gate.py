@@ -430,3 +430,137 @@ def test_pulse_takes_three_unseen_slews_off_the_grid(judged, inside):
     assert counts == inside
     with pytest.raises(GateError, match="no interval"):
         gate.pulse_unseen(judged[:1])
+
+
+# ----------------------------------------------------------------------
+# Fixed points from one start history
+# ----------------------------------------------------------------------
+POINT = {"item": cells.constraint_item(CELL, SETUP, "rise"), "cell": CELL["name"],
+         "pin": "GATE", "related": "CLK", "timing_type": "setup_rising", "edge": "rise",
+         "history": "reopened", "slews": (0.2 * NS, 0.7 * NS)}
+
+
+def point_entry(**changes):
+    entry = {"table": POINT["item"], "history": "reopened", "related_ns": 0.2,
+             "constrained_ns": 0.7}
+    entry.update(changes)
+    return entry
+
+
+def write_points(path, entries):
+    lines = ["[constraints]", "percent = 5.0", "ps = 2.0", "grid_ps = 0.5", ""]
+    for entry in entries:
+        lines.append("[[constraints.point]]")
+        lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
+
+
+class HistoryStandin:
+    """constraint_table of one pair that returns the surface plus an offset, for its histories."""
+
+    def __init__(self, offset_ps=0.0, error=None):
+        self.offset, self.error, self.calls = offset_ps * PS, error, []
+
+    def __call__(self, context, cell, constraint, edge, pairs, histories):
+        self.calls.append((context, edge, list(pairs), histories))
+        if self.error is not None:
+            raise self.error
+        ((related, constrained),) = pairs
+        return {"points": [{"related_slew": related, "constrained_slew": constrained,
+                            "value": surface(related, constrained, edge) + self.offset}]}
+
+
+def run_point(monkeypatch, tmp_path, standin, point=POINT, constraint=SETUP, tables=None):
+    library = write_library(tmp_path / "cell.lib", constraint, tables or setup_tables())
+    monkeypatch.setattr(searches, "constraint_table", standin)
+    checks = tmp_path / "checks"
+    result = gate.check_point(lambda job: job, CELL, constraint, point, library, LIMITS, {},
+                              checks, no_store)
+    return result, checks
+
+
+def test_project_points_name_the_reopened_latch_setup():
+    (point,) = gate.read_points()
+    assert point["item"] == "sky130_fd_sc_hd__dlxtp_1/D-GATE/setup_falling/fall"
+    assert point["history"] == "reopened"
+    assert point["slews"] == (pytest.approx(0.01 * NS), pytest.approx(0.01 * NS))
+
+
+@pytest.mark.parametrize("entry", [
+    point_entry(history="second"), point_entry(related_ns=0.0), point_entry(constrained_ns=-1),
+    point_entry(table="sky130_fd_sc_hd__dlclkp_1/GATE-CLK/setup_rising"),
+    point_entry(table="sky130_fd_sc_hd__dlclkp_1/GATE-CLK/setup_rising/both"),
+    point_entry(related_ns="fast"), point_entry(slew_ns=0.1),
+    {k: v for k, v in point_entry().items() if k != "history"}])
+def test_garbled_point_fails(tmp_path, entry):
+    with pytest.raises(GateError):
+        gate.read_points(write_points(tmp_path / "limits.toml", [entry]))
+
+
+def test_missing_or_empty_point_list_fails(tmp_path):
+    with pytest.raises(GateError, match="missing"):
+        gate.read_points(tmp_path / "none.toml")
+    with pytest.raises(GateError, match="no \\[\\[constraints.point\\]\\]"):
+        gate.read_points(write_points(tmp_path / "limits.toml", []))
+
+
+# The point lies off the grid in both axes, in the first interval of each.
+# Its value near 108 ps puts 5 % of the run above 2 ps.
+@pytest.mark.parametrize("share", [0.99, 1.01, -0.99, -1.01])
+def test_point_just_past_five_percent_both_ways(monkeypatch, tmp_path, share):
+    exact = surface(*POINT["slews"], "rise")
+    direct = exact / (1 + 0.05 * share)
+    standin = HistoryStandin(offset_ps=(direct - exact) / PS)
+    (ok, (text,)), checks = run_point(monkeypatch, tmp_path, standin)
+    assert ok is (abs(share) < 1), text
+    assert standin.calls == [("point_GATE_setup_rising_rise_reopened", "rise",
+                              [POINT["slews"]], ("reopened",))]
+    assert text.startswith(f"{POINT['item']} from the reopened start at 0.2 ns, 0.7 ns: "
+                           f"{'pass' if ok else 'FAIL'}")
+    record = json.loads(gate.point_path(checks, POINT).read_text())
+    assert (record["history"], record["passed"]) == ("reopened", ok)
+    assert record["library"].endswith("cell.lib")
+    rows = record["points"]
+    assert rows[0]["role"] == "point (reopened)"
+    assert rows[0]["share"] == pytest.approx(abs(share), rel=1e-6)
+
+
+def test_point_run_that_fails_or_pulse_with_two_slews_fails(monkeypatch, tmp_path):
+    (ok, (text,)), checks = run_point(monkeypatch, tmp_path,
+                                      HistoryStandin(error=SearchError("step count")))
+    assert not ok and "direct run: step count" in text
+    assert not gate.point_path(checks, POINT).exists()
+    pulse_point = dict(POINT, pin="CLK", related="CLK", timing_type="min_pulse_width",
+                       edge="fall", item=cells.constraint_item(CELL, PULSE, "fall"))
+    (tmp_path / "pulse").mkdir()
+    (ok, (text,)), _ = run_point(monkeypatch, tmp_path / "pulse", HistoryStandin(), pulse_point,
+                                 PULSE, pulse_tables())
+    assert not ok and "one slew" in text
+
+
+def test_point_on_a_table_that_the_library_lacks_fails(monkeypatch, tmp_path):
+    (ok, (text,)), _ = run_point(monkeypatch, tmp_path, HistoryStandin(),
+                                 tables=setup_tables(("fall",)))
+    assert not ok and "FAIL" in text
+
+
+def test_points_are_shared_out_to_the_chosen_tables():
+    from chelta import cli
+    from chelta.checks.energy import GateError as Refused
+
+    description = cells.load()
+    (point,) = gate.read_points()
+    latch = cells.find(description, "dlxtp_1")
+    setups = [c for c in latch["constraint"] if c["timing_type"] == "setup_falling"]
+    holds = [c for c in latch["constraint"] if c["timing_type"] == "hold_falling"]
+    found = cli.fixed_points(description, {latch["name"]: setups}, [point], True)
+    assert found == {latch["name"]: [(setups[0], point)]}
+    assert cli.fixed_points(description, {latch["name"]: holds}, [point], False) == \
+        {latch["name"]: []}
+    with pytest.raises(Refused, match="no fixed constraint point"):
+        cli.fixed_points(description, {latch["name"]: holds}, [point], True)
+    stray = dict(point, timing_type="hold_rising", item="stray")
+    with pytest.raises(Refused, match="stray names no described table"):
+        cli.fixed_points(description, {latch["name"]: setups}, [point, stray], False)

@@ -28,19 +28,22 @@ def refined(tested=(), middles=(), joins=()):
             "middles": list(middles), "joins": list(joins), "rounds": 2, "halved": []}
 
 
-def counts(simulations, processes, searched, point_simulations, cpu_seconds, job):
+def counts(simulations, processes, searched, point_simulations, cpu_seconds, job,
+           other_runs=0, second_searches=0, other_simulations=0):
     return {"simulations": simulations, "processes": processes, "searched": searched,
-            "point_simulations": point_simulations, "cpu_seconds": cpu_seconds, "job": job}
+            "point_simulations": point_simulations, "cpu_seconds": cpu_seconds, "job": job,
+            "other_runs": other_runs, "second_searches": second_searches,
+            "other_simulations": other_simulations}
 
 
 def grid_result(cell, constraint, edge, figures):
     pulse = constraint["timing_type"] == "min_pulse_width"
     pairs = [(r, r) for r in SLEWS] if pulse else [(r, c) for r in SLEWS for c in SLEWS]
-    points = [{"related_slew": r, "constrained_slew": c, "value": 5e-11 + r, "simulations": 1}
-              for r, c in pairs]
+    points = [{"related_slew": r, "constrained_slew": c, "value": 5e-11 + r, "simulations": 1,
+               "history": ("reopened", "first")[k % 2]} for k, (r, c) in enumerate(pairs)]
     job = f"constraint_{constraint['pin']}_{constraint['related']}_" \
           f"{constraint['timing_type']}_{edge}"
-    return dict(counts(*figures, job), kind="constraint", cell=cell, pin=constraint["pin"],
+    return dict(counts(*figures[:5], job, *figures[5:]), kind="constraint", cell=cell, pin=constraint["pin"],
                 related=constraint["related"], timing_type=constraint["timing_type"],
                 edge=edge, outcome=constraint[edge]["outcome"], state=constraint[edge]["state"],
                 points=points, axes={"related": SLEWS, "constrained": None if pulse else SLEWS})
@@ -49,7 +52,8 @@ def grid_result(cell, constraint, edge, figures):
 def rule_result(grid, figures, midpoints):
     tested = [middle("above" if k == 0 else "within", simulations)
               for k, simulations in enumerate(midpoints)]
-    return dict(grid, **counts(*figures, "refine" + grid["job"][len("constraint"):]),
+    return dict(grid, **counts(*figures[:5], "refine" + grid["job"][len("constraint"):],
+                               *figures[5:]),
                 kind="refinement", added={"related": [], "constrained": []}, rounds=2,
                 tested=tested, joins=tested[:1], middles=tested[1:], halved=[],
                 midpoint_simulations=sum(midpoints))
@@ -69,13 +73,17 @@ DESCRIPTION = {"cell": [
     {"name": KIT_ONLY, "drive_ohm": 1000.0,
      "constraint": [constraint("D", "CLK", "setup_rising", ("rise",))]}]}
 
-# Simulations, processes, searched points, their simulations and CPU seconds
-# of the grid job and rule job of each table, and the simulations of each
-# midpoint that the rule decided
+# Simulations, processes, searched points, their simulations, CPU seconds,
+# the other history's runs, second searches and simulations of the grid job
+# and rule job of each table, and the simulations of each midpoint that the
+# rule decided
 JOBS = {
-    (REFINED, "setup_rising", "rise"): ((44, 1, 4, 40, 10.5), (38, 3, 2, 30, 20.3), (2, 2, 4)),
-    (REFINED, "setup_rising", "fall"): ((50, 1, 4, 48, 7.0), (4, 1, 0, 0, 3.0), (2, 2)),
-    (REFINED, "min_pulse_width", "rise"): ((30, 1, 2, 30, 5.0), (27, 3, 1, 9, 4.5), (6,)),
+    (REFINED, "setup_rising", "rise"): ((44, 1, 4, 40, 10.5, 4, 1, 9),
+                                        (38, 3, 2, 30, 20.3, 3, 0, 3), (2, 2, 4)),
+    (REFINED, "setup_rising", "fall"): ((50, 1, 4, 48, 7.0, 4, 0, 4),
+                                        (4, 1, 0, 0, 3.0, 2, 0, 2), (2, 2)),
+    (REFINED, "min_pulse_width", "rise"): ((30, 1, 2, 30, 5.0, 2, 2, 10),
+                                           (27, 3, 1, 9, 4.5, 1, 0, 1), (6,)),
     (KIT_ONLY, "setup_rising", "rise"): ((39, 2, 4, 36, 8.0), None, None),
 }
 
@@ -126,22 +134,30 @@ def test_counts_of_each_table_and_totals_of_the_library(tmp_path, monkeypatch):
     code, text = report(tmp_path)
     assert code == 0
 
-    # Points searched, simulations per point and per midpoint, processes, CPU
-    assert rows(text, "D setup_rising rise", 8) == [
-        ["D setup_rising rise", "6", "11.7", "3", "2.7", "4", "10.5", "20.3"]]
-    assert rows(text, "D setup_rising fall", 8) == [
-        ["D setup_rising fall", "4", "12.0", "2", "2.0", "2", "7.0", "3.0"]]
-    assert rows(text, "CLK min_pulse_width rise", 8) == [
-        ["CLK min_pulse_width rise", "3", "13.0", "1", "6.0", "4", "5.0", "4.5"]]
+    # Points searched, simulations per point and per midpoint, the other
+    # history's runs, second searches and simulations, points set by the
+    # reopened start, processes, CPU
+    assert rows(text, "D setup_rising rise", 12) == [
+        ["D setup_rising rise", "6", "11.7", "3", "2.7", "7", "1", "12", "2 of 4", "4", "10.5",
+         "20.3"]]
+    assert rows(text, "D setup_rising fall", 12) == [
+        ["D setup_rising fall", "4", "12.0", "2", "2.0", "6", "0", "6", "2 of 4", "2", "7.0",
+         "3.0"]]
+    assert rows(text, "CLK min_pulse_width rise", 12) == [
+        ["CLK min_pulse_width rise", "3", "13.0", "1", "6.0", "3", "2", "11", "1 of 2", "4",
+         "5.0", "4.5"]]
 
     # A table not refined gives its grid job's figures
     assert rows(text, "D setup_rising rise", 7) == [
         ["D setup_rising rise", "2 by 2", "4", "39", "9.0", "2", "8.0"]]
 
-    # Simulations, points searched, midpoints, processes, CPU
-    assert rows(text, "aaa_1", 6) == [["aaa_1", "193", "13", "6", "10", "50.3"]]
-    assert rows(text, "bbb_1", 6) == [["bbb_1", "39", "4", "not refined", "2", "8.0"]]
-    assert rows(text, "All cells", 6) == [["All cells", "232", "17", "6", "12", "58.3"]]
+    # Simulations, the other history's, second searches, points searched,
+    # midpoints, processes, CPU
+    assert rows(text, "aaa_1", 8) == [["aaa_1", "193", "29", "3", "13", "6", "10", "50.3"]]
+    assert rows(text, "bbb_1", 8) == [["bbb_1", "39", "0", "0", "4", "not refined", "2",
+                                       "8.0"]]
+    assert rows(text, "All cells", 8) == [["All cells", "232", "29", "3", "17", "6", "12",
+                                           "58.3"]]
 
 
 def test_rule_record_counts_midpoints_tested_and_joined(tmp_path, monkeypatch):
@@ -155,7 +171,8 @@ def test_rule_record_counts_midpoints_tested_and_joined(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("key", ["simulations", "processes", "searched", "point_simulations",
-                                 "cpu_seconds"])
+                                 "cpu_seconds", "other_runs", "second_searches",
+                                 "other_simulations"])
 def test_a_job_without_a_count_fails_with_its_name(tmp_path, monkeypatch, key):
     def drop(result):
         if result["kind"] == "constraint" and result["job"].endswith("setup_rising_fall"):
@@ -204,10 +221,19 @@ def test_a_table_with_no_point_searched_fails():
     grid = constraintreport.job_figures("g", counts(4, 1, 0, 0, 1.0, "g"))
     rule = constraintreport.job_figures("r", dict(counts(2, 1, 0, 0, 1.0, "r"), tested=[],
                                                   midpoint_simulations=0), rule=True)
+    points = [{"history": "first"}, {"history": "reopened"}]
     with pytest.raises(measure.MeasureError, match="t: no point was searched"):
-        constraintreport.count_row("t", grid, rule)
+        constraintreport.count_row("t", grid, rule, points)
     rule.searched, rule.point_simulations = 1, 7
-    assert constraintreport.count_row("t", grid, rule)[1:5] == ["1", "7.0", "0", "none"]
+    assert constraintreport.count_row("t", grid, rule, points)[1:5] == ["1", "7.0", "0", "none"]
+
+
+@pytest.mark.parametrize("history", [None, "second"])
+def test_a_point_without_a_known_start_history_fails(history):
+    points = [{"history": "reopened"}, {"history": history}]
+    with pytest.raises(measure.MeasureError, match="t: a stored point names no start history"):
+        constraintreport.set_by("t", points)
+    assert constraintreport.set_by("t", points[:1] * 3) == "3 of 3"
 
 
 # ----------------------------------------------------------------------

@@ -986,3 +986,50 @@ def test_garbled_stage_result(tmp_path, capsys):
     code, out, error = run_main(tmp_path, build, capsys)
     assert code != 0 and f"{path} is garbled" in error
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------
+# Fixed points
+# ----------------------------------------------------------------------
+def point_file(tmp_path, table=31.8e-12, direct=36.2e-12, changes=None):
+    (point,) = report.constraint_gate.read_points()
+    allowed = max(0.05 * direct, 2e-12)
+    error = table - direct
+    verdict = {"slew": point["slews"][0], "load": point["slews"][1], "edge": point["edge"],
+               "table": table, "direct": direct, "error": error, "allowed": allowed,
+               "passed": abs(error) <= allowed, "role": "point (reopened)"}
+    verdict.update(changes or {})
+    record = {"item": point["item"], "history": point["history"], "library": "lib.lib",
+              "summary": "", "points": [verdict]}
+    path = report.constraint_gate.point_path(tmp_path / "checks" / "tt", point)
+    write_json(path, record)
+    return path
+
+
+def fixed_rows(tmp_path):
+    text = "\n".join(report.fixed_points(tmp_path, "tt", LIMITS))
+    return [line for line in text.splitlines() if line.startswith("| sky130")]
+
+
+@pytest.mark.parametrize("table, word", [(34.1e-12, "FAIL"), (34.3e-12, "pass")])
+def test_fixed_point_just_inside_and_past_its_bound(tmp_path, table, word):
+    # 2 ps is the bound, run 36.2 ps
+    point_file(tmp_path, table=table)
+    (row,) = fixed_rows(tmp_path)
+    assert f"{word} (lib.lib)" in row and "reopened" in row
+
+
+def test_fixed_point_not_run_is_said(tmp_path):
+    (row,) = fixed_rows(tmp_path)
+    assert row.count("not run") == 5
+
+
+@pytest.mark.parametrize("changes", [{"allowed": 1e-12}, {"error": 0.0}, {"passed": True},
+                                     {"slew": 0.5e-9}, {"direct": "x"}])
+def test_garbled_fixed_point_file_fails(tmp_path, changes):
+    point_file(tmp_path, changes=changes)
+    with pytest.raises(ReportError):
+        report.fixed_points(tmp_path, "tt", LIMITS)
+    point_file(tmp_path).write_text("{garbled")
+    with pytest.raises(ReportError, match="garbled"):
+        report.fixed_points(tmp_path, "tt", LIMITS)

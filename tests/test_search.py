@@ -8,7 +8,8 @@ import pytest
 from chelta import cells, constraints, refinement, search, spice
 from chelta.checks import constraints as gate
 from chelta.refinement import GridError
-from chelta.search import DECIDE, FLOOR, KNOWN, SEARCH, Plan, SearchError, State, Task
+from chelta.search import (CHECK, DECIDE, FLOOR, KNOWN, SEARCH, UPPER, Plan, SearchError,
+                           State, Task)
 
 VDD    = 1.8
 LIMITS = {"percent": 5.0, "second": 2e-12}
@@ -50,13 +51,19 @@ Vclk clk 0 PWL(0 0 1e-9 0)
 """
 
 
+# The delay is a matched lossless line. ngspice's T element reads past the
+# end of an array on the second transient of a control block (valgrind), and
+# the stand-in decks crashed at random, so the line is an LTRA with R and G
+# zero, whose delay is len sqrt(L C) and whose impedance is sqrt(L / C).
 def hold_circuit(delay):
     """The hold stand-in with its clock delayed by delay, or its data where delay < 0."""
-    line = "T1 {} 0 {} 0 Z0=50 TD={:.6g}\nRt {} 0 50"
+    line = ("O1 {0} 0 {1} 0 lline\nRt {1} 0 50\n"
+            ".model lline ltra len=1 r=0 g=0 l={2:.6g} c={3:.6g}")
+    length = abs(delay)
     if delay >= 0:
-        lines = line.format("clk", "clkd", delay, "clkd") + "\nVdd dd d 0"
+        lines = line.format("clk", "clkd", 50 * length, length / 50) + "\nVdd dd d 0"
     else:
-        lines = line.format("d", "dd", -delay, "dd") + "\nVcd clkd clk 0"
+        lines = line.format("d", "dd", 50 * length, length / 50) + "\nVcd clkd clk 0"
     return HOLD_TEXT.format(lines=lines), delay - (math.sqrt(2) - 1) * RAMP
 
 
@@ -642,7 +649,9 @@ def test_linear_value_of_a_midpoint_without_corners_fails():
 
 def test_midpoint_whose_corners_stay_is_not_run_again():
     table = object.__new__(constraints.Table)
-    table.starts, table.decisions = [({}, "holds")], {}
+    table.starts, table.decisions = [constraints.Start({}, "holds", "first")], {}
+    table.groups, table.found, table.pulse = [[0]], {}, False
+    table.other_runs = table.other_simulations = 0
     table.ramps = lambda related, constrained: (1e-10, 1e-10)
     runs = []
 
@@ -700,7 +709,8 @@ def test_corner_slews_against_the_kit_index():
 def quiet_table():
     table = object.__new__(constraints.Table)
     table.states = [State("holds", 0, 5e-9, []), State("switches", 1, 5e-9, [])]
-    table.starts = [({"D": 0}, "holds"), ({"D": 1}, "switches")]
+    table.starts = [constraints.Start({"D": 0}, "holds", "first"),
+                    constraints.Start({"D": 1}, "switches", "reopened")]
     table.constraint = {"output": "Q"}
     table.context = type("Context", (), {"vdd": VDD})()
     return table
@@ -747,3 +757,241 @@ def test_step_of_an_unknown_state_or_no_current_fails():
     with pytest.raises(Exception, match="no quiet threshold"):
         table.check_quiescence(search.Result(0, SEARCH, 0, 0, 0,
                                              [quiet_step(supply=0.0, highest=0.0, lowest=0.0)]))
+
+
+# ----------------------------------------------------------------------
+# Start histories of a table
+# ----------------------------------------------------------------------
+def history_table():
+    table = object.__new__(constraints.Table)
+    table.starts = [constraints.Start({"D": 1, "Q": 1}, "switches", history)
+                    for history in ("first", "reopened")]
+    table.groups, table.found, table.pulse = [[0, 1]], {}, False
+    return table
+
+
+def found(value, searched=True):
+    return {"value": value, "searched": searched, "reference_delay": 2e-10, "simulations": 9}
+
+
+@pytest.mark.parametrize("first, reopened", [(31.8e-12, 36.2e-12), (36.2e-12, 31.8e-12)])
+def test_point_takes_the_larger_history_in_either_order(first, reopened):
+    table = history_table()
+    key = constraints.slew_key(1e-11, 1e-11)
+    for index, value in enumerate((first, reopened)):
+        table.found[(key, index)] = found(value)
+    entry = table.entry((1e-11, 1e-11))
+    assert entry["value"] == max(first, reopened)
+    assert entry["history"] == ("first" if first > reopened else "reopened")
+    assert [s["history"] for s in entry["states"]] == ["first", "reopened"]
+    assert entry["simulations"] == 18
+    assert table.group_value(key, 0) == (max(first, reopened), 0 if first > reopened else 1)
+
+    # A stored point seeds each start by its state and its history
+    again = history_table()
+    again.seed([entry])
+    assert [again.found[(key, k)]["value"] for k in (0, 1)] == [first, reopened]
+
+
+@pytest.mark.parametrize("searched", [0, 1])
+def test_covered_history_never_stands_for_the_searched_one(searched):
+    # A check that passed at the search's skew holds the same value
+    table = history_table()
+    key = constraints.slew_key(1e-11, 1e-11)
+    for index in (0, 1):
+        table.found[(key, index)] = found(36e-12, index == searched)
+    assert table.group_value(key, 0) == (36e-12, searched)
+    assert table.entry((1e-11, 1e-11))["history"] == ("first", "reopened")[searched]
+
+
+def test_stored_point_without_a_history_fails():
+    table = history_table()
+    point = {"related_slew": 1e-11, "constrained_slew": 1e-11,
+             "states": [{"state": "D&Q", "value": 3e-11, "searched": True,
+                         "reference_delay": 2e-10}]}
+    with pytest.raises(constraints.StimulusError, match="D&Q \\(first\\)"):
+        table.seed([point])
+    with pytest.raises(constraints.StimulusError, match="not searched from D&Q \\(reopened\\)"):
+        table.found[(constraints.slew_key(1e-11, 1e-11), 0)] = found(3e-11)
+        table.entry((1e-11, 1e-11))
+
+
+def result_of(task, value, state, decision=0, steps=1):
+    step = search.Step(1, task, 2, value, True, -1, 1e-9, 1e-9, state)
+    return search.Result(task, SEARCH, value, 0.0, decision, [step] * steps)
+
+
+@pytest.mark.parametrize("check, decision, message", [
+    (result_of(1, 30e-12, 0, search.COVERED), search.COVERED, "ran the search's own"),
+    (result_of(1, 31e-12, 1, search.COVERED), search.COVERED, "not at the search's"),
+    (result_of(1, 29e-12, 1, 0), 0, "failed at"),
+    (search.Result(1, CHECK, 30e-12, 0.0, 0, [search.Step(1, 1, 2, 0, True, -1, 1, 1, 0),
+                                              search.Step(2, 1, 2, 0, True, -1, 1, 1, 1)]),
+     0, "ran the starts")])
+def test_check_that_contradicts_its_search_fails(check, decision, message):
+    table = history_table()
+    table.other_runs = table.second_searches = table.other_simulations = 0
+    tasks = [Task(SEARCH, 0, 1e-10, 1e-10, other=1), Task(CHECK, 1, near=0)]
+    with pytest.raises(constraints.StimulusError, match=message):
+        table.take_search((1, 1), 0, tasks, [result_of(0, 30e-12, 0), check], 0)
+
+
+@pytest.mark.parametrize("covered", [True, False])
+def test_check_stores_the_other_history(covered):
+    table = history_table()
+    table.other_runs = table.second_searches = table.other_simulations = 0
+    tasks = [Task(SEARCH, 1, 1e-10, 1e-10, other=0), Task(CHECK, 0, near=0)]
+    check = result_of(1, 30e-12 if covered else 34e-12, 0, search.COVERED if covered else 0, 3)
+    table.take_search((1, 1), 0, tasks, [result_of(0, 30e-12, 1), check], 0)
+    assert table.found[((1, 1), 1)]["searched"] and table.found[((1, 1), 1)]["value"] == 30e-12
+    assert table.found[((1, 1), 0)] == {"value": 30e-12 if covered else 34e-12,
+                                        "searched": not covered, "reference_delay": None,
+                                        "simulations": 3}
+    assert (table.other_runs, table.second_searches, table.other_simulations) == \
+        (1, int(not covered), 3)
+
+
+@pytest.mark.parametrize("outcomes, verdict", [
+    (["below", "under"], "below"), (["under", "below"], "below"),
+    (["within", "under"], "within"), (["under", "within"], "within"),
+    (["under", "above"], "above"), (["above", "under"], "above")])
+def test_upper_run_bounds_its_start_from_above_only(outcomes, verdict):
+    assert constraints.combined(outcomes) == verdict
+
+
+def corner_table(first, reopened, pulse=False):
+    """Two corners on the related axis at 0.1 and 0.3 ns, each with both histories."""
+    table = history_table()
+    table.pulse = pulse
+    for related, (a, b) in zip((0.1e-9, 0.3e-9), zip(first, reopened)):
+        key = constraints.slew_key(related, related if pulse else 0.2e-9)
+        table.found[(key, 0)], table.found[(key, 1)] = found(a), found(b)
+    return table
+
+
+MIDDLE = {"related_slew": 0.2e-9, "constrained_slew": 0.2e-9, "axis": "related"}
+
+
+@pytest.mark.parametrize("first, reopened, lead", [
+    ((40e-12, 40e-12), (30e-12, 30e-12), 0), ((30e-12, 30e-12), (40e-12, 40e-12), 1),
+    # The corners disagree, and the one with the larger value decides
+    ((40e-12, 50e-12), (30e-12, 60e-12), 1), ((30e-12, 60e-12), (40e-12, 50e-12), 0)])
+def test_midpoint_runs_the_history_larger_at_its_corners(first, reopened, lead):
+    assert corner_table(first, reopened).corner_start(MIDDLE, 0) == lead
+    assert corner_table(first, reopened, pulse=True).corner_start(MIDDLE, 0) == lead
+    # A midpoint on the other axis has no corner here, and takes the last history
+    assert corner_table(first, reopened).corner_start(dict(MIDDLE, axis="constrained"),
+                                                      0) == 1
+
+
+# ----------------------------------------------------------------------
+# Search and check of two histories in the control block
+# ----------------------------------------------------------------------
+# Two lines delay the clock by HISTORY_DELAYS, and the level of sel, which
+# each history's prelude sets, chooses one, so each history has a known
+# least passing hold.
+HISTORY_DELAYS = (20e-12, 26e-12)
+
+
+def history_circuit():
+    lines = "\n".join([
+        "Vcd clkin clk 0",
+        "O1 clkin 0 c1 0 l1\nR1 c1 0 50",
+        "O2 clkin 0 c2 0 l2\nR2 c2 0 50",
+        f".model l1 ltra len=1 r=0 g=0 l={50 * HISTORY_DELAYS[0]:.6g} "
+        f"c={HISTORY_DELAYS[0] / 50:.6g}",
+        f".model l2 ltra len=1 r=0 g=0 l={50 * HISTORY_DELAYS[1]:.6g} "
+        f"c={HISTORY_DELAYS[1] / 50:.6g}",
+        "Bck clkd 0 V = v(sel) > 0.9 ? v(c2) : v(c1)",
+        "Vdd dd d 0",
+        "Vsel sel 0 PWL(0 0 1e-9 0)"])
+    return HOLD_TEXT.format(lines=lines)
+
+
+def history_states():
+    return [State("holds", 0, 0.3e-9, [("vd", [(0.0, 0.0)], ("constrained", 0.0, VDD)),
+                                       ("vclk", [(0.0, 0.0)], ("related", 0.0, VDD)),
+                                       ("vsel", [(0.0, level)], None)])
+            for level in (0.0, VDD)]
+
+
+def least_hold(delay):
+    return delay - (math.sqrt(2) - 1) * RAMP
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("lead", [0, 1])
+def test_check_covers_the_smaller_history_and_searches_the_larger(tmp_path, lead):
+    other = 1 - lead
+    tasks = [Task(SEARCH, lead, RAMP, RAMP, low=-1e-9, high=1e-9, other=other),
+             Task(CHECK, other, RAMP, RAMP, near=0),
+             # The next point's search starts from the first and takes its larger history
+             Task(SEARCH, lead, RAMP, RAMP, near=0, other=other),
+             Task(CHECK, other, RAMP, RAMP, near=2)]
+    results = run(tmp_path, history_circuit(), HOLD_PLAN, history_states(), tasks)
+    answers = [least_hold(d) for d in HISTORY_DELAYS]
+    first, check, second, again = results
+    assert {s.state for s in first.steps} == {lead}
+    assert first.value == pytest.approx(answers[lead], abs=0.2e-12)
+    assert {s.state for s in check.steps} == {other}
+    if answers[other] < answers[lead]:
+        assert check.decision == search.COVERED and check.simulations == 1
+        assert check.value == first.value
+    else:
+        assert check.decision == 0 and check.simulations > 1
+        assert check.value == pytest.approx(answers[other], abs=0.2e-12)
+    assert {s.state for s in second.steps} == {1}
+    assert second.value == pytest.approx(answers[1], abs=0.2e-12)
+    assert again.decision == search.COVERED and again.simulations == 1
+
+
+@pytest.mark.ngspice
+def test_upper_run_just_inside_and_just_outside(tmp_path):
+    answer = least_hold(HISTORY_DELAYS[1])
+    tasks = [Task(UPPER, 1, RAMP, RAMP, low=-1e-9, high=answer + 0.3e-12),
+             Task(UPPER, 1, RAMP, RAMP, low=-1e-9, high=answer - 0.3e-12)]
+    results = run(tmp_path, history_circuit(), HOLD_PLAN, history_states(), tasks)
+    assert [search.DECIDED[r.decision] for r in results] == ["under", "above"]
+    assert [r.simulations for r in results] == [1, 1]
+
+
+def test_check_without_its_search_is_refused():
+    states = history_states()
+    for tasks in ([Task(CHECK, 1, near=0)],
+                  [Task(SEARCH, 0, RAMP, RAMP), Task(CHECK, 1, near=0)],
+                  [Task(KNOWN, 0, value=1e-11), Task(CHECK, 1, near=0)],
+                  [Task(DECIDE, 0), Task(SEARCH, 0, near=0)],
+                  [Task(SEARCH, 0, other=2)], [Task(KNOWN, 0, top=2)]):
+        with pytest.raises(SearchError):
+            search.control_text(HOLD_PLAN, states, tasks)
+
+
+# ----------------------------------------------------------------------
+# Supply current at the window's opening
+# ----------------------------------------------------------------------
+@pytest.mark.ngspice
+@pytest.mark.parametrize("sense", [1, -1])
+def test_opening_current_lies_within_the_window_extremes(tmp_path, sense):
+    # A supply current that ramps through the opening in either sense. The
+    # value read at the opening is interpolated between time points, and
+    # the window's extremes must still hold it.
+    load = f"Rq q 0 1e9\nBx vpwr 0 I = {sense} * 1e-6 * time / 1e-9"
+    circuit = hold_circuit(20e-12)[0].replace("Rq q 0 1e9", load)
+    # The opening falls between the 5 ps time points
+    state = State("holds", 0, 0.30237e-9, HOLD_STATE.sources)
+    tasks = [Task(SEARCH, 0, RAMP, RAMP, low=-1e-9, high=1e-9)]
+    (result,) = run(tmp_path, circuit, HOLD_PLAN, [state], tasks)
+    assert all(s.lowest <= s.current <= s.highest for s in result.steps)
+
+    # Extremes taken from 20 ps after the opening miss its value wherever
+    # the current moves away from it, and the step must still hold it
+    late = ("from=$&tq to", "from=$&tql to")
+    control = search.control_text(HOLD_PLAN, [state], tasks)
+    control = control.replace(*late).replace("  let tq = ", "  let tql = tq + 20e-12\n  let tq = ")
+    control = control.replace("  let tql = tq + 20e-12\n  let tq = t0 - 2e-10",
+                              "  let tq = t0 - 2e-10\n  let tql = tq + 20e-12")
+    assert control.count("tql") == 3
+    (tmp_path / "late").mkdir()
+    (tmp_path / "late" / "deck.sp").write_text(circuit + control + ".end\n")
+    (late_result,) = search.read_results(spice.run(tmp_path / "late"), tasks)
+    assert all(s.lowest <= s.current <= s.highest for s in late_result.steps)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # constraints.py: setup, hold and pulse width at unseen points
 # ----------------------------------------------------------------------
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -339,3 +340,90 @@ CONSTRAINT_UNITS = ((1e12, "ps"), (1e9, "ns"), (1e9, "ns"))
 
 def constraint_outcome(item, verdicts, excluded):
     return outcome(item, verdicts, excluded, CONSTRAINT_UNITS)
+
+
+# ----------------------------------------------------------------------
+# Fixed points
+# ----------------------------------------------------------------------
+def read_points(path=LIMITS):
+    """The fixed points of [[constraints.point]], each searched from one start history."""
+    from ..jobs import HISTORIES
+
+    path = Path(path)
+    if not path.exists():
+        raise GateError(f"limits file {path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text())["constraints"]["point"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise GateError(f"limits file {path} has no [[constraints.point]] list: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise GateError(f"limits file {path}: [[constraints.point]] holds no point")
+    points = []
+    for entry in entries:
+        try:
+            cell, pins, timing_type, edge = str(entry["table"]).split("/")
+            pin, related = pins.split("-")
+            history = str(entry["history"])
+            slews = float(entry["related_ns"]) * 1e-9, float(entry["constrained_ns"]) * 1e-9
+        except (KeyError, TypeError, ValueError) as error:
+            raise GateError(f"limits file {path}: constraint point {entry!r} is garbled: "
+                            f"{error}") from None
+        if history not in HISTORIES or edge not in ("rise", "fall") or \
+                not all(math.isfinite(s) and s > 0 for s in slews) or \
+                set(entry) != {"table", "history", "related_ns", "constrained_ns"}:
+            raise GateError(f"limits file {path}: constraint point {entry!r} needs a table "
+                            "CELL/PIN-RELATED/TYPE/EDGE, a history among "
+                            f"{', '.join(HISTORIES)} and positive slews, and nothing else")
+        points.append({"item": entry["table"], "cell": cell, "pin": pin, "related": related,
+                       "timing_type": timing_type, "edge": edge, "history": history,
+                       "slews": slews})
+    return points
+
+
+def point_path(checks, point):
+    from .. import cells as descriptions
+
+    return Path(checks) / (f"point_{descriptions.short_name(point['cell'])}_{point['pin']}_"
+                           f"{point['timing_type']}_{point['edge']}_{point['history']}.json")
+
+
+def check_point(run_context, cell, constraint, point, library, limits, excluded, checks, stored):
+    """A fixed point searched from its own start history alone, against the table.
+
+    The table must cover every start, so the point is judged by the unseen
+    points' bound wherever it lies on the grid.
+    """
+    item, edge = point["item"], point["edge"]
+    pulse = constraint["timing_type"] == "min_pulse_width"
+    path = point_path(checks, point)
+    path.unlink(missing_ok=True)
+    where = (f"{item} from the {point['history']} start at {1e9 * point['slews'][0]:.4g} ns, "
+             f"{1e9 * point['slews'][1]:.4g} ns")
+    try:
+        if item in excluded:
+            table, units = measured_tables(stored(constraint, edge), pulse), {"time": 1e-9}
+        else:
+            tables, units = written_tables(library, cell, constraint, [edge])
+            table = tables[edge]
+    except GateError as error:
+        return False, [f"{where}: FAIL, {' '.join(str(error).split())}"]
+    related, constrained = point["slews"]
+    if pulse and not refinement.same(related, constrained):
+        return False, [f"{where}: FAIL, a pulse width takes one slew"]
+    job = f"point_{constraint['pin']}_{constraint['timing_type']}_{edge}_{point['history']}"
+    try:
+        (found,) = constraints.constraint_table(run_context(job), cell, constraint, edge,
+                                                [(related, constrained)],
+                                                (point["history"],))["points"]
+    except (measure.MeasureError, spice.SpiceError, SearchError,
+            constraints.StimulusError) as error:
+        return False, [f"{where}: FAIL, direct run: {' '.join(str(error).split())}"]
+    verdict = judge(related, constrained, edge,
+                    lookup(table, units, related, constrained, pulse), found["value"], limits)
+    passed, text = constraint_outcome(item, [verdict], excluded)
+    text = text.replace(f"{item}: ", f"{where}: ", 1)
+    report(path, item, [verdict], text, [f"point ({point['history']})"])
+    record = json.loads(path.read_text())
+    record.update(history=point["history"], library=str(library), passed=passed)
+    path.write_text(json.dumps(record, indent=1))
+    return passed, [text]

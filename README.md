@@ -21,7 +21,7 @@ Two commands do all the work on a fresh machine.
 | Command | Result |
 |---|---|
 | `make lib` | the tt library of all six cells in `build/full/lib/tt/`, the CI sample's in `build/lib/tt/` and the plain one in `build/plain/lib/tt/` |
-| `make check` | the sample's and the plain library, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy and constraint gates (`chelta check energy`, `chelta check constraints`), `signoff run` on the sample, the plain library and the committed files, and the reports in `build/reports/` |
+| `make check` | the sample's and the plain library, the output-stage jobs of the energy method (`make stages`), every test (`pytest`), the Yosys mapping gate, the energy and constraint gates (`chelta check energy`, `chelta check constraints`) and the fixed constraint points of `checks/limits.toml` on the committed files, `signoff run` on the sample, the plain library and the committed files, and the reports in `build/reports/` |
 
 Both create the Python environment in `.venv` first (`make venv`) and use
 every core that `nproc` counts unless `-j` is given. `make check` runs its
@@ -41,7 +41,10 @@ of the same name.
 
 `make constraints` runs the setup, hold, recovery, removal and pulse-width
 searches and writes `build/reports/constraints_tt.md`. Each search runs in
-the control block of one `ngspice -b` deck. Each table has a grid job, which
+the control block of one `ngspice -b` deck. Every start state is reached
+by two histories, from the operating point and after one more clock pulse
+that closes each latch on its stored level and opens it again, and the
+table takes the larger value. Each table has a grid job, which
 searches the kit's constraint index plus the slews recorded in
 `cells/constraint_grids.toml`, and a refinement job, which applies the
 midpoint rule to that grid, decides each midpoint by two skews and searches
