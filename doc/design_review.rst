@@ -1862,9 +1862,9 @@ two that the repair brought up.
      - The grid and refinement jobs of all six cells in the build named in
        the constraint report.
    * - R110
-     - dlxtp_1 D setup_falling fall at 0.01 ns, after GATE closed on 1 and
-       reopened: the table was optimistic past the bound.
+     - dlxtp_1 D setup_falling fall after GATE closed and reopened: the
+       table was optimistic past the bound.
      - high
-     - Every constraint is searched from both histories, the larger
-       written.
+     - One history searched, the other checked once and searched where it
+       fails; the larger written.
      - Fixed point in ``checks/limits.toml``.
