@@ -1861,3 +1861,10 @@ two that the repair brought up.
        rule gives.
      - The grid and refinement jobs of all six cells in the build named in
        the constraint report.
+   * - R110
+     - dlxtp_1 D setup_falling fall after GATE closed and reopened: the
+       table was optimistic past the bound.
+     - high
+     - One history searched, the other checked once and searched where it
+       fails; the larger written.
+     - Fixed point in ``checks/limits.toml``.
