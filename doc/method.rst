@@ -376,22 +376,29 @@ and dfrtp_4 without constraint groups and compares them with the files under
 the six cells. A grid result searched on another grid than the one recorded
 is refused by the writer and the gate.
 
-Table 5 gives the refined grids of the six cells from the two-history
-build. Its grid jobs searched the grids recorded by the build of 9dd1f33
-and the settled-state build (job sources of 46afb64), and its refinement
-jobs applied the rule to them. Two tables gained a slew (dlclkp_1 GATE
-setup_rising rise, related 0.19375 ns, and sdfxtp_2 SCE hold_rising fall,
-constrained 0.07125 ns). Their cells' jobs ran again on the record of
-e2f0778, and that second round added nothing. The simulations count every
-run, reference runs and the other history's runs included, and the other
-history's column gives its checks and upper runs in both jobs, with the
-checks that failed and searched on in parentheses. The column before gives
-both jobs' simulations in the build of b7bfb6f, which searched one history
-and bisected every midpoint, for the three cells refined then. The CPU time
-is that of the grid and refinement jobs, ngspice included, with eight jobs
-sharing eight cores. The gate column is the constraint gate of every table
-on the whole library of that build (``make signoff-full``), whose
-``signoff run signoff/chelta-full.toml`` passed every group.
+Table 5 gives the refined grids of the six cells from the first
+two-history build. Its grid jobs searched the grids recorded by the build
+of 9dd1f33 and the settled-state build, from job sources that differ from
+57cab36's by one comment line, and its refinement jobs applied the rule to
+them. Two tables gained a slew (dlclkp_1 GATE setup_rising rise, related
+0.19375 ns, and sdfxtp_2 SCE hold_rising fall, constrained 0.07125 ns).
+Their cells' jobs ran again on the record of 4bcaf14, and that second round
+added nothing. The simulations count every run, reference runs and the
+other history's runs included, and the other history's column gives its
+checks and upper runs in both jobs, with the checks that failed and
+searched on in parentheses. The column before gives both jobs' simulations
+in the build of b7bfb6f, which searched one history and bisected every
+midpoint, for the three cells refined then. The CPU time is that of the
+grid and refinement jobs, ngspice included, with eight jobs sharing eight
+cores. The gate column is the constraint gate of every table on the whole
+library of that build (``make signoff-full``), whose ``signoff run
+signoff/chelta-full.toml`` passed every group.
+
+The build of the committed reports, a clean clone of 4bcaf14, repeated
+that build: the same 73,735 simulations, the same 49 gate figures and
+per-cell Liberty identical byte for byte. Its grid and refinement jobs took
+62,155 CPU-s against 11.2 CPU-hours, and CI runs shared its cores for most
+of its time.
 
 .. list-table:: Table 5. Refined constraint grids of the six cells
    :header-rows: 1
@@ -852,9 +859,9 @@ on the whole library of that build (``make signoff-full``), whose
 Every refinement job was one process, and every pulse width kept the ramp
 corner that its record holds. Every written table passed its gate, the
 worst at 0.91 of its bound (sdfxtp_2 D hold_rising fall, 1.824 of 2 ps).
-The whole library took 73,735 simulations and 11.2 CPU-hours, against
-53,461 and 7.1 CPU-hours when one history was searched (settled-state
-build). The other history took 19,889 of them (27 %), and 71 of its checks
+In the first two-history build the whole library took 73,735 simulations
+and 11.2 CPU-hours, against 53,461 and 7.1 CPU-hours when one history was
+searched (settled-state build). The other history took 19,889 of them (27 %), and 71 of its checks
 failed and were searched on. Each check and each upper run of an output
 that switches needs its own reference delay, so most of them cost three
 simulations. Against the build of b7bfb6f the sample's 20 tables took
