@@ -861,8 +861,8 @@ corner that its record holds. Every written table passed its gate, the
 worst at 0.91 of its bound (sdfxtp_2 D hold_rising fall, 1.824 of 2 ps).
 In the first two-history build the whole library took 73,735 simulations
 and 11.2 CPU-hours, against 53,461 and 7.1 CPU-hours when one history was
-searched (settled-state build). The other history took 19,889 of them (27 %), and 71 of its checks
-failed and were searched on. Each check and each upper run of an output
+searched (settled-state build). The other history took 19,889 of them
+(27 %), and 71 of its checks failed and were searched on. Each check and each upper run of an output
 that switches needs its own reference delay, so most of them cost three
 simulations. Against the build of b7bfb6f the sample's 20 tables took
 27,986 simulations instead of 45,702 (61 %), and 5 of the 20 took half or
